@@ -1,0 +1,126 @@
+* Behavioural lane for the lane bench's own tests
+
+* Ideal front end, switches and slicers standing in for the transistor lane;
+* a test input only, never part of the IP.
+
+.param behavioural_gain=0.70
+.model hold_switch sw vt=0.35 vh=0.01 ron=50 roff=1e9
+
+.subckt behavioural_sub_adc inp inn ph ckc
++ code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 vdd vss
+
+* track and hold
+sholdp inp holdp ph vss hold_switch
+sholdn inn holdn ph vss hold_switch
+cholp holdp vss 150f
+choln holdn vss 150f
+
+* slicers latched while the strobe is high
+bslice1 slice1 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.140))*400))
+slatch1 slice1 code1 ckc vss hold_switch
+clatch1 code1 vss 5f
+bslice2 slice2 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.120))*400))
+slatch2 slice2 code2 ckc vss hold_switch
+clatch2 code2 vss 5f
+bslice3 slice3 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.100))*400))
+slatch3 slice3 code3 ckc vss hold_switch
+clatch3 code3 vss 5f
+bslice4 slice4 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.080))*400))
+slatch4 slice4 code4 ckc vss hold_switch
+clatch4 code4 vss 5f
+bslice5 slice5 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.060))*400))
+slatch5 slice5 code5 ckc vss hold_switch
+clatch5 code5 vss 5f
+bslice6 slice6 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.040))*400))
+slatch6 slice6 code6 ckc vss hold_switch
+clatch6 code6 vss 5f
+bslice7 slice7 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.020))*400))
+slatch7 slice7 code7 ckc vss hold_switch
+clatch7 code7 vss 5f
+bslice8 slice8 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.000))*400))
+slatch8 slice8 code8 ckc vss hold_switch
+clatch8 code8 vss 5f
+bslice9 slice9 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.020))*400))
+slatch9 slice9 code9 ckc vss hold_switch
+clatch9 code9 vss 5f
+bslice10 slice10 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.040))*400))
+slatch10 slice10 code10 ckc vss hold_switch
+clatch10 code10 vss 5f
+bslice11 slice11 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.060))*400))
+slatch11 slice11 code11 ckc vss hold_switch
+clatch11 code11 vss 5f
+bslice12 slice12 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.080))*400))
+slatch12 slice12 code12 ckc vss hold_switch
+clatch12 code12 vss 5f
+bslice13 slice13 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.100))*400))
+slatch13 slice13 code13 ckc vss hold_switch
+clatch13 code13 vss 5f
+bslice14 slice14 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.120))*400))
+slatch14 slice14 code14 ckc vss hold_switch
+clatch14 code14 vss 5f
+bslice15 slice15 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.140))*400))
+slatch15 slice15 code15 ckc vss hold_switch
+clatch15 code15 vss 5f
+.ends behavioural_sub_adc
+
+.subckt rx_lane padp padn ph0 ph1 ph2 ph3 iref peak0 peak1
++ ofs0_0 ofs0_1 ofs0_2 ofs0_3 ofs0_4 ofs0_5 gain0_0 gain0_1 gain0_2 gain0_3 gain0_4 gain0_5 gain0_6
++ ofs1_0 ofs1_1 ofs1_2 ofs1_3 ofs1_4 ofs1_5 gain1_0 gain1_1 gain1_2 gain1_3 gain1_4 gain1_5 gain1_6
++ ofs2_0 ofs2_1 ofs2_2 ofs2_3 ofs2_4 ofs2_5 gain2_0 gain2_1 gain2_2 gain2_3 gain2_4 gain2_5 gain2_6
++ ofs3_0 ofs3_1 ofs3_2 ofs3_3 ofs3_4 ofs3_5 gain3_0 gain3_1 gain3_2 gain3_3 gain3_4 gain3_5 gain3_6
++ code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8
++ code0_9 code0_10 code0_11 code0_12 code0_13 code0_14 code0_15
++ code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8
++ code1_9 code1_10 code1_11 code1_12 code1_13 code1_14 code1_15
++ code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8
++ code2_9 code2_10 code2_11 code2_12 code2_13 code2_14 code2_15
++ code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8
++ code3_9 code3_10 code3_11 code3_12 code3_13 code3_14 code3_15
++ vdd vss
+
+* termination to a 0.45 V center tap
+rtermp padp center 50
+rtermn padn center 50
+vcenter center vss 0.45
+
+* front end: gain and one pole of 16 GHz
+bfrontp rawp vss v = 0.28 + behavioural_gain*(v(padp)-v(padn))/2
+bfrontn rawn vss v = 0.28 - behavioural_gain*(v(padp)-v(padn))/2
+rpolep rawp bufp 100
+rpolen rawn bufn 100
+cpolep bufp vss 100f
+cpolen bufn vss 100f
+
+* supply load of 10 mA at 0.7 V
+rsupply vdd vss 70
+riref iref vss 10k
+
+* slice 0, strobe 20 ps after the sampling edge
+bstrobe0 strobe0 vss v = v(vdd) - v(ph0)
+rstrobe0 strobe0 ckc0 1k
+cstrobe0 ckc0 vss 20f
+xadc0 bufp bufn ph0 ckc0
++ code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8 code0_9 code0_10 code0_11 code0_12 code0_13 code0_14 code0_15 vdd vss behavioural_sub_adc
+
+* slice 1, strobe 20 ps after the sampling edge
+bstrobe1 strobe1 vss v = v(vdd) - v(ph1)
+rstrobe1 strobe1 ckc1 1k
+cstrobe1 ckc1 vss 20f
+xadc1 bufp bufn ph1 ckc1
++ code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8 code1_9 code1_10 code1_11 code1_12 code1_13 code1_14 code1_15 vdd vss behavioural_sub_adc
+
+* slice 2, strobe 20 ps after the sampling edge
+bstrobe2 strobe2 vss v = v(vdd) - v(ph2)
+rstrobe2 strobe2 ckc2 1k
+cstrobe2 ckc2 vss 20f
+xadc2 bufp bufn ph2 ckc2
++ code2_1 code2_2 code2_3 code2_4 code2_5 code2_6 code2_7 code2_8 code2_9 code2_10 code2_11 code2_12 code2_13 code2_14 code2_15 vdd vss behavioural_sub_adc
+
+* slice 3, strobe 20 ps after the sampling edge
+bstrobe3 strobe3 vss v = v(vdd) - v(ph3)
+rstrobe3 strobe3 ckc3 1k
+cstrobe3 ckc3 vss 20f
+xadc3 bufp bufn ph3 ckc3
++ code3_1 code3_2 code3_3 code3_4 code3_5 code3_6 code3_7 code3_8 code3_9 code3_10 code3_11 code3_12 code3_13 code3_14 code3_15 vdd vss behavioural_sub_adc
+
+.ends rx_lane

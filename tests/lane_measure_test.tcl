@@ -1,0 +1,120 @@
+# Lane measurement tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lane_measure.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[catch {uplevel 1 [list expr $condition]} result]} {
+        set result 0
+        puts "error in $name"
+    }
+    if {$result} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name"
+    }
+}
+
+proc raises {script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        return [string match $pattern $message]
+    }
+    return 0
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lane_measure_test.[pid]]
+file mkdir $scratch
+
+# thermometer codes and slicers
+set ones [lrepeat 15 0.7]
+set zeros [lrepeat 15 0.0]
+check "code of all ones is 15" {[lane::thermometer_code $ones 0.35] == 15}
+check "code of all zeros is 0" {[lane::thermometer_code $zeros 0.35] == 0}
+set bubble [list 0.7 0.7 0.7 0.0 0.7 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0]
+check "bubble counts its ones" {[lane::thermometer_code $bubble 0.35] == 4}
+check "short code refused" {[raises {lane::thermometer_code {0.7 0.7} 0.35} "*15 comparator*"]}
+check "slicer edges" {[lane::decide 3] == 0 && [lane::decide 4] == 1 && [lane::decide 7] == 1
+    && [lane::decide 8] == 2 && [lane::decide 11] == 2 && [lane::decide 12] == 3 && [lane::decide 15] == 3}
+check "code 16 refused" {[raises {lane::decide 16} "*out of range*"]}
+
+# Gray bit errors: neighbours differ by one bit, 0 and 2 by two
+check "no error" {[lane::bit_errors {0 1 2 3} {0 1 2 3}] == 0}
+check "neighbour costs one bit" {[lane::bit_errors {1} {2}] == 1}
+check "0 against 3 costs one bit" {[lane::bit_errors {0} {3}] == 1}
+check "0 against 2 costs two bits" {[lane::bit_errors {0} {2}] == 2}
+check "2 against 0 costs two bits" {[lane::bit_errors {2} {0}] == 2}
+check "unequal lengths refused" {[raises {lane::bit_errors {0 1} {0}} "*sent symbols*"]}
+
+# latency: decisions lag the stream by 5 symbols
+set stream {}
+for {set i 0} {$i < 60} {incr i} {
+    lappend stream [expr {($i * 7 + $i / 3) % 4}]
+}
+set decided {}
+for {set n 10} {$n < 50} {incr n} {
+    lappend decided [list $n [lindex $stream [expr {$n - 5}]]]
+}
+check "latency found" {[lane::align $stream $decided 12] eq {5 0}}
+set wrong [lreplace $decided 3 3 [list [lindex $decided 3 0] [expr {([lindex $decided 3 1] + 2) % 4}]]]
+check "one wrong symbol counted" {[lindex [lane::align $stream $wrong 12] 1] == 2}
+check "decision beyond the stream refused" {[raises {lane::align $stream [list {100 0}] 1} "*no latency*"]}
+
+# eye openings, same samples in both orders
+set samples {{0 -0.125} {0 -0.120} {1 -0.050} {1 -0.040} {2 0.040} {2 0.052} {3 0.120} {3 0.125}}
+set openings [lane::eye_openings $samples]
+check "eye openings" {abs([lindex $openings 0] - 0.070) < 1e-9 && abs([lindex $openings 1] - 0.080) < 1e-9
+    && abs([lindex $openings 2] - 0.068) < 1e-9}
+check "eye openings in reverse order" {[lane::eye_openings [lreverse $samples]] eq $openings}
+check "smallest eye, both orders" {[lane::smallest {0.08 0.068}] == 0.068 && [lane::smallest {0.068 0.08}] == 0.068}
+check "missing level refused" {[raises {lane::eye_openings {{0 0.1} {1 0.2} {3 0.3}}} "*no sample*"]}
+check "bad symbol refused" {[raises {lane::eye_openings {{5 0.1}}} "*symbol*"]}
+check "closed eye is negative" {[lindex [lane::eye_openings {{0 0.01} {1 0.0} {2 0.1} {3 0.2}}] 0] < 0}
+
+# tables: interpolation, edges, peak to peak
+set table_path [file join $scratch table.txt]
+write_file $table_path "time v(a) v(b)\n0 0 1\n1e-12 0.7 0.5\n2e-12 0.7 0.0\n3e-12 0.0 -1\n4e-12 0.7 0.2\n"
+set table [lane::read_table $table_path {v(a) v(b)}]
+check "value between rows" {abs([lane::value_at $table v(a) 0.5e-12] - 0.35) < 1e-12}
+check "value on a row" {[lane::value_at $table v(b) 3e-12] == -1}
+check "time outside refused" {[raises {lane::value_at $table v(a) 5e-12} "*outside*"]}
+set edges [lane::rising_edges $table v(a) 0.35]
+check "rising edges only" {[llength $edges] == 2 && abs([lindex $edges 0] - 0.5e-12) < 1e-18
+    && abs([lindex $edges 1] - 3.5e-12) < 1e-18}
+check "peak to peak" {abs([lane::peak_to_peak $table v(b) 0 4e-12] - 2.0) < 1e-12}
+check "peak to peak in a window" {abs([lane::peak_to_peak $table v(b) 0.5e-12 2.5e-12] - 0.5) < 1e-12}
+
+# broken inputs fail
+check "missing table" {[raises {lane::read_table [file join $scratch none.txt] {}} "*no waveform table*"]}
+write_file [file join $scratch short.txt] "time v(a)\n0 0\n1e-12\n2e-12 0.7\n"
+check "short row" {[raises {lane::read_table [file join $scratch short.txt] {v(a)}} "*fields*"]}
+write_file [file join $scratch garbled.txt] "time v(a)\n0 0\n1e-12 nan\n2e-12 0.7\n"
+check "garbled value" {[raises {lane::read_table [file join $scratch garbled.txt] {v(a)}} "*holds*"]}
+check "missing column" {[raises {lane::read_table $table_path {v(c)}} "*column v(c) missing*"]}
+write_file [file join $scratch empty.txt] ""
+check "empty table" {[raises {lane::read_table [file join $scratch empty.txt] {}} "*no data*"]}
+
+# ngspice logs
+write_file [file join $scratch good.log] "ip_energy = 1.5e-12\nlane-run-complete\n"
+write_file [file join $scratch aborted.log] "doAnalyses: TRAN:  Timestep too small\nlane-run-complete\n"
+write_file [file join $scratch unfinished.log] "ip_energy = 1.5e-12\n"
+check "good log" {[lane::logged_value [lane::check_log [file join $scratch good.log]] ip_energy] == 1.5e-12}
+check "aborted log" {[raises {lane::check_log [file join $scratch aborted.log]} "*failed*"]}
+check "unfinished log" {[raises {lane::check_log [file join $scratch unfinished.log]} "*did not finish*"]}
+check "missing value" {[raises {lane::logged_value "x = 1" ip_energy} "*no value*"]}
+check "missing log" {[raises {lane::check_log [file join $scratch none.log]} "*no ngspice log*"]}
+
+file delete -force $scratch
+puts "lane measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
