@@ -19,6 +19,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
+# project tests, then the whole signoff run
+test: netlist
+	tclsh tests/run.tcl
+	signoff run $(CONFIG)
+
 # one bench at typical
 lane: netlist
 	signoff sim $(CONFIG) lane --corner tt

@@ -1,0 +1,96 @@
+# Bench plumbing
+
+namespace eval bench {
+    variable name bench
+    variable work {}
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc bench::fail {message} {
+    variable name
+    puts stderr "$name: $message"
+    exit 1
+}
+
+proc bench::require_env {variable_name} {
+    if {![info exists ::env($variable_name)] || $::env($variable_name) eq ""} {
+        fail "environment variable $variable_name is not set"
+    }
+    return $::env($variable_name)
+}
+
+# read the corner from signoff's environment and prepare the run folder
+proc bench::setup {bench_name} {
+    variable name
+    variable work
+    set name $bench_name
+    set settings [dict create]
+    foreach {key variable_name} {work SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+            corner SIGNOFF_CORNER vdd SIGNOFF_VDD} {
+        dict set settings $key [require_env $variable_name]
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $settings $key]]} {
+            fail "missing netlist or header [dict get $settings $key]"
+        }
+    }
+    set work [dict get $settings work]
+    file mkdir $work
+
+    # write the folder's ngspice start-up
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set handle [open [file join $work .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "osdi $pdk/asap7/models/osdi/bsimcmg.osdi"
+    close $handle
+    return $settings
+}
+
+# run one deck and return its checked log
+proc bench::run_ngspice {deck_name deck_text} {
+    variable name
+    variable work
+    set deck [file join $work $deck_name.sp]
+    set log [file join $work $deck_name.log]
+    set handle [open $deck w]
+    puts $handle $deck_text
+    close $handle
+    puts "$name: running $deck_name"
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b -o $log $deck 2>@1} result]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {$status} {
+        fail "ngspice failed on $deck_name: $result (log $log)"
+    }
+    if {[catch {lane::check_log $log} text]} {
+        fail $text
+    }
+    puts "$name: $deck_name done in [format %.0f $seconds] s"
+    return $text
+}
+
+proc bench::pwl_line {element node points} {
+    set text "$element $node 0 PWL("
+    set count 0
+    foreach {t v} $points {
+        if {$count % 6 == 0} {
+            append text "\n+ "
+        }
+        append text [format "%.4e %.5f " $t $v]
+        incr count
+    }
+    append text ")"
+    return $text
+}
+
+proc bench::includes {files} {
+    set text ""
+    foreach file $files {
+        if {![file readable $file]} {
+            fail "missing netlist or header $file"
+        }
+        append text ".include $file\n"
+    }
+    return $text
+}

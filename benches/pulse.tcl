@@ -1,0 +1,22 @@
+# Front-end pulse bench
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl
+        channel/stimulus.tcl channel/corners.tcl} {
+    source [file join $root $part]
+}
+
+set settings [bench::setup pulse]
+set result [pulse::run $settings [corners::pad_capacitance]]
+
+# every code, then the one the lane would use
+foreach code {0 1 2 3} {
+    set figures [dict get $result code$code]
+    puts [format "isi_sum_code%d = %.4f" $code [expr {[dict get $figures isi] / [dict get $figures cursor]}]]
+}
+set best [dict get $result code[dict get $result code]]
+puts "peaking_code = [dict get $result code]"
+puts [format "cursor_mv = %.2f" [expr {[dict get $best cursor] * 1e3}]]
+puts [format "isi_sum = %.4f" [expr {[dict get $best isi] / [dict get $best cursor]}]]
+puts [format "peak_mv = %.2f" [expr {[dict get $best peak] * 1e3}]]
+puts [format "clock_delay_ps = %.2f" [expr {[dict get $result ck_delay] * 1e12}]]

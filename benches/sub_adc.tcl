@@ -1,0 +1,138 @@
+# Sub-ADC transfer bench
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {benches/lane_measure.tcl benches/bench_common.tcl} {
+    source [file join $root $part]
+}
+
+set settings [bench::setup sub_adc]
+set vdd [dict get $settings vdd]
+
+# slow differential ramp, one sample every 500 ps
+set period 500e-12
+set samples 90
+set span 0.18
+set start 1e-9
+set stop [expr {$start + ($samples + 1) * $period}]
+
+set deck "sub-ADC transfer\n"
+append deck [bench::includes [list [dict get $settings header] [dict get $settings netlist] \
+    [file join $root spice rx_sub_adc.spice]]]
+set low [expr {0.28 - $span / 2.0}]
+set high [expr {0.28 + $span / 2.0}]
+append deck [format {
+* input ramp from the buffer's output impedance, 40 ohm a side
+vinp inp 0 PWL(0 %3$.4f %1$.4e %3$.4f %2$.4e %4$.4f)
+vinn inn 0 PWL(0 %4$.4f %1$.4e %4$.4f %2$.4e %3$.4f)
+} $start $stop $low $high]
+append deck {rinp inp tp 40
+rinn inn tn 40
+vsupply vdd 0 {vdd}
+
+* bias, clocks and sub-ADC at nominal trims
+iref 0 iref {20u/rfac}
+xbias iref ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm vdd 0 rx_bias
+cictle ictle 0 {2f*cfac}
+cibuf ibuf 0 {2f*cfac}
+vph phs 0 pulse(0 {vdd} 737.5p 25p 25p 225p 500p)
+rph phs ph 50
+xclock ph ck ckb ckc vdd 0 rx_clock_buffer
+cck ck 0 {8f*cfac*wire}
+cckb ckb 0 {8f*cfac*wire}
+cckc ckc 0 {8f*cfac*wire}
+xadc tp tn ck ckb ckc vcm ilad0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
++ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd 0 rx_sub_adc
+}
+set saves {v(xadc.holdp) v(xadc.holdn) v(ckc) v(ph)}
+foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    append deck "cflop$k c$k 0 {0.6f*cfac}\n"
+    lappend saves "v(c$k)"
+}
+append deck "\n.save [join $saves { }]\n"
+append deck [format ".tran 2p %.4e 0 2p\n" $stop]
+append deck ".control\nrun\nlinearize [join $saves { }]\nset wr_singlescale\nset wr_vecnames\n"
+append deck "wrdata transfer.txt [join $saves { }]\necho lane-run-complete\n.endc\n.end\n"
+
+bench::run_ngspice transfer $deck
+set columns {}
+foreach name $saves {
+    lappend columns [string tolower $name]
+}
+if {[catch {lane::read_table [file join [dict get $settings work] transfer.txt] $columns} table]} {
+    bench::fail $table
+}
+
+# held value and code at every strobe
+set strobes [lane::rising_edges $table v(ckc) [expr {$vdd / 2.0}]]
+set points {}
+set kick_diff 0.0
+set kick_common 0.0
+foreach strobe $strobes {
+    if {$strobe < $start || $strobe + 200e-12 > $stop} {
+        continue
+    }
+    set before [expr {$strobe - 2e-12}]
+    set after [expr {$strobe + 150e-12}]
+    set p0 [lane::value_at $table v(xadc.holdp) $before]
+    set n0 [lane::value_at $table v(xadc.holdn) $before]
+    set p1 [lane::value_at $table v(xadc.holdp) $after]
+    set n1 [lane::value_at $table v(xadc.holdn) $after]
+    set kick_diff [expr {max($kick_diff, abs(($p1 - $n1) - ($p0 - $n0)))}]
+    set kick_common [expr {max($kick_common, abs(($p1 + $n1) - ($p0 + $n0)) / 2.0)}]
+    set outputs {}
+    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend outputs [expr {[lane::value_at $table v(c$k) $after] > $vdd / 2.0}]
+    }
+    lappend points [list [expr {$p0 - $n0}] $outputs]
+}
+if {[llength $points] < 40} {
+    bench::fail "only [llength $points] strobes in the ramp"
+}
+
+# threshold of each comparator: midway between its last low and first high sample
+set points [lsort -real -index 0 $points]
+set thresholds {}
+foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    set last_low {}
+    set first_high {}
+    foreach point $points {
+        lassign $point value outputs
+        if {[lindex $outputs [expr {$k - 1}]]} {
+            if {$first_high eq {}} {
+                set first_high $value
+            }
+        } else {
+            set last_low $value
+        }
+    }
+    if {$last_low eq {} || $first_high eq {}} {
+        bench::fail "comparator $k never changed over the ramp"
+    }
+    lappend thresholds [expr {($last_low + $first_high) / 2.0}]
+}
+
+# straight line through the thresholds
+set sum_x 0.0
+set sum_y 0.0
+set sum_xx 0.0
+set sum_xy 0.0
+foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} threshold $thresholds {
+    set x [expr {$k - 8.0}]
+    set sum_x [expr {$sum_x + $x}]
+    set sum_y [expr {$sum_y + $threshold}]
+    set sum_xx [expr {$sum_xx + $x * $x}]
+    set sum_xy [expr {$sum_xy + $x * $threshold}]
+}
+set slope [expr {(15 * $sum_xy - $sum_x * $sum_y) / (15 * $sum_xx - $sum_x * $sum_x)}]
+set intercept [expr {($sum_y - $slope * $sum_x) / 15.0}]
+set worst 0.0
+foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} threshold $thresholds {
+    set worst [expr {max($worst, abs($threshold - $intercept - $slope * ($k - 8.0)))}]
+}
+
+puts "sub_adc: thresholds [join [lmap t $thresholds {format %.1f [expr {$t * 1e3}]}] { }] mV"
+puts [format "sub_adc_gain = %.4f" [expr {0.02 / $slope}]]
+puts [format "sub_adc_offset_mv = %.2f" [expr {$intercept * 1e3}]]
+puts [format "sub_adc_inl_mv = %.2f" [expr {$worst * 1e3}]]
+puts [format "kick_diff_mv = %.3f" [expr {$kick_diff * 1e3}]]
+puts [format "kick_common_mv = %.3f" [expr {$kick_common * 1e3}]]
