@@ -58,13 +58,17 @@ proc bench::run_ngspice {deck_name deck_text} {
     close $handle
     puts "$name: running $deck_name"
     set started [clock milliseconds]
+    set here [pwd]
+    cd $work
     set status [catch {exec ngspice -b -o $log $deck 2>@1} result]
+    cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {
         fail "ngspice failed on $deck_name: $result (log $log)"
     }
     if {[catch {lane::check_log $log} text]} {
-        fail $text
+        puts stderr $text
+        exit 1
     }
     puts "$name: $deck_name done in [format %.0f $seconds] s"
     return $text

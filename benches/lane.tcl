@@ -92,7 +92,7 @@ append deck [bench::includes [list [dict get $settings header] [dict get $settin
     [file join $root spice rx_sub_adc.spice] [dict get $options -lane] \
     [file join $root channel rx_channel.spice] [file join $root channel rx_package.spice] \
     [file join $root channel rx_aggressor.spice]]]
-append deck "\n* TIA, 2 x 50 ohm\nvtiap tiap 0 PWL($pwl_p)\nvtian tian 0 PWL($pwl_n)\n"
+append deck "\n* TIA, 2 x 50 ohm\nvtiap tiap 0 $pwl_p\nvtian tian 0 $pwl_n\n"
 append deck {rtiap tiap txp 50
 rtian tian txn 50
 
@@ -138,7 +138,7 @@ foreach adc {0 1 2 3} {
 }
 set window_start $startup
 set window_stop [expr {$startup + $symbols_judged * $ui}]
-append deck "\n.save [join $saves { }] i(vip)\n"
+append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
 append deck [format ".tran %.3e %.4e 0 2p\n" $record_step $stop]
 append deck ".control\nrun\n"
 append deck "let power = v(vdd_ip) * i(vip)\n"

@@ -47,19 +47,18 @@ write_file $cells ".subckt INVx2_ASAP7_75t_R VSS VDD A Y\nNM0 Y A VSS VSS nmos_r
 # variants of the behavioural lane
 set clean [read_file [file join $root tests cases behavioural_lane.spice]]
 set variants [dict create clean $clean]
-dict set variants half_gain [string map {".param behavioural_gain=0.70" ".param behavioural_gain=0.35"} $clean]
+dict set variants half_gain [string map {".param behavioural_gain=2.8" ".param behavioural_gain=1.4"} $clean]
 dict set variants swapped [string map {
-    "v = 0.28 + behavioural_gain*(v(padp)-v(padn))/2" "v = 0.28 + behavioural_gain*(v(padn)-v(padp))/2"
-    "v = 0.28 - behavioural_gain*(v(padp)-v(padn))/2" "v = 0.28 - behavioural_gain*(v(padn)-v(padp))/2"} $clean]
+    "v = v(padp)-v(padn)" "v = v(padn)-v(padp)"} $clean]
 set no_hold $clean
 for {set k 1} {$k <= 15} {incr k} {
-    set no_hold [string map [list "slatch$k slice$k code$k ckc vss hold_switch" \
+    set no_hold [string map [list "slatch$k slice$k code$k window vss hold_switch" \
         "blatch$k code$k vss v = v(slice$k) * (v(ckc) > 0.35 ? 1 : 0)"] $no_hold]
 }
 dict set variants no_hold $no_hold
 
 # the cursor of the behavioural lane through the channel, found from its pulse response
-set phase 0
+set phase 60
 
 proc run_lane {name lane_text} {
     global root scratch header cells phase
@@ -74,6 +73,8 @@ proc run_lane {name lane_text} {
     set ::env(SIGNOFF_NETLIST) $cells
     set ::env(SIGNOFF_CORNER) tt
     set ::env(SIGNOFF_VDD) 0.7
+    set ::env(SIGNOFF_CFAC) 1.0
+    set ::env(SIGNOFF_RFAC) 1.0
     puts "lane bench: running the $name lane"
     set status [catch {exec tclsh [file join $root benches lane.tcl] -lane $lane -peak 0 -phase $phase 2>@1} output]
     set figures [dict create status $status output $output]

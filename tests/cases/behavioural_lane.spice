@@ -3,7 +3,7 @@
 * Ideal front end, switches and slicers standing in for the transistor lane;
 * a test input only, never part of the IP.
 
-.param behavioural_gain=0.70
+.param behavioural_gain=2.8
 .model hold_switch sw vt=0.35 vh=0.01 ron=50 roff=1e9
 
 .subckt behavioural_sub_adc inp inn ph ckc
@@ -15,51 +15,52 @@ sholdn inn holdn ph vss hold_switch
 cholp holdp vss 150f
 choln holdn vss 150f
 
-* slicers latched while the strobe is high
+* slicers latched from the strobe until tracking starts again
+bwindow window vss v = (v(ckc) > 0.35 && v(ph) < 0.35) ? v(vdd) : 0
 bslice1 slice1 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.140))*400))
-slatch1 slice1 code1 ckc vss hold_switch
+slatch1 slice1 code1 window vss hold_switch
 clatch1 code1 vss 5f
 bslice2 slice2 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.120))*400))
-slatch2 slice2 code2 ckc vss hold_switch
+slatch2 slice2 code2 window vss hold_switch
 clatch2 code2 vss 5f
 bslice3 slice3 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.100))*400))
-slatch3 slice3 code3 ckc vss hold_switch
+slatch3 slice3 code3 window vss hold_switch
 clatch3 code3 vss 5f
 bslice4 slice4 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.080))*400))
-slatch4 slice4 code4 ckc vss hold_switch
+slatch4 slice4 code4 window vss hold_switch
 clatch4 code4 vss 5f
 bslice5 slice5 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.060))*400))
-slatch5 slice5 code5 ckc vss hold_switch
+slatch5 slice5 code5 window vss hold_switch
 clatch5 code5 vss 5f
 bslice6 slice6 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.040))*400))
-slatch6 slice6 code6 ckc vss hold_switch
+slatch6 slice6 code6 window vss hold_switch
 clatch6 code6 vss 5f
 bslice7 slice7 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(-0.020))*400))
-slatch7 slice7 code7 ckc vss hold_switch
+slatch7 slice7 code7 window vss hold_switch
 clatch7 code7 vss 5f
 bslice8 slice8 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.000))*400))
-slatch8 slice8 code8 ckc vss hold_switch
+slatch8 slice8 code8 window vss hold_switch
 clatch8 code8 vss 5f
 bslice9 slice9 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.020))*400))
-slatch9 slice9 code9 ckc vss hold_switch
+slatch9 slice9 code9 window vss hold_switch
 clatch9 code9 vss 5f
 bslice10 slice10 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.040))*400))
-slatch10 slice10 code10 ckc vss hold_switch
+slatch10 slice10 code10 window vss hold_switch
 clatch10 code10 vss 5f
 bslice11 slice11 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.060))*400))
-slatch11 slice11 code11 ckc vss hold_switch
+slatch11 slice11 code11 window vss hold_switch
 clatch11 code11 vss 5f
 bslice12 slice12 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.080))*400))
-slatch12 slice12 code12 ckc vss hold_switch
+slatch12 slice12 code12 window vss hold_switch
 clatch12 code12 vss 5f
 bslice13 slice13 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.100))*400))
-slatch13 slice13 code13 ckc vss hold_switch
+slatch13 slice13 code13 window vss hold_switch
 clatch13 code13 vss 5f
 bslice14 slice14 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.120))*400))
-slatch14 slice14 code14 ckc vss hold_switch
+slatch14 slice14 code14 window vss hold_switch
 clatch14 code14 vss 5f
 bslice15 slice15 vss v = v(vdd)*0.5*(1+tanh((v(holdp)-v(holdn)-(0.140))*400))
-slatch15 slice15 code15 ckc vss hold_switch
+slatch15 slice15 code15 window vss hold_switch
 clatch15 code15 vss 5f
 .ends behavioural_sub_adc
 
@@ -83,9 +84,13 @@ rtermp padp center 50
 rtermn padn center 50
 vcenter center vss 0.45
 
-* front end: gain and one pole of 16 GHz
-bfrontp rawp vss v = 0.28 + behavioural_gain*(v(padp)-v(padn))/2
-bfrontn rawn vss v = 0.28 - behavioural_gain*(v(padp)-v(padn))/2
+* front end: passive peaking of 7.5 dB at 4 GHz, gain, one pole of 16 GHz
+bdifference difference vss v = v(padp)-v(padn)
+rzero difference equalised 300
+czero difference equalised 354f
+rshunt equalised vss 100
+bfrontp rawp vss v = 0.28 + behavioural_gain*v(equalised)/2
+bfrontn rawn vss v = 0.28 - behavioural_gain*v(equalised)/2
 rpolep rawp bufp 100
 rpolen rawn bufn 100
 cpolep bufp vss 100f

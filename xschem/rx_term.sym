@@ -1,0 +1,27 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inp dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inn dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
+T {inp} -55 -25 0 0 0.2 0.2 {}
+T {inn} -55 -5 0 0 0.2 0.2 {}
+T {vdd} -55 15 0 0 0.2 0.2 {}
+T {vss} -55 35 0 0 0.2 0.2 {}
+T {@symname} 0 -55 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
