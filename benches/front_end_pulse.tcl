@@ -15,8 +15,8 @@ proc pulse::deck {settings pad_capacitance} {
     set vdd [dict get $settings vdd]
     set level [lindex [stimulus::pam4_levels] 3]
     set edge [expr {25e-12 / 0.6}]
-    set points [list 0 0 $start 0 [expr {$start + $edge}] $level \
-        [expr {$start + $ui}] $level [expr {$start + $ui + $edge}] 0 $stop 0]
+    set points [list 0 0 [expr {$start - $edge / 2.0}] 0 [expr {$start + $edge / 2.0}] $level \
+        [expr {$start + $ui - $edge / 2.0}] $level [expr {$start + $ui + $edge / 2.0}] 0 $stop 0]
     set positive {}
     set negative {}
     foreach {t v} $points {
@@ -103,7 +103,7 @@ proc pulse::measure {path} {
     set rows [dict get $table rows]
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
-    set baseline [lane::value_at $table hold [expr {$start - 10e-12}]]
+    set baseline [lane::value_at $table hold [expr {$start - 30e-12}]]
 
     # find the peak
     set peak_time $start
