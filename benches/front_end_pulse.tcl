@@ -72,6 +72,7 @@ cckb ckb 0 {8f*cfac*wire}
 cckc ckc 0 {8f*cfac*wire}
 
 .save v(xadc0.holdp) v(xadc0.holdn) v(ph) v(ck)
+.options klu
 .tran 2p STOP
 .control
 set wr_singlescale

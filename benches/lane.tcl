@@ -139,6 +139,8 @@ foreach adc {0 1 2 3} {
 set window_start $startup
 set window_stop [expr {$startup + $symbols_judged * $ui}]
 append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
+# KLU: device loading dominates and the default solver is several times slower here
+append deck ".options klu\n"
 append deck [format ".tran %.3e %.4e 0 2p\n" $record_step $stop]
 append deck ".control\nrun\n"
 append deck "let power = v(vdd_ip) * i(vip)\n"

@@ -49,6 +49,7 @@ foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
     lappend saves "v(c$k)"
 }
 append deck "\n.save [join $saves { }]\n"
+append deck ".options klu\n"
 append deck [format ".tran 2p %.4e 0 2p\n" $stop]
 append deck ".control\nrun\nlinearize [join $saves { }]\nset wr_singlescale\nset wr_vecnames\n"
 append deck "wrdata transfer.txt [join $saves { }]\necho lane-run-complete\n.endc\n.end\n"
