@@ -5,7 +5,7 @@ vvdd vdd 0 {vdd}
 vclk clksrc 0 dc 0 ac 0 pulse(0 {vdd} 200p 15p 15p 235p 500p)
 rclk clksrc clk 50
 
-* hold capacitors, tracking while clk is low
+* hold nodes, tracking while clk is low
 * Clock k rises at 200p + k*500p. Vin - Vref per cycle: +10, -10, +10 mV, 70 and 50 mV against 60 mV, +160 mV.
 vinp inpsrc 0 dc 0.285 pwl(0 0.285 550p 0.285 560p 0.275 1050p 0.275 1060p 0.285 1550p 0.285 1560p 0.315 2050p 0.315 2060p 0.305 2550p 0.305 2560p 0.36)
 vinn innsrc 0 dc 0.275 pwl(0 0.275 550p 0.275 560p 0.285 1050p 0.285 1060p 0.275 1550p 0.275 1560p 0.245 2050p 0.245 2060p 0.255 2550p 0.255 2560p 0.20)
@@ -13,16 +13,17 @@ vtrack track 0 dc 1 pulse(1 0 175p 1p 1p 290p 500p)
 sinp inpsrc inp track 0 hold
 sinn innsrc inn track 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=50 roff=1e13
-chp inp 0 {200f*cfac}
-chn inn 0 {200f*cfac}
+* one fifteenth of the sub-ADC's hold capacitor and wire, since fifteen comparators kick it together
+chp inp 0 {(5f*cfac + 6f*cfac*wire)/15}
+chn inn 0 {(5f*cfac + 6f*cfac*wire)/15}
 
-* reference taps
+* reference taps with the ladder's 500 fF tap capacitor
 vrefp refpsrc 0 dc 0.28 pwl(0 0.28 1550p 0.28 1560p 0.31 2550p 0.31 2560p 0.28)
 vrefn refnsrc 0 dc 0.28 pwl(0 0.28 1550p 0.28 1560p 0.25 2550p 0.25 2560p 0.28)
 rrefp refpsrc refp {100*rfac}
 rrefn refnsrc refn {100*rfac}
-cwp refp 0 {1f*cfac}
-cwn refn 0 {1f*cfac}
+cwp refp 0 {501f*cfac}
+cwn refn 0 {501f*cfac}
 
 * comparator and capture flop load
 * The zero-volt sources carry the AC probe for the input and reference capacitance.

@@ -44,12 +44,12 @@ C {lab_pin.sym} 520 330 0 1 {name=l26 lab=xn}
 C {lab_pin.sym} 520 270 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 520 300 0 1 {name=l28 lab=vdd}
 C {pfet.sym} 720 300 0 0 {name=M8 model=pmos_lvt nfin=32 nf=8 m=1}
-C {lab_pin.sym} 700 300 0 0 {name=l29 lab=refp}
+C {lab_pin.sym} 700 300 0 0 {name=l29 lab=refp_gate}
 C {lab_pin.sym} 740 330 0 1 {name=l30 lab=xp}
 C {lab_pin.sym} 740 270 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 740 300 0 1 {name=l32 lab=vdd}
 C {pfet.sym} 940 300 0 0 {name=M9 model=pmos_lvt nfin=32 nf=8 m=1}
-C {lab_pin.sym} 920 300 0 0 {name=l33 lab=refn}
+C {lab_pin.sym} 920 300 0 0 {name=l33 lab=refn_gate}
 C {lab_pin.sym} 960 330 0 1 {name=l34 lab=xn}
 C {lab_pin.sym} 960 270 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 960 300 0 1 {name=l36 lab=vdd}
@@ -66,12 +66,12 @@ C {lab_pin.sym} 300 630 0 1 {name=l42 lab=dummy}
 C {lab_pin.sym} 300 570 0 1 {name=l43 lab=dummy}
 C {lab_pin.sym} 300 600 0 1 {name=l44 lab=vdd}
 C {pfet.sym} 500 600 0 0 {name=M12 model=pmos_lvt nfin=32 nf=7 m=1}
-C {lab_pin.sym} 480 600 0 0 {name=l45 lab=refp}
+C {lab_pin.sym} 480 600 0 0 {name=l45 lab=refp_gate}
 C {lab_pin.sym} 520 630 0 1 {name=l46 lab=dummy}
 C {lab_pin.sym} 520 570 0 1 {name=l47 lab=dummy}
 C {lab_pin.sym} 520 600 0 1 {name=l48 lab=vdd}
 C {pfet.sym} 720 600 0 0 {name=M13 model=pmos_lvt nfin=32 nf=7 m=1}
-C {lab_pin.sym} 700 600 0 0 {name=l49 lab=refn}
+C {lab_pin.sym} 700 600 0 0 {name=l49 lab=refn_gate}
 C {lab_pin.sym} 740 630 0 1 {name=l50 lab=dummy}
 C {lab_pin.sym} 740 570 0 1 {name=l51 lab=dummy}
 C {lab_pin.sym} 740 600 0 1 {name=l52 lab=vdd}
@@ -204,12 +204,26 @@ C {lab_pin.sym} 1500 1830 0 0 {name=l142 lab=vss}
 C {capa.sym} 1620 1800 0 0 {name=C14 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1620 1770 0 0 {name=l143 lab=outn}
 C {lab_pin.sym} 1620 1830 0 0 {name=l144 lab=vss}
-C {capa.sym} 1740 1800 0 0 {name=C15 value="\{0.15f*cfac\}" m=1}
+C {capa.sym} 1740 1800 0 0 {name=C15 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1740 1770 0 0 {name=l145 lab=refp}
 C {lab_pin.sym} 1740 1830 0 0 {name=l146 lab=vss}
-C {capa.sym} 1860 1800 0 0 {name=C16 value="\{0.15f*cfac\}" m=1}
+C {capa.sym} 1860 1800 0 0 {name=C16 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1860 1770 0 0 {name=l147 lab=refn}
 C {lab_pin.sym} 1860 1830 0 0 {name=l148 lab=vss}
+T {reference isolation} 1200 170 0 0 0.4 0.4 {}
+T {10 kohm with the 18 fF reference gate holds each reference input for the 40 ps decision, as the T/H holds the signal input, so the strobe kicks both pairs alike. With the tap's 500 fF alone the signal pair alone dipped 70 mV and the sub-ADC gain was 2.1} 1200 200 0 0 0.25 0.25 {}
+C {res.sym} 1300 320 0 0 {name=R1 value="\{10k*rfac\}" m=1}
+C {lab_pin.sym} 1300 290 0 0 {name=l201 lab=refp}
+C {lab_pin.sym} 1300 350 0 0 {name=l202 lab=refp_gate}
+C {res.sym} 1420 320 0 0 {name=R2 value="\{10k*rfac\}" m=1}
+C {lab_pin.sym} 1420 290 0 0 {name=l203 lab=refn}
+C {lab_pin.sym} 1420 350 0 0 {name=l204 lab=refn_gate}
+C {capa.sym} 1980 1800 0 0 {name=C17 value="\{0.15f*cfac*wire\}" m=1}
+C {lab_pin.sym} 1980 1770 0 0 {name=l205 lab=refp_gate}
+C {lab_pin.sym} 1980 1830 0 0 {name=l206 lab=vss}
+C {capa.sym} 2100 1800 0 0 {name=C18 value="\{0.15f*cfac*wire\}" m=1}
+C {lab_pin.sym} 2100 1770 0 0 {name=l207 lab=refn_gate}
+C {lab_pin.sym} 2100 1830 0 0 {name=l208 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=refp}
