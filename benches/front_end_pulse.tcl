@@ -106,40 +106,56 @@ proc pulse::measure {path} {
     set last [lindex $rows end 0]
     set baseline [lane::value_at $table hold [expr {$start - 30e-12}]]
 
-    # find the peak
+    # find the peak, which must outweigh the deepest dip
     set peak_time $start
     set peak_value {}
+    set dip 0.0
     foreach row $rows {
         set v [expr {[lindex $row 1] - $baseline}]
         if {$peak_value eq {} || $v > $peak_value} {
             set peak_value $v
             set peak_time [lindex $row 0]
         }
+        set dip [expr {min($dip, $v)}]
     }
-    if {$peak_value <= 0} {
+    if {$peak_value <= 0 || -$dip > $peak_value} {
         error "pulse: no positive response in $path"
     }
 
-    # search the phase around it
+    # search the phase around it for the widest outer eye that still holds 10 ps either side
     set best {}
     for {set offset -60e-12} {$offset <= 60e-12} {set offset [expr {$offset + 5e-12}]} {
         set t0 [expr {$peak_time + $offset}]
-        set h0 [expr {[lane::value_at $table hold $t0] - $baseline}]
-        set isi 0.0
-        foreach k {-2 -1 1 2 3 4 5 6 7 8 9 10} {
-            set t [expr {$t0 + $k * $ui}]
-            if {$t < $first || $t > $last} {
-                continue
+        set worst {}
+        foreach skew {-10e-12 0 10e-12} {
+            set figures [cursor_and_isi $table $baseline [expr {$t0 + $skew}] $first $last]
+            set opening [expr {$ratio * [lindex $figures 0] - 2.0 * [lindex $figures 1]}]
+            if {$worst eq {} || $opening < $worst} {
+                set worst $opening
             }
-            set isi [expr {$isi + abs([lane::value_at $table hold $t] - $baseline)}]
         }
-        set opening [expr {$ratio * $h0 - 2.0 * $isi}]
-        if {$best eq {} || $opening > [dict get $best opening]} {
-            set best [dict create opening $opening cursor $h0 isi $isi \
+        lassign [cursor_and_isi $table $baseline $t0 $first $last] h0 isi
+        if {$best eq {} || $worst > [dict get $best opening]} {
+            set best [dict create opening $worst cursor $h0 isi $isi \
                 time [expr {$t0 - $start}] peak [expr {$h0 + $isi}]]
         }
     }
     return $best
+}
+
+# cursor and summed residual ISI at one sampling time
+proc pulse::cursor_and_isi {table baseline t0 first last} {
+    variable ui
+    set h0 [expr {[lane::value_at $table hold $t0] - $baseline}]
+    set isi 0.0
+    foreach k {-2 -1 1 2 3 4 5 6 7 8 9 10} {
+        set t [expr {$t0 + $k * $ui}]
+        if {$t < $first || $t > $last} {
+            continue
+        }
+        set isi [expr {$isi + abs([lane::value_at $table hold $t] - $baseline)}]
+    }
+    return [list $h0 $isi]
 }
 
 # all four peaking codes; the best code has the widest outer eye

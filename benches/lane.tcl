@@ -243,6 +243,14 @@ foreach pair $held {
     lappend samples [list [lindex $stream [expr {[lindex $pair 0] + $stream_offset - $lag}]] [lindex $pair 1]]
 }
 set openings [lane::eye_openings $samples]
+
+# keep timing and held values for the eye plot
+set handle [open [file join $work held.txt] w]
+puts $handle "# sample_base [format %.6e $sample_base] ui $ui window_start $window_start window_stop $window_stop"
+foreach pair $held sample $samples {
+    puts $handle [format "%.6e %.6e %d" [expr {$sample_base + [lindex $pair 0] * $ui}] [lindex $pair 1] [lindex $sample 0]]
+}
+close $handle
 set bit_count [expr {2 * [llength $decided]}]
 
 # figures

@@ -263,3 +263,56 @@ proc lane::logged_value {text name} {
     }
     return $value
 }
+
+# threshold of each comparator from {held_value outputs} points:
+# midway between its highest low sample and its lowest high sample
+proc lane::thresholds {points count} {
+    set thresholds {}
+    for {set k 0} {$k < $count} {incr k} {
+        set highest_low {}
+        set lowest_high {}
+        foreach point $points {
+            lassign $point value outputs
+            if {[llength $outputs] != $count} {
+                error "lane: a point has [llength $outputs] outputs, not $count"
+            }
+            if {[lindex $outputs $k]} {
+                if {$lowest_high eq {} || $value < $lowest_high} {
+                    set lowest_high $value
+                }
+            } elseif {$highest_low eq {} || $value > $highest_low} {
+                set highest_low $value
+            }
+        }
+        if {$highest_low eq {} || $lowest_high eq {}} {
+            error "lane: comparator [expr {$k + 1}] never changed"
+        }
+        lappend thresholds [expr {($highest_low + $lowest_high) / 2.0}]
+    }
+    return $thresholds
+}
+
+# least-squares line through y against x: slope, intercept and largest residual
+proc lane::line_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        error "lane: a line needs two or more equal-length lists"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set slope [expr {($n * $sum_xy - $sum_x * $sum_y) / ($n * $sum_xx - $sum_x * $sum_x)}]
+    set intercept [expr {($sum_y - $slope * $sum_x) / $n}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - $intercept - $slope * $x))}]
+    }
+    return [list $slope $intercept $worst]
+}

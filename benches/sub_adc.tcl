@@ -90,46 +90,11 @@ if {[llength $points] < 40} {
     bench::fail "only [llength $points] strobes in the ramp"
 }
 
-# threshold of each comparator: midway between its last low and first high sample
-set points [lsort -real -index 0 $points]
-set thresholds {}
-foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    set last_low {}
-    set first_high {}
-    foreach point $points {
-        lassign $point value outputs
-        if {[lindex $outputs [expr {$k - 1}]]} {
-            if {$first_high eq {}} {
-                set first_high $value
-            }
-        } else {
-            set last_low $value
-        }
-    }
-    if {$last_low eq {} || $first_high eq {}} {
-        bench::fail "comparator $k never changed over the ramp"
-    }
-    lappend thresholds [expr {($last_low + $first_high) / 2.0}]
+# thresholds and the straight line through them
+if {[catch {lane::thresholds $points 15} thresholds]} {
+    bench::fail $thresholds
 }
-
-# straight line through the thresholds
-set sum_x 0.0
-set sum_y 0.0
-set sum_xx 0.0
-set sum_xy 0.0
-foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} threshold $thresholds {
-    set x [expr {$k - 8.0}]
-    set sum_x [expr {$sum_x + $x}]
-    set sum_y [expr {$sum_y + $threshold}]
-    set sum_xx [expr {$sum_xx + $x * $x}]
-    set sum_xy [expr {$sum_xy + $x * $threshold}]
-}
-set slope [expr {(15 * $sum_xy - $sum_x * $sum_y) / (15 * $sum_xx - $sum_x * $sum_x)}]
-set intercept [expr {($sum_y - $slope * $sum_x) / 15.0}]
-set worst 0.0
-foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} threshold $thresholds {
-    set worst [expr {max($worst, abs($threshold - $intercept - $slope * ($k - 8.0)))}]
-}
+lassign [lane::line_fit {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7} $thresholds] slope intercept worst
 
 puts "sub_adc: thresholds [join [lmap t $thresholds {format %.1f [expr {$t * 1e3}]}] { }] mV"
 puts [format "sub_adc_gain = %.4f" [expr {0.02 / $slope}]]

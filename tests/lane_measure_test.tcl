@@ -115,6 +115,30 @@ check "unfinished log" {[raises {lane::check_log [file join $scratch unfinished.
 check "missing value" {[raises {lane::logged_value "x = 1" ip_energy} "*no value*"]}
 check "missing log" {[raises {lane::check_log [file join $scratch none.log]} "*no ngspice log*"]}
 
+
+# comparator thresholds from a ramp: two comparators at -10 and +30 mV
+set ramp {}
+for {set mv -40} {$mv <= 40} {incr mv 4} {
+    lappend ramp [list [expr {$mv * 1e-3}] [list [expr {$mv > -10}] [expr {$mv > 30}]]]
+}
+set found [lane::thresholds $ramp 2]
+check "thresholds from a ramp" {abs([lindex $found 0] + 0.010) < 2.1e-3 && abs([lindex $found 1] - 0.030) < 2.1e-3}
+check "thresholds in either order" {[lane::thresholds [lreverse $ramp] 2] eq $found}
+check "stuck comparator refused" {[raises {lane::thresholds {{0.0 {0 0}} {0.1 {1 0}}} 2} "*comparator 2 never changed*"]}
+check "short output list refused" {[raises {lane::thresholds {{0.0 {0}}} 2} "*outputs*"]}
+
+# straight line: thresholds of 20 mV a step and 5 mV of offset
+set xs {-7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7}
+set ys [lmap x $xs {expr {0.005 + 0.020 * $x}}]
+lassign [lane::line_fit $xs $ys] slope intercept worst
+check "line slope" {abs($slope - 0.020) < 1e-12}
+check "line intercept" {abs($intercept - 0.005) < 1e-12}
+check "line residual" {$worst < 1e-12}
+set bent [lreplace $ys 14 14 [expr {[lindex $ys 14] + 0.004}]]
+check "bent line shows its residual" {[lindex [lane::line_fit $xs $bent] 2] > 0.003}
+check "negative slope kept" {[lindex [lane::line_fit $xs [lreverse $ys]] 0] < 0}
+check "one point refused" {[raises {lane::line_fit {1} {2}} "*two or more*"]}
+
 file delete -force $scratch
 puts "lane measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

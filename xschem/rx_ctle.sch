@@ -34,47 +34,47 @@ T {M1, M2: slvt, 360 fins in weak inversion, so the tails keep 0.19 V at ss_cold
 C {res.sym} 150 -80 0 0 {name=R3 value="\{1.1k*rfac\}" m=1}
 C {lab_pin.sym} 150 -110 0 0 {name=l22 lab=sp}
 C {lab_pin.sym} 150 -50 0 0 {name=l23 lab=sn}
-C {capa.sym} 230 -80 0 0 {name=C1 value="\{90f*cfac\}" m=1}
+C {capa.sym} 230 -80 0 0 {name=C1 value="\{30f*cfac\}" m=1}
 C {lab_pin.sym} 230 -110 0 0 {name=l24 lab=sp}
 C {lab_pin.sym} 230 -50 0 0 {name=l25 lab=sn}
 T {R3: DC gain -4.4 dB, gain within 4 % over +-250 mV} 100 -20 0 0 0.25 0.25 {}
-T {C1: sets the lowest peaking code, 7 dB at tt} 100 0 0 0 0.25 0.25 {}
-C {capa.sym} 600 -200 0 0 {name=C2 value="\{70f*cfac\}" m=1}
+T {C1: sets the lowest peaking code, slightly under-equalised at tt} 100 0 0 0 0.25 0.25 {}
+C {capa.sym} 600 -200 0 0 {name=C2 value="\{30f*cfac\}" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l26 lab=sp}
 C {lab_pin.sym} 600 -170 0 0 {name=l27 lab=a0}
 C {res.sym} 660 -200 0 0 {name=R4 value="\{50k*rfac\}" m=1}
 C {lab_pin.sym} 660 -230 0 0 {name=l28 lab=sp}
 C {lab_pin.sym} 660 -170 0 0 {name=l29 lab=a0}
-C {nfet.sym} 620 -100 0 0 {name=M6 model=nmos_lvt nfin=4 nf=12 m=1}
+C {nfet.sym} 620 -100 0 0 {name=M6 model=nmos_lvt nfin=4 nf=6 m=1}
 C {lab_pin.sym} 640 -130 0 1 {name=l30 lab=a0}
 C {lab_pin.sym} 600 -100 0 0 {name=l31 lab=peak0}
 C {lab_pin.sym} 640 -70 0 1 {name=l32 lab=b0}
 C {lab_pin.sym} 640 -100 0 1 {name=l33 lab=vss}
-C {capa.sym} 600 0 0 0 {name=C3 value="\{70f*cfac\}" m=1}
+C {capa.sym} 600 0 0 0 {name=C3 value="\{30f*cfac\}" m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l34 lab=b0}
 C {lab_pin.sym} 600 30 0 0 {name=l35 lab=sn}
 C {res.sym} 660 0 0 0 {name=R5 value="\{50k*rfac\}" m=1}
 C {lab_pin.sym} 660 -30 0 0 {name=l36 lab=b0}
 C {lab_pin.sym} 660 30 0 0 {name=l37 lab=sn}
-C {capa.sym} 900 -200 0 0 {name=C4 value="\{150f*cfac\}" m=1}
+C {capa.sym} 900 -200 0 0 {name=C4 value="\{60f*cfac\}" m=1}
 C {lab_pin.sym} 900 -230 0 0 {name=l38 lab=sp}
 C {lab_pin.sym} 900 -170 0 0 {name=l39 lab=a1}
 C {res.sym} 960 -200 0 0 {name=R6 value="\{50k*rfac\}" m=1}
 C {lab_pin.sym} 960 -230 0 0 {name=l40 lab=sp}
 C {lab_pin.sym} 960 -170 0 0 {name=l41 lab=a1}
-C {nfet.sym} 920 -100 0 0 {name=M7 model=nmos_lvt nfin=4 nf=24 m=1}
+C {nfet.sym} 920 -100 0 0 {name=M7 model=nmos_lvt nfin=4 nf=12 m=1}
 C {lab_pin.sym} 940 -130 0 1 {name=l42 lab=a1}
 C {lab_pin.sym} 900 -100 0 0 {name=l43 lab=peak1}
 C {lab_pin.sym} 940 -70 0 1 {name=l44 lab=b1}
 C {lab_pin.sym} 940 -100 0 1 {name=l45 lab=vss}
-C {capa.sym} 900 0 0 0 {name=C5 value="\{150f*cfac\}" m=1}
+C {capa.sym} 900 0 0 0 {name=C5 value="\{60f*cfac\}" m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l46 lab=b1}
 C {lab_pin.sym} 900 30 0 0 {name=l47 lab=sn}
 C {res.sym} 960 0 0 0 {name=R7 value="\{50k*rfac\}" m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l48 lab=b1}
 C {lab_pin.sym} 960 30 0 0 {name=l49 lab=sn}
-T {C2..C5: series pairs add 35 fF (peak0) and 75 fF (peak1) across the sources} 580 60 0 0 0.25 0.25 {}
-T {M6, M7: lvt, 48 and 96 fins, twice that gains under 0.2 dB of peaking} 580 80 0 0 0.25 0.25 {}
+T {C2..C5: series pairs add 15 fF (peak0) and 30 fF (peak1), so the codes step 30, 45, 60, 75 fF} 580 60 0 0 0.25 0.25 {}
+T {M6, M7: lvt, 24 and 48 fins, well below the 2.4 kohm of 15 fF at 4 GHz} 580 80 0 0 0.25 0.25 {}
 T {R4..R7: hold the switch nodes at the source voltage, 100 kohm across R3 costs 1 %} 580 100 0 0 0.25 0.25 {}
 C {nfet.sym} -20 100 0 0 {name=M3 model=nmos_lvt nfin=4 nf=120 m=1}
 C {lab_pin.sym} 0 70 0 1 {name=l50 lab=sp}
