@@ -1,27 +1,11 @@
 # Lane bench tests on the behavioural lane
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set scratch [file join /tmp lane_bench_test.[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[catch {uplevel 1 [list expr $condition]} result]} {
-        puts "error in $name: $result"
-        set result 0
-    }
-    if {$result} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -128,5 +112,4 @@ check "missing netlist fails" {[dict get $missing_run status] != 0
     && [string match "*missing netlist*" [dict get $missing_run output]]}
 
 file delete -force $scratch
-puts "lane bench: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish "lane bench"

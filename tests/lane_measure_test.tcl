@@ -1,32 +1,10 @@
 # Lane measurement tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
 source [file join $root benches lane_measure.tcl]
 
-set passed 0
-set failed 0
 
-proc check {name condition} {
-    global passed failed
-    if {[catch {uplevel 1 [list expr $condition]} result]} {
-        set result 0
-        puts "error in $name"
-    }
-    if {$result} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-proc raises {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
 
 proc write_file {path text} {
     set handle [open $path w]
@@ -140,5 +118,4 @@ check "negative slope kept" {[lindex [lane::line_fit $xs [lreverse $ys]] 0] < 0}
 check "one point refused" {[raises {lane::line_fit {1} {2}} "*two or more*"]}
 
 file delete -force $scratch
-puts "lane measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish "lane measure"

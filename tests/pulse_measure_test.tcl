@@ -1,34 +1,12 @@
 # Pulse measurement tests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
 foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl channel/stimulus.tcl} {
     source [file join $root $part]
 }
 
-set passed 0
-set failed 0
 
-proc check {name condition} {
-    global passed failed
-    if {[catch {uplevel 1 [list expr $condition]} result]} {
-        puts "error in $name: $result"
-        set result 0
-    }
-    if {$result} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
-
-proc raises {script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        return [string match $pattern $message]
-    }
-    return 0
-}
 
 set scratch [file join /tmp pulse_measure_test.[pid]]
 file mkdir $scratch
@@ -74,5 +52,4 @@ close $handle
 check "garbled pulse refused" {[raises {pulse::measure [file join $scratch garbled.txt]} "*holds*"]}
 
 file delete -force $scratch
-puts "pulse measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish "pulse measure"
