@@ -19,17 +19,17 @@ A second reading of the plan added SR-1 to SR-3.
      - A NAND SR latch after a PMOS-input StrongARM goes to Q = QB = 1 in reset, so a capture tens of picoseconds late reads code 15.
      - high
      - NOR SR latch, which holds the decision through reset.
-     - ``comparator`` bench (``hold_ok``), and the lane decided with the capture moved by -150 ps and +150 ps (``errors_capture_early``, ``errors_capture_late``).
+     - Row ``comparator_hold`` (``comparator`` bench at every corner), and the lane decided with the capture moved by -150 ps and +150 ps (``errors_capture_early``, ``errors_capture_late``).
    * - DR-2
      - The comparators' input channels form at the strobe and draw charge from the floating hold node, shrinking the held sample and shifting its common mode.
      - high
      - Hold capacitance large against the switched charge, so the held value moves by 2 mV or less. The ladder span follows the simulated sub-ADC transfer.
-     - ``sub_adc`` bench (sub-ADC gain and largest kickback on the hold node). The trim rows at the T/H output are not covered yet.
+     - Row ``hold_kick`` (``sub_adc`` bench at tt, which also prints the sub-ADC gain from its transfer) and row ``comparator_threshold``. The held value still moves by more than 2 mV, so ``hold_kick`` is listed as unmet. The trim rows at the T/H output are not covered yet.
    * - DR-3
      - Residual ISI of 0.3 with outer levels at 120 mV closes the raw eye at the T/H output to about 3 mV.
      - high
      - The analog chain does most of the equalisation, Σ\|h_k/h0\| at most 0.12, outer levels at 125 mV, four CTLE peaking settings.
-     - ``pulse`` bench (Σ\|h_k/h0\| and peak excursion) and the ``eye_th`` row from the lane.
+     - Rows ``pulse_isi`` and ``pulse_peak`` (``pulse`` bench at every corner) and the ``eye_th`` row from the lane.
    * - DR-4
      - The peak-distortion budget closed at 19.95 mV at typical and falls to 15 to 19 mV when hot.
      - high

@@ -1,6 +1,6 @@
 # Lane eye plot
 
-# Writes doc/plots/lane_eye_<corner>.png from a lane run folder (lane.txt and held.txt),
+# Writes doc/plots/lane_eye_<corner>.png, over the first 80 UI after start-up, from a lane run folder (lane.txt and held.txt),
 # e.g. tclsh doc/plots/lane_eye.tcl build/signoff/seaglass_rx.sim.lane/spec/lane/tt tt
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches lane_measure.tcl]
@@ -29,16 +29,16 @@ set column_n [dict get [dict get $table index] v(xlane.bufn)]
 set previous -1
 foreach row [dict get $table rows] {
     set t [lindex $row 0]
-    if {$t < $start || $t > $stop} {
+    if {$t < $start || $t > $start + 80 * $ui} {
         continue
     }
-    set phase [expr {fmod($t - $base + 1.5 * $ui, 2.0 * $ui)}]
-    set trace [expr {int(floor(($t - $base + 1.5 * $ui) / (2.0 * $ui)))}]
+    set phase [expr {fmod($t - $base + $ui, 2.0 * $ui)}]
+    set trace [expr {int(floor(($t - $base + $ui) / (2.0 * $ui)))}]
     if {$trace != $previous} {
         puts $out ""
         set previous $trace
     }
-    puts $out [format "%.2f %.2f" [expr {($phase - 1.5 * $ui) * 1e12}] \
+    puts $out [format "%.1f %.1f" [expr {($phase - $ui) * 1e12}] \
         [expr {([lindex $row $column_p] - [lindex $row $column_n]) * 1e3}]]
 }
 close $out
@@ -52,14 +52,14 @@ foreach {t value symbol} $held {
 close $out
 
 set png [file join $root doc plots lane_eye_$corner.png]
-set script [format {set terminal pngcairo size 640,420 font ",10"
+set script [format {set terminal pngcairo size 560,380 font ",9"
 set output "%s"
 set title "Lane at %s: buffer output over two UI, held values at the strobe (schematic)"
 set xlabel "time from sampling edge (ps)"
 set ylabel "differential (mV)"
 set grid
 unset key
-plot "%s" using 1:2 with lines lc rgb "#4060a0" lw 0.5, "%s" using 1:2 with points pt 7 ps 0.5 lc rgb "#c03020"
+plot "%s" using 1:2 with lines lc rgb "#4060a0" lw 0.4, "%s" using 1:2 with points pt 7 ps 0.5 lc rgb "#c03020"
 } $png $corner $traces $points]
 set handle [open [file join $folder eye.gp] w]
 puts $handle $script
