@@ -47,8 +47,8 @@ proc bench::setup {bench_name} {
     return $settings
 }
 
-# run one deck and return its checked log
-proc bench::run_ngspice {deck_name deck_text} {
+# run one deck; return 1 and its checked log, or 0 and the reason
+proc bench::try_ngspice {deck_name deck_text} {
     variable name
     variable work
     set deck [file join $work $deck_name.sp]
@@ -64,13 +64,22 @@ proc bench::run_ngspice {deck_name deck_text} {
     cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {
-        fail "ngspice failed on $deck_name: $result (log $log)"
+        return [list 0 "ngspice failed on $deck_name: $result (log $log)"]
     }
     if {[catch {lane::check_log $log} text]} {
+        return [list 0 $text]
+    }
+    puts "$name: $deck_name done in [format %.0f $seconds] s"
+    return [list 1 $text]
+}
+
+# run one deck and return its checked log, ending the bench on any failure
+proc bench::run_ngspice {deck_name deck_text} {
+    lassign [try_ngspice $deck_name $deck_text] ok text
+    if {!$ok} {
         puts stderr $text
         exit 1
     }
-    puts "$name: $deck_name done in [format %.0f $seconds] s"
     return $text
 }
 

@@ -26,6 +26,15 @@ Nlad2b lad2mid lad2pin 0 0 nmos_lvt l=20n nfin=10 nf=1 m=1
 Nlad3a lad3pin lad3pin lad3mid 0 nmos_lvt l=20n nfin=10 nf=1 m=1
 Nlad3b lad3mid lad3pin 0 0 nmos_lvt l=20n nfin=10 nf=1 m=1
 
+* ramp a second copy's rail to check start-up
+vramp ramp 0 dc 0
+eramp vddramp 0 ramp 0 {vdd}
+iramp 0 irefstart {20u/rfac}
+xbiasstart irefstart ictlestart ibufstart ilad0start ilad1start ilad2start ilad3start vcmstart vddramp 0 rx_bias
+vmeterstart ictlestart startpin 0
+Nstart1 startpin startpin startmid 0 nmos_lvt l=20n nfin=10 nf=1 m=1
+Nstart2 startmid startpin 0 0 nmos_lvt l=20n nfin=10 nf=1 m=1
+
 * bias a real buffer from ibuf
 vinputcm incm 0 0.5
 xbuffer incm incm outp outn bufpin vdd 0 rx_cml_buffer
@@ -52,6 +61,12 @@ print ilad3_ua
 print bias_own_ua
 print vcm
 print vcm_error_mv
+
+* sweep the copy's rail up from zero, each step starting from the last
+echo "bias: start-up ramp"
+dc vramp 0 1 0.01
+let ictle_startup_ua = i(vmeterstart)[length(i(vmeterstart)) - 1] * 1e6
+print ictle_startup_ua
 
 * compare under 30 mVpp of rail ripple
 echo "bias: rail ripple"

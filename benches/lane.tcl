@@ -141,7 +141,7 @@ set window_stop [expr {$startup + $symbols_judged * $ui}]
 append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
 # KLU: device loading dominates and the default solver is several times slower here
 append deck ".options klu\n"
-append deck [format ".tran %.3e %.4e 0 2p\n" $record_step $stop]
+append deck [format ".tran %.3e %.4e 0 MAXSTEP\n" $record_step $stop]
 append deck ".control\nrun\n"
 append deck "let power = v(vdd_ip) * i(vip)\n"
 append deck [format "meas tran ip_energy integ power from=%.4e to=%.4e\n" $window_start $window_stop]
@@ -154,8 +154,18 @@ append deck "echo lane-run-complete\n.endc\n.end\n"
 set deck [string map [list PAD [format %.4e $pad_capacitance] \
     MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
 
+# Steps of up to 3 ps cut the run by a third, but Newton can stall on them in the first
+# tens of picoseconds; rerun with 2 ps steps when that happens.
 set started [clock milliseconds]
-set log [bench::run_ngspice lane $deck]
+lassign [bench::try_ngspice lane [string map {MAXSTEP 3p} $deck]] ok log
+if {!$ok} {
+    if {![string match "*Timestep too small*" $log]} {
+        puts stderr $log
+        exit 1
+    }
+    puts "lane: time step too small with 3 ps steps, running again with 2 ps"
+    set log [bench::run_ngspice lane [string map {MAXSTEP 2p} $deck]]
+}
 set cpu_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set energy [lane::logged_value $log ip_energy]
 set ripple [lane::logged_value $log rail_ripple]

@@ -38,17 +38,17 @@ C {lab_pin.sym} 20 550 0 1 {name=l13 lab=pgate}
 C {lab_pin.sym} -20 520 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 20 490 0 1 {name=l15 lab=pdiode_source}
 C {lab_pin.sym} 20 520 0 1 {name=l16 lab=vdd}
-T {same device and degeneration as every output} 60 450 0 0 0.2 0.2 {}
+T {same device and degeneration as ibuf and ilad outputs} 60 450 0 0 0.2 0.2 {}
 C {res.sym} 0 740 0 0 {name=Rpdiode value="\{7.5k*rfac\}" m=1}
 C {lab_pin.sym} 0 710 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 0 770 0 0 {name=l18 lab=pdiode_source}
 T {current outputs} 480 -480 0 0 0.4 0.4 {}
-C {pfet.sym} 520 -360 0 0 {name=Mictle model=pmos_lvt nfin=10 nf=1 m=10}
+C {pfet.sym} 520 -360 0 0 {name=Mictle model=pmos_lvt nfin=10 nf=1 m=20}
 C {lab_pin.sym} 540 -330 0 1 {name=l19 lab=ictle}
-C {lab_pin.sym} 500 -360 0 0 {name=l20 lab=pgate}
+C {lab_pin.sym} 500 -360 0 0 {name=l20 lab=gm_pgate}
 C {lab_pin.sym} 540 -390 0 1 {name=l21 lab=ictle_source}
 C {lab_pin.sym} 540 -360 0 1 {name=l22 lab=vdd}
-T {100 fins over 0.15 V of degeneration, about 2 % sigma} 580 -430 0 0 0.2 0.2 {}
+T {twice the core PMOS over 0.15 V, 20 uA at tt, about 2 % sigma} 580 -430 0 0 0.2 0.2 {}
 C {res.sym} 520 -140 0 0 {name=Rictle value="\{7.5k*rfac\}" m=1}
 C {lab_pin.sym} 520 -170 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 520 -110 0 0 {name=l24 lab=ictle_source}
@@ -274,3 +274,72 @@ C {lab_pin.sym} 3120 1350 0 0 {name=l174 lab=vss}
 C {capa.sym} 3240 1320 0 0 {name=Cw30 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 3240 1290 0 0 {name=l175 lab=vcm}
 C {lab_pin.sym} 3240 1350 0 0 {name=l176 lab=vss}
+T {constant-gm core} 3600 -480 0 0 0.4 0.4 {}
+C {pfet.sym} 3640 -360 0 0 {name=Mgmmirror model=pmos_lvt nfin=10 nf=1 m=10}
+C {lab_pin.sym} 3660 -330 0 1 {name=l177 lab=gm_ngate}
+C {lab_pin.sym} 3620 -360 0 0 {name=l178 lab=gm_pgate}
+C {lab_pin.sym} 3660 -390 0 1 {name=l179 lab=gm_mirror_source}
+C {lab_pin.sym} 3660 -360 0 1 {name=l180 lab=vdd}
+C {res.sym} 3640 -140 0 0 {name=Rgmmirror value="\{15k*rfac\}" m=1}
+C {lab_pin.sym} 3640 -170 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 3640 -110 0 0 {name=l182 lab=gm_mirror_source}
+C {pfet.sym} 3640 80 0 0 {name=Mgmdiode model=pmos_lvt nfin=10 nf=1 m=10}
+C {lab_pin.sym} 3660 110 0 1 {name=l183 lab=gm_pgate}
+C {lab_pin.sym} 3620 80 0 0 {name=l184 lab=gm_pgate}
+C {lab_pin.sym} 3660 50 0 1 {name=l185 lab=gm_diode_source}
+C {lab_pin.sym} 3660 80 0 1 {name=l186 lab=vdd}
+C {res.sym} 3640 300 0 0 {name=Rgmdiode value="\{15k*rfac\}" m=1}
+C {lab_pin.sym} 3640 270 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 3640 330 0 0 {name=l188 lab=gm_diode_source}
+T {10 uA a branch, 0.15 V of degeneration as at ictle} 3700 -430 0 0 0.2 0.2 {}
+C {nfet.sym} 3640 520 0 0 {name=Mgmunit model=nmos_lvt nfin=12 nf=1 m=16}
+C {lab_pin.sym} 3660 490 0 1 {name=l189 lab=gm_ngate}
+C {lab_pin.sym} 3620 520 0 0 {name=l190 lab=gm_ngate}
+C {lab_pin.sym} 3660 550 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 3660 520 0 1 {name=l192 lab=vss}
+C {nfet.sym} 3640 740 0 0 {name=Mgmlarge model=nmos_lvt nfin=12 nf=1 m=128}
+C {lab_pin.sym} 3660 710 0 1 {name=l193 lab=gm_pgate}
+C {lab_pin.sym} 3620 740 0 0 {name=l194 lab=gm_ngate}
+C {lab_pin.sym} 3660 770 0 1 {name=l195 lab=gm_source}
+C {lab_pin.sym} 3660 740 0 1 {name=l196 lab=vss}
+T {N = 8, under 0.1 uA a fin keeps both in weak inversion at every corner} 3700 470 0 0 0.2 0.2 {}
+T {192 and 1536 fins, about 3 % current sigma from the pair} 3700 690 0 0 0.2 0.2 {}
+C {res.sym} 3640 960 0 0 {name=Rgm value="\{6k*rfac\}" m=1}
+C {lab_pin.sym} 3640 930 0 0 {name=l197 lab=gm_source}
+C {lab_pin.sym} 3640 990 0 0 {name=l198 lab=vss}
+T {ln(8) n kT/q over 6k, trimmed for 20 uA at ictle at tt} 3700 910 0 0 0.2 0.2 {}
+T {start-up} 4120 -480 0 0 0.4 0.4 {}
+C {res.sym} 4160 -360 0 0 {name=Rstart value="\{500k*rfac\}" m=1}
+C {lab_pin.sym} 4160 -390 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 4160 -330 0 0 {name=l200 lab=startup}
+T {1.4 uA, the only start-up current once running} 4220 -430 0 0 0.2 0.2 {}
+C {nfet.sym} 4160 -140 0 0 {name=Mstartsense model=nmos_lvt nfin=10 nf=1 m=8}
+C {lab_pin.sym} 4180 -170 0 1 {name=l201 lab=startup}
+C {lab_pin.sym} 4140 -140 0 0 {name=l202 lab=gm_ngate}
+C {lab_pin.sym} 4180 -110 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 4180 -140 0 1 {name=l204 lab=vss}
+T {sinks about 4 uA at the running gate, holds startup near 12 mV} 4220 -210 0 0 0.2 0.2 {}
+C {nfet.sym} 4160 80 0 0 {name=Mstart model=nmos_rvt nfin=2 nf=1 m=1}
+C {lab_pin.sym} 4180 50 0 1 {name=l205 lab=gm_pgate}
+C {lab_pin.sym} 4140 80 0 0 {name=l206 lab=startup}
+C {lab_pin.sym} 4180 110 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 4180 80 0 1 {name=l208 lab=vss}
+T {rvt, so it leaks nothing into the core once off} 4220 10 0 0 0.2 0.2 {}
+C {capa.sym} 3120 1440 0 0 {name=Cw31 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3120 1410 0 0 {name=l209 lab=gm_ngate}
+C {lab_pin.sym} 3120 1470 0 0 {name=l210 lab=vss}
+C {capa.sym} 3240 1440 0 0 {name=Cw32 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3240 1410 0 0 {name=l211 lab=gm_pgate}
+C {lab_pin.sym} 3240 1470 0 0 {name=l212 lab=vss}
+C {capa.sym} 3120 1560 0 0 {name=Cw33 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3120 1530 0 0 {name=l213 lab=gm_mirror_source}
+C {lab_pin.sym} 3120 1590 0 0 {name=l214 lab=vss}
+C {capa.sym} 3240 1560 0 0 {name=Cw34 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3240 1530 0 0 {name=l215 lab=gm_diode_source}
+C {lab_pin.sym} 3240 1590 0 0 {name=l216 lab=vss}
+C {capa.sym} 3120 1680 0 0 {name=Cw35 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3120 1650 0 0 {name=l217 lab=gm_source}
+C {lab_pin.sym} 3120 1710 0 0 {name=l218 lab=vss}
+C {capa.sym} 3240 1680 0 0 {name=Cw36 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3240 1650 0 0 {name=l219 lab=startup}
+C {lab_pin.sym} 3240 1710 0 0 {name=l220 lab=vss}
