@@ -63,11 +63,11 @@ proc bench::try_ngspice {deck_name deck_text} {
     set status [catch {exec ngspice -b -o $log $deck 2>@1} result]
     cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {$status} {
-        return [list 0 "ngspice failed on $deck_name: $result (log $log)"]
-    }
     if {[catch {lane::check_log $log} text]} {
         return [list 0 $text]
+    }
+    if {$status} {
+        return [list 0 "ngspice failed on $deck_name: $result (log $log)"]
     }
     puts "$name: $deck_name done in [format %.0f $seconds] s"
     return [list 1 $text]
