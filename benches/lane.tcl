@@ -159,7 +159,10 @@ set deck [string map [list PAD [format %.4e $pad_capacitance] \
 set started [clock milliseconds]
 lassign [bench::try_ngspice lane [string map {MAXSTEP 3p} $deck]] ok log
 if {!$ok} {
-    if {![string match "*Timestep too small*" $log]} {
+    set handle [open [file join $work lane.log] r]
+    set failed_log [read $handle]
+    close $handle
+    if {![string match "*Timestep too small*" $failed_log]} {
         puts stderr $log
         exit 1
     }
