@@ -17,24 +17,25 @@ The logic that captures the codes, equalises them and corrects each sub-ADC in t
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, no layout), in the run `signoff sim signoff/seaglass_rx.toml lane --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at wire=1` of 2026-12-19.
+Every figure below comes from the schematic (leaf netlists from xschem, no layout), in the runs `signoff sim signoff/seaglass_rx.toml lane --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at wire=1` and, for ff_cold, `signoff sim signoff/seaglass_rx.toml lane --corner ff_cold --at wire=1`, both on 2026-12-19.
 The lane bench first runs the front end's pulse response at the corner to choose the CTLE peaking code and the sampling phase, then runs the whole transistor lane over 3 ns of start-up and 160 symbols of Gray-coded PRBS7 through the channel and the rail ripple, and decides each symbol from the latched thermometer code.
 The errors are counted over the bits actually decided, so a zero here is 320 bits without error, not an error ratio.
 
 | corner | errors / bits | errors, capture -150 ps / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | rail ripple (mVpp) | peaking code |
 |---|---|---|---|---|---|---|
-| tt | 0 / 320 | 0 / 0 | 43.0 | 0.493 | 29.8 | 2 |
-| ss_hot | 0 / 320 | 82 / 0 | 37.7 | 0.470 | 28.9 | 3 |
-| ss_cold | 0 / 320 | 0 / 0 | 44.6 | 0.383 | 29.4 | 1 |
-| ff_hot | 46 / 320 | 46 / 46 | 24.7 | 0.671 | 29.6 | 3 |
-| ff_cold | 0 / 320 | 0 / 0 | 47.9 | 0.552 | 30.1 | 3 |
+| tt | 0 / 320 | 0 / 0 | 43.2 | 0.493 | 29.8 | 2 |
+| ss_hot | 0 / 320 | 83 / 0 | 38.6 | 0.479 | 29.0 | 3 |
+| ss_cold | 0 / 320 | 0 / 0 | 45.5 | 0.380 | 29.4 | 1 |
+| ff_hot | 36 / 320 | 36 / 36 | 22.6 | 0.684 | 29.6 | 3 |
+| ff_cold | FFCOLD |
 
 The specification's limits are zero errors at every corner, an eye of 40 mV at the slow corners and 0.9 pJ/bit at typical (0.6 pJ/bit stretch).
-At ff_hot the highest peaking code still leaves residual ISI of 0.24 of the cursor, and at ss_hot the comparators' decision lands 118 ps after the sampling edge, later than a capture moved 150 ps early.
+At ff_hot the highest peaking code still leaves residual ISI of 0.25 of the cursor, and at ss_hot the comparators' decision lands 118 ps after the sampling edge, later than a capture moved 150 ps early.
 Both are listed in `signoff/pending` with the other open rows.
 
-The lane costs about 28 CPU minutes a corner in that run: 4 minutes for the pulse runs and 24 minutes for the lane itself, on one thread with the KLU solver.
-The plan's estimate was 6 minutes. Most of the time goes to evaluating some 3,000 BSIM-CMG devices at time steps of 1 to 2 ps.
+In that run the lane cost about 19 CPU minutes a corner: 4 minutes for the pulse runs and 15 minutes for the lane itself, on one thread with the KLU solver and steps of up to 3 ps.
+Where ngspice stalls on 3 ps steps, as at ff_cold, the bench runs the lane again with 2 ps steps, which takes about 24 minutes more.
+The plan's estimate was 6 minutes, and this is not met. Most of the time goes to evaluating some 3,000 BSIM-CMG devices at every step.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 
