@@ -27,7 +27,7 @@ The errors are counted over the bits actually decided, so a zero here is 320 bit
 | ss_hot | 0 / 320 | 83 / 0 | 38.6 | 0.479 | 29.0 | 3 |
 | ss_cold | 0 / 320 | 0 / 0 | 45.5 | 0.380 | 29.4 | 1 |
 | ff_hot | 36 / 320 | 36 / 36 | 22.6 | 0.684 | 29.6 | 3 |
-| ff_cold | FFCOLD |
+| ff_cold | 0 / 320 | 0 / 0 | 48.3 | 0.549 | 30.0 | 3 |
 
 The specification's limits are zero errors at every corner, an eye of 40 mV at the slow corners and 0.9 pJ/bit at typical (0.6 pJ/bit stretch).
 At ff_hot the highest peaking code still leaves residual ISI of 0.25 of the cursor, and at ss_hot the comparators' decision lands 118 ps after the sampling edge, later than a capture moved 150 ps early.
@@ -35,7 +35,7 @@ Both are listed in `signoff/pending` with the other open rows.
 
 In that run the lane cost about 19 CPU minutes a corner: 4 minutes for the pulse runs and 15 minutes for the lane itself, on one thread with the KLU solver and steps of up to 3 ps.
 Where ngspice stalls on 3 ps steps, as at ff_cold, the bench runs the lane again with 2 ps steps, which takes about 24 minutes more.
-The plan's estimate was 6 minutes, and this is not met. Most of the time goes to evaluating some 3,000 BSIM-CMG devices at every step.
+The target is about 6 CPU minutes a corner, and it is not met. Most of the time goes to evaluating some 3,000 BSIM-CMG devices at every step.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 
