@@ -1,4 +1,6 @@
 Seaglass-rx channel loss
+
+* The channel is the bench's and the same at every corner, so no corner parameter enters.
 .include channel/rx_channel.spice
 
 * differential source, 2 x 50 ohm

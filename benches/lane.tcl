@@ -169,7 +169,7 @@ if {!$ok} {
     puts "lane: time step too small with 3 ps steps, running again with 2 ps"
     set log [bench::run_ngspice lane [string map {MAXSTEP 2p} $deck]]
 }
-set cpu_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set run_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set energy [lane::logged_value $log ip_energy]
 set ripple [lane::logged_value $log rail_ripple]
 
@@ -267,7 +267,7 @@ close $handle
 set bit_count [expr {2 * [llength $decided]}]
 
 # figures
-puts "lane: [llength $decided] symbols decided, latency $lag symbols, lane run [format %.0f $cpu_seconds] s"
+puts "lane: [llength $decided] symbols decided, latency $lag symbols, lane run [format %.0f $run_seconds] s of wall time"
 puts "lane: eyes [join [lmap x $openings {format %.1f [expr {$x * 1e3}]}] {, }] mV"
 puts "errors = $errors"
 puts "bits = $bit_count"
@@ -277,4 +277,3 @@ puts [format "ripple_mvpp = %.2f" [expr {$ripple * 1e3}]]
 puts "errors_capture_early = $errors_early"
 puts "errors_capture_late = $errors_late"
 puts "peaking_code = $peak"
-puts [format "lane_run_seconds = %.0f" $cpu_seconds]

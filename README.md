@@ -33,7 +33,7 @@ The specification's limits are zero errors at every corner, an eye of 40 mV at t
 At ff_hot the highest peaking code still leaves residual ISI of 0.25 of the cursor, and at ss_hot the comparators' decision lands 118 ps after the sampling edge, later than a capture moved 150 ps early.
 Both are listed in `signoff/pending` with the other open rows.
 
-In that run the lane cost about 19 CPU minutes a corner: 4 minutes for the pulse runs and 15 minutes for the lane itself, on one thread with the KLU solver and steps of up to 3 ps.
+In that run the lane cost about 19 minutes a corner, measured as the wall time of each single-thread ngspice run with five corners running side by side on 8 cores: 4 minutes for the pulse runs and 15 minutes for the lane itself, with the KLU solver and steps of up to 3 ps.
 Where ngspice stalls on 3 ps steps, as at ff_cold, the bench runs the lane again with 2 ps steps, which takes about 24 minutes more.
 The target is about 6 CPU minutes a corner, and it is not met. Most of the time goes to evaluating some 3,000 BSIM-CMG devices at every step.
 
