@@ -3,7 +3,7 @@
 namespace eval pulse {
     variable ui 125e-12
     variable start 400e-12
-    variable stop 2.6e-9
+    variable stop 2.2e-9
 }
 
 # one symbol at the outer level through channel, front end and a tracking T/H
@@ -49,9 +49,11 @@ xbuffer ctlep ctlen bufp bufn ibuf vdd 0 rx_cml_buffer
 cbufp bufp 0 {8f*cfac}
 cbufn bufn 0 {8f*cfac}
 xbias iref ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm vdd 0 rx_bias
-xadc0 bufp bufn vdd 0 0 vcm ilad0 0 0 0 0 0 0 0 0 0 0 0 0 vdd
+xadc0 bufp bufn vdd 0 0 vcm ilad0
++ TRIMS
 + c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c0_9 c0_10 c0_11 c0_12 c0_13 c0_14 c0_15 vdd 0 rx_sub_adc
-xadc1 bufp bufn vdd 0 0 vcm ilad1 0 0 0 0 0 0 0 0 0 0 0 0 vdd
+xadc1 bufp bufn vdd 0 0 vcm ilad1
++ TRIMS
 + c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 c1_11 c1_12 c1_13 c1_14 c1_15 vdd 0 rx_sub_adc
 xhold2 bufp bufn 0 vdd hold2p hold2n vdd 0 rx_track_hold
 xhold3 bufp bufn 0 vdd hold3p hold3n vdd 0 rx_track_hold
@@ -91,7 +93,8 @@ set wr_vecnames
         append text "wrdata pulse$code.txt hold\n"
     }
     append text "print ck_delay\necho lane-run-complete\n.endc\n.end\n"
-    return [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop]] $text]
+    return [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop] \
+        TRIMS [bench::trim_nets 0 64 vdd 0]] $text]
 }
 
 # cursor, residual ISI and peak of one recorded pulse, at the phase with the widest outer eye
@@ -151,7 +154,7 @@ proc pulse::cursor_and_isi {table baseline t0 first last} {
     foreach k {-2 -1 1 2 3 4 5 6 7 8 9 10} {
         set t [expr {$t0 + $k * $ui}]
         if {$t < $first || $t > $last} {
-            continue
+            error "pulse: the record ends before the cursor's tap $k"
         }
         set isi [expr {$isi + abs([lane::value_at $table hold $t] - $baseline)}]
     }

@@ -76,13 +76,15 @@ vnominal vdd vdd_nominal 0
 vcm vcm 0 0.28
 vkick kick 0 pwl(0 0 1n 0 1.015n 0.7)
 
-* nominal codes, ofs = 0 and gain = 64
+* nominal codes, ofs = 0 and gain = 64, lines tied as the logic decodes them
 inominal 0 ibias_nominal {20u/rfac}
 xnominal nom_p1 nom_p2 nom_p3 nom_p4 nom_p5 nom_p6 nom_p7 nom_p8 nom_p9 nom_p10
 + nom_p11 nom_p12 nom_p13 nom_p14 nom_p15
 + nom_n1 nom_n2 nom_n3 nom_n4 nom_n5 nom_n6 nom_n7 nom_n8 nom_n9 nom_n10
 + nom_n11 nom_n12 nom_n13 nom_n14 nom_n15
-+ vcm 0 0 0 0 0 0 0 0 0 0 0 0 vdd ibias_nominal vdd_nominal 0 rx_ref_ladder
++ vcm 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd
++ 0 0 0 vdd vdd vdd ibias_nominal vdd_nominal 0 rx_ref_ladder
 xnominal_load nom_p1 nom_p2 nom_p3 nom_p4 nom_p5 nom_p6 nom_p7 nom_p8 nom_p9 nom_p10
 + nom_p11 nom_p12 nom_p13 nom_p14 nom_p15
 + nom_n1 nom_n2 nom_n3 nom_n4 nom_n5 nom_n6 nom_n7 nom_n8 nom_n9 nom_n10
@@ -98,7 +100,9 @@ xplus plus_p1 plus_p2 plus_p3 plus_p4 plus_p5 plus_p6 plus_p7 plus_p8 plus_p9 pl
 + plus_p11 plus_p12 plus_p13 plus_p14 plus_p15
 + plus_n1 plus_n2 plus_n3 plus_n4 plus_n5 plus_n6 plus_n7 plus_n8 plus_n9 plus_n10
 + plus_n11 plus_n12 plus_n13 plus_n14 plus_n15
-+ vcm vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd ibias_plus vdd 0 rx_ref_ladder
++ vcm 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
++ vdd vdd vdd 0 0 0 ibias_plus vdd 0 rx_ref_ladder
 xplus_load plus_p1 plus_p2 plus_p3 plus_p4 plus_p5 plus_p6 plus_p7 plus_p8 plus_p9 plus_p10
 + plus_p11 plus_p12 plus_p13 plus_p14 plus_p15
 + plus_n1 plus_n2 plus_n3 plus_n4 plus_n5 plus_n6 plus_n7 plus_n8 plus_n9 plus_n10
@@ -110,7 +114,9 @@ xminus minus_p1 minus_p2 minus_p3 minus_p4 minus_p5 minus_p6 minus_p7 minus_p8 m
 + minus_p11 minus_p12 minus_p13 minus_p14 minus_p15
 + minus_n1 minus_n2 minus_n3 minus_n4 minus_n5 minus_n6 minus_n7 minus_n8 minus_n9 minus_n10
 + minus_n11 minus_n12 minus_n13 minus_n14 minus_n15
-+ vcm 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd ibias_minus vdd 0 rx_ref_ladder
++ vcm 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 vdd vdd vdd ibias_minus vdd 0 rx_ref_ladder
 xminus_load minus_p1 minus_p2 minus_p3 minus_p4 minus_p5 minus_p6 minus_p7 minus_p8 minus_p9 minus_p10
 + minus_p11 minus_p12 minus_p13 minus_p14 minus_p15
 + minus_n1 minus_n2 minus_n3 minus_n4 minus_n5 minus_n6 minus_n7 minus_n8 minus_n9 minus_n10
@@ -122,7 +128,9 @@ xhigh high_p1 high_p2 high_p3 high_p4 high_p5 high_p6 high_p7 high_p8 high_p9 hi
 + high_p11 high_p12 high_p13 high_p14 high_p15
 + high_n1 high_n2 high_n3 high_n4 high_n5 high_n6 high_n7 high_n8 high_n9 high_n10
 + high_n11 high_n12 high_n13 high_n14 high_n15
-+ vcm 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd ibias_high vdd 0 rx_ref_ladder
++ vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd
++ 0 0 0 vdd vdd vdd ibias_high vdd 0 rx_ref_ladder
 xhigh_load high_p1 high_p2 high_p3 high_p4 high_p5 high_p6 high_p7 high_p8 high_p9 high_p10
 + high_p11 high_p12 high_p13 high_p14 high_p15
 + high_n1 high_n2 high_n3 high_n4 high_n5 high_n6 high_n7 high_n8 high_n9 high_n10
@@ -134,7 +142,9 @@ xlow low_p1 low_p2 low_p3 low_p4 low_p5 low_p6 low_p7 low_p8 low_p9 low_p10
 + low_p11 low_p12 low_p13 low_p14 low_p15
 + low_n1 low_n2 low_n3 low_n4 low_n5 low_n6 low_n7 low_n8 low_n9 low_n10
 + low_n11 low_n12 low_n13 low_n14 low_n15
-+ vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 ibias_low vdd 0 rx_ref_ladder
++ vcm vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd vdd vdd
++ 0 0 0 vdd vdd vdd ibias_low vdd 0 rx_ref_ladder
 xlow_load low_p1 low_p2 low_p3 low_p4 low_p5 low_p6 low_p7 low_p8 low_p9 low_p10
 + low_p11 low_p12 low_p13 low_p14 low_p15
 + low_n1 low_n2 low_n3 low_n4 low_n5 low_n6 low_n7 low_n8 low_n9 low_n10

@@ -8,7 +8,7 @@ foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_en
 
 # timing of the stream and the run, seconds
 set ui 125e-12
-set startup 3e-9
+set startup 1.5e-9
 set symbols_judged 160
 set capture_delay 250e-12
 set capture_shift 150e-12
@@ -76,14 +76,7 @@ proc rail {level} {
 }
 set trim_pins {}
 foreach adc {0 1 2 3} {
-    set line "+"
-    foreach bit {0 1 2 3 4 5} {
-        append line " [rail 0]"
-    }
-    foreach bit {0 1 2 3 4 5 6} {
-        append line " [rail [expr {$bit == 6}]]"
-    }
-    append trim_pins "$line\n"
+    append trim_pins "+ [bench::trim_nets 0 64 vdd_ip 0]\n"
 }
 set peak_pins "[rail [expr {$peak & 1}]] [rail [expr {($peak >> 1) & 1}]]"
 

@@ -1,7 +1,14 @@
 * Flash sub-ADC
 
 .subckt rx_sub_adc inp inn ck ckb ckc vcm ibias
-+ ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ gain_unit_n1 gain_unit_n2 gain_unit_n3 gain_unit_n4 gain_unit_n5 gain_unit_n6 gain_unit_n7
++ gain_unit_n8 gain_unit_n9 gain_unit_n10 gain_unit_n11 gain_unit_n12 gain_unit_n13 gain_unit_n14
++ gain_unit_n15
++ gain_bit_n0 gain_bit_n1 gain_bit_n2
++ offset_unit1 offset_unit2 offset_unit3 offset_unit4 offset_unit5 offset_unit6 offset_unit7
++ offset_unit_n1 offset_unit_n2 offset_unit_n3 offset_unit_n4 offset_unit_n5 offset_unit_n6
++ offset_unit_n7
++ offset_bit0 offset_bit1 offset_bit2 offset_bit_n0 offset_bit_n1 offset_bit_n2
 + code1 code2 code3 code4 code5 code6 code7 code8
 + code9 code10 code11 code12 code13 code14 code15 vdd vss
 
@@ -15,7 +22,15 @@ xladder refp1 refp2 refp3 refp4 refp5 refp6 refp7 refp8
 + refp9 refp10 refp11 refp12 refp13 refp14 refp15
 + refn1 refn2 refn3 refn4 refn5 refn6 refn7 refn8
 + refn9 refn10 refn11 refn12 refn13 refn14 refn15
-+ vcm ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 gain0 gain1 gain2 gain3 gain4 gain5 gain6
++ vcm
++ gain_unit_n1 gain_unit_n2 gain_unit_n3 gain_unit_n4 gain_unit_n5 gain_unit_n6 gain_unit_n7
++ gain_unit_n8 gain_unit_n9 gain_unit_n10 gain_unit_n11 gain_unit_n12 gain_unit_n13 gain_unit_n14
++ gain_unit_n15
++ gain_bit_n0 gain_bit_n1 gain_bit_n2
++ offset_unit1 offset_unit2 offset_unit3 offset_unit4 offset_unit5 offset_unit6 offset_unit7
++ offset_unit_n1 offset_unit_n2 offset_unit_n3 offset_unit_n4 offset_unit_n5 offset_unit_n6
++ offset_unit_n7
++ offset_bit0 offset_bit1 offset_bit2 offset_bit_n0 offset_bit_n1 offset_bit_n2
 + ibias vdd vss rx_ref_ladder
 
 * tap wiring

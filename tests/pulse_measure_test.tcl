@@ -51,5 +51,14 @@ puts $handle "time hold\n0 0.1\n1e-12 x"
 close $handle
 check "garbled pulse refused" {[raises {pulse::measure [file join $scratch garbled.txt]} "*holds*"]}
 
+# a record that stops before the last post-cursor tap fails
+set handle [open [file join $scratch double.txt] r]
+set rows [split [string trim [read $handle]] \n]
+close $handle
+set handle [open [file join $scratch short.txt] w]
+puts $handle [join [lrange $rows 0 1500] \n]
+close $handle
+check "short record refused" {[raises {pulse::measure [file join $scratch short.txt]} "*ends before*"]}
+
 file delete -force $scratch
 finish "pulse measure"

@@ -65,10 +65,46 @@ clatch15 code15 vss 5f
 .ends behavioural_sub_adc
 
 .subckt rx_lane padp padn ph0 ph1 ph2 ph3 iref peak0 peak1
-+ ofs0_0 ofs0_1 ofs0_2 ofs0_3 ofs0_4 ofs0_5 gain0_0 gain0_1 gain0_2 gain0_3 gain0_4 gain0_5 gain0_6
-+ ofs1_0 ofs1_1 ofs1_2 ofs1_3 ofs1_4 ofs1_5 gain1_0 gain1_1 gain1_2 gain1_3 gain1_4 gain1_5 gain1_6
-+ ofs2_0 ofs2_1 ofs2_2 ofs2_3 ofs2_4 ofs2_5 gain2_0 gain2_1 gain2_2 gain2_3 gain2_4 gain2_5 gain2_6
-+ ofs3_0 ofs3_1 ofs3_2 ofs3_3 ofs3_4 ofs3_5 gain3_0 gain3_1 gain3_2 gain3_3 gain3_4 gain3_5 gain3_6
++ adc0_gain_unit_n1 adc0_gain_unit_n2 adc0_gain_unit_n3 adc0_gain_unit_n4 adc0_gain_unit_n5
++ adc0_gain_unit_n6 adc0_gain_unit_n7 adc0_gain_unit_n8 adc0_gain_unit_n9 adc0_gain_unit_n10
++ adc0_gain_unit_n11 adc0_gain_unit_n12 adc0_gain_unit_n13 adc0_gain_unit_n14 adc0_gain_unit_n15
++ adc0_gain_bit_n0 adc0_gain_bit_n1 adc0_gain_bit_n2
++ adc0_offset_unit1 adc0_offset_unit2 adc0_offset_unit3 adc0_offset_unit4 adc0_offset_unit5
++ adc0_offset_unit6 adc0_offset_unit7
++ adc0_offset_unit_n1 adc0_offset_unit_n2 adc0_offset_unit_n3 adc0_offset_unit_n4
++ adc0_offset_unit_n5 adc0_offset_unit_n6 adc0_offset_unit_n7
++ adc0_offset_bit0 adc0_offset_bit1 adc0_offset_bit2 adc0_offset_bit_n0 adc0_offset_bit_n1
++ adc0_offset_bit_n2
++ adc1_gain_unit_n1 adc1_gain_unit_n2 adc1_gain_unit_n3 adc1_gain_unit_n4 adc1_gain_unit_n5
++ adc1_gain_unit_n6 adc1_gain_unit_n7 adc1_gain_unit_n8 adc1_gain_unit_n9 adc1_gain_unit_n10
++ adc1_gain_unit_n11 adc1_gain_unit_n12 adc1_gain_unit_n13 adc1_gain_unit_n14 adc1_gain_unit_n15
++ adc1_gain_bit_n0 adc1_gain_bit_n1 adc1_gain_bit_n2
++ adc1_offset_unit1 adc1_offset_unit2 adc1_offset_unit3 adc1_offset_unit4 adc1_offset_unit5
++ adc1_offset_unit6 adc1_offset_unit7
++ adc1_offset_unit_n1 adc1_offset_unit_n2 adc1_offset_unit_n3 adc1_offset_unit_n4
++ adc1_offset_unit_n5 adc1_offset_unit_n6 adc1_offset_unit_n7
++ adc1_offset_bit0 adc1_offset_bit1 adc1_offset_bit2 adc1_offset_bit_n0 adc1_offset_bit_n1
++ adc1_offset_bit_n2
++ adc2_gain_unit_n1 adc2_gain_unit_n2 adc2_gain_unit_n3 adc2_gain_unit_n4 adc2_gain_unit_n5
++ adc2_gain_unit_n6 adc2_gain_unit_n7 adc2_gain_unit_n8 adc2_gain_unit_n9 adc2_gain_unit_n10
++ adc2_gain_unit_n11 adc2_gain_unit_n12 adc2_gain_unit_n13 adc2_gain_unit_n14 adc2_gain_unit_n15
++ adc2_gain_bit_n0 adc2_gain_bit_n1 adc2_gain_bit_n2
++ adc2_offset_unit1 adc2_offset_unit2 adc2_offset_unit3 adc2_offset_unit4 adc2_offset_unit5
++ adc2_offset_unit6 adc2_offset_unit7
++ adc2_offset_unit_n1 adc2_offset_unit_n2 adc2_offset_unit_n3 adc2_offset_unit_n4
++ adc2_offset_unit_n5 adc2_offset_unit_n6 adc2_offset_unit_n7
++ adc2_offset_bit0 adc2_offset_bit1 adc2_offset_bit2 adc2_offset_bit_n0 adc2_offset_bit_n1
++ adc2_offset_bit_n2
++ adc3_gain_unit_n1 adc3_gain_unit_n2 adc3_gain_unit_n3 adc3_gain_unit_n4 adc3_gain_unit_n5
++ adc3_gain_unit_n6 adc3_gain_unit_n7 adc3_gain_unit_n8 adc3_gain_unit_n9 adc3_gain_unit_n10
++ adc3_gain_unit_n11 adc3_gain_unit_n12 adc3_gain_unit_n13 adc3_gain_unit_n14 adc3_gain_unit_n15
++ adc3_gain_bit_n0 adc3_gain_bit_n1 adc3_gain_bit_n2
++ adc3_offset_unit1 adc3_offset_unit2 adc3_offset_unit3 adc3_offset_unit4 adc3_offset_unit5
++ adc3_offset_unit6 adc3_offset_unit7
++ adc3_offset_unit_n1 adc3_offset_unit_n2 adc3_offset_unit_n3 adc3_offset_unit_n4
++ adc3_offset_unit_n5 adc3_offset_unit_n6 adc3_offset_unit_n7
++ adc3_offset_bit0 adc3_offset_bit1 adc3_offset_bit2 adc3_offset_bit_n0 adc3_offset_bit_n1
++ adc3_offset_bit_n2
 + code0_1 code0_2 code0_3 code0_4 code0_5 code0_6 code0_7 code0_8
 + code0_9 code0_10 code0_11 code0_12 code0_13 code0_14 code0_15
 + code1_1 code1_2 code1_3 code1_4 code1_5 code1_6 code1_7 code1_8
