@@ -90,3 +90,25 @@ A second reading of the plan added SR-1 to SR-3.
      - high
      - For each ISI pattern, sweep the quantiser input over ±Qσ of the noise and jitter ahead of it and take the worst equalised result, with no later subtraction.
      - ``pd_margin`` row. Not covered yet (the model is not built).
+
+The review of the first lane added RV-1 to RV-9. The rows below are those whose part is built, and the others follow with the logic and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - The transistor lane costs 19 to 28 CPU minutes a corner, and the model, trim, SNDR and doubled-wire runs would take CI past an hour.
+     - high
+     - The ladders' trim decoders move into the logic, the start-up is shortened, and the block runs serve the model and the lane once a corner.
+     - The lane's CPU time a corner, measured and given in the README. The decoders are out and the start-up is 1.5 ns, but a corner still costs about 21 CPU minutes at tt against the 6 of the first lane's plan and the 10 of RV-1, so the row ``lane_run_time`` is listed as unmet. Sharing the block runs between the model and the lane is not covered yet (the model is not built).
+   * - RV-9
+     - rx_ref_ladder.sch held 2,621 components written by a generator, which nobody reads or edits in xschem.
+     - low
+     - With the decoders in the logic, the ladder is drawn with instance arrays for the unit sources and switches, and the generator goes.
+     - The schematic itself, 116 device symbols, and the ``ladder`` bench, whose figures at tt are unchanged by the redraw.

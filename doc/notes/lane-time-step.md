@@ -4,4 +4,26 @@ The first whole lane at tt, with ngspice's default solver and steps of at most 2
 
 Two changes brought the lane to about 24 minutes at tt. The lane and pulse decks use KLU (`.options klu`), which cut a 0.8 ns slice from over 4 minutes to under 1. The lane allows steps of up to 3 ps, which cut a 2 ns slice from 112 s to 74 s with the IP's energy within 0.04 %. With 4 ps or 5 ps steps Newton stalls in the first 10 to 40 ps ("Timestep too small" at a dielectric-loss node of the channel), and at ff_cold it stalled with 3 ps steps too, so the lane bench reruns the deck with 2 ps steps when ngspice stops that way.
 
-The target is about 6 CPU minutes a corner. Reaching it would need fewer devices in the lane, most readily in the ladders' DAC decoders, which are static in the lane but are evaluated at every step.
+## Where the time goes
+
+A 1 ns slice of the tt lane deck, run alone with `rusage all`, took 420 time points (2.4 ps on average), 3.5 Newton iterations a point and 29 ms of device loading an iteration, which is about 10 us for each BSIM-CMG evaluation. Factoring and solving the matrix took under 7 % of the time. The cost of a lane is therefore close to devices × time points × iterations × 10 us, and the number of devices is the only one of these that the design sets.
+
+## Attempts against the target of about 6 CPU minutes
+
+Each attempt below was run as `signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1` on the schematic, with two to four other single-thread ngspice runs on the 8 cores, so the times carry some 10 to 20 % of load noise. The CPU time is that of the two single-thread ngspice runs, the pulse runs and the lane run. No attempt moved a figure: every run gave 0 errors in 320 bits, 0 with the capture moved by -150 and +150 ps, an eye of 43.22 mV, 0.4928 pJ/bit and 29.77 mVpp of ripple.
+
+| run | pulse runs (s) | lane run (s) | CPU a corner (min) |
+|---|---|---|---|
+| before, rerun on the same machine | 232 | about 1,360 | 26.6 |
+| 1: trim decoders moved into the logic | 236 | 1,153 | 23.0 |
+| 2: start-up of 1.5 ns, pulse record of 2.2 ns | 227 | 1,029 | 20.9 |
+
+1. The ladders' thermometer decoders held 128 devices a ladder that are static in the lane. The logic now decodes the trims, and rx_ref_ladder takes the segmented lines, so it holds 157 devices in place of 285 and the lane 2,551 in place of 3,063. The ladder bench gives the same figures at tt, within 4 nV.
+2. The rail ripple is periodic from the first nanosecond (29.9 mVpp in the first, 29.5 mVpp in every later one), and the channel's pulse is spent within ten symbols, so 1.5 ns of start-up is enough ahead of the judged window. The pulse runs need only the tenth post-cursor, so they stop at 2.2 ns, and a record too short for it now fails.
+3. Longer steps. With a maximum step of 4 ps or more, the deck stops in the first 40 ps. At t = 0 the four phases are low, so every comparator starts in evaluation, balanced at its metastable point, and the latches flip within one step. Setting each latch's first two nodes by `.ic` and tightening `chgtol` to 1e-16 let the deck run 2 ns with 10 ps steps, but the step then stayed near 2.1 ps under ngspice's own error control and each point took 4.4 iterations in place of 3.5. A 1 ns slice cost 70 s against 63 s with the 3 ps cap, so this attempt saved nothing and was not taken. At ff_cold, where the bench already falls back to 2 ps steps, 3 ps steps fail at 9 ps. With the four phases started high, so that every comparator sits in reset at the operating point, the ff_cold deck got past the start but failed at the first decision (445 ps), because the latches there regenerate within one 3 ps step. The bench keeps its phases and its 2 ps rerun.
+
+The default `chgtol` of 1e-14 C is far above the charge on a transistor node here, so the error control never shortens a step there and the 3 ps cap sets the step alone. Against a reference with `chgtol=1e-18` a 1 ns slice at 3 ps differed by up to 7.8 mV on the buffer output.
+
+## What is left
+
+With 2,551 devices, 9,400 points over 22.5 ns and 3.5 iterations a point, the lane costs at least 14 CPU minutes at 10 us an evaluation, so the target of about 6 CPU minutes for the pulse runs and the lane together would leave the lane some 3 minutes, fewer than about 600 devices, which the sixty comparators alone exceed. The next cut is the comparators' own clock inverter and dummy driver (4 of their 29 devices), which repeat one function fifteen times in every sub-ADC and would be shared in the clock buffer, for about 9 % of the lane. The target stays listed as unmet in signoff/pending with these three attempts.
