@@ -43,6 +43,8 @@ Longer time steps saved nothing.
 Most of the time goes to evaluating some 2,550 BSIM-CMG devices at every step, about 10 us each, so the lane alone cannot cost less than about 14 CPU minutes with these devices.
 The design note "Lane: run time and time step" gives the attempts and what is left.
 
+A whole `.ci/run` on a clean clone with an empty HOME took 26 minutes of wall time on the 8 cores on 2026-12-20 (115 tests passed, then SIGNOFF OPEN), with its seven lane runs costing 20.4 CPU minutes at tt and up to 25.1 at ff_cold.
+
 The eye below is the tt corner of that run, drawn from the lane's own waveform by `doc/plots/lane_eye.tcl`.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
