@@ -7,9 +7,9 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test lane signoff clean
+.PHONY: all netlist model test lane signoff clean
 
-all: netlist
+all: netlist model
 
 # leaf netlists for signoff
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -19,14 +19,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
+# receiver model
+model:
+	$(MAKE) -C model rx_model
+
 # project tests, then the whole signoff run
-test: netlist
+test: netlist model
 	tclsh tests/run.tcl
 	signoff run $(CONFIG)
 
 # one bench at typical
-lane: netlist
+lane: netlist model
 	signoff sim $(CONFIG) lane --corner tt
 
 clean:
 	rm -rf $(BUILD)
+	$(MAKE) -C model clean

@@ -1,14 +1,21 @@
 # Front-end pulse response
 
+source [file join [file dirname [info script]] mismatch.tcl]
+
 namespace eval pulse {
     variable ui 125e-12
     variable start 400e-12
     variable stop 2.2e-9
+
+    # logical paths in rx_lane of the deck's own instances
+    variable paths {xterm xterm xctle xctle xbuffer xbuffer xbias xbias xadc0 xadc0 xadc1 xadc1
+        xhold2 xadc2.xhold xhold3 xadc3.xhold xclock xclock0 xclockload xadc0.xhold}
 }
 
 # one symbol at the outer level through channel, front end and a tracking T/H
-proc pulse::deck {settings pad_capacitance} {
+proc pulse::deck {settings pad_capacitance {seed ""}} {
     variable ui
+    variable paths
     variable start
     variable stop
     set root $bench::root
@@ -93,8 +100,13 @@ set wr_vecnames
         append text "wrdata pulse$code.txt hold\n"
     }
     append text "print ck_delay\necho lane-run-complete\n.endc\n.end\n"
-    return [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop] \
+    set text [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop] \
         TRIMS [bench::trim_nets 0 64 vdd 0]] $text]
+    if {$seed eq ""} {
+        return $text
+    }
+    set files [list [dict get $settings netlist] [file join $root spice rx_sub_adc.spice]]
+    return [mismatch::apply $text $files $paths $seed]
 }
 
 # cursor, residual ISI and peak of one recorded pulse, at the phase with the widest outer eye
@@ -162,8 +174,8 @@ proc pulse::cursor_and_isi {table baseline t0 first last} {
 }
 
 # all four peaking codes; the best code has the widest outer eye
-proc pulse::run {settings pad_capacitance} {
-    set log [bench::run_ngspice pulse [deck $settings $pad_capacitance]]
+proc pulse::run {settings pad_capacitance {seed ""}} {
+    set log [bench::run_ngspice pulse [deck $settings $pad_capacitance $seed]]
     set result [dict create ck_delay [lane::logged_value $log ck_delay]]
     set best_code {}
     foreach code {0 1 2 3} {

@@ -2,23 +2,22 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl
-        channel/stimulus.tcl channel/corners.tcl} {
+        benches/mismatch.tcl benches/model_runs.tcl benches/receiver_model.tcl
+        benches/trim_decoder.tcl benches/lane_cosim.tcl channel/stimulus.tcl channel/corners.tcl} {
     source [file join $root $part]
 }
 
 # timing of the stream and the run, seconds
 set ui 125e-12
 set startup 1.5e-9
-set symbols_judged 160
-set capture_delay 250e-12
-set capture_shift 150e-12
+set words_judged 10
 set record_step 5e-12
 
-# options: another lane netlist and fixed codes, for the bench's own tests
+# options: another lane netlist and stored codes, for the bench's own tests
 set options [dict create \
     -lane [file join $root spice rx_lane.spice] \
-    -peak auto \
-    -phase auto \
+    -codes auto \
+    -phase {} \
     -seed 1]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
@@ -40,51 +39,121 @@ if {![dict exists $corners::aggressor_multiplier $corner]} {
 }
 set pad_capacitance [corners::pad_capacitance]
 
-# peaking code and sampling phase from the pulse response, unless given
-if {[dict get $options -peak] eq "auto" || [dict get $options -phase] eq "auto"} {
-    set chosen [pulse::run $settings $pad_capacitance]
-    set best [dict get $chosen code[dict get $chosen code]]
-    puts [format "lane: pulse: code %d, cursor %.1f mV, sum |h_k/h0| %.3f, at %.1f ps, clock delay %.1f ps" \
-        [dict get $chosen code] [expr {[dict get $best cursor] * 1e3}] \
-        [expr {[dict get $best isi] / [dict get $best cursor]}] \
-        [expr {[dict get $best time] * 1e12}] [expr {[dict get $chosen ck_delay] * 1e12}]]
-    set peak [dict get $chosen code]
-    set cursor_time [expr {[dict get $best time] - [dict get $chosen ck_delay]}]
-}
-if {[dict get $options -peak] ne "auto"} {
-    set peak [dict get $options -peak]
-}
-if {[dict get $options -phase] ne "auto"} {
+# block runs, the model and the logic trained on it, unless codes are given
+if {[dict get $options -codes] eq "auto"} {
+    set params [file join $work model_parameters.txt]
+    model_runs::write $settings $receiver_model::seed $params
+    set trained [receiver_model::train $params [file join $work training.txt]]
+    set codes [dict get $trained codes]
+    set codes_path [dict get $trained codes_path]
+    set cursor_time [receiver_model::cursor_time $params $codes]
+    puts "lane: trained on the model, converged in [dict get $trained converge_symbols] symbols"
+} else {
+    set params {}
+    set codes [receiver_model::read_codes [dict get $options -codes]]
+    if {![string is double -strict [dict get $options -phase]]} {
+        bench::fail "stored codes need the cursor time as -phase PS"
+    }
     set cursor_time [expr {[dict get $options -phase] * 1e-12}]
 }
+set peak [dict get $codes peak]
+puts "lane: codes [join [lmap key {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3 c_pre c_main c_post h} {
+    format "%s %s" $key [dict get $codes $key]}] {, }], cursor [format %.1f [expr {$cursor_time * 1e12}]] ps"
 
-# stream: PRBS7, Gray-coded, from a fixed seed
+# sampling instants: the bench phase of sub-ADC k falls at sample_base + (4m + k) UI
 set stream_start 100e-12
 set sample_base [expr {$stream_start + $cursor_time}]
 while {$sample_base < 300e-12} {
     set sample_base [expr {$sample_base + 4 * $ui}]
 }
-set stop [expr {$startup + ($symbols_judged + 4) * $ui + $capture_delay + $capture_shift + 100e-12}]
+
+# words of the logic: choose the burst that puts a word edge soonest after the start-up
+set first_rise_ps [expr {round(($sample_base - 250e-12) * 1e12)}]
+while {$first_rise_ps < $lane_cosim::burst_end + $lane_cosim::shift + 60} {
+    incr first_rise_ps 500
+}
+set cosim [dict create FIRST_RISE $first_rise_ps SHIFT $lane_cosim::shift \
+    PEAK $peak PHASE 0 \
+    OFFSET0 [expr {[dict get $codes offset0] & 63}] OFFSET1 [expr {[dict get $codes offset1] & 63}] \
+    OFFSET2 [expr {[dict get $codes offset2] & 63}] OFFSET3 [expr {[dict get $codes offset3] & 63}] \
+    GAIN0 [dict get $codes gain0] GAIN1 [dict get $codes gain1] \
+    GAIN2 [dict get $codes gain2] GAIN3 [dict get $codes gain3] \
+    C_PRE [expr {[dict get $codes c_pre] & 1023}] C_MAIN [dict get $codes c_main] \
+    C_POST [expr {[dict get $codes c_post] & 1023}] H [expr {[dict get $codes h] & 4095}]]
+set startup_ps [expr {round($startup * 1e12)}]
+set best {}
+foreach burst {0 8 16 24} {
+    set trial [dict merge $cosim [dict create BURST_END [expr {$lane_cosim::burst_end - $burst}] CLEAR_AT 0]]
+    set edges [lane_cosim::word_edges $work $trial [expr {$startup_ps + 12000}]]
+    foreach edge $edges {
+        # the word before the first judged one carries the checker's sync, from its last 12 symbols
+        if {$edge - $lane_cosim::latency - 15 * 125 >= $startup_ps + 60
+                && $edge - 2000 - $lane_cosim::latency - 11 * 125 >= $startup_ps - 500} {
+            if {$best eq {} || $edge < [lindex $best 1]} {
+                set best [list $burst $edge]
+            }
+            break
+        }
+    }
+}
+if {$best eq {}} {
+    bench::fail "no word edge of the logic after the start-up"
+}
+lassign $best burst first_edge
+dict set cosim BURST_END [expr {$lane_cosim::burst_end - $burst}]
+dict set cosim CLEAR_AT [expr {$first_edge - 2000}]
+set last_edge [expr {$first_edge + 2000 * ($words_judged - 1)}]
+set window_start [expr {($first_edge - $lane_cosim::latency - 15 * 125) * 1e-12}]
+set window_stop [expr {($last_edge - $lane_cosim::latency + 125) * 1e-12}]
+set stop [expr {($last_edge + $lane_cosim::shift + 100) * 1e-12}]
+set vvp [lane_cosim::compile $work lane_cosim $cosim]
+puts [format "lane: judged words counted from %.3f to %.3f ns, deck to %.3f ns" \
+    [expr {$first_edge * 1e-3}] [expr {$last_edge * 1e-3}] [expr {$stop * 1e9}]]
+
+# stream: PRBS7, Gray-coded, from a fixed seed
 set symbol_count [expr {int(ceil(($stop - $stream_start) / $ui)) + 8}]
 set bits [stimulus::prbs7 [dict get $options -seed] [expr {2 * $symbol_count}]]
 set stream [stimulus::gray_symbols $bits]
 lassign [stimulus::pwl_pair $stream $ui 25e-12 $stream_start 0.0] pwl_p pwl_n
 
-# static codes tied to the rails: trims nominal, peaking as chosen
+# ladder lines from the logic's own decoder, peaking as found
 proc rail {level} {
     return [expr {$level ? "vdd_ip" : "0"}]
 }
-set trim_pins {}
+set pairs {}
 foreach adc {0 1 2 3} {
-    append trim_pins "+ [bench::trim_nets 0 64 vdd_ip 0]\n"
+    lappend pairs [list [dict get $codes offset$adc] [dict get $codes gain$adc]]
+}
+set patterns [trim_decoder::patterns $pairs $work]
+set trim_pins {}
+foreach pair $pairs {
+    set lines [dict get $patterns [join $pair ,]]
+    append trim_pins "+ [lmap line $lines {rail $line}]\n"
 }
 set peak_pins "[rail [expr {$peak & 1}]] [rail [expr {($peak >> 1) & 1}]]"
+
+# lane instance, every device with the seed's mismatch by instance path
+set instance "xlane padp padn ph0 ph1 ph2 ph3 iref $peak_pins\n$trim_pins"
+set saves {v(vdd_die) v(xlane.bufp) v(xlane.bufn)}
+foreach adc {0 1 2 3} {
+    append instance "+"
+    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        append instance " code${adc}_$k"
+        lappend saves "v(code${adc}_$k)"
+    }
+    append instance "\n"
+    lappend saves "v(xlane.xadc$adc.holdp)" "v(xlane.xadc$adc.holdn)" "v(xlane.ckc$adc)"
+}
+append instance "+ vdd_ip 0 rx_lane"
+lassign [mismatch::uniquify [list [dict get $settings netlist] [file join $root spice rx_sub_adc.spice] \
+    [dict get $options -lane]] [list $instance ""] $receiver_model::seed] definitions top_lines
 
 set deck "Seaglass-rx lane at $corner\n"
 append deck [bench::includes [list [dict get $settings header] [dict get $settings netlist] \
     [file join $root spice rx_sub_adc.spice] [dict get $options -lane] \
     [file join $root channel rx_channel.spice] [file join $root channel rx_package.spice] \
     [file join $root channel rx_aggressor.spice]]]
+append deck "\n* lane cells with the mismatch of seed $receiver_model::seed\n$definitions\n"
 append deck "\n* TIA, 2 x 50 ohm\nvtiap tiap 0 $pwl_p\nvtian tian 0 $pwl_n\n"
 append deck {rtiap tiap txp 50
 rtian tian txn 50
@@ -111,26 +180,13 @@ foreach adc {0 1 2 3} {
     append deck [format "vph%d phs%d 0 pulse(0 {vdd} %.4e 25p 25p 225p 500p)\n" $adc $adc $delay]
     append deck "rph$adc phs$adc ph$adc 50\n"
 }
-append deck "\n* lane, trims and peaking tied to the rails, codes loaded by the capture flops\n"
-append deck "xlane padp padn ph0 ph1 ph2 ph3 iref $peak_pins\n$trim_pins"
-set saves {v(vdd_die) v(xlane.bufp) v(xlane.bufn)}
-foreach adc {0 1 2 3} {
-    append deck "+"
-    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        append deck " code${adc}_$k"
-        lappend saves "v(code${adc}_$k)"
-    }
-    append deck "\n"
-    lappend saves "v(xlane.xadc$adc.holdp)" "v(xlane.xadc$adc.holdn)" "v(xlane.ckc$adc)"
-}
-append deck "+ vdd_ip 0 rx_lane\n"
+append deck "\n* lane, ladder lines and peaking tied to the rails\n$top_lines\n"
 foreach adc {0 1 2 3} {
     foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
         append deck "cflop${adc}_$k code${adc}_$k 0 {0.6f*cfac}\n"
     }
 }
-set window_start $startup
-set window_stop [expr {$startup + $symbols_judged * $ui}]
+append deck "\n[lane_cosim::deck_lines $vvp $vdd]"
 append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
 # KLU: device loading dominates and the default solver is several times slower here
 append deck ".options klu\n"
@@ -166,6 +222,24 @@ set run_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set energy [lane::logged_value $log ip_energy]
 set ripple [lane::logged_value $log rail_ripple]
 
+# the checker's own counts, at the capture edge and moved early and late
+set stop_ps [expr {round($stop * 1e12)}]
+foreach copy {nominal early late} {
+    if {[catch {lane_cosim::final_counts [file join $work counts_$copy.txt] $stop_ps} counts]} {
+        bench::fail $counts
+    }
+    lassign $counts bits_$copy errors_$copy sync state
+    if {$state != 6} {
+        bench::fail "the $copy copy of the logic is in state $state, not at the check"
+    }
+
+    # A checker that never synchronised has judged nothing, so every bit counts as wrong.
+    if {!$sync} {
+        puts "lane: the $copy copy's checker never synchronised, every judged bit is counted as an error"
+        set errors_$copy [expr {2 * 16 * $words_judged}]
+    }
+}
+
 # read the run, table columns as ngspice names them
 set columns {}
 foreach name $saves {
@@ -178,35 +252,29 @@ foreach adc {0 1 2 3} {
     set strobes($adc) [lane::rising_edges $table "v(xlane.ckc$adc)" [expr {$vdd / 2.0}]]
 }
 
-# decide every judged instant at the capture edge and moved by -+150 ps
+# held value and the latched code of every judged instant
+# The bench reads the latched code only to line the stream up with the held values for the
+# eye; the errors are the logic's.
 set decided {}
-set early {}
-set late {}
 set held {}
 set instant 0
 set threshold [expr {$vdd / 2.0}]
 while {1} {
     set sample [expr {$sample_base + $instant * $ui}]
-    if {$sample >= $window_stop} {
+    if {$sample >= $window_stop - 10e-12} {
         break
     }
-    if {$sample < $window_start} {
+    if {$sample < $window_start - 10e-12} {
         incr instant
         continue
     }
     set adc [expr {$instant % 4}]
-    set capture [expr {$sample + $capture_delay}]
-    set results {}
-    foreach t [list $capture [expr {$capture - $capture_shift}] [expr {$capture + $capture_shift}]] {
-        set voltages {}
-        foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-            lappend voltages [lane::value_at $table "v(code${adc}_$k)" $t]
-        }
-        lappend results [lane::decide [lane::thermometer_code $voltages $threshold]]
+    set capture [expr {$sample + 375e-12}]
+    set voltages {}
+    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend voltages [lane::value_at $table "v(code${adc}_$k)" $capture]
     }
-    lappend decided [list $instant [lindex $results 0]]
-    lappend early [list $instant [lindex $results 1]]
-    lappend late [list $instant [lindex $results 2]]
+    lappend decided [list $instant [lane::decide [lane::thermometer_code $voltages $threshold]]]
 
     # held value at the first strobe after sampling
     set strobe {}
@@ -225,48 +293,48 @@ while {1} {
     incr instant
 }
 
-# align the stream with the decisions, instant n holding symbol n - lag
+# align the stream with the held values, instant n holding symbol n - lag
 set stream_offset [expr {int(round(($sample_base - $stream_start) / $ui))}]
 set max_lag 24
 set shifted {}
 foreach pair $decided {
     lappend shifted [list [expr {[lindex $pair 0] + $stream_offset}] [lindex $pair 1]]
 }
-lassign [lane::align $stream $shifted $max_lag] lag errors
-set errors_early 0
-set errors_late 0
-foreach list_name {early late} {
-    set sent {}
-    set got {}
-    foreach pair [set $list_name] {
-        lappend sent [lindex $stream [expr {[lindex $pair 0] + $stream_offset - $lag}]]
-        lappend got [lindex $pair 1]
-    }
-    set errors_$list_name [lane::bit_errors $sent $got]
-}
+lassign [lane::align $stream $shifted $max_lag] lag bench_errors
 set samples {}
 foreach pair $held {
     lappend samples [list [lindex $stream [expr {[lindex $pair 0] + $stream_offset - $lag}]] [lindex $pair 1]]
 }
 set openings [lane::eye_openings $samples]
 
-# keep timing and held values for the eye plot
-set handle [open [file join $work held.txt] w]
+# keep timing and held values for the eye plot and the model
+set held_path [file join $work held.txt]
+set handle [open $held_path w]
 puts $handle "# sample_base [format %.6e $sample_base] ui $ui window_start $window_start window_stop $window_stop"
 foreach pair $held sample $samples {
-    puts $handle [format "%.6e %.6e %d" [expr {$sample_base + [lindex $pair 0] * $ui}] [lindex $pair 1] [lindex $sample 0]]
+    puts $handle [format "%.6e %.6e %d" [expr {$sample_base + [lindex $pair 0] * $ui}] \
+        [lindex $pair 1] [lindex $sample 0]]
 }
 close $handle
-set bit_count [expr {2 * [llength $decided]}]
+set symbols_judged [llength $held]
 
 # figures
-puts "lane: [llength $decided] symbols decided, latency $lag symbols, lane run [format %.0f $run_seconds] s of wall time"
+puts "lane: $symbols_judged symbols judged, stream latency $lag symbols, lane run [format %.0f $run_seconds] s of wall time"
 puts "lane: eyes [join [lmap x $openings {format %.1f [expr {$x * 1e3}]}] {, }] mV"
-puts "errors = $errors"
-puts "bits = $bit_count"
+puts "errors = $errors_nominal"
+puts "bits = $bits_nominal"
 puts [format "eye_min_mv = %.2f" [expr {[lane::smallest $openings] * 1e3}]]
-puts [format "energy_pj_per_bit = %.4f" [expr {$energy / $bit_count * 1e12}]]
+puts [format "energy_pj_per_bit = %.4f" [expr {$energy / (2 * $symbols_judged) * 1e12}]]
 puts [format "ripple_mvpp = %.2f" [expr {$ripple * 1e3}]]
 puts "errors_capture_early = $errors_early"
 puts "errors_capture_late = $errors_late"
+puts "bits_capture_early = $bits_early"
+puts "bits_capture_late = $bits_late"
 puts "peaking_code = $peak"
+
+# the model on the same symbols, codes and seed
+if {$params ne {}} {
+    set compared [receiver_model::compare $params $codes_path $held_path]
+    puts [format "eye_error_pct = %.2f" [expr {abs([dict get $compared eye_model_mv] / ([lane::smallest $openings] * 1e3) - 1.0) * 100}]]
+    puts [format "margin_error_pct = %.2f" [expr {abs([dict get $compared margin_model_mv] / [dict get $compared margin_lane_mv] - 1.0) * 100}]]
+}

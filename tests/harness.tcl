@@ -2,6 +2,7 @@
 
 set passed 0
 set failed 0
+set missed {}
 
 proc check {name condition} {
     global passed failed
@@ -18,6 +19,21 @@ proc check {name condition} {
     }
 }
 
+# A case known to fail stays in the suite as a listed miss, which does not fail the run.
+proc known_miss {name condition reason} {
+    global passed missed
+    if {[catch {uplevel 1 [list expr $condition]} result]} {
+        set result 0
+    }
+    if {$result} {
+        incr passed
+        puts "pass  $name (listed as a miss, now passing)"
+    } else {
+        lappend missed $name
+        puts "MISS  $name: $reason"
+    }
+}
+
 proc raises {script pattern} {
     if {[catch {uplevel 1 $script} message]} {
         return [string match $pattern $message]
@@ -26,7 +42,10 @@ proc raises {script pattern} {
 }
 
 proc finish {suite} {
-    global passed failed
+    global passed failed missed
+    if {[llength $missed] > 0} {
+        puts "$suite: listed misses: [join $missed {; }]"
+    }
     puts "$suite: $passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }

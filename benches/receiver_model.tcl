@@ -1,0 +1,159 @@
+# Receiver model runs
+
+namespace eval receiver_model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # the lane's and the model's named mismatch seed
+    variable seed alder
+
+    variable code_keys {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3
+        c_pre c_main c_post h phase_ps}
+}
+
+proc receiver_model::program {} {
+    variable root
+    set path [file join $root model rx_model]
+    if {![file executable $path]} {
+        error "receiver_model: $path is not built (make model)"
+    }
+    return $path
+}
+
+# name = number lines of a run, as a dict
+proc receiver_model::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                error "receiver_model: $name = $value is not a number"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc receiver_model::require {figures names source} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "receiver_model: $source printed no $name"
+        }
+    }
+}
+
+# Codes from a train run's figures, keyed as the lane uses them
+proc receiver_model::codes_of {figures source} {
+    set names {code_peak code_c_pre code_c_main code_c_post code_h code_phase_ps}
+    foreach k {0 1 2 3} {
+        lappend names code_offset_$k code_gain_$k
+    }
+    require $figures $names $source
+    set codes [dict create]
+    dict set codes peak [dict get $figures code_peak]
+    foreach k {0 1 2 3} {
+        dict set codes offset$k [dict get $figures code_offset_$k]
+        dict set codes gain$k [dict get $figures code_gain_$k]
+    }
+    foreach key {c_pre c_main c_post h} {
+        dict set codes $key [dict get $figures code_$key]
+    }
+    dict set codes phase_ps [dict get $figures code_phase_ps]
+    foreach key [dict keys $codes] {
+        if {$key ne "phase_ps" && ![string is integer -strict [dict get $codes $key]]} {
+            error "receiver_model: code $key = [dict get $codes $key] in $source is not a whole number"
+        }
+    }
+    return $codes
+}
+
+# Run a program, log its output beside the results, fail on a non-zero exit
+proc receiver_model::run {log command} {
+    set status [catch {exec {*}$command 2>@1} output]
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
+    if {$status} {
+        error "receiver_model: [file tail [lindex $command 0]] failed: $output"
+    }
+    return $output
+}
+
+# Train the logic's bit-true copy on the model from the untrimmed state
+proc receiver_model::train {params trace} {
+    set folder [file dirname $params]
+    set codes_path [file join $folder codes.txt]
+    set output [run $codes_path [list [program] train $params --seed $receiver_model::seed --trace $trace]]
+    foreach line [split $output \n] {
+        if {[string match "rx_model:*" $line]} {
+            puts "model: [string range $line 10 end]"
+        }
+    }
+    set figures [figures $output]
+    require $figures {converge_symbols offset_residual_mv gain_mismatch_pct} "rx_model train"
+    set result [dict create codes [codes_of $figures $codes_path] codes_path $codes_path]
+    foreach name {converge_symbols offset_residual_mv gain_mismatch_pct} {
+        dict set result $name [dict get $figures $name]
+    }
+    return $result
+}
+
+# Read a codes file written by a train run
+proc receiver_model::read_codes {path} {
+    if {![file readable $path]} {
+        error "receiver_model: no codes file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return [codes_of [figures $text] $path]
+}
+
+# One record of the parameter file, as a list of its fields
+proc receiver_model::parameter {params name} {
+    set handle [open $params r]
+    set found {}
+    foreach line [split [read $handle] \n] {
+        if {[lindex $line 0] eq $name} {
+            set found [lrange $line 1 end]
+        }
+    }
+    close $handle
+    if {$found eq {}} {
+        error "receiver_model: no $name in $params"
+    }
+    return $found
+}
+
+# The lane's cursor time: the model's sampling time in the pulse record, less the pulse's
+# start and the phase-to-gate delay, so the bench phase falls that long after a symbol starts
+proc receiver_model::cursor_time {params codes} {
+    set start [parameter $params pulse_start]
+    set delay [parameter $params clock_delay]
+    return [expr {[dict get $codes phase_ps] * 1e-12 - $start - $delay}]
+}
+
+# Peak-distortion margin at the trained codes
+proc receiver_model::budget {params codes_path} {
+    variable root
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set log [file join [file dirname $params] budget.log]
+    set output [run $log [list $python [file join $root budget pd_margin.py] $params \
+        --codes $codes_path --model [program]]]
+    foreach line [split $output \n] {
+        if {[string match "pd_margin:*" $line]} {
+            puts "model: [string range $line 11 end]"
+        }
+    }
+    set figures [figures $output]
+    require $figures {pd_margin_mv} "pd_margin.py"
+    return $figures
+}
+
+# The model against the lane's held values, on the same symbols and codes
+proc receiver_model::compare {params codes_path held} {
+    set log [file join [file dirname $held] compare.log]
+    set output [run $log [list [program] compare $params --codes $codes_path --held $held]]
+    set figures [figures $output]
+    require $figures {eye_model_mv eye_lane_mv margin_model_mv margin_lane_mv} "rx_model compare"
+    return $figures
+}

@@ -1,0 +1,268 @@
+// Analog receiver chain
+#include "analog.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+#include "logic.hpp"
+#include "measure.hpp"
+
+namespace seaglass {
+
+std::vector<int> prbs7_symbols(int seed) {
+    if (seed < 1 || seed > 127) {
+        throw std::invalid_argument("PRBS7 seed must be 1 to 127");
+    }
+
+    // shift x^7 + x^6 + 1, new bit at the bottom
+    int state = seed;
+    std::vector<int> bits;
+    for (int i = 0; i < 2 * prbs7_period; ++i) {
+        int bit = ((state >> 6) ^ (state >> 5)) & 1;
+        state = ((state << 1) | bit) & 0x7f;
+        bits.push_back(bit);
+    }
+
+    // map bit pairs MSB first (00 0, 01 1, 11 2, 10 3)
+    static const int gray[4] = {0, 1, 3, 2};
+    std::vector<int> symbols;
+    for (int i = 0; i < 2 * prbs7_period; i += 2) {
+        symbols.push_back(gray[bits[i] * 2 + bits[i + 1]]);
+    }
+    return symbols;
+}
+
+uint64_t named_seed(const std::string& name) {
+    uint64_t hash = 14695981039346656037ULL;
+    for (unsigned char c : name) {
+        hash ^= c;
+        hash *= 1099511628211ULL;
+    }
+    return hash;
+}
+
+double record_at(const std::vector<double>& record, double step, double time) {
+    double position = time / step;
+    if (position < 0 || position > record.size() - 1) {
+        return 0.0;
+    }
+    size_t index = static_cast<size_t>(position);
+    if (index >= record.size() - 1) {
+        return record.back();
+    }
+    double fraction = position - index;
+    return record[index] + (record[index + 1] - record[index]) * fraction;
+}
+
+Cursors cursors_at(const Params& params, int code, double time) {
+    const auto& record = params.pulse[code];
+    double length = (record.size() - 1) * params.pulse_step;
+    Cursors cursors;
+    cursors.first = static_cast<int>(std::ceil(-time / params.ui - 1e-9));
+    int last = static_cast<int>(std::floor((length - time) / params.ui + 1e-9));
+    double scale = 1.0 / params.levels[3];
+    double half = 0.5 * params.pulse_step;
+    for (int k = cursors.first; k <= last; ++k) {
+        double t = time + k * params.ui;
+        cursors.value.push_back(scale * record_at(record, params.pulse_step, t));
+        double before = record_at(record, params.pulse_step, std::max(0.0, t - half));
+        double after = record_at(record, params.pulse_step, std::min(length, t + half));
+        cursors.slope.push_back(scale * (after - before) / params.pulse_step);
+    }
+    return cursors;
+}
+
+Params scale_front_end(Params params, double factor) {
+    for (auto& record : params.pulse) {
+        for (double& value : record) value *= factor;
+    }
+    return params;
+}
+
+double transfer(const Params& params, double u) {
+    const auto& us = params.transfer_u;
+    const auto& ys = params.transfer_y;
+    if (u <= us.front()) return ys.front();
+    if (u >= us.back()) return ys.back();
+    size_t high = std::upper_bound(us.begin(), us.end(), u) - us.begin();
+    size_t low = high - 1;
+    return ys[low] + (ys[high] - ys[low]) * (u - us[low]) / (us[high] - us[low]);
+}
+
+int quantise(const Thresholds& thresholds, double input) {
+    int code = 0;
+    for (double threshold : thresholds) {
+        code += input > threshold;
+    }
+    return code;
+}
+
+Receiver::Receiver(const Params& params, const std::string& noise_seed, int prbs_seed)
+    : params_(params), symbols_(prbs7_symbols(prbs_seed)), random_(named_seed(noise_seed)) {
+    for (int k = 0; k < sub_adcs; ++k) {
+        error_gain_[k] = 1.0;
+        set_trims(k, 0, 64);
+    }
+    for (int code = 0; code < peak_codes; ++code) {
+        best_time_[code] = best_sampling_time(params_, symbols_, code);
+    }
+    update_cursors();
+}
+
+void Receiver::set_peak(int code) {
+    peak_ = code & 3;
+    update_cursors();
+}
+
+void Receiver::set_trims(int k, int offset, int gain) {
+    offset_[k] = std::clamp(offset, -32, 31);
+    gain_[k] = std::clamp(gain, 0, 127);
+    thresholds_[k] = trimmed_thresholds(params_, k, offset_[k], gain_[k]);
+}
+
+void Receiver::set_error(int k, double offset_volts, double gain_factor) {
+    error_offset_[k] = offset_volts;
+    error_gain_[k] = gain_factor;
+}
+
+void Receiver::set_phase(double time) {
+    auto_phase_ = false;
+    fixed_time_ = time;
+    update_cursors();
+}
+
+void Receiver::set_auto_phase() {
+    auto_phase_ = true;
+    update_cursors();
+}
+
+double Receiver::sampling_time() const {
+    return auto_phase_ ? best_time_[peak_] : fixed_time_;
+}
+
+void Receiver::update_cursors() {
+    cursors_ = cursors_at(params_, peak_, sampling_time());
+}
+
+int Receiver::symbol(long n) const {
+    long index = n % prbs7_period;
+    if (index < 0) index += prbs7_period;
+    return symbols_[index];
+}
+
+double Receiver::held(long n) const {
+    double u = 0;
+    for (size_t i = 0; i < cursors_.value.size(); ++i) {
+        u += params_.levels[symbol(n - cursors_.first - static_cast<long>(i))] * cursors_.value[i];
+    }
+    return transfer(params_, u);
+}
+
+double Receiver::held_at(long n, double time) const {
+    Cursors cursors = cursors_at(params_, peak_, time);
+    double u = 0;
+    for (size_t i = 0; i < cursors.value.size(); ++i) {
+        u += params_.levels[symbol(n - cursors.first - static_cast<long>(i))] * cursors.value[i];
+    }
+    return transfer(params_, u);
+}
+
+double Receiver::comparator_input(int k, double held) const {
+    return params_.adc_gain[k] * (error_gain_[k] * held + error_offset_[k]);
+}
+
+double Receiver::gaussian() {
+    // Use Box-Muller on 53-bit uniforms, so the draws do not depend on the C++ library.
+    constexpr double scale = 1.0 / 9007199254740992.0;
+    double u1 = ((random_() >> 11) + 1.0) * scale;
+    double u2 = (random_() >> 11) * scale;
+    return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
+}
+
+uint16_t Receiver::sample(long n) {
+    int k = static_cast<int>(((n % 4) + 4) % 4);
+
+    // sum pulses and slope at the sampling time
+    double u = 0, slope = 0;
+    for (size_t i = 0; i < cursors_.value.size(); ++i) {
+        double level = params_.levels[symbol(n - cursors_.first - static_cast<long>(i))];
+        u += level * cursors_.value[i];
+        slope += level * cursors_.slope[i];
+    }
+
+    // add jitter, transfer and front-end noise
+    if (noise_) {
+        u += slope * params_.jitter * gaussian();
+    }
+    double held = transfer(params_, u);
+    if (noise_) {
+        held += params_.noise_front * gaussian();
+    }
+
+    // compare, each with its own noise
+    double input = comparator_input(k, held);
+    uint16_t therm = 0;
+    for (int j = 0; j < comparators; ++j) {
+        double noise = noise_ ? params_.noise_comparator * gaussian() : 0.0;
+        if (input + noise > thresholds_[k][j]) {
+            therm |= 1u << j;
+        }
+    }
+    return therm;
+}
+
+void Receiver::next_word(uint16_t therm[16]) {
+    for (int i = 0; i < 16; ++i) {
+        therm[i] = sample(next_symbol_++);
+    }
+}
+
+void Receiver::next_word_x(int x[16]) {
+    uint16_t therm[16];
+    next_word(therm);
+    for (int i = 0; i < 16; ++i) {
+        x[i] = capture(therm[i]);
+    }
+}
+
+double raw_eye(const Params& params, const std::vector<int>& symbols, int code, double time) {
+    Cursors cursors = cursors_at(params, code, time);
+    std::vector<std::pair<int, double>> samples;
+    long period = static_cast<long>(symbols.size());
+    for (long n = 0; n < period; ++n) {
+        double u = 0;
+        for (size_t i = 0; i < cursors.value.size(); ++i) {
+            long m = ((n - cursors.first - static_cast<long>(i)) % period + period) % period;
+            u += params.levels[symbols[m]] * cursors.value[i];
+        }
+        samples.emplace_back(symbols[n], transfer(params, u));
+    }
+    auto openings = eye_openings(samples);
+    return *std::min_element(openings.begin(), openings.end());
+}
+
+double best_sampling_time(const Params& params, const std::vector<int>& symbols, int code) {
+    const auto& record = params.pulse[code];
+    size_t peak = std::max_element(record.begin(), record.end()) - record.begin();
+    double length = (record.size() - 1) * params.pulse_step;
+    int reach = static_cast<int>(std::round(0.5 * params.ui / params.pulse_step));
+
+    // scan half a UI each side of the peak
+    double best_time = peak * params.pulse_step;
+    double best_eye = -std::numeric_limits<double>::infinity();
+    for (int step = -reach; step <= reach; ++step) {
+        double time = (static_cast<long>(peak) + step) * params.pulse_step;
+        if (time < 0 || time > length) {
+            continue;
+        }
+        double eye = raw_eye(params, symbols, code, time);
+        if (eye > best_eye + 1e-12) {
+            best_eye = eye;
+            best_time = time;
+        }
+    }
+    return best_time;
+}
+
+}  // namespace seaglass

@@ -1,0 +1,55 @@
+// Model parameters
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace seaglass {
+
+constexpr int sub_adcs = 4;
+constexpr int comparators = 15;
+constexpr int peak_codes = 4;
+constexpr int trim_elements = 28;
+
+// Fault in the parameter file, which ends the program with status 2
+class ParamError : public std::runtime_error {
+public:
+    explicit ParamError(const std::string& message) : std::runtime_error(message) {}
+};
+
+using Thresholds = std::array<double, comparators>;
+
+struct Params {
+    std::string corner;
+    std::string process;
+    std::string seed;
+    double vdd = 0, temp = 0, rfac = 0, cfac = 0, wire = 0;
+    double ui = 0;
+    std::array<double, 4> levels{};
+    double pulse_step = 0;
+    double pulse_start = 0;
+    double clock_delay = 0;
+    std::array<std::vector<double>, peak_codes> pulse;
+    std::vector<double> transfer_u, transfer_y;
+    double noise_front = 0;
+    double noise_comparator = 0;
+    double jitter = 0;
+    std::array<double, sub_adcs> adc_gain{};
+    std::array<Thresholds, sub_adcs> thresholds{};
+    std::array<std::array<Thresholds, trim_elements>, sub_adcs> element{};
+};
+
+// Element names in weight-table order
+const std::array<std::string, trim_elements>& element_names();
+
+Params read_params(const std::string& path);
+
+// Element states of a trim code, in element_names() order
+std::array<bool, trim_elements> element_states(int offset, int gain);
+
+// Thresholds of sub-ADC k at the hold node for the given trim codes
+Thresholds trimmed_thresholds(const Params& params, int k, int offset, int gain);
+
+}  // namespace seaglass

@@ -1,0 +1,481 @@
+// Receiver model command line
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "analog.hpp"
+#include "logic.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+using namespace seaglass;
+
+namespace {
+
+constexpr double half_lsb = 0.010;
+constexpr long default_symbols = 131072;
+
+// Usage or input fault, reported with exit status 2
+class InputError : public std::runtime_error {
+public:
+    explicit InputError(const std::string& message) : std::runtime_error(message) {}
+};
+
+class UsageError : public InputError {
+public:
+    explicit UsageError(const std::string& message) : InputError(message) {}
+};
+
+void usage() {
+    std::cerr << "usage: rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]\n"
+                 "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]...\n"
+                 "       rx_model phase PARAMS\n"
+                 "       rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]\n"
+                 "       rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]\n";
+}
+
+struct Options {
+    std::string command;
+    std::string params;
+    std::map<std::string, std::string> values;
+    std::vector<std::string> errors;
+};
+
+Options parse_options(int argc, char** argv) {
+    if (argc < 3) {
+        throw UsageError("a command and a parameter file are needed");
+    }
+    Options options;
+    options.command = argv[1];
+    options.params = argv[2];
+    static const std::vector<std::string> known = {"--symbols", "--seed", "--prbs-seed", "--trace",
+                                                   "--front-gain", "--error", "--codes", "--offset",
+                                                   "--adc", "--q", "--span", "--held"};
+    for (int i = 3; i < argc; ++i) {
+        std::string name = argv[i];
+        bool found = false;
+        for (const auto& option : known) found = found || option == name;
+        if (!found) {
+            throw UsageError("unknown option '" + name + "'");
+        }
+        if (i + 1 >= argc) {
+            throw UsageError("option " + name + " needs a value");
+        }
+        if (name == "--error") {
+            options.errors.push_back(argv[++i]);
+        } else {
+            options.values[name] = argv[++i];
+        }
+    }
+    return options;
+}
+
+double number_of(const std::string& text, const std::string& what) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value)) {
+        throw InputError(what + " '" + text + "' is not a number");
+    }
+    return value;
+}
+
+long integer_of(const std::string& text, const std::string& what) {
+    double value = number_of(text, what);
+    if (value != std::floor(value)) {
+        throw InputError(what + " '" + text + "' is not a whole number");
+    }
+    return static_cast<long>(value);
+}
+
+std::string option(const Options& options, const std::string& name, const std::string& fallback = "") {
+    auto found = options.values.find(name);
+    if (found != options.values.end()) return found->second;
+    if (fallback.empty()) throw UsageError("option " + name + " is required");
+    return fallback;
+}
+
+void print_figure(const std::string& name, double value) {
+    std::printf("%s = %.4g\n", name.c_str(), value);
+}
+
+void print_code(const std::string& name, long value) {
+    std::printf("%s = %ld\n", name.c_str(), value);
+}
+
+// Codes as train prints them, one name = value a line
+struct Codes {
+    int peak = 0;
+    Trims trims;
+    Taps C;
+    double phase = 0;
+};
+
+Codes read_codes(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) {
+        throw InputError(path + ": cannot open the codes file");
+    }
+    std::map<std::string, std::string> values;
+    std::string line;
+    while (std::getline(file, line)) {
+        auto equals = line.find(" = ");
+        if (line.empty() || line[0] == '#' || equals == std::string::npos) continue;
+        values[line.substr(0, equals)] = line.substr(equals + 3);
+    }
+    auto get = [&](const std::string& name) {
+        auto found = values.find(name);
+        if (found == values.end()) throw InputError(path + ": no " + name);
+        return found->second;
+    };
+    Codes codes;
+    codes.peak = static_cast<int>(integer_of(get("code_peak"), "code_peak"));
+    for (int k = 0; k < 4; ++k) {
+        std::string offset = "code_offset_" + std::to_string(k);
+        std::string gain = "code_gain_" + std::to_string(k);
+        codes.trims.offset[k] = static_cast<int>(integer_of(get(offset), offset));
+        codes.trims.gain[k] = static_cast<int>(integer_of(get(gain), gain));
+        if (codes.trims.offset[k] < -32 || codes.trims.offset[k] > 31 || codes.trims.gain[k] < 0 ||
+            codes.trims.gain[k] > 127) {
+            throw InputError(path + ": trim code of sub-ADC " + std::to_string(k) + " out of range");
+        }
+    }
+    codes.C.pre = static_cast<int>(integer_of(get("code_c_pre"), "code_c_pre"));
+    codes.C.main = static_cast<int>(integer_of(get("code_c_main"), "code_c_main"));
+    codes.C.post = static_cast<int>(integer_of(get("code_c_post"), "code_c_post"));
+    codes.C.h = static_cast<int>(integer_of(get("code_h"), "code_h"));
+    if (values.count("code_c_dc")) {
+        codes.C.dc = static_cast<int>(integer_of(values["code_c_dc"], "code_c_dc"));
+    }
+    codes.phase = number_of(get("code_phase_ps"), "code_phase_ps") * 1e-12;
+    if (codes.peak < 0 || codes.peak > 3) {
+        throw InputError(path + ": code_peak out of range");
+    }
+    return codes;
+}
+
+// Sub-ADC offset and gain, fitted through its mean outputs at the four levels
+struct Fit {
+    std::array<double, 4> offset_mv{}, gain{};
+    double offset_residual_mv = 0, gain_mismatch_pct = 0;
+};
+
+Fit summarise(std::array<Line, 4> lines) {
+    Fit fit;
+    double mean_offset = 0, mean_gain = 0;
+    for (int k = 0; k < 4; ++k) {
+        fit.gain[k] = lines[k].slope;
+        fit.offset_mv[k] = lines[k].intercept / lines[k].slope;
+        mean_offset += fit.offset_mv[k] / 4;
+        mean_gain += fit.gain[k] / 4;
+    }
+    for (int k = 0; k < 4; ++k) {
+        fit.offset_residual_mv = std::max(fit.offset_residual_mv, std::abs(fit.offset_mv[k] - mean_offset));
+        fit.gain_mismatch_pct = std::max(fit.gain_mismatch_pct, 100 * std::abs(fit.gain[k] / mean_gain - 1));
+    }
+    return fit;
+}
+
+Fit level_fit(const Receiver& rx) {
+    std::array<Line, 4> lines;
+    for (int k = 0; k < 4; ++k) {
+        std::array<double, 4> sum_in{}, sum_out{};
+        std::array<int, 4> count{};
+        for (long i = 0; i < prbs7_period; ++i) {
+            long n = k + 4 * i;
+            int a = rx.symbol(n);
+            double held = rx.held(n);
+            int x = 2 * quantise(rx.thresholds(k), rx.comparator_input(k, held)) - 15;
+            sum_in[a] += held * 1e3;
+            sum_out[a] += x * half_lsb * 1e3;
+            ++count[a];
+        }
+        std::vector<double> inputs, outputs;
+        for (int a = 0; a < 4; ++a) {
+            if (count[a] == 0) throw std::runtime_error("a level is missing from the stream");
+            inputs.push_back(sum_in[a] / count[a]);
+            outputs.push_back(sum_out[a] / count[a]);
+        }
+        lines[k] = line_fit(inputs, outputs);
+    }
+    return summarise(lines);
+}
+
+Fit threshold_fit(const Receiver& rx) {
+    std::array<Line, 4> lines;
+    for (int k = 0; k < 4; ++k) {
+        std::vector<double> inputs, outputs;
+        for (int j = 1; j <= comparators; ++j) {
+            double at_hold = rx.thresholds(k)[j - 1] / rx.params().adc_gain[k];
+            double at_output = (at_hold - rx.error_offset(k)) / rx.error_gain(k);
+            inputs.push_back(at_output * 1e3);
+            outputs.push_back((j - 8) * 2 * half_lsb * 1e3);
+        }
+        lines[k] = line_fit(inputs, outputs);
+    }
+    return summarise(lines);
+}
+
+int train(const Options& options) {
+    Params params = read_params(options.params);
+    long symbols = integer_of(option(options, "--symbols", std::to_string(default_symbols)), "--symbols");
+    if (symbols < 16) throw InputError("--symbols must be 16 or more");
+    std::string seed = option(options, "--seed", "noise");
+    int prbs_seed = static_cast<int>(integer_of(option(options, "--prbs-seed", "1"), "--prbs-seed"));
+    if (prbs_seed < 1 || prbs_seed > 127) throw InputError("--prbs-seed must be 1 to 127");
+    double front_gain = number_of(option(options, "--front-gain", "1"), "--front-gain");
+    if (front_gain != 1.0) params = scale_front_end(params, front_gain);
+
+    Receiver rx(params, seed, prbs_seed);
+    for (const auto& text : options.errors) {
+        int k;
+        double offset_mv, gain;
+        char tail;
+        if (std::sscanf(text.c_str(), "%d:%lf:%lf%c", &k, &offset_mv, &gain, &tail) != 3 || k < 0 || k > 3) {
+            throw InputError("--error '" + text + "' is not K:OFFSET_MV:GAIN");
+        }
+        rx.set_error(k, offset_mv * 1e-3, gain);
+        std::printf("rx_model: sub-ADC %d given %+.1f mV and gain %.3f\n", k, offset_mv, gain);
+    }
+
+    std::ofstream trace;
+    if (options.values.count("--trace")) {
+        trace.open(options.values.at("--trace"));
+        if (!trace) throw InputError("cannot write " + options.values.at("--trace"));
+        trace << "symbols state peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3 c_pre c_main c_post h\n";
+    }
+
+    // Sample each word with the codes in force. It is processed when the next word arrives.
+    Logic logic;
+    logic.write(address::control, control::start);
+    long words = symbols / word_symbols;
+    long lock_words = -1;
+    int last_state = -1;
+    std::printf("rx_model: %s, %ld symbols, noise seed %s, PRBS7 seed %d\n", params.corner.c_str(),
+                words * word_symbols, seed.c_str(), prbs_seed);
+    for (long w = 0; w <= words; ++w) {
+        rx.set_peak(logic.peak());
+        for (int k = 0; k < 4; ++k) rx.set_trims(k, logic.trims().offset[k], logic.trims().gain[k]);
+        uint16_t therm[word_symbols];
+        int x[word_symbols];
+        rx.next_word(therm);
+        for (int i = 0; i < word_symbols; ++i) x[i] = capture(therm[i]);
+        Word word;
+        if (!logic.push_word(x, word)) continue;
+
+        if (logic.state() != last_state) {
+            last_state = logic.state();
+            std::printf("rx_model: word %ld, state %d, peak %d\n", logic.words(), last_state, logic.peak());
+        }
+        if (lock_words < 0 && logic.state() >= state_lock) {
+            lock_words = logic.lock_words();
+        }
+        if (trace && logic.words() % 16 == 0) {
+            const auto& t = logic.trims();
+            const auto& C = logic.taps();
+            trace << logic.words() * word_symbols << " " << logic.state() << " " << logic.peak();
+            for (int k = 0; k < 4; ++k) trace << " " << t.offset[k];
+            for (int k = 0; k < 4; ++k) trace << " " << t.gain[k];
+            trace << " " << C.pre << " " << C.main << " " << C.post << " " << C.h << "\n";
+        }
+    }
+
+    // report convergence
+    const Flags& flags = logic.flags();
+    long run_symbols = logic.words() * word_symbols;
+    if (lock_words < 0) {
+        std::printf("rx_model: no lock within the run, converge_symbols is the run length\n");
+        print_code("converge_symbols", run_symbols);
+    } else if (flags.timeout) {
+        std::printf("rx_model: time-out flag set, converge_symbols is the run length\n");
+        print_code("converge_symbols", run_symbols);
+    } else {
+        print_code("converge_symbols", lock_words * word_symbols);
+    }
+
+    // print the codes found
+    rx.set_peak(logic.peak());
+    for (int k = 0; k < 4; ++k) rx.set_trims(k, logic.trims().offset[k], logic.trims().gain[k]);
+    print_code("code_peak", logic.peak());
+    for (int k = 0; k < 4; ++k) print_code("code_offset_" + std::to_string(k), logic.trims().offset[k]);
+    for (int k = 0; k < 4; ++k) print_code("code_gain_" + std::to_string(k), logic.trims().gain[k]);
+    print_code("code_c_pre", logic.taps().pre);
+    print_code("code_c_main", logic.taps().main);
+    print_code("code_c_post", logic.taps().post);
+    print_code("code_c_dc", logic.taps().dc);
+    print_code("code_h", logic.taps().h);
+    std::printf("code_phase_ps = %.1f\n", rx.sampling_time() * 1e12);
+
+    // print flags and checker counts
+    for (int k = 0; k < 4; ++k) print_code("flag_out_of_range_" + std::to_string(k), flags.out_of_range[k]);
+    print_code("flag_timeout", flags.timeout);
+    print_code("flag_occupancy", flags.occupancy);
+    print_code("prbs_sync", flags.prbs_sync);
+    print_code("check_errors", logic.errors());
+    print_code("check_bits", logic.bits());
+
+    // fit offsets and gains with the final trims
+    Fit levels = level_fit(rx);
+    Fit thresholds = threshold_fit(rx);
+    for (int k = 0; k < 4; ++k) {
+        std::printf("rx_model: sub-ADC %d offset %+.2f mV gain %.4f (levels), %+.2f mV %.4f (thresholds)\n", k,
+                    levels.offset_mv[k], levels.gain[k], thresholds.offset_mv[k], thresholds.gain[k]);
+    }
+    print_figure("offset_residual_mv", levels.offset_residual_mv);
+    print_figure("gain_mismatch_pct", levels.gain_mismatch_pct);
+    print_figure("threshold_offset_residual_mv", thresholds.offset_residual_mv);
+    print_figure("threshold_gain_mismatch_pct", thresholds.gain_mismatch_pct);
+    return 0;
+}
+
+int phase(const Options& options) {
+    Params params = read_params(options.params);
+    auto symbols = prbs7_symbols(static_cast<int>(integer_of(option(options, "--prbs-seed", "1"), "--prbs-seed")));
+    for (int code = 0; code < peak_codes; ++code) {
+        double time = best_sampling_time(params, symbols, code);
+        std::printf("phase_ps_%d = %.1f\n", code, time * 1e12);
+        std::printf("eye_raw_mv_%d = %.2f\n", code, raw_eye(params, symbols, code, time) * 1e3);
+    }
+    return 0;
+}
+
+int margin(const Options& options) {
+    Params params = read_params(options.params);
+    Codes codes = read_codes(option(options, "--codes"));
+    double offset_ui = number_of(option(options, "--offset"), "--offset");
+    long k = integer_of(option(options, "--adc"), "--adc");
+    if (k < 0 || k > 3) throw InputError("--adc must be 0 to 3");
+    double Q = number_of(option(options, "--q", "4.75"), "--q");
+    int span = static_cast<int>(integer_of(option(options, "--span", "10"), "--span"));
+
+    double time = codes.phase + offset_ui * params.ui;
+    PeakDistortion result =
+        peak_distortion(params, codes.C, codes.trims, codes.peak, time, static_cast<int>(k), Q, span, half_lsb);
+    std::printf("rx_model: sub-ADC %ld at %+.3f UI (%.1f ps), cursors %d to %d, %ld patterns, tail bound %.2f mV\n",
+                k, offset_ui, time * 1e12, result.cursor_first, result.cursor_last, result.patterns,
+                result.tail * 1e3);
+    for (int level = 0; level < 3; ++level) {
+        std::printf("opening_%d_mv = %.3f\n", level, result.openings[level] * 1e3);
+    }
+    std::printf("margin_mv = %.3f\n", *std::min_element(result.openings.begin(), result.openings.end()) * 1e3);
+    std::printf("sigma_min_mv = %.4f\n", result.sigma_low * 1e3);
+    std::printf("sigma_max_mv = %.4f\n", result.sigma_high * 1e3);
+    std::printf("tail_mv = %.4f\n", result.tail * 1e3);
+    return 0;
+}
+
+// Held values from the lane: time, held differential (V), sent symbol
+struct HeldTable {
+    std::vector<double> time, held;
+    std::vector<int> symbol;
+};
+
+HeldTable read_held(const std::string& path, double ui) {
+    std::ifstream file(path);
+    if (!file) throw InputError(path + ": cannot open the held-value table");
+    HeldTable table;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string time, held, symbol, extra;
+        if (!(fields >> time >> held >> symbol) || (fields >> extra)) {
+            throw InputError(path + ":" + std::to_string(number) + ": expected time, held value and symbol");
+        }
+        table.time.push_back(number_of(time, "time"));
+        table.held.push_back(number_of(held, "held value"));
+        long a = integer_of(symbol, "symbol");
+        if (a < 0 || a > 3) throw InputError(path + ":" + std::to_string(number) + ": symbol out of range");
+        table.symbol.push_back(static_cast<int>(a));
+    }
+    if (table.time.size() < 16) throw InputError(path + ": fewer than 16 held values");
+    for (size_t i = 1; i < table.time.size(); ++i) {
+        if (std::abs(table.time[i] - table.time[i - 1] - ui) > 0.01 * ui) {
+            throw InputError(path + ": rows " + std::to_string(i) + " and " + std::to_string(i + 1) +
+                             " are not one UI apart");
+        }
+    }
+    return table;
+}
+
+int compare(const Options& options) {
+    Params params = read_params(options.params);
+    Codes codes = read_codes(option(options, "--codes"));
+    HeldTable lane = read_held(option(options, "--held"), params.ui);
+    int prbs_seed = static_cast<int>(integer_of(option(options, "--prbs-seed", "1"), "--prbs-seed"));
+
+    // find the lane's symbols in the PRBS7 period
+    Receiver rx(params, "noise", prbs_seed);
+    rx.set_peak(codes.peak);
+    rx.set_phase(codes.phase);
+    long start = -1;
+    for (long candidate = 0; candidate < prbs7_period; ++candidate) {
+        bool match = true;
+        for (size_t i = 0; i < lane.symbol.size() && match; ++i) {
+            match = rx.symbol(candidate + static_cast<long>(i)) == lane.symbol[i];
+        }
+        if (match) {
+            if (start >= 0) throw InputError("the lane's symbols match the PRBS7 period at two places");
+            start = candidate;
+        }
+    }
+    if (start < 0) throw InputError("the lane's symbols are not PRBS7 of seed " + std::to_string(prbs_seed));
+
+    // take the model's held values for them
+    std::vector<double> model;
+    std::vector<std::pair<int, double>> model_samples, lane_samples;
+    for (size_t i = 0; i < lane.symbol.size(); ++i) {
+        double held = rx.held(start + static_cast<long>(i));
+        model.push_back(held);
+        model_samples.emplace_back(lane.symbol[i], held);
+        lane_samples.emplace_back(lane.symbol[i], lane.held[i]);
+    }
+    auto eye_model = eye_openings(model_samples);
+    auto eye_lane = eye_openings(lane_samples);
+    auto margin_model = equalised_openings(codes.C, model, lane.symbol, half_lsb);
+    auto margin_lane = equalised_openings(codes.C, lane.held, lane.symbol, half_lsb);
+    auto smallest = [](const std::array<double, 3>& values) {
+        return *std::min_element(values.begin(), values.end()) * 1e3;
+    };
+    std::printf("rx_model: %zu symbols from PRBS7 position %ld, sampling at %.1f ps, peaking code %d\n",
+                lane.symbol.size(), start, codes.phase * 1e12, codes.peak);
+    std::printf("eye_model_mv = %.3f\n", smallest(eye_model));
+    std::printf("eye_lane_mv = %.3f\n", smallest(eye_lane));
+    std::printf("margin_model_mv = %.3f\n", smallest(margin_model));
+    std::printf("margin_lane_mv = %.3f\n", smallest(margin_lane));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Options options = parse_options(argc, argv);
+        if (options.command == "train") return train(options);
+        if (options.command == "phase") return phase(options);
+        if (options.command == "margin") return margin(options);
+        if (options.command == "compare") return compare(options);
+        throw UsageError("unknown command '" + options.command + "'");
+    } catch (const ParamError& error) {
+        std::cerr << "rx_model: " << error.what() << "\n";
+        return 2;
+    } catch (const UsageError& error) {
+        std::cerr << "rx_model: " << error.what() << "\n";
+        usage();
+        return 2;
+    } catch (const InputError& error) {
+        std::cerr << "rx_model: " << error.what() << "\n";
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "rx_model: " << error.what() << "\n";
+        return 1;
+    }
+}

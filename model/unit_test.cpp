@@ -1,0 +1,320 @@
+// Receiver model unit tests
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "analog.hpp"
+#include "logic.hpp"
+#include "measure.hpp"
+#include "params.hpp"
+
+using namespace seaglass;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool condition) {
+    if (condition) {
+        ++passed;
+        std::printf("pass  %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL  %s\n", name.c_str());
+    }
+    std::fflush(stdout);
+}
+
+bool throws(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+bool near(double a, double b, double tolerance = 1e-12) { return std::abs(a - b) <= tolerance; }
+
+// Ideal sub-ADCs: thresholds at (j - 8) x 20 mV, unit gain, one weight per element
+Params ideal_params() {
+    Params params;
+    params.ui = 125e-12;
+    params.levels = {-0.4, -0.15, 0.15, 0.4};
+    params.pulse_step = 1e-12;
+    for (auto& record : params.pulse) record.assign(400, 0.0);
+    params.transfer_u = {-1, 1};
+    params.transfer_y = {-1, 1};
+    const auto& names = element_names();
+    for (int k = 0; k < sub_adcs; ++k) {
+        params.adc_gain[k] = 1.0;
+        for (int j = 0; j < comparators; ++j) params.thresholds[k][j] = (j + 1 - 8) * 0.020;
+        for (int i = 0; i < trim_elements; ++i) {
+            // unary units on at the nominal codes switch off, so their change is negative
+            double weight = 0;
+            if (names[i].rfind("offset_unit", 0) == 0) {
+                int j = std::stoi(names[i].substr(11));
+                weight = (j <= 4 ? -1 : 1) * 0.010;
+            } else if (names[i].rfind("offset_bit", 0) == 0) {
+                weight = (1 << std::stoi(names[i].substr(10))) * 0.00125;
+            }
+            params.element[k][i].fill(weight);
+        }
+    }
+    return params;
+}
+
+void test_quantiser() {
+    Params params = ideal_params();
+    Thresholds nominal = trimmed_thresholds(params, 0, 0, 64);
+    check("nominal thresholds", near(nominal[0], -0.140) && near(nominal[7], 0.0) && near(nominal[14], 0.140));
+    check("code of 50 mV is 10", quantise(nominal, 0.050) == 10);
+    check("code of -150 mV is 0", quantise(nominal, -0.150) == 0);
+    check("code of 150 mV is 15", quantise(nominal, 0.150) == 15);
+    check("input on a threshold stays below it", quantise(nominal, 0.040 - 1e-15) == 9);
+
+    // offset code +1 sets bit 0, -1 drops unit 4 and sets bits 0 to 2
+    Thresholds up = trimmed_thresholds(params, 0, 1, 64);
+    Thresholds down = trimmed_thresholds(params, 0, -1, 64);
+    check("offset +1 raises every threshold 1.25 mV", near(up[3] - nominal[3], 0.00125, 1e-15));
+    check("offset -1 lowers every threshold 1.25 mV", near(down[11] - nominal[11], -0.00125, 1e-15));
+    Thresholds top = trimmed_thresholds(params, 0, 31, 64);
+    Thresholds bottom = trimmed_thresholds(params, 0, -32, 64);
+    check("offset 31 is +38.75 mV", near(top[0] - nominal[0], 0.03875, 1e-15));
+    check("offset -32 is -40 mV", near(bottom[0] - nominal[0], -0.040, 1e-15));
+
+    // a gain element moves only the thresholds that it weights, with its sign
+    params.element[2][15][2] = 0.0006;
+    params.element[2][7][2] = -0.0048;
+    Thresholds bit0 = trimmed_thresholds(params, 2, 0, 65);
+    Thresholds carry = trimmed_thresholds(params, 2, 0, 63);
+    check("gain 65 moves threshold 3 up", near(bit0[2] - nominal[2], 0.0006, 1e-15));
+    check("gain 65 leaves threshold 4", near(bit0[3], nominal[3], 1e-15));
+    check("gain 63 drops unit 8 and sets bits 0 to 2", near(carry[2] - nominal[2], -0.0048 + 0.0006, 1e-15));
+    check("other sub-ADCs untouched", near(trimmed_thresholds(params, 1, 0, 65)[2], nominal[2], 1e-15));
+
+    // decoder states against the ladder's line order
+    auto states = element_states(0, 64);
+    check("nominal gain units 1 to 8 on", states[7] && !states[8] && !states[15]);
+    check("nominal offset units 1 to 4 on", states[18 + 3] && !states[18 + 4] && !states[25]);
+}
+
+void test_capture() {
+    check("capture of three ones is -9", capture(0x0007) == -9);
+    check("capture of all ones is 15", capture(0x7fff) == 15);
+    check("capture of none is -15", capture(0x0000) == -15);
+    check("bubble below a one is filled", capture(0x0017) == 2 * 4 - 15);
+    check("lone top one is dropped", capture(0x4003) == 2 * 2 - 15);
+}
+
+void test_equaliser() {
+    Logic logic;
+    logic.write(address::c_pre, -20 & 0x3ff);
+    logic.write(address::c_main, 300);
+    logic.write(address::c_post, 30);
+    logic.write(address::c_dc, 5);
+    logic.write(address::h, 100);
+    check("taps read back", logic.read(address::c_pre) == (-20 & 0x3ff) && logic.taps().pre == -20 &&
+                               logic.taps().h == 100);
+    int x[16] = {5, -3, 15, -15, 1, 7, -7, 3, 9, -11, 13, -1, 11, -5, 3, -9};
+    Word word = logic.process_word(x, 7);
+
+    // worked by hand: y = -20 x(n+1) + 300 x(n) + 30 x(n-1) + 5, z = y - 100 v(a(n-1))
+    check("symbol 0 from x(-1) = 0 and a(-1) = 1", word.y[0] == 1565 && word.z[0] == 1665 && word.a[0] == 2 &&
+                                                      word.e[0] == 641);
+    check("symbol 1", word.y[1] == -1045 && word.z[1] == -1145 && word.a[1] == 1 && word.e[1] == -121);
+    check("symbol 2", word.y[2] == 4715 && word.z[2] == 4815 && word.a[2] == 3 && word.e[2] == 1743);
+    check("symbol 15 takes x(n+1) from the next word", word.y[15] == -2745 && word.z[15] == -2845 &&
+                                                          word.a[15] == 0 && word.e[15] == 227);
+    int second[16] = {1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1};
+    Word next = logic.process_word(second, 1);
+    check("x(n-1) carried across words", next.y[0] == -20 + 300 + 30 * -9 + 5 && next.z[0] == next.y[0] + 300);
+}
+
+// x values that decide to each level with c_main = 256
+const int level_x[4] = {-11, -3, 3, 11};
+
+void test_prbs_checker() {
+    auto symbols = prbs7_symbols(1);
+    auto run = [&](long flip_symbol, int words) {
+        Logic logic;
+        logic.write(address::control, control::start | control::warm);
+        long n = 0;
+        for (int w = 0; w < words; ++w) {
+            int x[16];
+            for (int i = 0; i < 16; ++i, ++n) {
+                int a = symbols[n % prbs7_period];
+                if (n == flip_symbol) a ^= 1;
+                x[i] = level_x[a];
+            }
+            int after = level_x[symbols[n % prbs7_period]];
+            logic.process_word(x, after);
+        }
+        return logic;
+    };
+    Logic clean = run(-1, 10);
+    check("warm start goes to CHECK", clean.state() == state_check);
+    check("checker in sync", clean.flags().prbs_sync);
+    check("clean stream has no error", clean.errors() == 0);
+    check("every bit after the first word counted", clean.bits() == 9u * 32);
+    Logic flipped = run(100, 10);
+    check("one flipped bit counted three times by the self-synchronising checker", flipped.errors() == 3);
+    Logic early = run(100, 10);
+    early.write(address::control, control::start | control::warm | control::clear);
+    check("clear zeroes the counters", early.errors() == 0 && early.bits() == 0 &&
+                                       (early.read(address::control) & control::clear) == 0);
+}
+
+void test_sequencer() {
+    // a quiet stream from reset: the counts of every step decide when TRAIN starts
+    auto symbols = prbs7_symbols(1);
+    Logic logic;
+    logic.write(address::control, control::start);
+    long n = 0;
+    long train_at = -1;
+    for (int w = 0; w < 1200 && train_at < 0; ++w) {
+        int x[16];
+        for (int i = 0; i < 16; ++i, ++n) x[i] = level_x[symbols[n % prbs7_period]];
+        logic.process_word(x, level_x[symbols[n % prbs7_period]]);
+        if (logic.state() == state_train) train_at = logic.words();
+    }
+    check("TRAIN after reset, settle, search and acquire words", train_at == 1 + 64 + 4 * 207 + 143);
+    check("lock words count from leaving RESET", logic.lock_words() == 64 + 4 * 207 + 143);
+    // a PRBS7 period holds 31 zeros and 32 of each other level: sum of x 11, sum of |x| 885
+    bool offsets = true, gains = true;
+    for (int k = 0; k < 4; ++k) {
+        offsets = offsets && logic.trims().offset[k] == 1;
+        gains = gains && logic.trims().gain[k] == 64;
+    }
+    check("offset of the pattern mean, floor((44 x 129 + 4096) / 8192) = 1", offsets);
+    check("equal sub-ADCs keep gain 64", gains);
+    check("main tap floor((2 x 2048 x 2032 + 14160) / 28320) = 294", logic.taps().main == 294);
+}
+
+void test_eyes() {
+    std::vector<std::pair<int, double>> samples = {{0, -0.125}, {0, -0.120}, {1, -0.050}, {1, -0.040},
+                                                   {2, 0.040},  {2, 0.052},  {3, 0.120},  {3, 0.125}};
+    auto openings = eye_openings(samples);
+    check("eye openings", near(openings[0], 0.070, 1e-12) && near(openings[1], 0.080, 1e-12) &&
+                              near(openings[2], 0.068, 1e-12));
+    std::vector<std::pair<int, double>> reversed(samples.rbegin(), samples.rend());
+    check("eye openings in reverse order", eye_openings(reversed) == openings);
+    check("missing level refused", throws([] { eye_openings({{0, 0.1}, {1, 0.2}, {3, 0.3}}); }));
+    check("closed eye is negative", eye_openings({{0, 0.01}, {1, 0.0}, {2, 0.1}, {3, 0.2}})[0] < 0);
+
+    Line line = line_fit({1, 2, 3, 4}, {3, 5, 7, 9});
+    check("line fit", near(line.slope, 2, 1e-12) && near(line.intercept, 1, 1e-12));
+    check("line fit needs distinct x", throws([] { line_fit({1, 1}, {2, 3}); }));
+
+    // held values with 10 mV times the previous level value, which h = 256 removes exactly
+    auto symbols = prbs7_symbols(1);
+    const double level[4] = {-0.150, -0.050, 0.050, 0.150};
+    std::vector<double> held;
+    std::vector<int> sent;
+    for (int n = 0; n < 3 * prbs7_period; ++n) {
+        int a = symbols[n % prbs7_period];
+        int before = symbols[(n + prbs7_period - 1) % prbs7_period];
+        held.push_back(level[a] + 0.010 * level_value(before));
+        sent.push_back(a);
+    }
+    Taps C;
+    C.main = 256;
+    C.h = 256;
+    auto matched = equalised_openings(C, held, sent, 0.010);
+    check("DFE of the right sign opens the eye to 100 mV", near(matched[0], 0.100, 1e-9) &&
+                                                              near(matched[2], 0.100, 1e-9));
+    C.h = 0;
+    check("no DFE leaves 40 mV", near(equalised_openings(C, held, sent, 0.010)[1], 0.040, 1e-9));
+    C.h = -256;
+    check("DFE of the wrong sign closes the eye", near(equalised_openings(C, held, sent, 0.010)[1], -0.020, 1e-9));
+    C.main = 128;
+    C.h = 128;
+    check("margin referred back by the main tap", near(equalised_openings(C, held, sent, 0.010)[1], 0.100, 1e-9));
+}
+
+void test_receiver() {
+    // a single cursor of 130 mV at 200 ps, so held values are the levels scaled
+    Params params = ideal_params();
+    for (auto& record : params.pulse) {
+        for (int i = 0; i < 400; ++i) {
+            double t = i * 1e-12;
+            record[i] = t <= 110e-12 || t >= 290e-12 ? 0.0
+                        : t < 150e-12                ? 0.13 * (t - 110e-12) / 40e-12
+                        : t <= 250e-12               ? 0.13
+                                                     : 0.13 * (290e-12 - t) / 40e-12;
+        }
+    }
+    params.levels = {-0.4, -0.4 * 50 / 130, 0.4 * 50 / 130, 0.4};
+    Receiver rx(params, "unit", 1);
+    rx.set_noise(false);
+    rx.set_phase(200e-12);
+    bool levels_right = true;
+    for (long n = 0; n < 40; ++n) {
+        double expected = params.levels[rx.symbol(n)] * 0.13 / 0.4;
+        levels_right = levels_right && near(rx.held(n), expected, 1e-12);
+    }
+    check("held values are the scaled levels", levels_right);
+    int x[16];
+    rx.next_word_x(x);
+    const int expected_x[4] = {-13, -5, 5, 13};
+    bool codes_right = true;
+    for (int i = 0; i < 16; ++i) codes_right = codes_right && x[i] == expected_x[rx.symbol(i)];
+    check("noiseless codes of the levels", codes_right);
+
+    // a 20 mV error on sub-ADC 1 moves its codes by two, and an offset trim of +16 undoes it
+    rx.set_error(1, 0.020, 1.0);
+    rx.next_word_x(x);
+    check("injected offset raises sub-ADC 1 only", x[1] == std::min(15, expected_x[rx.symbol(17)] + 2) &&
+                                                       x[0] == expected_x[rx.symbol(16)]);
+    rx.set_trims(1, 16, 64);
+    rx.next_word_x(x);
+    check("offset trim takes it back", x[1] == expected_x[rx.symbol(33)]);
+
+    // peak distortion: 4.75 sigma of 3.158 mV is 15 mV, so level 3 reads 110 mV and level 2 70 mV
+    params.noise_front = 15e-3 / 4.75;
+    Taps C;
+    Trims trims;
+    auto result = peak_distortion(params, C, trims, 0, 200e-12, 0, 4.75, 6, 0.010);
+    check("peak-distortion openings 40, 60, 40 mV", near(result.openings[0], 0.040, 1e-9) &&
+                                                       near(result.openings[1], 0.060, 1e-9) &&
+                                                       near(result.openings[2], 0.040, 1e-9));
+    check("no tail outside the span", near(result.tail, 0.0, 1e-15));
+    auto quiet = peak_distortion(params, C, trims, 0, 200e-12, 0, 0.0, 6, 0.010);
+    check("noiseless openings 80, 100, 80 mV", near(quiet.openings[1], 0.100, 1e-9) &&
+                                                   near(quiet.openings[2], 0.080, 1e-9));
+}
+
+void test_prbs7() {
+    auto symbols = prbs7_symbols(1);
+    // the lane's stimulus gives 0 0 1 3 0 1 1 0 1 2 from seed 1
+    const int expected[10] = {0, 0, 1, 3, 0, 1, 1, 0, 1, 2};
+    bool same = true;
+    for (int n = 0; n < 10; ++n) same = same && symbols[n] == expected[n];
+    check("first symbols of seed 1", same);
+    check("bad seed refused", throws([] { prbs7_symbols(0); }));
+}
+
+}  // namespace
+
+int main() {
+    std::printf("unit_test: quantiser and trims\n");
+    test_quantiser();
+    std::printf("unit_test: capture\n");
+    test_capture();
+    std::printf("unit_test: equaliser\n");
+    test_equaliser();
+    std::printf("unit_test: PRBS checker\n");
+    test_prbs_checker();
+    std::printf("unit_test: sequencer\n");
+    test_sequencer();
+    std::printf("unit_test: eyes and margins\n");
+    test_eyes();
+    std::printf("unit_test: receiver and peak distortion\n");
+    test_receiver();
+    test_prbs7();
+    std::printf("unit_test: %d passed, %d failed\n", passed, failed);
+    return failed > 0;
+}

@@ -1,0 +1,94 @@
+# Peak-distortion budget tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
+
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] budget_test.[pid]]
+file mkdir $scratch
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set script [file join $root budget pd_margin.py]
+
+# build the model from source
+puts "budget_test: building rx_model"
+set library [lmap name {rx_model params analog logic measure} {file join $root model $name.cpp}]
+set status [catch {exec g++ -std=c++17 -O2 -o [file join $scratch rx_model] {*}$library 2>@1} output]
+check "rx_model builds" {$status == 0}
+if {$status} {
+    puts $output
+    finish budget_test
+}
+
+# run the budget: exit status, stdout and stderr
+proc budget {args} {
+    global python script scratch
+    set status [catch {exec $python $script {*}$args 2> [file join $scratch stderr.txt]} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code -1
+        }
+    }
+    set handle [open [file join $scratch stderr.txt]]
+    set error [read $handle]
+    close $handle
+    return [list $code $output $error]
+}
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> value]} {
+        return "missing"
+    }
+    return $value
+}
+
+set model [list --model [file join $scratch rx_model]]
+set tiny [file join $cases model_params_tiny.txt]
+set codes [file join $cases model_codes_tiny.txt]
+
+# the tiny set: 80 mV at -0.1 UI and 60 mV at +0.1 UI, worst taken in both orders
+puts "budget_test: tiny parameter set"
+lassign [budget $tiny --codes $codes {*}$model] code output
+puts $output
+check "budget runs" {$code == 0}
+check "pd margin is the +0.1 UI eye, 60 mV" {abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
+check "worst eye named" {[string match "*worst eye: sub-ADC 0 at +0.10 UI*" $output]}
+check "noise stated" {[string match "*noise 1.05 mV rms*jitter 0.00 ps rms*" $output]}
+check "error ratio called an estimate" {[string match "*error ratio estimate*" $output]}
+lassign [budget $tiny --codes $codes --offsets 0.1,-0.1 {*}$model] code output
+check "same worst with the offsets reversed" {$code == 0 && abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
+lassign [budget $tiny --codes $codes --offsets -0.1 {*}$model] code output
+check "early side alone gives 80 mV" {$code == 0 && abs([figure $output pd_margin_mv] - 80.0) < 1e-6}
+
+# the worst-of helper, unequal values in both orders
+set probe {import sys; sys.path.insert(0, sys.argv[1]); import pd_margin as p
+print(p.worst([(5.0, "a"), (3.0, "b")])[1], p.worst([(3.0, "b"), (5.0, "a")])[1])}
+set status [catch {exec $python -c $probe [file join $root budget]} output]
+check "worst picks the smaller in both orders" {!$status && $output eq "b b"}
+
+# inputs that must fail
+puts "budget_test: broken inputs"
+lassign [budget [file join $cases no_such_file.txt] --codes $codes {*}$model] code
+check "missing parameter file fails" {$code != 0}
+lassign [budget $tiny --codes [file join $cases no_such_codes.txt] {*}$model] code
+check "missing codes file fails" {$code != 0}
+lassign [budget [file join $cases model_bad_number.txt] --codes $codes {*}$model] code output error
+check "garbled parameter file fails" {$code != 0}
+set fake [file join $scratch fake_model]
+set handle [open $fake w]
+puts $handle "#!/bin/sh\necho 'margin_mv = twelve'\necho 'sigma_min_mv = 1'\necho 'sigma_max_mv = 1'\necho 'tail_mv = 0'"
+close $handle
+file attributes $fake -permissions 0755
+lassign [budget $tiny --codes $codes --model $fake] code output error
+check "unparsed model figure fails" {$code != 0 && [string match "*twelve*" $error]}
+set handle [open $fake w]
+puts $handle "#!/bin/sh\necho 'sigma_min_mv = 1'"
+close $handle
+lassign [budget $tiny --codes $codes --model $fake] code output error
+check "model without a margin fails" {$code != 0 && [string match "*no margin_mv*" $error]}
+lassign [budget $tiny --codes $codes --model [file join $scratch no_model]] code
+check "missing model fails" {$code != 0}
+
+file delete -force $scratch
+finish budget_test

@@ -1,0 +1,101 @@
+# Model block run tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
+source [file join $root benches lane_measure.tcl]
+source [file join $root benches bench_common.tcl]
+source [file join $root benches model_runs.tcl]
+set scratch [file join /tmp model_runs_test.[pid]]
+file mkdir $scratch
+
+proc write_table {path rows} {
+    set handle [open $path w]
+    puts $handle "time hold"
+    foreach row $rows {
+        puts $handle [format "%.6e %.6e" {*}$row]
+    }
+    close $handle
+}
+
+# pulse records: a 2 ps table with a 5 mV baseline and a 100 mV pulse at 500 ps
+puts "model_runs_test: pulse records"
+foreach code {0 1 2 3} {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 2e-12}]
+        set v [expr {0.005 + (abs($t - 500e-12) < 60e-12 ? 0.1 * ($code + 1) : 0.0)}]
+        lappend rows [list $t $v]
+    }
+    write_table [file join $scratch pulse$code.txt] $rows
+}
+set pulses [model_runs::pulse_records $scratch]
+check "step of 2 ps" {abs([dict get $pulses step] - 2e-12) < 1e-18}
+check "four records of 1001 points" {[llength [dict get $pulses records]] == 4 && [llength [lindex [dict get $pulses records] 0]] == 1001}
+check "baseline removed" {abs([lindex [dict get $pulses records] 0 0]) < 1e-12}
+check "peak of code 2 is 300 mV" {abs([lindex [dict get $pulses records] 2 250] - 0.3) < 1e-9}
+set rows {}
+foreach t {0 2e-12 4e-12 7e-12 9e-12} {
+    lappend rows [list $t 0.0]
+}
+write_table [file join $scratch pulse1.txt] $rows
+check "uneven step fails" {[raises {model_runs::pulse_records $scratch} "*uniform step*"]}
+file delete [file join $scratch pulse1.txt]
+check "missing record fails" {[raises {model_runs::pulse_records $scratch} "*no waveform table*"]}
+
+# parameter file from known figures
+puts "model_runs_test: parameter file"
+set weights [dict create]
+foreach k {0 1 2 3} {
+    foreach {name lines} $model_runs::elements {
+        dict set weights $k $name [lrepeat 15 [expr {$k * 1e-4 + 1e-5}]]
+    }
+}
+set thresholds {}
+foreach k {0 1 2 3} {
+    set values {}
+    for {set j 1} {$j <= 15} {incr j} {
+        lappend values [expr {($j - 8) * 0.02 + $k * 0.001}]
+    }
+    lappend thresholds $values
+}
+set data [dict create corner tt process tt vdd 0.7 temp 25 rfac 1.0 cfac 1.0 wire 1 seed alder \
+    levels {-0.4 -0.12 0.12 0.4} pulse_step 2e-12 clock_delay 3.5e-11 \
+    pulses [lrepeat 4 {0.0 0.01 0.02}] transfer {-0.2 -0.18 0.0 0.0 0.2 0.18} noise_front 1.2e-3 \
+    gains {0.97 0.97 0.97 0.97} thresholds $thresholds weights $weights]
+set path [file join $scratch params.txt]
+model_runs::write_file $path $data
+set handle [open $path r]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+set records [lsearch -all -inline -not -glob $lines "#*"]
+check "title line" {[lindex $lines 0] eq "seaglass-rx model parameters 1"}
+set counts [dict create]
+foreach line [lrange $records 1 end] {
+    set words [split $line " "]
+    set key [lindex $words 0]
+    if {$key eq "adc"} {
+        set key [join [lrange $words 0 2] " "]
+        if {[lindex $words 2] eq "element"} {
+            set key [join [lrange $words 0 3] " "]
+        }
+    } elseif {$key eq "pulse"} {
+        set key [join [lrange $words 0 1] " "]
+    }
+    dict incr counts $key
+}
+set single {corner process vdd temp rfac cfac wire seed ui levels pulse_step pulse_start clock_delay
+    transfer noise_front noise_comparator jitter}
+check "every single record once" {[lsort [lmap name $single {dict get $counts $name}]] eq [lrepeat [llength $single] 1]}
+check "four pulse records" {[dict get $counts "pulse 0"] == 1 && [dict get $counts "pulse 3"] == 1}
+check "28 elements for every sub-ADC" {[llength [lsearch -all [dict keys $counts] "adc 2 element *"]] == 28}
+check "no unexpected record" {[dict size $counts] == [llength $single] + 4 + 4 * 30}
+check "thresholds in volts with six decimals" {[lsearch -exact $records "adc 1 thresholds [join [lmap v [lindex $thresholds 1] {format %.6e $v}]]"] >= 0}
+check "pulse count leads its values" {[lsearch -exact $records "pulse 2 3 0.000000e+00 1.000000e-02 2.000000e-02"] >= 0}
+check "transfer counts pairs" {[lsearch -glob $records "transfer 3 -2.000000e-01 -1.800000e-01 *"] >= 0}
+check "stated figures" {[lsearch -exact $records "noise_comparator 1.000000e-03"] >= 0 && [lsearch -exact $records "jitter 5.000000e-13"] >= 0}
+check "gain record" {[lsearch -exact $records "adc 3 gain 9.700000e-01"] >= 0}
+dict unset data weights
+check "missing figure fails" {[raises {model_runs::write_file $path $data} "*weights*"]}
+
+file delete -force $scratch
+finish model_runs_test

@@ -1,0 +1,154 @@
+# Receiver model tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
+
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test.[pid]]
+file mkdir $scratch
+
+# build the model and its unit tests from source
+set library [lmap name {params analog logic measure} {file join $root model $name.cpp}]
+foreach {program main} {rx_model rx_model unit_test unit_test} {
+    puts "model_test: building $program"
+    set status [catch {exec g++ -std=c++17 -O2 -o [file join $scratch $program] \
+        [file join $root model $main.cpp] {*}$library 2>@1} output]
+    check "$program builds" {$status == 0}
+    if {$status} {
+        puts $output
+        finish model_test
+    }
+}
+set model [file join $scratch rx_model]
+
+# run a model command: exit status, stdout and stderr
+proc model_run {args} {
+    global model scratch
+    set status [catch {exec $model {*}$args 2> [file join $scratch stderr.txt]} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {![string is integer -strict $code]} {
+            set code -1
+        }
+    }
+    set handle [open [file join $scratch stderr.txt]]
+    set error [read $handle]
+    close $handle
+    return [list $code $output $error]
+}
+
+# figure printed as 'name = number'
+proc figure {text name} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> value]} {
+        return "missing"
+    }
+    return $value
+}
+
+# unit tests, one check a line
+puts "model_test: unit tests"
+set status [catch {exec [file join $scratch unit_test] 2>@1} output]
+set lines 0
+foreach line [split $output \n] {
+    if {[regexp {^(pass|FAIL)  (.*)$} $line -> verdict name]} {
+        incr lines
+        check "unit: $name" {$verdict eq "pass"}
+    }
+}
+check "unit tests ran and ended cleanly" {$lines > 40 && !$status && [regexp {0 failed} $output]}
+
+# parameter reader, good files
+puts "model_test: parameter reader"
+lassign [model_run phase [file join $cases model_params_tiny.txt]] code output
+check "tiny parameters read" {$code == 0 && [figure $output phase_ps_0] ne "missing"}
+lassign [model_run phase [file join $cases model_params_tt.txt]] code output
+check "synthetic tt parameters read" {$code == 0 && [figure $output eye_raw_mv_2] > 30}
+
+# parameter reader, bad files: status 2 and the line that is wrong
+foreach {name pattern} {
+    empty   "*empty parameter file*"
+    title   "*:1: first line must read*"
+    number  "*:3: '0.7x' is not a number*"
+    count   "*:3: record 'levels' has 3 fields, not 4*"
+    repeat  "*:5: record 'vdd' repeated (first on line 3)*"
+    unknown "*:3: unknown record 'gain_step'*"
+    short   "*record '*' missing*"
+    pulse   "*:2: record 'pulse 0' has 6 fields, not 7*"
+    element "*:2: unknown trim element 'gain_unit16'*"
+} {
+    lassign [model_run phase [file join $cases model_bad_$name.txt]] code output error
+    check "bad file '$name' refused" {$code == 2 && [string match $pattern $error]}
+}
+lassign [model_run phase [file join $cases no_such_file.txt]] code output error
+check "missing file refused" {$code == 2 && [string match "*cannot open*" $error]}
+
+# a record left out of an otherwise whole file
+set handle [open [file join $cases model_params_tiny.txt]]
+set text [read $handle]
+close $handle
+set handle [open [file join $scratch no_levels.txt] w]
+puts -nonewline $handle [regsub -line {^levels .*\n} $text ""]
+close $handle
+lassign [model_run phase [file join $scratch no_levels.txt]] code output error
+check "missing record named" {$code == 2 && [string match "*record 'levels' missing*" $error]}
+set handle [open [file join $scratch two_gains.txt] w]
+puts -nonewline $handle "$text\nadc 2 gain 1\n"
+close $handle
+lassign [model_run phase [file join $scratch two_gains.txt]] code output error
+check "repeated sub-ADC record named" {$code == 2 && [string match "*record 'adc 2 gain' repeated*" $error]}
+
+# peak-distortion margin on the tiny set: 80 mV at -0.1 UI, 60 mV at +0.1 UI
+puts "model_test: margin"
+set codes [file join $cases model_codes_tiny.txt]
+foreach adc {0 3} {
+    lassign [model_run margin [file join $cases model_params_tiny.txt] --codes $codes --offset -0.1 --adc $adc] code early
+    lassign [model_run margin [file join $cases model_params_tiny.txt] --codes $codes --offset 0.1 --adc $adc] code late
+    check "margin of sub-ADC $adc at -0.1 UI is 80 mV" {abs([figure $early margin_mv] - 80.0) < 1e-6}
+    check "margin of sub-ADC $adc at +0.1 UI is 60 mV" {abs([figure $late margin_mv] - 60.0) < 1e-6}
+}
+lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file join $cases none.txt] \
+    --offset 0.1 --adc 0] code output error
+check "margin without codes refused" {$code == 2}
+
+# comparison with a lane whose held values are 0.9 of the model's
+puts "model_test: compare"
+lassign [model_run compare [file join $cases model_params_tiny.txt] --codes $codes \
+    --held [file join $cases model_held_tiny.txt]] code output
+check "model eye 80 mV" {$code == 0 && abs([figure $output eye_model_mv] - 80.0) < 1e-6}
+check "lane eye 72 mV" {abs([figure $output eye_lane_mv] - 72.0) < 1e-6}
+check "model margin 80 mV" {abs([figure $output margin_model_mv] - 80.0) < 1e-6}
+check "lane margin 72 mV" {abs([figure $output margin_lane_mv] - 72.0) < 1e-6}
+lassign [model_run compare [file join $cases model_params_tiny.txt] --codes $codes \
+    --held [file join $cases model_held_wrong.txt]] code output error
+check "held values off the PRBS7 stream refused" {$code == 2 && [string match "*not PRBS7*" $error]}
+
+# training on the synthetic tt set
+puts "model_test: train"
+lassign [model_run train [file join $cases model_params_tt.txt] --trace [file join $scratch trace.txt]] code output
+check "train runs" {$code == 0}
+set converge [figure $output converge_symbols]
+check "converged within the run" {$converge ne "missing" && $converge < 131072 && [figure $output flag_timeout] == 0}
+set flags 0
+foreach k {0 1 2 3} {
+    incr flags [figure $output flag_out_of_range_$k]
+}
+check "no sub-ADC flagged" {$flags == 0}
+check "checker counts without error" {[figure $output check_errors] == 0 && [figure $output check_bits] > 100000}
+check "offset found against the built-in +12 mV" {[figure $output code_offset_0] <= -6}
+check "offset found against the built-in -7 mV" {[figure $output code_offset_1] >= 3}
+check "residual figures printed" {[figure $output offset_residual_mv] ne "missing"
+    && [figure $output threshold_gain_mismatch_pct] ne "missing"}
+check "trace written" {[file exists [file join $scratch trace.txt]] && [file size [file join $scratch trace.txt]] > 1000}
+
+# a sub-ADC beyond the trim range is flagged
+lassign [model_run train [file join $cases model_params_tt.txt] --error 2:-45:1] code output
+check "sub-ADC 2 at -45 mV flagged" {$code == 0 && [figure $output flag_out_of_range_2] == 1
+    && [figure $output flag_out_of_range_0] == 0}
+lassign [model_run train [file join $cases model_params_tt.txt] --error 2:-9:1] code output
+check "sub-ADC 2 at -9 mV not flagged" {$code == 0 && [figure $output flag_out_of_range_2] == 0}
+lassign [model_run train [file join $cases model_params_tt.txt] --error 2:x:1] code output error
+check "garbled fault refused" {$code == 2}
+
+file delete -force $scratch
+finish model_test

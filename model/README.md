@@ -1,0 +1,118 @@
+# Receiver model
+
+The model is a C++17 copy of the receiver at word level.
+Its analog part sums the front end's pulse responses at the T/H output for a Gray-coded PRBS7 stream, applies the large-signal transfer, adds front-end noise, comparator noise and random jitter on the local slope, and quantises each sample through its sub-ADC's 15 realised thresholds at the trim codes in force.
+Its logic part is a bit-true copy of the RTL's equaliser, adaptation, acquisition, peaking search, sequencer, occupancy check, PRBS checker, registers and trim decoder, in the same integer arithmetic.
+Every figure it prints comes from the model, at the corner of the parameter file it reads.
+
+The equaliser follows the notation of "PAM4 DSP for Short Range Optical Transceivers", section "Equalizer and synchronizer": y is the equalised output, C the taps, δC (`deltaC`) the vote sums, D the vote threshold and d the step.
+
+## Building
+
+You build the program and the unit tests with g++ and no machine-specific flags:
+
+```
+make -C model rx_model
+make -C model unit_test
+```
+
+The project's tests build their own copies in a scratch folder, so `tclsh tests/run.tcl` needs only g++ and $PYTHON_EXE.
+
+## Commands
+
+Every command reads a parameter file in the format `seaglass-rx model parameters 1`.
+A missing, short or garbled file, a missing or repeated record, a wrong count of numbers or a non-number stops the program with a message on stderr and exit status 2.
+
+| command | prints |
+|---|---|
+| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN]` | `converge_symbols`, the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags, `check_errors`, `check_bits`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct` |
+| `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
+| `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv` |
+| `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
+
+`train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 131,072 symbols unless you give `--symbols`.
+The noise seed is the name given with `--seed` (`noise` by default), hashed into a `std::mt19937_64`, and the Gaussian draws are made by the model itself so that they do not depend on the C++ library.
+`converge_symbols` is 16 times the lock word count of the status register.
+When the time-out flag is set or the logic never reaches LOCK, the figure printed is the run length, and a progress line says so.
+The output of `train` is the codes file that `margin` and `compare` read, so you can redirect it to a file as it is.
+
+`--front-gain` scales every pulse record, which gives a high-gain or low-gain corner from one parameter file.
+`--error` adds an offset (mV at the T/H output) and a gain factor to one sub-ADC ahead of its comparators, and you can repeat it.
+Note that the offset a sub-ADC needs is its own offset plus the one injected, so a case meant to lock near the end of the trim range must allow for the sub-ADC's own offset.
+
+`--trace` writes one row every 16 words: symbols since reset, state, peaking code, the four offset codes, the four gain codes, and c_pre, c_main, c_post and h.
+
+## Sampling phase
+
+The sampling time is given in seconds since record time 0 of the pulse records, so the lane samples symbol n at its leading edge at the TIA plus `code_phase_ps` minus `pulse_start`.
+For each peaking code the model scans half a UI either side of the pulse peak in steps of the record step and keeps the time with the largest smallest raw eye (noiseless, after the transfer, over one PRBS7 period); the earliest time wins a tie.
+The analog part switches to that code's time when the logic changes the peaking code, as a clock recovery loop would settle.
+
+## Figures
+
+| figure | definition |
+|---|---|
+| `offset_residual_mv` | For each sub-ADC, the least-squares line through its mean output (x times 10 mV) against its mean held value at each of the four levels, noiseless, with the final trims, over the 127 symbols of the PRBS7 period that it sees. The offset is the intercept over the slope (input-referred at the T/H output), and the figure is the largest distance of a sub-ADC's offset from the mean of the four. |
+| `gain_mismatch_pct` | The largest distance of a sub-ADC's slope from the mean of the four slopes, in per cent of that mean. |
+| `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct` | The same, fitted through the 15 realised thresholds referred to the T/H output against their ideal values of (k − 8) × 20 mV. |
+| `margin_mv` | Peak-distortion opening of the worst eye for decisions of sub-ADC K, after FFE and DFE, referred to the T/H output by the main tap (see below). |
+| `eye_model_mv`, `eye_lane_mv` | Smallest eye at the T/H output over the lane's judged symbols: lowest held value of the level above minus the highest of the level below, the same as the lane bench's eye openings. |
+| `margin_model_mv`, `margin_lane_mv` | The same after FFE and DFE without quantisation (see below). |
+
+### Peak-distortion margin
+
+For a decision on symbol n taken by sub-ADC K, the equalised output is z = c_pre x(n+1) + c_main x(n) + c_post x(n−1) + c_dc − h v(a(n−1)), with the previous decision a(n−1) taken as the symbol sent.
+Each x is quantised exactly through its own sub-ADC's realised thresholds at the trims in the codes file (x(n+1) by sub-ADC K+1 and x(n−1) by K−1).
+Every pattern of the symbols within `--span` symbols of the decision (10 by default) is enumerated, and the cursors outside it are bounded by their summed magnitude at the outer level (`tail_mv`).
+For each pattern, every one of the three samples is moved by the tail bound and by Q σ (Q = 4.75 by default) in the direction that closes the eye, through the large-signal transfer and ahead of the quantiser.
+Here σ is the root-sum-square of `noise_front`, `noise_comparator` over the sub-ADC gain, and `jitter` times the slope of that pattern's waveform.
+Nothing is subtracted after the quantiser.
+Each opening is the lowest z of the level above minus the highest z of the level below, times 10 mV over c_main.
+
+### Margin compared with the lane
+
+The lane's held-value file holds one line per judged symbol: time (s), held differential at the T/H output (V) and sent symbol, one UI apart, with `#` lines ignored.
+The model finds the place of those symbols in its PRBS7 period (the match must be unique) and computes its own noiseless held values for them with the codes file's peaking code and sampling time.
+On both sets the RTL's taps are applied without quantisation, with x replaced by the held value over 10 mV and the DFE fed by the sent previous symbol.
+The first and last symbols serve only as neighbours.
+The opening is then taken as for the eye, times 10 mV over c_main, and the smallest of the three is printed.
+The lane bench computes the error percentages from these figures.
+
+## Library
+
+A Verilator bench can link `params.cpp`, `analog.cpp`, `logic.cpp` and `measure.cpp` and close the RTL's loops with the classes below (namespace `seaglass`).
+
+| call | use |
+|---|---|
+| `Params read_params(path)` | reads a parameter file, throws `ParamError` |
+| `Params scale_front_end(params, factor)` | high-gain or low-gain corner |
+| `Receiver(params, noise_seed, prbs_seed)` | analog part, starting at symbol 0 of the PRBS7 stream |
+| `set_peak(code)`, `set_trims(k, offset, gain)` | codes in force for the following samples |
+| `set_error(k, offset_volts, gain_factor)` | fault on one sub-ADC, ahead of its comparators |
+| `set_phase(seconds)`, `set_auto_phase()` | fixed sampling time, or the best time for each peaking code |
+| `set_noise(on)` | noise and jitter on or off |
+| `next_word(uint16_t therm[16])` | thermometer codes of the next 16 symbols, bit j−1 for comparator j, which is how Verilator holds a `[15:1]` vector |
+| `next_word_x(int x[16])` | the same after capture (bubble correction, x = 2 code − 15) |
+| `symbol(n)`, `held(n)` | sent symbol and noiseless held value of symbol n |
+| `int capture(uint16_t therm)` | the RTL's capture of one code |
+| `Logic` | `reset()`, `write(address, value)`, `read(address)`, `process_word(x, x_next)`, `push_word(x, word)`, and accessors for state, peak, taps, trims, flags, status, counters and lock words |
+
+`process_word` takes the 16 x values of a word and the first x of the next word, and returns a `Word` with the word index, the state, the peaking code, the taps and trims in force while the word was processed, x, y, z, a and e for each symbol, and the flags, status and counters after it.
+`push_word` holds each word until the next one arrives, so you can feed the words as they are captured.
+
+### Closed-loop timing
+
+A word is sampled before the previous one is processed, because the last symbol of a word needs the first of the next.
+A trim or peaking change made at the end of word w therefore reaches the samples from word w + 2, one word later than the taps, which apply from word w + 1.
+The RTL's own lag is longer. Every acquisition waits 16 words after its codes change, and in TRAIN the extra word delays a trim's effect on the votes by one word of the window's 16.
+A register write made between two words is seen by the end-of-word step of the next word processed, so a start bit written before word w leaves RESET after word w.
+
+### Choices where the logic contract leaves room
+
+- Each peaking step of SEARCH and the ACQUIRE step begin on their first wait word: the peaking code is set, the trims go to offset 0 and gain 64, and c_pre, c_post and h go to 0. c_main keeps its value until an acquisition sets it.
+- With the override-trims bit set, acquisition and correction leave the trims alone. With the override-taps bit set, nothing in the logic writes a tap, including the zeroing and the c_main of acquisition, so the peaking score uses the register taps.
+- The PRBS checker shifts and synchronises in every state and counts bits and errors only in CHECK. The clear bit zeroes the counters and the out-of-range, time-out and occupancy flags, and keeps the checker's sync.
+- A flipped bit is counted three times (at its own prediction and at the two that use it), as in any self-synchronising checker.
+- Tap writes are sign-extended from the register field and limited to the tap's range (c_pre and c_post −256 to 255, h −2047 to 2047).
+- The lock word count stops when LOCK is entered and reads 0 after a warm start.
+- A PRBS7 period holds 31 zeros and 32 of each other level, so its mean is not zero, and the acquisition of a clean stream sets every offset code to +1. The step is common to the four sub-ADCs and does not enter the residual.

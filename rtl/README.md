@@ -1,0 +1,149 @@
+# Seaglass-rx logic
+
+The logic captures the four sub-ADCs' thermometer codes, retimes them into a 500 MHz word of 16 symbols and equalises each word with a three-tap FFE, a DC term and a one-tap look-ahead DFE.
+It trains the taps and each sub-ADC's offset and gain trims by sign-sign votes, runs the sequencer from reset to the PRBS check, and decodes every trim code into the ladder's 38 lines.
+Each file holds one module, and `rx_logic` is the top.
+
+| module | function |
+|---|---|
+| rx_capture | capture flops of one sub-ADC, bubble correction and ones count |
+| rx_retime | retiming into ph0, word assembly and the divide-by-four word clock |
+| rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
+| rx_adaptation | vote sums over a window of 16 words and the tap and trim steps at its end |
+| rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
+| rx_sequencer | states, peaking search, lock rule, time-out, occupancy check and flags |
+| rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters |
+| rx_registers | register bus and the working codes |
+| rx_trim_decoder | trim codes to the ladder lines of one sub-ADC |
+| rx_reset_sync | reset release for one clock domain |
+
+## Clocks and timing
+
+Sub-ADC k is captured on the rising edge of ph[(k+1) mod 4], 375 ps after its sampling edge.
+Sub-ADC 2 is captured on ph3, so it passes a ph1 flop before it reaches ph0, and every hop between phases has at least 250 ps.
+After each ph0 edge four retimed codes hold four consecutive symbols, and three more groups are kept in a shift register.
+The word clock is the Q output of `retime.divider[1]`, a generated clock of ph[0] divided by 4, and it must be declared as such for static timing (`create_generated_clock -source ph[0] -divide_by 4`).
+The word is loaded one ph0 cycle before the word clock rises and held for four cycles, so the ph0 edge that makes the word clock never changes the word that it samples.
+The path from the word register in ph0 to the word clock is an ordinary synchronous path of 500 ps.
+Everything after the word register runs on the word clock with 2 ns a word.
+
+`reset_n` is asserted asynchronously and released through two flops in each of the five clock domains.
+The first word-clock edge after the word clock's own release loads the first word, which holds only symbols captured after reset.
+That word has index 0, and its first symbol takes x = 0 as the sample before it.
+
+The latency from the ph0 edge that captures a word's last symbol (sub-ADC 3) to the word-clock edge at which the checker's counters include that word is 3.5 ns (7 ph0 cycles), or 3.875 ns from the last symbol's sampling edge.
+A lane must run at least that long past the last symbol that it judges.
+
+## Ports
+
+| port | width | direction | function |
+|---|---|---|---|
+| ph | 4 | in | 2 GHz phases, ph[k] rising 125 ps × k after ph[0] |
+| reset_n | 1 | in | asynchronous reset, active low |
+| therm0 .. therm3 | [15:1] each | in | comparator outputs of sub-ADC k, bit j high above threshold j |
+| bus_addr | 8 | in | register address, word clock |
+| bus_wdata | 16 | in | write data |
+| bus_write | 1 | in | write strobe, one word-clock cycle |
+| bus_rdata | 16 | out | addressed register, combinational |
+| word_clock | 1 | out | 500 MHz word clock for the bus |
+| peak | 2 | out | CTLE peaking code in use |
+| trim_lines | 152 | out | ladder lines, line i of sub-ADC k at bit 38k + i |
+| phase_code | 6 | out | sampling phase code for the clock generator |
+| state | 4 | out | sequencer state |
+| flags | 7 | out | status bits [10:4] (range flags of sub-ADC 3..0, time-out, occupancy, PRBS sync) |
+| lock | 1 | out | high in LOCK and CHECK |
+
+The 38 lines of a sub-ADC are in the order of `bench::trim_lines`: gain_unit_n1..15, gain_bit_n0..2, offset_unit1..7, offset_unit_n1..7, offset_bit0..2 and offset_bit_n0..2.
+
+## Registers
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0x00 | control | 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, lasts one word) | 0 |
+| 0x01 | status | [3:0] state, [7:4] range flags of sub-ADC 3..0, 8 time-out, 9 occupancy, 10 PRBS sync (read only) | 0 |
+| 0x02 | peak | [1:0] peaking code | 0 |
+| 0x03 | phase | [5:0] sampling phase code | 0 |
+| 0x04 .. 0x07 | offset k | [5:0] two's complement | 0 |
+| 0x08 .. 0x0B | gain k | [6:0] offset binary | 64 |
+| 0x0C | c_pre | [9:0] signed, Q8 | 0 |
+| 0x0D | c_main | [8:0] unsigned, Q8 | 256 |
+| 0x0E | c_post | [9:0] signed, Q8 | 0 |
+| 0x0F | c_dc | [13:0] signed | 0 |
+| 0x10 | h | [11:0] signed | 0 |
+| 0x11 | threshold D | [7:0] | 32 |
+| 0x12 | time-out | [9:0] windows | 224 |
+| 0x13, 0x14 | errors | low and high 16 bits (read only) | 0 |
+| 0x15, 0x16 | bits | low and high 16 bits (read only) | 0 |
+| 0x17 | lock words | [15:0] words from leaving RESET to LOCK (read only) | 0 |
+
+A write to a code loads its working value, and the logic moves it from there unless its override bit is set.
+A bus write wins over a load by the logic in the same word.
+Writing clear zeroes the counters, drops the checker's sync and clears the flags, but a flag raised in the same word is kept.
+The reset values are parameters of `rx_logic` (`RESET_CONTROL`, `RESET_PEAK`, `RESET_OFFSET` and so on, the offsets and gains packed six and seven bits a sub-ADC).
+A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b00011 and the stored codes.
+
+## Sequencer
+
+| state | code | length | action |
+|---|---|---|---|
+| RESET | 0 | until start | codes stay at their reset or register values |
+| SETTLE | 1 | 64 words | analog settling at the current peaking code |
+| SEARCH | 2 | 4 × 207 words | for each peaking code: 16 words of wait, 127 of acquisition, 64 of scoring |
+| ACQUIRE | 3 | 143 words | 16 words of wait at the best code, then 127 of acquisition |
+| TRAIN | 4 | 8 to 224 windows | FFE, DFE and trim steps every window of 16 words, lock check every 8 windows |
+| LOCK | 5 | 64 words | adaptation goes on, level occupancy counted |
+| CHECK | 6 | stays | adaptation goes on, the PRBS checker counts |
+
+The offset and gain trims return to 0 and 64, and c_pre, c_post and h to 0, on the first word of each wait, so the analog side settles before the acquisition starts.
+c_main keeps its value until an acquisition sets it.
+At the end of each window of 8 in TRAIN the values after that window's steps are compared with the values at the previous check, the first check comparing with the values on entering TRAIN.
+If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
+The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
+With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
+The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
+The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
+The search score saturates at 2^24 − 1.
+
+## Bench access
+
+Benches read these signals of `rx_logic` (marked `verilator public_flat_rd`) on the falling edge of the word clock while `debug_valid` is high.
+Each holds the word that is being processed, with the taps and trims that apply to it.
+
+| signal | width | content |
+|---|---|---|
+| debug_valid | 1 | a word is processed in this cycle |
+| debug_word_index | 32 | words processed since reset, from 0 |
+| debug_x | 16 × 5 | x of the 16 symbols, symbol i at [5i+4:5i], two's complement |
+| debug_z | 16 × 16 | z of the 16 symbols, two's complement |
+| debug_decision | 16 × 2 | decisions a of the 16 symbols |
+| debug_state | 4 | sequencer state |
+| debug_offset, debug_gain | 4 × 6, 4 × 7 | trim codes of sub-ADC 0..3 |
+| debug_c_pre, debug_c_main, debug_c_post, debug_c_dc, debug_h | 10, 9, 10, 14, 12 | taps |
+| debug_peak | 2 | peaking code |
+
+y and z are carried in 16 bits, because |z| is at most 29681 for any register values.
+
+## Checks
+
+Run these from the project folder.
+
+```
+iverilog -g2012 -o build/rx_logic_reset.vvp -s rx_logic_reset_tb rtl/*.sv tb/rx_logic_reset_tb.sv
+vvp -n build/rx_logic_reset.vvp +mode=reset
+vvp -n build/rx_logic_reset.vvp +mode=start
+vvp -n build/rx_logic_reset.vvp +mode=warm
+vvp -n build/rx_logic_reset.vvp +mode=cold
+TMPDIR=/tmp yosys -q -l build/rx_logic_synth.log tb/rx_logic_synth.ys
+tclsh tests/trim_decoder_test.tcl
+```
+
+The reset test holds reset with the clocks running and every input defined, releases it and prints `reset_unknowns`, the count of output bits found X or Z in reset, at release and after 8 words with every bus address read.
+The start mode sets start and prints the state after 120 words.
+The warm mode starts at the PRBS check with ideal codes, expects no error and each word's look-ahead sample to be the next word's first, then flips 16 symbols and prints the shortest latency that it sees.
+The cold mode runs the whole sequence from reset on ideal codes and expects CHECK with no flag and no error.
+Each mode exits non-zero on a failure.
+To run the warm mode from preloaded registers instead of bus writes, build it with `-Prx_logic_reset_tb.RESET_CONTROL=3`.
+Icarus prints a notice for each constant part-select in an `always_comb` block, and these notices are harmless.
+
+The synthesis check stops on a latch or a combinational loop and prints the cell count.
+Its last mapping is a quick one into Yosys's own gates, and the kit's flow makes its own.
