@@ -52,6 +52,10 @@ vap ap 0 0.28 ac 0.5
 van an 0 0.28 ac -0.5
 xac ap an vdd 0 aop aon vdd track_rig
 
+* The operating point fails at cold corners without a path to ground on every node; 1 Tohm
+* holds the hold nodes for 0.1 s, far beyond the bench.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 
