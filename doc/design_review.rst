@@ -91,7 +91,7 @@ A second reading of the plan added SR-1 to SR-3.
      - For each ISI pattern, sweep the quantiser input over ±Qσ of the noise and jitter ahead of it and take the worst equalised result, with no later subtraction.
      - ``pd_margin`` row. Not covered yet (the model is not built).
 
-The review of the first lane added RV-1 to RV-9. The rows below are those whose part is built, and the others follow with the logic and the model.
+The review of the first lane added RV-1 to RV-9, and the review of the revised plan AR-1 to AR-5.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +106,69 @@ The review of the first lane added RV-1 to RV-9. The rows below are those whose 
      - The transistor lane costs 19 to 28 CPU minutes a corner, and the model, trim, SNDR and doubled-wire runs would take CI past an hour.
      - high
      - The ladders' trim decoders move into the logic, the start-up is shortened, and the block runs serve the model and the lane once a corner.
-     - The lane's CPU time a corner, measured and given in the README. The decoders are out and the start-up is 1.5 ns, but a corner still costs about 21 CPU minutes at tt against the 6 of the first lane's plan and the 10 of RV-1, so the row ``lane_run_time`` is listed as unmet. Sharing the block runs between the model and the lane is not covered yet (the model is not built).
+     - The CPU time a corner, measured by the CI run and given in the README. The decoders are out, the start-up is 1.5 ns and the lane bench runs the block runs once for both the model and the lane, but the lane now runs past its last judged symbol by the logic's latency, and a corner costs more than the 10 CPU minutes of RV-1, so the row ``lane_run_time`` is listed as unmet.
+   * - RV-2
+     - ff_hot decides 36 of 320 bits wrong, with residual ISI of 0.25 at the highest peaking code.
+     - high
+     - A peaking range that reaches every corner, and the bits decided by the logic's FFE and DFE.
+     - ``pulse_isi`` at every corner (the CTLE's low-frequency section and wider codes) and ``prbs_corners`` at ff_hot from the logic's checker.
+   * - RV-3
+     - The cursor at the T/H output is 101 mV at ss_hot against 119 mV at tt, and the smallest eye is 38.6 mV.
+     - high
+     - A front-end gain that holds over the corners.
+     - ``eye_th`` at both slow corners. The CTLE change cut the residual ISI, but the buffer's gain still falls by 2 dB from ff_cold to ss_hot, and three trials at gain tracking were not adopted (design note "rx_cml_buffer: gain over the corners").
+   * - RV-4
+     - At ss_hot the decision lands 118 ps after sampling, later than a capture moved 150 ps early from 250 ps.
+     - medium
+     - The logic captures sub-ADC k on the rising edge of ph k+1, 375 ps after its sampling edge.
+     - The lane's three co-simulated copies of the logic, at the capture edge and moved by -150 and +150 ps (``errors_capture_early``, ``errors_capture_late``), at every corner.
+   * - RV-5
+     - The comparator's offset sigma is 5.5 mV against the 3.5 mV of the budget.
+     - medium
+     - More gain ahead of the latch, or a budget that carries the measured sigma through the seeds' realised thresholds.
+     - ``sndr``, ``gain_mismatch`` and ``pd_margin``, with every device mismatched by the named seed. With every device mismatched the sigma is 8.8 mV at tt, and these rows are listed as unmet with their figures.
+   * - RV-6
+     - The lane bench decides the symbols itself, so its errors are not the receiver's.
+     - high
+     - The logic's capture flops co-simulated in the lane deck, and the bits decided by its FFE, DFE and PRBS checker.
+     - ``prbs_typical``, ``prbs_typical_bits``, ``prbs_corners`` and ``prbs_corners_bits``, whose errors and bits are the checker's own counters (d_cosim with Icarus), tested on a digital stream by tests/lane_cosim_test.tcl.
+   * - RV-7
+     - The lane has no mismatch, so the correction is never exercised on transistors.
+     - high
+     - One named seed in the lane and its block runs, the model's thresholds from the same seed.
+     - Every lane, model, trim and SNDR deck gives each transistor the threshold offset drawn from the seed's name and its instance path (tests/mismatch_test.tcl). The lane rows and the agreement rows use seed alder.
+   * - RV-8
+     - The held value moves 10.5 mV across the strobe.
+     - low
+     - None needed for the decisions, because the references take the same kick.
+     - ``hold_kick``, listed as unmet with its figure, and the sub-ADC gain measured in the model's block runs.
    * - RV-9
      - rx_ref_ladder.sch held 2,621 components written by a generator, which nobody reads or edits in xschem.
      - low
      - With the decoders in the logic, the ladder is drawn with instance arrays for the unit sources and switches, and the generator goes.
-     - The schematic itself, 116 device symbols, and the ``ladder`` bench, whose figures at tt are unchanged by the redraw.
+     - The schematic itself, 116 device symbols, and the ``ladder`` bench.
+   * - AR-1
+     - A co-simulated logic from reset counts no bits in a 24 ns lane, and even warm a deck that stops 0.5 ns after the last judged symbol counts 249 bits.
+     - high
+     - A warm start from stored codes through the registers, and a deck that runs past the last judged symbol by the logic's latency.
+     - ``prbs_typical_bits`` and ``prbs_corners_bits`` from the checker's count. The lane's logic takes the codes through the register bus on a fast clock burst in its first 0.8 ns and starts at the check (design note "Lane: starting the logic warm in a short deck"), and the deck runs 3.875 ns past the last judged symbol, the latency that tests/lane_cosim_test.tcl measures on the RTL.
+   * - AR-2
+     - The model-against-lane margin turns on one code flip, and seeds drawn in netlist order give a device different offsets in different decks.
+     - high
+     - Compare the margin before quantisation, and draw every device's offset from the seed and its instance path.
+     - ``model_budget_agreement`` (``margin_error_pct``, the logic's taps on the unquantised held values) and ``model_eye_agreement`` at every corner.
+   * - AR-3
+     - Peaking search and coarse gain judged against fixed levels pick the wrong code and flag healthy sub-ADCs at ff_hot.
+     - medium
+     - Score each peaking code by its error with the main tap normalised to its own mean \|x\|, and set coarse gains against the mean of the four with the common gain in the main tap.
+     - The logic bench's peaking-search cases at a high-gain and a low-gain front end, and ``convergence`` and ``gain_mismatch`` at ff_hot with no flag.
+   * - AR-4
+     - With the decoder in the RTL, a sign-bit slip in the offset split passes every check that ties the lines from a bench-side decode.
+     - medium
+     - The trim bench and the lane tie the ladder lines from the RTL decoder's own patterns, and the model takes lines with per-line weights.
+     - The ``trim`` rows (every code through the RTL decoder's patterns, run in Icarus), tests/trim_decoder_test.tcl, and the logic fault on the decoder's sign bit, which the logic bench catches because its model takes the lines.
+   * - AR-5
+     - A parallel ckc path still carries the T/H gate's delay at ss_hot and cannot move the decision early enough.
+     - medium
+     - Capture on the rising edge of ph k+1 and leave the strobe as it is.
+     - As RV-4.

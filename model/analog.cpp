@@ -121,6 +121,13 @@ void Receiver::set_trims(int k, int offset, int gain) {
     thresholds_[k] = trimmed_thresholds(params_, k, offset_[k], gain_[k]);
 }
 
+bool Receiver::set_lines(int k, const std::array<uint8_t, trim_lines>& lines) {
+    std::array<bool, trim_elements> state;
+    bool paired = line_states(lines, state);
+    thresholds_[k] = element_thresholds(params_, k, state);
+    return paired;
+}
+
 void Receiver::set_error(int k, double offset_volts, double gain_factor) {
     error_offset_[k] = offset_volts;
     error_gain_[k] = gain_factor;
@@ -256,7 +263,12 @@ double best_sampling_time(const Params& params, const std::vector<int>& symbols,
         if (time < 0 || time > length) {
             continue;
         }
+        // Score a time by its worst eye within 0.1 UI either side, as the margin is judged, so
+        // the phase never sits on the steep side of the cursor where a few ps close the eye.
         double eye = raw_eye(params, symbols, code, time);
+        for (double skew : {-0.1 * params.ui, 0.1 * params.ui}) {
+            eye = std::min(eye, raw_eye(params, symbols, code, time + skew));
+        }
         if (eye > best_eye + 1e-12) {
             best_eye = eye;
             best_time = time;

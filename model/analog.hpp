@@ -47,6 +47,7 @@ public:
     // codes and faults
     void set_peak(int code);
     void set_trims(int k, int offset, int gain);
+    bool set_lines(int k, const std::array<uint8_t, trim_lines>& lines);
     void set_error(int k, double offset_volts, double gain_factor);
     void set_phase(double time);
     void set_auto_phase();

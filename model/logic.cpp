@@ -91,6 +91,7 @@ void Logic::reset() {
     acquiring_ = false;
     scoring_ = false;
     deltaC_ = Votes();
+    quarter_ = 0;
     sum_x_ = {};
     sum_abs_x_ = {};
     score_sum_ = 0;
@@ -291,7 +292,16 @@ void Logic::enter(int state) {
     state_words_ = 0;
     window_words_ = 0;
     windows_ = 0;
+
+    // the trims' votes and their quarter run on from TRAIN through LOCK and CHECK
+    auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
     deltaC_ = Votes();
+    if (state == state_train) {
+        quarter_ = 0;
+    } else {
+        deltaC_.offset = trim_votes.first;
+        deltaC_.gain = trim_votes.second;
+    }
     if (state == state_train) {
         snapshot_taps_ = C_;
         snapshot_trims_ = trims_;
@@ -379,7 +389,16 @@ void Logic::end_window() {
         C_.h = std::clamp(C_.h, -2047, 2047);
     }
 
-    // step trims, leaving the common gain to c_main
+    // step trims every fourth window, leaving the common gain to c_main
+    bool correction_end = quarter_ == 3;
+    quarter_ = (quarter_ + 1) % 4;
+    if (!correction_end) {
+        auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
+        deltaC_ = Votes();
+        deltaC_.offset = trim_votes.first;
+        deltaC_.gain = trim_votes.second;
+        return;
+    }
     if (!(control_ & control::override_trims)) {
         int S = 0;
         for (int k = 0; k < 4; ++k) {

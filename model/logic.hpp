@@ -121,6 +121,8 @@ public:
     std::array<uint32_t, 4> scores() const { return score_; }
 
 private:
+    int quarter_ = 0;
+
     struct Votes {
         int pre = 0, main = 0, post = 0, h = 0;
         std::array<int, 4> offset{}, gain{};

@@ -300,9 +300,8 @@ std::array<bool, trim_elements> element_states(int offset, int gain) {
     return state;
 }
 
-Thresholds trimmed_thresholds(const Params& params, int k, int offset, int gain) {
+Thresholds element_thresholds(const Params& params, int k, const std::array<bool, trim_elements>& state) {
     static const auto nominal = element_states(0, 64);
-    auto state = element_states(offset, gain);
     Thresholds result = params.thresholds[k];
     for (int i = 0; i < trim_elements; ++i) {
         if (state[i] != nominal[i]) {
@@ -312,6 +311,29 @@ Thresholds trimmed_thresholds(const Params& params, int k, int offset, int gain)
         }
     }
     return result;
+}
+
+Thresholds trimmed_thresholds(const Params& params, int k, int offset, int gain) {
+    return element_thresholds(params, k, element_states(offset, gain));
+}
+
+bool line_states(const std::array<uint8_t, trim_lines>& lines, std::array<bool, trim_elements>& state) {
+    bool paired = true;
+    int i = 0;
+
+    // gain units and bits, active low
+    for (int j = 0; j < 18; ++j) state[i++] = !lines[j];
+
+    // offset units and bits, each beside its complement
+    for (int j = 0; j < 7; ++j) {
+        state[i++] = lines[18 + j];
+        paired = paired && lines[18 + j] != lines[25 + j];
+    }
+    for (int b = 0; b < 3; ++b) {
+        state[i++] = lines[32 + b];
+        paired = paired && lines[32 + b] != lines[35 + b];
+    }
+    return paired;
 }
 
 }  // namespace seaglass

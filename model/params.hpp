@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <cstdint>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -12,6 +13,7 @@ constexpr int sub_adcs = 4;
 constexpr int comparators = 15;
 constexpr int peak_codes = 4;
 constexpr int trim_elements = 28;
+constexpr int trim_lines = 38;
 
 // Fault in the parameter file, which ends the program with status 2
 class ParamError : public std::runtime_error {
@@ -51,5 +53,12 @@ std::array<bool, trim_elements> element_states(int offset, int gain);
 
 // Thresholds of sub-ADC k at the hold node for the given trim codes
 Thresholds trimmed_thresholds(const Params& params, int k, int offset, int gain);
+
+// Element states from a sub-ADC's 38 ladder lines in the ladder's port order. An offset element
+// takes the state of its true line, and false is returned when a line equals its complement.
+bool line_states(const std::array<uint8_t, trim_lines>& lines, std::array<bool, trim_elements>& state);
+
+// Thresholds of sub-ADC k at the hold node for the given element states
+Thresholds element_thresholds(const Params& params, int k, const std::array<bool, trim_elements>& state);
 
 }  // namespace seaglass

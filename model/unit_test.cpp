@@ -102,6 +102,45 @@ void test_quantiser() {
     check("nominal offset units 1 to 4 on", states[18 + 3] && !states[18 + 4] && !states[25]);
 }
 
+// Lines of one code as the logic's trim decoder drives them, in the ladder's port order
+std::array<uint8_t, trim_lines> decoder_lines(int offset, int gain) {
+    std::array<uint8_t, trim_lines> lines{};
+    int u = offset + 32;
+    for (int j = 1; j <= 15; ++j) lines[j - 1] = !(j <= (gain >> 3));
+    for (int b = 0; b < 3; ++b) lines[15 + b] = !((gain >> b) & 1);
+    for (int j = 1; j <= 7; ++j) {
+        lines[17 + j] = j <= (u >> 3);
+        lines[24 + j] = !(j <= (u >> 3));
+    }
+    for (int b = 0; b < 3; ++b) {
+        lines[32 + b] = (u >> b) & 1;
+        lines[35 + b] = !((u >> b) & 1);
+    }
+    return lines;
+}
+
+void test_lines() {
+    // give every element of sub-ADC 2 its own weight, so a line read as another shows
+    Params params = ideal_params();
+    for (int i = 0; i < trim_elements; ++i) params.element[2][i].fill((i + 1) * 1e-4);
+    Receiver rx(params, "unit", 1);
+    bool same = true, paired = true;
+    for (int offset : {-32, -17, -1, 0, 1, 9, 31}) {
+        for (int gain : {0, 7, 8, 63, 64, 65, 127}) {
+            rx.set_trims(2, offset, gain);
+            Thresholds by_code = rx.thresholds(2);
+            paired = paired && rx.set_lines(2, decoder_lines(offset, gain));
+            same = same && rx.thresholds(2) == by_code;
+        }
+    }
+    check("lines of a code give the thresholds of that code", same);
+    check("decoded offset lines oppose their complements", paired);
+
+    auto lines = decoder_lines(0, 64);
+    lines[25] = lines[18];
+    check("an offset line equal to its complement is reported", !rx.set_lines(2, lines));
+}
+
 void test_capture() {
     check("capture of three ones is -9", capture(0x0007) == -9);
     check("capture of all ones is 15", capture(0x7fff) == 15);
@@ -302,6 +341,7 @@ void test_prbs7() {
 int main() {
     std::printf("unit_test: quantiser and trims\n");
     test_quantiser();
+    test_lines();
     std::printf("unit_test: capture\n");
     test_capture();
     std::printf("unit_test: equaliser\n");

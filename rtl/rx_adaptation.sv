@@ -29,8 +29,12 @@ module rx_adaptation (
     output logic [3:0]        out_of_range
 );
 
-    // window position and vote sums
+    // window position, correction quarter and vote sums
+    // The trims' votes run over four windows, 256 samples of each sub-ADC, because a window
+    // holds only 64 and D = 32 would then ask three quarters of them to agree.
     logic [3:0] position;
+    logic [1:0] quarter;
+    logic       correction_end;
     logic signed [9:0] sum_pre, sum_main, sum_post, sum_h;
     logic signed [9:0] sum_offset [4];
     logic signed [9:0] sum_gain   [4];
@@ -51,12 +55,14 @@ module rx_adaptation (
         end
     end
 
-    assign window_end = enable && active && position == 4'd15;
+    assign window_end     = enable && active && position == 4'd15;
+    assign correction_end = quarter == 2'd3;
 
     // accumulate over the window
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             position <= '0;
+            quarter  <= '0;
             sum_pre  <= '0;
             sum_main <= '0;
             sum_post <= '0;
@@ -68,13 +74,14 @@ module rx_adaptation (
         end else if (enable) begin
             if (restart || (active && position == 4'd15)) begin
                 position <= '0;
+                quarter  <= restart ? 2'd0 : quarter + 2'd1;
                 sum_pre  <= '0;
                 sum_main <= '0;
                 sum_post <= '0;
                 sum_h    <= '0;
                 for (int k = 0; k < 4; k++) begin
-                    sum_offset[k] <= '0;
-                    sum_gain[k]   <= '0;
+                    sum_offset[k] <= (restart || correction_end) ? 10'sd0 : total_offset[k];
+                    sum_gain[k]   <= (restart || correction_end) ? 10'sd0 : total_gain[k];
                 end
             end else if (active) begin
                 position <= position + 4'd1;
@@ -134,8 +141,8 @@ module rx_adaptation (
                       13'(total_gain[3]);
         for (int k = 0; k < 4; k++) begin
             gain_excess[k]   = (13'(total_gain[k]) <<< 2) - gain_common;
-            offset_step[k]   = direction(13'(total_offset[k]), limit);
-            gain_step[k]     = direction(gain_excess[k], limit_gain);
+            offset_step[k]   = correction_end ? direction(13'(total_offset[k]), limit) : 2'sd0;
+            gain_step[k]     = correction_end ? direction(gain_excess[k], limit_gain) : 2'sd0;
             offset_wanted[k] = 8'($signed(offset[k])) + 8'(offset_step[k]);
             gain_wanted[k]   = $signed({2'b00, gain[k]}) + 9'(gain_step[k]);
 

@@ -1,0 +1,39 @@
+# Receiver model wrapper tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests harness.tcl]
+source [file join $root benches receiver_model.tcl]
+set scratch [file join /tmp receiver_model_test.[pid]]
+file mkdir $scratch
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# figures and codes of a train run
+set codes_text [read [open [file join $root tests cases model_codes_tiny.txt]]]
+set figures [receiver_model::figures "rx_model: progress line\n$codes_text"]
+check "figures read name = number lines" {[dict get $figures code_c_main] == 256}
+check "progress lines are not figures" {![dict exists $figures rx_model:]}
+check "a garbled figure fails" {[raises {receiver_model::figures "pd_margin_mv = nan?"} "*not a number*"]}
+set codes [receiver_model::codes_of $figures tiny]
+check "codes keyed for the lane" {[dict get $codes gain0] == 64 && [dict get $codes offset3] == 0
+    && [dict get $codes c_main] == 256 && [dict get $codes phase_ps] == 200.0}
+check "a missing code fails" {[raises {receiver_model::codes_of [dict remove $figures code_h] tiny} "*printed no code_h*"]}
+check "a fractional code fails" {[raises {receiver_model::codes_of [dict replace $figures code_gain_2 64.5] tiny} "*not a whole number*"]}
+check "a missing codes file fails" {[raises {receiver_model::read_codes [file join $scratch none.txt]} "*no codes file*"]}
+
+# cursor time: the sampling time less the pulse start and the phase-to-gate delay
+set params [file join $scratch params.txt]
+write_file $params "seaglass-rx model parameters 1\npulse_start 4.000000e-10\nclock_delay 3.000000e-11\n"
+set time [receiver_model::cursor_time $params [dict create phase_ps 700.0]]
+check "cursor time of a known record" {abs($time - 270e-12) < 1e-15}
+set later [receiver_model::cursor_time $params [dict create phase_ps 725.0]]
+check "a later sampling time gives a later cursor" {abs($later - $time - 25e-12) < 1e-15}
+write_file $params "seaglass-rx model parameters 1\npulse_start 4.000000e-10\n"
+check "a parameter file without the clock delay fails" {[raises {receiver_model::cursor_time $params [dict create phase_ps 700.0]} "*no clock_delay*"]}
+
+file delete -force $scratch
+finish "receiver model"

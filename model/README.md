@@ -88,6 +88,7 @@ A Verilator bench can link `params.cpp`, `analog.cpp`, `logic.cpp` and `measure.
 | `Params scale_front_end(params, factor)` | high-gain or low-gain corner |
 | `Receiver(params, noise_seed, prbs_seed)` | analog part, starting at symbol 0 of the PRBS7 stream |
 | `set_peak(code)`, `set_trims(k, offset, gain)` | codes in force for the following samples |
+| `set_lines(k, lines)` | the 38 ladder lines of sub-ADC k in the ladder's port order, as the RTL's trim decoder drives them. The thresholds follow the element states that the lines give, and false is returned when an offset line equals its complement. |
 | `set_error(k, offset_volts, gain_factor)` | fault on one sub-ADC, ahead of its comparators |
 | `set_phase(seconds)`, `set_auto_phase()` | fixed sampling time, or the best time for each peaking code |
 | `set_noise(on)` | noise and jitter on or off |
