@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case worked by hand, with the fix taken into the plan and the test or run that covers it.
 A second reading of the plan added SR-1 to SR-3.
-"Not covered yet" means that the part which would show the case is not built, and the case stays on the pending list.
+A row that a part still misses is listed in the pending list with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ A second reading of the plan added SR-1 to SR-3.
      - The comparators' input channels form at the strobe and draw charge from the floating hold node, shrinking the held sample and shifting its common mode.
      - high
      - Hold capacitance large against the switched charge, so the held value moves by 2 mV or less. The ladder span follows the simulated sub-ADC transfer.
-     - Row ``hold_kick`` (``sub_adc`` bench at tt, which also prints the sub-ADC gain from its transfer) and row ``comparator_threshold``. The held value still moves by more than 2 mV, so ``hold_kick`` is listed as unmet. The trim rows at the T/H output are not covered yet.
+     - Row ``hold_kick`` (``sub_adc`` bench at tt, which also prints the sub-ADC gain from its transfer) and row ``comparator_threshold``. The held value still moves by more than 2 mV, so ``hold_kick`` is listed as unmet. The ``trim`` rows are measured at the ladder taps, and the model's block runs measure the sub-ADC gain at the hold node (0.95 at tt), which would make the ranges and steps referred to the T/H output about 5 % larger.
    * - DR-3
      - Residual ISI of 0.3 with outer levels at 120 mV closes the raw eye at the T/H output to about 3 mV.
      - high
@@ -34,37 +34,37 @@ A second reading of the plan added SR-1 to SR-3.
      - The peak-distortion budget closed at 19.95 mV at typical and falls to 15 to 19 mV when hot.
      - high
      - Constant-gm bias, the post-cursor in the DFE, exact quantisation, noise at the corner's temperature, 5 mV reserve.
-     - ``pd_margin`` row at five corners. Not covered yet (the model is not built).
+     - ``pd_margin`` row at five corners, from the model fed by the corner's block runs. It is listed as unmet with its figures, because the comparator offsets of RV-5 set the worst eye.
    * - DR-5
      - A sub-ADC offset of +50 mV drives the decision-directed votes the wrong way and no end code is reached, so nothing is flagged.
      - high
      - Decision-free acquisition before the sign-sign loop, an out-of-range flag, a level-occupancy check after lock.
-     - Logic bench cases at +50, +42 and +35 mV. Not covered yet (the logic is not built).
+     - Logic bench cases at +50, +42 and +35 mV (the first two flagged, the third locked), and a sub-ADC at +60 mV with clipped codes, flagged.
    * - DR-6
      - The ladder's common mode is set from a rail while the T/H's follows the buffer, so PMOS pairs scale the thresholds by 17 to 35 % at ss_cold.
      - high
      - A vcm pin from a replica of the buffer's output stage, and each string held at vcm at its midpoint.
-     - ``bias`` bench (``vcm_error_mv``) and ``ladder`` bench (``cm_error_mv``) at the corners run. The trim bench's end-code check is not covered yet.
+     - ``bias`` bench (``vcm_error_mv``) and ``ladder`` bench (``cm_error_mv``), and the ``trim`` bench's ``cm_error_mv`` at the end codes over the three named seeds, at every corner.
    * - DR-7
      - Two 64-fin pairs give 6.75 mV of threshold sigma a comparator, which no sub-ADC trim removes.
      - high
      - Input devices of about 256 fins for 3.5 mV, realised thresholds in the model, offset and gain defined on the four PAM4 levels.
-     - Comparator sizing is in the schematic. The ``sndr``, ``gain_mismatch`` and ``pd_margin`` rows are not covered yet.
+     - The ``sndr``, ``gain_mismatch`` and ``pd_margin`` rows with every device mismatched by the named seed, and the model's thresholds taken from the same seed. See RV-5 for the sigma found.
    * - DR-8
      - Common votes go to the digital terms, so the mean of the four trims random-walks to an end code.
      - medium
      - Recentre the four trims when their mean reaches one step.
-     - A million-symbol model run in the logic bench. Not covered yet. SR-1 replaces this recentring.
+     - The logic bench's million-symbol case after lock: no trim reaches an end code and the mean trims stay within one step. SR-1 replaces this recentring.
    * - DR-9
      - A 6-bit binary gain DAC breaks the 0.5 % step at its major carry in 40 % of draws.
      - medium
      - Segmented current DACs with unary upper bits and a 7-bit gain code at 0.3 % a step.
-     - Segmented DACs are in the ladder schematic. The trim bench over fixed seeds is not covered yet.
+     - The ``trim`` bench over the three named seeds at every corner, every code through the RTL decoder's patterns (``gain_trim_step``, ``monotonic``).
    * - DR-10
      - At 64 fins the sub-ADC SNDR budget comes to 19.9 dB against 20.
      - medium
      - The comparator sizing of DR-7 and a T/H switch sized for the larger load.
-     - ``sndr`` row at both slow corners. Not covered yet.
+     - ``sndr`` row at both slow corners, listed as unmet with its figure (RV-5).
    * - DR-11
      - The aggressor's current follows the corner, so the ripple is 22 to 43 mVpp instead of 30.
      - medium
@@ -79,17 +79,17 @@ A second reading of the plan added SR-1 to SR-3.
      - Offsets of +30, -30, -30 and -30 mV, each inside the required range, need 45 mV of trim when estimated against the mean of the four, so a good part is flagged. One sub-ADC at +60 mV with clipped codes reads only 37.5 mV above the mean, so a bad part is missed, and a trim stuck at its end code raises no flag.
      - high
      - Estimate offsets against mid-code, hold the FFE DC term at zero, drop the recentring of DR-8, and flag a sub-ADC whose trim stays at an end code while its votes still pass D, also after lock.
-     - Logic bench cases with those offsets. Not covered yet (the logic is not built).
+     - Logic bench cases with those offsets (all corrected, none flagged), the +60 mV case, and the end-code flag, which the RTL raises at every window end also after lock.
    * - SR-2
      - No logic finds or drives the CTLE peaking code, so on a chip the code stays where it is tied and a part that needs 10 dB of peaking at the 7 dB setting is 3 dB short near 4 GHz.
      - high
      - A sequencer step that tries the four codes, keeps the one with the smallest equalised error, and drives peak0 and peak1 from a register. The lane uses only that result.
-     - Not covered yet. Until the logic exists the lane bench picks the code from its own pulse-response run at the corner, which stands in for that step.
+     - The sequencer's peaking search on the model, whose code the lane uses at every corner, and the logic bench's peaking cases at a stronger and a weaker front end (the weaker one is a listed miss, see ``logic_bench`` in the pending list).
    * - SR-3
      - The margin row subtracts noise after the quantiser, so a threshold 2 sigma off turns an 80 mV opening into 40 mV while the row prints 65 mV.
      - high
      - For each ISI pattern, sweep the quantiser input over ±Qσ of the noise and jitter ahead of it and take the worst equalised result, with no later subtraction.
-     - ``pd_margin`` row. Not covered yet (the model is not built).
+     - ``pd_margin`` row: budget/pd_margin.py sweeps every pattern's quantiser input over ±4.75 σ through the realised thresholds and subtracts nothing afterwards.
 
 The review of the first lane added RV-1 to RV-9, and the review of the revised plan AR-1 to AR-5.
 
