@@ -45,7 +45,8 @@ Note that the offset a sub-ADC needs is its own offset plus the one injected, so
 ## Sampling phase
 
 The sampling time is given in seconds since record time 0 of the pulse records, so the lane samples symbol n at its leading edge at the TIA plus `code_phase_ps` minus `pulse_start`.
-For each peaking code the model scans half a UI either side of the pulse peak in steps of the record step and keeps the time with the largest smallest raw eye (noiseless, after the transfer, over one PRBS7 period); the earliest time wins a tie.
+For each peaking code the model scans half a UI either side of the pulse peak in steps of the record step and keeps the time whose smallest raw eye (noiseless, after the transfer, over one PRBS7 period), taken as the worst of that time and 0.1 UI either side, is largest; the earliest time wins a tie.
+The worst of the three keeps the phase off the steep side of the cursor, where the lane's own clock delays of a few picoseconds would close the eye.
 The analog part switches to that code's time when the logic changes the peaking code, as a clock recovery loop would settle.
 
 ## Figures

@@ -9,7 +9,7 @@ Each file holds one module, and `rx_logic` is the top.
 | rx_capture | capture flops of one sub-ADC, bubble correction and ones count |
 | rx_retime | retiming into ph0, word assembly and the divide-by-four word clock |
 | rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
-| rx_adaptation | vote sums over a window of 16 words and the tap and trim steps at its end |
+| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows |
 | rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
 | rx_sequencer | states, peaking search, lock rule, time-out, occupancy check and flags |
 | rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters |
@@ -90,7 +90,7 @@ A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b
 | SETTLE | 1 | 64 words | analog settling at the current peaking code |
 | SEARCH | 2 | 4 × 207 words | for each peaking code: 16 words of wait, 127 of acquisition, 64 of scoring |
 | ACQUIRE | 3 | 143 words | 16 words of wait at the best code, then 127 of acquisition |
-| TRAIN | 4 | 8 to 224 windows | FFE, DFE and trim steps every window of 16 words, lock check every 8 windows |
+| TRAIN | 4 | 8 to 224 windows | FFE and DFE steps every window of 16 words, trim steps every fourth window, lock check every 8 windows |
 | LOCK | 5 | 64 words | adaptation goes on, level occupancy counted |
 | CHECK | 6 | stays | adaptation goes on, the PRBS checker counts |
 
@@ -99,6 +99,7 @@ c_main keeps its value until an acquisition sets it.
 At the end of each window of 8 in TRAIN the values after that window's steps are compared with the values at the previous check, the first check comparing with the values on entering TRAIN.
 If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
 The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
+Each sub-ADC's offset and gain votes are summed over four windows (256 of its own samples) before they are held against D, because one window holds only 64 of its samples.
 With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
