@@ -27,3 +27,7 @@ The default `chgtol` of 1e-14 C is far above the charge on a transistor node her
 ## What is left
 
 With 2,551 devices, 9,400 points over 22.5 ns and 3.5 iterations a point, the lane costs at least 14 CPU minutes at 10 us an evaluation, so the target of about 6 CPU minutes for the pulse runs and the lane together would leave the lane some 3 minutes, fewer than about 600 devices, which the sixty comparators alone exceed. The next cut is the comparators' own clock inverter and dummy driver (4 of their 29 devices), which repeat one function fifteen times in every sub-ADC and would be shared in the clock buffer, for about 9 % of the lane. The target stays listed as unmet in signoff/pending with these three attempts.
+
+## With the logic and the model
+
+The lane bench now runs the model's block runs at its corner before the lane (about 8.4 CPU minutes at tt: 3.6 for the pulse responses, 2 for the comparator search, 1.2 for the hold-node search, 1.2 for noise, transfer and ladders), and the lane deck runs to 26.9 ns instead of 22 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and the checker needs a word of sync before the first judged one. In `signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1` on the schematic, with other runs on the machine, the block runs took 503 s and the lane 1,379 s, 31.4 CPU minutes in all against the 10 of RV-1. No further cut was tried in this revision, so the row stays unmet.
