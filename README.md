@@ -3,51 +3,125 @@
 Seaglass-rx is the line-side receiver of a short-reach PAM4 optical module's DSP chip, on the ASAP7 kit at 0.70 V ±5 % from 0 to 85 °C.
 It takes 8 GBd PAM4 (16 Gb/s) from the module's TIA through the module trace and the DSP package.
 A termination with ESD, a CTLE and a CML buffer equalise the channel, four NMOS track-and-holds sample it at 2 GS/s each, and four 4-bit flash sub-ADCs of 15 StrongARM comparators quantise the held values against a resistor reference ladder with offset and gain trims.
-The logic decodes each trim code into the ladder's segmented lines, so the ladder holds current sources and switches and no decoder.
-The logic that captures the codes, equalises them, corrects each sub-ADC in the background and decodes the trims is not built yet, so the lane bench ties the trim lines for the nominal codes and decides each symbol from the comparator outputs itself.
+The SystemVerilog logic captures each sub-ADC on the next phase, retimes the codes to a 500 MHz word of 16 symbols, equalises them with a three-tap FFE and a one-tap look-ahead DFE, and corrects each sub-ADC's offset and gain in the background by sign-sign votes applied as current trims on its ladder.
+A C++ model of the receiver, fed by block simulations at each corner, holds a bit-true copy of the logic, closes its loops, and finds the codes that the transistor lane then uses.
 
 ```
  TIA ─ channel ─ pads ─ rx_term ─ rx_ctle ─ rx_cml_buffer ─┬─ rx_track_hold 0 ─ 15 x rx_comparator ─┐
  (bench)  (bench)  (150 fF)                                ├─ rx_track_hold 1 ─ 15 x rx_comparator ─┤ thermometer
                                                            ├─ rx_track_hold 2 ─ 15 x rx_comparator ─┤ codes, 4 x 15
-                                                           └─ rx_track_hold 3 ─ 15 x rx_comparator ─┘
- ph0..ph3 (bench, 2 GHz) ─ 4 x rx_clock_buffer             4 x rx_ref_ladder (trims) ──── refs
- iref (bench) ─ rx_bias
- 0.70 V ─ package R-L ─ on-die rail ─ IP and DSP aggressor (bench)
+                                                           └─ rx_track_hold 3 ─ 15 x rx_comparator ─┘      │
+ ph0..ph3 (bench, 2 GHz) ─ 4 x rx_clock_buffer             4 x rx_ref_ladder ◄── trim lines ──┐          ▼
+ iref (bench) ─ rx_bias                                                                       └── rx_logic: capture, FFE, DFE,
+ 0.70 V ─ package R-L ─ on-die rail ─ IP and DSP aggressor (bench)                                 correction, sequencer, PRBS
 ```
+
+## How a corner is run
+
+The `model` bench and the `lane` bench start with the same block runs at the corner, every transistor carrying the threshold offset that the named seed alder draws for its instance path: the front end's pulse responses at the four peaking codes, the 60 comparators' thresholds by bisection, the four ladders at every trim element, the sub-ADC gain at the hold node, the front end's noise from `.noise` and its large-signal transfer.
+They write the model's parameter file, and the logic's bit-true copy trains on the model from the untrimmed state: peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock.
+The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
+The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
+The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.
+A zero here is 320 bits without error, not an error ratio.
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, no layout), in the run `signoff sim signoff/seaglass_rx.toml lane --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at wire=1` on 2026-12-20.
-The lane bench first runs the front end's pulse response at the corner to choose the CTLE peaking code and the sampling phase, then runs the whole transistor lane over 1.5 ns of start-up and 160 symbols of Gray-coded PRBS7 through the channel and the rail ripple, and decides each symbol from the latched thermometer code.
-The errors are counted over the bits actually decided, so a zero here is 320 bits without error, not an error ratio.
+Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor, on 2026-12-20.
+The figures marked CI come from `.ci/run` on a clean clone of this revision (`signoff run signoff/seaglass_rx.toml`), and the others from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs of the same code, because the CI run had not finished its lanes when this was written.
+The benches draw every random number from named seeds, so the two give the same figures.
+The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-| corner | errors / bits | errors, capture -150 ps / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | rail ripple (mVpp) | peaking code |
+The transistor lane (schematic), 160 judged symbols after start-up, bits decided and counted by the co-simulated logic:
+
+| corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | rail ripple (mVpp) | peaking code | eye against the model (%) | margin against the model (%) | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 14 / 320 | 14 / 14 | 44.9 | 0.487 | 29.6 | 2 | 18.9 | 15.9 | CI |
+| ss_hot | 0 / 320 | 0 / 0 | 29.1 | 0.473 | 29.0 | 1 | 25.1 | 25.1 | CI |
+| ss_cold | 36 / 320 | 36 / 36 | 40.9 | 0.374 | 29.5 | 0 | 30.9 | 30.9 | CI |
+| ff_hot | 0 / 320 | 0 / 0 | 35.7 | 0.676 | 29.5 | 2 | 22.4 | 22.4 | CI |
+| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.1 | 1 | 32.9 | 33.4 | sim |
+
+The model (fed by the corner's block runs) and the logic's bit-true copy trained from the untrimmed state:
+
+| corner | converged (symbols) | offset residual (mV) | gain mismatch (%) | peak-distortion margin (mV) | margin at wire = 2 (mV) | run |
 |---|---|---|---|---|---|---|
-| tt | 0 / 320 | 0 / 0 | 43.2 | 0.493 | 29.8 | 2 |
-| ss_hot | 0 / 320 | 85 / 0 | 38.6 | 0.479 | 29.3 | 3 |
-| ss_cold | 0 / 320 | 0 / 0 | 45.5 | 0.380 | 29.9 | 1 |
-| ff_hot | 36 / 320 | 36 / 36 | 22.6 | 0.684 | 30.2 | 3 |
-| ff_cold | 0 / 320 | 0 / 0 | 48.3 | 0.549 | 30.8 | 3 |
+| tt | 20656 | 0.86 | 1.10 | 6.4 | not finished | CI |
+| ss_hot | 20656 | 0.33 | 2.22 | 0.0 | 0.0 | CI, sim |
+| ss_cold | 20656 | 0.59 | 0.27 | 20.0 | 20.0 | CI, sim |
+| ff_hot | 22704 | 0.60 | 2.55 | 0.0 | not finished | CI |
+| ff_cold | 22704 | 0.76 | 1.15 | 17.5 | not finished | CI |
 
-The specification's limits are zero errors at every corner, an eye of 40 mV at the slow corners and 0.9 pJ/bit at typical (0.6 pJ/bit stretch).
-At ff_hot the highest peaking code still leaves residual ISI of 0.25 of the cursor, and at ss_hot the comparators' decision lands 118 ps after the sampling edge, later than a capture moved 150 ps early.
-Both are listed in `signoff/pending` with the other open rows.
+The trims over the seeds alder, birch and cedar through the RTL decoder's patterns (schematic), at the ladder taps:
 
-In that run, with the five corners side by side on 8 cores, a corner cost 19.3 CPU minutes at tt (206 s of pulse runs and 954 s of lane), 19.7 at ss_hot, 20.2 at ss_cold and 19.8 at ff_hot.
-Each figure is the time of the bench's single-thread ngspice runs, with the KLU solver and steps of up to 3 ps.
-At ff_cold ngspice stalls on 3 ps steps within the first nanosecond, so the bench runs the lane again with 2 ps steps, and the corner cost 23.6 CPU minutes.
-The target is about 6 CPU minutes a corner, and it is not met after three recorded attempts.
-Run at tt with two to four other ngspice runs on the machine, moving the trim decoders into the logic took a corner from 26.6 to 23.0 CPU minutes, and a shorter start-up and pulse record took it to 20.9, with the same errors, eye, energy and ripple.
-Longer time steps saved nothing.
-Most of the time goes to evaluating some 2,550 BSIM-CMG devices at every step, about 10 us each, so the lane alone cannot cost less than about 14 CPU minutes with these devices.
-The design note "Lane: run time and time step" gives the attempts and what is left.
+| corner | offset range (mV) | largest offset step (mV) | gain range (%) | largest gain step (%) | monotonic | run |
+|---|---|---|---|---|---|---|
+| tt | 35.6 | 1.52 | 18.2 | 0.37 | yes | CI |
+| ss_hot | 35.9 | 1.51 | 17.9 | 0.42 | yes | CI |
+| ss_cold | 33.9 | 1.47 | 18.4 | 0.37 | yes | CI |
+| ff_hot | 38.7 | 1.61 | 17.6 | 0.43 | yes | CI |
+| ff_cold | 36.1 | 1.54 | 18.2 | 0.36 | yes | CI |
 
-A whole `.ci/run` on a clean clone with an empty HOME took 26 minutes of wall time on the 8 cores on 2026-12-20 (115 tests passed, then SIGNOFF OPEN), with its seven lane runs costing 20.4 CPU minutes at tt and up to 25.1 at ff_cold.
+| row | figure |
+|---|---|
+| SNDR at 3.875 GHz, worst sub-ADC, seed alder (schematic), ss_hot / ss_cold | 18.55 / 18.87 dB (CI) |
+| residual ISI Σ\|h_k/h0\| at the pulse bench's code, tt, ss_hot, ss_cold, ff_hot, ff_cold (schematic, sim) | 0.050, 0.060, 0.049, 0.072, 0.075 |
+| peak excursion at the T/H output, same codes (schematic, sim) | 111.3, 98.4, 114.5, 112.5, 144.6 mV |
+| held value moved across the strobe at tt (schematic, sub_adc bench, unchanged since the first lane) | 10.45 mV |
+| logic bench: failed checks, cases, unknown outputs after reset (`SIGNOFF_DIR=... tclsh benches/logic.tcl`) | 1, 11, 0 |
 
-The eye below is the tt corner of that run, drawn from the lane's own waveform by `doc/plots/lane_eye.tcl`.
+The comparator's threshold offset is the cause of most misses.
+With every device mismatched its sigma is 8.8 mV at tt against the 3.5 mV budgeted, so single thresholds lie up to 25 mV from their taps, which neither the offset nor the gain trim can move (design note "rx_comparator offset sigma in the sub-ADC").
+The peak-distortion margin, the SNDR and the lane's errors at tt, ss_cold and ff_cold follow from it.
+The lane decided 320 bits without error at tt before the mismatch was added.
+
+
+## Logic
+
+The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, registers, sequencer states and clocking in tables.
+After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by its equalised error with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
+An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
+Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
+A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
+The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
+
+The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
+Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
+It runs eleven cases and the Icarus reset test, which counts every output bit that is unknown after reset.
+
+## Model and budget
+
+`model/` holds the C++ receiver model and `model/README.md` its commands and figures.
+It reads the parameter file that the block runs write, and a missing, short or garbled file stops it with a message.
+`budget/pd_margin.py` drives it for the peak-distortion margin: every ISI pattern within ten symbols is enumerated at -0.1 and +0.1 UI, each sample is moved by 4.75 σ towards closing the eye ahead of the exact quantisation through the sub-ADC's realised thresholds, and the worst equalised opening is referred to the T/H output by the main tap.
+σ combines the front end's noise from `.noise` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms times the pulse slope, and the 4.75 σ corresponds to an estimated error ratio of 1e-6 at each eye edge.
+No error ratio is measured here.
+
+## Run time
+
+A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps (2 ps at ff_cold after Newton stalls on 3 ps, whose failed first attempt is not in the table).
+
+| corner | block runs (s) | lane (s) | CPU minutes | run |
+|---|---|---|---|---|
+| ff_cold | 445 | 1635 | 34.7 | sim |
+| ff_hot | 447 | 1448 | 31.6 | CI |
+| ss_cold | 537 | 1399 | 32.3 | CI |
+| ss_hot | 486 | 1396 | 31.4 | CI |
+| tt | 476 | 1402 | 31.3 | CI |
+The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and about 8 CPU minutes of each corner are the block runs that feed the model.
+That is about 30 CPU minutes a corner against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
+The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model runs at five corners, some 450 CPU minutes, so it takes about an hour of wall time on 8 cores against the aim of 30 minutes.
+The CI run of this revision was still running when this was written, after its project tests (440 passed, 0 failed, one listed miss) and the lanes at four corners, so its wall time is not given here.
+
+## Plots
+
+The plots below come from the CI run named under Results, the lane's and the model's run folders, with the generators in `doc/plots/`.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
+
+![Training at tt](doc/plots/training_tt.png)
+
+![Margin scan at tt](doc/plots/margin_scan_tt.png)
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -56,7 +130,7 @@ The eye below is the tt corner of that run, drawn from the lane's own waveform b
 You need the machine's `signoff` command, which is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 Until every part is built the run ends SIGNOFF OPEN, with each unmet row listed in `signoff/pending` and printed.
-The build also uses ngspice 45, xschem, tclsh with tcllib, gnuplot and GNU make, which `.ci/run` installs where they are missing.
+The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icarus Verilog 13, Verilator, g++, tclsh with tcllib, gnuplot, GNU make and Python 3 with NumPy ($PYTHON_EXE), which `.ci/run` installs or checks.
 
 ## Commands
 
@@ -72,7 +146,7 @@ Run the project's tests and then the whole sign-off:
 make test
 ```
 
-`make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`.
+`make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`, and `make model` builds `model/rx_model`.
 While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Layout of the project
@@ -81,8 +155,10 @@ While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corne
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each, and the project's transistor symbols |
 | spice/ | rx_sub_adc and rx_lane, hand-written SPICE above the leaves |
-| benches/ | ngspice decks and the Tcl bench scripts |
+| rtl/, tb/ | SystemVerilog logic, its Verilator bench, reset test and trim-pattern program |
+| model/, budget/ | C++ receiver model and the Python peak-distortion budget |
+| benches/ | ngspice decks and the Tcl bench scripts, with the lane's co-simulation wrapper |
 | channel/ | channel, package, aggressor and TIA stimulus, with the fit scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | design review, design notes and plots |
-| tests/ | the project's own tests, with their inputs in tests/cases |
+| tests/ | the project's own tests, their inputs in tests/cases and the planted faults in tests/faults |
