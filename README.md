@@ -28,7 +28,7 @@ A zero here is 320 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor, on 2026-12-20.
-The figures marked CI come from `.ci/run` on a clean clone of this revision (`signoff run signoff/seaglass_rx.toml`), and the others from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs of the same code, because the CI run had not finished its lanes when this was written.
+The figures marked CI come from `.ci/run` on a clean clone of this revision (`signoff run signoff/seaglass_rx.toml`), and the others from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs of the same code, because the CI run had not finished when this was written.
 The benches draw every random number from named seeds, so the two give the same figures.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
@@ -40,7 +40,7 @@ The transistor lane (schematic), 160 judged symbols after start-up, bits decided
 | ss_hot | 0 / 320 | 0 / 0 | 29.1 | 0.473 | 29.0 | 1 | 25.1 | 25.1 | CI |
 | ss_cold | 36 / 320 | 36 / 36 | 40.9 | 0.374 | 29.5 | 0 | 30.9 | 30.9 | CI |
 | ff_hot | 0 / 320 | 0 / 0 | 35.7 | 0.676 | 29.5 | 2 | 22.4 | 22.4 | CI |
-| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.1 | 1 | 32.9 | 33.4 | sim |
+| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.1 | 1 | 32.9 | 33.4 | CI |
 
 The model (fed by the corner's block runs) and the logic's bit-true copy trained from the untrimmed state:
 
@@ -103,7 +103,7 @@ A lane corner costs the model's block runs and the lane itself, each a single-th
 
 | corner | block runs (s) | lane (s) | CPU minutes | run |
 |---|---|---|---|---|
-| ff_cold | 445 | 1635 | 34.7 | sim |
+| ff_cold | 434 | 1797 | 37.2 | CI |
 | ff_hot | 447 | 1448 | 31.6 | CI |
 | ss_cold | 537 | 1399 | 32.3 | CI |
 | ss_hot | 486 | 1396 | 31.4 | CI |
@@ -111,7 +111,7 @@ A lane corner costs the model's block runs and the lane itself, each a single-th
 The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and about 8 CPU minutes of each corner are the block runs that feed the model.
 That is about 30 CPU minutes a corner against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
 The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model runs at five corners, some 450 CPU minutes, so it takes about an hour of wall time on 8 cores against the aim of 30 minutes.
-The CI run of this revision was still running when this was written, after its project tests (440 passed, 0 failed, one listed miss) and the lanes at four corners, so its wall time is not given here.
+The CI run of this revision was still running when this was written, after its project tests (440 passed, 0 failed, one listed miss) and the lanes at the five corners at wire = 1, so its wall time is not given here.
 
 ## Plots
 
