@@ -70,9 +70,11 @@ proc model_runs::netlist_files {settings} {
 
 # Operating points of the four ladders, one for each state of their trim lines.
 # A state is one 38-line pattern tied to all four ladders. The states are stepped as one DC
-# sweep in eighths, because every fresh .op of the ladders needs gmin stepping (about 3 s)
-# and so does a whole line swing in one DC step, while an eighth converges from the last
-# point. Returns per state the vcm and, per ladder, the 15 tap differences and common modes.
+# sweep in sixteenths, because every fresh .op of the ladders needs gmin stepping (about 3 s)
+# and so does a whole line swing in one DC step, while a sixteenth converges from the last
+# point. Eighths took gmin stepping at many points at ff_cold and lost the bias loop where
+# many lines swing together, so a failed sweep is rerun once in thirty-seconds.
+# Returns per state the vcm and, per ladder, the 15 tap differences and common modes.
 proc model_runs::ladder_states {settings seed deck_name states} {
     set vdd [dict get $settings vdd]
     set work [dict get $settings work]
@@ -116,16 +118,24 @@ proc model_runs::ladder_states {settings seed deck_name states} {
     }
     set table [file join $work $deck_name.txt]
     append deck ".options klu\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-    append deck "dc vstate 0 [expr {$count - 1}] 0.125\nwrdata $table [join $probes]\n"
+    append deck "dc vstate 0 [expr {$count - 1}] SWEEPSTEP\nwrdata $table [join $probes]\n"
     append deck "echo lane-run-complete\n.endc\n.end\n"
     set deck [mismatch::apply $deck [netlist_files $settings] $paths $seed]
-    file delete $table
-    bench::run_ngspice $deck_name $deck
-    return [read_ladder_table $table $count]
+
+    # step finer where the sweep loses convergence
+    foreach step {0.0625 0.03125} {
+        file delete $table
+        lassign [bench::try_ngspice $deck_name [string map [list SWEEPSTEP $step] $deck]] ok log
+        if {$ok} {
+            return [read_ladder_table $table $count [expr {round(1.0 / $step)}]]
+        }
+        puts "model_runs: $deck_name: the sweep in steps of $step failed, $log"
+    }
+    error "model_runs: $deck_name: the ladder sweep failed at every step size"
 }
 
-# Tap differences and common modes of every state in a ladder table
-proc model_runs::read_ladder_table {path count} {
+# Tap differences and common modes of every state in a ladder table swept in 1/per_state steps
+proc model_runs::read_ladder_table {path count {per_state 16}} {
     if {![file exists $path]} {
         error "model_runs: no ladder table $path"
     }
@@ -137,12 +147,16 @@ proc model_runs::read_ladder_table {path count} {
         error "model_runs: ladder table $path has [llength $names] of 122 columns"
     }
     set rows [lrange $lines 1 end]
-    if {[llength $rows] != 8 * ($count - 1) + 1} {
+    if {[llength $rows] != $per_state * ($count - 1) + 1} {
         error "model_runs: ladder table $path has [llength $rows] rows for $count states"
     }
     set results {}
     set index 0
-    foreach row [lmap {row - - - - - - -} $rows {set row}] {
+    set picked {}
+    for {set row 0} {$row < [llength $rows]} {incr row $per_state} {
+        lappend picked [lindex $rows $row]
+    }
+    foreach row $picked {
         set fields [regexp -all -inline {\S+} $row]
         foreach field $fields {
             if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
@@ -310,14 +324,24 @@ proc model_runs::held_deck {settings cm levels step} {
 
 # Run a strobe deck with source stepping for its operating point, which takes the 60
 # comparators' latches in about a third of the time of gmin stepping, and fall back to
-# ngspice's default order where source stepping fails.
+# ngspice's default order where source stepping fails. Where both fail, the operating point
+# is taken from a 3 ns transient in 2 ps steps, because ngspice's own transient fallback
+# steps in 100 ns and stops at once on these decks. The slowest nodes of the comparator
+# deck, the hold nodes fed through 10 kohm onto about 19 fF, settle with 0.2 ns, so 3 ns
+# leaves them within a microvolt.
 proc model_runs::run_strobe {name deck} {
     lassign [bench::try_ngspice $name [string map {OPSTEPPING gminsteps=-1} $deck]] ok log
     if {$ok} {
         return $log
     }
     puts "model_runs: $name: source stepping failed, rerunning with gmin stepping"
-    return [bench::run_ngspice $name [string map {OPSTEPPING {}} $deck]]
+    lassign [bench::try_ngspice $name [string map {OPSTEPPING {}} $deck]] ok log
+    if {$ok} {
+        return $log
+    }
+    puts "model_runs: $name: gmin stepping failed, rerunning from a transient operating point"
+    set deck [string map {OPSTEPPING {} ".control\n" ".control\noptran 0 0 0 2p 3n 0\n"} $deck]
+    return [bench::run_ngspice $name $deck]
 }
 
 # Thresholds of every comparator at its tap by bisection, then two of sub-ADC 0 at its hold node

@@ -96,7 +96,7 @@ check "offset elements switch a line and its complement" {[dict get $elements of
 
 # check the ladder table reader
 puts "trim_test: ladder table"
-proc ladder_table {path rows {garble 0}} {
+proc ladder_table {path rows {garble 0} {per_state 16}} {
     set handle [open $path w]
     set names {v-sweep v(vcm)}
     foreach k {0 1 2 3} {
@@ -108,7 +108,7 @@ proc ladder_table {path rows {garble 0}} {
     }
     puts $handle [join $names]
     for {set i 0} {$i < $rows} {incr i} {
-        set state [expr {$i * 0.125}]
+        set state [expr {double($i) / $per_state}]
         set fields [list $state 0.28]
         foreach k {0 1 2 3} {
             for {set j 1} {$j <= 15} {incr j} {
@@ -126,16 +126,20 @@ proc ladder_table {path rows {garble 0}} {
     close $handle
 }
 set table [file join $scratch table.txt]
-ladder_table $table 17
-set states [model_runs::read_ladder_table $table 3]
+ladder_table $table 17 0 8
+set states [model_runs::read_ladder_table $table 3 8]
 check "three states read" {[llength $states] == 3}
 set tap [lindex [dict get [lindex $states 2] ladders] 1 0 14]
 check "tap difference of ladder 1, tap 15, state 2" {abs($tap - 0.2812) < 1e-9}
 check "state 1 is the ninth row" {abs([lindex [dict get [lindex $states 1] ladders] 0 1 0] - [lindex [dict get [lindex $states 0] ladders] 0 1 0] - 0.5e-4) < 1e-9}
 check "vcm read" {[dict get [lindex $states 0] vcm] == 0.28}
-check "missing rows fail" {[raises {model_runs::read_ladder_table $table 4} "*17 rows for 4 states*"]}
-ladder_table $table 17 1
-check "garbled value fails" {[raises {model_runs::read_ladder_table $table 3} "*holds 'nan'*"]}
+check "missing rows fail" {[raises {model_runs::read_ladder_table $table 4 8} "*17 rows for 4 states*"]}
+ladder_table $table 33
+set fine [model_runs::read_ladder_table $table 3]
+check "sixteenth steps read at every state" {[llength $fine] == 3 && abs([lindex [dict get [lindex $fine 2] ladders] 1 0 14] - 0.2812) < 1e-9}
+check "sixteenth steps read as eighths fail" {[raises {model_runs::read_ladder_table $table 3 8} "*33 rows for 3 states*"]}
+ladder_table $table 17 1 8
+check "garbled value fails" {[raises {model_runs::read_ladder_table $table 3 8} "*holds 'nan'*"]}
 check "missing table fails" {[raises {model_runs::read_ladder_table [file join $scratch none.txt] 3} "*no ladder table*"]}
 
 file delete -force $scratch
