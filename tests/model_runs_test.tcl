@@ -97,5 +97,73 @@ check "gain record" {[lsearch -exact $records "adc 3 gain 9.700000e-01"] >= 0}
 dict unset data weights
 check "missing figure fails" {[raises {model_runs::write_file $path $data} "*weights*"]}
 
+# shared block runs, with a stand-in for the measurement
+puts "model_runs_test: shared block runs"
+set project [file join $scratch project]
+foreach folder {benches channel spice rtl} {
+    file mkdir [file join $project $folder]
+}
+proc put_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+put_file [file join $project benches lane.tcl] "# lane\n"
+put_file [file join $project rtl rx_trim_decoder.sv] "module rx_trim_decoder;\nendmodule\n"
+set leaves ".subckt rx_bias iref vdd vss\nM1 iref iref vss vss nmos_lvt l=20n nfin=4\n.ends rx_bias\n"
+put_file [file join $scratch header.spice] ".param vdd=0.7\n"
+put_file [file join $scratch model.spice] $leaves
+put_file [file join $scratch lane.spice] "$leaves\n.subckt INVx2_ASAP7_75t_R VSS VDD A Y\n.ends INVx2_ASAP7_75t_R\n"
+put_file [file join $scratch changed.spice] [string map {nfin=4 nfin=8} $leaves]
+foreach {name value} {SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 0.7 SIGNOFF_TEMP 25
+        SIGNOFF_RFAC 1 SIGNOFF_CFAC 1 SIGNOFF_WIRE 1} {
+    set env($name) $value
+}
+set model_runs::root $project
+set shared_settings [dict create header [file join $scratch header.spice] netlist [file join $scratch model.spice]]
+set key [model_runs::cache_key $shared_settings alder]
+check "key is an md5" {[regexp {^[0-9a-f]{32}$} $key]}
+check "key ignores the lane's standard cells" {[model_runs::cache_key [dict replace $shared_settings netlist [file join $scratch lane.spice]] alder] eq $key}
+check "key follows a leaf" {[model_runs::cache_key [dict replace $shared_settings netlist [file join $scratch changed.spice]] alder] ne $key}
+check "key follows the seed" {[model_runs::cache_key $shared_settings birch] ne $key}
+set env(SIGNOFF_WIRE) 2
+check "key follows the wire factor" {[model_runs::cache_key $shared_settings alder] ne $key}
+set env(SIGNOFF_WIRE) 1
+put_file [file join $project rtl rx_trim_decoder.sv] "module rx_trim_decoder; // changed\nendmodule\n"
+check "key follows the decoder" {[model_runs::cache_key $shared_settings alder] ne $key}
+
+set measured 0
+proc model_runs::measure {settings seed path} {
+    incr ::measured
+    if {$seed eq "cedar"} {
+        error "stand-in failure"
+    }
+    set handle [open $path w]
+    puts $handle "parameters $seed"
+    close $handle
+    return [dict create gain 0.95 seed $seed]
+}
+set first [model_runs::write $shared_settings alder [file join $scratch first.txt]]
+set second [model_runs::write $shared_settings alder [file join $scratch second.txt]]
+check "first run measures" {[dict get $first gain] == 0.95}
+check "second run takes the shared file" {$measured == 1 && [dict get $second seed] eq "alder"}
+set handle [open [file join $scratch second.txt] r]
+check "shared file copied" {[string trim [read $handle]] eq "parameters alder"}
+close $handle
+check "failed run raises" {[raises {model_runs::write $shared_settings cedar [file join $scratch failed.txt]} "stand-in failure"]}
+check "run after a failure measures again" {[raises {model_runs::write $shared_settings cedar [file join $scratch failed.txt]} "stand-in failure"] && $measured == 3}
+
+# a stopped owner is taken over, a live one is waited for
+set stopped [file join $project build block_runs [model_runs::cache_key $shared_settings birch]]
+file mkdir $stopped
+put_file [file join $stopped lock] "999999999\n"
+model_runs::write $shared_settings birch [file join $scratch birch.txt]
+check "stopped owner taken over" {$measured == 4 && [file exists [file join $stopped result.tcl]]}
+set busy [file join $project build block_runs [model_runs::cache_key $shared_settings rowan]]
+file mkdir $busy
+put_file [file join $busy lock] "[pid]\n"
+set model_runs::wait_polls 2
+check "live owner waited for by count" {[raises {model_runs::write $shared_settings rowan [file join $scratch rowan.txt]} "*within 2 polls*"] && $measured == 4}
+
 file delete -force $scratch
 finish model_runs_test
