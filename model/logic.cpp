@@ -11,8 +11,9 @@ namespace {
 constexpr int settle_words = 64;
 constexpr int wait_words = 16;
 constexpr int acquisition_words = 127;
-constexpr int score_words = 64;
+constexpr int score_words = 128;
 constexpr int step_words = wait_words + acquisition_words + score_words;
+constexpr int sweep_words = 4;
 constexpr int occupancy_words = 64;
 constexpr int occupancy_minimum = 64;
 constexpr int window_words = 16;
@@ -47,6 +48,13 @@ int decide(int z) {
     if (z < 0) return 1;
     if (z < 2048) return 2;
     return 3;
+}
+
+// Offset step after each group of score words: up to +7, down to -8, then up to -1, so every
+// code from -8 to +7 is held equally long
+int sweep_move(int group) {
+    if (group == 7 || group == 23) return 0;
+    return (group < 7 || group > 23) ? 1 : -1;
 }
 
 }  // namespace
@@ -95,6 +103,8 @@ void Logic::reset() {
     sum_x_ = {};
     sum_abs_x_ = {};
     score_sum_ = 0;
+    score_last_ = {};
+    score_seen_ = {};
     occupancy_ = {};
     shift_ = 0;
     sync_count_ = 0;
@@ -215,7 +225,13 @@ Word Logic::process_word(const int x[word_symbols], int x_next) {
             sum_abs_x_[k] += std::abs(x_now);
         }
         if (scoring_) {
-            score_sum_ += std::abs(e);
+            int coarse = static_cast<int>(std::clamp(floor_div(e, 64), -32L, 31L));
+            int group = 4 * k + a;
+            if (score_seen_[group]) {
+                score_sum_ += std::abs(coarse - score_last_[group]);
+            }
+            score_last_[group] = coarse;
+            score_seen_[group] = true;
         }
 
         // add the votes to delta C
@@ -324,6 +340,7 @@ void Logic::begin_step(int peak) {
     sum_x_ = {};
     sum_abs_x_ = {};
     score_sum_ = 0;
+    score_seen_ = {};
 }
 
 void Logic::finish_acquisition() {
@@ -460,10 +477,19 @@ void Logic::end_word() {
 
     case state_search: {
         long in_step = (state_words_ - 1) % step_words;
+        long score_word = in_step - wait_words - acquisition_words;
         if (in_step == wait_words + acquisition_words - 1) {
             finish_acquisition();
+        } else if (score_word >= 0 && score_word < score_words - 1 && score_word % sweep_words == sweep_words - 1) {
+            // sweep the offsets over one LSB, skipping a step that would leave the range
+            int move = sweep_move(static_cast<int>(score_word / sweep_words));
+            if (!(control_ & control::override_trims)) {
+                for (int& offset : trims_.offset) {
+                    if (offset + move >= offset_low && offset + move <= offset_high) offset += move;
+                }
+            }
         } else if (in_step == step_words - 1) {
-            score_[search_code_] = score_sum_ & 0xffffff;
+            score_[search_code_] = score_sum_;
             if (search_code_ < 3) {
                 ++search_code_;
                 begin_step(search_code_);

@@ -174,6 +174,8 @@ private:
     std::array<int, 4> sum_x_{};
     std::array<int, 4> sum_abs_x_{};
     uint32_t score_sum_ = 0;
+    std::array<int, 16> score_last_{};
+    std::array<bool, 16> score_seen_{};
     std::array<int, 4> occupancy_{};
 
     // PRBS checker

@@ -214,14 +214,14 @@ void test_sequencer() {
     logic.write(address::control, control::start);
     long n = 0;
     long train_at = -1;
-    for (int w = 0; w < 1200 && train_at < 0; ++w) {
+    for (int w = 0; w < 2000 && train_at < 0; ++w) {
         int x[16];
         for (int i = 0; i < 16; ++i, ++n) x[i] = level_x[symbols[n % prbs7_period]];
         logic.process_word(x, level_x[symbols[n % prbs7_period]]);
         if (logic.state() == state_train) train_at = logic.words();
     }
-    check("TRAIN after reset, settle, search and acquire words", train_at == 1 + 64 + 4 * 207 + 143);
-    check("lock words count from leaving RESET", logic.lock_words() == 64 + 4 * 207 + 143);
+    check("TRAIN after reset, settle, search and acquire words", train_at == 1 + 64 + 4 * 271 + 143);
+    check("lock words count from leaving RESET", logic.lock_words() == 64 + 4 * 271 + 143);
     // a PRBS7 period holds 31 zeros and 32 of each other level: sum of x 11, sum of |x| 885
     bool offsets = true, gains = true;
     for (int k = 0; k < 4; ++k) {
@@ -231,6 +231,88 @@ void test_sequencer() {
     check("offset of the pattern mean, floor((44 x 129 + 4096) / 8192) = 1", offsets);
     check("equal sub-ADCs keep gain 64", gains);
     check("main tap floor((2 x 2048 x 2032 + 14160) / 28320) = 294", logic.taps().main == 294);
+}
+
+// Run the search on the PRBS7 levels, with level 3 of each sub-ADC alternating between x = 11
+// and 13 at the given peaking code, and return the logic after it with the score words' data
+struct SearchRun {
+    Logic logic;
+    std::vector<int> offsets;            // sub-ADC 0's offset code in each score word of code 0
+    std::array<long, 4> repeats{};       // level-3 symbols after the first of their sub-ADC
+    std::array<int, 4> main{};           // c_main in the score words of each code
+};
+
+SearchRun search_run(int noisy_code) {
+    auto symbols = prbs7_symbols(1);
+    SearchRun run;
+    run.logic.write(address::control, control::start);
+    std::array<bool, 4> high{};
+    std::array<bool, 4> seen{};
+    long n = 0;
+    for (int w = 0; w < 2000 && run.logic.state() != state_acquire; ++w) {
+        int x[16];
+        int peak = run.logic.peak();
+        for (int i = 0; i < 16; ++i, ++n) {
+            int a = symbols[n % prbs7_period];
+            x[i] = level_x[a];
+            if (a == 3 && peak == noisy_code) {
+                high[i % 4] = !high[i % 4];
+                if (high[i % 4]) x[i] = 13;
+            }
+        }
+        Word word = run.logic.process_word(x, level_x[symbols[n % prbs7_period]]);
+        long in_step = (word.index - 65) % 271;
+        if (word.state == state_search && in_step >= 143) {
+            if (word.peak == 0) run.offsets.push_back(word.trims.offset[0]);
+            run.main[word.peak] = word.C.main;
+            if (in_step == 143) seen = {};
+            for (int i = 0; i < 16; ++i) {
+                if (word.a[i] != 3) continue;
+                if (seen[i % 4]) ++run.repeats[word.peak];
+                seen[i % 4] = true;
+            }
+        }
+    }
+    return run;
+}
+
+void test_peaking_search() {
+    // a steady level has a fixed error, which the score ignores
+    SearchRun steady = search_run(-1);
+    auto scores = steady.logic.scores();
+    check("steady levels score 0 at every code", scores[0] == 0 && scores[1] == 0 && scores[2] == 0 &&
+                                                    scores[3] == 0);
+    check("tie keeps code 0", steady.logic.state() == state_acquire && steady.logic.peak() == 0);
+
+    // offsets swept from the acquired code up 7, down to -8 and up to -1, four words each
+    bool swept = steady.offsets.size() == 128;
+    std::array<int, 16> held{};
+    for (size_t j = 0; swept && j < steady.offsets.size(); ++j) {
+        int d = steady.offsets[j] - steady.offsets[0];
+        int group = static_cast<int>(j / 4);
+        int expected = group < 8 ? group : group < 24 ? 15 - group : group - 32;
+        swept = d == expected;
+        if (swept) ++held[d + 8];
+    }
+    bool even = swept;
+    for (int words : held) even = even && words == 8;
+    check("offsets swept over -8 to +7 around the acquired code", swept);
+    check("every swept code held for 8 words", even);
+
+    // level 3 alternating at code 1: each repeat adds the change of its coarse error
+    SearchRun noisy = search_run(1);
+    int main = noisy.main[1];
+    auto coarse = [](int e) { return static_cast<int>(std::floor(e / 64.0)); };
+    int step = coarse(13 * main - 3072) - coarse(11 * main - 3072);
+    scores = noisy.logic.scores();
+    std::printf("unit_test: c_main %d, coarse error step %d, %ld repeats, score %u\n", main, step, noisy.repeats[1],
+                scores[1]);
+    check("alternating level scores its step at every repeat",
+          step > 0 && scores[1] == static_cast<uint32_t>(step * noisy.repeats[1]));
+    check("other codes score 0 and code 0 is kept", scores[0] == 0 && scores[2] == 0 && scores[3] == 0 &&
+                                                        noisy.logic.peak() == 0);
+    SearchRun late = search_run(0);
+    check("a noisy code 0 loses to code 1", late.logic.scores()[0] > 0 && late.logic.peak() == 1);
 }
 
 void test_eyes() {
@@ -350,6 +432,8 @@ int main() {
     test_prbs_checker();
     std::printf("unit_test: sequencer\n");
     test_sequencer();
+    std::printf("unit_test: peaking search\n");
+    test_peaking_search();
     std::printf("unit_test: eyes and margins\n");
     test_eyes();
     std::printf("unit_test: receiver and peak distortion\n");

@@ -11,7 +11,7 @@ module rx_equaliser (
     input  logic        [11:0]       h,
     output logic        [15:0][15:0] z,
     output logic        [15:0][1:0]  a,
-    output logic        [18:0]       error_sum,
+    output logic        [15:0][5:0]  coarse_error,
     output logic signed [5:0]        vote_pre,
     output logic signed [5:0]        vote_main,
     output logic signed [5:0]        vote_post,
@@ -133,7 +133,6 @@ module rx_equaliser (
     // error against the level target
     logic signed [15:0] error [16];
     logic        [1:0]  error_sign [16];
-    logic        [14:0] error_size [16];
     logic        [15:0] chosen;
 
     always_comb begin
@@ -146,17 +145,17 @@ module rx_equaliser (
                 default: error[n] = {chosen[15:10] - 6'd3, chosen[9:0]};
             endcase
             error_sign[n] = (error[n] == 16'sd0) ? 2'b00 : (error[n] < 16'sd0) ? 2'b11 : 2'b01;
-            error_size[n] = error[n] < 16'sd0 ? ~15'(error[n]) : 15'(error[n]);
         end
     end
 
-    // sum the error sizes, each negative error's +1 added at the end
+    // error in steps of 64, limited to -32 .. 31 for the peaking score
     always_comb begin
-        error_sum = '0;
-        for (int n = 0; n < 16; n++)
-            error_sum = error_sum + 19'(error_size[n]);
-        for (int n = 0; n < 16; n++)
-            error_sum = error_sum + 19'(error_sign[n][1]);
+        for (int n = 0; n < 16; n++) begin
+            if (error[n][15:11] == 5'b00000 || error[n][15:11] == 5'b11111)
+                coarse_error[n] = error[n][11:6];
+            else
+                coarse_error[n] = error[n][15] ? 6'b100000 : 6'b011111;
+        end
     end
 
     // sign-sign votes

@@ -129,14 +129,14 @@ module rx_logic #(
     logic [1:0]         a_previous;
     logic [15:0][15:0]  z;
     logic [15:0][1:0]   a;
-    logic [18:0]        error_sum;
+    logic [15:0][5:0]   coarse_error;
     logic signed [5:0]  vote_pre, vote_main, vote_post, vote_h;
     logic [3:0][3:0]    vote_offset, vote_gain;
 
     rx_equaliser equaliser (
         .x, .x_previous, .a_previous,
         .c_pre, .c_main, .c_post, .c_dc, .h,
-        .z, .a, .error_sum,
+        .z, .a, .coarse_error,
         .vote_pre, .vote_main, .vote_post, .vote_h, .vote_offset, .vote_gain
     );
 
@@ -173,7 +173,7 @@ module rx_logic #(
         .window_end, .adapted_pre, .adapted_main, .adapted_post, .adapted_h,
         .adapted_offset, .adapted_gain, .adapted_out_of_range,
         .acquired_offset, .acquired_gain, .acquired_out_of_range, .acquired_main,
-        .error_sum, .a,
+        .coarse_error, .a,
         .state, .acquire_enable, .acquire_first,
         .adapt_active, .adapt_restart, .check_active,
         .load_peak, .peak_value, .load_trims, .offset_value, .gain_value,

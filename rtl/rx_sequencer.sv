@@ -34,7 +34,7 @@ module rx_sequencer (
     input  logic [3:0]         acquired_out_of_range,
     input  logic [8:0]         acquired_main,
 
-    input  logic [18:0]        error_sum,
+    input  logic [15:0][5:0]   coarse_error,
     input  logic [15:0][1:0]   a,
 
     output logic [3:0]         state,
@@ -69,6 +69,9 @@ module rx_sequencer (
     localparam logic [3:0] LOCK    = 4'd5;
     localparam logic [3:0] CHECK   = 4'd6;
 
+    localparam logic [5:0] OFFSET_HIGH = 6'd31;
+    localparam logic [5:0] OFFSET_LOW  = 6'b100000;
+
     localparam logic [1:0] WAIT  = 2'd0;
     localparam logic [1:0] ACQ   = 2'd1;
     localparam logic [1:0] SCORE = 2'd2;
@@ -78,8 +81,8 @@ module rx_sequencer (
     logic [7:0]  count;
     logic [1:0]  trial;
     logic [1:0]  best;
-    logic [23:0] best_score;
-    logic [23:0] score;
+    logic [16:0] best_score;
+    logic [16:0] score;
     logic [9:0]  windows;
     logic [3:0][10:0] level_count;
 
@@ -95,8 +98,8 @@ module rx_sequencer (
     logic [7:0]  next_count;
     logic [1:0]  next_trial;
     logic [1:0]  next_best;
-    logic [23:0] next_best_score;
-    logic [23:0] score_total;
+    logic [16:0] next_best_score;
+    logic [16:0] score_total;
     logic [9:0]  next_windows;
     logic [3:0][10:0] level_total;
     logic        take_snapshot;
@@ -154,11 +157,44 @@ module rx_sequencer (
                      close(14'($signed({1'b0, stepped_gain[k]})), 14'($signed({1'b0, snapshot_gain[k]})), 14'sd1);
     end
 
+    // Score each symbol by the change of its coarse error since the last symbol of the same
+    // sub-ADC and level. Each level's fixed quantisation error then cancels, and the offset
+    // sweep makes the expected change equal to the change of the held value.
+    logic              scoring;
+    logic [15:0][5:0]  last_error, next_last_error;
+    logic [15:0]       seen, next_seen;
+    logic [3:0]        group;
+    logic signed [6:0] change;
+    logic [5:0]        change_size;
+    logic [9:0]        word_score;
+
+    assign scoring = state == SEARCH && step == SCORE;
+
+    always_comb begin
+        next_last_error = last_error;
+        next_seen       = (count == 8'd0) ? '0 : seen;
+        word_score      = '0;
+        for (int n = 0; n < 16; n++) begin
+            group       = {2'(n), a[n]};
+            change      = 7'($signed(coarse_error[n])) - 7'($signed(next_last_error[group]));
+            change_size = 6'(change[6] ? -change : change);
+            if (next_seen[group]) word_score = word_score + 10'(change_size);
+            next_last_error[group] = coarse_error[n];
+            next_seen[group]       = 1'b1;
+        end
+    end
+
+    // offset sweep over the score: up to +7, down to -8, then up to -1, four words a code
+    logic [4:0] sweep_group;
+    logic       sweep_up, sweep_hold;
+
+    assign sweep_group = count[6:2];
+    assign sweep_up    = sweep_group < 5'd7 || sweep_group > 5'd23;
+    assign sweep_hold  = sweep_group == 5'd7 || sweep_group == 5'd23;
+
     // score and level counts including this word
     always_comb begin
-        score_total = (count == 8'd0) ? 24'd0 : score;
-        if (25'(score_total) + 25'(error_sum) > 25'hffffff) score_total = 24'hffffff;
-        else                                                score_total = score_total + 24'(error_sum);
+        score_total = ((count == 8'd0) ? 17'd0 : score) + 17'(word_score);
 
         for (int level = 0; level < 4; level++) begin
             level_total[level] = (count == 8'd0) ? 11'd0 : level_count[level];
@@ -251,7 +287,16 @@ module rx_sequencer (
                     end
 
                     default: begin
-                        if (count == 8'd63) begin
+                        if (count[1:0] == 2'd3 && count != 8'd127 && !sweep_hold && !override_trims) begin
+                            load_trims = 1'b1;
+                            for (int k = 0; k < 4; k++) begin
+                                if (sweep_up && offset[k] != OFFSET_HIGH)
+                                    offset_value[k] = offset[k] + 6'd1;
+                                if (!sweep_up && offset[k] != OFFSET_LOW)
+                                    offset_value[k] = offset[k] - 6'd1;
+                            end
+                        end
+                        if (count == 8'd127) begin
                             next_count = '0;
                             next_step  = WAIT;
                             if (trial == 2'd0 || score_total < best_score) begin
@@ -326,6 +371,8 @@ module rx_sequencer (
             best           <= '0;
             best_score     <= '0;
             score          <= '0;
+            last_error     <= '0;
+            seen           <= '0;
             windows        <= '0;
             level_count    <= '0;
             warm_run       <= 1'b0;
@@ -344,6 +391,10 @@ module rx_sequencer (
             best        <= next_best;
             best_score  <= next_best_score;
             score       <= score_total;
+            if (scoring) begin
+                last_error <= next_last_error;
+                seen       <= next_seen;
+            end
             windows     <= next_windows;
             level_count <= level_total;
             if (state == RESET && start && warm) warm_run <= 1'b1;

@@ -112,7 +112,7 @@ A register write made between two words is seen by the end-of-word step of the n
 ### Choices where the logic contract leaves room
 
 - Each peaking step of SEARCH and the ACQUIRE step begin on their first wait word: the peaking code is set, the trims go to offset 0 and gain 64, and c_pre, c_post and h go to 0. c_main keeps its value until an acquisition sets it.
-- With the override-trims bit set, acquisition and correction leave the trims alone. With the override-taps bit set, nothing in the logic writes a tap, including the zeroing and the c_main of acquisition, so the peaking score uses the register taps.
+- With the override-trims bit set, acquisition, correction and the peaking score's offset sweep leave the trims alone. With the override-taps bit set, nothing in the logic writes a tap, including the zeroing and the c_main of acquisition, so the peaking score uses the register taps.
 - The PRBS checker shifts and synchronises in every state and counts bits and errors only in CHECK. The clear bit zeroes the counters and the out-of-range, time-out and occupancy flags, and keeps the checker's sync.
 - A flipped bit is counted three times (at its own prediction and at the two that use it), as in any self-synchronising checker.
 - Tap writes are sign-extended from the register field and limited to the tap's range (c_pre and c_post −256 to 255, h −2047 to 2047).

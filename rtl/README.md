@@ -11,7 +11,7 @@ Each file holds one module, and `rx_logic` is the top.
 | rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
 | rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows |
 | rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
-| rx_sequencer | states, peaking search, lock rule, time-out, occupancy check and flags |
+| rx_sequencer | states, peaking search and its score, lock rule, time-out, occupancy check and flags |
 | rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters |
 | rx_registers | register bus and the working codes |
 | rx_trim_decoder | trim codes to the ladder lines of one sub-ADC |
@@ -88,7 +88,7 @@ A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b
 |---|---|---|---|
 | RESET | 0 | until start | codes stay at their reset or register values |
 | SETTLE | 1 | 64 words | analog settling at the current peaking code |
-| SEARCH | 2 | 4 × 207 words | for each peaking code: 16 words of wait, 127 of acquisition, 64 of scoring |
+| SEARCH | 2 | 4 × 271 words | for each peaking code: 16 words of wait, 127 of acquisition, 128 of scoring |
 | ACQUIRE | 3 | 143 words | 16 words of wait at the best code, then 127 of acquisition |
 | TRAIN | 4 | 8 to 224 windows | FFE and DFE steps every window of 16 words, trim steps every fourth window, lock check every 8 windows |
 | LOCK | 5 | 64 words | adaptation goes on, level occupancy counted |
@@ -103,7 +103,24 @@ Each sub-ADC's offset and gain votes are summed over four windows (256 of its ow
 With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
-The search score saturates at 2^24 − 1.
+
+### Peaking score
+
+Each peaking code is scored over 128 words (2,048 symbols) with c_pre, c_post and h at 0 and the acquired c_main, and the code with the smallest score is kept (a tie keeps the lower code).
+The equaliser passes each symbol's error in steps of 64, that is floor(e / 64) limited to −32 .. 31.
+The score adds, for every symbol, the magnitude of the change of that coarse error since the last symbol of the window with the same sub-ADC and the same decision.
+The first symbol of each of these 16 groups adds nothing.
+The score is at most 2,047 × 63, so its 17 bits never overflow.
+
+During the score the sequencer sweeps all four offset trims over one LSB of the sub-ADCs.
+After every fourth word each offset moves by one code, first up to 7 above the acquired code, then down to 8 below it, then up to 1 below it, so each of the 16 codes is held for 8 words.
+A move that would leave −32 .. 31 is not taken and raises no flag, and with override_trims set the offsets are not moved.
+
+The sweep is needed because the noise at the comparators is less than a tenth of an LSB.
+A level whose residual ISI is smaller than an LSB then mostly reads one code, and its error depends more on where that code lies than on the ISI.
+With the thresholds swept evenly over one LSB, the expected change between two codes equals the change between the held values.
+Taking the change within one sub-ADC and level also removes each level's fixed quantisation error and the comparators' own offsets, which would otherwise outweigh the ISI.
+The score then follows the mean difference of the residual ISI at the T/H output.
 
 ## Bench access
 
