@@ -31,9 +31,6 @@ namespace eval model_runs {
     # length of the strobe runs
     variable strobe_stop 300e-12
 
-    # polls of 2 s while another bench runs the same blocks, longer than a model run at ff_cold
-    variable wait_polls 900
-
     # stated figures, not simulated
     variable noise_comparator 1.0e-3
     variable jitter 0.5e-12
@@ -603,7 +600,7 @@ proc model_runs::write_file {path data} {
 }
 
 # Run every block at the corner with one seed and write the parameter file
-proc model_runs::measure {settings seed path} {
+proc model_runs::write {settings seed path} {
     variable gain_thresholds
     mismatch::check_seed $seed
     dict set settings seed $seed
@@ -658,109 +655,4 @@ proc model_runs::measure {settings seed path} {
     puts [format "model_runs: wrote %s in %.0f s" $path [expr {([clock milliseconds] - $started) / 1000.0}]]
     return [dict create pulse $pulse_result gain $gain noise $noise thresholds $thresholds \
         transfer_gain [dict get $transfer gain]]
-}
-
-# Key of one set of block runs: the analog leaves, the corner, the seed and every source
-# that the runs read, so that a changed cell, bench or decoder never reuses old runs
-proc model_runs::cache_key {settings seed} {
-    variable root
-    package require md5
-    set text "seed $seed\n"
-    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RFAC SIGNOFF_CFAC SIGNOFF_WIRE} {
-        append text "$name [bench::require_env $name]\n"
-    }
-    set handle [open [dict get $settings header] r]
-    append text [read $handle]
-    close $handle
-
-    # keep the leaves only, as the lane's netlist also holds its standard cells
-    set handle [open [dict get $settings netlist] r]
-    set keep 0
-    set leaves {rx_term rx_ctle rx_cml_buffer rx_track_hold rx_comparator rx_ref_ladder rx_clock_buffer rx_bias}
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
-            set keep [expr {$cell in $leaves}]
-        }
-        if {$keep} {
-            append text $line\n
-        }
-        if {[regexp {^\.ends} $line]} {
-            set keep 0
-        }
-    }
-    close $handle
-
-    set sources [lsort [concat [glob -nocomplain -directory [file join $root benches] *.tcl *.sv] \
-        [glob -nocomplain -directory [file join $root channel] *] \
-        [glob -nocomplain -directory [file join $root spice] *.spice] \
-        [glob -nocomplain -directory [file join $root rtl] *.sv]]]
-    foreach source $sources {
-        set handle [open $source r]
-        append text "file [file tail $source]\n[read $handle]"
-        close $handle
-    }
-    return [string tolower [md5::md5 -hex $text]]
-}
-
-# Run every block at the corner with one seed and write the parameter file, or take the
-# file from a bench that ran the same blocks. The model, lane and SNDR benches run at the
-# same corners with the same seed, and the first to start measures while the others wait.
-proc model_runs::write {settings seed path} {
-    variable root
-    variable wait_polls
-    set shared [file join $root build block_runs [cache_key $settings $seed]]
-    file mkdir $shared
-    set lock [file join $shared lock]
-    set done [file join $shared result.tcl]
-
-    for {set poll 0} {$poll < $wait_polls} {incr poll} {
-        if {[file exists $done]} {
-            file copy -force [file join $shared parameters.txt] $path
-            set handle [open $done r]
-            set result [read $handle]
-            close $handle
-            puts "model_runs: parameters of $shared"
-            return $result
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
-            puts $handle [pid]
-            close $handle
-            break
-        }
-
-        # measure here after a failed run, and take the lock of a run that was stopped
-        if {[file exists [file join $shared failed]]} {
-            puts "model_runs: the block runs of $shared failed elsewhere, measuring here"
-            return [measure $settings $seed $path]
-        }
-        set owner ""
-        if {![catch {open $lock r} handle]} {
-            set owner [string trim [read $handle]]
-            close $handle
-        }
-        if {$owner ne "" && ![file exists [file join /proc $owner]]} {
-            puts "model_runs: the block runs of $shared were stopped, taking them over"
-            file delete $lock
-            continue
-        }
-        if {$poll == 0} {
-            puts "model_runs: waiting for the block runs of $shared"
-        }
-        after 2000
-    }
-    if {$poll >= $wait_polls} {
-        error "model_runs: the block runs of $shared did not finish within $wait_polls polls"
-    }
-
-    # measure, then publish the file and the result in one rename
-    if {[catch {measure $settings $seed $path} result options]} {
-        close [open [file join $shared failed] w]
-        return -options $options $result
-    }
-    file copy -force $path [file join $shared parameters.txt]
-    set handle [open $done.part w]
-    puts -nonewline $handle $result
-    close $handle
-    file rename -force $done.part $done
-    return $result
 }

@@ -20,7 +20,6 @@ A C++ model of the receiver, fed by block simulations at each corner, holds a bi
 
 The `model` bench and the `lane` bench start with the same block runs at the corner, every transistor carrying the threshold offset that the named seed alder draws for its instance path: the front end's pulse responses at the four peaking codes, the 60 comparators' thresholds by bisection, the four ladders at every trim element, the sub-ADC gain at the hold node, the front end's noise from `.noise` and its large-signal transfer.
 They write the model's parameter file, and the logic's bit-true copy trains on the model from the untrimmed state: peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock.
-The block runs are made once a corner: the first of the `model`, `lane` and `sndr` benches to reach them runs them into `build/block_runs/`, under a key of the leaf netlists, the corner, the seed and every bench, channel, sub-ADC and RTL source, and the others wait for its parameter file and take it.
 The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
 The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
 The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.
