@@ -28,29 +28,30 @@ A zero here is 320 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor, on 2026-12-20.
-The figures marked CI come from `.ci/run` on a clean clone of this revision (`signoff run signoff/seaglass_rx.toml`), and the others from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs of the same code, because the CI run had not finished when this was written.
-The benches draw every random number from named seeds, so the two give the same figures.
+The figures marked CI come from `.ci/run` on a clean clone of revision 8964a2d (`signoff run signoff/seaglass_rx.toml`), and those marked sim from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), 160 judged symbols after start-up, bits decided and counted by the co-simulated logic:
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | rail ripple (mVpp) | peaking code | eye against the model (%) | margin against the model (%) | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 14 / 320 | 14 / 14 | 44.9 | 0.487 | 29.6 | 2 | 18.9 | 15.9 | CI |
-| ss_hot | 0 / 320 | 0 / 0 | 29.1 | 0.473 | 29.0 | 1 | 25.1 | 25.1 | CI |
+| tt | 52 / 315 | 52 / 52 | 46.7 | 0.486 | 29.9 | 1 | 20.6 | 20.6 | CI |
+| ss_hot | 0 / 320 | 0 / 0 | 41.3 | 0.473 | 28.9 | 2 | 13.5 | 12.9 | CI |
 | ss_cold | 36 / 320 | 36 / 36 | 40.9 | 0.374 | 29.5 | 0 | 30.9 | 30.9 | CI |
-| ff_hot | 0 / 320 | 0 / 0 | 35.7 | 0.676 | 29.5 | 2 | 22.4 | 22.4 | CI |
-| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.1 | 1 | 32.9 | 33.4 | CI |
+| ff_hot | 0 / 320 | 0 / 0 | 42.4 | 0.676 | 29.5 | 3 | 23.3 | 23.3 | CI |
+| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.0 | 1 | 32.9 | 33.4 | CI |
+
+The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 
 The model (fed by the corner's block runs) and the logic's bit-true copy trained from the untrimmed state:
 
 | corner | converged (symbols) | offset residual (mV) | gain mismatch (%) | peak-distortion margin (mV) | margin at wire = 2 (mV) | run |
 |---|---|---|---|---|---|---|
-| tt | 20656 | 0.86 | 1.10 | 6.4 | not finished | CI |
-| ss_hot | 20656 | 0.33 | 2.22 | 0.0 | 0.0 | CI, sim |
-| ss_cold | 20656 | 0.59 | 0.27 | 20.0 | 20.0 | CI, sim |
-| ff_hot | 22704 | 0.60 | 2.55 | 0.0 | not finished | CI |
-| ff_cold | 22704 | 0.76 | 1.15 | 17.5 | not finished | CI |
+| tt | 45232 | 1.01 | 1.41 | 20.0 | 20.0 | CI |
+| ss_hot | 39088 | 0.69 | 2.15 | 18.0 | 20.0 | CI |
+| ss_cold | 24752 | 0.56 | 0.25 | 20.0 | 20.0 | CI |
+| ff_hot | 37040 | 0.63 | 2.13 | 20.0 | 20.0 | CI |
+| ff_cold | 26800 | 0.34 | 0.59 | 17.5 | 17.5 | CI |
 
 The trims over the seeds alder, birch and cedar through the RTL decoder's patterns (schematic), at the ladder taps:
 
@@ -64,11 +65,13 @@ The trims over the seeds alder, birch and cedar through the RTL decoder's patter
 
 | row | figure |
 |---|---|
-| SNDR at 3.875 GHz, worst sub-ADC, seed alder (schematic), ss_hot / ss_cold | 18.55 / 18.87 dB (CI) |
+| SNDR at 3.875 GHz, worst sub-ADC, seed alder (schematic), ss_hot / ss_cold | 19.70 / 18.87 dB (CI) |
 | residual ISI Σ\|h_k/h0\| at the pulse bench's code, tt, ss_hot, ss_cold, ff_hot, ff_cold (schematic, sim) | 0.050, 0.060, 0.049, 0.072, 0.075 |
 | peak excursion at the T/H output, same codes (schematic, sim) | 111.3, 98.4, 114.5, 112.5, 144.6 mV |
 | held value moved across the strobe at tt (schematic, sub_adc bench, unchanged since the first lane) | 10.45 mV |
-| logic bench: failed checks, cases, unknown outputs after reset (`SIGNOFF_DIR=... tclsh benches/logic.tcl`) | 1, 11, 0 |
+| logic bench: failed checks, cases, unknown outputs after reset (CI) | 0, 11, 0 |
+| lane at wire = 2, ss_hot / ss_cold: errors, smallest T/H eye (schematic) | 0 / 37 errors in 320 bits, 41.2 / 41.4 mV (CI) |
+| SNDR at wire = 2, ss_hot / ss_cold (schematic) | 19.95 / 18.87 dB (CI) |
 
 The comparator's threshold offset is the cause of most misses.
 With every device mismatched its sigma is 8.8 mV at tt against the 3.5 mV budgeted, so single thresholds lie up to 25 mV from their taps, which neither the offset nor the gain trim can move (design note "rx_comparator offset sigma in the sub-ADC").
@@ -79,7 +82,7 @@ The lane decided 320 bits without error at tt before the mismatch was added.
 ## Logic
 
 The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, registers, sequencer states and clocking in tables.
-After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by its equalised error with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
+After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
 Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
@@ -100,18 +103,20 @@ No error ratio is measured here.
 ## Run time
 
 A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps (2 ps at ff_cold after Newton stalls on 3 ps, whose failed first attempt is not in the table).
+The CI run of revision 8964a2d shared the machine with other simulations (a load of 9 to 12 on 8 cores), so its times below are wall times of runs slowed by that load. The previous revision's CI run, on an unloaded machine, took 476 s of block runs and 1,402 s of lane at tt (31.3 CPU minutes).
 
-| corner | block runs (s) | lane (s) | CPU minutes | run |
+| corner | block runs (s) | lane (s) | minutes | run |
 |---|---|---|---|---|
-| ff_cold | 434 | 1797 | 37.2 | CI |
-| ff_hot | 447 | 1448 | 31.6 | CI |
-| ss_cold | 537 | 1399 | 32.3 | CI |
-| ss_hot | 486 | 1396 | 31.4 | CI |
-| tt | 476 | 1402 | 31.3 | CI |
-The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and about 8 CPU minutes of each corner are the block runs that feed the model.
+| tt | 771 | 1971 | 45.7 | CI, loaded |
+| ss_hot | 777 | 1973 | 45.8 | CI, loaded |
+| ss_cold | 860 | 1978 | 47.3 | CI, loaded |
+| ff_hot | 737 | 2033 | 46.2 | CI, loaded |
+| ff_cold | 728 | 2454 | 53.0 | CI, loaded |
+
+The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and the block runs that feed the model are part of every lane corner.
 That is about 30 CPU minutes a corner against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
-The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model runs at five corners, some 450 CPU minutes, so it takes about an hour of wall time on 8 cores against the aim of 30 minutes.
-The CI run of this revision was still running when this was written, after its project tests (440 passed, 0 failed, one listed miss) and the lanes at the five corners at wire = 1, so its wall time is not given here.
+The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model and trim runs at five corners.
+It took 101.8 minutes of wall time and 479 CPU minutes on 8 cores, under the load named above, against the aim of 30 minutes.
 
 ## Plots
 
