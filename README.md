@@ -48,7 +48,7 @@ The model (fed by the corner's block runs) and the logic's bit-true copy trained
 | corner | converged (symbols) | offset residual (mV) | gain mismatch (%) | peak-distortion margin (mV) | margin at wire = 2 (mV) | run |
 |---|---|---|---|---|---|---|
 | tt | 45232 | 1.01 | 1.41 | 20.0 | 20.0 | CI |
-| ss_hot | 39088 | 0.69 | 2.15 | 18.0 | 20.0 | CI |
+| ss_hot | 39088 | 0.69 | 2.15 | 17.95 | 20.0 | CI |
 | ss_cold | 24752 | 0.56 | 0.25 | 20.0 | 20.0 | CI |
 | ff_hot | 37040 | 0.63 | 2.13 | 20.0 | 20.0 | CI |
 | ff_cold | 26800 | 0.34 | 0.59 | 17.5 | 17.5 | CI |
@@ -114,7 +114,7 @@ The CI run of revision 8964a2d shared the machine with other simulations (a load
 | ff_cold | 728 | 2454 | 53.0 | CI, loaded |
 
 The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and the block runs that feed the model are part of every lane corner.
-That is about 30 CPU minutes a corner against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
+On the unloaded machine that was about 30 CPU minutes a corner, against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
 The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model and trim runs at five corners.
 It took 101.8 minutes of wall time and 479 CPU minutes on 8 cores, under the load named above, against the aim of 30 minutes.
 
