@@ -1,0 +1,30 @@
+# rx_comparator: floating-inverter amplifier ahead of the latch
+
+The StrongARM's threshold sigma was 8.8 mV at tt and 10.6 mV at ss_hot with every device mismatched (design note "rx_comparator offset sigma in the sub-ADC"), because the input pairs' integration gain ahead of the latch was only about 2.3. The cell now puts a fully dynamic floating-inverter amplifier ahead of a PMOS StrongARM latch and the NOR SR latch, with the same ports.
+
+Every input drives an inverter pair (PMOS 256 fins, NMOS 384 fins, lvt) that runs during evaluation from an 80 fF reservoir capacitor, charged to the supply in reset and floated under the pairs at the strobe. NMOS and PMOS carry the same current, so the outputs' common mode holds while their difference grows. In reset the amplifier outputs, its two rails and the latch tail sit on `cmref`, about 0.34 V from a 2-fin lvt diode pair (7 to 16 uA), and no input device conducts. 8 fF from each input to the opposite output cancels the gate-drain capacitance, two 8-fin slvt switches short the amplifier outputs once the latch has decided, and the latch starts two inverter stages after the amplifier. Seven 1 Mohm resistors tie the reservoir plates and reset nodes, only so that the 60-comparator strobe decks find an operating point.
+
+| figure | tt | ss_hot | ff_cold | previous cell, tt / ss_hot |
+|---|---|---|---|---|
+| threshold sigma, every device mismatched, seed alder, mV | 3.66 | 3.72 | | 8.79 / 10.59 |
+| sigma after a line through each sub-ADC, mV | 3.37 | 3.29 | | 7.20 / 7.84 |
+| decision time, ps | 36.1 | 45.5 | 30.9 | 31.1 / 41.2 |
+| energy a decision, fJ | 46.0 | 43.1 | 51.9 | 33.7 at tt |
+| input capacitance, fF | 17.8 | 17.1 | 18.7 | 18.5 |
+| held value moved across the strobe (sub_adc bench), mV | 4.98 | | | 10.45 |
+| held common mode moved across the strobe, mV | 59.3 | | | 7.96 |
+
+The sigma figures come from the model's comparator search (nine bisection steps to 0.25 mV), the others from the comparator and sub_adc benches, all on the schematic. hold_ok and threshold_ok are 1 at all five corners, with about 4 ps left before the 50 ps hold window at ss_hot. The lane grows from 2,545 to 3,565 transistors.
+
+Failures met on the way:
+
+- A reservoir tail under the old StrongARM ended near 0.43 V, so the latch never rose far enough to hold. The inputs float on the shared hold node, so the gates follow the tail, and a reservoir tail alone cannot push the pairs into weak inversion.
+- Drain switches that kept the input channels formed through reset dumped their charge onto the amplifier outputs (0.35 V with no signal, a gain of about 0.05).
+- Amplifier outputs reset to ground stuck with the NMOS in triode, and outputs reset to a floating top rail sat at 0.35 V at tt but 0.64 V at ss_hot. The `cmref` diode pair sets the reset level.
+- A top switch closing before the bottom one charged the outputs from the PMOS side, so the bottom switch takes `clk` and the top one `clkb`.
+- Without the cross capacitors the amplified difference fed back through the gate-drain capacitance and cut a held 10 mV to 4 mV.
+- Without the output equaliser the settled kick on the hold node was 15 to 27 mV, and a 4-fin lvt equaliser was too weak at ss_hot.
+- A latch tail on `clkb` was fast, but the latch input devices then reached the input with a share of 0.53.
+- The 60-comparator strobe decks found no operating point until the bottom rail and latch tail were tied to the reset level and the 1 Mohm resistors were added (source stepping then failed on 0 of 16 saved decks).
+
+Open: the input channels are off in reset and form at the strobe, so the architecture's rule that the comparator inputs' channel stays formed through reset is not met as written, and the held common mode moves 59 mV across the strobe, after the decisions at tt, restored at the next track. The held difference still moves 5.0 mV against the 2 mV of the hold_kick row. The lane and the model have not been rerun with this cell.
