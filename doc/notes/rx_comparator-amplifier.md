@@ -27,4 +27,4 @@ Failures met on the way:
 - A latch tail on `clkb` was fast, but the latch input devices then reached the input with a share of 0.53.
 - The 60-comparator strobe decks found no operating point until the bottom rail and latch tail were tied to the reset level and the 1 Mohm resistors were added (source stepping then failed on 0 of 16 saved decks).
 
-Open: the input channels are off in reset and form at the strobe, so the architecture's rule that the comparator inputs' channel stays formed through reset is not met as written, and the held common mode moves 59 mV across the strobe, after the decisions at tt, restored at the next track. The held difference still moves 5.0 mV against the 2 mV of the hold_kick row. The lane at tt with this cell (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, seed alder, peaking code 2) decided 320 bits without error with the capture at ph k+1 and 150 ps before and after it, against 52 counted errors in 315 bits with the previous cell, with a smallest T/H eye of 43.2 mV and 0.584 pJ/bit. Its eye against the model is 29.4 % and its margin 35.1 %, against 20.6 % with the previous cell. The other corners, the model, SNDR and sub_adc runs are not yet run with this cell.
+Open: the input channels are off in reset and form at the strobe, so the architecture's rule that the comparator inputs' channel stays formed through reset is not met as written, and the held common mode moves 59 mV across the strobe, after the decisions at tt, restored at the next track. The held difference still moves 5.0 mV against the 2 mV of the hold_kick row. The lane at tt with this cell (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, seed alder, peaking code 2) decided 320 bits without error with the capture at ph k+1 and 150 ps before and after it, against 52 counted errors in 315 bits with the previous cell, with a smallest T/H eye of 43.2 mV and 0.584 pJ/bit. Its eye against the model is 29.4 % and its margin 35.1 %, against 20.6 % with the previous cell. The model bench at tt with this cell gives a peak-distortion margin of 26.8 mV (20.0 with the previous cell), convergence in 28,848 symbols and an offset residual of 1.05 mV, but a gain mismatch of 2.44 % against the 2 % row (1.41 % with the previous cell). The other corners and the SNDR bench are not yet run with this cell.
