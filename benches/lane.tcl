@@ -174,10 +174,13 @@ vip vdd_die vdd_ip 0
 * reference current
 iref 0 iref {20u/rfac}
 }
-append deck "\n* sampling phases through 50 ohm\n"
+
+# Start every phase high, so the operating point has the T/Hs tracking and the comparators in
+# reset. Sixty latches deciding at t = 0 leave ff_cold with no operating point.
+append deck "\n* sampling phases through 50 ohm, high at t = 0\n"
 foreach adc {0 1 2 3} {
-    set delay [expr {$sample_base + $adc * $ui - 250e-12 - 12.5e-12}]
-    append deck [format "vph%d phs%d 0 pulse(0 {vdd} %.4e 25p 25p 225p 500p)\n" $adc $adc $delay]
+    set fall [expr {$sample_base + $adc * $ui - 12.5e-12}]
+    append deck [format "vph%d phs%d 0 pulse({vdd} 0 %.4e 25p 25p 225p 500p)\n" $adc $adc $fall]
     append deck "rph$adc phs$adc ph$adc 50\n"
 }
 append deck "\n* lane, ladder lines and peaking tied to the rails\n$top_lines\n"
