@@ -20,7 +20,7 @@ The run before the changes was `signoff sim signoff/seaglass_rx.toml lane --corn
 
 1. The ladders' thermometer decoders held 128 devices a ladder that are static in the lane. The logic now decodes the trims, and rx_ref_ladder takes the segmented lines, so it holds 157 devices in place of 285 and the lane 2,551 in place of 3,063. The ladder bench gives the same figures at tt, within 4 nV.
 2. Over each 2 ns period of the word clock the rail ripple is 33.3 mVpp in the first, which holds the aggressor's start, and 29.5 mVpp in every later one, and the ripple measured from 1.5 ns (29.77 mVpp) equals the one measured from 3 ns. The channel's pulse is spent within ten symbols, so 1.5 ns of start-up is enough ahead of the judged window. The pulse runs need only the tenth post-cursor, so they stop at 2.2 ns, and a record too short for it now fails.
-3. Longer steps. With a maximum step of 4 ps or more, the deck stops in the first 40 ps. At t = 0 the four phases are low, so every comparator starts in evaluation, balanced at its metastable point, and the latches flip within one step. Setting each latch's first two nodes by `.ic` and tightening `chgtol` to 1e-16 let the deck run 2 ns with 10 ps steps, but the step then stayed near 2.1 ps under ngspice's own error control and each point took 4.4 iterations in place of 3.5. A 1 ns slice cost 70 s against 63 s with the 3 ps cap, so this attempt saved nothing and was not taken. At ff_cold, where the bench already falls back to 2 ps steps, 3 ps steps fail at 9 ps. With the four phases started high, so that every comparator sits in reset at the operating point, the ff_cold deck got past the start but failed at the first decision (445 ps), because the latches there regenerate within one 3 ps step. The bench keeps its phases and its 2 ps rerun.
+3. Longer steps. With a maximum step of 4 ps or more, the deck stops in the first 40 ps. At t = 0 the four phases are low, so every comparator starts in evaluation, balanced at its metastable point, and the latches flip within one step. Setting each latch's first two nodes by `.ic` and tightening `chgtol` to 1e-16 let the deck run 2 ns with 10 ps steps, but the step then stayed near 2.1 ps under ngspice's own error control and each point took 4.4 iterations in place of 3.5. A 1 ns slice cost 70 s against 63 s with the 3 ps cap, so this attempt saved nothing and was not taken. At ff_cold, where the bench already falls back to 2 ps steps, 3 ps steps fail at 9 ps. With the four phases started high, so that every comparator sits in reset at the operating point, the ff_cold deck got past the start but failed at the first decision (445 ps), because the latches there regenerate within one 3 ps step. The bench kept its phases and its 2 ps rerun for the StrongARM, and starts the phases high since the comparator took its amplifier (design note "Lane: no operating point at ff_cold with the comparator's amplifier").
 
 The default `chgtol` of 1e-14 C is far above the charge on a transistor node here, so the error control never shortens a step there and the 3 ps cap sets the step alone. The whole lane at tt with `chgtol=1e-18` and the same 3 ps cap (2,805 s in place of 954 s) gave 0 errors in 320 bits, an eye of 43.11 mV against 43.22, 0.4932 pJ/bit against 0.4928 and 29.80 mVpp against 29.77, so the default tolerance holds the lane's figures, although the buffer output differed by up to 7.8 mV in a short slice of the same comparison.
 
