@@ -11,8 +11,8 @@ On a 50 ps copy of the ff_cold deck these changes were tried:
 | none | failed after source stepping (87 s) |
 | `gmin=1e-11` | failed as before |
 | `itl1=500 gminsteps=40 srcsteps=40` | failed in 2 s, singular at an internal node of the reset switch |
-| the default Sparse solver in place of KLU | not finished after 200 s, killed |
-| `pivrel=1e-6` | not finished after 200 s, killed |
+| the default Sparse solver in place of KLU | source stepping failed, transient op not finished after 200 s and stopped |
+| `pivrel=1e-6` | found by source stepping (209 s) |
 | the four phases started high | found by source stepping (60 s) |
 
-The lane bench now starts every phase high and lets it fall at the instant where the earlier waveform rose and then held for 250 ps, so the waveforms agree from the first sampling edge on. At the operating point the T/Hs track and every comparator sits in reset with its reservoir charged, its amplifier outputs on `cmref` and its latch on clear rails. The earlier waveform held the sub-ADCs in their first hold for the first 117 to 492 ps, and no judged symbol falls there.
+A tighter pivot tolerance would change every later step's factoring, and the reset start was three times quicker, so the lane bench now starts every phase high and lets it fall at the instant where the earlier waveform rose and then held for 250 ps, so the waveforms agree from the first sampling edge on. At the operating point the T/Hs track and every comparator sits in reset with its reservoir charged, its amplifier outputs on `cmref` and its latch on clear rails. The earlier waveform held the sub-ADCs in their first hold for the first 117 to 492 ps, and no judged symbol falls there.
