@@ -126,7 +126,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - The comparator's offset sigma is 5.5 mV against the 3.5 mV of the budget.
      - medium
      - More gain ahead of the latch, or a budget that carries the measured sigma through the seeds' realised thresholds.
-     - ``sndr``, ``gain_mismatch`` and ``pd_margin``, with every device mismatched by the named seed. With every device mismatched the sigma is 8.8 mV at tt, and these rows are listed as unmet with their figures.
+     - ``sndr``, ``gain_mismatch`` and ``pd_margin``, with every device mismatched by the named seed, and the project's row ``comparator_offset``. The StrongARM's sigma with every device mismatched was 8.8 mV at tt, and the comparator now puts a floating-inverter amplifier ahead of its latch (CD-1), for 3.66 mV at tt and 3.72 mV at ss_hot. ``comparator_offset`` stays listed as unmet with these figures, and so does every one of the other rows that still misses.
    * - RV-6
      - The lane bench decides the symbols itself, so its errors are not the receiver's.
      - high
@@ -172,3 +172,21 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - medium
      - Capture on the rising edge of ph k+1 and leave the strobe as it is.
      - As RV-4.
+
+The design departs from the plan where a block could not meet its rows as planned.
+Each departure is listed below with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CD-1
+     - The planned PMOS-input StrongARM has a threshold sigma of 8.8 mV at tt and 10.6 mV at ss_hot with every device mismatched, because its input pairs integrate with a gain of only about 2.3 before the latch takes over. Thresholds up to 25 mV off their taps made the lane at tt err in 52 of 315 bits.
+     - high
+     - A fully dynamic floating-inverter amplifier from an 80 fF reservoir ahead of a PMOS StrongARM latch and the NOR SR latch, with the same ports (design note "rx_comparator: floating-inverter amplifier ahead of the latch"). Its input channels are off in reset and form at the strobe, so the plan's rule that the comparator inputs' channel stays formed through reset is not met. The held value therefore still moves by 4.98 mV across the strobe and its common mode by 59.3 mV after the decisions at tt, and both are restored at the next track.
+     - ``comparator_hold`` and ``comparator_threshold`` at every corner, the project's row ``comparator_offset``, ``hold_kick`` (listed as unmet at 4.98 mV), and the lane's ``prbs_typical`` and ``prbs_corners`` with the capture moved by -150 ps and +150 ps.

@@ -2,7 +2,7 @@
 
 Seaglass-rx is the line-side receiver of a short-reach PAM4 optical module's DSP chip, on the ASAP7 kit at 0.70 V ±5 % from 0 to 85 °C.
 It takes 8 GBd PAM4 (16 Gb/s) from the module's TIA through the module trace and the DSP package.
-A termination with ESD, a CTLE and a CML buffer equalise the channel, four NMOS track-and-holds sample it at 2 GS/s each, and four 4-bit flash sub-ADCs of 15 StrongARM comparators quantise the held values against a resistor reference ladder with offset and gain trims.
+A termination with ESD, a CTLE and a CML buffer equalise the channel, four NMOS track-and-holds sample it at 2 GS/s each, and four 4-bit flash sub-ADCs of 15 comparators (a floating-inverter amplifier ahead of a StrongARM latch) quantise the held values against a resistor reference ladder with offset and gain trims.
 The SystemVerilog logic captures each sub-ADC on the next phase, retimes the codes to a 500 MHz word of 16 symbols, equalises them with a three-tap FFE and a one-tap look-ahead DFE, and corrects each sub-ADC's offset and gain in the background by sign-sign votes applied as current trims on its ladder.
 A C++ model of the receiver, fed by block simulations at each corner, holds a bit-true copy of the logic, closes its loops, and finds the codes that the transistor lane then uses.
 

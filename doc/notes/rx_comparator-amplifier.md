@@ -27,4 +27,19 @@ Failures met on the way:
 - A latch tail on `clkb` was fast, but the latch input devices then reached the input with a share of 0.53.
 - The 60-comparator strobe decks found no operating point until the bottom rail and latch tail were tied to the reset level and the 1 Mohm resistors were added (source stepping then failed on 0 of 16 saved decks).
 
-Open: the input channels are off in reset and form at the strobe, so the architecture's rule that the comparator inputs' channel stays formed through reset is not met as written, and the held common mode moves 59 mV across the strobe, after the decisions at tt, restored at the next track. The held difference still moves 5.0 mV against the 2 mV of the hold_kick row. The lane at tt with this cell (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, seed alder, peaking code 2) decided 320 bits without error with the capture at ph k+1 and 150 ps before and after it, against 52 counted errors in 315 bits with the previous cell, with a smallest T/H eye of 43.2 mV and 0.584 pJ/bit. Its eye against the model is 29.4 % and its margin 35.1 %, against 20.6 % with the previous cell. The model bench at tt with this cell gives a peak-distortion margin of 26.8 mV (20.0 with the previous cell), convergence in 28,848 symbols and an offset residual of 1.05 mV, but a gain mismatch of 2.44 % against the 2 % row (1.41 % with the previous cell). The other corners and the SNDR bench are not yet run with this cell.
+Open: the input channels are off in reset and form at the strobe, so the architecture's rule that the comparator inputs' channel stays formed through reset is not met as written, and the held common mode moves 59 mV across the strobe, after the decisions at tt, restored at the next track. The held difference still moves 5.0 mV against the 2 mV of the hold_kick row. The lane at tt with this cell (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, seed alder, peaking code 2) decided 320 bits without error with the capture at ph k+1 and 150 ps before and after it, against 52 counted errors in 315 bits with the previous cell, with a smallest T/H eye of 43.2 mV and 0.584 pJ/bit. Its eye against the model is 29.4 % and its margin 35.1 %, against 20.6 % with the previous cell. The model bench at tt with this cell gives a peak-distortion margin of 26.8 mV (20.0 with the previous cell), convergence in 28,848 symbols and an offset residual of 1.05 mV, but a gain mismatch of 2.44 % against the 2 % row (1.41 % with the previous cell).
+
+The other corners were then run with `signoff sim` (seed alder, wire = 1), the lane with its phases started high (design note "Lane: no operating point at ff_cold with the comparator's amplifier"), which left the tt figures above unchanged.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| lane errors / bits, capture at ph k+1 and moved by -150 and +150 ps | 0 / 320 | 0 / 320 | 3 / 320 | 0 / 320 | 12 / 320 |
+| lane errors / bits with the previous cell | 52 / 315 | 0 / 320 | 36 / 320 | 0 / 320 | 54 / 320 |
+| smallest T/H eye, mV | 43.2 | 36.0 | 30.2 | 43.4 | 38.7 |
+| smallest T/H eye with the previous cell, mV | 46.7 | 41.3 | 40.9 | 42.4 | 46.3 |
+| peaking code found on the model | 2 | 2 | 1 | 3 | 1 |
+| peak-distortion margin (model), mV | 26.81 | 20 | 13.44 | 20 | 37.37 |
+| gain mismatch (model), % | 2.444 | 0.868 | 2.387 | 0.494 | 2.173 |
+| SNDR, worst sub-ADC, dB | | 22.78 | 21.94 | | |
+
+The SNDR was 19.7 and 18.87 dB with the previous cell. The T/H eye at both slow corners is now below the 40 mV of the eye_th row, with the top eye the smallest, and the model's eye there is much wider than the lane's (84 % apart at ss_cold). The cause is not yet found. The comparator fault of the test suite (the latch feedback gate relabelled) still fails comparator_hold at tt.
