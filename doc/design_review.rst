@@ -116,7 +116,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - The cursor at the T/H output is 101 mV at ss_hot against 119 mV at tt, and the smallest eye is 38.6 mV.
      - high
      - A front-end gain that holds over the corners.
-     - ``eye_th`` at both slow corners. The CTLE change cut the residual ISI, but the buffer's gain still falls by 2 dB from ff_cold to ss_hot, and three trials at gain tracking were not adopted (design note "rx_cml_buffer: gain over the corners").
+     - ``eye_th`` at both slow corners. The CTLE change cut the residual ISI, but the buffer's gain still falls by 2 dB from ff_cold to ss_hot, and three trials at gain tracking were not adopted (design note "rx_cml_buffer: gain over the corners"). With the comparator's amplifier (CD-1) the smallest eye is 36.05 mV at ss_hot and 30.23 mV at ss_cold, with the outer levels compressed, and ``eye_th`` is listed as unmet.
    * - RV-4
      - At ss_hot the decision lands 118 ps after sampling, later than a capture moved 150 ps early from 250 ps.
      - medium

@@ -54,7 +54,7 @@ close $out
 set png [file join $root doc plots lane_eye_$corner.png]
 set script [format {set terminal pngcairo size 560,380 font ",9"
 set output "%s"
-set title "Lane at %s: buffer output over two UI, held values at the strobe (schematic)"
+set title "Lane at %s: buffer output over two UI, held values at the strobe (schematic)" noenhanced
 set xlabel "time from sampling edge (ps)"
 set ylabel "differential (mV)"
 set grid

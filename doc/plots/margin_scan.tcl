@@ -43,7 +43,7 @@ close $out
 set png [file join $root doc plots margin_scan_$corner.png]
 set script [format {set terminal pngcairo size 560,360 font ",9"
 set output "%s"
-set title "Peak-distortion margin after FFE and DFE at %s, worst sub-ADC (model)"
+set title "Peak-distortion margin after FFE and DFE at %s, worst sub-ADC (model)" noenhanced
 set xlabel "sampling offset (UI)"
 set ylabel "margin at the T/H output (mV)"
 set grid

@@ -27,7 +27,7 @@ if {$header ne $wanted} {
 set png [file join $root doc plots training_$corner.png]
 set script [format {set terminal pngcairo size 640,520 font ",9"
 set output "%s"
-set multiplot layout 3,1 title "Training from the untrimmed state at %s (model)"
+set multiplot layout 3,1 title "Training from the untrimmed state at %s (model)" noenhanced
 set grid
 set key outside right
 set ylabel "offset code"

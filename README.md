@@ -23,61 +23,72 @@ They write the model's parameter file, and the logic's bit-true copy trains on t
 The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
 The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
 The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.
+Every phase starts high, so the lane's operating point finds the T/Hs tracking and the comparators in reset (design note "Lane: no operating point at ff_cold with the comparator's amplifier").
 A zero here is 320 bits without error, not an error ratio.
 
 ## Results
 
-Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor, on 2026-12-20.
-The figures marked CI come from `.ci/run` on a clean clone of revision 8964a2d (`signoff run signoff/seaglass_rx.toml`), and those marked sim from `signoff sim signoff/seaglass_rx.toml BENCH --corner C --at wire=1` runs.
+Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
+All of them come from `.ci/run` on a clean clone of revision 5830b09 (`signoff run signoff/seaglass_rx.toml`) on 2026-12-21, which ended SIGNOFF OPEN with 18 of 30 specification rows met and the three planted faults caught.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), 160 judged symbols after start-up, bits decided and counted by the co-simulated logic:
 
-| corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | rail ripple (mVpp) | peaking code | eye against the model (%) | margin against the model (%) | run |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 52 / 315 | 52 / 52 | 46.7 | 0.486 | 29.9 | 1 | 20.6 | 20.6 | CI |
-| ss_hot | 0 / 320 | 0 / 0 | 41.3 | 0.473 | 28.9 | 2 | 13.5 | 12.9 | CI |
-| ss_cold | 36 / 320 | 36 / 36 | 40.9 | 0.374 | 29.5 | 0 | 30.9 | 30.9 | CI |
-| ff_hot | 0 / 320 | 0 / 0 | 42.4 | 0.676 | 29.5 | 3 | 23.3 | 23.3 | CI |
-| ff_cold | 54 / 320 | 54 / 54 | 46.3 | 0.541 | 30.0 | 1 | 32.9 | 33.4 | CI |
+| corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | peaking code | eye against the model (%) | margin against the model (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 320 | 0 / 0 | 43.24 | 0.584 | 2 | 29.43 | 35.12 |
+| ss_hot | 0 / 320 | 0 / 0 | 36.05 | 0.571 | 2 | 27.63 | 27.63 |
+| ss_cold | 3 / 320 | 3 / 3 | 30.23 | 0.455 | 1 | 84.04 | 68.94 |
+| ff_hot | 0 / 320 | 0 / 0 | 43.41 | 0.784 | 3 | 21.35 | 21.35 |
+| ff_cold | 12 / 320 | 12 / 12 | 38.74 | 0.628 | 1 | 57.70 | 59.40 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 
-The model (fed by the corner's block runs) and the logic's bit-true copy trained from the untrimmed state:
+Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
 
-| corner | converged (symbols) | offset residual (mV) | gain mismatch (%) | peak-distortion margin (mV) | margin at wire = 2 (mV) | run |
-|---|---|---|---|---|---|---|
-| tt | 45232 | 1.01 | 1.41 | 20.0 | 20.0 | CI |
-| ss_hot | 39088 | 0.69 | 2.15 | 17.95 | 20.0 | CI |
-| ss_cold | 24752 | 0.56 | 0.25 | 20.0 | 20.0 | CI |
-| ff_hot | 37040 | 0.63 | 2.13 | 20.0 | 20.0 | CI |
-| ff_cold | 26800 | 0.34 | 0.59 | 17.5 | 17.5 | CI |
+| row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
+| prbs_typical_bits | 1 | bits | 320.0 | | | | | schematic, lane bench |
+| prbs_corners | 1 | bits | 0.0 | 0.0 | 3.0 | 0.0 | 12.0 | schematic, lane bench |
+| prbs_corners_bits | 1 | bits | 320.0 | 320.0 | 320.0 | 320.0 | 320.0 | schematic, lane bench |
+| eye_th | 1 | mV | | 36.05 | 30.23 | | | schematic, lane bench |
+| energy | 1 | pJ/bit | 0.5842 | | | | | schematic, lane bench |
+| energy_stretch | 1 | pJ/bit | 0.5842 | | | | | schematic, lane bench |
+| sndr | 1 | dB | | 22.78 | 21.94 | | | schematic, sndr bench |
+| offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
+| offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
+| gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
+| gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
+| offset_after | 1 | mV | 1.048 | 0.7336 | 1.472 | 1.448 | 1.07 | model on the schematic |
+| gain_mismatch | 1 | % | 2.444 | 0.868 | 2.387 | 0.4943 | 2.173 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 2.444 | 0.868 | 2.387 | 0.4943 | 2.173 | model on the schematic |
+| convergence | 1 | symbols | 28848.0 | 28848.0 | 24752.0 | 28848.0 | 30896.0 | model on the schematic |
+| pd_margin | 1 | mV | 26.81 | 20.0 | 13.44 | 20.0 | 37.37 | model on the schematic |
+| model_eye_agreement | 1 | % | 29.43 | 27.63 | 84.04 | 21.35 | 57.7 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 35.12 | 27.63 | 68.94 | 21.35 | 59.4 | schematic, lane bench |
+| logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
+| logic_cases | 1 |  | 11.0 | | | | | RTL, logic bench, no transistor corner |
+| logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
+| eye_th_wire2 | 2 | mV | | 34.44 | 20.03 | | | schematic, lane bench |
+| prbs_wire2 | 2 | bits | | 0.0 | 6.0 | | | schematic, lane bench |
+| sndr_wire2 | 2 | dB | | 21.66 | 21.29 | | | schematic, sndr bench |
+| pd_margin_wire2 | 2 | mV | 29.86 | 18.07 | 32.89 | 20.0 | 28.84 | model on the schematic |
+| comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
+| comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
+| hold_kick | 1 | mV | 4.977 | | | | | schematic, sub_adc bench |
+| pulse_isi | 1 |  | 0.067 | 0.0626 | 0.0688 | 0.0716 | 0.0711 | schematic, pulse bench |
+| pulse_peak | 1 | mV | 121.68 | 102.7 | 121.99 | 112.39 | 144.11 | schematic, pulse bench |
 
-The trims over the seeds alder, birch and cedar through the RTL decoder's patterns (schematic), at the ladder taps:
+The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
+Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind.
 
-| corner | offset range (mV) | largest offset step (mV) | gain range (%) | largest gain step (%) | monotonic | run |
-|---|---|---|---|---|---|---|
-| tt | 35.6 | 1.52 | 18.2 | 0.37 | yes | CI |
-| ss_hot | 35.9 | 1.51 | 17.9 | 0.42 | yes | CI |
-| ss_cold | 33.9 | 1.47 | 18.4 | 0.37 | yes | CI |
-| ff_hot | 38.7 | 1.61 | 17.6 | 0.43 | yes | CI |
-| ff_cold | 36.1 | 1.54 | 18.2 | 0.36 | yes | CI |
+The comparator puts a floating-inverter amplifier ahead of its StrongARM latch (design note "rx_comparator: floating-inverter amplifier ahead of the latch"), which brought its threshold sigma from 8.8 to 3.66 mV at tt with every device mismatched.
+With it the lane carries PRBS7 without error at tt, ss_hot and ff_hot, and the SNDR is met at both slow corners.
+The T/H eye at both slow corners has fallen below 40 mV with the outer levels compressed, and at ss_cold and ff_cold, where the lane errs, the top eye is the smallest of the three.
+The model's eye is much wider than the lane's at ss_cold and ff_cold, so the codes that the logic found on the model suit the lane less well there.
 
-| row | figure |
-|---|---|
-| SNDR at 3.875 GHz, worst sub-ADC, seed alder (schematic), ss_hot / ss_cold | 19.70 / 18.87 dB (CI) |
-| residual ISI Σ\|h_k/h0\| at the pulse bench's code, tt, ss_hot, ss_cold, ff_hot, ff_cold (schematic, sim) | 0.050, 0.060, 0.049, 0.072, 0.075 |
-| peak excursion at the T/H output, same codes (schematic, sim) | 111.3, 98.4, 114.5, 112.5, 144.6 mV |
-| held value moved across the strobe at tt (schematic, sub_adc bench, unchanged since the first lane) | 10.45 mV |
-| logic bench: failed checks, cases, unknown outputs after reset (CI) | 0, 11, 0 |
-| lane at wire = 2, ss_hot / ss_cold: errors, smallest T/H eye (schematic) | 0 / 37 errors in 320 bits, 41.2 / 41.4 mV (CI) |
-| SNDR at wire = 2, ss_hot / ss_cold (schematic) | 19.95 / 18.87 dB (CI) |
-
-The comparator's threshold offset is the cause of most misses.
-With every device mismatched its sigma is 8.8 mV at tt against the 3.5 mV budgeted, so single thresholds lie up to 25 mV from their taps, which neither the offset nor the gain trim can move (design note "rx_comparator offset sigma in the sub-ADC").
-The peak-distortion margin, the SNDR and the lane's errors at tt, ss_cold and ff_cold follow from it.
-The lane decided 320 bits without error at tt before the mismatch was added.
-
+![Lane eye at ss_cold](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -102,21 +113,21 @@ No error ratio is measured here.
 
 ## Run time
 
-A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps (2 ps at ff_cold after Newton stalls on 3 ps, whose failed first attempt is not in the table).
-The CI run of revision 8964a2d shared the machine with other simulations (a load of 9 to 12 on 8 cores), so its times below are wall times of runs slowed by that load. The previous revision's CI run, on an unloaded machine, took 476 s of block runs and 1,402 s of lane at tt (31.3 CPU minutes).
+A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps. The bench reruns a deck with 2 ps steps when Newton stalls on 3 ps, which no corner needed in this run.
+The times below are wall times of those single-thread runs in the CI run named under Results, which had the machine to itself at a load of about 8 on 8 cores.
 
-| corner | block runs (s) | lane (s) | minutes | run |
-|---|---|---|---|---|
-| tt | 771 | 1971 | 45.7 | CI, loaded |
-| ss_hot | 777 | 1973 | 45.8 | CI, loaded |
-| ss_cold | 860 | 1978 | 47.3 | CI, loaded |
-| ff_hot | 737 | 2033 | 46.2 | CI, loaded |
-| ff_cold | 728 | 2454 | 53.0 | CI, loaded |
+| corner | block runs (s) | lane (s) | CPU minutes |
+|---|---|---|---|
+| tt | 610 | 1503 | 35.2 |
+| ss_hot | 666 | 1462 | 35.5 |
+| ss_cold | 605 | 1554 | 36.0 |
+| ff_hot | 561 | 1528 | 34.8 |
+| ff_cold | 583 | 1776 | 39.3 |
 
 The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and the block runs that feed the model are part of every lane corner.
-On the unloaded machine that was about 30 CPU minutes a corner, against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
-The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model and trim runs at five corners.
-It took 101.8 minutes of wall time and 479 CPU minutes on 8 cores, under the load named above, against the aim of 30 minutes.
+The comparator's amplifier grew the lane from 2,545 to 3,565 transistors, so a corner now costs about 35 CPU minutes against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
+The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model, comparator and trim runs at five corners.
+It took 106.4 minutes of wall time on 8 cores (6,381 s, of which signoff's specification rows took 4,273 s and its faults 1,953 s), against the aim of 30 minutes.
 
 ## Plots
 
@@ -165,5 +176,5 @@ While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corne
 | benches/ | ngspice decks and the Tcl bench scripts, with the lane's co-simulation wrapper |
 | channel/ | channel, package, aggressor and TIA stimulus, with the fit scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| doc/ | design review, design notes, plots with their generators, and the results table script in doc/tools |
 | tests/ | the project's own tests, their inputs in tests/cases and the planted faults in tests/faults |

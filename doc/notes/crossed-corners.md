@@ -14,4 +14,21 @@ Only the comparator bench prints limited figures (hold and threshold), and both 
 
 One failure was met. The T/H bench's operating point does not converge at the cold corners, the locked ss_cold among them, and ngspice falls back to a transient operating point, which at ss, 0 °C, 0.665 V with rfac and cfac at 0.85 had not finished after 16 CPU minutes. A shunt of 1 Tohm on every node (`.options rshunt=1e12`) lets it converge in 3 CPU minutes with the same figures (14.43 GHz, gain error 1.25 %), and the bench now carries it.
 
+The comparator bench was run again at the ten crossed corners once the comparator took its floating-inverter amplifier, with the deck that `signoff sim signoff/seaglass_rx.toml comparator --corner tt` wrote and its header edited in the same way. The decision held through reset and the threshold fell in its window at every one of them.
+
+| process, temperature, supply, rfac, cfac | decision (ps) | energy (fJ) |
+|---|---|---|
+| ss, 0 °C, 0.735 V, 1.15, 1.15 | 38.5 | 47.7 |
+| ss, 85 °C, 0.735 V, 0.85, 1.15 | 41.7 | 55.6 |
+| ff, 0 °C, 0.665 V, 1.15, 0.85 | 33.5 | 39.3 |
+| ff, 85 °C, 0.665 V, 0.85, 0.85 | 35.3 | 47.4 |
+| ss, 0 °C, 0.665 V, 0.85, 0.85 | 42.8 | 32.0 |
+| ss, 85 °C, 0.665 V, 0.85, 0.85 | 44.9 | 38.5 |
+| ff, 0 °C, 0.735 V, 1.15, 1.15 | 30.7 | 58.7 |
+| ff, 85 °C, 0.735 V, 1.15, 1.15 | 32.9 | 68.9 |
+| tt, 25 °C, 0.70 V, 0.85, 1.15 | 36.3 | 48.7 |
+| tt, 25 °C, 0.70 V, 1.15, 0.85 | 36.1 | 43.0 |
+
+The latest decision, 44.9 ps at ss, 85 °C, 0.665 V with rfac and cfac at 0.85, leaves 5 ps of the 50 ps hold window.
+
 The crossed corners are not rows of the project, because the locked corners stay as they are.
