@@ -86,7 +86,7 @@ Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bi
 The comparator puts a floating-inverter amplifier ahead of its StrongARM latch (design note "rx_comparator: floating-inverter amplifier ahead of the latch"), which brought its threshold sigma from 8.8 to 3.66 mV at tt with every device mismatched.
 With it the lane carries PRBS7 without error at tt, ss_hot and ff_hot, and the SNDR is met at both slow corners.
 The T/H eye at both slow corners has fallen below 40 mV with the outer levels compressed, and at ss_cold and ff_cold, where the lane errs, the top eye is the smallest of the three.
-The model's eye is much wider than the lane's at ss_cold and ff_cold, so the codes that the logic found on the model suit the lane less well there.
+The model's eye is much wider than the lane's at ss_cold and ff_cold, the two corners where the lane errs with the codes that the logic found on the model.
 
 ![Lane eye at ss_cold](doc/plots/lane_eye_ss_cold.png)
 
