@@ -77,6 +77,10 @@ while {[gets $handle line] >= 0} {
     }
 }
 close $handle
+if {[llength $rows] == 0} {
+    puts stderr "results_table: no rows in $path"
+    exit 1
+}
 
 # one line a row and wire factor
 puts "| row | wire | unit | [join $corners { | }] | from |"

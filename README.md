@@ -114,7 +114,7 @@ No error ratio is measured here.
 ## Run time
 
 A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps. The bench reruns a deck with 2 ps steps when Newton stalls on 3 ps, which no corner needed in this run.
-The times below are wall times of those single-thread runs in the CI run named under Results, which had the machine to itself at a load of about 8 on 8 cores.
+The times below are wall times of those single-thread runs in the CI run named under Results, at a load of about 8 on 8 cores. Beside it only ten short comparator decks of the crossed corners ran, for about a minute during its project tests, before the lanes started.
 
 | corner | block runs (s) | lane (s) | CPU minutes |
 |---|---|---|---|
