@@ -599,8 +599,146 @@ proc model_runs::write_file {path data} {
     close $handle
 }
 
-# Run every block at the corner with one seed and write the parameter file
+# Block runs once a corner, wire factor and seed for every bench that needs them (RV-1).
+# The lane, model and sndr benches take the same block runs, so the first run of a signoff
+# run (or of `signoff sim`) to reach a corner makes them and the others copy its parameter
+# file. The file is kept in build/blockruns under a key of everything that the runs read:
+# the corner's header and SIGNOFF_ settings, the subcircuits of the cells below, the seed,
+# and every bench, channel, SPICE and RTL source of the project. A run that finds another
+# making the same key waits for it; a lock whose process has gone is taken over.
+namespace eval model_runs {
+    variable cells {rx_term rx_ctle rx_cml_buffer rx_track_hold rx_comparator rx_ref_ladder
+        rx_clock_buffer rx_bias}
+    variable wait_poll_ms 5000
+}
+
+# the subcircuits of the block cells in a netlist, in the order of the list above
+proc model_runs::cell_text {netlist} {
+    variable cells
+    set handle [open $netlist r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set blocks [dict create]
+    set current {}
+    foreach line $lines {
+        set words [string tolower [string trim $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set current [lindex [string trim $line] 1]
+            dict set blocks $current {}
+        }
+        if {$current ne {}} {
+            dict append blocks $current "$line\n"
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set current {}
+        }
+    }
+    set text ""
+    foreach cell $cells {
+        if {![dict exists $blocks $cell]} {
+            error "model_runs: the netlist $netlist holds no subcircuit $cell"
+        }
+        append text [dict get $blocks $cell]
+    }
+    return $text
+}
+
+# key of a corner's block runs: SHA-256 of what they read
+proc model_runs::cache_key {settings seed} {
+    variable root
+    set text "seed $seed\n"
+    foreach name [lsort [array names ::env SIGNOFF_*]] {
+        if {$name ni {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}} {
+            append text "$name $::env($name)\n"
+        }
+    }
+    set handle [open [dict get $settings header] r]
+    append text [read $handle]
+    close $handle
+    append text [cell_text [dict get $settings netlist]]
+    set sources [lsort [concat [glob -nocomplain -directory [file join $root benches] *.tcl] \
+        [glob -nocomplain -directory [file join $root channel] *] \
+        [glob -nocomplain -directory [file join $root spice] *.spice] \
+        [glob -nocomplain -directory [file join $root rtl] *.sv]]]
+    if {[llength $sources] == 0} {
+        error "model_runs: no sources found under $root for the block-run key"
+    }
+    set listing [file join [dict get $settings work] blockruns_key.txt]
+    set handle [open $listing w]
+    puts -nonewline $handle $text
+    close $handle
+    set sums [exec sha256sum $listing {*}$sources]
+    set digest [lindex [exec sha256sum << [string map [list $listing key $root ROOT] $sums]] 0]
+    if {![regexp {^[0-9a-f]{64}$} $digest]} {
+        error "model_runs: sha256sum gave no digest"
+    }
+    return [string range $digest 0 15]
+}
+
+proc model_runs::process_alive {pid} {
+    return [expr {[string is integer -strict $pid] && [file isdirectory /proc/$pid]}]
+}
+
+# Write the parameter file at the corner with one seed, from the shared block runs
 proc model_runs::write {settings seed path} {
+    variable root
+    variable wait_poll_ms
+    set key [cache_key $settings $seed]
+    set store [file join $root build blockruns]
+    file mkdir $store
+    set kept [file join $store $key.txt]
+    set lock [file join $store $key.lock]
+    set label "[dict get $settings corner] wire [corner_value SIGNOFF_WIRE] seed $seed"
+    set waited 0
+    while {1} {
+        if {[file exists $kept]} {
+            file copy -force $kept $path
+            set handle [open $kept.made r]
+            set made [string trim [read $handle]]
+            close $handle
+            if {$waited} {
+                puts [format "model_runs: waited %.0f s" [expr {([clock milliseconds] - $waited) / 1000.0}]]
+            }
+            puts "model_runs: block runs at $label read from build/blockruns/$key.txt, made by $made"
+            return
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            puts $handle "[pid] [dict get $settings work]"
+            close $handle
+            break
+        }
+        set handle [open $lock r]
+        set owner [read $handle]
+        close $handle
+        if {[llength $owner] >= 2 && ![process_alive [lindex $owner 0]]} {
+            puts "model_runs: the run that held the block runs of $label ([lindex $owner 1]) has ended without them, so this run makes them"
+            file delete $lock
+            continue
+        }
+        if {!$waited} {
+            puts "model_runs: waiting for the block runs of $label, being made by [lindex $owner 1]"
+            set waited [clock milliseconds]
+        }
+        after $wait_poll_ms
+    }
+    if {$waited} {
+        puts [format "model_runs: waited %.0f s" [expr {([clock milliseconds] - $waited) / 1000.0}]]
+    }
+    if {[catch {make $settings $seed $path} message options]} {
+        file delete $lock
+        return -options $options $message
+    }
+    file copy -force $path $kept.[pid]
+    set handle [open $kept.made.[pid] w]
+    puts $handle "the run in [dict get $settings work]"
+    close $handle
+    file rename -force $kept.made.[pid] $kept.made
+    file rename -force $kept.[pid] $kept
+    file delete $lock
+}
+
+# Run every block at the corner with one seed and write the parameter file
+proc model_runs::make {settings seed path} {
     variable gain_thresholds
     mismatch::check_seed $seed
     dict set settings seed $seed

@@ -98,4 +98,90 @@ dict unset data weights
 check "missing figure fails" {[raises {model_runs::write_file $path $data} "*weights*"]}
 
 file delete -force $scratch
+# shared block runs: key, read, wait and take-over
+puts "model_runs_test: shared block runs"
+set project [file join $scratch project]
+foreach folder {benches channel spice rtl build} {
+    file mkdir [file join $project $folder]
+}
+foreach file {benches/a.tcl channel/b.spice spice/c.spice rtl/d.sv} {
+    set handle [open [file join $project $file] w]
+    puts $handle "* $file"
+    close $handle
+}
+set cells ""
+foreach cell $model_runs::cells {
+    append cells ".subckt $cell a b\nr1 a b 1k\n.ends $cell\n"
+}
+foreach {name text} [list full $cells extra "$cells.subckt INVx2_ASAP7_75t_R a y\n.ends\n" \
+        short [string map {rx_bias rx_other} $cells]] {
+    set handle [open [file join $scratch $name.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+set handle [open [file join $scratch header.spice] w]
+puts $handle "* tt\n.param wire=1"
+close $handle
+set run [file join $scratch run]
+file mkdir $run
+set settings [dict create work $run header [file join $scratch header.spice] \
+    netlist [file join $scratch full.spice] corner tt]
+set saved_root $model_runs::root
+set model_runs::root $project
+foreach {name value} {SIGNOFF_CORNER tt SIGNOFF_WIRE 1 SIGNOFF_VDD 0.7} {
+    set env($name) $value
+}
+set key [model_runs::cache_key $settings alder]
+check "key is 16 hex digits" {[regexp {^[0-9a-f]{16}$} $key]}
+check "same key with another cell in the netlist" \
+    {[model_runs::cache_key [dict replace $settings netlist [file join $scratch extra.spice]] alder] eq $key}
+check "netlist without a block cell fails" \
+    {[raises {model_runs::cache_key [dict replace $settings netlist [file join $scratch short.spice]] alder} "*no subcircuit rx_bias*"]}
+check "another seed gives another key" {[model_runs::cache_key $settings birch] ne $key}
+set env(SIGNOFF_WIRE) 2
+check "another wire factor gives another key" {[model_runs::cache_key $settings alder] ne $key}
+set env(SIGNOFF_WIRE) 1
+set handle [open [file join $project spice c.spice] a]
+puts $handle "r2 a b 2k"
+close $handle
+set edited [model_runs::cache_key $settings alder]
+check "an edited source gives another key" {$edited ne $key}
+set key $edited
+
+# a stand-in for the block runs, counting its calls
+set made 0
+rename model_runs::make model_runs::make_blocks
+proc model_runs::make {settings seed path} {
+    incr ::made
+    set handle [open $path w]
+    puts $handle "parameters $seed"
+    close $handle
+}
+set store [file join $project build blockruns]
+model_runs::write $settings alder [file join $run first.txt]
+check "first run makes the block runs" {$made == 1 && [file exists [file join $store $key.txt]]}
+check "first run leaves no lock" {![file exists [file join $store $key.lock]]}
+model_runs::write $settings alder [file join $run second.txt]
+check "second run reads them" {$made == 1 && [file exists [file join $run second.txt]]}
+
+# a lock left by a process that has ended is taken over
+file delete [file join $store $key.txt]
+set ended [exec sh -c {echo $$}]
+set handle [open [file join $store $key.lock] w]
+puts $handle "$ended /elsewhere"
+close $handle
+model_runs::write $settings alder [file join $run third.txt]
+check "a lock of an ended run is taken over" {$made == 2 && ![file exists [file join $store $key.lock]]}
+
+# a failed make leaves no lock behind
+file delete [file join $store $key.txt]
+proc model_runs::make {settings seed path} {
+    error "block run failed"
+}
+check "a failed block run fails the bench" {[raises {model_runs::write $settings alder [file join $run fourth.txt]} "*block run failed*"]}
+check "a failed block run leaves no lock" {![file exists [file join $store $key.lock]]}
+rename model_runs::make {}
+rename model_runs::make_blocks model_runs::make
+set model_runs::root $saved_root
+
 finish model_runs_test

@@ -1,0 +1,11 @@
+# CI: the run outgrew its time limit
+
+A `.ci/run` of the lane with the comparator's amplifier took 106 minutes on 8 cores here, and the same commit did not finish within the 2 hours allowed to the project's CI elsewhere: it had printed its specification rows and was stopped in the planted faults. Two things made it long. The model's block runs (pulse responses, ladders, comparator and hold-node searches, noise and transfer, about 11 CPU minutes a corner) were made again by every bench that needs them, so a corner and wire factor that the lane, model and sndr benches all read paid for them three times: 21 sets of block runs for 10 distinct corners and wire factors. The planted fault in the ladder's offset switches was judged by the convergence row, which reran the model bench at all five corners two at a time, 32 minutes of wall time on its own.
+
+## Fix
+
+The block runs are made once for each corner, wire factor and seed and kept in build/blockruns under a SHA-256 key of all that they read: the corner's header and settings, the subcircuits of the eight block cells, the seed, and every bench, channel, SPICE and RTL source. The first bench to reach a key makes the runs under a lock file, and any other bench of the same run waits for it and copies the parameter file, printing where it came from. A lock whose process has ended is taken over, and a failed block run removes its lock and fails its bench. The model bench at tt read this way gave the same pd_margin_mv (26.81 mV, and 29.86 mV at wire = 2) as the CI run before the change.
+
+The planted ladder fault is now judged by the offset trim range, which the trim bench measures in about 4 CPU minutes a corner. With the offset switches crossed the range at tt reads -43.05 mV against at least 30 mV (`signoff sim signoff/seaglass_rx.toml trim --corner tt` on a patched copy), so the row fails as it should.
+
+The project tests run side by side, one file a core, and print each file's output whole in name order.
