@@ -73,6 +73,49 @@ proc bench::try_ngspice {deck_name deck_text} {
     return [list 1 $text]
 }
 
+# Run several decks side by side, one single-thread ngspice each, and return for each name
+# a list of 1 and its checked log, or 0 and the reason.
+proc bench::try_ngspice_batch {decks} {
+    variable name
+    variable work
+    set here [pwd]
+    set running {}
+    set started [clock milliseconds]
+    foreach {deck_name deck_text} $decks {
+        set deck [file join $work $deck_name.sp]
+        set log [file join $work $deck_name.log]
+        file delete $log
+        set handle [open $deck w]
+        puts $handle $deck_text
+        close $handle
+        puts "$name: running $deck_name"
+
+        # start in the run folder, which holds the ngspice start-up
+        cd $work
+        set status [catch {open |[list ngspice -b -o $log $deck 2>@1] r} pipe]
+        cd $here
+        if {$status} {
+            error "$name: ngspice did not start on $deck_name: $pipe"
+        }
+        lappend running $deck_name $pipe $log
+    }
+    set results [dict create]
+    foreach {deck_name pipe log} $running {
+        read $pipe
+        set status [catch {close $pipe} result]
+        if {[catch {lane::check_log $log} text]} {
+            dict set results $deck_name [list 0 $text]
+        } elseif {$status} {
+            dict set results $deck_name [list 0 "ngspice failed on $deck_name: $result (log $log)"]
+        } else {
+            dict set results $deck_name [list 1 $text]
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts "$name: [join [dict keys $results] {, }] done in [format %.0f $seconds] s"
+    return $results
+}
+
 # run one deck and return its checked log, ending the bench on any failure
 proc bench::run_ngspice {deck_name deck_text} {
     lassign [try_ngspice $deck_name $deck_text] ok text

@@ -12,8 +12,8 @@ namespace eval pulse {
         xhold2 xadc2.xhold xhold3 xadc3.xhold xclock xclock0 xclockload xadc0.xhold}
 }
 
-# one symbol at the outer level through channel, front end and a tracking T/H
-proc pulse::deck {settings pad_capacitance {seed ""}} {
+# one symbol at the outer level through channel, front end and a tracking T/H, at one peaking code
+proc pulse::deck {settings pad_capacitance seed code} {
     variable ui
     variable paths
     variable start
@@ -46,8 +46,8 @@ vsupply vdd 0 {vdd}
 
 * front end, two slices tracking and two holding
 iref 0 iref {20u/rfac}
-vpeak0 peak0 0 0
-vpeak1 peak1 0 0
+vpeak0 peak0 0 PEAK0
+vpeak1 peak1 0 PEAK1
 xterm padp padn vdd 0 rx_term
 xctle padp padn ctlep ctlen peak0 peak1 ictle vdd 0 rx_ctle
 cctlep ctlep 0 {2f*cfac}
@@ -88,20 +88,15 @@ set wr_singlescale
 set wr_vecnames
 }
     set half [expr {$vdd / 2.0}]
-    foreach code {0 1 2 3} {
-        append text "alter vpeak0 dc = [expr {($code & 1) ? $vdd : 0}]\n"
-        append text "alter vpeak1 dc = [expr {($code & 2) ? $vdd : 0}]\n"
-        append text "run\n"
-        if {$code == 0} {
-            append text "meas tran ck_delay trig v(ph) val=$half fall=2 targ v(ck) val=$half fall=2\n"
-        }
-        append text "let hold = v(xadc0.holdp) - v(xadc0.holdn)\n"
-        append text "linearize hold\n"
-        append text "wrdata pulse$code.txt hold\n"
-    }
+    append text "run\n"
+    append text "meas tran ck_delay trig v(ph) val=$half fall=2 targ v(ck) val=$half fall=2\n"
+    append text "let hold = v(xadc0.holdp) - v(xadc0.holdn)\n"
+    append text "linearize hold\n"
+    append text "wrdata pulse$code.txt hold\n"
     append text "print ck_delay\necho lane-run-complete\n.endc\n.end\n"
     set text [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop] \
-        TRIMS [bench::trim_nets 0 64 vdd 0]] $text]
+        TRIMS [bench::trim_nets 0 64 vdd 0] PEAK0 [expr {($code & 1) ? $vdd : 0}] \
+        PEAK1 [expr {($code & 2) ? $vdd : 0}]] $text]
     if {$seed eq ""} {
         return $text
     }
@@ -173,9 +168,23 @@ proc pulse::cursor_and_isi {table baseline t0 first last} {
     return [list $h0 $isi]
 }
 
-# all four peaking codes; the best code has the widest outer eye
+# all four peaking codes, one deck each side by side; the best code has the widest outer eye
 proc pulse::run {settings pad_capacitance {seed ""}} {
-    set log [bench::run_ngspice pulse [deck $settings $pad_capacitance $seed]]
+    set decks {}
+    foreach code {0 1 2 3} {
+        lappend decks pulse$code [deck $settings $pad_capacitance $seed $code]
+    }
+    set results [bench::try_ngspice_batch $decks]
+    foreach code {0 1 2 3} {
+        lassign [dict get $results pulse$code] ok log
+        if {!$ok} {
+            puts stderr $log
+            exit 1
+        }
+    }
+
+    # the clock delay is the same deck at every code
+    set log [lindex [dict get $results pulse0] 1]
     set result [dict create ck_delay [lane::logged_value $log ck_delay]]
     set best_code {}
     foreach code {0 1 2 3} {

@@ -220,8 +220,8 @@ proc model_runs::strobe_text {} {
     return "vph phs 0 pulse({vdd} 0 20p 15p 15p 1n 2n)\n"
 }
 
-# One strobe of the 60 comparators, each at its own input and tap levels
-proc model_runs::comparator_deck {settings cm taps inputs step} {
+# One strobe of the 15 comparators of each sub-ADC listed, each at its own input and tap levels
+proc model_runs::comparator_deck {settings cm taps inputs step {adcs {0 1 2 3}}} {
     variable strobe_stop
     set deck "comparator thresholds, step $step\n"
     append deck [bench::includes [concat [list [dict get $settings header]] [netlist_files $settings]]]
@@ -230,8 +230,8 @@ proc model_runs::comparator_deck {settings cm taps inputs step} {
     set saves {}
     set control ""
 
-    # four clock buffers, each with its T/H gate load and 15 comparators
-    foreach k {0 1 2 3} {
+    # a clock buffer for each sub-ADC, with its T/H gate load and 15 comparators
+    foreach k $adcs {
         append deck "rph$k phs ph$k 50\nxclock$k ph$k ck$k ckb$k ckc$k vdd 0 rx_clock_buffer\n"
         append deck "cck$k ck$k 0 {8f*cfac*wire}\ncckb$k ckb$k 0 {8f*cfac*wire}\ncckc$k ckc$k 0 {8f*cfac*wire}\n"
         append deck "xhold$k cmin cmin ck$k ckb$k hl${k}p hl${k}n vdd 0 rx_track_hold\n"
@@ -344,6 +344,29 @@ proc model_runs::run_strobe {name deck} {
     return [bench::run_ngspice $name $deck]
 }
 
+# Strobe decks side by side, each falling back alone as run_strobe does
+proc model_runs::run_strobe_batch {decks} {
+    set first {}
+    foreach {name deck} $decks {
+        lappend first $name [string map {OPSTEPPING gminsteps=-1} $deck]
+    }
+    set results [bench::try_ngspice_batch $first]
+    set logs [dict create]
+    foreach {name deck} $decks {
+        lassign [dict get $results $name] ok log
+        if {!$ok} {
+            puts "model_runs: $name: source stepping failed, rerunning with gmin stepping"
+            lassign [bench::try_ngspice $name [string map {OPSTEPPING {}} $deck]] ok log
+        }
+        if {!$ok} {
+            puts "model_runs: $name: gmin stepping failed, rerunning from a transient operating point"
+            set log [bench::run_ngspice $name [string map {OPSTEPPING {} ".control\n" ".control\noptran 0 0 0 2p 3n 0\n"} $deck]]
+        }
+        dict set logs $name $log
+    }
+    return $logs
+}
+
 # Thresholds of every comparator at its tap by bisection, then two of sub-ADC 0 at its hold node
 proc model_runs::thresholds {settings cm taps} {
     variable search_half_width
@@ -366,10 +389,15 @@ proc model_runs::thresholds {settings cm taps} {
         foreach lows $low highs $high {
             lappend inputs [lmap a $lows b $highs {expr {($a + $b) / 2.0}}]
         }
-        set log [run_strobe comparators$step [comparator_deck $settings $cm $taps $inputs $step]]
+        set decks {}
+        foreach k {0 1 2 3} {
+            lappend decks comparators${step}_$k [comparator_deck $settings $cm $taps $inputs $step $k]
+        }
+        set logs [run_strobe_batch $decks]
 
         # a high output means the input is above the threshold
         foreach k {0 1 2 3} {
+            set log [dict get $logs comparators${step}_$k]
             for {set j 1} {$j <= 15} {incr j} {
                 set i [expr {$j - 1}]
                 if {[lane::logged_value $log d${k}_$j] > $vdd / 2.0} {
@@ -469,7 +497,7 @@ proc model_runs::peak_map {settings code} {
 }
 
 # Front-end noise at the tracking hold node, integrated by .noise at the corner's temperature
-proc model_runs::front_noise {settings code pad_capacitance} {
+proc model_runs::front_noise_deck {settings code pad_capacitance} {
     variable root
     set deck "front-end noise\n"
     append deck [bench::includes [concat [list [dict get $settings header]] [netlist_files $settings] \
@@ -482,22 +510,22 @@ proc model_runs::front_noise {settings code pad_capacitance} {
     # KLU breaks .noise, so this deck keeps the default solver
     append deck ".noise v(xadc0.holdp, xadc0.holdn) vtiap dec 20 1e6 2e11\n"
     append deck ".control\nset numdgt=10\nrun\nsetplot noise2\nprint onoise_total\necho lane-run-complete\n.endc\n.end\n"
-    set deck [mismatch::apply $deck [netlist_files $settings] [front_end_paths] [dict get $settings seed]]
-    set log [bench::run_ngspice noise $deck]
-    return [lane::logged_value $log onoise_total]
+    return [mismatch::apply $deck [netlist_files $settings] [front_end_paths] [dict get $settings seed]]
 }
 
 # Large-signal transfer of the front end: a DC sweep at the pads against the linear prediction
-proc model_runs::front_transfer {settings code} {
+proc model_runs::front_transfer_deck {settings code} {
     set deck "front-end DC transfer\n"
     append deck [bench::includes [concat [list [dict get $settings header]] [netlist_files $settings]]]
     append deck "vdiff txp txn dc 0\nrtxp txp padp 50\nrtxn txn padn 50\n"
     append deck [string map [peak_map $settings $code] [front_end_text]]
     append deck ".control\nset numdgt=10\ndc vdiff -0.8 0.8 0.005\n"
     append deck "let y = v(xadc0.holdp) - v(xadc0.holdn)\nprint y\necho lane-run-complete\n.endc\n.end\n"
-    set deck [mismatch::apply $deck [netlist_files $settings] [front_end_paths] [dict get $settings seed]]
-    set log [bench::run_ngspice transfer $deck]
+    return [mismatch::apply $deck [netlist_files $settings] [front_end_paths] [dict get $settings seed]]
+}
 
+# transfer points from the DC sweep's log, against the linear prediction
+proc model_runs::front_transfer_points {log} {
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     set ys {}
     foreach {- index value} [regexp -all -inline -line "^(\\d+)\\s+$number\\s+($number)\\s*$" $log] {
@@ -776,10 +804,18 @@ proc model_runs::make {settings seed path} {
     puts [format "model_runs: sub-ADC 0 gain %.4f from thresholds %d and %d at the hold node" \
         $gain $low_index $high_index]
 
-    # noise and large-signal transfer at the chosen peaking code
+    # noise and large-signal transfer at the chosen peaking code, side by side
     puts "model_runs: front-end noise and transfer at peaking code $code"
-    set noise [front_noise $settings $code $pad_capacitance]
-    set transfer [front_transfer $settings $code]
+    set results [bench::try_ngspice_batch [list noise [front_noise_deck $settings $code $pad_capacitance] \
+        transfer [front_transfer_deck $settings $code]]]
+    foreach name {noise transfer} {
+        lassign [dict get $results $name] ok log($name)
+        if {!$ok} {
+            error "model_runs: $log($name)"
+        }
+    }
+    set noise [lane::logged_value $log(noise) onoise_total]
+    set transfer [front_transfer_points $log(transfer)]
 
     # write the records
     set data [dict create corner [dict get $settings corner] process [corner_value SIGNOFF_PROCESS] \
