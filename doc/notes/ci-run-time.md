@@ -6,6 +6,8 @@ A `.ci/run` of the lane with the comparator's amplifier took 106 minutes on 8 co
 
 The block runs are made once for each corner, wire factor and seed and kept in build/blockruns under a SHA-256 key of all that they read: the corner's header and settings, the subcircuits of the eight block cells, the seed, and every bench, channel, SPICE and RTL source. The first bench to reach a key makes the runs under a lock file, and any other bench of the same run waits for it and copies the parameter file, printing where it came from. A lock whose process has ended is taken over, and a failed block run removes its lock and fails its bench. The model bench at tt read this way gave the same pd_margin_mv (26.81 mV, and 29.86 mV at wire = 2) as the CI run before the change.
 
-The planted ladder fault is now judged by the offset trim range, which the trim bench measures in about 4 CPU minutes a corner. With the offset switches crossed the range at tt reads -43.05 mV against at least 30 mV (`signoff sim signoff/seaglass_rx.toml trim --corner tt` on a patched copy), so the row fails as it should.
+Inside the block runs, the decks that do not depend on each other run side by side as single-thread ngspice runs: the four peaking codes of the pulse responses, the four sub-ADCs' comparator strobes at each bisection step, and the noise with the DC transfer. At tt, with some twelve other runs on the 8 cores, the block runs took 273 s in place of about 700 s, and the model bench printed the same four figures as before (offset 1.048 mV, gain mismatch 2.444 %, convergence in 28,848 symbols, margin 26.81 mV). The pulse records of codes 1 to 3 differ from those of the single deck by at most 0.26 µV, because each code now starts from its own operating point rather than following the last run, and code 0 is the same to the last digit.
+
+The planted ladder fault stays on the convergence row, because the specification asks that one of the circuit faults move a row of the model. It still reruns the model bench at five corners two at a time, now with the faster block runs. The offset trim range would also catch it (-43.05 mV against at least 30 mV at tt, `signoff sim signoff/seaglass_rx.toml trim --corner tt` on a patched copy), but that row is measured on the transistors.
 
 The project tests run side by side, one file a core, and print each file's output whole in name order.
