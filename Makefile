@@ -7,7 +7,7 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model test lane signoff clean
+.PHONY: all netlist model test lane signoff margin-scan clean
 
 all: netlist model
 
@@ -31,6 +31,25 @@ test: netlist model
 # one bench at typical
 lane: netlist model
 	signoff sim $(CONFIG) lane --corner tt
+
+# wire-factor scan at the hot corners, hours of CPU, outside CI
+# The sim's exit code is kept past the pipe and given last, because rows missed
+# at the larger factors make it non-zero and the table and plot are still wanted.
+SCAN         := $(BUILD)/margin_scan
+SCAN_BENCHES := lane sndr model track_hold comparator clock_buffer sub_adc
+SCAN_COMMAND := signoff sim $(CONFIG) $(SCAN_BENCHES) --corner ss_hot,ff_hot \
+                --at wire=1,1.5,2,3 --out $(SCAN)/sim
+
+margin-scan: netlist model
+	@mkdir -p $(SCAN)
+	@echo "margin-scan: $(SCAN_COMMAND)"
+	@{ $(SCAN_COMMAND); echo $$? > $(SCAN)/status; } | tee $(SCAN)/printed.txt
+	tclsh doc/tools/margin_scan.tcl -command "$(SCAN_COMMAND)" \
+	    -printed $(SCAN)/printed.txt $(SCAN)/sim/spec/values.csv
+	tclsh doc/plots/margin_scan_wire.tcl -printed $(SCAN)/printed.txt \
+	    $(SCAN)/sim/spec/values.csv
+	@status=$$(cat $(SCAN)/status); [ "$$status" = 0 ] || \
+	    { echo "margin-scan: signoff sim exited $$status, a row was missed or a run failed"; exit $$status; }
 
 clean:
 	rm -rf $(BUILD)

@@ -162,6 +162,19 @@ Run the project's tests and then the whole sign-off:
 make test
 ```
 
+Run the wire-load margin scan at ss_hot and ff_hot, with wire at 1, 1.5, 2 and 3, outside CI:
+
+```
+make margin-scan
+```
+
+It runs the lane, sndr, model, track_hold, comparator, clock_buffer and sub_adc benches at both corners and every wire factor, which takes hours of CPU, and leaves its runs in `build/margin_scan/`.
+`doc/tools/margin_scan.tcl` then tabulates every figure against the wire factor in `doc/margin_scan.md`, and `doc/plots/margin_scan_wire.tcl` draws the margins in `doc/plots/margin_wire.png`.
+Both read the `values.csv` that `signoff sim` leaves and, with `-printed`, what it printed, which holds the figures of the benches that no row holds.
+They stop with a message on a missing file, a file without rows or a line they cannot parse.
+A run that failed is marked in the table's cells and listed under its failed runs, and the plot leaves its point out.
+The target exits with the code of `signoff sim`, which is not zero when a row is missed at any wire factor, after it has written the table and the plot.
+
 `make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`, and `make model` builds `model/rx_model`.
 While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corner tt` runs one bench at one corner.
 
