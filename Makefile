@@ -23,10 +23,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 model:
 	$(MAKE) -C model rx_model
 
-# project tests, then the whole signoff run
+# Project tests, then the whole signoff run. Half again as many jobs as cores keep the
+# long lane runs from queuing behind the runs that wait for shared block runs.
+CORES := $(shell nproc 2>/dev/null || echo 1)
+JOBS  := $(shell echo $$(( $(CORES) + $(CORES) / 2 )))
+
 test: netlist model
 	tclsh tests/run.tcl
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 # one bench at typical
 lane: netlist model

@@ -185,10 +185,15 @@ proc pulse::run {settings pad_capacitance {seed ""}} {
 
     # the clock delay is the same deck at every code
     set log [lindex [dict get $results pulse0] 1]
-    set result [dict create ck_delay [lane::logged_value $log ck_delay]]
+    return [measure_all $bench::work [lane::logged_value $log ck_delay]]
+}
+
+# figures of the four records pulse0.txt to pulse3.txt in a folder, and the best code
+proc pulse::measure_all {folder ck_delay} {
+    set result [dict create ck_delay $ck_delay]
     set best_code {}
     foreach code {0 1 2 3} {
-        set figures [measure [file join $bench::work pulse$code.txt]]
+        set figures [measure [file join $folder pulse$code.txt]]
         dict set result code$code $figures
         if {$best_code eq {} || [dict get $figures opening] > [dict get $result code$best_code opening]} {
             set best_code $code
@@ -196,4 +201,63 @@ proc pulse::run {settings pad_capacitance {seed ""}} {
     }
     dict set result code $best_code
     return $result
+}
+
+# Write the four pulse records of a model parameter file as tables pulse0.txt to pulse3.txt
+# in a folder, and return the clock delay that the file holds
+proc pulse::records_to_tables {params folder} {
+    if {![file readable $params]} {
+        error "pulse: no parameter file $params"
+    }
+    set handle [open $params r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set step {}
+    set clock_delay {}
+    set found [dict create]
+    foreach line $lines {
+        switch -- [lindex $line 0] {
+            pulse_step {
+                set step [lindex $line 1]
+            }
+            clock_delay {
+                set clock_delay [lindex $line 1]
+            }
+            pulse {
+                lassign $line - code count
+                set values [lrange $line 3 end]
+                if {![string is integer -strict $count] || [llength $values] != $count || $count < 2} {
+                    error "pulse: record $code in $params holds [llength $values] values, not $count"
+                }
+                foreach value $values {
+                    if {![string is double -strict $value]} {
+                        error "pulse: record $code in $params holds $value"
+                    }
+                }
+                dict set found $code $values
+            }
+        }
+    }
+    if {![string is double -strict $step] || $step <= 0} {
+        error "pulse: no pulse step in $params"
+    }
+    if {![string is double -strict $clock_delay]} {
+        error "pulse: no clock delay in $params"
+    }
+    foreach code {0 1 2 3} {
+        if {![dict exists $found $code]} {
+            error "pulse: no record for code $code in $params"
+        }
+    }
+    foreach code {0 1 2 3} {
+        set handle [open [file join $folder pulse$code.txt] w]
+        puts $handle "time hold"
+        set index 0
+        foreach value [dict get $found $code] {
+            puts $handle [format "%.6e %s" [expr {$index * $step}] $value]
+            incr index
+        }
+        close $handle
+    }
+    return $clock_delay
 }

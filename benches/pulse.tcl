@@ -2,12 +2,24 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl
+        benches/mismatch.tcl benches/model_runs.tcl benches/receiver_model.tcl
         channel/stimulus.tcl channel/corners.tcl} {
     source [file join $root $part]
 }
 
 set settings [bench::setup pulse]
-set result [pulse::run $settings [corners::pad_capacitance]]
+set work [dict get $settings work]
+
+# The pulse responses are those of the shared block runs, with the lane's seed, so the code
+# and phase judged here are the ones that the model and the lane see.
+set params [file join $work model_parameters.txt]
+model_runs::write $settings $receiver_model::seed $params
+
+# write each peaking code's record back out as a table
+if {[catch {pulse::records_to_tables $params $work} clock_delay]} {
+    bench::fail $clock_delay
+}
+set result [pulse::measure_all $work $clock_delay]
 
 # every code, then the one the lane would use
 foreach code {0 1 2 3} {

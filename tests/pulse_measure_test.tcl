@@ -60,5 +60,51 @@ puts $handle [join [lrange $rows 0 1500] \n]
 close $handle
 check "short record refused" {[raises {pulse::measure [file join $scratch short.txt]} "*ends before*"]}
 
+# records of a parameter file come back as tables with the same figures
+puts "pulse measure: records of a parameter file"
+proc record_values {path} {
+    set handle [open $path r]
+    set rows [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    return [lmap row $rows {lindex $row 1}]
+}
+proc write_params {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+set lines {"seaglass-rx model parameters 1" "pulse_step 1.000000e-12" "clock_delay 2.930000e-11"}
+foreach code {0 1 2 3} height {0.1 0.2 0.3 0.4} {
+    write_pulse [file join $scratch p$code.txt] $height
+    set values [record_values [file join $scratch p$code.txt]]
+    lappend lines "pulse $code [llength $values] [join $values { }]"
+}
+set tables [file join $scratch tables]
+file mkdir $tables
+write_params [file join $scratch params.txt] $lines
+check "clock delay returned" {abs([pulse::records_to_tables [file join $scratch params.txt] $tables] - 2.93e-11) < 1e-15}
+set result [pulse::measure_all $tables 2.93e-11]
+check "cursor of code 3 from its record" {abs([dict get $result code3 cursor] - 0.4) < 1e-6}
+check "cursor of code 0 from its record" {abs([dict get $result code0 cursor] - 0.1) < 1e-6}
+check "best code has the widest opening" {[dict get $result code] == 3}
+set reversed {"seaglass-rx model parameters 1" "pulse_step 1.000000e-12" "clock_delay 2.930000e-11"}
+foreach code {0 1 2 3} height {0.4 0.3 0.2 0.1} {
+    write_pulse [file join $scratch r$code.txt] $height
+    set values [record_values [file join $scratch r$code.txt]]
+    lappend reversed "pulse $code [llength $values] [join $values { }]"
+}
+write_params [file join $scratch reversed.txt] $reversed
+pulse::records_to_tables [file join $scratch reversed.txt] $tables
+check "best code in the other order" {[dict get [pulse::measure_all $tables 2.93e-11] code] == 0}
+write_params [file join $scratch nostep.txt] [lsearch -all -inline -not $lines pulse_step*]
+check "record without a step refused" {[raises {pulse::records_to_tables [file join $scratch nostep.txt] $tables} "*no pulse step*"]}
+write_params [file join $scratch nocode.txt] [lsearch -all -inline -not $lines "pulse 2 *"]
+check "missing code refused" {[raises {pulse::records_to_tables [file join $scratch nocode.txt] $tables} "*no record for code 2*"]}
+write_params [file join $scratch shortrecord.txt] [lreplace $lines 4 4 "pulse 1 5 0.1 0.2 0.3"]
+check "short record in the file refused" {[raises {pulse::records_to_tables [file join $scratch shortrecord.txt] $tables} "*holds 3 values, not 5*"]}
+write_params [file join $scratch garbledrecord.txt] [lreplace $lines 4 4 "pulse 1 3 0.1 x 0.3"]
+check "garbled record refused" {[raises {pulse::records_to_tables [file join $scratch garbledrecord.txt] $tables} "*holds x*"]}
+check "missing parameter file refused" {[raises {pulse::records_to_tables [file join $scratch none.txt] $tables} "*no parameter file*"]}
+
 file delete -force $scratch
 finish "pulse measure"
