@@ -17,11 +17,11 @@ The TIA levels are -1, -0.3733, +0.3733 and +1 of the outer level (RLM 0.94, sec
 | `pattern` | 96 PRBS7 symbols through the channel (seed 1) | eyes and mean levels of every stage |
 | `ac` | small signal at the pads, slices 0 and 1 tracking, 2 and 3 holding | hold-node response with the comparators in reset |
 
-For every sample the deck records the buffer output at the sampling edge (ckb at mid-supply), the hold node 3 ps before the edge (tracked), 2 ps before the comparator strobe (held, the lane's eye_min_mv instant) and 150 ps after it. `benches/eye_compression_table.py` prints the mean levels, eyes and a least-squares fit on the symbols (one pre-cursor, six post-cursors). The sampling phase is the buffer's pulse peak plus 10 ps for the T/H's lag (cursor 274 ps at ss_hot and 270 ps at ss_cold), not the model's phase.
+For every sample the deck records the buffer output at the sampling edge (ckb at mid-supply), the hold node 3 ps before the edge (tracked), 2 ps before the comparator strobe (held, the lane's eye_min_mv instant) and 150 ps after it. `benches/eye_compression_table.tcl` prints the mean levels, eyes and a least-squares fit on the symbols (one pre-cursor, six post-cursors). The sampling phase is the buffer's pulse peak plus 10 ps for the T/H's lag (cursor 274 ps at ss_hot and 270 ps at ss_cold), not the model's phase.
 
 ```
 tclsh benches/eye_compression.tcl -corner ss_cold -stimulus pattern -cursor 270 -symbols 96 -slices full
-python3 benches/eye_compression_table.py build/eye_compression/ss_cold_w1_base_pattern_full
+tclsh benches/eye_compression_table.tcl build/eye_compression/ss_cold_w1_base_pattern_full
 ```
 
 ## Static transfer
