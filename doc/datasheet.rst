@@ -84,4 +84,361 @@ After reset and the start bit the sequencer settles, tries the four CTLE peaking
 An offset beyond the trim range, or a trim held at an end code while its votes still pass the threshold D, raises that sub-ADC's out-of-range flag.
 A warm start loads stored codes through the register bus and goes straight to the PRBS check.
 
-RESULTS_PLACEHOLDER
+Performance
+-----------
+
+Every figure in this section comes from the CI run of revision 21e0a69 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 12``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
+The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
+The rows that are missed are listed with their reasons in the project's pending list.
+
+Transistor lane
+~~~~~~~~~~~~~~~
+
+The whole lane (3,565 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the logic found on the model.
+The co-simulated logic captures, equalises and checks 160 symbols (320 bits) after start-up.
+A zero is 320 bits without error, not an error ratio, and the self-synchronising checker counts each wrong bit about three times.
+The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors / bits
+     - errors, capture -150 / +150 ps
+     - smallest T/H eye (mV)
+     - energy (pJ/bit)
+     - rail ripple (mVpp)
+     - peaking code
+     - model eye against the lane (%)
+     - model margin against the lane (%)
+   * - tt
+     - 0 / 320
+     - 0 / 0
+     - 43.24
+     - 0.584
+     - 29.64
+     - 2
+     - 29.43
+     - 35.12
+   * - ss_hot
+     - 0 / 320
+     - 0 / 0
+     - 36.05
+     - 0.571
+     - 28.98
+     - 2
+     - 27.63
+     - 27.63
+   * - ss_cold
+     - 3 / 320
+     - 3 / 3
+     - 30.23
+     - 0.455
+     - 29.40
+     - 1
+     - 84.04
+     - 68.94
+   * - ff_hot
+     - 0 / 320
+     - 0 / 0
+     - 43.41
+     - 0.784
+     - 29.52
+     - 3
+     - 21.35
+     - 21.35
+   * - ff_cold
+     - 9 / 320
+     - 9 / 9
+     - 38.33
+     - 0.629
+     - 29.93
+     - 1
+     - 59.38
+     - 60.84
+
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims found on the model): 22.78 dB at ss_hot and 21.94 dB at ss_cold, against at least 20 dB.
+
+Trims
+~~~~~
+
+The trim bench measures each sub-ADC ladder's offset and gain trims over the named seeds, with every code through the logic's own trim decoder (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset range (mV, at least 30)
+     - offset step (mV, at most 2)
+     - gain range (%, at least 10)
+     - gain step (%, at most 0.5)
+   * - tt
+     - 35.566
+     - 1.5172
+     - 18.224
+     - 0.3705
+   * - ss_hot
+     - 35.929
+     - 1.5124
+     - 17.928
+     - 0.4157
+   * - ss_cold
+     - 33.925
+     - 1.4674
+     - 18.355
+     - 0.3652
+   * - ff_hot
+     - 38.696
+     - 1.6098
+     - 17.596
+     - 0.4319
+   * - ff_cold
+     - 36.122
+     - 1.5434
+     - 18.191
+     - 0.3619
+
+Correction and margin (model)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner.
+The margin is the worst eye at -0.1 and +0.1 UI after FFE and DFE, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
+σ combines the front end's noise from ``.noise`` at the corner's temperature (0.75 to 0.94 mV rms at the T/H output), a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
+The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset after correction (mV, at most 4)
+     - gain mismatch (%, at most 2)
+     - convergence (symbols, at most 65,536)
+     - peak-distortion margin (mV, at least 20)
+   * - tt
+     - 1.048
+     - 2.444
+     - 28848
+     - 26.81
+   * - ss_hot
+     - 0.7754
+     - 0.8056
+     - 28848
+     - 20.00
+   * - ss_cold
+     - 1.472
+     - 2.387
+     - 24752
+     - 13.44
+   * - ff_hot
+     - 1.448
+     - 0.4943
+     - 28848
+     - 20.00
+   * - ff_cold
+     - 1.112
+     - 2.236
+     - 34992
+     - 36.58
+
+Front end
+~~~~~~~~~
+
+The pulse response at the T/H output at each peaking code, from the same block runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - best peaking code
+     - residual ISI (at most 0.12)
+     - peak (mV, at most 150)
+     - clock delay (ps)
+   * - tt
+     - 2
+     - 0.0703
+     - 119.89
+     - 29.65
+   * - ss_hot
+     - 3
+     - 0.0740
+     - 101.12
+     - 35.28
+   * - ss_cold
+     - 1
+     - 0.0719
+     - 119.71
+     - 33.96
+   * - ff_hot
+     - 3
+     - 0.0734
+     - 110.87
+     - 27.10
+   * - ff_cold
+     - 2
+     - 0.0734
+     - 143.25
+     - 26.23
+
+The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
+The held value moves by 4.98 mV across a strobe at tt, against the 2 mV that the design review asks.
+
+Doubled wire loads
+------------------
+
+The wire factor scales the estimated load of each T/H output to its 15 comparators (6 fF × cfac × wire a side) and of each clock buffer output (8 fF × cfac × wire a phase).
+The table gives every margin that the CI run measures at wire = 1 and 2 and its move, all from the CI run of 21e0a69 on the schematic with estimated wire loads (the lane and SNDR at the slow corners, the model at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - margin
+     - wire = 1
+     - wire = 2
+     - move
+   * - smallest T/H eye, lane, ss_hot (mV)
+     - 36.05
+     - 34.44
+     - -1.61
+   * - counted errors in 320 bits, lane, ss_hot
+     - 0
+     - 0
+     - +0
+   * - errors with the capture moved -150 / +150 ps, lane, ss_hot
+     - 0 / 0
+     - 0 / 0
+     -  
+   * - energy, lane, ss_hot (pJ/bit)
+     - 0.5706
+     - 0.5782
+     - +0.0076
+   * - model eye against the lane, ss_hot (%)
+     - 27.63
+     - 29.08
+     - +1.45
+   * - model margin against the lane, ss_hot (%)
+     - 27.63
+     - 33.16
+     - +5.53
+   * - SNDR, ss_hot (dB)
+     - 22.78
+     - 21.66
+     - -1.12
+   * - smallest T/H eye, lane, ss_cold (mV)
+     - 30.23
+     - 20.03
+     - -10.20
+   * - counted errors in 320 bits, lane, ss_cold
+     - 3
+     - 6
+     - +3
+   * - errors with the capture moved -150 / +150 ps, lane, ss_cold
+     - 3 / 3
+     - 6 / 6
+     -  
+   * - energy, lane, ss_cold (pJ/bit)
+     - 0.4547
+     - 0.4616
+     - +0.0069
+   * - model eye against the lane, ss_cold (%)
+     - 84.04
+     - 173.01
+     - +88.97
+   * - model margin against the lane, ss_cold (%)
+     - 68.94
+     - 188.87
+     - +119.93
+   * - SNDR, ss_cold (dB)
+     - 21.94
+     - 21.29
+     - -0.65
+   * - peak-distortion margin, model, tt (mV)
+     - 26.81
+     - 29.86
+     - +3.05
+   * - peak-distortion margin, model, ss_hot (mV)
+     - 20.00
+     - 1.81
+     - -18.19
+   * - peak-distortion margin, model, ss_cold (mV)
+     - 13.44
+     - 32.89
+     - +19.45
+   * - peak-distortion margin, model, ff_hot (mV)
+     - 20.00
+     - 20.00
+     - +0.00
+   * - peak-distortion margin, model, ff_cold (mV)
+     - 36.58
+     - 28.84
+     - -7.74
+
+The blocks that read the wire factor were run on their own at wire = 1 and 2 (``signoff sim signoff/seaglass_rx.toml track_hold comparator clock_buffer --corner C --at wire=1,2`` at every corner, and the sub-ADC bench at ss_hot and ff_hot), on the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block figure
+     - corner
+     - wire = 1
+     - wire = 2
+   * - T/H tracking bandwidth (GHz, 12 or more at the slow corners)
+     - ss_hot
+     - 12.54
+     - 12.11
+   * - T/H tracking bandwidth (GHz)
+     - ss_cold
+     - 14.08
+     - 13.56
+   * - T/H tracking bandwidth (GHz)
+     - ff_hot
+     - 11.81
+     - 11.57
+   * - held value moved across the strobe (mV, at most 2)
+     - ss_hot
+     - 4.91
+     - 4.56
+   * - comparator decision (ps after the strobe)
+     - ss_hot
+     - 45.54
+     - 45.38
+   * - comparator decision (ps after the strobe)
+     - ff_cold
+     - 30.89
+     - 30.70
+   * - comparator holds through reset and trips within its window
+     - every corner
+     - yes
+     - yes
+   * - ck to ckb skew (ps)
+     - ss_hot
+     - 3.55
+     - 8.87
+   * - ckc delay after the phase (ps)
+     - ff_cold
+     - 15.78
+     - 15.20
+
+At wire = 2 the slow-corner eye and the model's margin at ss_hot fall further, and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``) gives every figure against the wire factor with the command that made it.
+No block was resized for the doubled load yet.
+
+IBIS and AMI views
+------------------
+
+The IBIS file of the receiver's input and the AMI receiver built from the C++ model are not built yet.
+
+Plots
+-----
+
+The plots come from the CI run named above unless their own titles say otherwise, with their generators in the project's plot folder.
+
+.. image:: plots/channel_loss.png
+
+.. image:: plots/lane_eye_tt.png
+
+.. image:: plots/lane_eye_ss_cold.png
+
+.. image:: plots/training_tt.png
+
+.. image:: plots/margin_scan_tt.png
+
+.. image:: plots/margin_wire.png

@@ -106,7 +106,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - The transistor lane costs 19 to 28 CPU minutes a corner, and the model, trim, SNDR and doubled-wire runs would take CI past an hour.
      - high
      - The ladders' trim decoders move into the logic, the start-up is shortened, and the block runs serve the model and the lane once a corner.
-     - The CPU time a corner, measured by the CI run and given in the README. The decoders are out, the start-up is 1.5 ns and the lane bench runs the block runs once for both the model and the lane, but the lane now runs past its last judged symbol by the logic's latency, and a corner costs more than the 10 CPU minutes of RV-1, so the row ``lane_run_time`` is listed as unmet.
+     - The CPU time a corner, measured by the CI run and given in the README. The decoders are out, the start-up is 1.5 ns, and the block runs are made once for each corner and wire factor and read by the lane, model, sndr and pulse benches (design note "CI: the run outgrew its time limit"). The lane now runs past its last judged symbol by the logic's latency and carries the comparator's amplifier, so a corner costs more than the 10 CPU minutes of RV-1, and the row ``lane_run_time`` is listed as unmet.
    * - RV-2
      - ff_hot decides 36 of 320 bits wrong, with residual ISI of 0.25 at the highest peaking code.
      - high
@@ -190,3 +190,21 @@ Each departure is listed below with the run that covers it.
      - high
      - A fully dynamic floating-inverter amplifier from an 80 fF reservoir ahead of a PMOS StrongARM latch and the NOR SR latch, with the same ports (design note "rx_comparator: floating-inverter amplifier ahead of the latch"). Its input channels are off in reset and form at the strobe, so the plan's rule that the comparator inputs' channel stays formed through reset is not met. The held value therefore still moves by 4.98 mV across the strobe and its common mode by 59.3 mV after the decisions at tt, and both are restored at the next track.
      - ``comparator_hold`` and ``comparator_threshold`` at every corner, the project's row ``comparator_offset``, ``hold_kick`` (listed as unmet at 4.98 mV), and the lane's ``prbs_typical`` and ``prbs_corners`` with the capture moved by -150 ps and +150 ps.
+
+The doubled wire loads were reviewed as one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - WL-1
+     - With the wire loads of each T/H output to its comparators and of each clock buffer output doubled, the model's margin at ss_hot falls from 20.00 to 1.81 mV in the CI run of 21e0a69 (18.07 mV in the run before it, whose pulse records differed only in their last digits), where sub-ADC 3's eye at +0.1 UI dropped by nearly a code step of 20 mV with its fitted gain at 0.9049 in place of 0.9072, and the lane's eye at ss_cold falls from 30.23 to 20.03 mV with 6 counted errors. The slow-corner eye is already under 40 mV at wire = 1, because every slice's comparators load the T/H and the buffer while it tracks (design note "Held levels at the slow corners").
+     - medium
+     - None taken yet. Larger buffer followers with the CTLE one peaking code lower lift the ss_cold eye from 30.9 to 45.2 mV in a reduced deck with every slice whole, but the model's peaking search and the lane have not been run with them.
+     - The stretch rows ``eye_th_wire2``, ``prbs_wire2``, ``sndr_wire2`` and ``pd_margin_wire2`` in every CI run, the block benches at wire = 1 and 2 at every corner (design note "Blocks at doubled wire loads"), and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``, tabulated in "Margin scan against the wire factor").
+

@@ -30,7 +30,7 @@ A zero here is 320 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-All of them come from `.ci/run` on a clean clone of revision 5830b09 (`signoff run signoff/seaglass_rx.toml`) on 2026-12-21, which ended SIGNOFF OPEN with 18 of 30 specification rows met and the three planted faults caught.
+All of them come from `.ci/run` on a clean clone of revision 21e0a69 (`signoff run signoff/seaglass_rx.toml -j 12`) on 2026-12-21, which ended SIGNOFF OPEN with 18 of 30 specification rows met and the three planted faults caught.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), 160 judged symbols after start-up, bits decided and counted by the co-simulated logic:
@@ -41,7 +41,9 @@ The transistor lane (schematic), 160 judged symbols after start-up, bits decided
 | ss_hot | 0 / 320 | 0 / 0 | 36.05 | 0.571 | 2 | 27.63 | 27.63 |
 | ss_cold | 3 / 320 | 3 / 3 | 30.23 | 0.455 | 1 | 84.04 | 68.94 |
 | ff_hot | 0 / 320 | 0 / 0 | 43.41 | 0.784 | 3 | 21.35 | 21.35 |
-| ff_cold | 12 / 320 | 12 / 12 | 38.74 | 0.628 | 1 | 57.70 | 59.40 |
+| ff_cold | 9 / 320 | 9 / 9 | 38.33 | 0.629 | 1 | 59.38 | 60.84 |
+| ss_hot, wire = 2 | 0 / 320 | 0 / 0 | 34.44 | 0.578 | 2 | 29.08 | 33.16 |
+| ss_cold, wire = 2 | 6 / 320 | 6 / 6 | 20.03 | 0.462 | 1 | 173.01 | 188.87 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 
@@ -51,7 +53,7 @@ Every row of the specification and of the project at every corner, as the CI run
 |---|---|---|---|---|---|---|---|---|
 | prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
 | prbs_typical_bits | 1 | bits | 320.0 | | | | | schematic, lane bench |
-| prbs_corners | 1 | bits | 0.0 | 0.0 | 3.0 | 0.0 | 12.0 | schematic, lane bench |
+| prbs_corners | 1 | bits | 0.0 | 0.0 | 3.0 | 0.0 | 9.0 | schematic, lane bench |
 | prbs_corners_bits | 1 | bits | 320.0 | 320.0 | 320.0 | 320.0 | 320.0 | schematic, lane bench |
 | eye_th | 1 | mV | | 36.05 | 30.23 | | | schematic, lane bench |
 | energy | 1 | pJ/bit | 0.5842 | | | | | schematic, lane bench |
@@ -61,25 +63,25 @@ Every row of the specification and of the project at every corner, as the CI run
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 1.048 | 0.7336 | 1.472 | 1.448 | 1.07 | model on the schematic |
-| gain_mismatch | 1 | % | 2.444 | 0.868 | 2.387 | 0.4943 | 2.173 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 2.444 | 0.868 | 2.387 | 0.4943 | 2.173 | model on the schematic |
-| convergence | 1 | symbols | 28848.0 | 28848.0 | 24752.0 | 28848.0 | 30896.0 | model on the schematic |
-| pd_margin | 1 | mV | 26.81 | 20.0 | 13.44 | 20.0 | 37.37 | model on the schematic |
-| model_eye_agreement | 1 | % | 29.43 | 27.63 | 84.04 | 21.35 | 57.7 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 35.12 | 27.63 | 68.94 | 21.35 | 59.4 | schematic, lane bench |
+| offset_after | 1 | mV | 1.048 | 0.7754 | 1.472 | 1.448 | 1.112 | model on the schematic |
+| gain_mismatch | 1 | % | 2.444 | 0.8056 | 2.387 | 0.4943 | 2.236 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 2.444 | 0.8056 | 2.387 | 0.4943 | 2.236 | model on the schematic |
+| convergence | 1 | symbols | 28848.0 | 28848.0 | 24752.0 | 28848.0 | 34992.0 | model on the schematic |
+| pd_margin | 1 | mV | 26.81 | 20.0 | 13.44 | 20.0 | 36.58 | model on the schematic |
+| model_eye_agreement | 1 | % | 29.43 | 27.63 | 84.04 | 21.35 | 59.38 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 35.12 | 27.63 | 68.94 | 21.35 | 60.84 | schematic, lane bench |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_cases | 1 |  | 11.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | eye_th_wire2 | 2 | mV | | 34.44 | 20.03 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 6.0 | | | schematic, lane bench |
 | sndr_wire2 | 2 | dB | | 21.66 | 21.29 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | 29.86 | 18.07 | 32.89 | 20.0 | 28.84 | model on the schematic |
+| pd_margin_wire2 | 2 | mV | 29.86 | 1.81 | 32.89 | 20.0 | 28.84 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | hold_kick | 1 | mV | 4.977 | | | | | schematic, sub_adc bench |
-| pulse_isi | 1 |  | 0.067 | 0.0626 | 0.0688 | 0.0716 | 0.0711 | schematic, pulse bench |
-| pulse_peak | 1 | mV | 121.68 | 102.7 | 121.99 | 112.39 | 144.11 | schematic, pulse bench |
+| pulse_isi | 1 |  | 0.0703 | 0.074 | 0.0719 | 0.0734 | 0.0734 | schematic, pulse bench |
+| pulse_peak | 1 | mV | 119.89 | 101.12 | 119.71 | 110.87 | 143.25 | schematic, pulse bench |
 
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind.
@@ -114,21 +116,28 @@ No error ratio is measured here.
 
 ## Run time
 
-A lane corner costs the model's block runs and the lane itself, each a single-thread ngspice run with the KLU solver and steps of up to 3 ps. The bench reruns a deck with 2 ps steps when Newton stalls on 3 ps, which no corner needed in this run.
-The times below are wall times of those single-thread runs in the CI run named under Results, at a load of about 8 on 8 cores. Beside it only ten short comparator decks of the crossed corners ran, for about a minute during its project tests, before the lanes started.
+A lane corner costs its block runs, when it is the first bench to reach them, and the lane deck itself, a single-thread ngspice run with the KLU solver and steps of up to 3 ps.
+The bench reruns the deck with 2 ps steps when Newton stalls on 3 ps, which ff_cold needed in this run.
+The block runs of a corner and wire factor are made once and read by every other bench that needs them, and their independent decks run side by side as single-thread ngspice runs (design note "CI: the run outgrew its time limit").
+The times below are wall times in the CI run named under Results, with 12 jobs on 8 cores, so the load was about 12 for most of the run and each single-thread run took about half as long again as it would alone.
+A `make margin-scan` at nice 19 ran beside its last 42 minutes, so that it took the cores that the CI run left idle. How much it slowed the CI run was not measured.
 
-| corner | block runs (s) | lane (s) | CPU minutes |
-|---|---|---|---|
-| tt | 610 | 1503 | 35.2 |
-| ss_hot | 666 | 1462 | 35.5 |
-| ss_cold | 605 | 1554 | 36.0 |
-| ff_hot | 561 | 1528 | 34.8 |
-| ff_cold | 583 | 1776 | 39.3 |
+| lane | block runs (s of wall time) | lane deck (s of wall time) |
+|---|---|---|
+| tt | 607, made here | 2615 |
+| ss_hot | read, after a wait of 640 s for the sndr bench | 2546 |
+| ss_cold | read, after a wait of 615 s for the sndr bench | 2607 |
+| ff_hot | 605, made here | 2618 |
+| ff_cold | 614, made here | 3477, in 2 ps steps after a stall on 3 ps |
+| ss_hot, wire = 2 | 556, made here | 2384 |
+| ss_cold, wire = 2 | 523, made here | 2555 |
 
-The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one, and the block runs that feed the model are part of every lane corner.
-The comparator's amplifier grew the lane from 2,545 to 3,565 transistors, so a corner now costs about 35 CPU minutes against the 10 of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
-The whole CI run holds seven lane runs, ten model runs, four SNDR runs and the faults' model, comparator and trim runs at five corners.
-It took 106.4 minutes of wall time on 8 cores (6,381 s, of which signoff's specification rows took 4,273 s and its faults 1,953 s), against the aim of 30 minutes.
+The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one.
+The comparator's amplifier grew the lane from 2,545 to 3,565 transistors, and at tt the deck took 1,503 s at a load of about 8 on 8 cores in the CI run of 5830b09, against the 10 CPU minutes a corner of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
+
+The whole CI run holds seven lane runs, ten sets of block runs (five corners at wire = 1 and 2), ten model trainings, four SNDR runs, five trim, pulse and comparator runs, one sub-ADC run, and the three planted faults (the model at five corners, the trim bench at five corners and the comparator bench at five corners, four jobs each).
+It took 85.8 minutes of wall time on 8 cores (5,148 s: 167 s of installs, builds and project tests, 4,097 s of specification rows and 884 s of faults), against the aim of 30 minutes and the 106.4 minutes of the CI run before the block runs were shared.
+The ff_cold lane sets the length of the specification rows: its block runs and its deck in 2 ps steps took 68 minutes of the 68.3.
 
 ## Plots
 

@@ -11,3 +11,9 @@ Inside the block runs, the decks that do not depend on each other run side by si
 The planted ladder fault stays on the convergence row, because the specification asks that one of the circuit faults move a row of the model. It still reruns the model bench at five corners two at a time, now with the faster block runs. The offset trim range would also catch it (-43.05 mV against at least 30 mV at tt, `signoff sim signoff/seaglass_rx.toml trim --corner tt` on a patched copy), but that row is measured on the transistors.
 
 The project tests run side by side, one file a core, and print each file's output whole in name order.
+
+`make test` runs signoff with half again as many jobs as cores (12 on 8). With as many jobs as cores, the benches that wait for shared block runs hold their slots while they wait, and the two lanes at wire = 2, which come late in signoff's order of rows, started only after 31 minutes.
+
+## Result
+
+The CI run of 21e0a69 on 8 cores took 85.8 minutes (5,148 s: 167 s of installs, builds and tests, 4,097 s of specification rows and 884 s of faults), against 106.4 minutes before, and printed the same figures at tt, ss_cold and ff_hot. Where the pulse records' last digits moved the training, figures moved: the ff_cold lane (9 counted errors in place of 12, eye 38.33 mV in place of 38.74), the model's offset and gain mismatch at ss_hot and ff_cold and its margin at ff_cold (36.58 mV in place of 37.37), and its margin at ss_hot with wire = 2 (1.81 mV in place of 18.07, one sub-ADC's eye a code step lower). The pulse rows moved too, because they now carry the seed's mismatch. The ff_cold lane sets the length of the specification rows, because its deck stalls on 3 ps steps and reruns in 2 ps steps (3,477 s of wall time against about 2,600 s at the other corners), and it ends 68 minutes into them. The aim of 30 minutes is not met.
