@@ -20,7 +20,7 @@ A C++ model of the receiver, fed by block simulations at each corner, holds a bi
 
 The `model` bench and the `lane` bench start with the same block runs at the corner, every transistor carrying the threshold offset that the named seed alder draws for its instance path: the front end's pulse responses at the four peaking codes, the 60 comparators' thresholds by bisection, the four ladders at every trim element, the sub-ADC gain at the hold node, the front end's noise from `.noise` and its large-signal transfer.
 They write the model's parameter file, and the logic's bit-true copy trains on the model from the untrimmed state: peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock.
-The block runs are made once for each corner, wire factor and seed: the first of the `lane`, `model` and `sndr` benches to reach them makes them, with its independent decks side by side, and the others wait for it and copy its parameter file from build/blockruns, each printing where it read them (design note "CI: the run outgrew its time limit").
+The block runs are made once for each corner, wire factor and seed: the first of the `lane`, `model`, `sndr` and `pulse` benches to reach them makes them, with its independent decks side by side, and the others wait for it and copy its parameter file from build/blockruns, each printing where it read them (design note "CI: the run outgrew its time limit").
 The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
 The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
 The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.
@@ -88,8 +88,12 @@ Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bi
 
 The comparator puts a floating-inverter amplifier ahead of its StrongARM latch (design note "rx_comparator: floating-inverter amplifier ahead of the latch"), which brought its threshold sigma from 8.8 to 3.66 mV at tt with every device mismatched.
 With it the lane carries PRBS7 without error at tt, ss_hot and ff_hot, and the SNDR is met at both slow corners.
-The T/H eye at both slow corners has fallen below 40 mV with the outer levels compressed, and at ss_cold and ff_cold, where the lane errs, the top eye is the smallest of the three.
+The T/H eye at both slow corners has fallen below 40 mV, and at ss_cold and ff_cold, where the lane errs, the top eye is the smallest of the three.
+Reduced decks at the slow corners show that the eye is lost while the T/H tracks, because every slice's comparators load the hold nodes and the buffer, and that the held levels are not compressed beyond the stimulus's own ratio (design note "Held levels at the slow corners").
+Larger buffer followers with the CTLE one peaking code lower lift the ss_cold eye from 30.9 to 45.2 mV in such a deck, which the model and the lane have not yet been run with.
 The model's eye is much wider than the lane's at ss_cold and ff_cold, the two corners where the lane errs with the codes that the logic found on the model.
+
+The blocks that read the wire factor keep every printed limit at wire = 2 but the hold kick, which is missed at wire = 1 as well (design note "Blocks at doubled wire loads"), and the datasheet tabulates every margin at wire = 1 and 2.
 
 ![Lane eye at ss_cold](doc/plots/lane_eye_ss_cold.png)
 
@@ -199,5 +203,5 @@ While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corne
 | benches/ | ngspice decks and the Tcl bench scripts, with the lane's co-simulation wrapper |
 | channel/ | channel, package, aggressor and TIA stimulus, with the fit scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design notes, plots with their generators, and the results table script in doc/tools |
+| doc/ | datasheet, design review, design notes, the margin scan's table, plots with their generators, and the table scripts in doc/tools |
 | tests/ | the project's own tests, their inputs in tests/cases and the planted faults in tests/faults |

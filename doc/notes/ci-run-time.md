@@ -10,6 +10,8 @@ Inside the block runs, the decks that do not depend on each other run side by si
 
 The planted ladder fault stays on the convergence row, because the specification asks that one of the circuit faults move a row of the model. It still reruns the model bench at five corners two at a time, now with the faster block runs. The offset trim range would also catch it (-43.05 mV against at least 30 mV at tt, `signoff sim signoff/seaglass_rx.toml trim --corner tt` on a patched copy), but that row is measured on the transistors.
 
+The pulse bench, which ran its own pulse responses without mismatch at every corner, now reads the pulse records of the shared block runs, so its residual ISI and peak are those of the seed's mismatch that the model and the lane see (0.0703 and 119.89 mV at tt, against 0.0670 and 121.68 mV before).
+
 The project tests run side by side, one file a core, and print each file's output whole in name order.
 
 `make test` runs signoff with half again as many jobs as cores (12 on 8). With as many jobs as cores, the benches that wait for shared block runs hold their slots while they wait, and the two lanes at wire = 2, which come late in signoff's order of rows, started only after 31 minutes.
