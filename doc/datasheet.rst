@@ -418,7 +418,82 @@ The blocks that read the wire factor were run on their own at wire = 1 and 2 (``
      - 15.78
      - 15.20
 
-At wire = 2 the slow-corner eye and the model's margin at ss_hot fall further, and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``) gives every figure against the wire factor with the command that made it.
+The margin scan (``make margin-scan``, that is ``signoff sim signoff/seaglass_rx.toml lane sndr model track_hold comparator clock_buffer sub_adc --corner ss_hot,ff_hot --at wire=1,1.5,2,3`` on revision 494cd8e, whose circuits and benches are those of the CI run) gives every figure against the wire factor, from the schematic with estimated wire loads.
+Its wire = 1 and 2 figures equal those of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - wire = 1
+     - wire = 1.5
+     - wire = 2
+     - wire = 3
+   * - counted errors in 320 bits, lane
+     - ss_hot
+     - 0
+     - 6
+     - 0
+     - 3
+   * - smallest T/H eye, lane (mV)
+     - ss_hot
+     - 36.05
+     - 34.98
+     - 34.44
+     - 28.70
+   * - energy, lane (pJ/bit)
+     - ss_hot
+     - 0.5706
+     - 0.5745
+     - 0.5782
+     - 0.5855
+   * - SNDR (dB)
+     - ss_hot
+     - 22.78
+     - 22.79
+     - 21.66
+     - 21.47
+   * - peak-distortion margin, model (mV)
+     - ss_hot
+     - 20.00
+     - 20.00
+     - 1.81
+     - 20.00
+   * - counted errors in 320 bits, lane
+     - ff_hot
+     - 0
+     - 0
+     - 0
+     - 6
+   * - smallest T/H eye, lane (mV)
+     - ff_hot
+     - 43.41
+     - 43.46
+     - 43.50
+     - 40.73
+   * - energy, lane (pJ/bit)
+     - ff_hot
+     - 0.7835
+     - 0.7862
+     - 0.7901
+     - 0.7961
+   * - SNDR (dB)
+     - ff_hot
+     - 21.46
+     - 21.46
+     - 21.46
+     - 20.78
+   * - peak-distortion margin, model (mV)
+     - ff_hot
+     - 20.00
+     - 18.07
+     - 20.00
+     - 20.00
+
+The margins do not fall steadily with the wire factor.
+The lane at ss_hot errs at wire = 1.5 and not at wire = 2, and the model's margin drops by nearly a code step of 20 mV at single points.
+Each wire factor trains its own codes on the model, and why the figures jump between neighbouring factors was not traced.
 No block was resized for the doubled load yet.
 
 IBIS and AMI views

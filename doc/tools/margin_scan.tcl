@@ -358,6 +358,9 @@ proc margin_scan::write_table {data} {
         lappend lines "- `$command`"
     }
     lappend lines "" "They were read from [join [lmap input [dict get $data inputs] {string cat ` $input `}] {, }]."
+    set revision unknown
+    catch {set revision [exec git -C $margin_scan::root rev-parse --short HEAD]}
+    lappend lines "This page was written by `doc/tools/margin_scan.tcl` from those files, in a tree at revision $revision."
     if {[llength [dict get $data truncated]] > 0} {
         lappend lines "" "signoff sim prints at most 30 figures a run, so these runs lack some printed figures: [join [dict get $data truncated] {, }]."
     }

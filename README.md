@@ -94,6 +94,10 @@ Larger buffer followers with the CTLE one peaking code lower lift the ss_cold ey
 The model's eye is much wider than the lane's at ss_cold and ff_cold, the two corners where the lane errs with the codes that the logic found on the model.
 
 The blocks that read the wire factor keep every printed limit at wire = 2 but the hold kick, which is missed at wire = 1 as well (design note "Blocks at doubled wire loads"), and the datasheet tabulates every margin at wire = 1 and 2.
+The margin scan (`make margin-scan` on revision 494cd8e, whose circuits and benches are those of the CI run, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md).
+Its wire = 1 and 2 figures equal the CI run's. The lane at ss_hot errs at wire = 1.5 (6 counted errors) and 3 (3) but not at 2, the model's margin at ss_hot drops to 1.81 mV at wire = 2 alone, the T/H's tracking bandwidth at ss_hot falls under 12 GHz at wire = 3 (11.71 GHz), and the sub-ADC bench fails at ff_hot at every wire factor, because its ±180 mV ramp misses the outer comparators there.
+
+![Margins against the wire factor](doc/plots/margin_wire.png)
 
 ![Lane eye at ss_cold](doc/plots/lane_eye_ss_cold.png)
 
