@@ -127,7 +127,7 @@ No error ratio is measured here.
 A lane corner costs its block runs, when it is the first bench to reach them, and the lane deck itself, a single-thread ngspice run with the KLU solver and steps of up to 3 ps.
 The bench reruns the deck with 2 ps steps when Newton stalls on 3 ps, which ff_cold needed in this run.
 The block runs of a corner and wire factor are made once and read by every other bench that needs them, and their independent decks run side by side as single-thread ngspice runs (design note "CI: the run outgrew its time limit").
-The times below are wall times in the CI run named under Results, with 12 jobs on 8 cores, so the load was about 12 for most of the run and each single-thread run took about half as long again as it would alone.
+The times below are wall times in the CI run named under Results, with 12 jobs on 8 cores, so the load was about 12 for most of the run, and the tt deck took 2,615 s against 1,503 s at a load of about 8 in the CI run before.
 A `make margin-scan` at nice 19 ran beside its last 42 minutes, so that it took the cores that the CI run left idle. How much it slowed the CI run was not measured.
 
 | lane | block runs (s of wall time) | lane deck (s of wall time) |
