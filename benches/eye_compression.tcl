@@ -5,12 +5,43 @@ foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/mismatch
     source [file join $root $part]
 }
 
-# corners as locked, peaking code as the model found it at each corner
-set corner_table {
-    ss_hot  {process SS vdd 0.665 temp 85 rfac 0.85 cfac 1.15 peak 2}
-    ss_cold {process SS vdd 0.665 temp 0 rfac 1.15 cfac 1.15 peak 1}
-    tt      {process TT vdd 0.70 temp 25 rfac 1.0 cfac 1.0 peak 2}
+# Read a corner of the locked limits, so that the deck's header follows the corners that
+# signoff runs rather than a copy of them.
+proc locked_corner {path name} {
+    if {![file readable $path]} {
+        error "no limits file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set fields [dict create]
+        foreach key {name process vdd temp} {
+            if {[regexp -line "^\\s*$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value]} {
+                dict set fields $key $value
+            }
+        }
+        foreach key {rfac cfac} {
+            if {[regexp "$key\\s*=\\s*(\[-+0-9.eE\]+)" $block -> value]} {
+                dict set fields $key $value
+            }
+        }
+        if {![dict exists $fields name] || [dict get $fields name] ne $name} {
+            continue
+        }
+        foreach key {process vdd temp rfac cfac} {
+            if {![dict exists $fields $key] || ($key ne "process" && ![string is double -strict [dict get $fields $key]])} {
+                error "corner $name in $path has no readable $key"
+            }
+        }
+        dict set fields process [string toupper [dict get $fields process]]
+        return $fields
+    }
+    error "no corner $name in $path"
 }
+
+# peaking codes that the logic found on the model in the CI run of 21e0a69, used unless -peak is given
+set model_peaks {tt 2 ss_hot 2 ss_cold 1 ff_hot 3 ff_cold 1}
 
 set options [dict create -corner ss_hot -wire 1 -stimulus levels -variant base -seed alder \
     -cursor {} -scale 0.5 -symbols 64 -slices one -peak {}]
@@ -22,11 +53,11 @@ foreach {name value} $argv {
     dict set options $name $value
 }
 set corner [dict get $options -corner]
-if {![dict exists $corner_table $corner]} {
-    puts stderr "eye_compression: no corner $corner"
+if {[catch {locked_corner [file join $root signoff seaglass_rx.limits.toml] $corner} settings]} {
+    puts stderr "eye_compression: $settings"
     exit 2
 }
-set settings [dict get $corner_table $corner]
+dict set settings peak [dict get $model_peaks $corner]
 set vdd [dict get $settings vdd]
 set cfac [dict get $settings cfac]
 set wire [dict get $options -wire]

@@ -203,7 +203,7 @@ Correction and margin (model)
 
 The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner.
 The margin is the worst eye at -0.1 and +0.1 UI after FFE and DFE, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
-σ combines the front end's noise from ``.noise`` at the corner's temperature (0.75 to 0.94 mV rms at the T/H output), a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
+σ combines the front end's noise from ``.noise`` at the corner's temperature (from 0.76 mV rms at ss_hot to 1.12 mV rms at ff_cold at the T/H output, 0.01 to 0.02 mV lower at wire = 2), a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
 
 .. list-table::
