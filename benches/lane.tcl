@@ -1,9 +1,9 @@
 # Lane bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl
-        benches/mismatch.tcl benches/model_runs.tcl benches/receiver_model.tcl
-        benches/trim_decoder.tcl benches/lane_cosim.tcl channel/stimulus.tcl channel/corners.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/front_end_pulse.tcl
+        benches/lib/mismatch.tcl benches/lib/model_runs.tcl benches/lib/receiver_model.tcl
+        benches/lib/trim_decoder.tcl benches/lib/lane_cosim.tcl channel/stimulus.tcl channel/corners.tcl} {
     source [file join $root $part]
 }
 

@@ -1,8 +1,8 @@
 # Model bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/model_runs.tcl
-        benches/receiver_model.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/model_runs.tcl
+        benches/lib/receiver_model.tcl} {
     source [file join $root $part]
 }
 

@@ -1,7 +1,7 @@
 # Sub-ADC transfer bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl} {
     source [file join $root $part]
 }
 

@@ -1,7 +1,7 @@
 # Ladder trim bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/model_runs.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/model_runs.tcl} {
     source [file join $root $part]
 }
 

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches lane_cosim.tcl]
+source [file join $root benches lib lane_cosim.tcl]
 set scratch [file join /tmp lane_cosim_test.[pid]]
 file mkdir $scratch
 
@@ -16,7 +16,7 @@ proc run_stream {name parameters} {
         lappend command -Plane_cosim_stimulus.$key=$value
     }
     lappend command [file join $root tests cases lane_cosim_stimulus.sv] \
-        [file join $root benches lane_cosim.sv] {*}[glob -directory [file join $root rtl] *.sv]
+        [file join $root benches lib lane_cosim.sv] {*}[glob -directory [file join $root rtl] *.sv]
     exec {*}$command 2>@1
     set here [pwd]
     cd $folder

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches lane_measure.tcl]
+source [file join $root benches lib lane_measure.tcl]
 
 
 

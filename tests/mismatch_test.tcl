@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches mismatch.tcl]
+source [file join $root benches lib mismatch.tcl]
 set cases [file join $root tests cases]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set scratch [file join /tmp mismatch_test.[pid]]

@@ -2,9 +2,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches lane_measure.tcl]
-source [file join $root benches bench_common.tcl]
-source [file join $root benches model_runs.tcl]
+source [file join $root benches lib lane_measure.tcl]
+source [file join $root benches lib bench_common.tcl]
+source [file join $root benches lib model_runs.tcl]
 set scratch [file join /tmp model_runs_test.[pid]]
 file mkdir $scratch
 

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/front_end_pulse.tcl channel/stimulus.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/front_end_pulse.tcl channel/stimulus.tcl} {
     source [file join $root $part]
 }
 

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches receiver_model.tcl]
+source [file join $root benches lib receiver_model.tcl]
 set scratch [file join /tmp receiver_model_test.[pid]]
 file mkdir $scratch
 

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches sndr_measure.tcl]
+source [file join $root benches lib sndr_measure.tcl]
 
 set pi [expr {acos(-1.0)}]
 set fs 2e9

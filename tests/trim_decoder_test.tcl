@@ -2,8 +2,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches bench_common.tcl]
-source [file join $root benches trim_decoder.tcl]
+source [file join $root benches lib bench_common.tcl]
+source [file join $root benches lib trim_decoder.tcl]
 
 set folder [file join [file normalize [pwd]] trim_decoder_test.[pid]]
 

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches bench_common.tcl]
+source [file join $root benches lib bench_common.tcl]
 
 # split the 38 lines into their groups
 proc groups {lines} {

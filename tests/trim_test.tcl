@@ -2,8 +2,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
-source [file join $root benches lane_measure.tcl]
-source [file join $root benches bench_common.tcl]
+source [file join $root benches lib lane_measure.tcl]
+source [file join $root benches lib bench_common.tcl]
 source [file join $root benches trim.tcl]
 set scratch [file join /tmp trim_test.[pid]]
 file mkdir $scratch

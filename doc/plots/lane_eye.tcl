@@ -3,7 +3,7 @@
 # Writes doc/plots/lane_eye_<corner>.png, over the first 80 UI after start-up, from a lane run folder (lane.txt and held.txt),
 # e.g. tclsh doc/plots/lane_eye.tcl build/signoff/seaglass_rx.sim.lane/spec/lane/tt tt
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root benches lane_measure.tcl]
+source [file join $root benches lib lane_measure.tcl]
 lassign $argv folder corner
 if {$folder eq "" || $corner eq ""} {
     puts stderr "usage: tclsh doc/plots/lane_eye.tcl RUN_FOLDER CORNER"

@@ -5,7 +5,7 @@
 # model_parameters.txt and codes.txt, e.g.
 # tclsh doc/plots/margin_scan.tcl build/signoff/seaglass_rx.sim.model/spec/model/tt tt
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root benches receiver_model.tcl]
+source [file join $root benches lib receiver_model.tcl]
 lassign $argv folder corner
 if {$folder eq "" || $corner eq ""} {
     puts stderr "usage: tclsh doc/plots/margin_scan.tcl RUN_FOLDER CORNER"

@@ -1,7 +1,7 @@
 # Block runs for the receiver model
 
 namespace eval model_runs {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # trim elements and the indices of the lines each one switches, in bench::trim_lines order
     variable elements {}
@@ -37,8 +37,8 @@ namespace eval model_runs {
 }
 
 # load what the runs share, once
-foreach {part probe} {benches/bench_common.tcl bench::setup benches/lane_measure.tcl lane::read_table
-        benches/mismatch.tcl mismatch::apply benches/front_end_pulse.tcl pulse::run
+foreach {part probe} {benches/lib/bench_common.tcl bench::setup benches/lib/lane_measure.tcl lane::read_table
+        benches/lib/mismatch.tcl mismatch::apply benches/lib/front_end_pulse.tcl pulse::run
         channel/stimulus.tcl stimulus::pam4_levels channel/corners.tcl corners::pad_capacitance} {
     if {[info procs ::$probe] eq ""} {
         source [file join $model_runs::root $part]
@@ -48,7 +48,7 @@ foreach {part probe} {benches/bench_common.tcl bench::setup benches/lane_measure
 # Trim line patterns for a list of {offset gain} codes, from the RTL decoder where it is built
 proc model_runs::line_patterns {codes} {
     variable root
-    set decoder [file join $root benches trim_decoder.tcl]
+    set decoder [file join $root benches lib trim_decoder.tcl]
     if {[file exists $decoder]} {
         if {[info procs ::trim_decoder::patterns] eq ""} {
             source $decoder

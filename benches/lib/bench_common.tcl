@@ -3,7 +3,7 @@
 namespace eval bench {
     variable name bench
     variable work {}
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
 proc bench::fail {message} {

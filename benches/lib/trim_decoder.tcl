@@ -1,7 +1,7 @@
 # RTL trim decoder patterns
 
 namespace eval trim_decoder {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
 # check one code pair

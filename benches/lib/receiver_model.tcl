@@ -1,7 +1,7 @@
 # Receiver model runs
 
 namespace eval receiver_model {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # the lane's and the model's named mismatch seed
     variable seed alder

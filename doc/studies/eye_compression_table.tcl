@@ -325,7 +325,7 @@ proc pattern_table {name rows numbers} {
 }
 
 if {[llength $argv] == 0} {
-    puts stderr "usage: tclsh benches/eye_compression_table.tcl build/eye_compression/RUN ..."
+    puts stderr "usage: tclsh doc/studies/eye_compression_table.tcl build/eye_compression/RUN ..."
     exit 2
 }
 

@@ -1,7 +1,7 @@
 # Lane co-simulation of the logic
 
 namespace eval lane_cosim {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # capture moved early and late, ps
     variable shift 150
@@ -28,7 +28,7 @@ proc lane_cosim::compile {work name settings} {
         }
         lappend command -Plane_cosim.$key=$value
     }
-    lappend command [file join $root benches lane_cosim.sv] {*}$sources
+    lappend command [file join $root benches lib lane_cosim.sv] {*}$sources
     if {[catch {exec {*}$command 2>@1} output]} {
         error "lane_cosim: iverilog failed: $output"
     }

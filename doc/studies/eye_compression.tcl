@@ -1,7 +1,7 @@
 # Held-level compression deck
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lane_measure.tcl benches/bench_common.tcl benches/mismatch.tcl channel/stimulus.tcl} {
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/mismatch.tcl channel/stimulus.tcl} {
     source [file join $root $part]
 }
 
@@ -90,7 +90,7 @@ set cells {}
 foreach cell {rx_term rx_ctle rx_cml_buffer rx_track_hold rx_comparator rx_ref_ladder
         rx_clock_buffer rx_bias} {
     set path [file join $root build xschem $cell.spice]
-    set trial [file join $root spice trials ${cell}_$variant.spice]
+    set trial [file join $root doc studies ${cell}_$variant.spice]
     if {[file exists $trial]} {
         set path $trial
     }

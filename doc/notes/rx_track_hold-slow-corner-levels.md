@@ -8,7 +8,7 @@ The TIA levels are -1, -0.3733, +0.3733 and +1 of the outer level (RLM 0.94, sec
 
 ## Reduced deck
 
-`benches/eye_compression.tcl` writes and runs one ngspice deck outside signoff: the front end (rx_term, rx_ctle, rx_cml_buffer, rx_bias as in `spice/rx_lane.spice`) on an ideal 0.665 V supply, driving four T/Hs through their own rx_clock_buffer from the lane's four phases, all started high. Slice 0 is a whole rx_sub_adc at nominal trims. With `-slices one` the other three T/Hs carry a linear stand-in of 262 fF a side (15 inputs of 17.5 fF), and with `-slices full` all four slices are whole, which is the lane's load without the channel's rail, aggressor and trained codes. Every transistor carries the offset that seed alder draws for its lane instance path (`benches/mismatch.tcl`). The corner header is written from the locked corner (process, supply, temperature, rfac, cfac) and the peaking code is the one the model found (2 at ss_hot, 1 at ss_cold).
+`doc/studies/eye_compression.tcl` writes and runs one ngspice deck outside signoff: the front end (rx_term, rx_ctle, rx_cml_buffer, rx_bias as in `spice/rx_lane.spice`) on an ideal 0.665 V supply, driving four T/Hs through their own rx_clock_buffer from the lane's four phases, all started high. Slice 0 is a whole rx_sub_adc at nominal trims. With `-slices one` the other three T/Hs carry a linear stand-in of 262 fF a side (15 inputs of 17.5 fF), and with `-slices full` all four slices are whole, which is the lane's load without the channel's rail, aggressor and trained codes. Every transistor carries the offset that seed alder draws for its lane instance path (`benches/lib/mismatch.tcl`). The corner header is written from the locked corner (process, supply, temperature, rfac, cfac) and the peaking code is the one the model found (2 at ss_hot, 1 at ss_cold).
 
 | stimulus | input | what it gives |
 |---|---|---|
@@ -17,11 +17,11 @@ The TIA levels are -1, -0.3733, +0.3733 and +1 of the outer level (RLM 0.94, sec
 | `pattern` | 96 PRBS7 symbols through the channel (seed 1) | eyes and mean levels of every stage |
 | `ac` | small signal at the pads, slices 0 and 1 tracking, 2 and 3 holding | hold-node response with the comparators in reset |
 
-For every sample the deck records the buffer output at the sampling edge (ckb at mid-supply), the hold node 3 ps before the edge (tracked), 2 ps before the comparator strobe (held, the lane's eye_min_mv instant) and 150 ps after it. `benches/eye_compression_table.tcl` prints the mean levels, eyes and a least-squares fit on the symbols (one pre-cursor, six post-cursors). The sampling phase is the buffer's pulse peak plus 10 ps for the T/H's lag (cursor 274 ps at ss_hot and 270 ps at ss_cold), not the model's phase.
+For every sample the deck records the buffer output at the sampling edge (ckb at mid-supply), the hold node 3 ps before the edge (tracked), 2 ps before the comparator strobe (held, the lane's eye_min_mv instant) and 150 ps after it. `doc/studies/eye_compression_table.tcl` prints the mean levels, eyes and a least-squares fit on the symbols (one pre-cursor, six post-cursors). The sampling phase is the buffer's pulse peak plus 10 ps for the T/H's lag (cursor 274 ps at ss_hot and 270 ps at ss_cold), not the model's phase.
 
 ```
-tclsh benches/eye_compression.tcl -corner ss_cold -stimulus pattern -cursor 270 -symbols 96 -slices full
-tclsh benches/eye_compression_table.tcl build/eye_compression/ss_cold_w1_base_pattern_full
+tclsh doc/studies/eye_compression.tcl -corner ss_cold -stimulus pattern -cursor 270 -symbols 96 -slices full
+tclsh doc/studies/eye_compression_table.tcl build/eye_compression/ss_cold_w1_base_pattern_full
 ```
 
 ## Static transfer
@@ -81,7 +81,7 @@ Note that the model's pulse runs load the two tracking T/Hs with real comparator
 
 ## Mend tried
 
-The buffer's followers and their sinks were raised from 55 to 80 fingers (`spice/trials/rx_cml_buffer_follower.spice`, a copy of the leaf netlist with four multipliers changed, the schematic is unchanged). The follower current rises by about 45 % and the buffer's output resistance falls, which restores the 4 GHz response at the hold node (+1.5 dB at both corners). At the peaking code that the model found, the chain is then over-equalised, and the CTLE must step down one code. The step down alone does not help (31.2 mV as drawn at code 0), so the gain comes from the two together. With every slice whole the pair lifts the ss_cold eye from 30.9 to 45.2 mV, above the 40 mV of the eye_th row. You must rerun the model's peaking search with the trial in place before you adopt it.
+The buffer's followers and their sinks were raised from 55 to 80 fingers (`doc/studies/rx_cml_buffer_follower.spice`, a copy of the leaf netlist with four multipliers changed, the schematic is unchanged). The follower current rises by about 45 % and the buffer's output resistance falls, which restores the 4 GHz response at the hold node (+1.5 dB at both corners). At the peaking code that the model found, the chain is then over-equalised, and the CTLE must step down one code. The step down alone does not help (31.2 mV as drawn at code 0), so the gain comes from the two together. With every slice whole the pair lifts the ss_cold eye from 30.9 to 45.2 mV, above the 40 mV of the eye_th row. You must rerun the model's peaking search with the trial in place before you adopt it.
 
 | deck (schematic) | corner, wire | peaking code | cursor (mV) | residual ISI | smallest held eye (mV) |
 |---|---|---|---|---|---|
