@@ -20,10 +20,13 @@ proc check {name condition} {
 }
 
 # A case known to fail stays in the suite as a listed miss, which does not fail the run.
+# An error inside the case is no miss, so it fails the run.
 proc known_miss {name condition reason} {
-    global passed missed
+    global passed failed missed
     if {[catch {uplevel 1 [list expr $condition]} result]} {
-        set result 0
+        incr failed
+        puts "FAIL  $name: error in a listed miss: $result"
+        return
     }
     if {$result} {
         incr passed
