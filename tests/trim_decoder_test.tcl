@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
+source [file join $root tests trim_reference.tcl]
 source [file join $root benches lib bench_common.tcl]
 source [file join $root benches lib trim_decoder.tcl]
 
@@ -24,14 +25,14 @@ if {[catch {trim_decoder::patterns $pairs $folder} patterns]} {
 set offset_misses {}
 for {set offset -32} {$offset <= 31} {incr offset} {
     if {![dict exists $patterns $offset,64] ||
-        [dict get $patterns $offset,64] ne [bench::trim_lines $offset 64]} {
+        [dict get $patterns $offset,64] ne [expected_trim_lines $offset 64]} {
         lappend offset_misses $offset
     }
 }
 set gain_misses {}
 for {set gain 0} {$gain <= 127} {incr gain} {
     if {![dict exists $patterns 0,$gain] ||
-        [dict get $patterns 0,$gain] ne [bench::trim_lines 0 $gain]} {
+        [dict get $patterns 0,$gain] ne [expected_trim_lines 0 $gain]} {
         lappend gain_misses $gain
     }
 }
@@ -50,8 +51,8 @@ check "gain 128 refused" {[raises {trim_decoder::patterns {{0 128}} $folder} "*o
 check "no pairs refused" {[raises {trim_decoder::patterns {} $folder} "*no trim pairs*"]}
 
 # output that is short, garbled or counted wrong
-set good "trim 0 64 [bench::trim_lines 0 64]"
-check "good row parsed" {[dict get [trim_decoder::parse $good {{0 64}}] 0,64] eq [bench::trim_lines 0 64]}
+set good "trim 0 64 [expected_trim_lines 0 64]"
+check "good row parsed" {[dict get [trim_decoder::parse $good {{0 64}}] 0,64] eq [expected_trim_lines 0 64]}
 check "short row refused" {[raises {trim_decoder::parse "trim 0 64 1 0 1" {{0 64}}} "*fields*"]}
 check "line of 2 refused" {[raises {trim_decoder::parse [string map {" 1 1 1" " 1 2 1"} $good] {{0 64}}} "*not 0 or 1*"]}
 check "missing pair refused" {[raises {trim_decoder::parse $good {{0 64} {1 64}}} "*1 of 2*"]}

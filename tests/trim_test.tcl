@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests harness.tcl]
+source [file join $root tests trim_reference.tcl]
 source [file join $root benches lib lane_measure.tcl]
 source [file join $root benches lib bench_common.tcl]
 source [file join $root benches trim.tcl]
@@ -79,10 +80,10 @@ check "offsets first, then gains" {[lindex $codes 0] eq {-32 64} && [lindex $cod
 puts "trim_test: elements"
 set elements $model_runs::elements
 check "28 elements" {[llength $elements] == 56}
-set nominal [bench::trim_lines 0 64]
+set nominal [expected_trim_lines 0 64]
 foreach {name codes} {gain_unit9 {0 72} gain_unit8 {0 63} gain_bit0 {0 65} gain_bit2 {0 68}
         offset_unit5 {8 64} offset_unit4 {-1 64} offset_bit0 {1 64} offset_bit2 {4 64}} {
-    set other [bench::trim_lines {*}$codes]
+    set other [expected_trim_lines {*}$codes]
     set differing [lsearch -all [lmap a $nominal b $other {expr {$a != $b}}] 1]
     set switched [model_runs::switch_element $nominal [dict get $elements $name]]
     if {$name in {gain_unit8 offset_unit4}} {

@@ -151,45 +151,16 @@ proc bench::includes {files} {
     return $text
 }
 
-# Trim lines for one offset and gain code, in the sub-ADC's port order, 1 for vdd.
-# The logic decodes the trims; the benches tie its patterns at fixed codes from here.
-proc bench::trim_lines {offset gain} {
-    if {![string is integer -strict $offset] || $offset < -32 || $offset > 31} {
-        error "offset code $offset is outside -32..31"
-    }
-    if {![string is integer -strict $gain] || $gain < 0 || $gain > 127} {
-        error "gain code $gain is outside 0..127"
-    }
-    set lines {}
-
-    # gain: 15 unary lines of 8 steps and 3 binary lines, active low
-    set units [expr {$gain >> 3}]
-    for {set j 1} {$j <= 15} {incr j} {
-        lappend lines [expr {$j > $units}]
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines [expr {!(($gain >> $bit) & 1)}]
-    }
-
-    # offset: two's complement to offset binary, 7 unary and 3 binary lines with complements
-    set code [expr {$offset + 32}]
-    set units [expr {$code >> 3}]
-    for {set j 1} {$j <= 7} {incr j} {
-        lappend lines [expr {$j <= $units}]
-    }
-    for {set j 1} {$j <= 7} {incr j} {
-        lappend lines [expr {$j > $units}]
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines [expr {($code >> $bit) & 1}]
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        lappend lines [expr {!(($code >> $bit) & 1)}]
-    }
-    return $lines
-}
-
-# the same lines as nets, rails named high and low
+# Trim lines of one offset and gain code as nets, rails named high and low, from the RTL's
+# own decoder, so that a missing decoder fails the bench
 proc bench::trim_nets {offset gain high low} {
-    return [lmap line [trim_lines $offset $gain] {expr {$line ? $high : $low}}]
+    if {[info procs ::trim_decoder::patterns] eq ""} {
+        source [file join $bench::root benches lib trim_decoder.tcl]
+    }
+    variable decoded
+    set key [trim_decoder::check_pair [list $offset $gain]]
+    if {![info exists decoded($key)]} {
+        set decoded($key) [dict get [trim_decoder::patterns [list [list $offset $gain]]] $key]
+    }
+    return [lmap line $decoded($key) {expr {$line ? $high : $low}}]
 }

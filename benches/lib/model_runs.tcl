@@ -3,7 +3,7 @@
 namespace eval model_runs {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # trim elements and the indices of the lines each one switches, in bench::trim_lines order
+    # trim elements and the indices of the lines each one switches, in the ladder's port order
     variable elements {}
     for {set j 1} {$j <= 15} {incr j} {
         lappend elements gain_unit$j [list [expr {$j - 1}]]
@@ -45,18 +45,14 @@ foreach {part probe} {benches/lib/bench_common.tcl bench::setup benches/lib/lane
     }
 }
 
-# Trim line patterns for a list of {offset gain} codes, from the RTL decoder where it is built
+# Trim line patterns for a list of {offset gain} codes, from the RTL decoder
 proc model_runs::line_patterns {codes} {
     variable root
-    set decoder [file join $root benches lib trim_decoder.tcl]
-    if {[file exists $decoder]} {
-        if {[info procs ::trim_decoder::patterns] eq ""} {
-            source $decoder
-        }
-        set patterns [trim_decoder::patterns $codes]
-        return [lmap code $codes {dict get $patterns [join $code ,]}]
+    if {[info procs ::trim_decoder::patterns] eq ""} {
+        source [file join $root benches lib trim_decoder.tcl]
     }
-    return [lmap code $codes {bench::trim_lines {*}$code}]
+    set patterns [trim_decoder::patterns $codes]
+    return [lmap code $codes {dict get $patterns [join $code ,]}]
 }
 
 proc model_runs::corner_value {name} {
