@@ -23,10 +23,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 model:
 	$(MAKE) -C model rx_model
 
-# Project tests, then the whole signoff run. Half again as many jobs as cores keep the
-# long lane runs from queuing behind the runs that wait for shared block runs.
+# Project tests, then the whole signoff run at one job a core
 CORES := $(shell nproc 2>/dev/null || echo 1)
-JOBS  := $(shell echo $$(( $(CORES) + $(CORES) / 2 )))
+JOBS  := $(CORES)
 
 test: netlist model
 	tclsh tests/run.tcl
