@@ -84,7 +84,7 @@ A row that a part still misses is listed in the pending list with its figure.
      - No logic finds or drives the CTLE peaking code, so on a chip the code stays where it is tied and a part that needs 10 dB of peaking at the 7 dB setting is 3 dB short near 4 GHz.
      - high
      - A sequencer step that tries the four codes, keeps the one with the smallest equalised error, and drives peak0 and peak1 from a register. The lane uses only that result.
-     - The sequencer's peaking search on the model, whose code the lane uses at every corner, and the logic bench's peaking cases at a stronger and a weaker front end (the weaker one is a listed miss, see ``logic_bench`` in the pending list).
+     - The sequencer's peaking search on the model, whose code the lane uses at every corner, and the logic bench's peaking cases at a stronger and a weaker front end (``peak_high`` and ``peak_low``, both passing in the ``logic_bench`` row).
    * - SR-3
      - The margin row subtracts noise after the quantiser, so a threshold 2 sigma off turns an 80 mV opening into 40 mV while the row prints 65 mV.
      - high
@@ -166,7 +166,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - With the decoder in the RTL, a sign-bit slip in the offset split passes every check that ties the lines from a bench-side decode.
      - medium
      - The trim bench and the lane tie the ladder lines from the RTL decoder's own patterns, and the model takes lines with per-line weights.
-     - The ``trim`` rows (every code through the RTL decoder's patterns, run in Icarus), tests/trim_decoder_test.tcl, and the logic fault on the decoder's sign bit, which the logic bench catches because its model takes the lines.
+     - The ``trim`` rows (every code through the RTL decoder's patterns, run in Icarus), tests/trim_decoder_test.tcl, and the fault ``trim_offset_sign`` on the decoder's offset sign bit, which moves the ``offset_trim_step`` row of the trim bench. The logic bench's model takes the lines as well, but no run has shown the logic bench failing under that fault.
    * - AR-5
      - A parallel ckc path still carries the T/H gate's delay at ss_hot and cannot move the decision early enough.
      - medium
