@@ -1,7 +1,7 @@
 # Sub-ADC transfer bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl} {
+foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/sub_adc_measure.tcl} {
     source [file join $root $part]
 }
 
@@ -66,26 +66,23 @@ if {[catch {lane::read_table [file join [dict get $settings work] transfer.txt] 
 
 # held value and code at every strobe
 set strobes [lane::rising_edges $table v(ckc) [expr {$vdd / 2.0}]]
+if {[catch {sub_adc::kicks $table $strobes $start $stop} kicks]} {
+    bench::fail $kicks
+}
+lassign $kicks kick_diff kick_common
 set points {}
-set kick_diff 0.0
-set kick_common 0.0
 foreach strobe $strobes {
     if {$strobe < $start || $strobe + 200e-12 > $stop} {
         continue
     }
     set before [expr {$strobe - 2e-12}]
     set after [expr {$strobe + 150e-12}]
-    set p0 [lane::value_at $table v(xadc.holdp) $before]
-    set n0 [lane::value_at $table v(xadc.holdn) $before]
-    set p1 [lane::value_at $table v(xadc.holdp) $after]
-    set n1 [lane::value_at $table v(xadc.holdn) $after]
-    set kick_diff [expr {max($kick_diff, abs(($p1 - $n1) - ($p0 - $n0)))}]
-    set kick_common [expr {max($kick_common, abs(($p1 + $n1) - ($p0 + $n0)) / 2.0)}]
+    set held [expr {[lane::value_at $table v(xadc.holdp) $before] - [lane::value_at $table v(xadc.holdn) $before]}]
     set outputs {}
     foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
         lappend outputs [expr {[lane::value_at $table v(c$k) $after] > $vdd / 2.0}]
     }
-    lappend points [list [expr {$p0 - $n0}] $outputs]
+    lappend points [list $held $outputs]
 }
 if {[llength $points] < 40} {
     bench::fail "only [llength $points] strobes in the ramp"
