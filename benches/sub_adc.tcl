@@ -100,3 +100,4 @@ puts [format "sub_adc_offset_mv = %.2f" [expr {$intercept * 1e3}]]
 puts [format "sub_adc_inl_mv = %.2f" [expr {$worst * 1e3}]]
 puts [format "kick_diff_mv = %.3f" [expr {$kick_diff * 1e3}]]
 puts [format "kick_common_mv = %.3f" [expr {$kick_common * 1e3}]]
+bench::print_cpu_minutes

@@ -116,4 +116,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "gain_step_pct = %.4f" [expr {[dict get $worst gain_step] * 100}]]
     puts "monotonic = [dict get $worst monotonic]"
     puts [format "cm_error_mv = %.3f" [expr {[dict get $worst cm_error] * 1e3}]]
+    bench::print_cpu_minutes
 }

@@ -164,3 +164,34 @@ proc bench::trim_nets {offset gain high low} {
     }
     return [lmap line $decoded($key) {expr {$line ? $high : $low}}]
 }
+
+# CPU seconds of a /proc stat line: the process and the children it has waited for, which
+# holds every simulation a bench runs through exec or a pipe it has closed
+proc bench::stat_cpu_seconds {line {ticks 100}} {
+    if {![regexp {^\d+ \(.*\) (.*)$} [string trim $line] -> rest]} {
+        error "bench: garbled stat line"
+    }
+    set fields [split $rest " "]
+    if {[llength $fields] < 15} {
+        error "bench: stat line has [llength $fields] fields after the name"
+    }
+    set total 0
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is entier -strict $value] || $value < 0} {
+            error "bench: stat field [expr {$index + 3}] is '$value'"
+        }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+
+# Print the bench's CPU minutes so far, simulations included
+proc bench::print_cpu_minutes {} {
+    set handle [open /proc/self/stat r]
+    set line [read $handle]
+    close $handle
+    set ticks 100
+    catch {set ticks [exec getconf CLK_TCK]}
+    puts [format "cpu_minutes = %.2f" [expr {[stat_cpu_seconds $line $ticks] / 60.0}]]
+}
