@@ -31,9 +31,15 @@ proc pulse::deck {settings pad_capacitance seed code} {
         lappend negative $t [expr {-$v / 2.0}]
     }
 
+    # two slices tracking on comparator stand-ins
+    set standin [file join [dict get $settings work] rx_slice_load.spice]
+    set handle [open $standin w]
+    puts $handle [standin_text]
+    close $handle
+
     set text "front-end pulse response\n"
     append text [bench::includes [list [dict get $settings header] [dict get $settings netlist] \
-        [file join $root spice rx_sub_adc.spice] [file join $root channel rx_channel.spice]]]
+        [file join $root spice rx_sub_adc.spice] $standin [file join $root channel rx_channel.spice]]]
     append text "[bench::pwl_line vtiap tiap $positive]\n[bench::pwl_line vtian tian $negative]\n"
     append text {
 * source and channel
@@ -56,12 +62,10 @@ xbuffer ctlep ctlen bufp bufn ibuf vdd 0 rx_cml_buffer
 cbufp bufp 0 {8f*cfac}
 cbufn bufn 0 {8f*cfac}
 xbias iref ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm vdd 0 rx_bias
-xadc0 bufp bufn vdd 0 0 vcm ilad0
-+ TRIMS
-+ c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c0_9 c0_10 c0_11 c0_12 c0_13 c0_14 c0_15 vdd 0 rx_sub_adc
-xadc1 bufp bufn vdd 0 0 vcm ilad1
-+ TRIMS
-+ c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 c1_11 c1_12 c1_13 c1_14 c1_15 vdd 0 rx_sub_adc
+xadc0 bufp bufn vdd 0 vdd 0 rx_slice_load
+xadc1 bufp bufn vdd 0 vdd 0 rx_slice_load
+cilad0 ilad0 0 {2f*cfac}
+cilad1 ilad1 0 {2f*cfac}
 xhold2 bufp bufn 0 vdd hold2p hold2n vdd 0 rx_track_hold
 xhold3 bufp bufn 0 vdd hold3p hold3n vdd 0 rx_track_hold
 chold2p hold2p 0 {6f*cfac*wire}
@@ -95,12 +99,11 @@ set wr_vecnames
     append text "wrdata pulse$code.txt hold\n"
     append text "print ck_delay\necho lane-run-complete\n.endc\n.end\n"
     set text [string map [list PAD [format %.4e $pad_capacitance] STOP [format %.4e $stop] \
-        TRIMS [bench::trim_nets 0 64 vdd 0] PEAK0 [expr {($code & 1) ? $vdd : 0}] \
-        PEAK1 [expr {($code & 2) ? $vdd : 0}]] $text]
+        PEAK0 [expr {($code & 1) ? $vdd : 0}] PEAK1 [expr {($code & 2) ? $vdd : 0}]] $text]
     if {$seed eq ""} {
         return $text
     }
-    set files [list [dict get $settings netlist] [file join $root spice rx_sub_adc.spice]]
+    set files [list [dict get $settings netlist] [file join $root spice rx_sub_adc.spice] $standin]
     return [mismatch::apply $text $files $paths $seed]
 }
 
@@ -260,4 +263,432 @@ proc pulse::records_to_tables {params folder} {
         close $handle
     }
     return $clock_delay
+}
+
+namespace eval pulse {
+    # Symbols of the clocked deck: full-swing steps both ways, isolated outer and inner
+    # pulses and runs long enough for the tap at 3 UI to show against a settled level.
+    variable clocked_symbols {0 0 0 0 3 3 3 3 0 0 0 3 0 0 0 0 3 3 3 0 3 3 3 3 1 1 2 1 1 0 3 0 2 2 2 1}
+    variable clocked_start 100e-12
+    variable clocked_step 2e-12
+}
+
+# Comparator stand-in: the input devices in their reset state, channels joined on the
+# reset node, with the neutralising capacitors and the input wiring
+proc pulse::standin_text {} {
+    set text "* comparator input devices in reset\n"
+    append text ".subckt rx_comparator_load inp inn vdd vss\n"
+    append text "NM11 reset inn reset vdd pmos_lvt l=20n nfin=32 nf=8 m=1\n"
+    append text "NM12 reset inp reset vdd pmos_lvt l=20n nfin=32 nf=8 m=1\n"
+    append text "NM15 reset inn reset vss nmos_lvt l=20n nfin=32 nf=12 m=1\n"
+    append text "NM16 reset inp reset vss nmos_lvt l=20n nfin=32 nf=12 m=1\n"
+    append text "C2 reset inn {8f*cfac}\nC3 reset inp {8f*cfac}\n"
+    append text "NM24 reset reset vdd vdd pmos_lvt l=20n nfin=2 nf=1 m=1\n"
+    append text "NM25 reset reset vss vss nmos_lvt l=20n nfin=2 nf=1 m=1\n"
+    append text "C6 inp vss {0.15f*cfac*wire}\nC7 inn vss {0.15f*cfac*wire}\n"
+    append text "C14 reset vss {0.6f*cfac}\n.ends\n\n"
+
+    # one slice: T/H, hold wiring and fifteen stand-ins
+    append text "* T/H with fifteen comparator stand-ins\n"
+    append text ".subckt rx_slice_load inp inn ck ckb vdd vss\n"
+    append text "xhold inp inn ck ckb holdp holdn vdd vss rx_track_hold\n"
+    append text "cholp holdp vss {6f*cfac*wire}\ncholn holdn vss {6f*cfac*wire}\n"
+    for {set j 1} {$j <= 15} {incr j} {
+        append text "xcomp$j holdp holdn vdd vss rx_comparator_load\n"
+    }
+    append text ".ends\n"
+    return $text
+}
+
+# bench phase of slice k falls at sample_base + k UI, every 4 UI
+proc pulse::clocked_base {cursor_time} {
+    variable ui
+    variable clocked_start
+    set base [expr {$clocked_start + $cursor_time}]
+    while {$base < 300e-12} {
+        set base [expr {$base + 4 * $ui}]
+    }
+    return $base
+}
+
+# Clocked front end as the lane has it: channel from the TIA, the die rail with the package
+# and the aggressor, four T/Hs on their own clock buffers, loaded by the lane's own sub-ADCs
+# (load real) or by the stand-ins (load standin), at one peaking code
+proc pulse::clocked_deck {settings pad_capacitance seed code cursor_time load} {
+    variable ui
+    variable clocked_symbols
+    variable clocked_start
+    variable clocked_step
+    set root $bench::root
+    set work [dict get $settings work]
+    set vdd [dict get $settings vdd]
+    set corner [dict get $settings corner]
+    if {![dict exists $corners::aggressor_multiplier $corner]} {
+        error "pulse: no aggressor multiplier for corner $corner"
+    }
+    if {$load ni {real standin}} {
+        error "pulse: load must be real or standin, not $load"
+    }
+    set sample_base [clocked_base $cursor_time]
+    set count [llength $clocked_symbols]
+    set stop [expr {$clocked_start + ($count + 1) * $ui}]
+    lassign [stimulus::pwl_pair $clocked_symbols $ui 25e-12 $clocked_start 0.0] pwl_p pwl_n
+    set peak_pins [list [expr {($code & 1) ? "vdd_ip" : "0"}] [expr {($code & 2) ? "vdd_ip" : "0"}]]
+    set files [list [dict get $settings netlist] [file join $root spice rx_sub_adc.spice] \
+        [file join $root spice rx_lane.spice]]
+
+    set deck "clocked front end, $load load, peaking code $code\n"
+    append deck [bench::includes [concat [list [dict get $settings header]] $files \
+        [list [file join $root channel rx_channel.spice] [file join $root channel rx_package.spice] \
+        [file join $root channel rx_aggressor.spice]]]]
+    append deck "\n* TIA, 2 x 50 ohm\nvtiap tiap 0 $pwl_p\nvtian tian 0 $pwl_n\n"
+    append deck {rtiap tiap txp 50
+rtian tian txn 50
+
+* channel and pads
+xchannel txp txn padp padn rx_channel
+cpadp padp 0 PAD
+cpadn padn 0 PAD
+
+* rail with package and DSP aggressor
+vsupply vext 0 {vdd}
+xpackage vext vdd_die 0 rx_package
+vword words 0 pulse(0 {vdd} 0 25p 25p 975p 2n)
+rword words word 50
+xaggressor word vdd_die 0 rx_aggressor mult=MULT
+vip vdd_die vdd_ip 0
+iref 0 iref {20u/rfac}
+}
+
+    # phases high at t = 0, so the operating point finds the T/Hs tracking
+    append deck "\n* sampling phases through 50 ohm\n"
+    foreach k {0 1 2 3} {
+        set fall [expr {$sample_base + $k * $ui - 12.5e-12}]
+        append deck [format "vph%d phs%d 0 pulse({vdd} 0 %.4e 25p 25p 225p 500p)\n" $k $k $fall]
+        append deck "rph$k phs$k ph$k 50\n"
+    }
+
+    # nets of the slices, inside the lane instance or at the top
+    set prefix [expr {$load eq "real" ? "xlane." : ""}]
+    set saves {v(vdd_die)}
+    foreach k {0 1 2 3} {
+        lappend saves v(ph$k) v(${prefix}ck$k) v(${prefix}ckc$k) v(${prefix}xadc$k.holdp) v(${prefix}xadc$k.holdn)
+    }
+    if {$load eq "real"} {
+        # the lane's own cells, trims at nominal
+        set trims [bench::trim_nets 0 64 vdd_ip 0]
+        set instance "xlane padp padn ph0 ph1 ph2 ph3 iref $peak_pins\n"
+        foreach k {0 1 2 3} {
+            append instance "+ $trims\n"
+        }
+        foreach k {0 1 2 3} {
+            append instance "+ [join [lmap j {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat code${k}_$j}]]\n"
+        }
+        append instance "+ vdd_ip 0 rx_lane"
+        lassign [mismatch::uniquify $files [list $instance ""] $seed] definitions top_lines
+        append deck "\n* lane cells with the seed's mismatch\n$definitions\n$top_lines\n"
+        foreach k {0 1 2 3} {
+            for {set j 1} {$j <= 15} {incr j} {
+                append deck "cflop${k}_$j code${k}_$j 0 {0.6f*cfac}\n"
+            }
+        }
+    } else {
+        # front end and slices of stand-ins
+        set standin [file join $work rx_slice_load.spice]
+        set handle [open $standin w]
+        puts $handle [standin_text]
+        close $handle
+        lappend files $standin
+        append deck ".include $standin\n"
+        append deck "\n* front end\n"
+        append deck "xterm padp padn vdd_ip 0 rx_term\n"
+        append deck "xctle padp padn ctlep ctlen [lindex $peak_pins 0] [lindex $peak_pins 1] ictle vdd_ip 0 rx_ctle\n"
+        append deck "cctlep ctlep 0 {2f*cfac}\ncctlen ctlen 0 {2f*cfac}\n"
+        append deck "xbuffer ctlep ctlen bufp bufn ibuf vdd_ip 0 rx_cml_buffer\n"
+        append deck "cbufp bufp 0 {8f*cfac}\ncbufn bufn 0 {8f*cfac}\n"
+        append deck "xbias iref ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm vdd_ip 0 rx_bias\n"
+        foreach node {ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm} {
+            append deck "c$node $node 0 {2f*cfac}\n"
+        }
+        set paths [dict create xterm xterm xctle xctle xbuffer xbuffer xbias xbias]
+        foreach k {0 1 2 3} {
+            append deck "\n* slice $k\n"
+            append deck "xclock$k ph$k ck$k ckb$k ckc$k vdd_ip 0 rx_clock_buffer\n"
+            append deck "cck$k ck$k 0 {8f*cfac*wire}\ncckb$k ckb$k 0 {8f*cfac*wire}\ncckc$k ckc$k 0 {8f*cfac*wire}\n"
+            append deck "xadc$k bufp bufn ck$k ckb$k vdd_ip 0 rx_slice_load\n"
+            dict set paths xclock$k xclock$k
+            dict set paths xadc$k xadc$k
+        }
+    }
+
+    append deck "\n.save [join $saves { }]\n"
+    append deck ".options klu\n"
+    append deck [format ".tran %.3e %.4e 0 3p\n" $clocked_step $stop]
+    append deck ".control\nrun\nlinearize [join $saves { }]\n"
+    append deck "set wr_singlescale\nset wr_vecnames\nwrdata clocked_$load$code.txt [join $saves { }]\n"
+    append deck "echo lane-run-complete\n.endc\n.end\n"
+    set deck [string map [list PAD [format %.4e $pad_capacitance] \
+        MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
+    if {$load eq "standin"} {
+        set deck [mismatch::apply $deck $files $paths $seed]
+    }
+    return $deck
+}
+
+# Held value of every sample in a clocked table, read 2 ps ahead of its own slice's strobe
+# as the lane reads them. Returns a list of {symbol held} pairs, the symbol index being
+# that of the main cursor.
+proc pulse::clocked_held {path load cursor_time vdd} {
+    variable ui
+    variable clocked_start
+    variable clocked_symbols
+    set prefix [expr {$load eq "real" ? "xlane." : ""}]
+    set columns {}
+    foreach k {0 1 2 3} {
+        lappend columns v(${prefix}ckc$k) v(${prefix}xadc$k.holdp) v(${prefix}xadc$k.holdn)
+    }
+    set table [lane::read_table $path $columns]
+    set stop [lindex [dict get $table rows] end 0]
+    set sample_base [clocked_base $cursor_time]
+    set first_symbol [expr {int(round(($sample_base - $clocked_start - $cursor_time) / $ui))}]
+    foreach k {0 1 2 3} {
+        set strobes($k) [lane::rising_edges $table v(${prefix}ckc$k) [expr {$vdd / 2.0}]]
+    }
+
+    # each sample up to the last strobe in the run
+    set held {}
+    for {set n 0} {1} {incr n} {
+        set k [expr {$n % 4}]
+        set sample [expr {$sample_base + $n * $ui}]
+        set strobe {}
+        foreach edge $strobes($k) {
+            if {$edge > $sample} {
+                set strobe $edge
+                break
+            }
+        }
+        if {$strobe eq {} || $strobe > $stop - 5e-12} {
+            break
+        }
+        if {$strobe > $sample + 2 * $ui} {
+            error "pulse: slice $k has no strobe within 2 UI of its sample at [format %.4e $sample] in $path"
+        }
+        set t [expr {$strobe - 2e-12}]
+        set value [expr {[lane::value_at $table v(${prefix}xadc$k.holdp) $t] - [lane::value_at $table v(${prefix}xadc$k.holdn) $t]}]
+        lappend held [list [expr {$first_symbol + $n}] $value]
+    }
+    if {[llength $held] < 16} {
+        error "pulse: only [llength $held] held values in $path"
+    }
+    return $held
+}
+
+# Solve a small dense system by Gaussian elimination with partial pivoting
+proc pulse::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-30} {
+            error "pulse: the fit is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j < $size} {incr j} {
+                lset matrix $row $j [expr {[lindex $matrix $row $j] - $factor * [lindex $matrix $column $j]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $row $j] * [lindex $solution $j]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $solution
+}
+
+# value of a record at a time, linear between points and zero outside
+proc pulse::record_at {record step time} {
+    set position [expr {$time / $step}]
+    if {$position < 0 || $position > [llength $record] - 1} {
+        return 0.0
+    }
+    set index [expr {int($position)}]
+    if {$index >= [llength $record] - 1} {
+        return [lindex $record end]
+    }
+    set fraction [expr {$position - $index}]
+    return [expr {[lindex $record $index] + ([lindex $record [expr {$index + 1}]] - [lindex $record $index]) * $fraction}]
+}
+
+# Fit the clocked terms to held values: at each sampling shift on a 1 ps grid,
+#   y(n) = gain u(n) + memory3 y(n-3) + memory4 y(n-4) + slew d(n)|d(n)| + offset,
+# u(n) the static record summed over the symbols at record time sample + shift, d(n) the
+# step into symbol n over the outer level. The shift with the least residual is kept.
+proc pulse::fit_clocked {record step levels symbols held sample {reach 40e-12}} {
+    variable ui
+    set outer [lindex $levels 3]
+    if {[llength $record] < 2 || $step <= 0} {
+        error "pulse: the static record is empty"
+    }
+    foreach pair $held {
+        lassign $pair symbol value
+        if {![string is integer -strict $symbol] || ![string is double -strict $value]} {
+            error "pulse: held value '$pair' is garbled"
+        }
+        set by_symbol($symbol) $value
+    }
+
+    # level of a symbol index, zero differential before the stream
+    set count [llength $symbols]
+    set level_of {}
+    for {set s 0} {$s < $count} {incr s} {
+        lappend level_of [expr {[lindex $levels [lindex $symbols $s]] / $outer}]
+    }
+
+    # samples with the four earlier held values in the table
+    set used {}
+    foreach pair $held {
+        set s [lindex $pair 0]
+        if {[info exists by_symbol([expr {$s - 3}])] && [info exists by_symbol([expr {$s - 4}])] && $s >= 1 && $s < $count} {
+            lappend used $s
+        }
+    }
+    if {[llength $used] < 12} {
+        error "pulse: only [llength $used] held values can be fitted"
+    }
+
+    set best {}
+    set span [expr {int(round($reach / 1e-12))}]
+    for {set shift -$span} {$shift <= $span} {incr shift} {
+        set time [expr {$sample + $shift * 1e-12}]
+        set rows {}
+        foreach s $used {
+            set u 0.0
+            for {set k -2} {$k <= 12} {incr k} {
+                set m [expr {$s - $k}]
+                if {$m < 0 || $m >= $count} {
+                    continue
+                }
+                set u [expr {$u + [lindex $level_of $m] * [record_at $record $step [expr {$time + $k * $ui}]]}]
+            }
+            set d [expr {[lindex $level_of $s] - [lindex $level_of [expr {$s - 1}]]}]
+            lappend rows [list [list $u $by_symbol([expr {$s - 3}]) $by_symbol([expr {$s - 4}]) \
+                [expr {$d * abs($d)}] 1.0] $by_symbol($s)]
+        }
+
+        # normal equations of the five terms
+        set matrix [lrepeat 5 [lrepeat 5 0.0]]
+        set vector [lrepeat 5 0.0]
+        foreach row $rows {
+            lassign $row x y
+            for {set i 0} {$i < 5} {incr i} {
+                lset vector $i [expr {[lindex $vector $i] + [lindex $x $i] * $y}]
+                for {set j 0} {$j < 5} {incr j} {
+                    lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $x $i] * [lindex $x $j]}]
+                }
+            }
+        }
+        set terms [solve $matrix $vector]
+        set squares 0.0
+        foreach row $rows {
+            lassign $row x y
+            set fitted 0.0
+            foreach a $x b $terms {
+                set fitted [expr {$fitted + $a * $b}]
+            }
+            set squares [expr {$squares + ($y - $fitted) ** 2}]
+        }
+        set rms [expr {sqrt($squares / [llength $rows])}]
+        if {$best eq {} || $rms < [dict get $best rms]} {
+            lassign $terms gain memory3 memory4 slew offset
+            set best [dict create shift [expr {$shift * 1e-12}] gain $gain memory3 $memory3 \
+                memory4 $memory4 slew $slew offset $offset rms $rms count [llength $rows]]
+        }
+    }
+    if {[dict get $best shift] <= -$reach + 0.5e-12 || [dict get $best shift] >= $reach - 0.5e-12} {
+        error "pulse: the best sampling shift lies at the end of the search"
+    }
+    return $best
+}
+
+# Held values of two loads on the same symbols: the worst difference in volts and in parts
+# of the first load's value, and each load's three eyes, after the first four samples
+proc pulse::compare_loads {reference trial} {
+    variable clocked_symbols
+    foreach pair $trial {
+        set trial_value([lindex $pair 0]) [lindex $pair 1]
+    }
+    set worst 0.0
+    set worst_part 0.0
+    set reference_samples {}
+    set trial_samples {}
+    foreach pair [lrange $reference 4 end] {
+        lassign $pair symbol value
+        if {![info exists trial_value($symbol)]} {
+            error "pulse: symbol $symbol has no held value in the trial load"
+        }
+        set difference [expr {abs($trial_value($symbol) - $value)}]
+        set worst [expr {max($worst, $difference)}]
+        set worst_part [expr {max($worst_part, $difference / abs($value))}]
+        lappend reference_samples [list [lindex $clocked_symbols $symbol] $value]
+        lappend trial_samples [list [lindex $clocked_symbols $symbol] $trial_value($symbol)]
+    }
+    return [dict create worst $worst worst_part $worst_part \
+        reference_eyes [lane::eye_openings $reference_samples] trial_eyes [lane::eye_openings $trial_samples]]
+}
+
+# Clocked decks on the stand-ins at every peaking code, side by side, each sampled where the
+# static record of its code has its widest eye; returns each code's fitted terms and the
+# phase-to-sample delay, the gate delay of the static decks plus the mean fitted shift
+proc pulse::clocked_run {settings pad_capacitance seed pulse_result records step} {
+    variable start
+    variable clocked_symbols
+    set work [dict get $settings work]
+    set vdd [dict get $settings vdd]
+    set gate_delay [dict get $pulse_result ck_delay]
+    set decks {}
+    foreach code {0 1 2 3} {
+        set cursor($code) [expr {[dict get $pulse_result code$code time] - $gate_delay}]
+        lappend decks clocked$code [clocked_deck $settings $pad_capacitance $seed $code $cursor($code) standin]
+    }
+    set results [bench::try_ngspice_batch $decks]
+    foreach code {0 1 2 3} {
+        lassign [dict get $results clocked$code] ok log
+        if {!$ok} {
+            error "pulse: $log"
+        }
+    }
+
+    # fit each code against its own static record
+    set fits [dict create]
+    set shifts 0.0
+    foreach code {0 1 2 3} {
+        set held [clocked_held [file join $work clocked_standin$code.txt] standin $cursor($code) $vdd]
+        set fit [fit_clocked [lindex $records $code] $step [stimulus::pam4_levels] $clocked_symbols $held \
+            [expr {$start + [dict get $pulse_result code$code time]}]]
+        dict set fits $code $fit
+        set shifts [expr {$shifts + [dict get $fit shift]}]
+        puts [format "pulse: clocked code %d, shift %.1f ps, gain %.4f, memory %.4f at 3 UI and %.4f at 4 UI, slew %.2f mV, offset %.2f mV, residual %.2f mV rms" \
+            $code [expr {[dict get $fit shift] * 1e12}] [dict get $fit gain] [dict get $fit memory3] \
+            [dict get $fit memory4] [expr {[dict get $fit slew] * 1e3}] [expr {[dict get $fit offset] * 1e3}] \
+            [expr {[dict get $fit rms] * 1e3}]]
+    }
+    return [dict create fits $fits gate_delay $gate_delay sample_delay [expr {$gate_delay + $shifts / 4.0}]]
 }

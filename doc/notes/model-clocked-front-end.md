@@ -1,0 +1,32 @@
+# Model: blind to the clocked front end
+
+The model's pulse records came from a deck in which two T/Hs track without switching, on an ideal supply, with one pulse half the largest step. Its eye was 21 to 84 % wider than the lane's, because the held values of the lane also carry the charge that a reconnecting T/H leaves on the buffer, the slew of full-swing steps, the rail's ripple under the aggressor and a sampling instant set by the switch's opening rather than by ck at mid-supply.
+
+## Cost of a clocked deck
+
+A clocked deck was built from the lane's own netlist without its logic: the TIA source, the channel and pads, the die rail behind the package with the aggressor, and the four slices on their own clock buffers and phases, driven by 36 symbols (4.7 ns) that hold full-swing steps of both polarities, isolated outer and inner pulses and settled runs. Each was run alone at tt with seed alder at peaking code 2, timed with `/usr/bin/time`.
+
+| load | devices | CPU time |
+|---|---|---|
+| the lane's sub-ADCs (T/H, ladder, 15 rx_comparator) | 3,569 | 251 s |
+| comparator stand-ins | 541 | 27.3 s |
+
+With the real load a deck costs about 4.2 CPU minutes at one peaking code, so four codes would take 17 minutes against the 3 minutes that all the records of a corner may take.
+
+## Comparator stand-in
+
+The stand-in keeps each comparator's input devices (both input pairs' devices on inp and inn, 32 fins by 8 and 12 fingers) with their channels joined on the reset node, the neutralising 8 fF capacitors, the input wiring and the reset node's diode pair, which is the comparator as the buffer sees it while its T/H tracks. The two clocked decks were compared on the held values that each slice has 2 ps ahead of its own strobe, after the first four samples (`doc/studies/comparator_standin.tcl`).
+
+| corner, code | worst held-value difference | eyes, real load (mV) | eyes, stand-in (mV) |
+|---|---|---|---|
+| tt, 2 | 2.96 mV, 3.0 % | 51.19, 74.15, 48.94 | 52.11, 74.39, 50.11 |
+| ss_cold, 1 | 3.56 mV, 3.8 % | 46.19, 70.02, 47.06 | 43.24, 69.85, 44.48 |
+
+Every held value is within 5 % of the real load's at both corners. The eyes at ss_cold are not, since the stand-in closes the top eye by 6.4 % and the bottom eye by 5.5 %. The stand-in does not take the comparators' evaluation, which lasts about 30 ps into the next tracking phase, or their kick, so a stand-in that holds the eyes within 5 % at the slow corners still has to be found.
+The static pulse deck on the stand-ins gives a cursor of 111.5 mV and a summed ISI of 7.59 mV at tt and code 2 in 7.5 CPU seconds, against 112.0 and 7.88 mV in 56 seconds on the two real sub-ADCs.
+
+## Records
+
+The block runs now make the static pulse records at the four codes on the stand-ins and one clocked deck on the stand-ins at each code, sampled where the static record of that code has its widest eye, about 2.3 CPU minutes at tt. At each code the held values are fitted by least squares to the static record's sum at a sampling shift searched on a 1 ps grid, with a gain, the held values 3 and 4 UI back, a term in the step into the symbol (d |d|) and an offset. The clock delay that the lane uses to place its phases is the gate delay of the static deck plus the mean fitted shift.
+
+At tt and code 2 the fit on the stand-in deck gave a shift of −23 ps, a gain of 0.984, 0.0240 of the held value 3 UI back and 0.0031 of the one 4 UI back, a slew term of −2.46 mV and an offset of −5.03 mV, with 2.06 mV rms left over 31 samples. The same fit on the real load gave −23 ps, 0.974, 0.0231, 0.0020, −1.69 mV and −4.91 mV. The residual minimum over the shift is shallow (2.06 mV at −25 ps, 2.58 mV at 0), and the residuals follow the symbols two and three back after full-swing steps, which one step term cannot take.
