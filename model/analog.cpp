@@ -90,6 +90,38 @@ double transfer(const Params& params, double u) {
     return ys[low] + (ys[high] - ys[low]) * (u - us[low]) / (us[high] - us[low]);
 }
 
+double clocked_input(const ClockedTerms& terms, double u, double step, double earlier3, double earlier4) {
+    return terms.gain * u + terms.slew * step * std::abs(step) + terms.offset + terms.memory3 * earlier3 +
+           terms.memory4 * earlier4;
+}
+
+std::vector<double> clocked_held(const Params& params, const std::vector<int>& symbols, int code,
+                                 const Cursors& cursors) {
+    const auto& terms = params.clocked[code];
+    long period = static_cast<long>(symbols.size());
+    auto wrap = [period](long n) { return ((n % period) + period) % period; };
+
+    // summed pulses and the step into each symbol
+    std::vector<double> u(period, 0.0), step(period, 0.0);
+    for (long n = 0; n < period; ++n) {
+        for (size_t i = 0; i < cursors.value.size(); ++i) {
+            u[n] += params.levels[symbols[wrap(n - cursors.first - static_cast<long>(i))]] * cursors.value[i];
+        }
+        step[n] = (params.levels[symbols[n]] - params.levels[symbols[wrap(n - 1)]]) / params.levels[3];
+    }
+
+    // Iterate the memory terms around the period. The reader holds their sum under 0.5, so
+    // twelve passes leave an error below 0.5^12 of the first.
+    std::vector<double> held(period, 0.0), next(period);
+    for (int pass = 0; pass < 12; ++pass) {
+        for (long n = 0; n < period; ++n) {
+            next[n] = transfer(params, clocked_input(terms, u[n], step[n], held[wrap(n - 3)], held[wrap(n - 4)]));
+        }
+        held.swap(next);
+    }
+    return held;
+}
+
 int quantise(const Thresholds& thresholds, double input) {
     int code = 0;
     for (double threshold : thresholds) {
@@ -150,6 +182,7 @@ double Receiver::sampling_time() const {
 
 void Receiver::update_cursors() {
     cursors_ = cursors_at(params_, peak_, sampling_time());
+    period_held_ = clocked_held(params_, symbols_, peak_, cursors_);
 }
 
 int Receiver::symbol(long n) const {
@@ -159,20 +192,14 @@ int Receiver::symbol(long n) const {
 }
 
 double Receiver::held(long n) const {
-    double u = 0;
-    for (size_t i = 0; i < cursors_.value.size(); ++i) {
-        u += params_.levels[symbol(n - cursors_.first - static_cast<long>(i))] * cursors_.value[i];
-    }
-    return transfer(params_, u);
+    long index = n % prbs7_period;
+    return period_held_[index < 0 ? index + prbs7_period : index];
 }
 
 double Receiver::held_at(long n, double time) const {
-    Cursors cursors = cursors_at(params_, peak_, time);
-    double u = 0;
-    for (size_t i = 0; i < cursors.value.size(); ++i) {
-        u += params_.levels[symbol(n - cursors.first - static_cast<long>(i))] * cursors.value[i];
-    }
-    return transfer(params_, u);
+    auto held = clocked_held(params_, symbols_, peak_, cursors_at(params_, peak_, time));
+    long index = n % prbs7_period;
+    return held[index < 0 ? index + prbs7_period : index];
 }
 
 double Receiver::comparator_input(int k, double held) const {
@@ -198,11 +225,12 @@ uint16_t Receiver::sample(long n) {
         slope += level * cursors_.slope[i];
     }
 
-    // add jitter, transfer and front-end noise
+    // add jitter, the clocked terms, transfer and front-end noise
     if (noise_) {
         u += slope * params_.jitter * gaussian();
     }
-    double held = transfer(params_, u);
+    double step = (params_.levels[symbol(n)] - params_.levels[symbol(n - 1)]) / params_.levels[3];
+    double held = transfer(params_, clocked_input(params_.clocked[peak_], u, step, this->held(n - 3), this->held(n - 4)));
     if (noise_) {
         held += params_.noise_front * gaussian();
     }
@@ -234,16 +262,10 @@ void Receiver::next_word_x(int x[16]) {
 }
 
 double raw_eye(const Params& params, const std::vector<int>& symbols, int code, double time) {
-    Cursors cursors = cursors_at(params, code, time);
+    auto held = clocked_held(params, symbols, code, cursors_at(params, code, time));
     std::vector<std::pair<int, double>> samples;
-    long period = static_cast<long>(symbols.size());
-    for (long n = 0; n < period; ++n) {
-        double u = 0;
-        for (size_t i = 0; i < cursors.value.size(); ++i) {
-            long m = ((n - cursors.first - static_cast<long>(i)) % period + period) % period;
-            u += params.levels[symbols[m]] * cursors.value[i];
-        }
-        samples.emplace_back(symbols[n], transfer(params, u));
+    for (size_t n = 0; n < symbols.size(); ++n) {
+        samples.emplace_back(symbols[n], held[n]);
     }
     auto openings = eye_openings(samples);
     return *std::min_element(openings.begin(), openings.end());

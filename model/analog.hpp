@@ -37,6 +37,14 @@ Params scale_front_end(Params params, double factor);
 // Large-signal transfer y(u), held at the end values outside the table
 double transfer(const Params& params, double u);
 
+// Transfer input of the clocked front end for one sample: u the summed pulses, step the
+// step into the symbol over the outer level, earlier3 and earlier4 the held values 3 and 4 UI back
+double clocked_input(const ClockedTerms& terms, double u, double step, double earlier3, double earlier4);
+
+// Noiseless held values over one period of a repeating symbol sequence, with the clocked terms
+std::vector<double> clocked_held(const Params& params, const std::vector<int>& symbols, int code,
+                                 const Cursors& cursors);
+
 // Count of thresholds below a comparator input, the noiseless code
 int quantise(const Thresholds& thresholds, double input);
 
@@ -91,6 +99,7 @@ private:
     std::array<double, peak_codes> best_time_{};
     int peak_ = 0;
     Cursors cursors_;
+    std::vector<double> period_held_;
     std::array<int, sub_adcs> offset_{}, gain_{};
     std::array<Thresholds, sub_adcs> thresholds_{};
     std::array<double, sub_adcs> error_offset_{}, error_gain_{};

@@ -187,6 +187,20 @@ Params read_params(const std::string& path) {
             for (int i = 0; i < count; ++i) {
                 values[i] = reader.number(fields[3 + i]);
             }
+        } else if (record == "clocked") {
+            if (fields.size() < 2) {
+                reader.fail("record 'clocked' needs a peaking code and six terms");
+            }
+            int code = reader.integer(fields[1], 0, peak_codes - 1, "peaking code");
+            std::string key = "clocked " + std::to_string(code);
+            reader.expect_count(fields, 8, key);
+            reader.mark(key);
+            auto& terms = params.clocked[code];
+            double* targets[] = {&terms.shift, &terms.gain, &terms.memory3, &terms.memory4, &terms.slew,
+                                 &terms.offset};
+            for (int i = 0; i < 6; ++i) {
+                *targets[i] = reader.number(fields[2 + i]);
+            }
         } else if (record == "transfer") {
             if (fields.size() < 2) {
                 reader.fail("record 'transfer' needs a count");
@@ -249,7 +263,10 @@ Params read_params(const std::string& path) {
     // check every record is present
     std::vector<std::string> required = {"corner", "process", "seed", "levels", "transfer"};
     for (const auto& entry : scalars) required.push_back(entry.first);
-    for (int code = 0; code < peak_codes; ++code) required.push_back("pulse " + std::to_string(code));
+    for (int code = 0; code < peak_codes; ++code) {
+        required.push_back("pulse " + std::to_string(code));
+        required.push_back("clocked " + std::to_string(code));
+    }
     for (int k = 0; k < sub_adcs; ++k) {
         std::string prefix = "adc " + std::to_string(k) + " ";
         required.push_back(prefix + "gain");
@@ -276,6 +293,20 @@ Params read_params(const std::string& path) {
     }
     if (params.levels[3] <= 0) {
         reader.fail("the outer level must be positive");
+    }
+    // The memory terms feed back on the held values, so their sum must stay well inside 1
+    // for the held values of a period to converge.
+    for (int code = 0; code < peak_codes; ++code) {
+        const auto& terms = params.clocked[code];
+        if (terms.gain <= 0) {
+            reader.fail("clocked gain at peaking code " + std::to_string(code) + " must be positive");
+        }
+        if (std::abs(terms.memory3) + std::abs(terms.memory4) >= 0.5) {
+            reader.fail("clocked memory terms at peaking code " + std::to_string(code) + " reach 0.5");
+        }
+        if (std::abs(terms.shift) >= params.ui) {
+            reader.fail("clocked shift at peaking code " + std::to_string(code) + " exceeds a UI");
+        }
     }
     for (int k = 0; k < sub_adcs; ++k) {
         if (params.adc_gain[k] <= 0) {

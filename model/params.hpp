@@ -23,6 +23,17 @@ public:
 
 using Thresholds = std::array<double, comparators>;
 
+// Terms of the clocked front end at one peaking code, fitted to the held values of four
+// switching T/Hs: y(n) = T(gain u(n) + slew d(n)|d(n)| + offset + memory3 y(n-3) + memory4 y(n-4))
+struct ClockedTerms {
+    double shift = 0;      // sampling instant in the clocked deck less the one asked for, s
+    double gain = 1;
+    double memory3 = 0;    // charge a reconnecting T/H leaves on the buffer
+    double memory4 = 0;    // the T/H's own sample four UI back
+    double slew = 0;       // full-swing steps, d the step into the symbol over the outer level
+    double offset = 0;     // V
+};
+
 struct Params {
     std::string corner;
     std::string process;
@@ -35,6 +46,7 @@ struct Params {
     double clock_delay = 0;
     std::array<std::vector<double>, peak_codes> pulse;
     std::vector<double> transfer_u, transfer_y;
+    std::array<ClockedTerms, peak_codes> clocked{};
     double noise_front = 0;
     double noise_comparator = 0;
     double jitter = 0;

@@ -58,8 +58,10 @@ foreach k {0 1 2 3} {
     }
     lappend thresholds $values
 }
+set clocked_terms [dict create shift -2e-11 gain 0.98 memory3 0.024 memory4 0.003 slew -0.0024 offset -0.005]
 set data [dict create corner tt process tt vdd 0.7 temp 25 rfac 1.0 cfac 1.0 wire 1 seed alder \
-    levels {-0.4 -0.12 0.12 0.4} pulse_step 2e-12 clock_delay 3.5e-11 \
+    levels {-0.4 -0.12 0.12 0.4} pulse_step 2e-12 clock_delay 1.5e-11 gate_delay 3.5e-11 \
+    clocked [dict create 0 $clocked_terms 1 $clocked_terms 2 [dict replace $clocked_terms memory3 0.031] 3 $clocked_terms] \
     pulses [lrepeat 4 {0.0 0.01 0.02}] transfer {-0.2 -0.18 0.0 0.0 0.2 0.18} noise_front 1.2e-3 \
     gains {0.97 0.97 0.97 0.97} thresholds $thresholds weights $weights]
 set path [file join $scratch params.txt]
@@ -78,7 +80,7 @@ foreach line [lrange $records 1 end] {
         if {[lindex $words 2] eq "element"} {
             set key [join [lrange $words 0 3] " "]
         }
-    } elseif {$key eq "pulse"} {
+    } elseif {$key in {pulse clocked}} {
         set key [join [lrange $words 0 1] " "]
     }
     dict incr counts $key
@@ -88,7 +90,10 @@ set single {corner process vdd temp rfac cfac wire seed ui levels pulse_step pul
 check "every single record once" {[lsort [lmap name $single {dict get $counts $name}]] eq [lrepeat [llength $single] 1]}
 check "four pulse records" {[dict get $counts "pulse 0"] == 1 && [dict get $counts "pulse 3"] == 1}
 check "28 elements for every sub-ADC" {[llength [lsearch -all [dict keys $counts] "adc 2 element *"]] == 28}
-check "no unexpected record" {[dict size $counts] == [llength $single] + 4 + 4 * 30}
+check "four clocked records" {[dict get $counts "clocked 0"] == 1 && [dict get $counts "clocked 3"] == 1}
+check "no unexpected record" {[dict size $counts] == [llength $single] + 8 + 4 * 30}
+check "clocked terms in order" {[lsearch -exact $records "clocked 2 -2.000000e-11 9.800000e-01 3.100000e-02 3.000000e-03 -2.400000e-03 -5.000000e-03"] >= 0}
+check "clock delay is the fitted one" {[lsearch -exact $records "clock_delay 1.500000e-11"] >= 0}
 check "thresholds in volts with six decimals" {[lsearch -exact $records "adc 1 thresholds [join [lmap v [lindex $thresholds 1] {format %.6e $v}]]"] >= 0}
 check "pulse count leads its values" {[lsearch -exact $records "pulse 2 3 0.000000e+00 1.000000e-02 2.000000e-02"] >= 0}
 check "transfer counts pairs" {[lsearch -glob $records "transfer 3 -2.000000e-01 -1.800000e-01 *"] >= 0}
@@ -96,6 +101,9 @@ check "stated figures" {[lsearch -exact $records "noise_comparator 1.000000e-03"
 check "gain record" {[lsearch -exact $records "adc 3 gain 9.700000e-01"] >= 0}
 dict unset data weights
 check "missing figure fails" {[raises {model_runs::write_file $path $data} "*weights*"]}
+dict set data weights $weights
+dict unset data clocked 3
+check "missing clocked code fails" {[raises {model_runs::write_file $path $data} "*3*"]}
 
 file delete -force $scratch
 finish model_runs_test

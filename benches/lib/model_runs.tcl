@@ -597,9 +597,16 @@ proc model_runs::write_file {path data} {
     lappend records "levels [numbers [dict get $data levels]]"
     lappend records "pulse_step [format %.6e [dict get $data pulse_step]]"
     lappend records "pulse_start [format %.6e $pulse::start]"
+    lappend records "# clock_delay from the bench phase to the sample, the gate delay of\
+ [format %.6e [dict get $data gate_delay]] plus the mean shift fitted in the clocked decks"
     lappend records "clock_delay [format %.6e [dict get $data clock_delay]]"
     foreach code {0 1 2 3} record [dict get $data pulses] {
         lappend records "pulse $code [llength $record] [numbers $record]"
+    }
+    lappend records "# clocked code shift gain memory3 memory4 slew offset, fitted to four switching T/Hs"
+    foreach code {0 1 2 3} {
+        set fit [dict get $data clocked $code]
+        lappend records "clocked $code [numbers [lmap name {shift gain memory3 memory4 slew offset} {dict get $fit $name}]]"
     }
     set points [dict get $data transfer]
     lappend records "transfer [expr {[llength $points] / 2}] [numbers $points]"
@@ -638,11 +645,14 @@ proc model_runs::make {settings seed path} {
     set pad_capacitance [corners::pad_capacitance]
     set started [clock milliseconds]
 
-    # pulse responses at the four peaking codes
+    # pulse responses at the four peaking codes, then the clocked terms of each
     puts "model_runs: pulse responses with seed $seed"
     set pulse_result [pulse::run $settings $pad_capacitance $seed]
     set pulses [pulse_records $work]
     set code [dict get $pulse_result code]
+    puts "model_runs: clocked front end with seed $seed"
+    set clocked [pulse::clocked_run $settings $pad_capacitance $seed $pulse_result \
+        [dict get $pulses records] [dict get $pulses step]]
 
     # ladders at nominal trims and with each element switched
     puts "model_runs: ladder taps and trim weights"
@@ -686,11 +696,12 @@ proc model_runs::make {settings seed path} {
         vdd [dict get $settings vdd] temp [corner_value SIGNOFF_TEMP] rfac [corner_value SIGNOFF_RFAC] \
         cfac [corner_value SIGNOFF_CFAC] wire [corner_value SIGNOFF_WIRE] seed $seed \
         levels [stimulus::pam4_levels] pulse_step [dict get $pulses step] \
-        clock_delay [dict get $pulse_result ck_delay] pulses [dict get $pulses records] \
+        clock_delay [dict get $clocked sample_delay] gate_delay [dict get $clocked gate_delay] \
+        clocked [dict get $clocked fits] pulses [dict get $pulses records] \
         transfer [dict get $transfer points] noise_front $noise gains [lrepeat 4 $gain] \
         thresholds $thresholds weights [dict get $ladders weights]]
     write_file $path $data
     puts [format "model_runs: wrote %s in %.0f s" $path [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return [dict create pulse $pulse_result gain $gain noise $noise thresholds $thresholds \
+    return [dict create pulse $pulse_result clocked $clocked gain $gain noise $noise thresholds $thresholds \
         transfer_gain [dict get $transfer gain]]
 }

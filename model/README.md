@@ -42,6 +42,29 @@ Note that the offset a sub-ADC needs is its own offset plus the one injected, so
 
 `--trace` writes one row every 16 words: symbols since reset, state, peaking code, the four offset codes, the four gain codes, and c_pre, c_main, c_post and h.
 
+## Clocked front end
+
+The pulse records come from two T/Hs that track without switching, so each held value also carries what the clocked front end adds.
+The `clocked` record of each peaking code holds those terms, fitted to the held values of four T/Hs switching on their own clock buffers with the die rail and the aggressor, and the held value of symbol n is
+
+y(n) = T(gain u(n) + slew d(n) |d(n)| + offset + memory3 y(n−3) + memory4 y(n−4))
+
+where u(n) is the sum of the pulse records over the symbols sent, T the large-signal transfer, and d(n) the step into symbol n over the outer level.
+
+| term | effect |
+|---|---|
+| `shift` | sampling instant in the clocked deck less the one asked for, taken at the switch's opening (s) |
+| `gain` | tracking with the switching load against the static record |
+| `memory3` | charge that a reconnecting T/H leaves on the buffer, taken by the slice sampling 3 UI later |
+| `memory4` | the T/H's own sample of 4 UI before, from incomplete tracking |
+| `slew` | full-swing steps of either polarity, which a linear pulse does not give (V) |
+| `offset` | the front end's own offset with the seed's mismatch (V) |
+
+The reader refuses a record whose gain is not positive, whose memory terms sum to 0.5 or more in magnitude, or whose shift exceeds a UI.
+Because the memory terms feed back on held values, the model solves them around the PRBS7 period by iteration, and noise and jitter act on u(n) only.
+`clock_delay` is the delay from the bench phase to the sample: the clock buffer's gate delay plus the mean `shift` of the four codes.
+The lane bench subtracts it from the model's sampling time to place its phases, so the lane samples where the model does.
+
 ## Sampling phase
 
 The sampling time is given in seconds since record time 0 of the pulse records, so the lane samples symbol n at its leading edge at the TIA plus `code_phase_ps` minus `pulse_start`.
