@@ -149,7 +149,7 @@ for {set i 0} {$i < 1000} {incr i} {
 }
 set levels [stimulus::pam4_levels]
 set symbols $pulse::clocked_symbols
-proc synthetic_held {record step levels symbols sample shift gain memory3 memory4 slew offset} {
+proc synthetic_held {record step levels symbols sample shift gain memory3 memory4 slew offset {cubic 0.0}} {
     set outer [lindex $levels 3]
     set held {}
     set values {}
@@ -169,6 +169,7 @@ proc synthetic_held {record step levels symbols sample shift gain memory3 memory
         if {$s >= 4} {
             set y [expr {$y + $memory4 * [lindex $values [expr {$s - 4}]]}]
         }
+        set y [expr {$y - $cubic * $y ** 3}]
         lappend values $y
         lappend held [list $s $y]
     }
@@ -187,6 +188,28 @@ foreach {name shift memory3 memory4 slew} {
     check "$name: slew $slew found" {abs([dict get $fit slew] - $slew) < 1e-4}
     check "$name: offset 2 mV found" {abs([dict get $fit offset] - 0.002) < 1e-4}
 }
+
+# the same through a compressing transfer, y = u - 1.5 u^3
+set transfer {}
+for {set i -60} {$i <= 60} {incr i} {
+    set u [expr {$i * 0.005}]
+    lappend transfer $u [expr {$u - 1.5 * $u ** 3}]
+}
+set held [synthetic_held $record $step $levels $symbols 560e-12 6e-12 0.9 0.03 -0.01 -0.004 0.002 1.5]
+set fit [pulse::fit_clocked $record $step $levels $symbols $held 560e-12 $transfer]
+check "through the transfer: gain 0.9 and memory 0.03 found" {abs([dict get $fit gain] - 0.9) < 3e-3
+    && abs([dict get $fit memory3] - 0.03) < 2e-3 && abs([dict get $fit shift] - 6e-12) < 0.5e-12}
+set plain [pulse::fit_clocked $record $step $levels $symbols $held 560e-12]
+check "without the transfer the compression lands in the gain" {[dict get $plain gain] < [dict get $fit gain] - 0.005}
+check "transfer input of 0.1 - 1.5e-3 is 0.1" {abs([pulse::transfer_input $transfer 0.0985] - 0.1) < 1e-4}
+check "transfer input of a negative value" {abs([pulse::transfer_input $transfer -0.0985] + 0.1) < 1e-4}
+check "value beyond the transfer fails" {[raises {pulse::transfer_input $transfer 0.5} "*outside the transfer*"]}
+check "falling transfer fails" {[raises {pulse::transfer_input {0 0 0.1 0.1 0.2 0.05 0.3 0.3} 0.07} "*does not rise*"]}
+check "odd transfer fails" {[raises {pulse::transfer_input {0 0 0.1} 0.05} "*not pairs*"]}
+check "garbled transfer fails" {[raises {pulse::transfer_input {0 0 0.1 0.1x} 0.05} "*holds*"]}
+check "flat end beyond the value is no fault" {abs([pulse::transfer_input {-0.2 -0.1 0.0 0.0 0.2 0.1 0.3 0.1} 0.05] - 0.1) < 1e-9}
+set held [synthetic_held $record $step $levels $symbols 560e-12 6e-12 0.9 0.03 -0.01 -0.004 0.002]
+
 set garbled [lreplace $held 10 10 {10 0.1x}]
 check "garbled held value fails" {[raises {pulse::fit_clocked $record $step $levels $symbols $garbled 560e-12} "*garbled*"]}
 check "too few held values fail" {[raises {pulse::fit_clocked $record $step $levels $symbols [lrange $held 0 10] 560e-12} "*can be fitted*"]}

@@ -537,11 +537,46 @@ proc pulse::record_at {record step time} {
     return [expr {[lindex $record $index] + ([lindex $record [expr {$index + 1}]] - [lindex $record $index]) * $fraction}]
 }
 
+# Transfer input that gives a held value, from the transfer's {u y ...} points, which must
+# rise where they reach the value
+proc pulse::transfer_input {points value} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "pulse: the transfer holds [llength $points] numbers, not pairs"
+    }
+    set previous {}
+    set input {}
+    foreach {u y} $points {
+        if {![string is double -strict $u] || ![string is double -strict $y]} {
+            error "pulse: the transfer holds '$u $y'"
+        }
+        if {$previous ne {}} {
+            lassign $previous u0 y0
+            if {$u <= $u0} {
+                error "pulse: the transfer's u does not rise at $u"
+            }
+            if {$value >= min($y0, $y) && $value <= max($y0, $y)} {
+                if {$y <= $y0} {
+                    error "pulse: the transfer does not rise at u = $u"
+                }
+                if {$input eq {}} {
+                    set input [expr {$u0 + ($u - $u0) * ($value - $y0) / ($y - $y0)}]
+                }
+            }
+        }
+        set previous [list $u $y]
+    }
+    if {$input eq {}} {
+        error "pulse: held value $value lies outside the transfer"
+    }
+    return $input
+}
+
 # Fit the clocked terms to held values: at each sampling shift on a 1 ps grid,
-#   y(n) = gain u(n) + memory3 y(n-3) + memory4 y(n-4) + slew d(n)|d(n)| + offset,
+#   y(n) = T(gain u(n) + memory3 y(n-3) + memory4 y(n-4) + slew d(n)|d(n)| + offset),
 # u(n) the static record summed over the symbols at record time sample + shift, d(n) the
-# step into symbol n over the outer level. The shift with the least residual is kept.
-proc pulse::fit_clocked {record step levels symbols held sample {reach 40e-12}} {
+# step into symbol n over the outer level, T the transfer (none where transfer is empty).
+# The shift with the least residual is kept.
+proc pulse::fit_clocked {record step levels symbols held sample {transfer {}} {reach 40e-12}} {
     variable ui
     set outer [lindex $levels 3]
     if {[llength $record] < 2 || $step <= 0} {
@@ -553,6 +588,7 @@ proc pulse::fit_clocked {record step levels symbols held sample {reach 40e-12}} 
             error "pulse: held value '$pair' is garbled"
         }
         set by_symbol($symbol) $value
+        set target($symbol) [expr {$transfer eq {} ? $value : [transfer_input $transfer $value]}]
     }
 
     # level of a symbol index, zero differential before the stream
@@ -590,7 +626,7 @@ proc pulse::fit_clocked {record step levels symbols held sample {reach 40e-12}} 
             }
             set d [expr {[lindex $level_of $s] - [lindex $level_of [expr {$s - 1}]]}]
             lappend rows [list [list $u $by_symbol([expr {$s - 3}]) $by_symbol([expr {$s - 4}]) \
-                [expr {$d * abs($d)}] 1.0] $by_symbol($s)]
+                [expr {$d * abs($d)}] 1.0] $target($s)]
         }
 
         # normal equations of the five terms
@@ -655,11 +691,8 @@ proc pulse::compare_loads {reference trial} {
 }
 
 # Clocked decks on the stand-ins at every peaking code, side by side, each sampled where the
-# static record of its code has its widest eye; returns each code's fitted terms and the
-# phase-to-sample delay, the gate delay of the static decks plus the mean fitted shift
-proc pulse::clocked_run {settings pad_capacitance seed pulse_result records step} {
-    variable start
-    variable clocked_symbols
+# static record of its code has its widest eye; returns each code's held values
+proc pulse::clocked_run {settings pad_capacitance seed pulse_result} {
     set work [dict get $settings work]
     set vdd [dict get $settings vdd]
     set gate_delay [dict get $pulse_result ck_delay]
@@ -669,20 +702,29 @@ proc pulse::clocked_run {settings pad_capacitance seed pulse_result records step
         lappend decks clocked$code [clocked_deck $settings $pad_capacitance $seed $code $cursor($code) standin]
     }
     set results [bench::try_ngspice_batch $decks]
+    set held [dict create]
     foreach code {0 1 2 3} {
         lassign [dict get $results clocked$code] ok log
         if {!$ok} {
             error "pulse: $log"
         }
+        dict set held $code [clocked_held [file join $work clocked_standin$code.txt] standin $cursor($code) $vdd]
     }
+    return $held
+}
 
-    # fit each code against its own static record
+# Clocked terms of every code, each against its own static record and through the transfer;
+# returns the fits and the phase-to-sample delay, the gate delay of the static decks plus
+# the mean fitted shift
+proc pulse::clocked_fits {pulse_result held records step transfer} {
+    variable start
+    variable clocked_symbols
+    set gate_delay [dict get $pulse_result ck_delay]
     set fits [dict create]
     set shifts 0.0
     foreach code {0 1 2 3} {
-        set held [clocked_held [file join $work clocked_standin$code.txt] standin $cursor($code) $vdd]
-        set fit [fit_clocked [lindex $records $code] $step [stimulus::pam4_levels] $clocked_symbols $held \
-            [expr {$start + [dict get $pulse_result code$code time]}]]
+        set fit [fit_clocked [lindex $records $code] $step [stimulus::pam4_levels] $clocked_symbols \
+            [dict get $held $code] [expr {$start + [dict get $pulse_result code$code time]}] $transfer]
         dict set fits $code $fit
         set shifts [expr {$shifts + [dict get $fit shift]}]
         puts [format "pulse: clocked code %d, shift %.1f ps, gain %.4f, memory %.4f at 3 UI and %.4f at 4 UI, slew %.2f mV, offset %.2f mV, residual %.2f mV rms" \

@@ -651,8 +651,7 @@ proc model_runs::make {settings seed path} {
     set pulses [pulse_records $work]
     set code [dict get $pulse_result code]
     puts "model_runs: clocked front end with seed $seed"
-    set clocked [pulse::clocked_run $settings $pad_capacitance $seed $pulse_result \
-        [dict get $pulses records] [dict get $pulses step]]
+    set clocked_held [pulse::clocked_run $settings $pad_capacitance $seed $pulse_result]
 
     # ladders at nominal trims and with each element switched
     puts "model_runs: ladder taps and trim weights"
@@ -690,6 +689,10 @@ proc model_runs::make {settings seed path} {
     }
     set noise [lane::logged_value $log(noise) onoise_total]
     set transfer [front_transfer_points $log(transfer)]
+
+    # clocked terms through the transfer
+    set clocked [pulse::clocked_fits $pulse_result $clocked_held [dict get $pulses records] \
+        [dict get $pulses step] [dict get $transfer points]]
 
     # write the records
     set data [dict create corner [dict get $settings corner] process [corner_value SIGNOFF_PROCESS] \
