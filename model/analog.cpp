@@ -181,7 +181,7 @@ double Receiver::sampling_time() const {
 }
 
 void Receiver::update_cursors() {
-    cursors_ = cursors_at(params_, peak_, sampling_time());
+    cursors_ = cursors_at(params_, peak_, sampling_time() + params_.clocked[peak_].shift);
     period_held_ = clocked_held(params_, symbols_, peak_, cursors_);
 }
 
@@ -197,7 +197,7 @@ double Receiver::held(long n) const {
 }
 
 double Receiver::held_at(long n, double time) const {
-    auto held = clocked_held(params_, symbols_, peak_, cursors_at(params_, peak_, time));
+    auto held = clocked_held(params_, symbols_, peak_, cursors_at(params_, peak_, time + params_.clocked[peak_].shift));
     long index = n % prbs7_period;
     return held[index < 0 ? index + prbs7_period : index];
 }
@@ -262,7 +262,7 @@ void Receiver::next_word_x(int x[16]) {
 }
 
 double raw_eye(const Params& params, const std::vector<int>& symbols, int code, double time) {
-    auto held = clocked_held(params, symbols, code, cursors_at(params, code, time));
+    auto held = clocked_held(params, symbols, code, cursors_at(params, code, time + params.clocked[code].shift));
     std::vector<std::pair<int, double>> samples;
     for (size_t n = 0; n < symbols.size(); ++n) {
         samples.emplace_back(symbols[n], held[n]);

@@ -26,7 +26,7 @@ using Thresholds = std::array<double, comparators>;
 // Terms of the clocked front end at one peaking code, fitted to the held values of four
 // switching T/Hs: y(n) = T(gain u(n) + slew d(n)|d(n)| + offset + memory3 y(n-3) + memory4 y(n-4))
 struct ClockedTerms {
-    double shift = 0;      // sampling instant in the clocked deck less the one asked for, s
+    double shift = 0;      // where the lane samples, placed by clock_delay, less the model's time, s
     double gain = 1;
     double memory3 = 0;    // charge a reconnecting T/H leaves on the buffer
     double memory4 = 0;    // the T/H's own sample four UI back

@@ -137,6 +137,11 @@ check "offset leaves the eye" {abs($eyes(offset) - 80.0) < 0.011}
 lassign [model_run phase [with_clocked overshoot "0 1 0 0 0.01 0"]] code output
 check "overshooting steps close the eye less than slow ones" {$code == 0 && $eyes(slew) < 36.3
     && [figure $output eye_raw_mv_1] > 60.82}
+foreach {name shift phase} {later 2e-11 160.0 earlier -2e-11 200.0} {
+    lassign [model_run phase [with_clocked $name "$shift 1 0 0 0 0"]] code output
+    check "lane sampling 20 ps $name moves the model's phase to $phase ps" {$code == 0
+        && [figure $output phase_ps_1] == $phase && abs([figure $output eye_raw_mv_1] - 80.0) < 0.011}
+}
 check "memory at 3 and 4 UI differ" {abs($eyes(memory3) - $eyes(memory4)) > 0.1 || abs($eyes(memory3) - $eyes(memory3_negative)) > 0.1}
 
 # fit: held values made from a known record and known terms come back

@@ -714,8 +714,8 @@ proc pulse::clocked_run {settings pad_capacitance seed pulse_result} {
 }
 
 # Clocked terms of every code, each against its own static record and through the transfer;
-# returns the fits and the phase-to-sample delay, the gate delay of the static decks plus
-# the mean fitted shift
+# returns the fits, each shift less the mean of the four, and the phase-to-sample delay,
+# the gate delay of the static decks plus that mean
 proc pulse::clocked_fits {pulse_result held records step transfer} {
     variable start
     variable clocked_symbols
@@ -732,5 +732,11 @@ proc pulse::clocked_fits {pulse_result held records step transfer} {
             [dict get $fit memory4] [expr {[dict get $fit slew] * 1e3}] [expr {[dict get $fit offset] * 1e3}] \
             [expr {[dict get $fit rms] * 1e3}]]
     }
-    return [dict create fits $fits gate_delay $gate_delay sample_delay [expr {$gate_delay + $shifts / 4.0}]]
+
+    # The lane's phases are placed with the mean shift, so each record keeps what is left of its own.
+    set mean [expr {$shifts / 4.0}]
+    foreach code {0 1 2 3} {
+        dict set fits $code shift [expr {[dict get $fits $code shift] - $mean}]
+    }
+    return [dict create fits $fits gate_delay $gate_delay sample_delay [expr {$gate_delay + $mean}]]
 }

@@ -53,7 +53,7 @@ where u(n) is the sum of the pulse records over the symbols sent, T the large-si
 
 | term | effect |
 |---|---|
-| `shift` | sampling instant in the clocked deck less the one asked for, taken at the switch's opening (s) |
+| `shift` | where the lane samples, with its phases placed by `clock_delay`, less the model's sampling time (s); the model reads its pulse records that much later |
 | `gain` | tracking with the switching load against the static record |
 | `memory3` | charge that a reconnecting T/H leaves on the buffer, taken by the slice sampling 3 UI later |
 | `memory4` | the T/H's own sample of 4 UI before, from incomplete tracking |
@@ -62,8 +62,9 @@ where u(n) is the sum of the pulse records over the symbols sent, T the large-si
 
 The reader refuses a record whose gain is not positive, whose memory terms sum to 0.5 or more in magnitude, or whose shift exceeds a UI.
 Because the memory terms feed back on held values, the model solves them around the PRBS7 period by iteration, and noise and jitter act on u(n) only.
-`clock_delay` is the delay from the bench phase to the sample: the clock buffer's gate delay plus the mean `shift` of the four codes.
-The lane bench subtracts it from the model's sampling time to place its phases, so the lane samples where the model does.
+Each clocked deck finds its own sampling instant at the switch's opening, as a shift against the static record, and these shifts differ from code to code because the fit trades them against the pulse's shape.
+`clock_delay` is the delay from the bench phase to the sample: the clock buffer's gate delay plus the mean of the four codes' shifts.
+The lane bench subtracts it from the model's sampling time to place its phases, and each code's `shift` is its own shift less that mean, so the model reads its records where the lane samples.
 
 ## Sampling phase
 
