@@ -215,6 +215,19 @@ check "garbled transfer fails" {[raises {pulse::transfer_input {0 0 0.1 0.1x} 0.
 check "flat end beyond the value is no fault" {abs([pulse::transfer_input {-0.2 -0.1 0.0 0.0 0.2 0.1 0.3 0.1} 0.05] - 0.1) < 1e-9}
 set held [synthetic_held $record $step $levels $symbols 560e-12 6e-12 0.9 0.03 -0.01 -0.004 0.002]
 
+# four codes: the lane's delay takes the mean shift and each record keeps the rest
+set held_by_code [dict create]
+set result [dict create ck_delay 30e-12]
+foreach code {0 1 2 3} shift {2e-12 4e-12 6e-12 12e-12} {
+    dict set result code$code time 160e-12
+    dict set held_by_code $code [synthetic_held $record $step $levels $symbols 560e-12 $shift 0.9 0.02 0 0 0]
+}
+set fits [pulse::clocked_fits $result $held_by_code [lrepeat 4 $record] $step {}]
+check "phase-to-sample delay is the gate delay plus the mean shift of 6 ps" {abs([dict get $fits sample_delay] - 36e-12) < 0.3e-12}
+check "each code keeps its shift less the mean" {abs([dict get $fits fits 0 shift] + 4e-12) < 0.3e-12
+    && abs([dict get $fits fits 3 shift] - 6e-12) < 0.3e-12}
+check "gate delay passed on" {[dict get $fits gate_delay] == 30e-12}
+
 set garbled [lreplace $held 10 10 {10 0.1x}]
 check "garbled held value fails" {[raises {pulse::fit_clocked $record $step $levels $symbols $garbled 560e-12} "*garbled*"]}
 check "too few held values fail" {[raises {pulse::fit_clocked $record $step $levels $symbols [lrange $held 0 10] 560e-12} "*can be fitted*"]}
