@@ -27,6 +27,19 @@ The static pulse deck on the stand-ins gives a cursor of 111.5 mV and a summed I
 
 ## Records
 
-The block runs now make the static pulse records at the four codes on the stand-ins and one clocked deck on the stand-ins at each code, sampled where the static record of that code has its widest eye, about 2.3 CPU minutes at tt. At each code the held values are fitted by least squares to the static record's sum at a sampling shift searched on a 1 ps grid, with a gain, the held values 3 and 4 UI back, a term in the step into the symbol (d |d|) and an offset. The clock delay that the lane uses to place its phases is the gate delay of the static deck plus the mean fitted shift.
+The block runs now make the static pulse records at the four codes on the stand-ins and one clocked deck on the stand-ins at each code, sampled where the static record of that code has its widest eye. Rerun one at a time from the lane bench's run folder at tt, the eight decks took 141.3 CPU seconds (`/usr/bin/time`): 27.2 for the static decks and 114.2 for the clocked ones, against about 5.3 CPU minutes for the four static decks on the real sub-ADCs before. At each code the held values, taken back through the front end's transfer, are fitted by least squares to the static record's sum at a sampling shift searched on a 1 ps grid, with a gain, the held values 3 and 4 UI back, a term in the step into the symbol (d |d|) and an offset. The clock delay that the lane uses to place its phases is the gate delay of the static deck plus the mean fitted shift.
+
+The shift that each code's fit finds differs from code to code, because the fit trades it against the pulse's shape. The lane's phases are therefore placed with the mean shift, and each code's record keeps the rest, which the model adds to its own sampling time.
 
 At tt and code 2 the fit on the stand-in deck gave a shift of −23 ps, a gain of 0.984, 0.0240 of the held value 3 UI back and 0.0031 of the one 4 UI back, a slew term of −2.46 mV and an offset of −5.03 mV, with 2.06 mV rms left over 31 samples. The same fit on the real load gave −23 ps, 0.974, 0.0231, 0.0020, −1.69 mV and −4.91 mV. The residual minimum over the shift is shallow (2.06 mV at −25 ps, 2.58 mV at 0), and the residuals follow the symbols two and three back after full-swing steps, which one step term cannot take.
+
+Against the held values of the deck with the real load on the same 36 symbols (tt, code 2), the static record alone at the model's sampling time gives 7.68 mV rms and a smallest eye of 56.56 mV against 48.94 mV (15.6 % wide). With the terms fitted on the stand-in deck it gives 2.43 mV rms and 54.68 mV (11.7 % wide). The die rail at the sampling instants spans 26.3 mV, and the fit's residuals do not follow it (correlation −0.105 over 31 samples), so the rail takes no term of its own. The effect that still differs is the history after full-swing steps.
+
+The block runs of the lane bench at tt (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, with the terms fitted without the transfer) gave these terms.
+
+| code | shift | gain | memory3 | memory4 | slew | offset | residual rms |
+|---|---|---|---|---|---|---|---|
+| 0 | −8 ps | 0.9711 | 0.0222 | 0.0009 | −0.15 mV | −4.92 mV | 1.21 mV |
+| 1 | −13 ps | 0.9778 | 0.0227 | 0.0017 | −1.05 mV | −5.01 mV | 1.73 mV |
+| 2 | −25 ps | 0.9843 | 0.0239 | 0.0034 | −2.41 mV | −5.02 mV | 1.96 mV |
+| 3 | −24 ps | 0.9843 | 0.0278 | 0.0051 | −4.65 mV | −5.11 mV | 2.70 mV |
