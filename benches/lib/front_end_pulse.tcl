@@ -286,7 +286,7 @@ proc pulse::standin_text {} {
     append text "NM24 reset reset vdd vdd pmos_lvt l=20n nfin=2 nf=1 m=1\n"
     append text "NM25 reset reset vss vss nmos_lvt l=20n nfin=2 nf=1 m=1\n"
     append text "C6 inp vss {0.15f*cfac*wire}\nC7 inn vss {0.15f*cfac*wire}\n"
-    append text "C14 reset vss {0.6f*cfac}\n.ends\n\n"
+    append text "* wiring of the four nodes that reset joins\nC14 reset vss {0.6f*cfac}\n.ends\n\n"
 
     # one slice: T/H, hold wiring and fifteen stand-ins
     append text "* T/H with fifteen comparator stand-ins\n"
