@@ -43,3 +43,11 @@ The block runs of the lane bench at tt (`signoff sim signoff/seaglass_rx.toml la
 | 1 | −13 ps | 0.9778 | 0.0227 | 0.0017 | −1.05 mV | −5.01 mV | 1.73 mV |
 | 2 | −25 ps | 0.9843 | 0.0239 | 0.0034 | −2.41 mV | −5.02 mV | 1.96 mV |
 | 3 | −24 ps | 0.9843 | 0.0278 | 0.0051 | −4.65 mV | −5.11 mV | 2.70 mV |
+
+## Lane at tt
+
+With those records (terms fitted without the transfer, one clock delay of 12.15 ps for every code) the lane bench at tt gave 0 errors in 320 bits, an eye of 42.51 mV and a ripple of 29.68 mVpp, with eye_error_pct = 19.91 and margin_error_pct = 15.76, against 29.43 and 35.12 in the last CI run. The model's eye was 50.97 mV and its margin 51.80 mV, against 42.51 and 44.75 mV in the lane. The whole bench took 2,554.5 CPU seconds (`/usr/bin/time`, block runs, training and the lane deck).
+
+The same lane's held values compared with other parameter files (`rx_model compare` with the lane's codes) show what each part does. Without the clocked terms the model gives an eye of 51.74 mV and a margin of 65.56 mV (21.7 % and 46.5 % wide), so the terms chiefly correct the margin, through the tap at 3 UI that no equaliser tap reaches. With each code's shift less the mean, as the records now hold it, the model gives 50.49 and 51.13 mV (18.8 % and 14.3 % wide).
+
+The lane's smallest eye is the top one. Its lowest symbol 3 follows a full-swing step from 0 after two more 0s, and its highest symbol 2 has a 3 three symbols back, both near the rail's dip after an aggressor edge. The single step term and the 36-symbol deck do not take the history after full-swing steps or the rail's dip at the sampling instant, which is what still differs.
