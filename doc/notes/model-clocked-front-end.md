@@ -50,4 +50,4 @@ With those records (terms fitted without the transfer, one clock delay of 12.15 
 
 The same lane's held values compared with other parameter files (`rx_model compare` with the lane's codes) show what each part does. Without the clocked terms the model gives an eye of 51.74 mV and a margin of 65.56 mV (21.7 % and 46.5 % wide), so the terms chiefly correct the margin, through the tap at 3 UI that no equaliser tap reaches. With each code's shift less the mean, as the records now hold it, the model gives 50.49 and 51.13 mV (18.8 % and 14.3 % wide).
 
-The lane's smallest eye is the top one. Its lowest symbol 3 follows a full-swing step from 0 after two more 0s, and its highest symbol 2 has a 3 three symbols back, both near the rail's dip after an aggressor edge. The single step term and the 36-symbol deck do not take the history after full-swing steps or the rail's dip at the sampling instant, which is what still differs.
+The lane's smallest eye is the top one. Its lowest symbol 3 (94.1 mV) follows a full-swing step from 0 after two more 0s and is sampled 136 ps after an aggressor edge, where the rail dips, and its highest symbol 2 (51.6 mV) has a 3 three symbols back. The single step term and the 36-symbol deck do not take the history after full-swing steps or the rail's dip at the sampling instant, which is what still differs.
