@@ -31,9 +31,9 @@ The block runs now make the static pulse records at the four codes on the stand-
 
 The shift that each code's fit finds differs from code to code, because the fit trades it against the pulse's shape. The lane's phases are therefore placed with the mean shift, and each code's record keeps the rest, which the model adds to its own sampling time.
 
-At tt and code 2 the fit on the stand-in deck gave a shift of −23 ps, a gain of 0.984, 0.0240 of the held value 3 UI back and 0.0031 of the one 4 UI back, a slew term of −2.46 mV and an offset of −5.03 mV, with 2.06 mV rms left over 31 samples. The same fit on the real load gave −23 ps, 0.974, 0.0231, 0.0020, −1.69 mV and −4.91 mV. The residual minimum over the shift is shallow (2.06 mV at −25 ps, 2.58 mV at 0), and the residuals follow the symbols two and three back after full-swing steps, which one step term cannot take.
+At tt and code 2, against the static record on the real sub-ADCs, the fit on the stand-in deck gave a shift of −23 ps, a gain of 0.984, 0.0240 of the held value 3 UI back and 0.0031 of the one 4 UI back, a slew term of −2.46 mV and an offset of −5.03 mV, with 2.06 mV rms left over 31 samples. The same fit on the real load gave −23 ps, 0.974, 0.0231, 0.0020, −1.69 mV and −4.91 mV. Against the stand-ins' static record the residual minimum over the shift is shallow (2.06 mV at −25 ps, 2.58 mV at 0), and the residuals follow the symbols two and three back after full-swing steps, which one step term cannot take.
 
-Against the held values of the deck with the real load on the same 36 symbols (tt, code 2), the static record alone at the model's sampling time gives 7.68 mV rms and a smallest eye of 56.56 mV against 48.94 mV (15.6 % wide). With the terms fitted on the stand-in deck it gives 2.43 mV rms and 54.68 mV (11.7 % wide). The die rail at the sampling instants spans 26.3 mV, and the fit's residuals do not follow it (correlation −0.105 over 31 samples), so the rail takes no term of its own. The effect that still differs is the history after full-swing steps.
+Against the held values of the deck with the real load on the same 36 symbols (tt, code 2), the static record alone at the model's sampling time gives 7.68 mV rms and a smallest eye of 56.56 mV against 48.94 mV (15.6 % wide). With the terms fitted on the stand-in deck it gives 2.43 mV rms and 54.68 mV (11.7 % wide). The die rail at the sampling instants spans 26.3 mV, and the fit's residuals do not follow it (correlation −0.105 over 31 samples), so the rail's effect enters the records only through the fitted gain and offset, and a term of its own could not be fitted from 36 symbols.
 
 The block runs of the lane bench at tt (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, with the terms fitted without the transfer) gave these terms.
 
