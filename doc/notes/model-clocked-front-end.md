@@ -50,4 +50,6 @@ With those records (terms fitted without the transfer, one clock delay of 12.15 
 
 The same lane's held values compared with other parameter files (`rx_model compare` with the lane's codes) show what each part does. Without the clocked terms the model gives an eye of 51.74 mV and a margin of 65.56 mV (21.7 % and 46.5 % wide), so the terms chiefly correct the margin, through the tap at 3 UI that no equaliser tap reaches. With each code's shift less the mean, as the records now hold it, the model gives 50.49 and 51.13 mV (18.8 % and 14.3 % wide).
 
-The lane's smallest eye is the top one. Its lowest symbol 3 (94.1 mV) follows a full-swing step from 0 after two more 0s and is sampled 136 ps after an aggressor edge, where the rail dips, and its highest symbol 2 (51.6 mV) has a 3 three symbols back. The single step term and the 36-symbol deck do not take the history after full-swing steps or the rail's dip at the sampling instant, which is what still differs.
+With the records as they now stand (terms fitted through the transfer, each code's shift less the mean, clock delay 10.90 ps) the lane bench at tt trained a sampling phase of 309.1 ps after the symbol's start instead of 285.9, and gave 0 errors in 320 bits, eyes of 50.9, 62.2 and 45.7 mV (eye_min_mv = 45.67) and a ripple of 29.72 mVpp, with eye_error_pct = 19.24 and margin_error_pct = 17.8. The model's eye was 54.46 mV and its margin 51.54 mV, against 45.67 and 43.75 mV in the lane. The whole bench took 2,630.3 CPU seconds.
+
+In both runs the lane's smallest eye is the top one. In the second run its lowest symbol 3 (89.9 mV) is the second 3 after a full-swing step from two 0s, so the follower's slew reaches one UI past the step, and its highest symbol 2 (44.2 mV) follows a full-swing step from 3 to 0. In the first run the lowest symbol 3 (94.1 mV) had the same history and was sampled 136 ps after an aggressor edge, where the rail dips. The single step term takes only the step into the sampled symbol, so the slew that runs on into the next UI, and the rail's dip at the sampling instant, are what still differ. A second step term, on the step into the symbol before, is the next term to fit.
