@@ -52,4 +52,4 @@ The same lane's held values compared with other parameter files (`rx_model compa
 
 With the records as they now stand (terms fitted through the transfer, each code's shift less the mean, clock delay 10.90 ps) the lane bench at tt trained a sampling phase of 309.1 ps after the symbol's start instead of 285.9, and gave 0 errors in 320 bits, eyes of 50.9, 62.2 and 45.7 mV (eye_min_mv = 45.67) and a ripple of 29.72 mVpp, with eye_error_pct = 19.24 and margin_error_pct = 17.8. The model's eye was 54.46 mV and its margin 51.54 mV, against 45.67 and 43.75 mV in the lane. The whole bench took 2,630.3 CPU seconds.
 
-In both runs the lane's smallest eye is the top one. In the second run its lowest symbol 3 (89.9 mV) is the second 3 after a full-swing step from two 0s, so the follower's slew reaches one UI past the step, and its highest symbol 2 (44.2 mV) follows a full-swing step from 3 to 0. In the first run the lowest symbol 3 (94.1 mV) had the same history and was sampled 136 ps after an aggressor edge, where the rail dips. The single step term takes only the step into the sampled symbol, so the slew that runs on into the next UI, and the rail's dip at the sampling instant, are what still differ. A second step term, on the step into the symbol before, is the next term to fit.
+In both runs the lane's smallest eye is the top one. In the second run its lowest symbol 3 (89.9 mV) is the second 3 after a full-swing step from two 0s, so the follower's slew reaches one UI past the step, and its highest symbol 2 (44.2 mV) has a 3 three symbols back, which the memory term at 3 UI takes. In the first run the lowest symbol 3 (94.1 mV) had the same history and was sampled 136 ps after an aggressor edge, where the rail dips. The single step term takes only the step into the sampled symbol, so the slew that runs on into the next UI, and the rail's dip at the sampling instant, are what still differ. A second step term, on the step into the symbol before, is the next term to fit.
