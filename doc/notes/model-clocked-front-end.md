@@ -1,0 +1,55 @@
+# Model: blind to the clocked front end
+
+The model's pulse records came from a deck in which two T/Hs track without switching, on an ideal supply, with one pulse half the largest step. Its eye was 21 to 84 % wider than the lane's, because the held values of the lane also carry the charge that a reconnecting T/H leaves on the buffer, the slew of full-swing steps, the rail's ripple under the aggressor and a sampling instant set by the switch's opening rather than by ck at mid-supply.
+
+## Cost of a clocked deck
+
+A clocked deck was built from the lane's own netlist without its logic: the TIA source, the channel and pads, the die rail behind the package with the aggressor, and the four slices on their own clock buffers and phases, driven by 36 symbols (4.7 ns) that hold full-swing steps of both polarities, isolated outer and inner pulses and settled runs. Each was run alone at tt with seed alder at peaking code 2, timed with `/usr/bin/time`.
+
+| load | devices | CPU time |
+|---|---|---|
+| the lane's sub-ADCs (T/H, ladder, 15 rx_comparator) | 3,569 | 251 s |
+| comparator stand-ins | 541 | 27.3 s |
+
+With the real load a deck costs about 4.2 CPU minutes at one peaking code, so four codes would take 17 minutes against the 3 minutes that all the records of a corner may take.
+
+## Comparator stand-in
+
+The stand-in keeps each comparator's input devices (both input pairs' devices on inp and inn, 32 fins by 8 and 12 fingers) with their channels joined on the reset node, the neutralising 8 fF capacitors, the input wiring and the reset node's diode pair, which is the comparator as the buffer sees it while its T/H tracks. The two clocked decks were compared on the held values that each slice has 2 ps ahead of its own strobe, after the first four samples (`doc/studies/comparator_standin.tcl`).
+
+| corner, code | worst held-value difference | eyes, real load (mV) | eyes, stand-in (mV) |
+|---|---|---|---|
+| tt, 2 | 2.96 mV, 3.0 % | 51.19, 74.15, 48.94 | 52.11, 74.39, 50.11 |
+| ss_cold, 1 | 3.56 mV, 3.8 % | 46.19, 70.02, 47.06 | 43.24, 69.85, 44.48 |
+
+Every held value is within 5 % of the real load's at both corners. The eyes at ss_cold are not, since the stand-in closes the top eye by 6.4 % and the bottom eye by 5.5 %. The stand-in does not take the comparators' evaluation, which lasts about 30 ps into the next tracking phase, or their kick, so a stand-in that holds the eyes within 5 % at the slow corners still has to be found.
+The static pulse deck on the stand-ins gives a cursor of 111.5 mV and a summed ISI of 7.59 mV at tt and code 2 in 7.5 CPU seconds, against 112.0 and 7.88 mV in 56 seconds on the two real sub-ADCs.
+
+## Records
+
+The block runs now make the static pulse records at the four codes on the stand-ins and one clocked deck on the stand-ins at each code, sampled where the static record of that code has its widest eye. Rerun one at a time from the lane bench's run folder at tt, the eight decks took 141.3 CPU seconds (`/usr/bin/time`): 27.2 for the static decks and 114.2 for the clocked ones, against about 5.3 CPU minutes for the four static decks on the real sub-ADCs before. At each code the held values, taken back through the front end's transfer, are fitted by least squares to the static record's sum at a sampling shift searched on a 1 ps grid, with a gain, the held values 3 and 4 UI back, a term in the step into the symbol (d |d|) and an offset. The clock delay that the lane uses to place its phases is the gate delay of the static deck plus the mean fitted shift.
+
+The shift that each code's fit finds differs from code to code, because the fit trades it against the pulse's shape. The lane's phases are therefore placed with the mean shift, and each code's record keeps the rest, which the model adds to its own sampling time.
+
+At tt and code 2, against the static record on the real sub-ADCs, the fit on the stand-in deck gave a shift of −23 ps, a gain of 0.984, 0.0240 of the held value 3 UI back and 0.0031 of the one 4 UI back, a slew term of −2.46 mV and an offset of −5.03 mV, with 2.06 mV rms left over 31 samples. The same fit on the real load gave −23 ps, 0.974, 0.0231, 0.0020, −1.69 mV and −4.91 mV. Against the stand-ins' static record the residual minimum over the shift is shallow (2.06 mV at −25 ps, 2.58 mV at 0), and the residuals follow the symbols two and three back after full-swing steps, which one step term cannot take.
+
+Against the held values of the deck with the real load on the same 36 symbols (tt, code 2), the static record alone at the model's sampling time gives 7.68 mV rms and a smallest eye of 56.56 mV against 48.94 mV (15.6 % wide). With the terms fitted on the stand-in deck it gives 2.43 mV rms and 54.68 mV (11.7 % wide). The die rail at the sampling instants spans 26.3 mV, and the fit's residuals do not follow it (correlation −0.105 over 31 samples), so the rail's effect enters the records only through the fitted gain and offset, and a term of its own could not be fitted from 36 symbols.
+
+The block runs of the lane bench at tt (`signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1`, with the terms fitted without the transfer) gave these terms.
+
+| code | shift | gain | memory3 | memory4 | slew | offset | residual rms |
+|---|---|---|---|---|---|---|---|
+| 0 | −8 ps | 0.9711 | 0.0222 | 0.0009 | −0.15 mV | −4.92 mV | 1.21 mV |
+| 1 | −13 ps | 0.9778 | 0.0227 | 0.0017 | −1.05 mV | −5.01 mV | 1.73 mV |
+| 2 | −25 ps | 0.9843 | 0.0239 | 0.0034 | −2.41 mV | −5.02 mV | 1.96 mV |
+| 3 | −24 ps | 0.9843 | 0.0278 | 0.0051 | −4.65 mV | −5.11 mV | 2.70 mV |
+
+## Lane at tt
+
+With those records (terms fitted without the transfer, one clock delay of 12.15 ps for every code) the lane bench at tt gave 0 errors in 320 bits, an eye of 42.51 mV and a ripple of 29.68 mVpp, with eye_error_pct = 19.91 and margin_error_pct = 15.76, against 29.43 and 35.12 in the last CI run. The model's eye was 50.97 mV and its margin 51.80 mV, against 42.51 and 44.75 mV in the lane. The whole bench took 2,554.5 CPU seconds (`/usr/bin/time`, block runs, training and the lane deck).
+
+The same lane's held values compared with other parameter files (`rx_model compare` with the lane's codes) show what each part does. Without the clocked terms the model gives an eye of 51.74 mV and a margin of 65.56 mV (21.7 % and 46.5 % wide), so the terms chiefly correct the margin, through the tap at 3 UI that no equaliser tap reaches. With each code's shift less the mean, as the records now hold it, the model gives 50.49 and 51.13 mV (18.8 % and 14.3 % wide).
+
+With the records as they now stand (terms fitted through the transfer, each code's shift less the mean, clock delay 10.90 ps) the lane bench at tt trained a sampling phase of 309.1 ps after the symbol's start instead of 285.9, and gave 0 errors in 320 bits, eyes of 50.9, 62.2 and 45.7 mV (eye_min_mv = 45.67) and a ripple of 29.72 mVpp, with eye_error_pct = 19.24 and margin_error_pct = 17.8. The model's eye was 54.46 mV and its margin 51.54 mV, against 45.67 and 43.75 mV in the lane. The whole bench took 2,630.3 CPU seconds.
+
+In both runs the lane's smallest eye is the top one. In the second run its lowest symbol 3 (89.9 mV) is the second 3 after a full-swing step from two 0s, so the follower's slew reaches one UI past the step, and its highest symbol 2 (44.2 mV) has a 3 three symbols back, which the memory term at 3 UI takes. In the first run the lowest symbol 3 (94.1 mV) had the same history and was sampled 136 ps after an aggressor edge, where the rail dips. The single step term takes only the step into the sampled symbol, so the slew that runs on into the next UI, and the rail's dip at the sampling instant, are what still differ. A second step term, on the step into the symbol before, is the next term to fit.
