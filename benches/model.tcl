@@ -13,12 +13,55 @@ set work [dict get $settings work]
 set params [file join $work model_parameters.txt]
 model_runs::write $settings $receiver_model::seed $params
 
-# train the logic's bit-true copy from the untrimmed state
-set trained [receiver_model::train $params [file join $work training.txt]]
-foreach name {converge_symbols offset_residual_mv gain_mismatch_pct} {
-    puts "$name = [dict get $trained $name]"
+# train the logic's bit-true copy over the noise seeds, two at a time
+set seeds $receiver_model::noise_seeds
+set hold $receiver_model::hold_symbols
+puts "model: training the logic's copy with noise seeds [join $seeds {, }]"
+if {[catch {receiver_model::train_copies $params $seeds $hold 2} results]} {
+    bench::fail $results
+}
+foreach result $results {
+    puts [format "model: seed %s: converge_symbols %s, offset_residual_mv %s, gain_mismatch_pct %s, peaking code %s" \
+        [dict get $result seed] [dict get $result converge_symbols] [dict get $result offset_residual_mv] \
+        [dict get $result gain_mismatch_pct] [dict get $result codes peak]]
 }
 
-# peak-distortion budget at the codes found
-set budget [receiver_model::budget $params [dict get $trained codes_path]]
+# worst of each training figure over the seeds
+foreach name $receiver_model::training_figures {
+    lassign [receiver_model::worst_of $results $name] value seed
+    puts "model: worst $name from seed $seed"
+    puts "$name = $value"
+}
+
+# trims run on after the first seed's training
+set first [lindex $results 0]
+if {![dict exists $first trim_wander_codes]} {
+    bench::fail "the training with noise seed [dict get $first seed] printed no trim_wander_codes"
+}
+puts "model: trims watched for $hold symbols after the training with noise seed [dict get $first seed]"
+puts "trim_wander_codes = [dict get $first trim_wander_codes]"
+
+# budget over every seed's codes, with the noise factor that closes the worst eye
+set codes_paths [lmap result $results {dict get $result codes_path}]
+if {[catch {receiver_model::budget $params $codes_paths} budget]} {
+    bench::fail $budget
+}
 puts "pd_margin_mv = [dict get $budget pd_margin_mv]"
+puts "pd_margin_close_q = [dict get $budget pd_margin_close_q]"
+
+# pulse figures at each seed's trained peaking code and sampling time
+set pulses {}
+foreach result $results {
+    if {[catch {receiver_model::pulse $params [dict get $result codes_path]} figures]} {
+        bench::fail $figures
+    }
+    dict set figures seed [dict get $result seed]
+    lappend pulses $figures
+    puts [format "model: seed %s: peaking code %s at %s ps, cursor %s mV, isi_sum %s, peak %s mV" \
+        [dict get $result seed] [dict get $result codes peak] [dict get $result codes phase_ps] \
+        [dict get $figures cursor_mv] [dict get $figures isi_sum] [dict get $figures peak_mv]]
+}
+foreach name {isi_sum peak_mv} {
+    lassign [receiver_model::worst_of $pulses $name] value seed
+    puts "$name = $value"
+}

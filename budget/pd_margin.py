@@ -57,7 +57,7 @@ def required(figures, name, command):
 
 
 def worst(results):
-    """Smallest margin of (margin, label) pairs; the first one wins a tie."""
+    """Smallest margin of tuples that begin with the margin; the first one wins a tie."""
     if not results:
         raise BudgetError("no margin to take the worst of")
     best = results[0]
@@ -65,6 +65,43 @@ def worst(results):
         if entry[0] < best[0]:
             best = entry
     return best
+
+
+def first_closed(margin_at, low, high, step):
+    """Smallest Q within step at which margin_at(Q) is zero or less, given that it is closed at high
+    and open at low (low = 0 is checked, since an eye can be shut with no noise at all)."""
+    if low == 0.0 and margin_at(0.0) <= 0:
+        return 0.0
+    while high - low > step:
+        middle = 0.5 * (low + high)
+        if margin_at(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def close_q(margin_at, cases, start, step=0.01, cap=64.0):
+    """Noise factor at which the worst of the cases first closes, within step.
+
+    margin_at(case, q) is one case's opening at noise factor q, and cases come worst first at
+    start, so the cases after the first need only one run each unless they close sooner."""
+    if not cases:
+        raise BudgetError("no eye to close")
+    closed = None
+    for case in cases:
+        if closed is None:
+            low, high = 0.0, start
+            while margin_at(case, high) > 0:
+                if high >= cap:
+                    raise BudgetError("%s still open at Q = %g" % (case, cap))
+                low, high = high, min(2.0 * high, cap)
+        elif margin_at(case, closed) > 0:
+            continue
+        else:
+            low, high = 0.0, closed
+        closed = first_closed(lambda q: margin_at(case, q), low, high, step)
+    return closed
 
 
 def read_noise(path):
@@ -84,14 +121,22 @@ def read_noise(path):
     return values
 
 
+def margin_command(arguments, codes, offset, adc, q):
+    return ["margin", arguments.params, "--codes", codes, "--offset", repr(offset), "--adc", str(adc),
+            "--q", repr(q), "--span", str(arguments.span)]
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Peak-distortion margin of the worst eye after FFE and DFE")
     parser.add_argument("params", help="model parameter file")
-    parser.add_argument("--codes", help="codes from rx_model train (trained here when left out)")
+    parser.add_argument("--codes", action="append",
+                        help="codes from rx_model train, repeated for several trainings (trained here when left out)")
     parser.add_argument("--model", default=os.path.join(ROOT, "model", "rx_model"))
     parser.add_argument("--q", type=float, default=4.75)
     parser.add_argument("--span", type=int, default=10, help="symbols enumerated around each decision")
     parser.add_argument("--offsets", default="-0.1,0.1", help="sampling offsets in UI")
+    parser.add_argument("--close-q", action="store_true",
+                        help="also find the noise factor at which the worst eye closes, at the worst codes")
     arguments = parser.parse_args(argv)
 
     try:
@@ -103,48 +148,67 @@ def main(argv):
     noise = read_noise(arguments.params)
 
     # train on the model when no codes are given
-    codes = arguments.codes
+    codes_files = arguments.codes or []
     scratch = None
-    if codes is None:
+    if not codes_files:
         progress("training on the model")
         text = run_model(arguments.model, ["train", arguments.params])
         scratch = tempfile.NamedTemporaryFile("w", suffix=".codes", delete=False)
         scratch.write(text)
         scratch.close()
-        codes = scratch.name
-    elif not os.path.isfile(codes):
-        raise BudgetError("no codes file %s" % codes)
+        codes_files = [scratch.name]
+    for codes in codes_files:
+        if not os.path.isfile(codes):
+            raise BudgetError("no codes file %s" % codes)
 
-    # run every sub-ADC at every offset
+    # run every sub-ADC at every offset with each set of codes
     results = []
     sigma_low = math.inf
     sigma_high = 0.0
     try:
-        for offset in offsets:
-            for adc in range(4):
-                command = ["margin", arguments.params, "--codes", codes, "--offset", repr(offset),
-                           "--adc", str(adc), "--q", repr(arguments.q), "--span", str(arguments.span)]
-                figures = parse_figures(run_model(arguments.model, command))
-                margin = required(figures, "margin_mv", "rx_model margin")
-                sigma_low = min(sigma_low, required(figures, "sigma_min_mv", "rx_model margin"))
-                sigma_high = max(sigma_high, required(figures, "sigma_max_mv", "rx_model margin"))
-                tail = required(figures, "tail_mv", "rx_model margin")
-                progress("sub-ADC %d at %+.2f UI: %.2f mV (tail bound %.2f mV)" % (adc, offset, margin, tail))
-                results.append((margin, "sub-ADC %d at %+.2f UI" % (adc, offset)))
+        for codes in codes_files:
+            name = os.path.basename(codes)
+            for offset in offsets:
+                for adc in range(4):
+                    command = margin_command(arguments, codes, offset, adc, arguments.q)
+                    figures = parse_figures(run_model(arguments.model, command))
+                    margin = required(figures, "margin_mv", "rx_model margin")
+                    sigma_low = min(sigma_low, required(figures, "sigma_min_mv", "rx_model margin"))
+                    sigma_high = max(sigma_high, required(figures, "sigma_max_mv", "rx_model margin"))
+                    tail = required(figures, "tail_mv", "rx_model margin")
+                    progress("%s, sub-ADC %d at %+.2f UI: %.2f mV (tail bound %.2f mV)"
+                             % (name, adc, offset, margin, tail))
+                    results.append((margin, "%s, sub-ADC %d at %+.2f UI" % (name, adc, offset),
+                                    (codes, offset, adc)))
+
+        # state the noise assumed
+        margin, where, (worst_codes, _, _) = worst(results)
+        estimate = 0.5 * math.erfc(arguments.q / math.sqrt(2.0))
+        progress("noise %.2f mV rms at the T/H output, comparator %.2f mV rms, jitter %.2f ps rms"
+                 % (noise["noise_front"] * 1e3, noise["noise_comparator"] * 1e3, noise["jitter"] * 1e12))
+        progress("sigma %.2f to %.2f mV with the jitter on each pattern's slope, every sample moved by %.2f sigma"
+                 % (sigma_low, sigma_high, arguments.q))
+        progress("error ratio estimate %.1e at each eye edge, Gaussian noise assumed" % estimate)
+        progress("worst eye: %s" % where)
+        print("pd_margin_mv = %.2f" % margin, flush=True)
+
+        # raise the noise at the worst codes until an eye closes
+        if arguments.close_q:
+            cases = sorted([entry for entry in results if entry[2][0] == worst_codes], key=lambda entry: entry[0])
+            labels = {entry[2]: entry[1] for entry in cases}
+
+            def margin_at(case, q):
+                codes, offset, adc = case
+                figures = parse_figures(run_model(arguments.model, margin_command(arguments, codes, offset, adc, q)))
+                return required(figures, "margin_mv", "rx_model margin")
+
+            found = close_q(margin_at, [entry[2] for entry in cases], arguments.q)
+            progress("at the codes of %s an eye first closes at Q = %.2f, within 0.01"
+                     % (os.path.basename(worst_codes), found))
+            print("pd_margin_close_q = %.2f" % found)
     finally:
         if scratch is not None:
             os.unlink(scratch.name)
-
-    # state the noise assumed
-    margin, where = worst(results)
-    estimate = 0.5 * math.erfc(arguments.q / math.sqrt(2.0))
-    progress("noise %.2f mV rms at the T/H output, comparator %.2f mV rms, jitter %.2f ps rms"
-             % (noise["noise_front"] * 1e3, noise["noise_comparator"] * 1e3, noise["jitter"] * 1e12))
-    progress("sigma %.2f to %.2f mV with the jitter on each pattern's slope, every sample moved by %.2f sigma"
-             % (sigma_low, sigma_high, arguments.q))
-    progress("error ratio estimate %.1e at each eye edge, Gaussian noise assumed" % estimate)
-    progress("worst eye: %s" % where)
-    print("pd_margin_mv = %.2f" % margin)
     return 0
 
 

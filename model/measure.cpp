@@ -218,4 +218,56 @@ PeakDistortion peak_distortion(const Params& params, const Taps& C, const Trims&
     return result;
 }
 
+PulseFigures pulse_figures(const Params& params, int code, double time, int first, int last) {
+    if (code < 0 || code >= peak_codes) {
+        throw std::runtime_error("peaking code " + std::to_string(code) + " is not 0 to 3");
+    }
+    const auto& record = params.pulse[code];
+    double length = (record.size() - 1) * params.pulse_step;
+    PulseFigures figures;
+    for (int k = first; k <= last; ++k) {
+        double t = time + k * params.ui;
+        if (t < 0 || t > length) {
+            throw std::runtime_error("pulse record " + std::to_string(code) + " does not reach cursor " +
+                                     std::to_string(k) + " of the sampling time");
+        }
+        double h = record_at(record, params.pulse_step, t);
+        if (k == 0) {
+            figures.cursor = h;
+        } else {
+            figures.isi += std::abs(h);
+        }
+    }
+    if (!(figures.cursor > 0)) {
+        throw std::runtime_error("pulse record " + std::to_string(code) + " has no positive cursor at the sampling time");
+    }
+    return figures;
+}
+
+void TrimWander::add(int code) {
+    if (count_ == 0 || code < low_) low_ = code;
+    if (count_ == 0 || code > high_) high_ = code;
+    sum_ += code;
+    ++count_;
+}
+
+int TrimWander::low() const {
+    if (count_ == 0) throw std::runtime_error("no trim code was watched");
+    return low_;
+}
+
+int TrimWander::high() const {
+    if (count_ == 0) throw std::runtime_error("no trim code was watched");
+    return high_;
+}
+
+double TrimWander::mean() const {
+    if (count_ == 0) throw std::runtime_error("no trim code was watched");
+    return sum_ / count_;
+}
+
+double TrimWander::distance() const {
+    return std::max(high() - mean(), mean() - low());
+}
+
 }  // namespace seaglass

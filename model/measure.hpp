@@ -42,4 +42,31 @@ struct PeakDistortion {
 PeakDistortion peak_distortion(const Params& params, const Taps& C, const Trims& trims, int code,
                                double time, int k, double Q, int span, double unit);
 
+struct PulseFigures {
+    double cursor = 0;   // h0, V
+    double isi = 0;      // sum of |h_k| over the other cursors, V
+};
+
+// Cursor and summed residual ISI of the pulse record of a peaking code, sampled once a UI at
+// time (s in the record) plus k UI for k = first..last
+PulseFigures pulse_figures(const Params& params, int code, double time, int first = -2, int last = 10);
+
+// Spread of one trim code over a run, against its own mean
+class TrimWander {
+public:
+    void add(int code);
+    long count() const { return count_; }
+    int low() const;
+    int high() const;
+    double mean() const;
+
+    // largest distance of a code from the mean, in codes
+    double distance() const;
+
+private:
+    long count_ = 0;
+    double sum_ = 0;
+    int low_ = 0, high_ = 0;
+};
+
 }  // namespace seaglass

@@ -1,10 +1,12 @@
 // Parameter file reader
 #include "params.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <sstream>
 
@@ -106,10 +108,22 @@ const std::array<std::string, trim_elements>& element_names() {
 
 Params read_params(const std::string& path) {
     Reader reader(path);
-    std::ifstream file(path);
-    if (!file) {
+    std::ifstream stored(path, std::ios::binary);
+    if (!stored) {
         throw ParamError(path + ": cannot open the parameter file");
     }
+    std::string text((std::istreambuf_iterator<char>(stored)), std::istreambuf_iterator<char>());
+    if (stored.bad()) {
+        throw ParamError(path + ": read error");
+    }
+
+    // The writer ends every line with a newline, so a last line without one was cut short,
+    // possibly inside a number that still reads as one.
+    if (!text.empty() && text.back() != '\n') {
+        reader.set_line(static_cast<int>(std::count(text.begin(), text.end(), '\n')) + 1);
+        reader.fail("last line has no newline, so the file was cut short");
+    }
+    std::istringstream file(text);
 
     Params params;
     std::string line;
@@ -240,9 +254,6 @@ Params read_params(const std::string& path) {
         } else {
             reader.fail("unknown record '" + record + "'");
         }
-    }
-    if (file.bad()) {
-        throw ParamError(path + ": read error");
     }
     reader.set_line(line_number);
 

@@ -33,12 +33,16 @@ public:
     explicit UsageError(const std::string& message) : InputError(message) {}
 };
 
+// Training that never locked, reported with exit status 3
+constexpr int status_no_lock = 3;
+
 void usage() {
     std::cerr << "usage: rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]\n"
-                 "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]...\n"
+                 "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]... [--hold N]\n"
                  "       rx_model phase PARAMS\n"
                  "       rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]\n"
-                 "       rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]\n";
+                 "       rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]\n"
+                 "       rx_model pulse PARAMS --codes FILE\n";
 }
 
 struct Options {
@@ -57,7 +61,7 @@ Options parse_options(int argc, char** argv) {
     options.params = argv[2];
     static const std::vector<std::string> known = {"--symbols", "--seed", "--prbs-seed", "--trace",
                                                    "--front-gain", "--error", "--codes", "--offset",
-                                                   "--adc", "--q", "--span", "--held"};
+                                                   "--adc", "--q", "--span", "--held", "--hold"};
     for (int i = 3; i < argc; ++i) {
         std::string name = argv[i];
         bool found = false;
@@ -146,12 +150,21 @@ Codes read_codes(const std::string& path) {
             throw InputError(path + ": trim code of sub-ADC " + std::to_string(k) + " out of range");
         }
     }
-    codes.C.pre = static_cast<int>(integer_of(get("code_c_pre"), "code_c_pre"));
-    codes.C.main = static_cast<int>(integer_of(get("code_c_main"), "code_c_main"));
-    codes.C.post = static_cast<int>(integer_of(get("code_c_post"), "code_c_post"));
-    codes.C.h = static_cast<int>(integer_of(get("code_h"), "code_h"));
+    // taps within their register ranges
+    auto tap = [&](const std::string& name, const std::string& text, long low, long high) {
+        long value = integer_of(text, name);
+        if (value < low || value > high) {
+            throw InputError(path + ": " + name + " = " + text + " is outside its register range " +
+                             std::to_string(low) + " to " + std::to_string(high));
+        }
+        return static_cast<int>(value);
+    };
+    codes.C.pre = tap("code_c_pre", get("code_c_pre"), -256, 255);
+    codes.C.main = tap("code_c_main", get("code_c_main"), 0, 511);
+    codes.C.post = tap("code_c_post", get("code_c_post"), -256, 255);
+    codes.C.h = tap("code_h", get("code_h"), -2047, 2047);
     if (values.count("code_c_dc")) {
-        codes.C.dc = static_cast<int>(integer_of(values["code_c_dc"], "code_c_dc"));
+        codes.C.dc = tap("code_c_dc", values["code_c_dc"], -8192, 8191);
     }
     codes.phase = number_of(get("code_phase_ps"), "code_phase_ps") * 1e-12;
     if (codes.peak < 0 || codes.peak > 3) {
@@ -226,6 +239,8 @@ int train(const Options& options) {
     Params params = read_params(options.params);
     long symbols = integer_of(option(options, "--symbols", std::to_string(default_symbols)), "--symbols");
     if (symbols < 16) throw InputError("--symbols must be 16 or more");
+    long hold = integer_of(option(options, "--hold", "0"), "--hold");
+    if (hold != 0 && hold < word_symbols) throw InputError("--hold must be 0 or 16 symbols or more");
     std::string seed = option(options, "--seed", "noise");
     int prbs_seed = static_cast<int>(integer_of(option(options, "--prbs-seed", "1"), "--prbs-seed"));
     if (prbs_seed < 1 || prbs_seed > 127) throw InputError("--prbs-seed must be 1 to 127");
@@ -254,12 +269,9 @@ int train(const Options& options) {
     // Sample each word with the codes in force. It is processed when the next word arrives.
     Logic logic;
     logic.write(address::control, control::start);
-    long words = symbols / word_symbols;
     long lock_words = -1;
     int last_state = -1;
-    std::printf("rx_model: %s, %ld symbols, noise seed %s, PRBS7 seed %d\n", params.corner.c_str(),
-                words * word_symbols, seed.c_str(), prbs_seed);
-    for (long w = 0; w <= words; ++w) {
+    auto next_word = [&]() {
         rx.set_peak(logic.peak());
         for (int k = 0; k < 4; ++k) rx.set_trims(k, logic.trims().offset[k], logic.trims().gain[k]);
         uint16_t therm[word_symbols];
@@ -267,7 +279,7 @@ int train(const Options& options) {
         rx.next_word(therm);
         for (int i = 0; i < word_symbols; ++i) x[i] = capture(therm[i]);
         Word word;
-        if (!logic.push_word(x, word)) continue;
+        if (!logic.push_word(x, word)) return false;
 
         if (logic.state() != last_state) {
             last_state = logic.state();
@@ -284,20 +296,12 @@ int train(const Options& options) {
             for (int k = 0; k < 4; ++k) trace << " " << t.gain[k];
             trace << " " << C.pre << " " << C.main << " " << C.post << " " << C.h << "\n";
         }
-    }
-
-    // report convergence
-    const Flags& flags = logic.flags();
-    long run_symbols = logic.words() * word_symbols;
-    if (lock_words < 0) {
-        std::printf("rx_model: no lock within the run, converge_symbols is the run length\n");
-        print_code("converge_symbols", run_symbols);
-    } else if (flags.timeout) {
-        std::printf("rx_model: time-out flag set, converge_symbols is the run length\n");
-        print_code("converge_symbols", run_symbols);
-    } else {
-        print_code("converge_symbols", lock_words * word_symbols);
-    }
+        return true;
+    };
+    long words = symbols / word_symbols;
+    std::printf("rx_model: %s, %ld symbols, noise seed %s, PRBS7 seed %d\n", params.corner.c_str(),
+                words * word_symbols, seed.c_str(), prbs_seed);
+    for (long w = 0; w <= words; ++w) next_word();
 
     // print the codes found
     rx.set_peak(logic.peak());
@@ -313,12 +317,23 @@ int train(const Options& options) {
     std::printf("code_phase_ps = %.1f\n", rx.sampling_time() * 1e12);
 
     // print flags and checker counts
+    const Flags& flags = logic.flags();
     for (int k = 0; k < 4; ++k) print_code("flag_out_of_range_" + std::to_string(k), flags.out_of_range[k]);
     print_code("flag_timeout", flags.timeout);
     print_code("flag_occupancy", flags.occupancy);
     print_code("prbs_sync", flags.prbs_sync);
     print_code("check_errors", logic.errors());
     print_code("check_bits", logic.bits());
+
+    // A training that never locked has no convergence figure, and its codes are not trained.
+    long run_symbols = logic.words() * word_symbols;
+    if (lock_words < 0 || flags.timeout) {
+        std::fflush(stdout);
+        std::cerr << "rx_model: the logic " << (lock_words < 0 ? "never reached LOCK" : "set its time-out flag")
+                  << " within " << run_symbols << " symbols, so there is no converge_symbols\n";
+        return status_no_lock;
+    }
+    print_code("converge_symbols", lock_words * word_symbols);
 
     // fit offsets and gains with the final trims
     Fit levels = level_fit(rx);
@@ -331,6 +346,32 @@ int train(const Options& options) {
     print_figure("gain_mismatch_pct", levels.gain_mismatch_pct);
     print_figure("threshold_offset_residual_mv", thresholds.offset_residual_mv);
     print_figure("threshold_gain_mismatch_pct", thresholds.gain_mismatch_pct);
+    if (hold == 0) return 0;
+
+    // run on after the training, watching every trim once a word
+    std::array<TrimWander, 8> wander;
+    long hold_words = hold / word_symbols;
+    long left_lock = 0;
+    for (long w = 0; w < hold_words; ++w) {
+        next_word();
+        if (logic.state() < state_lock) ++left_lock;
+        for (int k = 0; k < 4; ++k) {
+            wander[k].add(logic.trims().offset[k]);
+            wander[4 + k].add(logic.trims().gain[k]);
+        }
+    }
+    double largest = 0;
+    for (int k = 0; k < 4; ++k) {
+        std::printf("rx_model: hold, sub-ADC %d offset %d to %d about %.3f, gain %d to %d about %.3f\n", k,
+                    wander[k].low(), wander[k].high(), wander[k].mean(), wander[4 + k].low(), wander[4 + k].high(),
+                    wander[4 + k].mean());
+        largest = std::max({largest, wander[k].distance(), wander[4 + k].distance()});
+    }
+    std::printf("rx_model: hold of %ld symbols, %ld words outside LOCK and CHECK, flags out of range %d%d%d%d, "
+                "time-out %d, occupancy %d\n",
+                hold_words * word_symbols, left_lock, flags.out_of_range[0], flags.out_of_range[1],
+                flags.out_of_range[2], flags.out_of_range[3], flags.timeout, flags.occupancy);
+    print_figure("trim_wander_codes", largest);
     return 0;
 }
 
@@ -367,6 +408,18 @@ int margin(const Options& options) {
     std::printf("sigma_min_mv = %.4f\n", result.sigma_low * 1e3);
     std::printf("sigma_max_mv = %.4f\n", result.sigma_high * 1e3);
     std::printf("tail_mv = %.4f\n", result.tail * 1e3);
+    return 0;
+}
+
+int pulse(const Options& options) {
+    Params params = read_params(options.params);
+    Codes codes = read_codes(option(options, "--codes"));
+    PulseFigures figures = pulse_figures(params, codes.peak, codes.phase);
+    std::printf("rx_model: pulse record of peaking code %d sampled at %.1f ps, cursors -2 to 10\n", codes.peak,
+                codes.phase * 1e12);
+    std::printf("cursor_mv = %.3f\n", figures.cursor * 1e3);
+    std::printf("isi_sum = %.4f\n", figures.isi / figures.cursor);
+    std::printf("peak_mv = %.3f\n", (figures.cursor + figures.isi) * 1e3);
     return 0;
 }
 
@@ -463,6 +516,7 @@ int main(int argc, char** argv) {
         if (options.command == "phase") return phase(options);
         if (options.command == "margin") return margin(options);
         if (options.command == "compare") return compare(options);
+        if (options.command == "pulse") return pulse(options);
         throw UsageError("unknown command '" + options.command + "'");
     } catch (const ParamError& error) {
         std::cerr << "rx_model: " << error.what() << "\n";

@@ -408,6 +408,49 @@ void test_receiver() {
                                                    near(quiet.openings[2], 0.080, 1e-9));
 }
 
+void test_pulse_figures() {
+    // cursor of 100 mV at 300 ps, -5 mV one UI before it and 10 mV two UI after it
+    Params params = ideal_params();
+    params.pulse_step = 1e-12;
+    for (auto& record : params.pulse) record.assign(1900, 0.0);
+    params.pulse[0][175] = -0.005;
+    params.pulse[0][300] = 0.100;
+    params.pulse[0][550] = 0.010;
+    params.pulse[1] = params.pulse[0];
+    for (double& value : params.pulse[1]) value *= 2;
+    params.pulse[2] = params.pulse[0];
+    for (double& value : params.pulse[2]) value = -value;
+    params.pulse[3] = params.pulse[0];
+    params.pulse[3].resize(1500);
+
+    PulseFigures known = pulse_figures(params, 0, 300e-12);
+    check("pulse cursor 100 mV", near(known.cursor, 0.100, 1e-12));
+    check("pulse ISI sums the magnitudes, 15 mV", near(known.isi, 0.015, 1e-12));
+    PulseFigures doubled = pulse_figures(params, 1, 300e-12);
+    check("doubled pulse doubles cursor and ISI", near(doubled.cursor, 0.200, 1e-12) && near(doubled.isi, 0.030, 1e-12));
+    PulseFigures late = pulse_figures(params, 0, 550e-12);
+    check("two UI late takes the post-cursor as h0", near(late.cursor, 0.010, 1e-12) && near(late.isi, 0.100, 1e-12));
+    check("negative cursor one UI early refused", throws([&] { pulse_figures(params, 0, 175e-12); }));
+    check("inverted pulse refused", throws([&] { pulse_figures(params, 2, 300e-12); }));
+    check("record ending before cursor 10 refused", throws([&] { pulse_figures(params, 3, 300e-12); }));
+    check("record starting after cursor -2 refused", throws([&] { pulse_figures(params, 0, 200e-12); }));
+}
+
+void test_trim_wander() {
+    TrimWander rising, falling, empty;
+    for (int code : {4, 4, 4, 6}) rising.add(code);
+    for (int code : {6, 4, 4, 4}) falling.add(code);
+    check("wander above the mean", near(rising.mean(), 4.5) && near(rising.distance(), 1.5));
+    check("wander in the other order", near(falling.distance(), 1.5) && falling.low() == 4 && falling.high() == 6);
+    TrimWander below;
+    for (int code : {-3, 0, 0, 0, 0}) below.add(code);
+    check("wander below the mean", near(below.distance(), 2.4));
+    TrimWander still;
+    for (int i = 0; i < 100; ++i) still.add(-7);
+    check("still trim has no wander", near(still.distance(), 0.0));
+    check("no codes watched refused", throws([&] { empty.distance(); }));
+}
+
 void test_prbs7() {
     auto symbols = prbs7_symbols(1);
     // the lane's stimulus gives 0 0 1 3 0 1 1 0 1 2 from seed 1
@@ -439,6 +482,9 @@ int main() {
     std::printf("unit_test: receiver and peak distortion\n");
     test_receiver();
     test_prbs7();
+    std::printf("unit_test: pulse figures and trim wander\n");
+    test_pulse_figures();
+    test_trim_wander();
     std::printf("unit_test: %d passed, %d failed\n", passed, failed);
     return failed > 0;
 }

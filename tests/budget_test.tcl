@@ -53,13 +53,51 @@ lassign [budget $tiny --codes $codes {*}$model] code output
 puts $output
 check "budget runs" {$code == 0}
 check "pd margin is the +0.1 UI eye, 60 mV" {abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
-check "worst eye named" {[string match "*worst eye: sub-ADC 0 at +0.10 UI*" $output]}
+check "worst eye named" {[string match "*worst eye: model_codes_tiny.txt, sub-ADC 0 at +0.10 UI*" $output]}
 check "noise stated" {[string match "*noise 1.05 mV rms*jitter 0.00 ps rms*" $output]}
 check "error ratio called an estimate" {[string match "*error ratio estimate*" $output]}
 lassign [budget $tiny --codes $codes --offsets 0.1,-0.1 {*}$model] code output
 check "same worst with the offsets reversed" {$code == 0 && abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
 lassign [budget $tiny --codes $codes --offsets -0.1 {*}$model] code output
 check "early side alone gives 80 mV" {$code == 0 && abs([figure $output pd_margin_mv] - 80.0) < 1e-6}
+
+# noise factor that closes the worst eye: the -0.1 UI eye, 80 mV at Q = 4.75, closes first, once
+# 30 mV of noise takes its upper level below the 100 mV threshold (sigma 1.052632 mV)
+puts "budget_test: noise factor at which an eye closes"
+lassign [budget $tiny --codes $codes --close-q {*}$model] code output
+check "close Q of the tiny set is 28.50" {$code == 0 && abs([figure $output pd_margin_close_q] - 28.50) <= 0.015}
+check "pd margin unchanged beside it" {abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
+lassign [budget $tiny --codes $codes {*}$model] code output
+check "no close Q unless asked" {$code == 0 && [figure $output pd_margin_close_q] eq "missing"}
+
+# the worst over two codes files, in both orders: sampling 12.5 ps late leaves 40 mV, closing at Q = 22.70
+set late [file join $cases model_codes_late.txt]
+foreach order [list [list $codes $late] [list $late $codes]] {
+    set arguments {}
+    foreach path $order {
+        lappend arguments --codes $path
+    }
+    lassign [budget $tiny {*}$arguments --close-q {*}$model] code output
+    set first [file tail [lindex $order 0]]
+    check "worst codes taken with $first first" {$code == 0 && abs([figure $output pd_margin_mv] - 40.0) < 1e-6
+        && [string match "*worst eye: model_codes_late.txt, sub-ADC 0 at +0.10 UI*" $output]}
+    check "close Q at the worst codes with $first first" {abs([figure $output pd_margin_close_q] - 22.705) <= 0.015}
+}
+
+# the close-Q search on known openings, in both orders, shut at zero noise, and never shut
+set probe {import sys; sys.path.insert(0, sys.argv[1]); import pd_margin as p
+open_until = {"a": 10.0, "b": 7.0}
+at = lambda case, q: open_until[case] - q
+print("%.2f %.2f %.2f" % (p.close_q(at, ["a", "b"], 4.75), p.close_q(at, ["b", "a"], 4.75),
+    p.close_q(lambda case, q: -1.0, ["a"], 4.75)))
+try:
+    p.close_q(lambda case, q: 1.0, ["a"], 4.75)
+except p.BudgetError as error:
+    print(error)}
+set status [catch {exec $python -c $probe [file join $root budget]} output]
+set lines [split $output \n]
+check "close Q is the earliest case in both orders" {!$status && [lindex $lines 0] eq "7.00 7.00 0.00"}
+check "an eye that never closes fails" {[string match "*still open at Q = 64*" [lindex $lines 1]]}
 
 # the worst-of helper, unequal values in both orders
 set probe {import sys; sys.path.insert(0, sys.argv[1]); import pd_margin as p

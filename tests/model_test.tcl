@@ -76,6 +76,7 @@ foreach {name pattern} {
     short   "*record '*' missing*"
     pulse   "*:2: record 'pulse 0' has 6 fields, not 7*"
     element "*:2: unknown trim element 'gain_unit16'*"
+    cut     "*:146: last line has no newline*"
 } {
     lassign [model_run phase [file join $cases model_bad_$name.txt]] code output error
     check "bad file '$name' refused" {$code == 2 && [string match $pattern $error]}
@@ -111,6 +112,65 @@ lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file
     --offset 0.1 --adc 0] code output error
 check "margin without codes refused" {$code == 2}
 
+# codes beyond their register ranges
+lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file join $cases model_codes_bad_main.txt] \
+    --offset 0.1 --adc 0] code output error
+check "c_main of 5000 refused" {$code == 2 && [string match "*code_c_main = 5000 is outside its register range 0 to 511*" $error]
+    && [figure $output margin_mv] eq "missing"}
+set handle [open $codes]
+set codes_text [read $handle]
+close $handle
+foreach {name value} {code_h -2048 code_c_pre 256 code_c_dc 8192} {
+    set handle [open [file join $scratch bad_$name.txt] w]
+    puts -nonewline $handle [regsub -line "^$name = .*\$" $codes_text "$name = $value"]
+    close $handle
+    lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file join $scratch bad_$name.txt] \
+        --offset 0.1 --adc 0] code output error
+    check "$name of $value refused" {$code == 2 && [string match "*$name = $value is outside*" $error]}
+}
+
+# pulse figures of a known record: h0 100 mV, ISI 21 mV
+puts "model_test: pulse"
+set pulse_params [file join $cases model_params_pulse.txt]
+set pulse_codes [file join $cases model_codes_pulse.txt]
+lassign [model_run pulse $pulse_params --codes $pulse_codes] code output
+check "pulse runs" {$code == 0}
+check "cursor of the known pulse, 100 mV" {abs([figure $output cursor_mv] - 100.0) < 1e-3}
+check "ISI sum of the known pulse, 0.21" {abs([figure $output isi_sum] - 0.21) < 1e-4}
+check "peak of the known pulse, 121 mV" {abs([figure $output peak_mv] - 121.0) < 1e-3}
+
+# codes at another peaking code or phase
+proc pulse_codes {name peak phase} {
+    global pulse_codes scratch
+    set handle [open $pulse_codes]
+    set text [read $handle]
+    close $handle
+    set text [regsub -line {^code_peak = .*$} $text "code_peak = $peak"]
+    set text [regsub -line {^code_phase_ps = .*$} $text "code_phase_ps = $phase"]
+    set path [file join $scratch $name.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+lassign [model_run pulse $pulse_params --codes [pulse_codes doubled 1 400.0]] code output
+check "doubled pulse at code 1: 200 mV, 0.21, 242 mV" {$code == 0 && abs([figure $output cursor_mv] - 200.0) < 1e-3
+    && abs([figure $output isi_sum] - 0.21) < 1e-4 && abs([figure $output peak_mv] - 242.0) < 1e-3}
+lassign [model_run pulse $pulse_params --codes [pulse_codes late 0 525.0]] code output
+check "one UI late takes h1 as the cursor" {$code == 0 && abs([figure $output cursor_mv] - 10.0) < 1e-3
+    && abs([figure $output isi_sum] - 10.9) < 1e-3}
+lassign [model_run pulse $pulse_params --codes [pulse_codes early 0 275.0]] code output error
+check "negative cursor one UI early refused" {$code == 1 && [string match "*no positive cursor*" $error]}
+lassign [model_run pulse $pulse_params --codes [pulse_codes inverted 2 400.0]] code output error
+check "inverted pulse refused" {$code == 1 && [string match "*no positive cursor*" $error]}
+lassign [model_run pulse $pulse_params --codes [pulse_codes cut 3 400.0]] code output error
+check "record cut before cursor 9 refused" {$code == 1 && [string match "*does not reach cursor 9 *" $error]
+    && [figure $output isi_sum] eq "missing"}
+lassign [model_run pulse $pulse_params --codes [file join $cases none.txt]] code output error
+check "pulse without a codes file refused" {$code == 2 && [string match "*cannot open the codes file*" $error]}
+lassign [model_run pulse $pulse_params] code output error
+check "pulse without --codes refused" {$code == 2 && [string match "*--codes is required*" $error]}
+
 # comparison with a lane whose held values are 0.9 of the model's
 puts "model_test: compare"
 lassign [model_run compare [file join $cases model_params_tiny.txt] --codes $codes \
@@ -140,6 +200,20 @@ check "offset found against the built-in -7 mV" {[figure $output code_offset_1] 
 check "residual figures printed" {[figure $output offset_residual_mv] ne "missing"
     && [figure $output threshold_gain_mismatch_pct] ne "missing"}
 check "trace written" {[file exists [file join $scratch trace.txt]] && [file size [file join $scratch trace.txt]] > 1000}
+
+# a training that never locks prints no convergence figure and fails
+lassign [model_run train [file join $cases model_params_tt.txt] --symbols 8192] code output error
+check "training cut before lock fails" {$code == 3 && [string match "*never reached LOCK within 8192 symbols*" $error]}
+check "no converge_symbols without lock" {[figure $output converge_symbols] eq "missing"
+    && [figure $output offset_residual_mv] eq "missing"}
+
+# trims watched after the training
+lassign [model_run train [file join $cases model_params_tt.txt] --hold 200000] code output
+check "hold runs" {$code == 0 && [string match "*hold of 200000 symbols, 0 words outside LOCK*" $output]}
+set wander [figure $output trim_wander_codes]
+check "trim wander printed within one code" {$wander ne "missing" && $wander >= 0 && $wander <= 1}
+lassign [model_run train [file join $cases model_params_tt.txt] --hold 8] code output error
+check "hold shorter than a word refused" {$code == 2 && [string match "*--hold*" $error]}
 
 # a sub-ADC beyond the trim range is flagged
 lassign [model_run train [file join $cases model_params_tt.txt] --error 2:-45:1] code output

@@ -35,5 +35,31 @@ check "a later sampling time gives a later cursor" {abs($later - $time - 25e-12)
 write_file $params "seaglass-rx model parameters 1\npulse_start 4.000000e-10\n"
 check "a parameter file without the clock delay fails" {[raises {receiver_model::cursor_time $params [dict create phase_ps 700.0]} "*no clock_delay*"]}
 
+# worst of a figure over the seeds, unequal values in both orders
+set low [dict create seed ash gain_mismatch_pct 0.79]
+set high [dict create seed birch gain_mismatch_pct 2.64]
+check "worst is the larger, high last" {[receiver_model::worst_of [list $low $high] gain_mismatch_pct] eq {2.64 birch}}
+check "worst is the larger, high first" {[receiver_model::worst_of [list $high $low] gain_mismatch_pct] eq {2.64 birch}}
+check "worst of nothing fails" {[raises {receiver_model::worst_of {} gain_mismatch_pct} "*no gain_mismatch_pct*"]}
+check "worst of a missing figure fails" {[raises {receiver_model::worst_of [list $low [dict create seed elm]] gain_mismatch_pct} "*seed elm has no gain_mismatch_pct*"]}
+
+# one seed's training run, locked or not
+set locked "rx_model: progress\n$codes_text\nconverge_symbols = 26800\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
+set result [receiver_model::copy_result [file join $scratch params.txt] ash $locked]
+check "training figures of a seed" {[dict get $result converge_symbols] == 26800 && [dict get $result gain_mismatch_pct] == 0.99
+    && [dict get $result seed] eq "ash" && [dict get $result codes c_main] == 256}
+check "codes file named by the seed" {[file tail [dict get $result codes_path]] eq "codes_ash.txt"}
+check "no trim wander unless watched" {![dict exists $result trim_wander_codes]}
+set watched [receiver_model::copy_result [file join $scratch params.txt] ash "${locked}trim_wander_codes = 0.836\n"]
+check "trim wander kept" {[dict get $watched trim_wander_codes] == 0.836}
+set unlocked "rx_model: progress\n$codes_text\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
+check "a training without lock fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm $unlocked} "*seed elm never locked*"]}
+check "a missing figure fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm \
+    [regsub -line {^gain_mismatch_pct = .*$} $locked ""]} "*printed no gain_mismatch_pct*"]}
+
+# eight distinct named seeds, the lane's first
+check "eight distinct noise seeds" {[llength [lsort -unique $receiver_model::noise_seeds]] == 8}
+check "the lane's seed trains first" {[lindex $receiver_model::noise_seeds 0] eq $receiver_model::seed}
+
 file delete -force $scratch
 finish "receiver model"

@@ -8,6 +8,14 @@ namespace eval receiver_model {
 
     variable code_keys {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3
         c_pre c_main c_post h phase_ps}
+
+    # noise seeds of the model bench's trainings, the lane's seed first
+    variable noise_seeds {alder birch cherry hawthorn juniper linden poplar willow}
+
+    # symbols run on after the first seed's training to watch the trims
+    variable hold_symbols 1000000
+
+    variable training_figures {converge_symbols offset_residual_mv gain_mismatch_pct}
 }
 
 proc receiver_model::program {} {
@@ -132,20 +140,24 @@ proc receiver_model::cursor_time {params codes} {
     return [expr {[dict get $codes phase_ps] * 1e-12 - $start - $delay}]
 }
 
-# Peak-distortion margin at the trained codes
-proc receiver_model::budget {params codes_path} {
+# Peak-distortion margin, the worst over the codes files, and the noise factor at which the
+# worst eye closes at the worst codes
+proc receiver_model::budget {params codes_paths} {
     variable root
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     set log [file join [file dirname $params] budget.log]
-    set output [run $log [list $python [file join $root budget pd_margin.py] $params \
-        --codes $codes_path --model [program]]]
+    set command [list $python [file join $root budget pd_margin.py] $params --model [program] --close-q]
+    foreach path $codes_paths {
+        lappend command --codes $path
+    }
+    set output [run $log $command]
     foreach line [split $output \n] {
         if {[string match "pd_margin:*" $line]} {
             puts "model: [string range $line 11 end]"
         }
     }
     set figures [figures $output]
-    require $figures {pd_margin_mv} "pd_margin.py"
+    require $figures {pd_margin_mv pd_margin_close_q} "pd_margin.py"
     return $figures
 }
 
@@ -155,5 +167,89 @@ proc receiver_model::compare {params codes_path held} {
     set output [run $log [list [program] compare $params --codes $codes_path --held $held]]
     set figures [figures $output]
     require $figures {eye_model_mv eye_lane_mv margin_model_mv margin_lane_mv} "rx_model compare"
+    return $figures
+}
+
+# Train the logic's bit-true C++ copy with one noise seed, its codes file beside the parameters.
+# The first seed also runs on after its training to watch the trims.
+proc receiver_model::copy_command {params seed hold} {
+    set command [list [program] train $params --seed $seed]
+    if {$hold > 0} {
+        lappend command --hold $hold
+    }
+    return $command
+}
+
+# Figures of one copy's training run, which must have locked
+proc receiver_model::copy_result {params seed output} {
+    variable training_figures
+    set codes_path [file join [file dirname $params] codes_$seed.txt]
+    set figures [figures $output]
+    if {![dict exists $figures converge_symbols]} {
+        error "receiver_model: the training with noise seed $seed never locked"
+    }
+    require $figures $training_figures "rx_model train with seed $seed"
+    set result [dict create seed $seed codes [codes_of $figures $codes_path] codes_path $codes_path]
+    foreach name [list {*}$training_figures trim_wander_codes] {
+        if {[dict exists $figures $name]} {
+            dict set result $name [dict get $figures $name]
+        }
+    }
+    return $result
+}
+
+# Train the copy over the noise seeds, a few runs side by side, and return one result a seed
+proc receiver_model::train_copies {params seeds hold {jobs 2}} {
+    set folder [file dirname $params]
+    set results {}
+    for {set first 0} {$first < [llength $seeds]} {incr first $jobs} {
+        set running {}
+        foreach seed [lrange $seeds $first [expr {$first + $jobs - 1}]] {
+            set command [copy_command $params $seed [expr {$seed eq [lindex $seeds 0] ? $hold : 0}]]
+            if {[catch {open |[concat $command [list 2>@1]] r} pipe]} {
+                error "receiver_model: rx_model did not start for seed $seed: $pipe"
+            }
+            lappend running $seed $pipe
+        }
+        foreach {seed pipe} $running {
+            set output [read $pipe]
+            set status [catch {close $pipe} message]
+            set handle [open [file join $folder codes_$seed.txt] w]
+            puts -nonewline $handle $output
+            close $handle
+            if {$status} {
+                set last [lindex [split [string trim $output] \n] end]
+                error "receiver_model: training with noise seed $seed failed: $last"
+            }
+            lappend results [copy_result $params $seed $output]
+        }
+    }
+    return $results
+}
+
+# Worst of one figure over the seeds' results (the largest), with its seed
+proc receiver_model::worst_of {results name} {
+    set worst {}
+    foreach result $results {
+        if {![dict exists $result $name]} {
+            error "receiver_model: seed [dict get $result seed] has no $name"
+        }
+        set value [dict get $result $name]
+        if {$worst eq {} || $value > [lindex $worst 0]} {
+            set worst [list $value [dict get $result seed]]
+        }
+    }
+    if {$worst eq {}} {
+        error "receiver_model: no $name to take the worst of"
+    }
+    return $worst
+}
+
+# Pulse figures at a codes file's peaking code and sampling time
+proc receiver_model::pulse {params codes_path} {
+    set log [file join [file dirname $params] pulse_[file rootname [file tail $codes_path]].log]
+    set output [run $log [list [program] pulse $params --codes $codes_path]]
+    set figures [figures $output]
+    require $figures {cursor_mv isi_sum peak_mv} "rx_model pulse"
     return $figures
 }

@@ -22,25 +22,45 @@ The project's tests build their own copies in a scratch folder, so `tclsh tests/
 
 Every command reads a parameter file in the format `seaglass-rx model parameters 1`.
 A missing, short or garbled file, a missing or repeated record, a wrong count of numbers or a non-number stops the program with a message on stderr and exit status 2.
+The block runs end every line of the file with a newline, so a file whose last line has none is refused as cut short, because a number cut inside its exponent (4.909219e-03 to 4.909219) still reads as a number.
 
 | command | prints |
 |---|---|
-| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN]` | `converge_symbols`, the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags, `check_errors`, `check_bits`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct` |
+| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
 | `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
 | `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv` |
 | `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
+| `rx_model pulse PARAMS --codes FILE` | `cursor_mv`, `isi_sum`, `peak_mv` |
 
 `train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 131,072 symbols unless you give `--symbols`.
 The noise seed is the name given with `--seed` (`noise` by default), hashed into a `std::mt19937_64`, and the Gaussian draws are made by the model itself so that they do not depend on the C++ library.
 `converge_symbols` is 16 times the lock word count of the status register.
-When the time-out flag is set or the logic never reaches LOCK, the figure printed is the run length, and a progress line says so.
-The output of `train` is the codes file that `margin` and `compare` read, so you can redirect it to a file as it is.
+When the logic never reaches LOCK within the run or sets its time-out flag, `train` prints the codes and flags it ended with but no `converge_symbols` and no fitted figures, and it exits with status 3 and a message on stderr.
+The output of `train` is the codes file that `margin`, `compare` and `pulse` read, so you can redirect it to a file as it is.
+
+With `--hold N` the logic runs on for N more symbols after the training, and every offset and gain trim is read once a word.
+`trim_wander_codes` is the largest distance of any of the eight trims from its own mean over that run, in codes, and a progress line gives each trim's range and mean and the number of words spent outside LOCK and CHECK.
+The codes printed are those at the end of the training, ahead of the hold.
 
 `--front-gain` scales every pulse record, which gives a high-gain or low-gain corner from one parameter file.
 `--error` adds an offset (mV at the T/H output) and a gain factor to one sub-ADC ahead of its comparators, and you can repeat it.
 Note that the offset a sub-ADC needs is its own offset plus the one injected, so a case meant to lock near the end of the trim range must allow for the sub-ADC's own offset.
 
 `--trace` writes one row every 16 words: symbols since reset, state, peaking code, the four offset codes, the four gain codes, and c_pre, c_main, c_post and h.
+
+### Codes file
+
+A codes file is refused with exit status 2 when a code is missing, not a whole number, or outside its register range.
+
+| code | range |
+|---|---|
+| `code_peak` | 0 to 3 |
+| `code_offset_K` | −32 to 31 |
+| `code_gain_K` | 0 to 127 |
+| `code_c_pre`, `code_c_post` | −256 to 255 |
+| `code_c_main` | 0 to 511 |
+| `code_c_dc` | −8192 to 8191 (optional, 0 when left out) |
+| `code_h` | −2047 to 2047 |
 
 ## Sampling phase
 
@@ -57,6 +77,10 @@ The analog part switches to that code's time when the logic changes the peaking 
 | `gain_mismatch_pct` | The largest distance of a sub-ADC's slope from the mean of the four slopes, in per cent of that mean. |
 | `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct` | The same, fitted through the 15 realised thresholds referred to the T/H output against their ideal values of (k − 8) × 20 mV. |
 | `margin_mv` | Peak-distortion opening of the worst eye for decisions of sub-ADC K, after FFE and DFE, referred to the T/H output by the main tap (see below). |
+| `cursor_mv` | The pulse record of the codes file's peaking code at its sampling time, h0. The record is the T/H output's response to one symbol at the outer level, without the large-signal transfer. |
+| `isi_sum` | The sum of \|h_k/h0\| over k = −2 to 10 except 0, with h_k the same record one UI apart from that time. A record that does not reach every k, or a cursor that is not positive, stops the command with exit status 1. |
+| `peak_mv` | h0 plus the summed \|h_k\|, the largest excursion that ISI can give a symbol at the outer level. |
+| `trim_wander_codes` | See `--hold` above. |
 | `eye_model_mv`, `eye_lane_mv` | Smallest eye at the T/H output over the lane's judged symbols: lowest held value of the level above minus the highest of the level below, the same as the lane bench's eye openings. |
 | `margin_model_mv`, `margin_lane_mv` | The same after FFE and DFE without quantisation (see below). |
 
@@ -78,6 +102,17 @@ On both sets the RTL's taps are applied without quantisation, with x replaced by
 The first and last symbols serve only as neighbours.
 The opening is then taken as for the eye, times 10 mV over c_main, and the smallest of the three is printed.
 The lane bench computes the error percentages from these figures.
+
+## Model bench
+
+The model bench (`benches/model.tcl`) makes the block runs at the corner with the mismatch seed alder and trains the logic's bit-true C++ copy from reset with eight named noise seeds: alder, birch, cherry, hawthorn, juniper, linden, poplar and willow, two runs at a time.
+It prints each seed's training figures as progress lines and the largest of each over the seeds as `converge_symbols`, `offset_residual_mv` and `gain_mismatch_pct`.
+A seed whose training never locks fails the bench.
+The first seed, alder, is also the lane's, and its training runs on for 1,000,000 symbols for `trim_wander_codes`.
+
+`budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.
+At the codes of the seed that gives that margin it then raises Q from 4.75, each sub-ADC and offset in turn from the worst, and bisects to within 0.01 for the smallest Q at which any opening is zero or less, which it prints as `pd_margin_close_q`.
+The pulse figures come from `rx_model pulse` at each seed's peaking code and sampling time, and the bench prints the largest `isi_sum` and `peak_mv` over the seeds.
 
 ## Library
 
