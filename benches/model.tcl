@@ -63,5 +63,6 @@ foreach result $results {
 }
 foreach name {isi_sum peak_mv} {
     lassign [receiver_model::worst_of $pulses $name] value seed
+    puts "model: worst $name from seed $seed"
     puts "$name = $value"
 }
