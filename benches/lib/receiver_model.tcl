@@ -170,8 +170,8 @@ proc receiver_model::compare {params codes_path held} {
     return $figures
 }
 
-# Train the logic's bit-true C++ copy with one noise seed, its codes file beside the parameters.
-# The first seed also runs on after its training to watch the trims.
+# Command that trains the logic's bit-true C++ copy with one noise seed, running on for hold
+# symbols after the training when hold is above zero
 proc receiver_model::copy_command {params seed hold} {
     set command [list [program] train $params --seed $seed]
     if {$hold > 0} {
@@ -198,7 +198,9 @@ proc receiver_model::copy_result {params seed output} {
     return $result
 }
 
-# Train the copy over the noise seeds, a few runs side by side, and return one result a seed
+# Train the copy over the noise seeds, a few runs side by side, and return one result a seed.
+# Each run's output is kept beside the parameters as its codes file, and only the first seed
+# runs on after its training.
 proc receiver_model::train_copies {params seeds hold {jobs 2}} {
     set folder [file dirname $params]
     set results {}
