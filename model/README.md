@@ -114,6 +114,8 @@ The first seed, alder, is also the lane's, and its training runs on for 1,000,00
 At the codes of the seed that gives that margin it then raises Q from 4.75, each sub-ADC and offset in turn from the worst, and bisects to within 0.01 for the smallest Q at which any opening is zero or less, which it prints as `pd_margin_close_q`.
 The pulse figures come from `rx_model pulse` at each seed's peaking code and sampling time, and the bench prints the largest `isi_sum` and `peak_mv` over the seeds.
 
+These steps after the block runs took 43.4 and 63.6 CPU seconds at tt and 69.4 at tt with wire = 2 under `/usr/bin/time`, on the parameter files of one `signoff sim signoff/seaglass_rx.toml model --corner tt` run on a loaded machine, most of it in the budget's margin runs.
+
 ## Library
 
 A Verilator bench can link `params.cpp`, `analog.cpp`, `logic.cpp` and `measure.cpp` and close the RTL's loops with the classes below (namespace `seaglass`).
