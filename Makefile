@@ -7,9 +7,9 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model test lane signoff margin-scan clean
+.PHONY: all netlist model trainer test lane signoff margin-scan clean
 
-all: netlist model
+all: netlist model trainer
 
 # leaf netlists for signoff
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -23,16 +23,34 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 model:
 	$(MAKE) -C model rx_model
 
+# RTL trainer: the logic built by Verilator, closed around the model's sources
+TRAINER         := $(BUILD)/verilator/rx_trainer
+MODEL_LIBRARY   := $(addprefix model/,params.cpp analog.cpp logic.cpp measure.cpp)
+TRAINER_SOURCES := tb/rx_trainer.cpp tb/logic_loop.cpp tb/logic_measure.cpp $(MODEL_LIBRARY)
+TRAINER_HEADERS := tb/logic_loop.hpp tb/logic_measure.hpp $(wildcard model/*.hpp)
+RTL             := $(sort $(wildcard rtl/*.sv))
+
+trainer: $(TRAINER)
+
+$(TRAINER): $(RTL) $(TRAINER_SOURCES) $(TRAINER_HEADERS)
+	@mkdir -p $(dir $@)
+	verilator --cc --exe --build -O2 -j 2 -Wno-fatal --top-module rx_logic \
+	    -Mdir $(dir $@) -o $(notdir $@) \
+	    -CFLAGS "-O2 -std=c++17 -I$(abspath model) -I$(abspath tb)" \
+	    $(abspath $(RTL) $(TRAINER_SOURCES)) > $(dir $@)build.log 2>&1 \
+	    || { echo "trainer: Verilator build failed, see $(dir $@)build.log"; rm -f $@; exit 1; }
+	@test -x $@ || { echo "trainer: the Verilator build left no $@"; exit 1; }
+
 # Project tests, then the whole signoff run at one job a core
 CORES := $(shell nproc 2>/dev/null || echo 1)
 JOBS  := $(CORES)
 
-test: netlist model
+test: netlist model trainer
 	tclsh tests/run.tcl
 	signoff run $(CONFIG) -j $(JOBS)
 
 # one bench at typical
-lane: netlist model
+lane: netlist model trainer
 	signoff sim $(CONFIG) lane --corner tt
 
 # wire-factor scan at the hot corners, hours of CPU, outside CI
@@ -43,7 +61,7 @@ SCAN_BENCHES := lane sndr model track_hold comparator clock_buffer sub_adc
 SCAN_COMMAND := signoff sim $(CONFIG) $(SCAN_BENCHES) --corner ss_hot,ff_hot \
                 --at wire=1,1.5,2,3 --out $(SCAN)/sim
 
-margin-scan: netlist model
+margin-scan: netlist model trainer
 	@mkdir -p $(SCAN)
 	@echo "margin-scan: $(SCAN_COMMAND)"
 	@{ $(SCAN_COMMAND); echo $$? > $(SCAN)/status; } | tee $(SCAN)/printed.txt
