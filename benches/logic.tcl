@@ -84,7 +84,7 @@ if {[llength $sources] == 0} {
     fail "no RTL in [file join $root rtl]"
 }
 set model [file join $root model]
-set harness [list [file join $root tb rx_logic_bench.cpp] [file join $root tb logic_measure.cpp]]
+set harness [lmap file {rx_logic_bench.cpp logic_loop.cpp logic_measure.cpp} {file join $root tb $file}]
 set cases [file join $root tb logic_cases.txt]
 set reset_test [file join $root tb rx_logic_reset_tb.sv]
 foreach file [list {*}$harness $cases $reset_test] {

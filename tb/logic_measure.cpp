@@ -19,6 +19,13 @@ namespace {
 
 constexpr double half_lsb_mv = 10.0;
 
+// A case must stay within what a sub-ADC can carry: an offset inside the 160 mV full scale at
+// the T/H output, beyond which every code clips, and a gain factor within 2 either way. A
+// setting outside these is refused before any case runs, because its figures mean nothing.
+constexpr double offset_limit_mv = 160.0;
+constexpr double factor_low = 0.5;
+constexpr double factor_high = 2.0;
+
 std::vector<std::string> split(const std::string& text) {
     std::istringstream stream(text);
     std::vector<std::string> words;
@@ -90,8 +97,8 @@ std::vector<Case> read_cases(const std::string& path) {
             if (key == "params" && !value.empty()) item.params = value;
             else if (key == "seed" && !value.empty()) item.seed = value;
             else if (key == "front_gain") item.front_gain = number(value, where + " front_gain");
-            else if (key == "offset") item.offset_mv.insert(indexed(value, where + " offset"));
-            else if (key == "gain") item.gain_factor.insert(indexed(value, where + " gain"));
+            else if (key == "offset" && item.offset_mv.insert(indexed(value, where + " offset")).second) continue;
+            else if (key == "gain" && item.gain_factor.insert(indexed(value, where + " gain")).second) continue;
             else if (key == "threshold") item.threshold = static_cast<int>(whole(value, where + " threshold"));
             else if (key == "timeout") item.timeout = static_cast<int>(whole(value, where + " timeout"));
             else if (key == "words") item.word_limit = whole(value, where + " words");
@@ -104,7 +111,23 @@ std::vector<Case> read_cases(const std::string& path) {
             else if (key == "peak" && value == "model") item.peak_model = true;
             else throw std::runtime_error(where + ": cannot read '" + words[i] + "'");
         }
-        if (item.front_gain <= 0 || item.word_limit <= 0 || item.hold_symbols < 0 || item.threshold > 255 ||
+        for (const auto& [k, mv] : item.offset_mv) {
+            if (std::abs(mv) > offset_limit_mv) {
+                throw std::runtime_error(where + ": offset of " + std::to_string(mv) + " mV on sub-ADC " +
+                                         std::to_string(k) + " is beyond the full scale of 160 mV");
+            }
+        }
+        for (const auto& [k, factor] : item.gain_factor) {
+            if (factor < factor_low || factor > factor_high) {
+                throw std::runtime_error(where + ": gain factor " + std::to_string(factor) + " on sub-ADC " +
+                                         std::to_string(k) + " is outside 0.5 to 2");
+            }
+        }
+        if (item.front_gain < factor_low || item.front_gain > factor_high) {
+            throw std::runtime_error(where + ": front_gain " + std::to_string(item.front_gain) +
+                                     " is outside 0.5 to 2");
+        }
+        if (item.word_limit <= 0 || item.hold_symbols < 0 || item.threshold > 255 ||
             item.timeout > 1023) {
             throw std::runtime_error(where + ": a setting is out of its range");
         }

@@ -34,6 +34,16 @@ bool refused(const std::string& path, const std::string& text) {
     return false;
 }
 
+// true when reading a stored list throws, with the message naming the setting
+bool refused_file(const std::string& path, const std::string& named) {
+    try {
+        read_cases(path);
+    } catch (const std::runtime_error& error) {
+        return std::string(error.what()).find(named) != std::string::npos;
+    }
+    return false;
+}
+
 // receiver with every sub-ADC's own offset and gain taken out by the error terms
 Receiver centred(const Params& params) {
     Receiver rx(params, "test", 1);
@@ -53,6 +63,8 @@ int main(int argc, char** argv) {
     }
     Params params = read_params(argv[1]);
     std::string scratch = argv[2];
+    std::string params_path = argv[1];
+    std::string cases = params_path.substr(0, params_path.find_last_of('/') + 1);
 
     // move thresholds by a known amount, both signs
     {
@@ -150,6 +162,25 @@ int main(int argc, char** argv) {
             missing = true;
         }
         check("missing list refused", missing);
+    }
+
+    // refuse settings beyond any physical range before a case runs, and keep the bench's own list
+    {
+        check("offset of 1e6 mV refused", refused_file(cases + "logic_cases_far_offset.txt", "full scale"));
+        check("gain factor of 50 refused", refused_file(cases + "logic_cases_far_gain.txt", "outside 0.5 to 2"));
+        check("offset of -161 mV refused", refused_file(cases + "logic_cases_past_offset.txt", "full scale"));
+        check("gain factor of 0.49 refused", refused_file(cases + "logic_cases_past_gain.txt", "outside 0.5 to 2"));
+        check("front end gain of 2.01 refused",
+              refused_file(cases + "logic_cases_past_front.txt", "front_gain 2.010000 is outside"));
+        check("second offset on one sub-ADC refused",
+              refused_file(cases + "logic_cases_repeated.txt", "cannot read 'offset=2:20'"));
+        auto edges = read_cases(cases + "logic_cases_edges.txt");
+        check("offsets of -160 and +160 mV and gains of 0.5 and 2 read",
+              edges.size() == 2 && edges[0].offset_mv.at(0) == -160 && edges[0].offset_mv.at(1) == 160 &&
+                  edges[0].gain_factor.at(2) == 0.5 && edges[0].gain_factor.at(3) == 2 &&
+                  edges[1].front_gain == 0.5);
+        auto bench_cases = read_cases(cases + "../../tb/logic_cases.txt");
+        check("the logic bench's 11 cases read", bench_cases.size() == 11);
     }
 
     std::printf("logic_measure: %d passed, %d failed\n", passed, failed);

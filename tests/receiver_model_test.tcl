@@ -35,5 +35,34 @@ check "a later sampling time gives a later cursor" {abs($later - $time - 25e-12)
 write_file $params "seaglass-rx model parameters 1\npulse_start 4.000000e-10\n"
 check "a parameter file without the clock delay fails" {[raises {receiver_model::cursor_time $params [dict create phase_ps 700.0]} "*no clock_delay*"]}
 
+# training through the RTL trainer, with a stand-in that prints stored output
+set cases [file join $root tests cases]
+set params [file join $scratch params.txt]
+set trace [file join $scratch training.txt]
+set receiver_model::trainer [file join $scratch no_such_trainer]
+check "a trainer that is not built fails" {[raises {receiver_model::train $params $trace} "*RTL trainer * is not built*"]}
+set receiver_model::trainer [file join $cases stand_in_trainer.tcl]
+set env(TRAINER_OUTPUT) [file join $cases trainer_output_good.txt]
+set trained [receiver_model::train $params $trace]
+set arguments [read [set handle [open $trace]]][close $handle]
+check "the trainer is given the parameters, the named seed and the trace" {
+    [lindex $arguments 0] eq $params && [lrange $arguments 1 end] eq [list --seed alder --trace $trace]}
+check "codes and figures of a good training" {[dict get $trained codes offset0] == -9
+    && [dict get $trained codes gain1] == 57 && [dict get $trained codes h] == -8
+    && [dict get $trained converge_symbols] == 24752 && [dict get $trained gain_mismatch_pct] == 1.088
+    && [dict get $trained words_compared] == 8206 && [dict get $trained words_differing] == 0}
+check "the codes file is the trainer's output" {
+    [dict get [receiver_model::read_codes [dict get $trained codes_path]] offset0] == -9}
+set env(TRAINER_OUTPUT) [file join $cases trainer_output_differing.txt]
+check "differing words fail even with a clean exit" {[raises {receiver_model::train $params $trace} "*2 RTL words differ*"]}
+set env(TRAINER_OUTPUT) [file join $cases trainer_output_no_lock.txt]
+check "a training without convergence fails" {[raises {receiver_model::train $params $trace} "*printed no converge_symbols*"]}
+set env(TRAINER_OUTPUT) [file join $cases trainer_output_no_compare.txt]
+check "a training without the word count fails" {[raises {receiver_model::train $params $trace} "*printed no words_compared*"]}
+set env(TRAINER_OUTPUT) [file join $cases trainer_output_good.txt]
+set env(TRAINER_STATUS) 1
+check "a trainer's non-zero exit fails" {[raises {receiver_model::train $params $trace} "*stand_in_trainer.tcl failed*"]}
+unset env(TRAINER_STATUS)
+
 file delete -force $scratch
 finish "receiver model"

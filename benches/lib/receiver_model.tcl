@@ -8,6 +8,9 @@ namespace eval receiver_model {
 
     variable code_keys {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3
         c_pre c_main c_post h phase_ps}
+
+    # the RTL trainer that make builds
+    variable trainer [file join $root build verilator rx_trainer]
 }
 
 proc receiver_model::program {} {
@@ -78,8 +81,44 @@ proc receiver_model::run {log command} {
     return $output
 }
 
-# Train the logic's bit-true copy on the model from the untrimmed state
+# The RTL trainer, with no fallback to the bit-true copy
+proc receiver_model::trainer {} {
+    variable trainer
+    if {![file executable $trainer]} {
+        error "receiver_model: the RTL trainer $trainer is not built (make trainer)"
+    }
+    return $trainer
+}
+
+# Train the RTL on the model from the untrimmed state, with every word checked against the
+# bit-true copy in the same run
 proc receiver_model::train {params trace} {
+    set folder [file dirname $params]
+    set codes_path [file join $folder codes.txt]
+    set output [run $codes_path [list [trainer] $params --seed $receiver_model::seed --trace $trace]]
+    foreach line [split $output \n] {
+        if {[string match "rx_trainer:*" $line]} {
+            puts "trainer: [string range $line 12 end]"
+        }
+    }
+    set figures [figures $output]
+    set names {converge_symbols offset_residual_mv gain_mismatch_pct words_compared words_differing}
+    require $figures $names "rx_trainer"
+    if {[dict get $figures words_compared] < 1} {
+        error "receiver_model: rx_trainer compared no word with the bit-true copy"
+    }
+    if {[dict get $figures words_differing] != 0} {
+        error "receiver_model: [dict get $figures words_differing] RTL words differ from the bit-true copy"
+    }
+    set result [dict create codes [codes_of $figures $codes_path] codes_path $codes_path]
+    foreach name $names {
+        dict set result $name [dict get $figures $name]
+    }
+    return $result
+}
+
+# Train the logic's bit-true copy on the model from the untrimmed state
+proc receiver_model::train_copy {params trace} {
     set folder [file dirname $params]
     set codes_path [file join $folder codes.txt]
     set output [run $codes_path [list [program] train $params --seed $receiver_model::seed --trace $trace]]
