@@ -141,6 +141,29 @@ Each holds the word that is being processed, with the taps and trims that apply 
 
 y and z are carried in 16 bits, because |z| is at most 29681 for any register values.
 
+## Trainer
+
+`make trainer` builds the logic with Verilator, linked with the receiver model's sources, as `build/verilator/rx_trainer`.
+It closes the logic's loops around the model's analog part as the logic bench's nominal case does: the model takes the peaking code and the 152 ladder lines that the logic drives, and every word is replayed through the model's bit-true copy and compared with the logic's own.
+The lane and sndr benches take their codes from it.
+
+```
+build/verilator/rx_trainer PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]
+```
+
+The options, their defaults (131,072 symbols, noise seed `noise`) and the trace's rows are those of `rx_model train`.
+The start bit is written once the words are found in the stream sent, and the logic then runs for the symbol count.
+The codes printed are those in force in the last word, in the format of `rx_model train`, so `rx_model margin` and `rx_model compare` can read the output as a codes file.
+The output adds `words_compared` and `words_differing`.
+
+| exit | meaning |
+|---|---|
+| 0 | locked without time-out, every word equal to the bit-true copy's |
+| 1 | no lock, time-out, a word that differs, or a fault in the loop, each with a message on stderr |
+| 2 | a missing or garbled parameter file or option |
+
+A training that never locks, or that reaches LOCK through the time-out, prints no `converge_symbols`.
+
 ## Checks
 
 Run these from the project folder.
