@@ -50,7 +50,7 @@ set work [dict get $settings work]
 set vdd [dict get $settings vdd]
 set corner [dict get $settings corner]
 
-# Trim codes that the logic found on the model for one seed, as {offset gain} for each
+# Trim codes that the RTL found on the model for one seed, as {offset gain} for each
 # sub-ADC, from block runs at the corner with that seed and training from the untrimmed state
 proc seed_trims {settings seed source} {
     if {$source eq "nominal"} {

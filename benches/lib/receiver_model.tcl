@@ -110,6 +110,7 @@ proc receiver_model::train {params trace} {
     if {[dict get $figures words_differing] != 0} {
         error "receiver_model: [dict get $figures words_differing] RTL words differ from the bit-true copy"
     }
+    puts "trainer: [dict get $figures words_compared] words compared with the bit-true copy, none differ"
     set result [dict create codes [codes_of $figures $codes_path] codes_path $codes_path]
     foreach name $names {
         dict set result $name [dict get $figures $name]
