@@ -19,6 +19,7 @@ namespace {
 constexpr int z_bits = 16;
 constexpr int reset_ticks = 40;
 constexpr int align_words = 12;
+constexpr long silent_ticks_limit = 1024;
 
 // Stop the build if the RTL's z changes width, because the fields below would slip
 static_assert(sizeof(Vrx_logic___024root::rx_logic__DOT__debug_z) * 8 == word_symbols * z_bits,
@@ -142,6 +143,12 @@ bool LogicLoop::advance() {
     int clock = top_->word_clock;
     if (word_clock_ && !clock) word_edge();
     word_clock_ = clock;
+
+    // end a run whose RTL has stopped giving words, rather than loop for ever
+    if (new_word_) last_word_tick_ = t;
+    if (t - last_word_tick_ > silent_ticks_limit) {
+        throw std::runtime_error("the RTL gave no word in " + std::to_string(silent_ticks_limit) + " ticks");
+    }
     return new_word_;
 }
 

@@ -92,6 +92,7 @@ private:
 
     // clocks and stimulus
     long tick_ = 0;
+    long last_word_tick_ = 0;
     long symbol_ = 0;
     bool sampling_ = false;
     std::array<uint16_t, 4> next_therm_{};
