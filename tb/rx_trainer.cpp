@@ -70,8 +70,6 @@ void print_code(const std::string& name, long value) { std::printf("%s = %ld\n",
 
 void print_figure(const std::string& name, double value) { std::printf("%s = %.4g\n", name.c_str(), value); }
 
-int signed_register(int value, int bits) { return (value & (1 << (bits - 1))) ? value - (1 << bits) : value; }
-
 bool same_codes(const Record& record, const Logic& replica) {
     const Taps& r = record.C;
     const Taps& m = replica.taps();
@@ -113,7 +111,7 @@ int train(const Options& options) {
             std::printf("rx_trainer: word %ld, state %d, peak %d\n", run, record.state, record.peak);
         }
         locked = locked || record.state >= state_lock;
-        if (trace && run > 0 && run % 16 == 0) {
+        if (trace.is_open() && run > 0 && run % 16 == 0) {
             trace << run * word_symbols << " " << record.state << " " << record.peak;
             for (int k = 0; k < 4; ++k) trace << " " << record.trims.offset[k];
             for (int k = 0; k < 4; ++k) trace << " " << record.trims.gain[k];
