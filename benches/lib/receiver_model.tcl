@@ -16,6 +16,9 @@ namespace eval receiver_model {
     variable hold_symbols 1000000
 
     variable training_figures {converge_symbols offset_residual_mv gain_mismatch_pct}
+
+    # the RTL trainer that make builds
+    variable trainer [file join $root build verilator rx_trainer]
 }
 
 proc receiver_model::program {} {
@@ -86,8 +89,45 @@ proc receiver_model::run {log command} {
     return $output
 }
 
-# Train the logic's bit-true copy on the model from the untrimmed state
+# The RTL trainer, with no fallback to the bit-true copy
+proc receiver_model::trainer {} {
+    variable trainer
+    if {![file executable $trainer]} {
+        error "receiver_model: the RTL trainer $trainer is not built (make trainer)"
+    }
+    return $trainer
+}
+
+# Train the RTL on the model from the untrimmed state, with every word checked against the
+# bit-true copy in the same run
 proc receiver_model::train {params trace} {
+    set folder [file dirname $params]
+    set codes_path [file join $folder codes.txt]
+    set output [run $codes_path [list [trainer] $params --seed $receiver_model::seed --trace $trace]]
+    foreach line [split $output \n] {
+        if {[string match "rx_trainer:*" $line]} {
+            puts "trainer: [string range $line 12 end]"
+        }
+    }
+    set figures [figures $output]
+    set names {converge_symbols offset_residual_mv gain_mismatch_pct words_compared words_differing}
+    require $figures $names "rx_trainer"
+    if {[dict get $figures words_compared] < 1} {
+        error "receiver_model: rx_trainer compared no word with the bit-true copy"
+    }
+    if {[dict get $figures words_differing] != 0} {
+        error "receiver_model: [dict get $figures words_differing] RTL words differ from the bit-true copy"
+    }
+    puts "trainer: [dict get $figures words_compared] words compared with the bit-true copy, none differ"
+    set result [dict create codes [codes_of $figures $codes_path] codes_path $codes_path]
+    foreach name $names {
+        dict set result $name [dict get $figures $name]
+    }
+    return $result
+}
+
+# Train the logic's bit-true copy on the model from the untrimmed state
+proc receiver_model::train_copy {params trace} {
     set folder [file dirname $params]
     set codes_path [file join $folder codes.txt]
     set output [run $codes_path [list [program] train $params --seed $receiver_model::seed --trace $trace]]
