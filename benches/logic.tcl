@@ -1,6 +1,7 @@
 # Logic bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib bench_common.tcl]
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -140,3 +141,4 @@ puts "logic: cases done in [elapsed $started] s"
 puts "failures = $failures"
 puts "cases = $cases_run"
 puts "reset_unknowns = $reset_unknowns"
+bench::print_cpu_minutes

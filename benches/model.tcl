@@ -66,3 +66,4 @@ foreach name {isi_sum peak_mv} {
     puts "model: worst $name from seed $seed"
     puts "$name = $value"
 }
+bench::print_cpu_minutes

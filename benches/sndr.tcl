@@ -259,3 +259,4 @@ lassign [sndr::worst $results] label worst
 puts [format "sndr: worst is %s, bench run %.0f s of wall time" $label \
     [expr {([clock milliseconds] - $started) / 1000.0}]]
 puts [format "sndr_db = %.2f" $worst]
+bench::print_cpu_minutes

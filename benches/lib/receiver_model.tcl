@@ -126,25 +126,6 @@ proc receiver_model::train {params trace} {
     return $result
 }
 
-# Train the logic's bit-true copy on the model from the untrimmed state
-proc receiver_model::train_copy {params trace} {
-    set folder [file dirname $params]
-    set codes_path [file join $folder codes.txt]
-    set output [run $codes_path [list [program] train $params --seed $receiver_model::seed --trace $trace]]
-    foreach line [split $output \n] {
-        if {[string match "rx_model:*" $line]} {
-            puts "model: [string range $line 10 end]"
-        }
-    }
-    set figures [figures $output]
-    require $figures {converge_symbols offset_residual_mv gain_mismatch_pct} "rx_model train"
-    set result [dict create codes [codes_of $figures $codes_path] codes_path $codes_path]
-    foreach name {converge_symbols offset_residual_mv gain_mismatch_pct} {
-        dict set result $name [dict get $figures $name]
-    }
-    return $result
-}
-
 # Read a codes file written by a train run
 proc receiver_model::read_codes {path} {
     if {![file readable $path]} {

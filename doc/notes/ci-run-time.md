@@ -19,3 +19,7 @@ The project tests run side by side, one file a core, and print each file's outpu
 ## Result
 
 The CI run of 21e0a69 on 8 cores took 85.8 minutes (5,148 s: 167 s of installs, builds and tests, 4,097 s of specification rows and 884 s of faults), against 106.4 minutes before, and printed the same figures at tt, ss_cold and ff_hot. Where the pulse records' last digits moved the training, figures moved: the ff_cold lane (9 counted errors in place of 12, eye 38.33 mV in place of 38.74), the model's offset and gain mismatch at ss_hot and ff_cold and its margin at ff_cold (36.58 mV in place of 37.37), and its margin at ss_hot with wire = 2 (1.81 mV in place of 18.07, one sub-ADC's eye a code step lower). The pulse rows moved too, because they now carry the seed's mismatch. The ff_cold lane sets the length of the specification rows, because its deck stalls on 3 ps steps and reruns in 2 ps steps (3,477 s of wall time against about 2,600 s at the other corners), and it ends 68 minutes into them. The aim of 30 minutes is not met.
+
+## The store taken out
+
+The project's rules allow no bench to read what another bench wrote, so the store in build/blockruns, its keys, locks and waits, and their tests were taken out again. Each of the lane, model and sndr benches makes its own block runs from the netlists that signoff gives it, in its own run folder, and `make test` runs signoff at one job a core, since no bench waits for another. Without the store the same work cost about 106 minutes of wall time, so the block runs and the lane deck were cut instead (design notes "Model block runs at the shared hold node", "Model: blind to the clocked front end" and "Lane: eight judged words and the logic replayed").
