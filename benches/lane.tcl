@@ -10,8 +10,12 @@ foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/
 # timing of the stream and the run, seconds
 set ui 125e-12
 set startup 1.5e-9
-set words_judged 10
+set words_judged 8
+set sync_symbols 12
 set record_step 5e-12
+
+# The late copy takes the symbol after the last judged one 650 ps after its sample.
+set tail 700e-12
 
 # options: another lane netlist and stored codes, for the bench's own tests
 set options [dict create \
@@ -60,55 +64,33 @@ set peak [dict get $codes peak]
 puts "lane: codes [join [lmap key {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3 c_pre c_main c_post h} {
     format "%s %s" $key [dict get $codes $key]}] {, }], cursor [format %.1f [expr {$cursor_time * 1e12}]] ps"
 
-# sampling instants: the bench phase of sub-ADC k falls at sample_base + (4m + k) UI
+# sampling instants: the bench phase of sub-ADC k falls at sample_base + (4m + k) UI, on whole ps
 set stream_start 100e-12
-set sample_base [expr {$stream_start + $cursor_time}]
+set sample_base [expr {round(($stream_start + $cursor_time) * 1e12) * 1e-12}]
 while {$sample_base < 300e-12} {
     set sample_base [expr {$sample_base + 4 * $ui}]
 }
+set base_ps [expr {round($sample_base * 1e12)}]
 
-# words of the logic: choose the burst that puts a word edge soonest after the start-up
-set first_rise_ps [expr {round(($sample_base - 250e-12) * 1e12)}]
+# judged words: the first starts on sub-ADC 0, with its sync symbols after the start-up's first part
+set first_judged 0
+while {$base_ps + 125 * ($first_judged - $sync_symbols) < round(($startup - 500e-12) * 1e12)
+        || $base_ps + 125 * $first_judged < round($startup * 1e12)} {
+    incr first_judged 4
+}
+set last_judged [expr {$first_judged + 16 * $words_judged - 1}]
+set window_start [expr {$sample_base + $first_judged * $ui}]
+set window_stop [expr {$sample_base + ($last_judged + 1) * $ui}]
+set stop [expr {$sample_base + $last_judged * $ui + $tail}]
+
+# phases of the capture flops and the replayed logic: ph0 rises 250 ps before sub-ADC 0 samples
+set first_rise_ps [expr {$base_ps - 250}]
 while {$first_rise_ps < $lane_cosim::burst_end + $lane_cosim::shift + 60} {
     incr first_rise_ps 500
 }
-set cosim [dict create FIRST_RISE $first_rise_ps SHIFT $lane_cosim::shift \
-    PEAK $peak PHASE 0 \
-    OFFSET0 [expr {[dict get $codes offset0] & 63}] OFFSET1 [expr {[dict get $codes offset1] & 63}] \
-    OFFSET2 [expr {[dict get $codes offset2] & 63}] OFFSET3 [expr {[dict get $codes offset3] & 63}] \
-    GAIN0 [dict get $codes gain0] GAIN1 [dict get $codes gain1] \
-    GAIN2 [dict get $codes gain2] GAIN3 [dict get $codes gain3] \
-    C_PRE [expr {[dict get $codes c_pre] & 1023}] C_MAIN [dict get $codes c_main] \
-    C_POST [expr {[dict get $codes c_post] & 1023}] H [expr {[dict get $codes h] & 4095}]]
-set startup_ps [expr {round($startup * 1e12)}]
-set best {}
-foreach burst {0 8 16 24} {
-    set trial [dict merge $cosim [dict create BURST_END [expr {$lane_cosim::burst_end - $burst}] CLEAR_AT 0]]
-    set edges [lane_cosim::word_edges $work $trial [expr {$startup_ps + 12000}]]
-    foreach edge $edges {
-        # the word before the first judged one carries the checker's sync, from its last 12 symbols
-        if {$edge - $lane_cosim::latency - 15 * 125 >= $startup_ps + 60
-                && $edge - 2000 - $lane_cosim::latency - 11 * 125 >= $startup_ps - 500} {
-            if {$best eq {} || $edge < [lindex $best 1]} {
-                set best [list $burst $edge]
-            }
-            break
-        }
-    }
-}
-if {$best eq {}} {
-    bench::fail "no word edge of the logic after the start-up"
-}
-lassign $best burst first_edge
-dict set cosim BURST_END [expr {$lane_cosim::burst_end - $burst}]
-dict set cosim CLEAR_AT [expr {$first_edge - 2000}]
-set last_edge [expr {$first_edge + 2000 * ($words_judged - 1)}]
-set window_start [expr {($first_edge - $lane_cosim::latency - 15 * 125) * 1e-12}]
-set window_stop [expr {($last_edge - $lane_cosim::latency + 125) * 1e-12}]
-set stop [expr {($last_edge + $lane_cosim::shift + 100) * 1e-12}]
-set vvp [lane_cosim::compile $work lane_cosim $cosim]
-puts [format "lane: judged words counted from %.3f to %.3f ns, deck to %.3f ns" \
-    [expr {$first_edge * 1e-3}] [expr {$last_edge * 1e-3}] [expr {$stop * 1e9}]]
+set vvp [lane_cosim::compile_capture $work $first_rise_ps]
+puts [format "lane: symbols %d to %d judged, sampled from %.3f to %.3f ns, deck to %.3f ns" \
+    $first_judged $last_judged [expr {$window_start * 1e9}] [expr {($window_stop - $ui) * 1e9}] [expr {$stop * 1e9}]]
 
 # stream: PRBS7, Gray-coded, from a fixed seed
 set symbol_count [expr {int(ceil(($stop - $stream_start) / $ui)) + 8}]
@@ -139,7 +121,6 @@ foreach adc {0 1 2 3} {
     append instance "+"
     foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
         append instance " code${adc}_$k"
-        lappend saves "v(code${adc}_$k)"
     }
     append instance "\n"
     lappend saves "v(xlane.xadc$adc.holdp)" "v(xlane.xadc$adc.holdn)" "v(xlane.ckc$adc)"
@@ -206,29 +187,56 @@ append deck "echo lane-run-complete\n.endc\n.end\n"
 set deck [string map [list PAD [format %.4e $pad_capacitance] \
     MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
 
-# Steps of up to 3 ps cut the run by a third, but Newton can stall on them in the first
-# tens of picoseconds; rerun with 2 ps steps when that happens.
 set started [clock milliseconds]
-lassign [bench::try_ngspice lane [string map {MAXSTEP 3p} $deck]] ok log
-if {!$ok} {
-    set handle [open [file join $work lane.log] r]
-    set failed_log [read $handle]
-    close $handle
-    if {![string match "*Timestep too small*" $failed_log]} {
-        puts stderr $log
-        exit 1
-    }
-    puts "lane: time step too small with 3 ps steps, running again with 2 ps"
-    set log [bench::run_ngspice lane [string map {MAXSTEP 2p} $deck]]
-}
+set log [bench::run_ngspice lane [string map {MAXSTEP 3p} $deck]]
 set run_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set energy [lane::logged_value $log ip_energy]
 set ripple [lane::logged_value $log rail_ripple]
 
-# the checker's own counts, at the capture edge and moved early and late
+# codes that each copy captured, every symbol of the judged words and their sync present
 set stop_ps [expr {round($stop * 1e12)}]
-foreach copy {nominal early late} {
-    if {[catch {lane_cosim::final_counts [file join $work counts_$copy.txt] $stop_ps} counts]} {
+foreach copy $lane_cosim::copies {
+    if {[catch {
+        set rows [lane_cosim::read_captures [file join $work captured_$copy.txt]]
+        set captured($copy) [lane_cosim::captures_by_instant $rows $base_ps [lane_cosim::copy_shift $copy]]
+        lane_cosim::require_instants $captured($copy) [expr {$first_judged - 16}] [expr {$last_judged + 1}] $copy
+    } message]} {
+        bench::fail $message
+    }
+}
+
+# replay: a burst length that puts a word edge on the first judged word
+set replay [dict create FIRST_RISE $first_rise_ps \
+    PEAK $peak PHASE 0 \
+    OFFSET0 [expr {[dict get $codes offset0] & 63}] OFFSET1 [expr {[dict get $codes offset1] & 63}] \
+    OFFSET2 [expr {[dict get $codes offset2] & 63}] OFFSET3 [expr {[dict get $codes offset3] & 63}] \
+    GAIN0 [dict get $codes gain0] GAIN1 [dict get $codes gain1] \
+    GAIN2 [dict get $codes gain2] GAIN3 [dict get $codes gain3] \
+    C_PRE [expr {[dict get $codes c_pre] & 1023}] C_MAIN [dict get $codes c_main] \
+    C_POST [expr {[dict get $codes c_post] & 1023}] H [expr {[dict get $codes h] & 4095}]]
+set first_count [expr {$base_ps + 125 * ($first_judged + 15) + $lane_cosim::latency}]
+if {[catch {lane_cosim::place_words $work $replay $first_count} burst_end]} {
+    bench::fail $burst_end
+}
+set first_edge $first_count
+dict set replay BURST_END $burst_end
+set last_edge [expr {$first_edge + 2000 * ($words_judged - 1)}]
+dict set replay CLEAR_AT [expr {$first_edge - 2000}]
+dict set replay STOP_AT [expr {$last_edge + $lane_cosim::shift + 500}]
+set replayed [clock milliseconds]
+if {[catch {
+    set replay_vvp [lane_cosim::compile_replay $work lane_replay $replay]
+    lane_cosim::run_vvp $work $replay_vvp
+} message]} {
+    bench::fail $message
+}
+puts [format "lane: replayed the captured codes through the logic in %.1f s, judged words counted from %.3f to %.3f ns" \
+    [expr {([clock milliseconds] - $replayed) / 1000.0}] [expr {$first_edge * 1e-3}] [expr {$last_edge * 1e-3}]]
+
+# the checker's own counts, at the capture edge and moved early and late
+foreach copy $lane_cosim::copies {
+    if {[catch {lane_cosim::final_counts [file join $work counts_$copy.txt] \
+            [expr {$last_edge + $lane_cosim::shift + 100}]} counts]} {
         bench::fail $counts
     }
     lassign $counts bits_$copy errors_$copy sync state
@@ -255,31 +263,18 @@ foreach adc {0 1 2 3} {
     set strobes($adc) [lane::rising_edges $table "v(xlane.ckc$adc)" [expr {$vdd / 2.0}]]
 }
 
-# held value and the latched code of every judged instant
-# The bench reads the latched code only to line the stream up with the held values for the
+# held value and captured code of every judged instant
+# The bench reads the captured code only to line the stream up with the held values for the
 # eye; the errors are the logic's.
 set decided {}
 set held {}
-set instant 0
-set threshold [expr {$vdd / 2.0}]
-while {1} {
+for {set instant $first_judged} {$instant <= $last_judged} {incr instant} {
     set sample [expr {$sample_base + $instant * $ui}]
-    if {$sample >= $window_stop - 10e-12} {
-        break
-    }
-    if {$sample < $window_start - 10e-12} {
-        incr instant
-        continue
-    }
     set adc [expr {$instant % 4}]
-    set capture [expr {$sample + 375e-12}]
-    set voltages {}
-    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        lappend voltages [lane::value_at $table "v(code${adc}_$k)" $capture]
-    }
-    lappend decided [list $instant [lane::decide [lane::thermometer_code $voltages $threshold]]]
+    set capture [expr {$sample + $lane_cosim::capture_delay * 1e-12}]
+    lappend decided [list $instant [lane::decide [lindex [dict get $captured(nominal) $instant] 1]]]
 
-    # held value at the first strobe after sampling
+    # held value just before the first strobe after sampling
     set strobe {}
     foreach edge $strobes($adc) {
         if {$edge > $sample} {
@@ -293,7 +288,6 @@ while {1} {
     set t [expr {$strobe - 2e-12}]
     set value [expr {[lane::value_at $table "v(xlane.xadc$adc.holdp)" $t] - [lane::value_at $table "v(xlane.xadc$adc.holdn)" $t]}]
     lappend held [list $instant $value]
-    incr instant
 }
 
 # align the stream with the held values, instant n holding symbol n - lag
@@ -305,10 +299,16 @@ foreach pair $decided {
 }
 lassign [lane::align $stream $shifted $max_lag] lag bench_errors
 set samples {}
+set indexed {}
 foreach pair $held {
-    lappend samples [list [lindex $stream [expr {[lindex $pair 0] + $stream_offset - $lag}]] [lindex $pair 1]]
+    set index [expr {[lindex $pair 0] + $stream_offset - $lag}]
+    lappend samples [list [lindex $stream $index] [lindex $pair 1]]
+    lappend indexed [list $index [lindex $pair 1]]
 }
 set openings [lane::eye_openings $samples]
+if {[catch {lane::isi_fit $stream $indexed -1 4} fit]} {
+    bench::fail $fit
+}
 
 # keep timing and held values for the eye plot and the model
 set held_path [file join $work held.txt]
@@ -334,10 +334,23 @@ puts "errors_capture_late = $errors_late"
 puts "bits_capture_early = $bits_early"
 puts "bits_capture_late = $bits_late"
 puts "peaking_code = $peak"
+foreach tap {-1 0 1 2 3 4} {
+    set name [expr {$tap < 0 ? "m[expr {-$tap}]" : $tap}]
+    puts [format "isi_tap_%s_mv = %.2f" $name [expr {[dict get $fit taps $tap] * 1e3}]]
+}
+puts [format "isi_fit_residual_mv = %.2f" [expr {[dict get $fit residual] * 1e3}]]
 
 # the model on the same symbols, codes and seed
 if {$params ne {}} {
     set compared [receiver_model::compare $params $codes_path $held_path]
-    puts [format "eye_error_pct = %.2f" [expr {abs([dict get $compared eye_model_mv] / ([lane::smallest $openings] * 1e3) - 1.0) * 100}]]
-    puts [format "margin_error_pct = %.2f" [expr {abs([dict get $compared margin_model_mv] / [dict get $compared margin_lane_mv] - 1.0) * 100}]]
+    if {[catch {lane::model_errors $compared [expr {[lane::smallest $openings] * 1e3}]} agreement]} {
+        bench::fail $agreement
+    }
+    puts [format "eye_error_pct = %.2f" [dict get $agreement eye_error_pct]]
+    puts [format "margin_error_pct = %.2f" [dict get $agreement margin_error_pct]]
+}
+
+# The rail must carry the stated ripple, so a lane on a quieter or noisier rail fails.
+if {[catch {lane::check_ripple $ripple 27e-3 33e-3} message]} {
+    bench::fail $message
 }

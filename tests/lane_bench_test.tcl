@@ -82,7 +82,9 @@ proc figure {figures name} {
 set clean_run [run_lane clean [dict get $variants clean]]
 check "clean lane runs" {[dict get $clean_run status] == 0}
 check "clean lane has no error" {[figure $clean_run errors] == 0}
-check "clean lane decides 160 symbols" {[figure $clean_run bits] == 320}
+check "clean lane counts eight words" {[figure $clean_run bits] == 256}
+check "clean lane counts eight words early and late" {[figure $clean_run bits_capture_early] == 256
+    && [figure $clean_run bits_capture_late] == 256}
 check "clean lane holds early and late capture" {[figure $clean_run errors_capture_early] == 0
     && [figure $clean_run errors_capture_late] == 0}
 check "clean eye is open" {[figure $clean_run eye_min_mv] > 20}
@@ -90,6 +92,10 @@ check "clean eye is open" {[figure $clean_run eye_min_mv] > 20}
 # 10 mA drawn by a 70 ohm load at about 0.7 V over 16 Gb/s
 set expected [expr {0.7 * 0.7 / 70.0 / 16e9 * 1e12}]
 check "energy of a known load" {abs([figure $clean_run energy_pj_per_bit] / $expected - 1.0) < 0.05}
+check "main tap is the largest" {[figure $clean_run isi_tap_0_mv] > 50
+    && [figure $clean_run isi_tap_0_mv] > 3 * abs([figure $clean_run isi_tap_1_mv])}
+check "every tap and the residual are printed" {[llength [lmap name {m1 0 1 2 3 4} {figure $clean_run isi_tap_${name}_mv}]] == 6
+    && [figure $clean_run isi_fit_residual_mv] >= 0}
 check "ripple is printed" {[figure $clean_run ripple_mvpp] > 1 && [figure $clean_run ripple_mvpp] < 100}
 
 # half the gain halves the eye and costs the outer levels
@@ -97,6 +103,7 @@ set half_run [run_lane half_gain [dict get $variants half_gain]]
 check "half-gain lane runs" {[dict get $half_run status] == 0}
 check "half gain halves the eye" {abs([figure $half_run eye_min_mv] / [figure $clean_run eye_min_mv] - 0.5) < 0.1}
 check "half gain misses the outer levels" {[figure $half_run errors] > 20}
+check "half gain halves the main tap" {abs([figure $half_run isi_tap_0_mv] / [figure $clean_run isi_tap_0_mv] - 0.5) < 0.05}
 
 # swapped pads invert every symbol
 set swapped_run [run_lane swapped [dict get $variants swapped]]

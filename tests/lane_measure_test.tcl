@@ -117,5 +117,82 @@ check "bent line shows its residual" {[lindex [lane::line_fit $xs $bent] 2] > 0.
 check "negative slope kept" {[lindex [lane::line_fit $xs [lreverse $ys]] 0] < 0}
 check "one point refused" {[raises {lane::line_fit {1} {2}} "*two or more*"]}
 
+# ISI fit: a stream with known taps, a pre-cursor and a tap at 3 UI among them
+set fit_stream {}
+for {set i 0} {$i < 220} {incr i} {
+    lappend fit_stream [expr {($i * 7 + $i / 3 + ($i * $i) / 5) % 4}]
+}
+set known {-1 0.006 0 0.120 1 0.015 2 -0.004 3 0.0056 4 0.0}
+proc synthetic {stream known constant} {
+    set samples {}
+    for {set i 10} {$i < [llength $stream] - 5} {incr i} {
+        set value $constant
+        foreach {tap weight} $known {
+            set value [expr {$value + $weight * [lane::symbol_level [lindex $stream [expr {$i - $tap}]]]}]
+        }
+        lappend samples [list $i $value]
+    }
+    return $samples
+}
+set fit_samples [synthetic $fit_stream $known 0.002]
+set fit [lane::isi_fit $fit_stream $fit_samples -1 4]
+set exact 1
+foreach {tap weight} $known {
+    if {abs([dict get $fit taps $tap] - $weight) > 1e-9} {
+        set exact 0
+    }
+}
+check "fitted taps equal the known ones" {$exact}
+check "tap at 3 UI found" {abs([dict get $fit taps 3] - 0.0056) < 1e-9}
+check "pre-cursor keeps its sign" {[dict get $fit taps -1] > 0.005}
+check "constant found" {abs([dict get $fit constant] - 0.002) < 1e-9}
+check "no residual on an exact stream" {[dict get $fit residual] < 1e-9}
+check "levels run from -1 to +1" {[lane::symbol_level 0] == -1.0 && [lane::symbol_level 3] == 1.0
+    && abs([lane::symbol_level 1] + 1.0 / 3) < 1e-12}
+set doubled [lane::isi_fit $fit_stream [synthetic $fit_stream {-1 0.006 0 0.240 1 0.015 2 -0.004 3 0.0056 4 0.0} 0.002] -1 4]
+check "a doubled main tap is found doubled" {abs([dict get $doubled taps 0] / [dict get $fit taps 0] - 2.0) < 1e-9}
+set turned [lane::isi_fit $fit_stream [synthetic $fit_stream {-1 0.006 0 0.120 1 0.015 2 -0.004 3 -0.0056 4 0.0} 0.002] -1 4]
+check "a tap at 3 UI of the other sign is found so" {abs([dict get $turned taps 3] + 0.0056) < 1e-9}
+set early [lane::isi_fit $fit_stream [synthetic $fit_stream {1 0.006 0 0.120 -1 0.015} 0.0] -1 4]
+check "pre- and post-cursor are not swapped" {abs([dict get $early taps -1] - 0.015) < 1e-9
+    && abs([dict get $early taps 1] - 0.006) < 1e-9}
+
+# the residual is the rms of what the taps leave
+set noisy {}
+set sign 1
+foreach pair $fit_samples {
+    lappend noisy [list [lindex $pair 0] [expr {[lindex $pair 1] + $sign * 0.001}]]
+    set sign [expr {-$sign}]
+}
+check "rms residual of an alternating 1 mV" {abs([dict get [lane::isi_fit $fit_stream $noisy -1 4] residual] - 0.001) < 1e-4}
+
+check "too few samples fail" {[raises {lane::isi_fit $fit_stream [lrange $fit_samples 0 19] -1 4} "*too few*"]}
+check "a garbled sample fails" {[raises {lane::isi_fit $fit_stream [lreplace $fit_samples 5 5 {15 abc}] -1 4} "*garbled*"]}
+check "a short sample fails" {[raises {lane::isi_fit $fit_stream [lreplace $fit_samples 5 5 {15}] -1 4} "*garbled*"]}
+check "a symbol off the stream fails" {[raises {lane::isi_fit $fit_stream [lreplace $fit_samples 0 0 {2 0.1}] -1 4} "*outside the stream*"]}
+check "a bad symbol fails" {[raises {lane::isi_fit [lreplace $fit_stream 50 50 7] $fit_samples -1 4} "*not a PAM4 symbol*"]}
+check "a constant stream is singular" {[raises {lane::isi_fit [lrepeat 220 2] $fit_samples -1 4} "*singular*"]}
+
+# agreement of the model with the lane, per cent of the lane's figure
+set compared {eye_model_mv 60.0 margin_model_mv 30.0 margin_lane_mv 20.0}
+set agreement [lane::model_errors $compared 40.0]
+check "eye error against the lane's eye" {abs([dict get $agreement eye_error_pct] - 50.0) < 1e-9}
+check "margin error against the lane's margin" {abs([dict get $agreement margin_error_pct] - 50.0) < 1e-9}
+set swapped [lane::model_errors {eye_model_mv 40.0 margin_model_mv 20.0 margin_lane_mv 30.0} 60.0]
+check "model and lane swapped give another figure" {abs([dict get $swapped eye_error_pct] - 33.333333) < 1e-4
+    && abs([dict get $swapped margin_error_pct] - 33.333333) < 1e-4}
+check "a model eye half the lane's is 50 per cent" {abs([dict get [lane::model_errors {eye_model_mv 20.0 margin_model_mv 10.0 margin_lane_mv 10.0} 40.0] eye_error_pct] - 50.0) < 1e-9}
+check "equal figures agree" {[dict get [lane::model_errors {eye_model_mv 40.0 margin_model_mv 10.0 margin_lane_mv 10.0} 40.0] margin_error_pct] == 0.0}
+check "a missing model figure fails" {[raises {lane::model_errors {eye_model_mv 60.0 margin_lane_mv 20.0} 40.0} "*no margin_model_mv*"]}
+check "a garbled model figure fails" {[raises {lane::model_errors {eye_model_mv 60.0 margin_model_mv x margin_lane_mv 20.0} 40.0} "*no margin_model_mv*"]}
+check "a missing lane eye fails" {[raises {lane::model_errors $compared {}} "*not a number*"]}
+check "a zero lane margin fails" {[raises {lane::model_errors {eye_model_mv 60.0 margin_model_mv 30.0 margin_lane_mv 0.0} 40.0} "*zero*"]}
+
+# ripple band
+check "ripple inside the band" {[lane::check_ripple 0.0298 27e-3 33e-3] == 0.0298}
+check "ripple under the band fails" {[raises {lane::check_ripple 0.0220 27e-3 33e-3} "*22.00 mVpp is outside 27 to 33*"]}
+check "ripple over the band fails" {[raises {lane::check_ripple 0.0340 27e-3 33e-3} "*outside*"]}
+check "garbled ripple fails" {[raises {lane::check_ripple {} 27e-3 33e-3} "*not a number*"]}
+
 file delete -force $scratch
 finish "lane measure"

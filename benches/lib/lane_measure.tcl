@@ -316,3 +316,159 @@ proc lane::line_fit {xs ys} {
     }
     return [list $slope $intercept $worst]
 }
+
+# PAM4 level of a symbol, the outer levels at -1 and +1
+proc lane::symbol_level {symbol} {
+    if {$symbol ni {0 1 2 3}} {
+        error "lane: symbol '$symbol' is not a PAM4 symbol"
+    }
+    return [expr {(2 * $symbol - 3) / 3.0}]
+}
+
+# Solve a square system by Gaussian elimination with partial pivoting
+proc lane::solve {matrix vector} {
+    set n [llength $vector]
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        set scale 0.0
+        foreach value [lindex $matrix $column] {
+            set scale [expr {max($scale, abs($value))}]
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * max($scale, 1e-300)} {
+            error "lane: the fit is singular, the symbols do not tell the taps apart"
+        }
+
+        # swap the pivot row up
+        set row_a [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $row_a
+        set value_a [lindex $vector $column]
+        lset vector $column [lindex $vector $pivot]
+        lset vector $pivot $value_a
+
+        # eliminate below
+        set diagonal [lindex $matrix $column $column]
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
+            if {$factor == 0.0} {
+                continue
+            }
+            for {set k $column} {$k < $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+
+    # substitute back
+    set result [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# ISI taps of held values by least squares against the sent symbols' levels.
+# samples holds {index value} pairs, the value held for stream symbol index. Tap k weighs the
+# level of symbol index - k, for k from first to last (a pre-cursor at -1), and a constant
+# is fitted beside them. Returns a dict of taps, constant and the rms residual.
+proc lane::isi_fit {stream samples first last} {
+    if {![string is integer -strict $first] || ![string is integer -strict $last] || $last < $first} {
+        error "lane: taps from $first to $last"
+    }
+    set unknowns [expr {$last - $first + 2}]
+    if {[llength $samples] < 3 * $unknowns} {
+        error "lane: [llength $samples] samples are too few for $unknowns coefficients"
+    }
+
+    # normal equations
+    set matrix [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+    set vector [lrepeat $unknowns 0.0]
+    set rows {}
+    foreach pair $samples {
+        if {![string is list $pair] || [llength $pair] != 2} {
+            error "lane: garbled sample '$pair'"
+        }
+        lassign $pair index value
+        if {![string is integer -strict $index] || ![string is double -strict $value]} {
+            error "lane: garbled sample '$pair'"
+        }
+        set regressors {}
+        for {set k $first} {$k <= $last} {incr k} {
+            set source [expr {$index - $k}]
+            if {$source < 0 || $source >= [llength $stream]} {
+                error "lane: symbol $source for the tap at $k UI of sample $index is outside the stream"
+            }
+            lappend regressors [symbol_level [lindex $stream $source]]
+        }
+        lappend regressors 1.0
+        lappend rows [list $regressors $value]
+        for {set i 0} {$i < $unknowns} {incr i} {
+            set a [lindex $regressors $i]
+            lset vector $i [expr {[lindex $vector $i] + $a * $value}]
+            for {set j 0} {$j < $unknowns} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $a * [lindex $regressors $j]}]
+            }
+        }
+    }
+    set coefficients [solve $matrix $vector]
+
+    # rms residual
+    set sum 0.0
+    foreach row $rows {
+        lassign $row regressors value
+        set fitted 0.0
+        foreach a $regressors c $coefficients {
+            set fitted [expr {$fitted + $a * $c}]
+        }
+        set sum [expr {$sum + ($value - $fitted) ** 2}]
+    }
+    set taps [dict create]
+    for {set k $first} {$k <= $last} {incr k} {
+        dict set taps $k [lindex $coefficients [expr {$k - $first}]]
+    }
+    return [dict create taps $taps constant [lindex $coefficients end] \
+        residual [expr {sqrt($sum / [llength $rows])}]]
+}
+
+# The model's eye and margin against the lane's, in per cent of the lane's
+proc lane::model_errors {figures eye_lane_mv} {
+    foreach name {eye_model_mv margin_model_mv margin_lane_mv} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "lane: no $name for the model comparison"
+        }
+    }
+    if {![string is double -strict $eye_lane_mv]} {
+        error "lane: the lane's eye '$eye_lane_mv' is not a number"
+    }
+    set result [dict create]
+    foreach {name model lane} [list eye_error_pct [dict get $figures eye_model_mv] $eye_lane_mv \
+            margin_error_pct [dict get $figures margin_model_mv] [dict get $figures margin_lane_mv]] {
+        if {$lane == 0} {
+            error "lane: the lane's figure for $name is zero"
+        }
+        dict set result $name [expr {abs($model / $lane - 1.0) * 100.0}]
+    }
+    return $result
+}
+
+# The rail ripple must lie in the stated band, volts peak to peak
+proc lane::check_ripple {ripple low high} {
+    if {![string is double -strict $ripple]} {
+        error "lane: ripple '$ripple' is not a number"
+    }
+    if {$ripple < $low || $ripple > $high} {
+        error [format "lane: ripple of %.2f mVpp is outside %.0f to %.0f mVpp" \
+            [expr {$ripple * 1e3}] [expr {$low * 1e3}] [expr {$high * 1e3}]]
+    }
+    return $ripple
+}

@@ -4,17 +4,17 @@
 
 module lane_cosim_stimulus #(
     parameter integer FIRST_RISE = 1500,
-    parameter integer CLEAR_AT = 9000,
     parameter integer FLIP = -1,          // symbol sent at the opposite outer level
+    parameter integer SETTLE = 100,       // code latched this long after its sampling edge, ps
     parameter integer SYMBOLS = 400
 );
     logic [14:0] codes3, codes2, codes1, codes0;
     logic [0:0]  alive;
 
-    lane_cosim #(.FIRST_RISE(FIRST_RISE), .BURST_END(800), .CLEAR_AT(CLEAR_AT), .STOP_AT(FIRST_RISE + 250 + 125 * SYMBOLS + 6000))
-        cosim (.codes3, .codes2, .codes1, .codes0, .alive);
+    lane_capture #(.FIRST_RISE(FIRST_RISE), .STOP_AT(FIRST_RISE + 250 + 125 * SYMBOLS + 700))
+        capture (.codes3, .codes2, .codes1, .codes0, .alive);
 
-    // Gray-coded PRBS7 symbols, one code a level, each latched 100 ps after its sampling edge
+    // Gray-coded PRBS7 symbols, one code a level, symbol n sampled at FIRST_RISE + 250 + 125 n
     integer n, state, msb, lsb, level, code;
     integer codes [4];
 
@@ -29,7 +29,7 @@ module lane_cosim_stimulus #(
             state = ((state << 1) | lsb) & 127;
             level = msb ? (lsb ? 2 : 3) : (lsb ? 1 : 0);
             code = codes[n == FLIP ? 3 - level : level];
-            #(FIRST_RISE + 250 + 125 * n + 100 - $time);
+            #(FIRST_RISE + 250 + 125 * n + SETTLE - $time);
             case (n % 4)
                 0: codes0 = 15'h7fff >> (15 - code);
                 1: codes1 = 15'h7fff >> (15 - code);
