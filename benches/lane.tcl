@@ -175,7 +175,10 @@ append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
 # KLU: device loading dominates and the default solver is several times slower here
 append deck ".options klu\n"
 append deck [format ".tran %.3e %.4e 0 MAXSTEP\n" $record_step $stop]
-append deck ".control\nrun\n"
+# The bridges and the capture flops make ngspice cut trtol from 7 to 1 for the whole circuit,
+# under which the truncation-error control at ff_cold shrinks the step to nothing. They hold no
+# analog state, so the deck keeps the default trtol of 7.
+append deck ".control\nset xtrtol=7\nrun\n"
 append deck "let power = v(vdd_ip) * i(vip)\n"
 append deck [format "meas tran ip_energy integ power from=%.4e to=%.4e\n" $window_start $window_stop]
 append deck [format "meas tran rail_ripple pp v(vdd_die) from=%.4e to=%.4e\n" $window_start $window_stop]
