@@ -1,0 +1,33 @@
+# Lane: time step at ff_cold
+
+The lane deck at ff_cold stopped on 3 ps steps and the bench ran it again in 2 ps steps, which cost about a third more time than at the other corners. The deck of revision 2179fb0 at ff_cold (`signoff sim signoff/seaglass_rx.toml lane --corner ff_cold --at wire=1`, seed alder) stopped at 3.718 ns, 274 CPU seconds into the run, with "Timestep too small; time = 3.71767e-09, timestep = 3.75e-24: cause unrecorded".
+
+## Cause
+
+The step fell to 3.75e-24 s without any node failing Newton, which is what ngspice prints when the truncation-error control rejects every step, not when an iteration diverges. The rail, the package and the aggressor alone at ff_cold run at 3, 5 and 10 ps steps with trtol at 1 or 7, so the aggressor's edge is not the cause. The deck's XSPICE devices are. The adc_bridge on every comparator output and the d_cosim instance make ngspice cut trtol from its default of 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), a seven times tighter truncation limit on every transistor. The bridges only read voltages and hold no analog state, so the tighter limit bought nothing in this deck.
+
+## Fix
+
+The deck sets `xtrtol=7` in its control block before `run`, which keeps the default trtol with the bridges present ("Override trtol to 7 for xspice 'A' devices"). The same ff_cold deck with this one change ran past the point of the stall to 5 ns on 3 ps steps, in 310 CPU seconds against 274 s for 3.72 ns with trtol at 1. The bench no longer reruns the deck in 2 ps steps, and any stop of the deck fails the bench.
+
+## Figures against the default
+
+The change is kept only because the lane's figures do not move. The tt lane was run at the default (trtol cut to 1 by the bridges) and with `xtrtol=7`, both with `signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1` on the schematic, on the same codes:
+
+| figure | trtol 1 (default) | trtol 7 |
+|---|---|---|
+| errors / bits | 0 / 256 | 0 / 256 |
+| errors early / late | 0 / 0 | 0 / 0 |
+| eye_min_mv | 43.11 | 43.12 |
+| energy_pj_per_bit | 0.5843 | 0.5849 |
+| ripple_mvpp | 29.65 | 29.65 |
+| isi_tap_3_mv | 2.58 | 2.58 |
+| isi_fit_residual_mv | 4.37 | 4.38 |
+| eye_error_pct | 29.84 | 29.81 |
+| margin_error_pct | 25.94 | 25.91 |
+
+The eye moved by 0.01 mV and the energy by 0.1 %. With trtol at 7 the ff_cold lane (`signoff sim signoff/seaglass_rx.toml lane --corner ff_cold --at wire=1`) ran to its end on 3 ps steps.
+
+## Cost
+
+A 2.5 ns slice of the tt deck, run twice in a row on the same machine, took 1,071 time points and 3,840 Newton iterations with trtol at 7, against 1,126 points (28 of them rejected) and 3,999 iterations at the default, and 199 against 238 CPU seconds. The whole tt decks above took 24.2 CPU minutes with trtol at 7 and 18.9 at the default, read from the ngspice process every 5 s, with 10 to 14 runs of other work on the 8 cores. Because the slice needs fewer iterations with the looser limit, most of that difference is the load of the machine, not the tolerance.
