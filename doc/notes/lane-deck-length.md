@@ -27,6 +27,8 @@ Each corner was run with `signoff sim signoff/seaglass_rx.toml lane --corner COR
 | ff_cold | 6 / 256 | 6 / 6 | 42.49 | 0.6295 | 29.87 | 21.1 | 29.4 |
 | ss_cold | 3 / 256 | 3 / 3 | 34.76 | 0.4549 | 29.40 | 25.2 to 27.0 | 37.6 |
 
-The same tt bench with trtol cut to 1 by the bridges took 18.9 CPU minutes in its deck and 27.8 in all, with the same figures to within 0.01 mV of eye and 0.1 % of energy. The ss_cold deck was read at 1,509 CPU seconds a few seconds before it ended after 1,622 s of wall time, hence the range. The whole tt bench at 33.1 CPU minutes and its deck at 24.2 are above the 32 and 24 allowed, and the tt timings differ by more than the decks' work does (see "Cost" in the design note on the ff_cold step), so the tt deck needs a timing on a machine without other load before the budget can be called met.
+The same tt bench with trtol cut to 1 by the bridges took 18.9 CPU minutes in its deck and 27.8 in all, with the same figures to within 0.01 mV of eye and 0.1 % of energy. The ss_cold deck was read at 1,509 CPU seconds a few seconds before it ended after 1,622 s of wall time, hence the range.
+
+The CPU time of a deck moves with the load on this machine by more than a fifth. Run again outside the bench under `/usr/bin/time`, beside the same deck at the default trtol, the tt deck with trtol at 7 took 22.1 CPU minutes (8,393 time points, 31,389 Newton iterations), and the block runs, training and replay of the tt bench take about 8.9 (the bench's CPU time less its deck's, 8.9 and 9.0 minutes in the two tt runs). The tt bench then comes to about 31 CPU minutes, within the 32 allowed, but the one whole tt run with trtol at 7 measured 33.1, above it, and its deck 24.2, just above the 24 allowed. The ss_cold deck, at 25 to 27 CPU minutes, is within the 32 allowed at any corner.
 
 The ripple of the rail, package and aggressor alone, with the lane's average current drawn as a DC load (13.35 mA at tt, from the lane's energy of the earlier CI run at each corner) over the same window, is 29.75 mVpp at tt, 29.09 at ss_hot, 29.48 at ss_cold, 29.58 at ff_hot and 30.02 at ff_cold, inside the 27 to 33 mVpp that the lane now checks. The aggressor keeps its single edge.

@@ -30,4 +30,11 @@ The eye moved by 0.01 mV and the energy by 0.1 %. With trtol at 7 the ff_cold la
 
 ## Cost
 
-A 2.5 ns slice of the tt deck, run twice in a row on the same machine, took 1,071 time points and 3,840 Newton iterations with trtol at 7, against 1,126 points (28 of them rejected) and 3,999 iterations at the default, and 199 against 238 CPU seconds. The whole tt decks above took 24.2 CPU minutes with trtol at 7 and 18.9 at the default, read from the ngspice process every 5 s, with 10 to 14 runs of other work on the 8 cores. Because the slice needs fewer iterations with the looser limit, most of that difference is the load of the machine, not the tolerance.
+The two tt decks of the runs above were run again outside the bench under `/usr/bin/time`, side by side on the same machine, and with ngspice's `rusage all` after the analysis:
+
+| deck | time points (rejected) | Newton iterations | CPU s |
+|---|---|---|---|
+| trtol 1 (default) | 8,844 (243) | 32,854 | 1,262 |
+| trtol 7 | 8,393 (0) | 31,389 | 1,325 |
+
+With trtol at 7 the deck needs 5 % fewer points and 4 % fewer iterations, and a 2.5 ns slice gave the same order (1,071 against 1,126 points, 199 against 238 CPU s). The CPU time of one iteration moved between 38 and 42 ms with the load of the machine (10 to 14 runs on 8 cores), which is more than the tolerance changes, and the first tt runs inside the bench took 24.2 CPU minutes with trtol at 7 and 18.9 at the default for the same work.
