@@ -357,3 +357,4 @@ if {$params ne {}} {
 if {[catch {lane::check_ripple $ripple 27e-3 33e-3} message]} {
     bench::fail $message
 }
+bench::print_cpu_minutes
