@@ -20,7 +20,7 @@ A C++ model of the receiver, fed by block simulations at each corner, holds a bi
 
 The `model` bench and the `lane` bench start with the same block runs at the corner, every transistor carrying the threshold offset that the named seed alder draws for its instance path: the front end's pulse responses at the four peaking codes, the 60 comparators' thresholds by bisection, the four ladders at every trim element, the sub-ADC gain at the hold node, the front end's noise from `.noise` and its large-signal transfer.
 They write the model's parameter file, and the logic's bit-true copy trains on the model from the untrimmed state: peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock.
-The block runs are made once for each corner, wire factor and seed: the first of the `lane`, `model`, `sndr` and `pulse` benches to reach them makes them, with its independent decks side by side, and the others wait for it and copy its parameter file from build/blockruns, each printing where it read them (design note "CI: the run outgrew its time limit").
+Each of the `lane`, `model` and `sndr` benches makes its own block runs in its own run folder, with its independent decks side by side, and reads nothing that another bench wrote.
 The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
 The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
 The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.

@@ -4,7 +4,7 @@ A `.ci/run` of the lane with the comparator's amplifier took 106 minutes on 8 co
 
 ## Fix
 
-The block runs are made once for each corner, wire factor and seed and kept in build/blockruns under a SHA-256 key of all that they read: the corner's header and settings, the subcircuits of the eight block cells, the seed, and every bench, channel, SPICE and RTL source. The first bench to reach a key makes the runs under a lock file, and any other bench of the same run waits for it and copies the parameter file, printing where it came from. A lock whose process has ended is taken over, and a failed block run removes its lock and fails its bench. The model bench at tt read this way gave the same pd_margin_mv (26.81 mV, and 29.86 mV at wire = 2) as the CI run before the change.
+The block runs are made once for each corner, wire factor and seed and kept in a store under build/ under a SHA-256 key of all that they read: the corner's header and settings, the subcircuits of the eight block cells, the seed, and every bench, channel, SPICE and RTL source. The first bench to reach a key makes the runs under a lock file, and any other bench of the same run waits for it and copies the parameter file, printing where it came from. A lock whose process has ended is taken over, and a failed block run removes its lock and fails its bench. The model bench at tt read this way gave the same pd_margin_mv (26.81 mV, and 29.86 mV at wire = 2) as the CI run before the change.
 
 Inside the block runs, the decks that do not depend on each other run side by side as single-thread ngspice runs: the four peaking codes of the pulse responses, the four sub-ADCs' comparator strobes at each bisection step, and the noise with the DC transfer. At tt, with some twelve other runs on the 8 cores, the block runs took 273 s in place of about 700 s, and the model bench printed the same four figures as before (offset 1.048 mV, gain mismatch 2.444 %, convergence in 28,848 symbols, margin 26.81 mV). The pulse records of codes 1 to 3 differ from those of the single deck by at most 0.26 µV, because each code now starts from its own operating point rather than following the last run, and code 0 is the same to the last digit.
 
@@ -22,4 +22,4 @@ The CI run of 21e0a69 on 8 cores took 85.8 minutes (5,148 s: 167 s of installs, 
 
 ## The store taken out
 
-The project's rules allow no bench to read what another bench wrote, so the store in build/blockruns, its keys, locks and waits, and their tests were taken out again. Each of the lane, model and sndr benches makes its own block runs from the netlists that signoff gives it, in its own run folder, and `make test` runs signoff at one job a core, since no bench waits for another. Without the store the same work cost about 106 minutes of wall time, so the block runs and the lane deck were cut instead (design notes "Model block runs at the shared hold node", "Model: blind to the clocked front end" and "Lane: eight judged words and the logic replayed").
+The project's rules allow no bench to read what another bench wrote, so that store, its keys, locks and waits, and their tests were taken out again. Each of the lane, model and sndr benches makes its own block runs from the netlists that signoff gives it, in its own run folder, and `make test` runs signoff at one job a core, since no bench waits for another. Without the store the same work cost about 106 minutes of wall time, so the block runs and the lane deck were cut instead (design notes "Model: blind to the clocked front end" and "Lane: deck length and cost").
