@@ -29,7 +29,7 @@ A row that a part still misses is listed in the pending list with its figure.
      - Residual ISI of 0.3 with outer levels at 120 mV closes the raw eye at the T/H output to about 3 mV.
      - high
      - The analog chain does most of the equalisation, Σ\|h_k/h0\| at most 0.12, outer levels at 125 mV, four CTLE peaking settings.
-     - Rows ``pulse_isi`` and ``pulse_peak`` (``pulse`` bench at every corner) and the ``eye_th`` row from the lane.
+     - Rows ``pulse_isi`` and ``pulse_peak`` (``model`` bench at every corner, at the trained peaking code and sampling time) and the ``eye_th`` row from the lane.
    * - DR-4
      - The peak-distortion budget closed at 19.95 mV at typical and falls to 15 to 19 mV when hot.
      - high
@@ -73,8 +73,8 @@ A row that a part still misses is listed in the pending list with its figure.
    * - DR-12
      - 127 symbols after start-up give at most 252 compared bits.
      - medium
-     - 160 symbols after start-up, counting only the bits actually decided.
-     - ``prbs_typical_bits`` and ``prbs_corners_bits`` rows.
+     - 160 symbols after start-up, counting only the bits actually decided. The lane now judges eight words (128 symbols) with 12 decided symbols ahead of them for the checker's sync (RP-1).
+     - ``prbs_typical_bits`` and ``prbs_corners_bits`` rows, at least 254 bits, from the replayed checker's count.
    * - SR-1
      - Offsets of +30, -30, -30 and -30 mV, each inside the required range, need 45 mV of trim when estimated against the mean of the four, so a good part is flagged. One sub-ADC at +60 mV with clipped codes reads only 37.5 mV above the mean, so a bad part is missed, and a trim stuck at its end code raises no flag.
      - high
@@ -106,7 +106,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - The transistor lane costs 19 to 28 CPU minutes a corner, and the model, trim, SNDR and doubled-wire runs would take CI past an hour.
      - high
      - The ladders' trim decoders move into the logic, the start-up is shortened, and the block runs serve the model and the lane once a corner.
-     - The CPU time a corner, measured by the CI run and given in the README. The decoders are out, the start-up is 1.5 ns, and the block runs are made once for each corner and wire factor and read by the lane, model, sndr and pulse benches (design note "CI: the run outgrew its time limit"). The lane now runs past its last judged symbol by the logic's latency and carries the comparator's amplifier, so a corner costs more than the 10 CPU minutes of RV-1, and the row ``lane_run_time`` is listed as unmet.
+     - The CPU time a corner, measured by the CI run and given in the README. The decoders are out and the start-up is 1.5 ns. The block runs were shared between benches for a time and are now made by each bench again (RT-1). The lane carries the comparator's amplifier, so a corner costs more than the 10 CPU minutes of RV-1, and the budgets of RP-4 replace them.
    * - RV-2
      - ff_hot decides 36 of 320 bits wrong, with residual ISI of 0.25 at the highest peaking code.
      - high
@@ -121,7 +121,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - At ss_hot the decision lands 118 ps after sampling, later than a capture moved 150 ps early from 250 ps.
      - medium
      - The logic captures sub-ADC k on the rising edge of ph k+1, 375 ps after its sampling edge.
-     - The lane's three co-simulated copies of the logic, at the capture edge and moved by -150 and +150 ps (``errors_capture_early``, ``errors_capture_late``), at every corner.
+     - The lane's three co-simulated capture copies, at the capture edge and moved by -150 and +150 ps, each replayed through the logic (``errors_capture_early``, ``errors_capture_late``), at every corner.
    * - RV-5
      - The comparator's offset sigma is 5.5 mV against the 3.5 mV of the budget.
      - medium
@@ -131,7 +131,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - The lane bench decides the symbols itself, so its errors are not the receiver's.
      - high
      - The logic's capture flops co-simulated in the lane deck, and the bits decided by its FFE, DFE and PRBS checker.
-     - ``prbs_typical``, ``prbs_typical_bits``, ``prbs_corners`` and ``prbs_corners_bits``, whose errors and bits are the checker's own counters (d_cosim with Icarus), tested on a digital stream by tests/lane_cosim_test.tcl.
+     - ``prbs_typical``, ``prbs_typical_bits``, ``prbs_corners`` and ``prbs_corners_bits``, whose errors and bits are the checker's own counters in the logic replayed on the codes that the co-simulated capture flops took (d_cosim with Icarus), tested on a digital stream by tests/lane_cosim_test.tcl.
    * - RV-7
      - The lane has no mismatch, so the correction is never exercised on transistors.
      - high
@@ -151,7 +151,7 @@ The review of the first lane added RV-1 to RV-9, and the review of the revised p
      - A co-simulated logic from reset counts no bits in a 24 ns lane, and even warm a deck that stops 0.5 ns after the last judged symbol counts 249 bits.
      - high
      - A warm start from stored codes through the registers, and a deck that runs past the last judged symbol by the logic's latency.
-     - ``prbs_typical_bits`` and ``prbs_corners_bits`` from the checker's count. The lane's logic takes the codes through the register bus on a fast clock burst in its first 0.8 ns and starts at the check (design note "Lane: starting the logic warm in a short deck"), and the deck runs 3.875 ns past the last judged symbol, the latency that tests/lane_cosim_test.tcl measures on the RTL.
+     - ``prbs_typical_bits`` and ``prbs_corners_bits`` from the checker's count. The lane's logic takes the codes through the register bus on a fast clock burst in its first 0.8 ns and starts at the check (design note "Lane: starting the logic warm in a short deck"), and the deck ran 3.875 ns past the last judged symbol, the latency that tests/lane_cosim_test.tcl measured on the RTL, until RP-1 moved the logic's counting to a replay after the deck.
    * - AR-2
      - The model-against-lane margin turns on one code flip, and seeds drawn in netlist order give a device different offsets in different decks.
      - high
@@ -208,3 +208,90 @@ The doubled wire loads were reviewed as one more case.
      - None taken yet. Larger buffer followers with the CTLE one peaking code lower lift the ss_cold eye from 30.9 to 45.2 mV in a reduced deck with every slice whole, but the model's peaking search and the lane have not been run with them.
      - The stretch rows ``eye_th_wire2``, ``prbs_wire2``, ``sndr_wire2`` and ``pd_margin_wire2`` in every CI run, the block benches at wire = 1 and 2 at every corner (design note "Blocks at doubled wire loads"), and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``, tabulated in "Margin scan against the wire factor").
 
+
+The review of the trained lane added RT-1 to RT-10, and the review of the plan after it RP-1 to RP-5. Rows RT-2 to RT-5 belong to the front end's repair, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RT-1
+     - The lane, model, sndr and pulse benches read one bench's block runs from a store under build/, and without it CI costs about 690 CPU minutes.
+     - high
+     - The store is taken out and each bench makes its own block runs in its own run folder. The lane deck judges eight words and replays the logic after the deck (RP-1), the pulse records run on transistor stand-ins of the comparators, the pulse bench is gone, and signoff runs at one job a core.
+     - The CPU minutes that every command bench prints (``cpu_minutes``) in the CI run, given in the README, and the lane and model benches at tt timed alone with ``/usr/bin/time`` (30.4 and 10.5 CPU minutes). The block runs still cost about 9 CPU minutes a corner against 6 (``block_run_time`` in the pending list).
+   * - RT-2
+     - The buffer's followers slew on full-swing steps into the real load.
+     - high
+     - An output stage sized for the real load. Not built yet.
+     - Not covered yet. The model carries a term for the step into the sampled symbol, fitted on clocked decks.
+   * - RT-3
+     - A reconnecting T/H puts a tap at 3 UI that no equaliser tap reaches.
+     - high
+     - A reset of the hold node before reconnection, and the model given what remains. The circuit change is not built yet.
+     - The lane prints the taps fitted to its own held values from -1 to +4 UI (``isi_tap_3_mv`` at every corner) and the model carries terms for the held values 3 and 4 UI back. The circuit fix is not covered yet.
+   * - RT-4
+     - The T/H and buffer benches load with stand-ins about half the real comparator load.
+     - high
+     - Benches with real rx_comparator instances. Not built yet.
+     - Not covered yet.
+   * - RT-5
+     - The strobe kick is largest at the cold corners and hold_kick is judged at tt only.
+     - medium
+     - hold_kick at every corner through rx_clock_buffer, and the kick cancelled. Not built yet.
+     - Not covered yet. The kick's measurement now has known-answer tests (tests/sub_adc_measure_test.tcl).
+   * - RT-6
+     - The model's block runs leave out every clocked and large-signal effect.
+     - high
+     - Clocked decks of the front end with four T/Hs on their own clock buffers, the die rail, package and aggressor, and transistor stand-ins of the comparators, at each peaking code. Their held values give each code a sampling shift, a gain, terms for the held values 3 and 4 UI back, a term for the step into the symbol and an offset (design note "Model: blind to the clocked front end"). The thresholds on each sub-ADC's shared hold node were searched and not taken for their cost (design note "Model block runs: thresholds on the shared hold node").
+     - ``model_eye_agreement`` and ``model_budget_agreement`` at every corner and the lane's ``eye_error_pct`` and ``margin_error_pct`` at wire = 2. The stand-in's eyes at ss_cold, the per-sub-ADC gains and thresholds and the follower's slew past one UI are listed in the pending list.
+   * - RT-7
+     - The lane's codes come from the C++ copy of the logic, not the RTL.
+     - high
+     - The RTL built once by make with Verilator as a trainer linked with the model, trained on the corner's parameter file by the lane and sndr benches.
+     - The trainer's count of words compared with the bit-true copy, printed by the lane and sndr benches, which fail on any word that differs, and tests/trainer_test.tcl.
+   * - RT-8
+     - Two model rows show no distance to failure.
+     - medium
+     - The model bench trains over eight named noise seeds and prints the worst of each figure, the noise factor at which the worst eye closes (``pd_margin_close_q``), and the largest wander of a trim from its own mean over a million symbols after lock (``trim_wander_codes``).
+     - ``offset_after``, ``gain_mismatch``, ``convergence`` and ``pd_margin`` at every corner, and ``trim_wander`` in the pending list.
+   * - RT-9
+     - Bad inputs pass: a cut parameter file, taps outside their ranges, a logic case beyond any physical range, a training that never locks.
+     - medium
+     - Each ends with a message and a non-zero exit, and a training that never locks prints no convergence figure.
+     - tests/model_test.tcl, tests/trainer_test.tcl and the logic bench's case tests.
+   * - RT-10
+     - Small breaches of the project's rules.
+     - low
+     - An error inside a listed miss fails the tests, the Tcl copy of the trim decode is gone from the benches, .ci/run installs Verilator, NumPy and xschem from Debian, the latch fault's comment and rows SR-2 and AR-4 say only what the runs show, the pulse rows are judged at the trained code and phase in the model bench, and the agreement percentages and the kick have known-answer tests.
+     - tests/harness_test.tcl, tests/trim_lines_test.tcl (a missing RTL decoder fails), tests/lane_measure_test.tcl and tests/sub_adc_measure_test.tcl.
+   * - RP-1
+     - A deck that ends one capture edge after the last judged symbol loses bits at both ends.
+     - high
+     - Eight judged words with 12 decided symbols ahead of them, a deck that ends 0.7 ns after the last judged sample, and a word holding a symbol that no copy captured fails the bench (design note "Lane: deck length and cost").
+     - ``prbs_typical_bits`` and ``prbs_corners_bits`` from the replayed checker's count, and tests/lane_cosim_test.tcl.
+   * - RP-2
+     - The RTL's codes and a separate C++ training's codes need not match.
+     - high
+     - The lane and sndr benches take the RTL's own codes and check the bit-true copy word by word in the same run.
+     - As RT-7.
+   * - RP-3
+     - Clocked block runs do not fit in 4 CPU minutes.
+     - high
+     - Transistor stand-ins in the clocked decks, held values within 5 % of the real comparators at tt and ss_cold, and one clocked deck timed at tt (251 CPU s with the real load, 27 s on stand-ins).
+     - The model bench's CPU time in the README. The block runs cost about 9 CPU minutes a corner against 6, listed as ``block_run_time``.
+   * - RP-4
+     - The lane and CI budgets do not close.
+     - high
+     - Lane deck at most 24 CPU minutes at tt and 32 at any corner, CI at most 70 minutes on 8 cores at one job a core.
+     - The README's CI time and CPU minutes by bench, from the same run.
+   * - RP-5
+     - Spreading the aggressor eases the rail.
+     - medium
+     - The aggressor keeps its single edge, and the lane fails outside 27 to 33 mVpp of ripple.
+     - ``ripple_mvpp`` printed and checked by the lane at every corner.
