@@ -154,7 +154,8 @@ proc receiver_model::parameter {params name} {
 }
 
 # The lane's cursor time: the model's sampling time in the pulse record, less the pulse's
-# start and the phase-to-gate delay, so the bench phase falls that long after a symbol starts
+# start and the delay from the bench phase to the sample, so the bench phase falls that long
+# after a symbol starts
 proc receiver_model::cursor_time {params codes} {
     set start [parameter $params pulse_start]
     set delay [parameter $params clock_delay]

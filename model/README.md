@@ -1,7 +1,7 @@
 # Receiver model
 
 The model is a C++17 copy of the receiver at word level.
-Its analog part sums the front end's pulse responses at the T/H output for a Gray-coded PRBS7 stream, applies the large-signal transfer, adds front-end noise, comparator noise and random jitter on the local slope, and quantises each sample through its sub-ADC's 15 realised thresholds at the trim codes in force.
+Its analog part sums the front end's pulse responses at the T/H output for a Gray-coded PRBS7 stream, adds the terms that the clocked front end gives each peaking code (see "Clocked front end"), applies the large-signal transfer, adds front-end noise, comparator noise and random jitter on the local slope, and quantises each sample through its sub-ADC's 15 realised thresholds at the trim codes in force.
 Its logic part is a bit-true copy of the RTL's equaliser, adaptation, acquisition, peaking search, sequencer, occupancy check, PRBS checker, registers and trim decoder, in the same integer arithmetic.
 Every figure it prints comes from the model, at the corner of the parameter file it reads.
 
