@@ -18,14 +18,25 @@ A C++ model of the receiver, fed by block simulations at each corner, holds a bi
 
 ## How a corner is run
 
-The `model` bench and the `lane` bench start with the same block runs at the corner, every transistor carrying the threshold offset that the named seed alder draws for its instance path: the front end's pulse responses at the four peaking codes, the 60 comparators' thresholds by bisection, the four ladders at every trim element, the sub-ADC gain at the hold node, the front end's noise from `.noise` and its large-signal transfer.
-They write the model's parameter file, and the logic's bit-true copy trains on the model from the untrimmed state: peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock.
-Each of the `lane`, `model` and `sndr` benches makes its own block runs in its own run folder, with its independent decks side by side, and reads nothing that another bench wrote.
-The `model` bench then prints the training figures and the peak-distortion margin of `budget/pd_margin.py`.
-The `lane` bench goes on to the whole transistor lane with those codes: the ladder lines tied from the RTL decoder's own patterns, the RTL co-simulated in the deck (ngspice's d_cosim with Icarus) as three copies capturing at the rising edge of ph k+1 and 150 ps before and after it, each started warm through its register bus, and the errors and bits counted by the RTL's own PRBS checker over ten judged words (320 bits).
-The model then takes the lane's held values on the same symbols and codes for the eye and margin agreement.
+The `lane`, `model` and `sndr` benches each make their own block runs at the corner, in their own run folder, every transistor carrying the threshold offset that the named seed alder draws for its instance path:
+
+| block run | what the model takes from it |
+|---|---|
+| pulse responses of the front end at the four peaking codes, two T/Hs tracking on transistor stand-ins of the comparators | one pulse record a code |
+| a clocked deck at each peaking code: the front end through the channel, four T/Hs switching on their own clock buffers, the die rail with the package and the aggressor, 36 symbols with full-swing steps of both polarities | each code's sampling shift, gain, held values 3 and 4 UI back, step term and offset (design note "Model: blind to the clocked front end") |
+| the 60 comparators' thresholds by bisection, each on its share of the hold capacitance | the realised thresholds |
+| two thresholds of sub-ADC 0 on its hold node | the sub-ADC gain, used for all four |
+| the four ladders at every trim element | each trim line's weight on the 15 taps |
+| `.noise` and a DC sweep of the front end | the front end's noise and large-signal transfer |
+
+The bench writes the model's parameter file, and nothing that another bench wrote is read.
+The `model` bench then trains the logic's bit-true C++ copy on the model from the untrimmed state with eight named noise seeds (peaking search, decision-free acquisition, then FFE, DFE and the trim loops until lock), and prints the worst of each training figure, the peak-distortion margin of `budget/pd_margin.py` over every seed's codes with the noise factor at which the worst eye closes, the wander of the trims over a million symbols after lock, and the pulse figures at the trained peaking code and sampling time.
+The `lane` and `sndr` benches train the RTL itself, built with Verilator and linked with the model (`build/verilator/rx_trainer`), and every word of the RTL is checked against the bit-true copy in the same run.
+The `lane` bench goes on to the whole transistor lane with the RTL's codes: the ladder lines tied from the RTL decoder's own patterns, and three copies of the RTL's capture flops co-simulated in the deck (ngspice's d_cosim with Icarus) at the rising edge of ph k+1 and 150 ps before and after it.
+After the deck, the codes that each copy took are replayed through the whole RTL, started warm through its register bus, whose FFE, DFE and PRBS checker decide and count the bits over eight judged words (256 bits), with 12 decided symbols ahead of them for the checker's sync (design note "Lane: deck length and cost").
+The lane also fits the ISI taps from -1 to +4 UI to its own held values, checks that the rail's ripple lies between 27 and 33 mVpp, and hands its held values to the model for the eye and margin agreement on the same symbols and codes.
 Every phase starts high, so the lane's operating point finds the T/Hs tracking and the comparators in reset (design note "Lane: no operating point at ff_cold with the comparator's amplifier").
-A zero here is 320 bits without error, not an error ratio.
+A zero here is 256 bits without error, not an error ratio.
 
 ## Results
 
@@ -113,6 +124,10 @@ The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dea
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
 It runs eleven cases and the Icarus reset test, which counts every output bit that is unknown after reset.
+A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
+
+`make trainer` builds the same closed loop around the RTL as a program, `build/verilator/rx_trainer`, which trains the RTL from the untrimmed state on a corner's parameter file and prints its codes in the format of `rx_model train` (`rtl/README.md`, section "Trainer").
+It stops with a non-zero exit on any word that differs from the bit-true copy, and on a training that never locks.
 
 ## Model and budget
 
@@ -121,6 +136,9 @@ It reads the parameter file that the block runs write, and a missing, short or g
 `budget/pd_margin.py` drives it for the peak-distortion margin: every ISI pattern within ten symbols is enumerated at -0.1 and +0.1 UI, each sample is moved by 4.75 σ towards closing the eye ahead of the exact quantisation through the sub-ADC's realised thresholds, and the worst equalised opening is referred to the T/H output by the main tap.
 σ combines the front end's noise from `.noise` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms times the pulse slope, and the 4.75 σ corresponds to an estimated error ratio of 1e-6 at each eye edge.
 No error ratio is measured here.
+
+The model bench runs the budget at the codes of all eight noise seeds and prints the worst margin, and bisects the noise factor Q at which that worst eye closes (`pd_margin_close_q`), so a margin near its limit shows how far it is from failing.
+A parameter file whose last line has no newline (a file cut inside a number), a codes file with a tap outside its register range, and a training that never locks each stop the model with a message and a non-zero exit.
 
 ## Run time
 
@@ -164,7 +182,9 @@ The plots below come from the CI run named under Results, the lane's and the mod
 You need the machine's `signoff` command, which is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 Until every part is built the run ends SIGNOFF OPEN, with each unmet row listed in `signoff/pending` and printed.
-The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icarus Verilog 13, Verilator, g++, tclsh with tcllib, gnuplot, GNU make and Python 3 with NumPy ($PYTHON_EXE), which `.ci/run` installs or checks.
+The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icarus Verilog 13, Verilator, g++, tclsh with tcllib, gnuplot, GNU make and Python 3 with NumPy ($PYTHON_EXE).
+`.ci/run` installs tcl, tcllib, gnuplot, make, g++, Verilator, Python 3 with NumPy and xschem from Debian's packages, and uses `/usr/bin/python3` where $PYTHON_EXE is not set.
+It only checks three tools, because Debian does not serve them as the project needs them: ngspice, where Debian's 44 lacks the d_cosim library for Icarus (`ivlng.so`), Icarus Verilog, where Debian's 12 never finishes the logic's reset test, and `signoff`, which is the machine's own.
 
 ## Commands
 
@@ -193,7 +213,7 @@ They stop with a message on a missing file, a file without rows or a line they c
 A run that failed is marked in the table's cells and listed under its failed runs, and the plot leaves its point out.
 The target exits with the code of `signoff sim`, which is not zero when a row is missed at any wire factor, after it has written the table and the plot.
 
-`make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`, and `make model` builds `model/rx_model`.
+`make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`, `make model` builds `model/rx_model`, and `make trainer` builds the RTL trainer `build/verilator/rx_trainer`.
 While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Layout of the project
@@ -202,10 +222,10 @@ While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corne
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each, and the project's transistor symbols |
 | spice/ | rx_sub_adc and rx_lane, hand-written SPICE above the leaves |
-| rtl/, tb/ | SystemVerilog logic, its Verilator bench, reset test and trim-pattern program |
+| rtl/, tb/ | SystemVerilog logic, its Verilator bench and trainer, reset test and trim-pattern program |
 | model/, budget/ | C++ receiver model and the Python peak-distortion budget |
-| benches/ | ngspice decks and the Tcl bench scripts, with the lane's co-simulation wrapper |
+| benches/ | ngspice decks and the Tcl bench scripts that signoff runs, and in benches/lib the Tcl that several benches source, with the lane's capture and replay wrapper |
 | channel/ | channel, package, aggressor and TIA stimulus, with the fit scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, the margin scan's table, plots with their generators, and the table scripts in doc/tools |
+| doc/ | datasheet, design review, design notes, the margin scan's table, plots with their generators, the table scripts in doc/tools, and in doc/studies the held-level and stand-in study scripts that the notes cite, which CI does not run |
 | tests/ | the project's own tests, their inputs in tests/cases and the planted faults in tests/faults |
