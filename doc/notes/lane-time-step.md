@@ -32,4 +32,6 @@ With 2,551 devices, 9,400 points over 22.5 ns and 3.5 iterations a point, the la
 
 The lane bench starts from the model's block runs at its corner (about 8.4 CPU minutes at tt: 3.6 for the pulse responses, 2 for the comparator search, 1.2 for the hold-node search, 1.2 for noise, transfer and ladders), and the lane deck runs to 26.9 ns instead of 22 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and the checker needs a word of sync before the first judged one. In `signoff sim signoff/seaglass_rx.toml lane --corner tt --at wire=1` on the schematic, with other runs on the machine, the block runs took 503 s and the lane 1,379 s, 31.4 CPU minutes in all against the 10 of RV-1.
 
-The block runs are now made once for each corner and wire factor and read by the lane, model, sndr and pulse benches, with their independent decks side by side (design note "CI: the run outgrew its time limit"), so a lane corner pays for them only where it is the first bench to reach them. The comparator's amplifier has since grown the lane to 3,565 transistors, and the tt deck took 1,503 s at a load of 8 in the CI run of 5830b09. No further cut of the deck itself was tried, so the row stays unmet.
+The block runs were for a time made once for each corner and wire factor and read by the lane, model, sndr and pulse benches (design note "CI: the run outgrew its time limit"), and each bench makes its own again since that store was taken out. The comparator's amplifier has since grown the lane to 3,565 transistors, and the tt deck took 1,503 s at a load of 8 in the CI run of 5830b09. No further cut of the deck itself was tried, so the row stays unmet.
+
+The deck now judges eight words and replays the logic after it, which brought it to 19.5 ns (design note "Lane: deck length and cost").
