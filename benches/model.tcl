@@ -21,25 +21,40 @@ if {[catch {receiver_model::train_copies $params $seeds $hold 2} results]} {
     bench::fail $results
 }
 foreach result $results {
+    set converge [expr {[dict get $result locked] ? [dict get $result converge_symbols] : "none, never locked"}]
     puts [format "model: seed %s: converge_symbols %s, offset_residual_mv %s, gain_mismatch_pct %s, peaking code %s" \
-        [dict get $result seed] [dict get $result converge_symbols] [dict get $result offset_residual_mv] \
+        [dict get $result seed] $converge [dict get $result offset_residual_mv] \
         [dict get $result gain_mismatch_pct] [dict get $result codes peak]]
 }
 
-# worst of each training figure over the seeds
+# Worst of each training figure over the seeds. A seed that never locked leaves the
+# convergence figure out, so its row fails, and the other figures still show the correction.
+set unlocked {}
+foreach result $results {
+    if {![dict get $result locked]} {
+        lappend unlocked [dict get $result seed]
+    }
+}
 foreach name $receiver_model::training_figures {
+    if {$name eq "converge_symbols" && [llength $unlocked] > 0} {
+        puts "model: noise seeds [join $unlocked {, }] never locked, so there is no converge_symbols"
+        continue
+    }
     lassign [receiver_model::worst_of $results $name] value seed
     puts "model: worst $name from seed $seed"
     puts "$name = $value"
 }
 
-# trims run on after the first seed's training
+# trims run on after the first seed's training, where it locked
 set first [lindex $results 0]
-if {![dict exists $first trim_wander_codes]} {
+if {![dict get $first locked]} {
+    puts "model: the training with noise seed [dict get $first seed] never locked, so its trims were not watched"
+} elseif {![dict exists $first trim_wander_codes]} {
     bench::fail "the training with noise seed [dict get $first seed] printed no trim_wander_codes"
+} else {
+    puts "model: trims watched for $hold symbols after the training with noise seed [dict get $first seed]"
+    puts "trim_wander_codes = [dict get $first trim_wander_codes]"
 }
-puts "model: trims watched for $hold symbols after the training with noise seed [dict get $first seed]"
-puts "trim_wander_codes = [dict get $first trim_wander_codes]"
 
 # budget over every seed's codes, with the noise factor that closes the worst eye
 set codes_paths [lmap result $results {dict get $result codes_path}]

@@ -325,15 +325,11 @@ int train(const Options& options) {
     print_code("check_errors", logic.errors());
     print_code("check_bits", logic.bits());
 
-    // A training that never locked has no convergence figure, and its codes are not trained.
+    // A training that never locked has no convergence figure. Its offsets and gains are still
+    // fitted with the trims in force at the end, so a failed correction shows in them.
     long run_symbols = logic.words() * word_symbols;
-    if (lock_words < 0 || flags.timeout) {
-        std::fflush(stdout);
-        std::cerr << "rx_model: the logic " << (lock_words < 0 ? "never reached LOCK" : "set its time-out flag")
-                  << " within " << run_symbols << " symbols, so there is no converge_symbols\n";
-        return status_no_lock;
-    }
-    print_code("converge_symbols", lock_words * word_symbols);
+    bool locked = lock_words >= 0 && !flags.timeout;
+    if (locked) print_code("converge_symbols", lock_words * word_symbols);
 
     // fit offsets and gains with the final trims
     Fit levels = level_fit(rx);
@@ -346,6 +342,12 @@ int train(const Options& options) {
     print_figure("gain_mismatch_pct", levels.gain_mismatch_pct);
     print_figure("threshold_offset_residual_mv", thresholds.offset_residual_mv);
     print_figure("threshold_gain_mismatch_pct", thresholds.gain_mismatch_pct);
+    if (!locked) {
+        std::fflush(stdout);
+        std::cerr << "rx_model: the logic " << (lock_words < 0 ? "never reached LOCK" : "set its time-out flag")
+                  << " within " << run_symbols << " symbols, so there is no converge_symbols\n";
+        return status_no_lock;
+    }
     if (hold == 0) return 0;
 
     // run on after the training, watching every trim once a word

@@ -201,11 +201,13 @@ check "residual figures printed" {[figure $output offset_residual_mv] ne "missin
     && [figure $output threshold_gain_mismatch_pct] ne "missing"}
 check "trace written" {[file exists [file join $scratch trace.txt]] && [file size [file join $scratch trace.txt]] > 1000}
 
-# a training that never locks prints no convergence figure and fails
+# a training that never locks prints no convergence figure and fails, with its offsets and
+# gains fitted at the trims it ended with
 lassign [model_run train [file join $cases model_params_tt.txt] --symbols 8192] code output error
 check "training cut before lock fails" {$code == 3 && [string match "*never reached LOCK within 8192 symbols*" $error]}
-check "no converge_symbols without lock" {[figure $output converge_symbols] eq "missing"
-    && [figure $output offset_residual_mv] eq "missing"}
+check "no converge_symbols without lock" {[figure $output converge_symbols] eq "missing"}
+check "offsets and gains still fitted without lock" {[figure $output offset_residual_mv] ne "missing"
+    && [figure $output gain_mismatch_pct] ne "missing"}
 
 # trims watched after the training
 lassign [model_run train [file join $cases model_params_tt.txt] --hold 200000] code output

@@ -53,7 +53,12 @@ check "no trim wander unless watched" {![dict exists $result trim_wander_codes]}
 set watched [receiver_model::copy_result [file join $scratch params.txt] ash "${locked}trim_wander_codes = 0.836\n"]
 check "trim wander kept" {[dict get $watched trim_wander_codes] == 0.836}
 set unlocked "rx_model: progress\n$codes_text\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
-check "a training without lock fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm $unlocked} "*seed elm never locked*"]}
+set never [receiver_model::copy_result [file join $scratch params.txt] elm $unlocked]
+check "a training without lock is marked and has no convergence" {![dict get $never locked] && ![dict exists $never converge_symbols]
+    && [dict get $never offset_residual_mv] == 0.42}
+check "a locked training is marked" {[dict get $result locked]}
+check "a training without lock still needs its other figures" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm \
+    [regsub -line {^offset_residual_mv = .*$} $unlocked ""]} "*printed no offset_residual_mv*"]}
 check "a missing figure fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm \
     [regsub -line {^gain_mismatch_pct = .*$} $locked ""]} "*printed no gain_mismatch_pct*"]}
 

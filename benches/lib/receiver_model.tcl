@@ -202,16 +202,16 @@ proc receiver_model::copy_command {params seed hold} {
     return $command
 }
 
-# Figures of one copy's training run, which must have locked
+# Figures of one copy's training run. A run that never locked has no converge_symbols and
+# is marked as not locked, and every other training figure must be there.
 proc receiver_model::copy_result {params seed output} {
     variable training_figures
     set codes_path [file join [file dirname $params] codes_$seed.txt]
     set figures [figures $output]
-    if {![dict exists $figures converge_symbols]} {
-        error "receiver_model: the training with noise seed $seed never locked"
-    }
-    require $figures $training_figures "rx_model train with seed $seed"
-    set result [dict create seed $seed codes [codes_of $figures $codes_path] codes_path $codes_path]
+    set locked [dict exists $figures converge_symbols]
+    set names [lsearch -all -inline -not -exact $training_figures converge_symbols]
+    require $figures $names "rx_model train with seed $seed"
+    set result [dict create seed $seed locked $locked codes [codes_of $figures $codes_path] codes_path $codes_path]
     foreach name [list {*}$training_figures trim_wander_codes] {
         if {[dict exists $figures $name]} {
             dict set result $name [dict get $figures $name]
@@ -237,11 +237,14 @@ proc receiver_model::train_copies {params seeds hold {jobs 2}} {
         }
         foreach {seed pipe} $running {
             set output [read $pipe]
-            set status [catch {close $pipe} message]
+            set status [catch {close $pipe} message options]
             set handle [open [file join $folder codes_$seed.txt] w]
             puts -nonewline $handle $output
             close $handle
-            if {$status} {
+
+            # exit status 3 is a training that never locked, which copy_result marks
+            set code [lindex [dict get $options -errorcode] 2]
+            if {$status && !([lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 3)} {
                 set last [lindex [split [string trim $output] \n] end]
                 error "receiver_model: training with noise seed $seed failed: $last"
             }
