@@ -57,6 +57,28 @@ set never [receiver_model::copy_result [file join $scratch params.txt] elm $unlo
 check "a training without lock is marked and has no convergence" {![dict get $never locked] && ![dict exists $never converge_symbols]
     && [dict get $never offset_residual_mv] == 0.42}
 check "a locked training is marked" {[dict get $result locked]}
+
+# trainings of the copy side by side: exit 0 locked, exit 3 never locked, anything else fails
+set saved_program [info body receiver_model::program]
+proc receiver_model::program {} {
+    return [file join $::root tests cases stand_in_model.tcl]
+}
+foreach {seed text} [list ash $locked elm $unlocked] {
+    set path [file join $scratch copy_$seed.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set env(COPY_OUTPUT_$seed) $path
+}
+set env(COPY_STATUS_elm) 3
+set copies [receiver_model::train_copies [file join $scratch params.txt] {ash elm} 0 2]
+check "a locked and an unlocked training both give results" {[llength $copies] == 2
+    && [dict get [lindex $copies 0] locked] && ![dict get [lindex $copies 1] locked]}
+set env(COPY_STATUS_elm) 2
+check "a training that fails otherwise fails" {[raises {receiver_model::train_copies [file join $scratch params.txt] {ash elm} 0 2} "*seed elm failed*"]}
+unset env(COPY_STATUS_elm)
+check "two locked trainings" {[llength [receiver_model::train_copies [file join $scratch params.txt] {ash elm} 0 1]] == 2}
+proc receiver_model::program {} $saved_program
 check "a training without lock still needs its other figures" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm \
     [regsub -line {^offset_residual_mv = .*$} $unlocked ""]} "*printed no offset_residual_mv*"]}
 check "a missing figure fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] elm \

@@ -243,8 +243,12 @@ proc receiver_model::train_copies {params seeds hold {jobs 2}} {
             close $handle
 
             # exit status 3 is a training that never locked, which copy_result marks
-            set code [lindex [dict get $options -errorcode] 2]
-            if {$status && !([lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 3)} {
+            set never_locked 0
+            if {$status && [dict exists $options -errorcode]} {
+                set errorcode [dict get $options -errorcode]
+                set never_locked [expr {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode 2] == 3}]
+            }
+            if {$status && !$never_locked} {
                 set last [lindex [split [string trim $output] \n] end]
                 error "receiver_model: training with noise seed $seed failed: $last"
             }

@@ -41,76 +41,67 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-All of them come from `.ci/run` on a clean clone of revision 21e0a69 (`signoff run signoff/seaglass_rx.toml -j 12`) on 2026-12-21, which ended SIGNOFF OPEN with 18 of 30 specification rows met and the three planted faults caught.
+They come from `.ci/run` on a clean clone of revision 0449b77 (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-21), except the lanes at ss_cold and ff_cold at wire = 1.
+In that run both cold lanes failed before their first judged symbol (ss_cold found no operating point, ff_cold stalled at 8.8 ps on 3 ps steps), so the run ended SIGNOFF FAIL, and the lane bench now runs such a deck again from a transient operating point or in 2 ps steps (design note "Lane: time step at ff_cold").
+The two cold lanes below come from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1` on a clean clone of revision 7488745, whose benches differ from 0449b77 only in that rerun.
+The same run printed the planted ladder fault as not caught, because under it three corners' trainings never locked and gave no convergence figure; the fault is now judged by the offset after correction ({FAULT}).
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), 160 judged symbols after start-up, bits decided and counted by the co-simulated logic:
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
 
-| corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | peaking code | eye against the model (%) | margin against the model (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 320 | 0 / 0 | 43.24 | 0.584 | 2 | 29.43 | 35.12 |
-| ss_hot | 0 / 320 | 0 / 0 | 36.05 | 0.571 | 2 | 27.63 | 27.63 |
-| ss_cold | 3 / 320 | 3 / 3 | 30.23 | 0.455 | 1 | 84.04 | 68.94 |
-| ff_hot | 0 / 320 | 0 / 0 | 43.41 | 0.784 | 3 | 21.35 | 21.35 |
-| ff_cold | 9 / 320 | 9 / 9 | 38.33 | 0.629 | 1 | 59.38 | 60.84 |
-| ss_hot, wire = 2 | 0 / 320 | 0 / 0 | 34.44 | 0.578 | 2 | 29.08 | 33.16 |
-| ss_cold, wire = 2 | 6 / 320 | 6 / 6 | 20.03 | 0.462 | 1 | 173.01 | 188.87 |
+| corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | eye against the model (%) | margin against the model (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 256 | 0 / 0 | 45.68 | 0.5845 | 29.71 | 2 | 2.13 | 19.22 | 16.43 |
+| ss_hot | 0 / 256 | 0 / 0 | 37.20 | 0.5707 | 28.97 | 2 | 3.12 | 0.22 | 4.33 |
+| ss_cold | {SSC} |
+| ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 13.76 | 11.92 |
+| ff_cold | {FFC} |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 36.12 | 0.5780 | 28.97 | 2 | 3.61 | 0.84 | 0.84 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4625 | 29.43 | 1 | 6.24 | 32.80 | 32.80 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
+The model's clocked terms brought its eye within 20 % of the lane's at tt, ss_hot and ff_hot (19.22, 0.22 and 13.76 %, against 29.43, 27.63 and 21.35 % with the static records in the CI run of 21e0a69).
+At ss_cold the tap at 3 UI that a reconnecting T/H leaves (6.24 mV at wire = 2) and the followers' slew past one UI still close the lane's eye more than the model's.
 
-Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
+Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the lane rows at wire = 1 are in the table above, because two of their corners gave no value in that run):
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
 | prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
-| prbs_typical_bits | 1 | bits | 320.0 | | | | | schematic, lane bench |
-| prbs_corners | 1 | bits | 0.0 | 0.0 | 3.0 | 0.0 | 9.0 | schematic, lane bench |
-| prbs_corners_bits | 1 | bits | 320.0 | 320.0 | 320.0 | 320.0 | 320.0 | schematic, lane bench |
-| eye_th | 1 | mV | | 36.05 | 30.23 | | | schematic, lane bench |
-| energy | 1 | pJ/bit | 0.5842 | | | | | schematic, lane bench |
-| energy_stretch | 1 | pJ/bit | 0.5842 | | | | | schematic, lane bench |
-| sndr | 1 | dB | | 22.78 | 21.94 | | | schematic, sndr bench |
+| prbs_typical_bits | 1 | bits | 256.0 | | | | | schematic, lane bench |
+| energy | 1 | pJ/bit | 0.5845 | | | | | schematic, lane bench |
+| energy_stretch | 1 | pJ/bit | 0.5845 | | | | | schematic, lane bench |
+| sndr | 1 | dB | | 21.89 | 22.3 | | | schematic, sndr bench |
 | offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 1.048 | 0.7754 | 1.472 | 1.448 | 1.112 | model on the schematic |
-| gain_mismatch | 1 | % | 2.444 | 0.8056 | 2.387 | 0.4943 | 2.236 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 2.444 | 0.8056 | 2.387 | 0.4943 | 2.236 | model on the schematic |
-| convergence | 1 | symbols | 28848.0 | 28848.0 | 24752.0 | 28848.0 | 34992.0 | model on the schematic |
-| pd_margin | 1 | mV | 26.81 | 20.0 | 13.44 | 20.0 | 36.58 | model on the schematic |
-| model_eye_agreement | 1 | % | 29.43 | 27.63 | 84.04 | 21.35 | 59.38 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 35.12 | 27.63 | 68.94 | 21.35 | 60.84 | schematic, lane bench |
+| offset_after | 1 | mV | 2.519 | 1.715 | 1.321 | 2.33 | 1.038 | model on the schematic |
+| gain_mismatch | 1 | % | 3.448 | 1.566 | 2.628 | 1.29 | 2.032 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 3.448 | 1.566 | 2.628 | 1.29 | 2.032 | model on the schematic |
+| convergence | 1 | symbols | 26800.0 | 37040.0 | 28848.0 | 34992.0 | 41136.0 | model on the schematic |
+| pd_margin | 1 | mV | 15.93 | 18.07 | 20.0 | 18.07 | 28.89 | model on the schematic |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_cases | 1 |  | 11.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| eye_th_wire2 | 2 | mV | | 34.44 | 20.03 | | | schematic, lane bench |
-| prbs_wire2 | 2 | bits | | 0.0 | 6.0 | | | schematic, lane bench |
-| sndr_wire2 | 2 | dB | | 21.66 | 21.29 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | 29.86 | 1.81 | 32.89 | 20.0 | 28.84 | model on the schematic |
+| eye_th_wire2 | 2 | mV | | 36.12 | 34.09 | | | schematic, lane bench |
+| prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
+| sndr_wire2 | 2 | dB | | 21.18 | 21.78 | | | schematic, sndr bench |
+| pd_margin_wire2 | 2 | mV | 26.64 | 0.0 | 20.0 | 18.07 | 19.78 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | hold_kick | 1 | mV | 4.977 | | | | | schematic, sub_adc bench |
-| pulse_isi | 1 |  | 0.0703 | 0.074 | 0.0719 | 0.0734 | 0.0734 | schematic, pulse bench |
-| pulse_peak | 1 | mV | 119.89 | 101.12 | 119.71 | 110.87 | 143.25 | schematic, pulse bench |
+| pulse_isi | 1 |  | 0.0666 | 0.0587 | 0.0682 | 0.0818 | 0.0936 | model on the schematic |
+| pulse_peak | 1 | mV | 118.303 | 89.821 | 116.831 | 112.764 | 149.467 | model on the schematic |
 
+The model rows are now the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records, so the margin and gain mismatch at tt are lower than the single seed's figures on the static records (26.81 mV and 2.444 % in the CI run of 21e0a69).
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind.
 
-The comparator puts a floating-inverter amplifier ahead of its StrongARM latch (design note "rx_comparator: floating-inverter amplifier ahead of the latch"), which brought its threshold sigma from 8.8 to 3.66 mV at tt with every device mismatched.
-With it the lane carries PRBS7 without error at tt, ss_hot and ff_hot, and the SNDR is met at both slow corners.
-The T/H eye at both slow corners has fallen below 40 mV, and at ss_cold and ff_cold, where the lane errs, the top eye is the smallest of the three.
-Reduced decks at the slow corners show that the eye is lost while the T/H tracks, because every slice's comparators load the hold nodes and the buffer, and that the held levels are not compressed beyond the stimulus's own ratio (design note "Held levels at the slow corners").
-Larger buffer followers with the CTLE one peaking code lower lift the ss_cold eye from 30.9 to 45.2 mV in such a deck, which the model and the lane have not yet been run with.
-The model's eye is much wider than the lane's at ss_cold and ff_cold, the two corners where the lane errs with the codes that the logic found on the model.
-
-The blocks that read the wire factor keep every printed limit at wire = 2 but the hold kick, which is missed at wire = 1 as well (design note "Blocks at doubled wire loads"), and the datasheet tabulates every margin at wire = 1 and 2.
-The margin scan (`make margin-scan` on revision 494cd8e, whose circuits and benches are those of the CI run, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md).
-Its wire = 1 and 2 figures equal the CI run's. The lane at ss_hot errs at wire = 1.5 (6 counted errors) and 3 (3) but not at 2, the model's margin at ss_hot drops to 1.81 mV at wire = 2 alone, the T/H's tracking bandwidth at ss_hot falls under 12 GHz at wire = 3 (11.71 GHz), and the sub-ADC bench fails at ff_hot at every wire factor, because its ±180 mV ramp misses the outer comparators there.
+The blocks that read the wire factor keep every printed limit at wire = 2 but the hold kick, which is missed at wire = 1 as well (design note "Blocks at doubled wire loads"), and the datasheet tabulates the margins at wire = 1 and 2.
+The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md), with the static model records and the lane deck of that revision, and has not been run again with the clocked records.
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
-
-![Lane eye at ss_cold](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -142,32 +133,29 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 
 ## Run time
 
-A lane corner costs its block runs, when it is the first bench to reach them, and the lane deck itself, a single-thread ngspice run with the KLU solver and steps of up to 3 ps.
-The bench reruns the deck with 2 ps steps when Newton stalls on 3 ps, which ff_cold needed in this run.
-The block runs of a corner and wire factor are made once and read by every other bench that needs them, and their independent decks run side by side as single-thread ngspice runs (design note "CI: the run outgrew its time limit").
-The times below are wall times in the CI run named under Results, with 12 jobs on 8 cores, so the load was about 12 for most of the run, and the tt deck took 2,615 s against 1,503 s at a load of about 8 in the CI run before.
-A `make margin-scan` at nice 19 ran beside its last 42 minutes, so that it took the cores that the CI run left idle. How much it slowed the CI run was not measured.
+Every bench makes its own block runs, about 9 CPU minutes a corner: the pulse records and the clocked records on comparator stand-ins (2.4 CPU minutes at tt), the comparator bisection, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
+The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again from a transient operating point where it finds none, or in 2 ps steps where 3 ps stall at the start, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 0449b77, whose figures are named under Results, with 8 jobs on 8 cores:
 
-| lane | block runs (s of wall time) | lane deck (s of wall time) |
+| bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| tt | 607, made here | 2615 |
-| ss_hot | read, after a wait of 640 s for the sndr bench | 2546 |
-| ss_cold | read, after a wait of 615 s for the sndr bench | 2607 |
-| ff_hot | 605, made here | 2618 |
-| ff_cold | 614, made here | 3477, in 2 ps steps after a stall on 3 ps |
-| ss_hot, wire = 2 | 556, made here | 2384 |
-| ss_cold, wire = 2 | 523, made here | 2555 |
+| lane | 30.6 to 31.3 (tt 31.14) | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 9.4 to 12.2 (tt 9.92) | 10, the five corners at wire = 1 and 2, and 5 more under the ladder fault |
+| sndr | 17.8 to 19.6 | 4, both slow corners at wire = 1 and 2 |
+| trim | 3.6 to 3.8 | 5, and 5 more under the trim decoder fault |
+| sub_adc | 13.44 | 1, tt |
+| logic | 0.93 | 1 |
 
-The lane deck runs to 26.9 ns, because the co-simulated logic counts a word 3.875 ns after its last symbol and its checker needs a word of sync before the first judged one.
-The comparator's amplifier grew the lane from 2,545 to 3,565 transistors, and at tt the deck took 1,503 s at a load of about 8 on 8 cores in the CI run of 5830b09, against the 10 CPU minutes a corner of the design review's RV-1, which stays listed as unmet (design note "Lane: run time and time step").
+The cold lanes at wire = 1 failed in that run before their decks ran, and in the run of 7488745 with the rerun in place they took {COLDCPU}.
+Timed alone at tt with `/usr/bin/time` on the integrated branch before CI, the lane bench took 30.4 CPU minutes (its deck 1,257 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 10.5 CPU minutes against 7.
+The block runs stay over their 6 CPU minutes a corner, because the comparator bisection and the hold-node search were not cut (design note "Model block runs: thresholds on the shared hold node").
 
-The whole CI run holds seven lane runs, ten sets of block runs (five corners at wire = 1 and 2), ten model trainings, four SNDR runs, five trim, pulse and comparator runs, one sub-ADC run, and the three planted faults (the model at five corners, the trim bench at five corners and the comparator bench at five corners, four jobs each).
-It took 85.8 minutes of wall time on 8 cores (5,148 s: 167 s of installs, builds and project tests, 4,097 s of specification rows and 884 s of faults), against the aim of 30 minutes and the 106.4 minutes of the CI run before the block runs were shared.
-The ff_cold lane sets the length of the specification rows: its block runs and its deck in 2 ps steps took 68 minutes of the 68.3.
+The CI run of 0449b77 took 74.4 minutes of wall time on 8 cores (4,461 s: the specification rows 3,437 s and the faults 941 s), against the limit of 70 and the aim of 30, and in its last minutes short ngspice runs of the cold lanes' start shared the machine with it.
+With the cold lanes rerun, a CI run costs about 70 CPU minutes more, so it is expected near 80 minutes; the time is listed as unmet in the pending list.
 
 ## Plots
 
-The plots below come from the CI run named under Results, the lane's and the model's run folders, with the generators in `doc/plots/`.
+The plots below come from the tt lane's run folder of the CI run of 0449b77, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 

@@ -38,3 +38,7 @@ The two tt decks of the runs above were run again outside the bench under `/usr/
 | trtol 7 | 8,393 (0) | 31,389 | 1,325 |
 
 With trtol at 7 the deck needs 5 % fewer points and 4 % fewer iterations, and a 2.5 ns slice gave the same order (1,071 against 1,126 points, 199 against 238 CPU s). The CPU time of one iteration moved between 38 and 42 ms with the load of the machine (10 to 14 runs on 8 cores), which is more than the tolerance changes, and the first tt runs inside the bench took 24.2 CPU minutes with trtol at 7 and 18.9 at the default for the same work.
+
+## The start of the cold decks with the RTL's codes
+
+In the CI run of 0449b77, with the RTL's codes and the model's clocked records, both cold lanes failed before their first judged symbol. At ss_cold the deck found no operating point (gmin stepping, source stepping and ngspice's own transient operating point all failed), and at ff_cold it stalled at 8.8 ps on 3 ps steps with "cause unrecorded", with trtol at 7 or at 1. Short runs of the same decks to 0.4 ns showed that the ff_cold deck passes its start in 2 ps steps, and that the ss_cold deck finds its operating point from `optran 0 0 0 2p 3n 0`, a 3 ns transient in 2 ps steps, and then runs on in 3 ps steps. The bench now runs a failed deck again, once from a transient operating point where its log shows no operating point, and once in 2 ps steps where it stalled on 3 ps, and fails on any other stop. The ff_cold lane is therefore still rerun in 2 ps steps with these codes, which the budget of the deck does not allow for, and `lane_run_time` in the pending list says so.
