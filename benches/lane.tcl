@@ -191,15 +191,16 @@ set deck [string map [list PAD [format %.4e $pad_capacitance] \
     MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
 
 # Some trims at the cold corners leave the deck with no operating point, or stall it in its
-# first picoseconds on 3 ps steps, so the deck is run again with a transient operating point
-# or with 2 ps steps as its log asks.
+# first picoseconds on 3 ps steps, so the deck is run again as its log asks. A 1 Tohm shunt on
+# every node lets source stepping find the operating point, where a transient operating point
+# starts the rail with the buffer's followers off. The shunt draws about 1 pA a node.
 set started [clock milliseconds]
 set step 3p
-set optran 0
+set shunt 0
 for {set attempt 1} {1} {incr attempt} {
     set text [string map [list MAXSTEP $step] $deck]
-    if {$optran} {
-        set text [string map [list ".control\nset xtrtol=7\n" ".control\noptran 0 0 0 2p 3n 0\nset xtrtol=7\n"] $text]
+    if {$shunt} {
+        set text [string map [list ".options klu\n" ".options klu rshunt=1e12\n"] $text]
     }
     lassign [bench::try_ngspice lane $text] ok log
     if {$ok} {
@@ -208,9 +209,9 @@ for {set attempt 1} {1} {incr attempt} {
     set handle [open [file join $work lane.log] r]
     set failed_log [read $handle]
     close $handle
-    if {$attempt < 3 && !$optran && [string match "*operating point could not be simulated*" $failed_log]} {
-        puts "lane: no operating point, running again from a transient operating point"
-        set optran 1
+    if {$attempt < 3 && !$shunt && [string match "*operating point could not be simulated*" $failed_log]} {
+        puts "lane: no operating point, running again with a 1 Tohm shunt on every node"
+        set shunt 1
     } elseif {$attempt < 3 && $step eq "3p" && [string match "*Timestep too small*" $failed_log]} {
         puts "lane: time step too small with 3 ps steps, running again with 2 ps"
         set step 2p
