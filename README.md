@@ -42,9 +42,9 @@ A zero here is 256 bits without error, not an error ratio.
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
 They come from `.ci/run` on a clean clone of revision 0449b77 (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-21), except the lanes at ss_cold and ff_cold at wire = 1.
-In that run both cold lanes failed before their first judged symbol (ss_cold found no operating point, ff_cold stalled at 8.8 ps on 3 ps steps), so the run ended SIGNOFF FAIL, and the lane bench now runs such a deck again from a transient operating point or in 2 ps steps (design note "Lane: time step at ff_cold").
-The two cold lanes below come from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1` on a clean clone of revision 7488745, whose benches differ from 0449b77 only in that rerun.
-The same run printed the planted ladder fault as not caught, because under it three corners' trainings never locked and gave no convergence figure; the fault is now judged by the offset after correction ({FAULT}).
+In that run both cold lanes failed before their first judged symbol (ss_cold found no operating point, ff_cold stalled at 8.8 ps on 3 ps steps), so the run ended SIGNOFF FAIL, and the lane bench now runs such a deck again with a 1 Tohm shunt on every node or in 2 ps steps (design note "Lane: time step at ff_cold").
+The ff_cold lane below comes from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1` on a clean clone of revision 7488745, which reran it in 2 ps steps, and the ss_cold lane from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold --at wire=1` on a clean clone of revision d5ee976, whose shunt replaced the transient operating point of 7488745 (that one started the ss_cold rail with the buffer's followers off, and the lane saw no signal).
+The same run printed the planted ladder fault as not caught, because under it three corners' trainings never locked and gave no convergence figure; the fault is now judged by the offset after correction, and `signoff sim signoff/seaglass_rx.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at wire=1` on a copy of revision 15f8ab0 patched with it gave 20.74 to 67.97 mV at the five corners against the 4 mV allowed (1.04 to 2.52 mV without it).
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
@@ -55,7 +55,7 @@ The transistor lane (schematic), eight judged words (128 symbols) after start-up
 | ss_hot | 0 / 256 | 0 / 0 | 37.20 | 0.5707 | 28.97 | 2 | 3.12 | 0.22 | 4.33 |
 | ss_cold | {SSC} |
 | ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 13.76 | 11.92 |
-| ff_cold | {FFC} |
+| ff_cold | 0 / 256 | 0 / 0 | 53.21 | 0.6312 | 29.93 | 2 | 2.52 | 19.72 | 7.74 |
 | ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 36.12 | 0.5780 | 28.97 | 2 | 3.61 | 0.84 | 0.84 |
 | ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4625 | 29.43 | 1 | 6.24 | 32.80 | 32.80 |
 
@@ -134,7 +134,7 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 ## Run time
 
 Every bench makes its own block runs, about 9 CPU minutes a corner: the pulse records and the clocked records on comparator stand-ins (2.4 CPU minutes at tt), the comparator bisection, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
-The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again from a transient operating point where it finds none, or in 2 ps steps where 3 ps stall at the start, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
+The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps stall at the start, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
 Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 0449b77, whose figures are named under Results, with 8 jobs on 8 cores:
 
 | bench | CPU minutes a run | runs in CI |

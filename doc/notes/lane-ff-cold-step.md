@@ -41,4 +41,4 @@ With trtol at 7 the deck needs 5 % fewer points and 4 % fewer iterations, and a 
 
 ## The start of the cold decks with the RTL's codes
 
-In the CI run of 0449b77, with the RTL's codes and the model's clocked records, both cold lanes failed before their first judged symbol. At ss_cold the deck found no operating point (gmin stepping, source stepping and ngspice's own transient operating point all failed), and at ff_cold it stalled at 8.8 ps on 3 ps steps with "cause unrecorded", with trtol at 7 or at 1. Short runs of the same decks to 0.4 ns showed that the ff_cold deck passes its start in 2 ps steps, and that the ss_cold deck finds its operating point from `optran 0 0 0 2p 3n 0`, a 3 ns transient in 2 ps steps, and then runs on in 3 ps steps. The bench now runs a failed deck again, once from a transient operating point where its log shows no operating point, and once in 2 ps steps where it stalled on 3 ps, and fails on any other stop. The ff_cold lane is therefore still rerun in 2 ps steps with these codes, which the budget of the deck does not allow for, and `lane_run_time` in the pending list says so.
+In the CI run of 0449b77, with the RTL's codes and the model's clocked records, both cold lanes failed before their first judged symbol. At ss_cold the deck found no operating point (gmin stepping, source stepping and ngspice's own transient operating point all failed), and at ff_cold it stalled at 8.8 ps on 3 ps steps with "cause unrecorded", with trtol at 7 or at 1. Short runs of the same decks to 0.4 ns showed that the ff_cold deck passes its start in 2 ps steps. The ss_cold deck found an operating point from `optran 0 0 0 2p 3n 0`, a 3 ns transient in 2 ps steps, but the whole lane then saw no signal (eyes of -5 to -7 mV, 0 bits counted, the ripple at 34.4 mVpp), because that operating point has the buffer's outputs at 0.47 V with its followers off, against 0.268 V in the ss_cold deck at wire = 2, which found its operating point by source stepping. With `.options rshunt=1e12` the ss_cold deck at wire = 1 finds the same operating point by source stepping (buffer outputs at 0.2677 V, 4.08 mA into the IP), so the bench runs a deck that finds no operating point again with that shunt, about 1 pA a node, and a deck that stalled on 3 ps in 2 ps steps, and fails on any other stop. The shunt is taken only where the deck has no operating point without it, so no run compares it with the default. The ff_cold lane is still rerun in 2 ps steps with these codes, which the budget of the deck does not allow for, and `lane_run_time` in the pending list says so.
