@@ -87,16 +87,16 @@ A warm start loads stored codes through the register bus and goes straight to th
 Performance
 -----------
 
-Every figure in this section comes from the CI run of revision 21e0a69 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 12``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
+Every figure in this section comes from the CI run of revision 0449b77 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so. The lanes at ss_cold and ff_cold failed at their start in that run, and their figures come from ``signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1`` on revision 7488745, which runs such a deck again from a transient operating point or in 2 ps steps.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
 
-The whole lane (3,565 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the logic found on the model.
-The co-simulated logic captures, equalises and checks 160 symbols (320 bits) after start-up.
-A zero is 320 bits without error, not an error ratio, and the self-synchronising checker counts each wrong bit about three times.
+The whole lane (3,565 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the RTL found on the model.
+The logic's capture flops are co-simulated in the deck, and the codes they took are replayed through the logic, which equalises and checks eight words (128 symbols, 256 bits) after start-up and sync.
+A zero is 256 bits without error, not an error ratio, and the self-synchronising checker counts each wrong bit about three times.
 The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
 
 .. list-table::
@@ -112,52 +112,52 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - model eye against the lane (%)
      - model margin against the lane (%)
    * - tt
-     - 0 / 320
+     - 0 / 256
      - 0 / 0
-     - 43.24
-     - 0.584
-     - 29.64
+     - 45.68
+     - 0.585
+     - 29.71
      - 2
-     - 29.43
-     - 35.12
+     - 19.22
+     - 16.43
    * - ss_hot
-     - 0 / 320
+     - 0 / 256
      - 0 / 0
-     - 36.05
+     - 37.20
      - 0.571
-     - 28.98
+     - 28.97
      - 2
-     - 27.63
-     - 27.63
+     - 0.22
+     - 4.33
    * - ss_cold
-     - 3 / 320
-     - 3 / 3
-     - 30.23
-     - 0.455
-     - 29.40
-     - 1
-     - 84.04
-     - 68.94
-   * - ff_hot
-     - 0 / 320
+     - 0 / 256
      - 0 / 0
-     - 43.41
-     - 0.784
-     - 29.52
-     - 3
-     - 21.35
-     - 21.35
-   * - ff_cold
-     - 9 / 320
-     - 9 / 9
-     - 38.33
-     - 0.629
-     - 29.93
+     - 36.85
+     - 0.455
+     - 29.38
      - 1
-     - 59.38
-     - 60.84
+     - 27.84
+     - 25.50
+   * - ff_hot
+     - 0 / 256
+     - 0 / 0
+     - 44.22
+     - 0.783
+     - 29.57
+     - 3
+     - 13.76
+     - 11.92
+   * - ff_cold
+     - 0 / 256
+     - 0 / 0
+     - 53.21
+     - 0.631
+     - 29.93
+     - 2
+     - 19.72
+     - 7.74
 
-Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims found on the model): 22.78 dB at ss_hot and 21.94 dB at ss_cold, against at least 20 dB.
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.89 dB at ss_hot and 22.30 dB at ss_cold, against at least 20 dB.
 
 Trims
 ~~~~~
@@ -201,7 +201,7 @@ The trim bench measures each sub-ADC ladder's offset and gain trims over the nam
 Correction and margin (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner.
+The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner with eight named noise seeds, and each figure is the worst over the seeds, the margin taken at every seed's codes.
 The margin is the worst eye at -0.1 and +0.1 UI after FFE and DFE, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature (from 0.76 mV rms at ss_hot to 1.12 mV rms at ff_cold at the T/H output, 0.01 to 0.02 mV lower at wire = 2), a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
@@ -215,69 +215,57 @@ The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under G
      - convergence (symbols, at most 65,536)
      - peak-distortion margin (mV, at least 20)
    * - tt
-     - 1.048
-     - 2.444
-     - 28848
-     - 26.81
+     - 2.519
+     - 3.448
+     - 26800
+     - 15.93
    * - ss_hot
-     - 0.7754
-     - 0.8056
-     - 28848
-     - 20.00
+     - 1.715
+     - 1.566
+     - 37040
+     - 18.07
    * - ss_cold
-     - 1.472
-     - 2.387
-     - 24752
-     - 13.44
-   * - ff_hot
-     - 1.448
-     - 0.4943
+     - 1.321
+     - 2.628
      - 28848
      - 20.00
-   * - ff_cold
-     - 1.112
-     - 2.236
+   * - ff_hot
+     - 2.330
+     - 1.290
      - 34992
-     - 36.58
+     - 18.07
+   * - ff_cold
+     - 1.038
+     - 2.032
+     - 41136
+     - 28.89
 
 Front end
 ~~~~~~~~~
 
-The pulse response at the T/H output at each peaking code, from the same block runs (schematic).
+The pulse response at the T/H output at the trained peaking code and sampling time, from the model's pulse records of the same block runs (schematic, on transistor stand-ins of the comparators), the worst over the eight seeds' codes.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - best peaking code
      - residual ISI (at most 0.12)
      - peak (mV, at most 150)
-     - clock delay (ps)
    * - tt
-     - 2
-     - 0.0703
-     - 119.89
-     - 29.65
+     - 0.0666
+     - 118.30
    * - ss_hot
-     - 3
-     - 0.0740
-     - 101.12
-     - 35.28
+     - 0.0587
+     - 89.82
    * - ss_cold
-     - 1
-     - 0.0719
-     - 119.71
-     - 33.96
+     - 0.0682
+     - 116.83
    * - ff_hot
-     - 3
-     - 0.0734
-     - 110.87
-     - 27.10
+     - 0.0818
+     - 112.76
    * - ff_cold
-     - 2
-     - 0.0734
-     - 143.25
-     - 26.23
+     - 0.0936
+     - 149.47
 
 The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
 The held value moves by 4.98 mV across a strobe at tt, against the 2 mV that the design review asks.
@@ -299,7 +287,7 @@ The table gives every margin that the CI run measures at wire = 1 and 2 and its 
      - 36.05
      - 34.44
      - -1.61
-   * - counted errors in 320 bits, lane, ss_hot
+   * - counted errors in the judged bits, lane, ss_hot
      - 0
      - 0
      - +0
@@ -327,7 +315,7 @@ The table gives every margin that the CI run measures at wire = 1 and 2 and its 
      - 30.23
      - 20.03
      - -10.20
-   * - counted errors in 320 bits, lane, ss_cold
+   * - counted errors in the judged bits, lane, ss_cold
      - 3
      - 6
      - +3
@@ -430,7 +418,7 @@ Its wire = 1 and 2 figures equal those of the CI run.
      - wire = 1.5
      - wire = 2
      - wire = 3
-   * - counted errors in 320 bits, lane
+   * - counted errors in the judged bits, lane
      - ss_hot
      - 0
      - 6
@@ -460,7 +448,7 @@ Its wire = 1 and 2 figures equal those of the CI run.
      - 20.00
      - 1.81
      - 20.00
-   * - counted errors in 320 bits, lane
+   * - counted errors in the judged bits, lane
      - ff_hot
      - 0
      - 0

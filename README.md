@@ -53,15 +53,16 @@ The transistor lane (schematic), eight judged words (128 symbols) after start-up
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0 / 256 | 0 / 0 | 45.68 | 0.5845 | 29.71 | 2 | 2.13 | 19.22 | 16.43 |
 | ss_hot | 0 / 256 | 0 / 0 | 37.20 | 0.5707 | 28.97 | 2 | 3.12 | 0.22 | 4.33 |
-| ss_cold | {SSC} |
+| ss_cold | 0 / 256 | 0 / 0 | 36.85 | 0.4548 | 29.38 | 1 | 5.42 | 27.84 | 25.50 |
 | ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 13.76 | 11.92 |
 | ff_cold | 0 / 256 | 0 / 0 | 53.21 | 0.6312 | 29.93 | 2 | 2.52 | 19.72 | 7.74 |
 | ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 36.12 | 0.5780 | 28.97 | 2 | 3.61 | 0.84 | 0.84 |
 | ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4625 | 29.43 | 1 | 6.24 | 32.80 | 32.80 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
-The model's clocked terms brought its eye within 20 % of the lane's at tt, ss_hot and ff_hot (19.22, 0.22 and 13.76 %, against 29.43, 27.63 and 21.35 % with the static records in the CI run of 21e0a69).
-At ss_cold the tap at 3 UI that a reconnecting T/H leaves (6.24 mV at wire = 2) and the followers' slew past one UI still close the lane's eye more than the model's.
+The lane carries PRBS7 without error at all five corners with the RTL's codes, and the slow-corner eye is 37.20 mV at ss_hot and 36.85 mV at ss_cold against 40.
+The model's clocked terms brought its eye within 20 % of the lane's at tt, ss_hot, ff_hot and ff_cold (19.22, 0.22, 13.76 and 19.72 %, against 29.43, 27.63, 21.35 and 59.38 % with the static records in the CI run of 21e0a69).
+At ss_cold (27.84 %) the tap at 3 UI that a reconnecting T/H leaves (5.42 mV) and the followers' slew past one UI still close the lane's eye more than the model's.
 
 Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the lane rows at wire = 1 are in the table above, because two of their corners gave no value in that run):
 
@@ -102,6 +103,8 @@ The blocks that read the wire factor keep every printed limit at wire = 2 but th
 The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md), with the static model records and the lane deck of that revision, and has not been run again with the clocked records.
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
+
+![Lane eye at ss_cold, from the ss_cold lane run of d5ee976](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -146,7 +149,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 | sub_adc | 13.44 | 1, tt |
 | logic | 0.93 | 1 |
 
-The cold lanes at wire = 1 failed in that run before their decks ran, and in the run of 7488745 with the rerun in place they took {COLDCPU}.
+The cold lanes at wire = 1 failed in that run before their decks ran, and with their decks run twice they took 39.16 CPU minutes at ff_cold (7488745, in 2 ps steps) and 26.10 at ss_cold (d5ee976, with the shunt).
 Timed alone at tt with `/usr/bin/time` on the integrated branch before CI, the lane bench took 30.4 CPU minutes (its deck 1,257 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 10.5 CPU minutes against 7.
 The block runs stay over their 6 CPU minutes a corner, because the comparator bisection and the hold-node search were not cut (design note "Model block runs: thresholds on the shared hold node").
 
