@@ -170,6 +170,14 @@ foreach adc {0 1 2 3} {
         append deck "cflop${adc}_$k code${adc}_$k 0 {0.6f*cfac}\n"
     }
 }
+
+# Hold every comparator output low through the operating point. In reset the output latch keeps
+# its last state, and source stepping at ff_cold left four of them balanced at mid-rail, whose
+# regeneration in the first picoseconds stalled the deck on 3 ps steps.
+append deck "\n* comparator output latches cleared at the operating point\n"
+foreach adc {0 1 2 3} {
+    append deck ".ic [join [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {format "v(code%d_%d)=0" $adc $k}] { }]\n"
+}
 append deck "\n[lane_cosim::deck_lines $vvp $vdd]"
 append deck "\n.save [join $saves { }] v(vdd_ip) i(vip)\n"
 # KLU: device loading dominates and the default solver is several times slower here
@@ -190,10 +198,10 @@ append deck "echo lane-run-complete\n.endc\n.end\n"
 set deck [string map [list PAD [format %.4e $pad_capacitance] \
     MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
 
-# Some trims at the cold corners leave the deck with no operating point, or stall it in its
-# first picoseconds on 3 ps steps, so the deck is run again as its log asks. A 1 Tohm shunt on
-# every node lets source stepping find the operating point, where a transient operating point
-# starts the rail with the buffer's followers off. The shunt draws about 1 pA a node.
+# Some trims at the cold corners leave the deck with no operating point, so the deck is run
+# again as its log asks. A 1 Tohm shunt on every node lets source stepping find the operating
+# point, where a transient operating point starts the rail with the buffer's followers off. The
+# shunt draws about 1 pA a node. A deck that stops on 3 ps steps is run again in 2 ps.
 set started [clock milliseconds]
 set step 3p
 set shunt 0
