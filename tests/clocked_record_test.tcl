@@ -267,5 +267,15 @@ check "every strobe in the run read" {[llength $held] >= 30}
 check "missing table fails" {[raises {pulse::clocked_held [file join $scratch none.txt] standin 250e-12 0.7} "*no waveform table*"]}
 check "missing column fails" {[raises {pulse::clocked_held $path real 250e-12 0.7} "*column*missing*"]}
 
+# clocked stand-in from a comparator netlist
+puts "clocked_record_test: clocked stand-in"
+set text [pulse::clocked_standin_text [file join $cases standin_comparator.spice]]
+check "stand-in comparator keeps the ports" {[string first ".subckt rx_comparator_x15 inp inn refp refn clk outp outn vdd vss" $text] >= 0}
+check "every element at m=15" {[regexp -all -line {m=15$} $text] == 4 && ![regexp -line {m=1$} $text]}
+check "references on vcm, clocked by ckc" {[string first "xcomp8 holdp holdn vcm vcm ckc codep coden vdd vss rx_comparator_x15" $text] >= 0}
+check "netlist without the comparator fails" {[raises {pulse::clocked_standin_text [file join $cases mismatch_cells.spice]} "*no rx_comparator*"]}
+check "element without m=1 fails" {[raises {pulse::clocked_standin_text [file join $cases standin_comparator_unscaled.spice]} "*without m=1*"]}
+check "missing netlist fails" {[raises {pulse::clocked_standin_text [file join $scratch none.spice]} "*no such file*"]}
+
 file delete -force $scratch
 finish clocked_record_test

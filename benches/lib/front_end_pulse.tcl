@@ -300,6 +300,45 @@ proc pulse::standin_text {} {
     return $text
 }
 
+# Clocked slice: the T/H and one rx_comparator of the schematic netlist with every element at
+# m=15, its references on vcm, clocked by ckc as the fifteen are
+proc pulse::clocked_standin_text {netlist} {
+    set handle [open $netlist r]
+    set source [read $handle]
+    close $handle
+    set first [string first ".subckt rx_comparator " $source]
+    if {$first < 0} {
+        error "pulse: no rx_comparator in $netlist"
+    }
+    set last [string first "\n.ends" $source $first]
+    if {$last < 0} {
+        error "pulse: rx_comparator in $netlist has no .ends"
+    }
+    set header [string range $source $first [expr {[string first "\n" $source $first] - 1}]]
+    set body [string range $source [expr {[string first "\n" $source $first] + 1}] [expr {$last - 1}]]
+
+    # scale each element by fifteen
+    set text "[string map {"rx_comparator " "rx_comparator_x15 "} $header]\n"
+    foreach line [split $body \n] {
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regsub { m=1$} $line { m=15} line]} {
+            error "pulse: comparator element without m=1: $line"
+        }
+        append text "$line\n"
+    }
+    append text ".ends\n\n"
+
+    # one slice
+    append text ".subckt rx_slice_clocked inp inn ck ckb ckc vcm vdd vss\n"
+    append text "xhold inp inn ck ckb holdp holdn vdd vss rx_track_hold\n"
+    append text "cholp holdp vss {6f*cfac*wire}\ncholn holdn vss {6f*cfac*wire}\n"
+    append text "xcomp8 holdp holdn vcm vcm ckc codep coden vdd vss rx_comparator_x15\n"
+    append text ".ends\n"
+    return $text
+}
+
 # bench phase of slice k falls at sample_base + k UI, every 4 UI
 proc pulse::clocked_base {cursor_time} {
     variable ui
@@ -394,9 +433,9 @@ iref 0 iref {20u/rfac}
         }
     } else {
         # front end and slices of stand-ins
-        set standin [file join $work rx_slice_load.spice]
+        set standin [file join $work rx_slice_clocked.spice]
         set handle [open $standin w]
-        puts $handle [standin_text]
+        puts $handle [clocked_standin_text [dict get $settings netlist]]
         close $handle
         lappend files $standin
         append deck ".include $standin\n"
@@ -415,7 +454,7 @@ iref 0 iref {20u/rfac}
             append deck "\n* slice $k\n"
             append deck "xclock$k ph$k ck$k ckb$k ckc$k vdd_ip 0 rx_clock_buffer\n"
             append deck "cck$k ck$k 0 {8f*cfac*wire}\ncckb$k ckb$k 0 {8f*cfac*wire}\ncckc$k ckc$k 0 {8f*cfac*wire}\n"
-            append deck "xadc$k bufp bufn ck$k ckb$k vdd_ip 0 rx_slice_load\n"
+            append deck "xadc$k bufp bufn ck$k ckb$k ckc$k vcm vdd_ip 0 rx_slice_clocked\n"
             dict set paths xclock$k xclock$k
             dict set paths xadc$k xadc$k
         }

@@ -9,23 +9,46 @@ A clocked deck was built from the lane's own netlist without its logic: the TIA 
 | load | devices | CPU time |
 |---|---|---|
 | the lane's sub-ADCs (T/H, ladder, 15 rx_comparator) | 3,569 | 251 s |
-| comparator stand-ins | 541 | 27.3 s |
+| reset-state comparator stand-ins | 541 | 27.3 s |
 
-With the real load a deck costs about 4.2 CPU minutes at one peaking code, so four codes would take 17 minutes against the 3 minutes that all the records of a corner may take.
+With the real load a deck costs about 4.2 CPU minutes at one peaking code, so four codes would take 17 minutes against the 3 minutes that all the records of a corner may take. The records are therefore made on the stand-in below.
 
 ## Comparator stand-in
 
-The stand-in keeps each comparator's input devices (both input pairs' devices on inp and inn, 32 fins by 8 and 12 fingers) with their channels joined on the reset node, the neutralising 8 fF capacitors, the input wiring and the reset node's diode pair, which is the comparator as the buffer sees it while its T/H tracks. The two clocked decks were compared on the held values that each slice has 2 ps ahead of its own strobe, after the first four samples (`doc/studies/comparator_standin.tcl`).
+In the clocked decks each T/H is loaded by one rx_comparator of the schematic netlist with every element (transistors, capacitors and resistors) at m=15, its reference inputs on vcm and its clock on the slice's ckc (`pulse::clocked_standin_text`). It takes what the fifteen comparators do to the hold node in every phase: their input load in reset and in evaluation, the evaluation that runs about 30 ps into the next tracking phase, their kick, their load on ckc and their current from the die rail. What it leaves out is the spread of the fifteen references, so every comparator of the stand-in decides on the sign of the held value, and the four reference ladders, which carried most of the cost of the candidates below. The static pulse decks keep the reset-state stand-in described under the attempts below, since their T/Hs never hold. On it the static pulse deck gives a cursor of 111.5 mV and a summed ISI of 7.59 mV at tt and code 2 in 7.5 CPU seconds, against 112.0 and 7.88 mV in 56 seconds on the two real sub-ADCs.
 
-| corner, code | worst held-value difference | eyes, real load (mV) | eyes, stand-in (mV) |
-|---|---|---|---|
-| tt, 2 | 2.96 mV, 3.0 % | 51.19, 74.15, 48.94 | 52.11, 74.39, 50.11 |
-| ss_cold, 1 | 3.56 mV, 3.8 % | 46.19, 70.02, 47.06 | 43.24, 69.85, 44.48 |
+The study `doc/studies/comparator_standin.tcl` runs the clocked deck with the real sub-ADCs and with the stand-in, one after the other, and compares the held values that each slice has 2 ps ahead of its own strobe, after the first four samples. It fails when a held value or one of the three eyes differs by more than 5 % from the real load's. Each row below is one run of `tclsh doc/studies/comparator_standin.tcl CODE CURSOR_TIME` with the environment of the model bench at that corner (seed alder, schematic). The cursor time is the one the block runs use at that code, the pulse record's sampling time less the static deck's gate delay. At ff_cold the real load has no operating point, so both decks were run with the `shunt` argument, which puts a 1 Tohm shunt on every node as the lane bench does. The stand-in alone gives the same held values with and without the shunt.
 
-Every held value is within 5 % of the real load's at both corners. The eyes at ss_cold are not, since the stand-in closes the top eye by 6.4 % and the bottom eye by 5.5 %. The stand-in does not take the comparators' evaluation, which lasts about 30 ps into the next tracking phase, or their kick, so a stand-in that holds the eyes within 5 % at the slow corners still has to be found.
-The static pulse deck on the stand-ins gives a cursor of 111.5 mV and a summed ISI of 7.59 mV at tt and code 2 in 7.5 CPU seconds, against 112.0 and 7.88 mV in 56 seconds on the two real sub-ADCs.
+| corner, code, cursor | worst held-value difference | eyes, real load (mV) | eyes, stand-in (mV) | eye difference | CPU s, real / stand-in |
+|---|---|---|---|---|---|
+| tt, 2, 288.35 ps | 1.39 mV, 1.36 % | 51.76, 74.15, 49.62 | 51.69, 74.15, 49.21 | −0.14, 0.00, −0.82 % | 327.2 / 33.3 |
+| ss_cold, 1, 284.04 ps | 1.90 mV, 2.06 % | 45.31, 70.00, 46.18 | 44.89, 70.07, 46.59 | −0.91, +0.10, +0.88 % | 365.3 / 24.5 |
+| ff_cold, 2, 289.77 ps, shunt | 1.60 mV, 1.44 % | 56.61, 86.66, 60.04 | 55.36, 86.98, 58.77 | −2.21, +0.38, −2.12 % | 449.6 / 43.9 |
+
+The eyes are listed bottom, middle and top. The seed's mismatch reaches the stand-in at comparator 8's path, with the spread of one device fifteen times the size. The CPU times come from the study's own count of its ngspice children, on a machine shared with other jobs, where the reset-state stand-in took 35.6 CPU s at tt against 27.3 s on a quiet one. The deck with the stand-in has 361 transistor lines, against 537 with the reset-state stand-in and 3,565 with the real load (counted in the written decks).
+
+### Attempts that failed
+
+The earlier reset-state stand-in keeps each comparator's input devices (both input pairs' devices on inp and inn, 32 fins by 8 and 12 fingers) with their channels joined on the reset node, the neutralising 8 fF capacitors, the input wiring and the reset node's diode pair. It holds the values within 5 % but closes the eyes at ss_cold, because the first held value after a full-swing step is 3 to 4 mV smaller than with the real load. At the cursor times above, with decks built by `pulse::clocked_deck` and each run alone under `/usr/bin/time ngspice -b`, it gave these figures.
+
+| corner, code | worst held-value difference | eyes, stand-in (mV) | eye difference | CPU s |
+|---|---|---|---|---|
+| tt, 2 | 2.66 mV, 2.74 % | 52.60, 74.37, 50.60 | +1.61, +0.31, +1.97 % | 35.6 |
+| ss_cold, 1 | 3.84 mV, 4.07 % | 42.15, 69.83, 43.41 | −6.97, −0.24, −5.99 % | 45.4 |
+
+The following candidates were built by a script outside the project that replaced the stand-in text of the same deck, and were run and compared in the same way at tt, code 2, all on the schematic netlist. A clocked deck may take about 60 CPU s at tt, so that the four codes of a corner stay near 4 CPU minutes. The first candidate did not run through, and the other two held the 5 % but cost too much.
+
+| candidate | result | CPU s |
+|---|---|---|
+| the comparator's first stage (NM1 to NM25 and their capacitors and resistors, no second stage or latch) in three groups at m=5 on taps 3, 8 and 13 of each slice's rx_ref_ladder | stopped with "Timestep too small" at 956 ps (tt) and 717 ps (ss_cold) | 30.4 before it stopped |
+| the whole comparator in the same three groups on the ladders | 0.12 mV worst, eyes within 0.20 % | 147.2 |
+| the whole comparator at m=15 on tap 8 of the ladders | 0.12 mV worst, eyes within 0.28 % | 102.3 |
+
+The two runs with ladders show that the spread of the references hardly moves the held values, and that the ladders' 4 × 157 transistors cost about 60 CPU s. Tying the references to vcm instead gave the stand-in above. Why the first stage alone stalls was not looked into.
 
 ## Records
+
+The figures of this section and the next were made with the reset-state stand-in in the clocked decks, before the stand-in above replaced it.
 
 The block runs now make the static pulse records at the four codes on the stand-ins and one clocked deck on the stand-ins at each code, sampled where the static record of that code has its widest eye. Rerun one at a time from the lane bench's run folder at tt, the eight decks took 141.3 CPU seconds (`/usr/bin/time`): 27.2 for the static decks and 114.2 for the clocked ones, against about 5.3 CPU minutes for the four static decks on the real sub-ADCs before. At each code the held values, taken back through the front end's transfer, are fitted by least squares to the static record's sum at a sampling shift searched on a 1 ps grid, with a gain, the held values 3 and 4 UI back, a term in the step into the symbol (d |d|) and an offset. The clock delay that the lane uses to place its phases is the gate delay of the static deck plus the mean fitted shift.
 
