@@ -27,6 +27,22 @@ The study `doc/studies/comparator_standin.tcl` runs the clocked deck with the re
 
 The eyes are listed bottom, middle and top. The seed's mismatch reaches the stand-in at comparator 8's path, with the spread of one device fifteen times the size. The CPU times come from the study's own count of its ngspice children, on a machine shared with other jobs, where the reset-state stand-in took 35.6 CPU s at tt against 27.3 s on a quiet one. The deck with the stand-in has 361 transistor lines, against 537 with the reset-state stand-in and 3,565 with the real load (counted in the written decks).
 
+With this stand-in the block runs at tt (`/usr/bin/time signoff sim signoff/seaglass_rx.toml model --corner tt --at wire=1`, schematic) fitted a shift of −25 ps, a gain of 0.9825, memory terms of 0.0238 and 0.0029, a slew term of −1.68 mV and an offset of −5.02 mV at code 2. The bench's figures are compared below with those of the same bench on the commit before this change, which were not rerun here. The model's sampling time moved from 720.0 to 724.0 ps.
+
+| figure | reset-state stand-in | stand-in above |
+|---|---|---|
+| converge_symbols | 26800 | 28848 |
+| offset_residual_mv | 2.519 | 0.826 |
+| gain_mismatch_pct | 3.448 | 3.451 |
+| trim_wander_codes | 1.017 | 0.999 |
+| pd_margin_mv | 15.93 | 5.91 |
+| pd_margin_close_q | 7.72 | 5.37 |
+| isi_sum | 0.0666 | 0.0655 |
+| peak_mv | 118.3 | 116.8 |
+| cpu_minutes | 9.55 | 11.12 |
+
+The smallest margin is now sub-ADC 0 and 1 at +0.10 UI with the codes of seed cherry (5.91 mV), while at −0.10 UI every margin lies between 23.2 and 38.6 mV, which points to the later sampling time. The pd_margin row (at least 20 mV) was missed before and is still missed. The bench ran its decks four at a time on a machine shared with other jobs (190 % CPU over 5 min 52 s), so its CPU minutes include that load. The clocked decks took 41 s of wall time together.
+
 ### Attempts that failed
 
 The earlier reset-state stand-in keeps each comparator's input devices (both input pairs' devices on inp and inn, 32 fins by 8 and 12 fingers) with their channels joined on the reset node, the neutralising 8 fF capacitors, the input wiring and the reset node's diode pair. It holds the values within 5 % but closes the eyes at ss_cold, because the first held value after a full-swing step is 3 to 4 mV smaller than with the real load. At the cursor times above, with decks built by `pulse::clocked_deck` and each run alone under `/usr/bin/time ngspice -b`, it gave these figures.
