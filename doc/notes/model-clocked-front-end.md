@@ -22,10 +22,12 @@ The study `doc/studies/comparator_standin.tcl` runs the clocked deck with the re
 | corner, code, cursor | worst held-value difference | eyes, real load (mV) | eyes, stand-in (mV) | eye difference | CPU s, real / stand-in |
 |---|---|---|---|---|---|
 | tt, 2, 288.35 ps | 1.39 mV, 1.36 % | 51.76, 74.15, 49.62 | 51.69, 74.15, 49.21 | −0.14, 0.00, −0.82 % | 327.2 / 33.3 |
+| tt, 3, 291.35 ps | 1.62 mV, 1.30 % | 36.59, 78.49, 39.40 | 36.99, 78.52, 39.05 | +1.09, +0.03, −0.87 % | 262.3 / 32.4 |
 | ss_cold, 1, 284.04 ps | 1.90 mV, 2.06 % | 45.31, 70.00, 46.18 | 44.89, 70.07, 46.59 | −0.91, +0.10, +0.88 % | 365.3 / 24.5 |
+| ss_cold, 3, 246.04 ps | 1.66 mV, 9.74 % | −5.75, 42.67, −4.38 | −4.62, 42.63, −3.02 | −19.70, −0.08, −30.98 % | 358.5 / 41.0 |
 | ff_cold, 2, 289.77 ps, shunt | 1.60 mV, 1.44 % | 56.61, 86.66, 60.04 | 55.36, 86.98, 58.77 | −2.21, +0.38, −2.12 % | 449.6 / 43.9 |
 
-The eyes are listed bottom, middle and top. The seed's mismatch reaches the stand-in at comparator 8's path, with the spread of one device fifteen times the size. The CPU times come from the study's own count of its ngspice children, on a machine shared with other jobs, where the reset-state stand-in took 35.6 CPU s at tt against 27.3 s on a quiet one. The deck with the stand-in has 361 transistor lines, against 537 with the reset-state stand-in and 3,565 with the real load (counted in the written decks).
+The eyes are listed bottom, middle and top. The study misses at ss_cold and code 3, the code with the most peaking. There the real load's outer eyes are closed (−5.75 and −4.38 mV), and the held value of one symbol 2 is 3.94 mV, so its difference of 0.38 mV is 9.74 % of it. The differences are at most 1.66 mV on a held value and 1.36 mV on an eye, as at the other rows, but the study judges them in parts of the real load's figures and stays failed there. The model does not choose code 3 at ss_cold, whose widest outer eye is at code 1, but the block runs still make a record at every code. The seed's mismatch reaches the stand-in at comparator 8's path, with the spread of one device fifteen times the size. The CPU times come from the study's own count of its ngspice children, on a machine shared with other jobs, where the reset-state stand-in took 35.6 CPU s at tt against 27.3 s on a quiet one. The deck with the stand-in has 361 transistor lines, against 537 with the reset-state stand-in and 3,565 with the real load (counted in the written decks).
 
 With this stand-in the block runs at tt (`/usr/bin/time signoff sim signoff/seaglass_rx.toml model --corner tt --at wire=1`, schematic) fitted a shift of −25 ps, a gain of 0.9825, memory terms of 0.0238 and 0.0029, a slew term of −1.68 mV and an offset of −5.02 mV at code 2. The bench's figures are compared below with those of the same bench on the commit before this change, which were not rerun here. The model's sampling time moved from 720.0 to 724.0 ps.
 
