@@ -18,6 +18,10 @@ constexpr int occupancy_words = 64;
 constexpr int occupancy_minimum = 64;
 constexpr int window_words = 16;
 constexpr int check_windows = 8;
+constexpr int correction_windows_fast = 4;
+constexpr int correction_windows_slow = 16;
+constexpr int slow_gain_scale = 8;
+constexpr int gear_windows = 256;
 constexpr int d_c = 1;
 constexpr int d_h = 8;
 
@@ -99,7 +103,8 @@ void Logic::reset() {
     acquiring_ = false;
     scoring_ = false;
     deltaC_ = Votes();
-    quarter_ = 0;
+    correction_windows_ = 0;
+    locked_windows_ = 0;
     sum_x_ = {};
     sum_abs_x_ = {};
     score_sum_ = 0;
@@ -309,11 +314,14 @@ void Logic::enter(int state) {
     window_words_ = 0;
     windows_ = 0;
 
-    // the trims' votes and their quarter run on from TRAIN through LOCK and CHECK
+    // the trims' votes and their count run on from TRAIN through LOCK and CHECK
     auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
     deltaC_ = Votes();
+    if (state != state_lock && state != state_check) {
+        locked_windows_ = 0;
+    }
     if (state == state_train) {
-        quarter_ = 0;
+        correction_windows_ = 0;
     } else {
         deltaC_.offset = trim_votes.first;
         deltaC_.gain = trim_votes.second;
@@ -406,9 +414,16 @@ void Logic::end_window() {
         C_.h = std::clamp(C_.h, -2047, 2047);
     }
 
-    // step trims every fourth window, leaving the common gain to c_main
-    bool correction_end = quarter_ == 3;
-    quarter_ = (quarter_ + 1) % 4;
+    // shift the trims to the slow gear after 256 windows in LOCK and CHECK
+    bool locked = state_ == state_lock || state_ == state_check;
+    bool slow = locked && locked_windows_ >= gear_windows;
+    locked_windows_ = locked ? std::min(locked_windows_ + 1, gear_windows) : 0;
+
+    // step trims every fourth window, or every 16th in the slow gear with a dead band on the gains
+    int windows = slow ? correction_windows_slow : correction_windows_fast;
+    int limit = D_ * windows / correction_windows_fast;
+    int gain_limit = 4 * (slow ? slow_gain_scale * D_ : D_);
+    bool correction_end = ++correction_windows_ == windows;
     if (!correction_end) {
         auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
         deltaC_ = Votes();
@@ -416,17 +431,18 @@ void Logic::end_window() {
         deltaC_.gain = trim_votes.second;
         return;
     }
+    correction_windows_ = 0;
     if (!(control_ & control::override_trims)) {
         int S = 0;
         for (int k = 0; k < 4; ++k) {
             S += deltaC_.gain[k];
         }
         for (int k = 0; k < 4; ++k) {
-            if (deltaC_.offset[k] > D_) step_trim(trims_.offset[k], +1, offset_low, offset_high, k);
-            if (deltaC_.offset[k] < -D_) step_trim(trims_.offset[k], -1, offset_low, offset_high, k);
+            if (deltaC_.offset[k] > limit) step_trim(trims_.offset[k], +1, offset_low, offset_high, k);
+            if (deltaC_.offset[k] < -limit) step_trim(trims_.offset[k], -1, offset_low, offset_high, k);
             int delta = 4 * deltaC_.gain[k] - S;
-            if (delta > 4 * D_) step_trim(trims_.gain[k], +1, gain_low, gain_high, k);
-            if (delta < -4 * D_) step_trim(trims_.gain[k], -1, gain_low, gain_high, k);
+            if (delta > gain_limit) step_trim(trims_.gain[k], +1, gain_low, gain_high, k);
+            if (delta < -gain_limit) step_trim(trims_.gain[k], -1, gain_low, gain_high, k);
         }
     }
     deltaC_ = Votes();

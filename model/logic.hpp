@@ -121,7 +121,8 @@ public:
     std::array<uint32_t, 4> scores() const { return score_; }
 
 private:
-    int quarter_ = 0;
+    int correction_windows_ = 0;
+    int locked_windows_ = 0;
 
     struct Votes {
         int pre = 0, main = 0, post = 0, h = 0;

@@ -190,7 +190,7 @@ module rx_logic #(
 
     rx_adaptation adaptation (
         .clock(word_clock), .reset_n(reset_word_n), .enable(valid),
-        .active(adapt_active), .restart(adapt_restart),
+        .active(adapt_active), .restart(adapt_restart), .locked(lock),
         .vote_pre, .vote_main, .vote_post, .vote_h, .vote_offset, .vote_gain,
         .threshold, .c_pre, .c_main, .c_post, .h, .offset, .gain,
         .window_end,

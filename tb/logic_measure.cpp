@@ -57,6 +57,14 @@ std::pair<int, double> indexed(const std::string& text, const std::string& what)
     return {static_cast<int>(k), number(text.substr(colon + 1), what)};
 }
 
+std::pair<int, int> kicked(const std::string& text, const std::string& what) {
+    auto [k, codes] = indexed(text, what);
+    if (codes != std::floor(codes) || codes == 0 || std::abs(codes) > 8) {
+        throw std::runtime_error(what + " '" + text + "' is not a whole number of codes from -8 to 8, other than 0");
+    }
+    return {k, static_cast<int>(codes)};
+}
+
 Fit summarise(const std::array<Line, 4>& lines) {
     Fit fit;
     double mean_offset = 0, mean_gain = 0;
@@ -103,6 +111,10 @@ std::vector<Case> read_cases(const std::string& path) {
             else if (key == "timeout") item.timeout = static_cast<int>(whole(value, where + " timeout"));
             else if (key == "words") item.word_limit = whole(value, where + " words");
             else if (key == "hold") item.hold_symbols = whole(value, where + " hold");
+            else if (key == "kick_offset" && item.kick_offset.insert(kicked(value, where + " kick_offset")).second)
+                continue;
+            else if (key == "kick_gain" && item.kick_gain.insert(kicked(value, where + " kick_gain")).second)
+                continue;
             else if (key == "expect" && (value == "lock" || value == "timeout" || value == "any")) item.expect = value;
             else if (key == "flagged" && value.size() == 4 && value.find_first_not_of("01") == std::string::npos)
                 item.flagged = value;
@@ -126,6 +138,11 @@ std::vector<Case> read_cases(const std::string& path) {
         if (item.front_gain < factor_low || item.front_gain > factor_high) {
             throw std::runtime_error(where + ": front_gain " + std::to_string(item.front_gain) +
                                      " is outside 0.5 to 2");
+        }
+        bool kicked_case = !item.kick_offset.empty() || !item.kick_gain.empty();
+        if (kicked_case && item.hold_symbols <= kick_symbols) {
+            throw std::runtime_error(where + ": a kick needs a hold of more than " + std::to_string(kick_symbols) +
+                                     " symbols");
         }
         if (item.word_limit <= 0 || item.hold_symbols < 0 || item.threshold > 255 ||
             item.timeout > 1023) {

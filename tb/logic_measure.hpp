@@ -23,12 +23,17 @@ struct Case {
     int timeout = -1;
     long word_limit = 8192;
     long hold_symbols = 0;
+    std::map<int, int> kick_offset;      // codes added to sub-ADC's offset in the slow gear
+    std::map<int, int> kick_gain;
     std::string expect = "lock";
     std::string flagged;
     bool residual = false;
     long converge = 0;
     bool peak_model = false;
 };
+
+// Symbols after lock at which a case's kicks are written, well into the trims' slow gear
+constexpr long kick_symbols = 262144;
 
 // Cases from a list file; any fault in it throws
 std::vector<Case> read_cases(const std::string& path);

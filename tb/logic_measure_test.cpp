@@ -179,8 +179,13 @@ int main(int argc, char** argv) {
               edges.size() == 2 && edges[0].offset_mv.at(0) == -160 && edges[0].offset_mv.at(1) == 160 &&
                   edges[0].gain_factor.at(2) == 0.5 && edges[0].gain_factor.at(3) == 2 &&
                   edges[1].front_gain == 0.5);
+        check("kick within a hold too short refused",
+              refused_file(cases + "logic_cases_kick_short.txt", "needs a hold of more than 262144"));
+        check("kick of 1.5 codes refused", refused_file(cases + "logic_cases_kick_half.txt", "kick_gain '2:1.5'"));
         auto bench_cases = read_cases(cases + "../../tb/logic_cases.txt");
-        check("the logic bench's 11 cases read", bench_cases.size() == 11);
+        check("the logic bench's 14 cases read", bench_cases.size() == 14);
+        check("the kick cases read", bench_cases[11].kick_offset.at(1) == 3 && bench_cases[11].kick_offset.at(3) == -3 &&
+                                         bench_cases[13].kick_gain.at(1) == 6 && bench_cases[13].kick_gain.at(2) == -6);
     }
 
     std::printf("logic_measure: %d passed, %d failed\n", passed, failed);

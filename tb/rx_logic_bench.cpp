@@ -23,6 +23,7 @@ using namespace logic_bench;
 namespace {
 
 constexpr int words_after_check = 16;
+constexpr long gear_words = 256 * 16;
 constexpr double offset_limit_mv = 4.0;
 constexpr double gain_limit_pct = 2.0;
 
@@ -54,6 +55,11 @@ struct Watch {
     long end_codes = 0;
     double offset_drift = 0, gain_drift = 0;
     std::array<int, 4> offset_low{}, offset_high{}, gain_low{}, gain_high{};
+    std::vector<Trims> slow_gear;
+    long kick_word = -1;
+    Trims before_kick;
+    std::array<long, 4> offset_back{-1, -1, -1, -1}, gain_back{-1, -1, -1, -1};
+    std::array<bool, 4> offset_moved{}, gain_moved{};
 
     void start(const Record& record) {
         lock_word = record.index;
@@ -76,6 +82,33 @@ struct Watch {
         }
         offset_drift = std::max(offset_drift, std::abs(offset_change));
         gain_drift = std::max(gain_drift, std::abs(gain_change));
+    }
+
+    // keep the trims in the slow gear ahead of any kick, and see each kicked trim come back
+    void follow_gear(const Record& record) {
+        if (record.index >= lock_word + gear_words && kick_word < 0) slow_gear.push_back(record.trims);
+        if (kick_word < 0 || record.index <= kick_word) return;
+        for (int k = 0; k < 4; ++k) {
+            bool offset_near = std::abs(record.trims.offset[k] - before_kick.offset[k]) <= 1;
+            bool gain_near = std::abs(record.trims.gain[k] - before_kick.gain[k]) <= 1;
+            offset_moved[k] = offset_moved[k] || !offset_near;
+            gain_moved[k] = gain_moved[k] || !gain_near;
+            if (offset_back[k] < 0 && offset_moved[k] && offset_near) offset_back[k] = record.index;
+            if (gain_back[k] < 0 && gain_moved[k] && gain_near) gain_back[k] = record.index;
+        }
+    }
+
+    // largest distance of any trim from its own mean in the slow gear
+    double wander() const {
+        double largest = 0;
+        for (int k = 0; k < 8; ++k) {
+            double sum = 0;
+            for (const auto& trims : slow_gear) sum += k < 4 ? trims.offset[k] : trims.gain[k - 4];
+            double mean = sum / slow_gear.size();
+            for (const auto& trims : slow_gear)
+                largest = std::max(largest, std::abs((k < 4 ? trims.offset[k] : trims.gain[k - 4]) - mean));
+        }
+        return largest;
     }
 };
 
@@ -131,7 +164,30 @@ int Bench::run(const Case& item) {
                 stop_word = std::min(stop_word, record.index + item.hold_symbols / word_symbols + 1);
             }
         }
-        if (watch.lock_word >= 0) watch.follow(record.trims);
+        if (watch.lock_word >= 0) {
+            if (watch.kick_word < 0) watch.follow(record.trims);
+            watch.follow_gear(record);
+        }
+
+        // move the kicked trims by bus writes once the slow gear has run a while
+        bool kicking = !item.kick_offset.empty() || !item.kick_gain.empty();
+        if (kicking && watch.kick_word < 0 && watch.lock_word >= 0 &&
+            record.index >= watch.lock_word + kick_symbols / word_symbols) {
+            watch.kick_word = record.index;
+            watch.before_kick = record.trims;
+            for (const auto& [k, codes] : item.kick_offset) {
+                int offset = std::clamp(record.trims.offset[k] + codes, -32, 31);
+                loop.write(address::offset0 + k, offset & 0x3f);
+                std::printf("logic: %s: offset %d written from %d to %d at word %ld\n", name_.c_str(), k,
+                            record.trims.offset[k], offset, record.index);
+            }
+            for (const auto& [k, codes] : item.kick_gain) {
+                int gain = std::clamp(record.trims.gain[k] + codes, 0, 127);
+                loop.write(address::gain0 + k, gain);
+                std::printf("logic: %s: gain %d written from %d to %d at word %ld\n", name_.c_str(), k,
+                            record.trims.gain[k], gain, record.index);
+            }
+        }
         if (watch.check_word < 0 && record.state == state_check) {
             watch.check_word = record.index;
             if (item.hold_symbols == 0) stop_word = std::min(stop_word, record.index + words_after_check);
@@ -229,7 +285,22 @@ int Bench::run(const Case& item) {
               figure_text("mean offset code within one step of lock (%.2f, limit %.0f)", watch.offset_drift, 1.0));
         check(locked && watch.gain_drift <= 1.0,
               figure_text("mean gain code within one step of lock (%.2f, limit %.0f)", watch.gain_drift, 1.0));
+        double wander = watch.slow_gear.empty() ? 1e9 : watch.wander();
+        check(locked && !watch.slow_gear.empty() && wander <= 1.0,
+              std::to_string(watch.slow_gear.size()) + " words in the slow gear" +
+                  (watch.kick_word >= 0 ? " ahead of the kick" : "") +
+                  figure_text(", every trim within one code of its own mean (%.3f, limit %.0f)", wander, 1.0));
     }
+
+    // check each kicked trim came back to within one code of where it was
+    auto came_back = [&](const char* what, int k, long back) {
+        std::string text = std::string(what) + " " + std::to_string(k) + " back within one code of its value " +
+                           "before the kick";
+        if (back >= 0) text += " after " + std::to_string((back - watch.kick_word) * word_symbols) + " symbols";
+        check(watch.kick_word >= 0 && back >= 0, text);
+    };
+    for (const auto& [k, codes] : item.kick_offset) came_back("offset", k, watch.offset_back[k]);
+    for (const auto& [k, codes] : item.kick_gain) came_back("gain", k, watch.gain_back[k]);
 
     loop.finish();
     std::printf("logic: case %s %s, %d failed checks\n", item.name.c_str(), failures_ ? "FAIL" : "pass", failures_);

@@ -91,6 +91,31 @@ lassign [run $trainer $params --symbols 4096 --seed alder --trace [file join $sc
 set rows [split [string trim [read [set handle [open [file join $scratch trace.txt]]]][close $handle]] \n]
 check "a trace row every 256 symbols" {[llength $rows] == 17 && [lindex $rows 1 0] == 256 && [lindex $rows end 0] == 4096}
 
+# run on into the trims' slow gear, which starts 256 windows (65,536 symbols) after lock
+puts "trainer_test: running on into the slow gear"
+set trace [file join $scratch trace_slow.txt]
+lassign [run $trainer $params --symbols 524288 --seed alder --trace $trace] code output error
+check "a long run exits cleanly" {$code == 0 && $error eq ""}
+check "every word equal to the copy's in the slow gear" {[figure $output words_compared] >= 32768
+    && [figure $output words_differing] == 0}
+set rows [lrange [split [string trim [read [set handle [open $trace]]][close $handle]] \n] 1 end]
+set slow_from [expr {[figure $output converge_symbols] + 65536 + 4096}]
+set wander 0
+foreach column {3 4 5 6 7 8 9 10} {
+    set values {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $slow_from} {
+            lappend values [lindex $row $column]
+        }
+    }
+    set mean [expr {[tcl::mathop::+ 0 {*}$values] / double(max(1, [llength $values]))}]
+    foreach value $values {
+        set wander [expr {max($wander, abs($value - $mean))}]
+    }
+}
+puts "trainer_test: trims within [format %.3f $wander] codes of their own means over [llength $values] trace rows"
+check "every trim within one code of its own mean in the slow gear" {[llength $values] > 1000 && $wander <= 1}
+
 # a training that never locks prints no convergence and fails
 lassign [run $trainer $params --symbols 1600 --seed alder] code output error
 check "a run too short to lock fails with a message" {$code == 1 && [string match "*no lock within 1600 symbols*" $error]}

@@ -112,12 +112,13 @@ The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, re
 After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
 Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
+256 windows after lock the trims shift to a slow gear with sums over 1,024 samples and a dead band on the gains (`rtl/README.md`, section "Slow gear of the trims").
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
 The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
 
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
-It runs eleven cases and the Icarus reset test, which counts every output bit that is unknown after reset.
+It runs fourteen cases and the Icarus reset test, which counts every output bit that is unknown after reset.
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
 `make trainer` builds the same closed loop around the RTL as a program, `build/verilator/rx_trainer`, which trains the RTL from the untrimmed state on a corner's parameter file and prints its codes in the format of `rx_model train` (`rtl/README.md`, section "Trainer").

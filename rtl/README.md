@@ -9,7 +9,7 @@ Each file holds one module, and `rx_logic` is the top.
 | rx_capture | capture flops of one sub-ADC, bubble correction and ones count |
 | rx_retime | retiming into ph0, word assembly and the divide-by-four word clock |
 | rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
-| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows |
+| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows, or 16 in the slow gear |
 | rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
 | rx_sequencer | states, peaking search and its score, lock rule, time-out, occupancy check and flags |
 | rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters |
@@ -100,6 +100,21 @@ At the end of each window of 8 in TRAIN the values after that window's steps are
 If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
 The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
 Each sub-ADC's offset and gain votes are summed over four windows (256 of its own samples) before they are held against D, because one window holds only 64 of its samples.
+
+### Slow gear of the trims
+
+After 256 windows in LOCK and CHECK (65,536 symbols) the trims shift to a slow gear, and they stay in it until the state leaves LOCK and CHECK.
+The first 256 windows let the gains finish settling, because the lock rule allows a trim to move by one code every eight windows.
+
+| gear | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes |
+|---|---|---|---|
+| fast (TRAIN, first 256 windows after lock) | 4 windows (256 samples of the sub-ADC) | D | 4 D |
+| slow | 16 windows (1,024 samples) | 4 D | 32 D |
+
+The offset threshold keeps the share of votes that moves a trim, so an offset error is still corrected, but noise alone now rarely passes it.
+The gain threshold is twice that share, a dead band, because the gain votes carry a slow bias of their own that walks the gain codes by several codes over millions of symbols and widens the gain mismatch.
+A trim moves at most one code every 16 windows (4,096 symbols, 0.51 µs at 8 GBd) in the slow gear, which is 1.25 mV of offset or about 0.3 % of gain.
+LOCK entered through the time-out counts as well.
 With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
