@@ -133,12 +133,14 @@ puts "logic: reset test done in [elapsed $started] s"
 # run the cases against the model
 set started [clock milliseconds]
 set lines [stream "the Verilator bench" [list $bench $root $cases] \
-    {{^logic: } {^cases_run \d+$} {^failed_checks \d+$}}]
+    {{^logic: } {^cases_run \d+$} {^failed_checks \d+$} {^listed_misses \d+$}}]
 set cases_run [figure $lines {^cases_run (\d+)$} "cases_run"]
 set failures [figure $lines {^failed_checks (\d+)$} "failed_checks"]
+set misses [figure $lines {^listed_misses (\d+)$} "listed_misses"]
 puts "logic: cases done in [elapsed $started] s"
 
 puts "failures = $failures"
+puts "listed_misses = $misses"
 puts "cases = $cases_run"
 puts "reset_unknowns = $reset_unknowns"
 bench::print_cpu_minutes

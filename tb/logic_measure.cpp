@@ -121,6 +121,7 @@ std::vector<Case> read_cases(const std::string& path) {
             else if (key == "residual" && bare) item.residual = true;
             else if (key == "converge") item.converge = whole(value, where + " converge");
             else if (key == "peak" && value == "model") item.peak_model = true;
+            else if (key == "miss" && bare) item.miss = true;
             else throw std::runtime_error(where + ": cannot read '" + words[i] + "'");
         }
         for (const auto& [k, mv] : item.offset_mv) {

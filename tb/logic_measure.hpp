@@ -30,6 +30,7 @@ struct Case {
     bool residual = false;
     long converge = 0;
     bool peak_model = false;
+    bool miss = false;                  // kept as a listed miss, its failures counted apart
 };
 
 // Symbols after lock at which a case's kicks are written, well into the trims' slow gear

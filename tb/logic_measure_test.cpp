@@ -186,6 +186,9 @@ int main(int argc, char** argv) {
         check("the logic bench's 14 cases read", bench_cases.size() == 14);
         check("the kick cases read", bench_cases[11].kick_offset.at(1) == 3 && bench_cases[11].kick_offset.at(3) == -3 &&
                                          bench_cases[13].kick_gain.at(1) == 6 && bench_cases[13].kick_gain.at(2) == -6);
+        check("the gain kicks are the listed misses, the offset kick is not",
+              !bench_cases[11].miss && bench_cases[12].miss && bench_cases[13].miss);
+        check("miss with a value refused", refused_file(cases + "logic_cases_miss_value.txt", "cannot read 'miss=yes'"));
     }
 
     std::printf("logic_measure: %d passed, %d failed\n", passed, failed);

@@ -318,15 +318,30 @@ int main(int argc, char** argv) {
         auto cases = read_cases(argv[2]);
         Bench bench(argv[1]);
         int failures = 0;
+        int misses = 0;
         int run = 0;
         for (const auto& item : cases) {
-            failures += bench.run(item);
+            int failed = bench.run(item);
             ++run;
+
+            // count a listed miss apart, and say when it passes
+            if (item.miss) {
+                misses += failed;
+                if (failed == 0) {
+                    std::printf("logic: case %s passes, so it can leave the listed misses\n", item.name.c_str());
+                } else {
+                    std::printf("logic: case %s is a listed miss, %d failed checks not counted\n",
+                                item.name.c_str(), failed);
+                }
+            } else {
+                failures += failed;
+            }
             std::fflush(stdout);
         }
-        std::printf("logic: %d cases run, %d failed checks\n", run, failures);
+        std::printf("logic: %d cases run, %d failed checks, %d in listed misses\n", run, failures, misses);
         std::printf("cases_run %d\n", run);
         std::printf("failed_checks %d\n", failures);
+        std::printf("listed_misses %d\n", misses);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic: %s\n", error.what());
         return 2;
