@@ -18,18 +18,22 @@ namespace eval model_runs {
         lappend elements offset_bit$bit [list [expr {32 + $bit}] [expr {35 + $bit}]]
     }
 
-    # Search each comparator over 64 mV either side of its tap in 9 steps, to 0.25 mV, because
-    # the offsets drawn at ss_hot reach 25 mV.
-    variable search_half_width 0.064
-    variable search_steps 9
+    # Search each comparator over 16 mV either side of its tap in 7 steps, to 0.25 mV. A sub-ADC
+    # with a threshold at the edge of that bracket is searched again over 64 mV in 9 steps,
+    # because the offsets drawn at ss_hot reach 25 mV.
+    variable search_half_width 0.016
+    variable search_steps 7
+    variable wide_half_width 0.064
+    variable wide_steps 9
 
     # thresholds of sub-ADC 0 searched at the hold node for its gain, to 0.3 mV
     variable gain_thresholds {2 14}
     variable held_half_width 0.020
     variable held_steps 7
 
-    # length of the strobe runs
-    variable strobe_stop 300e-12
+    # Length of the strobe runs. Every decision of a threshold search at ss_hot and at ss_cold
+    # had settled by 180 ps, and a decision slows by about 8 ps for each decade less overdrive.
+    variable strobe_stop 240e-12
 
     # stated figures, not simulated
     variable noise_comparator 1.0e-3
@@ -363,87 +367,219 @@ proc model_runs::run_strobe_batch {decks} {
     return $logs
 }
 
+# The operating point alone of a strobe deck, every node printed. The strobe decks of a
+# search then start from it through nodesets, because source stepping took about 40 % of
+# each deck's CPU time and a deck from the nodesets solves its operating point in a few
+# Newton steps.
+proc model_runs::operating_point_deck {deck} {
+    regsub -line {^\.save .*$} $deck {} deck
+    if {![regsub {\.control\n.*\.endc\n} $deck ".control\nset numdgt=12\nop\nprint all\necho lane-run-complete\n.endc\n" deck]} {
+        error "model_runs: strobe deck has no control section"
+    }
+    return $deck
+}
+
+# Nodesets of every circuit node printed in an operating-point log. Nodes inside the
+# transistor models (names with #) and branch currents cannot be set, so they are left out.
+proc model_runs::nodesets {log} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set lines {}
+    foreach {- name value} [regexp -all -inline -line "^\\s*(\[A-Za-z0-9_.\]+)\\s*=\\s*($number)\\s*$" $log] {
+        lappend lines ".nodeset v($name)=$value"
+    }
+    if {[llength $lines] == 0} {
+        error "model_runs: operating-point log holds no node voltage"
+    }
+    return [join $lines \n]
+}
+
+# Put nodesets into a strobe deck ahead of its save line
+proc model_runs::with_nodesets {deck nodesets} {
+    set count [regsub -line {^\.save } $deck "[string map {\\ \\\\ & \\&} $nodesets]\n.save " deck]
+    if {$count != 1} {
+        error "model_runs: strobe deck has $count save lines"
+    }
+    return $deck
+}
+
+# Read one decision from an output near a rail, refusing one left between the rails
+proc model_runs::decision {value vdd what} {
+    if {$value > 0.75 * $vdd} {
+        return 1
+    }
+    if {$value < 0.25 * $vdd} {
+        return 0
+    }
+    error "model_runs: $what is undecided at the end of its strobe ([format %.3f $value] V)"
+}
+
+# Bisect every key's threshold around its centre. The command prefix decide is called with
+# the step and a dict of key and input, and returns a dict of key and decision (1 when the
+# input is above the threshold). Returns per key the threshold and whether the search kept
+# to one side of its bracket, where the threshold may lie outside it.
+proc model_runs::bisect {centres half_width steps decide} {
+    set low [dict create]
+    set high [dict create]
+    dict for {key centre} $centres {
+        dict set low $key [list [expr {$centre - $half_width}] 0]
+        dict set high $key [list [expr {$centre + $half_width}] 0]
+    }
+    for {set step 1} {$step <= $steps} {incr step} {
+        set inputs [dict create]
+        dict for {key centre} $centres {
+            dict set inputs $key [expr {([lindex [dict get $low $key] 0] + [lindex [dict get $high $key] 0]) / 2.0}]
+        }
+        set decisions [{*}$decide $step $inputs]
+        dict for {key input} $inputs {
+            if {![dict exists $decisions $key]} {
+                error "model_runs: step $step gave no decision for $key"
+            }
+            if {[dict get $decisions $key]} {
+                dict set high $key [list $input 1]
+            } else {
+                dict set low $key [list $input 1]
+            }
+        }
+    }
+    set results [dict create]
+    dict for {key centre} $centres {
+        lassign [dict get $low $key] a low_moved
+        lassign [dict get $high $key] b high_moved
+        dict set results $key [list [expr {($a + $b) / 2.0}] [expr {!($low_moved && $high_moved)}]]
+    }
+    return $results
+}
+
+# Decisions of a threshold step: one deck a sub-ADC, each comparator at its own input.
+# The decks carry the nodesets of their sub-ADC's operating point.
+proc model_runs::comparator_step {settings cm taps nodesets tag step inputs} {
+    set vdd [dict get $settings vdd]
+    set adcs [lsort -unique [lmap key [dict keys $inputs] {lindex $key 0}]]
+    set columns [lrepeat 4 [lrepeat 15 0.0]]
+    dict for {key input} $inputs {
+        lassign $key k j
+        lset columns $k [expr {$j - 1}] $input
+    }
+    set decks {}
+    foreach k $adcs {
+        set deck [comparator_deck $settings $cm $taps $columns $step $k]
+        lappend decks comparators$tag${step}_$k [with_nodesets $deck [dict get $nodesets $k]]
+    }
+    set logs [run_strobe_batch $decks]
+
+    # a high output means the input is above the threshold
+    set decisions [dict create]
+    dict for {key input} $inputs {
+        lassign $key k j
+        set value [lane::logged_value [dict get $logs comparators$tag${step}_$k] d${k}_$j]
+        dict set decisions $key [decision $value $vdd "comparator $j of sub-ADC $k"]
+    }
+    return $decisions
+}
+
+# Nodesets of the comparator decks of the sub-ADCs listed, each at its taps
+proc model_runs::comparator_nodesets {settings cm taps adcs} {
+    set inputs {}
+    foreach k {0 1 2 3} {
+        lappend inputs [lmap p [lindex $taps $k 0] n [lindex $taps $k 1] {expr {$p - $n}}]
+    }
+    set decks {}
+    foreach k $adcs {
+        lappend decks comparatorsop_$k [operating_point_deck [comparator_deck $settings $cm $taps $inputs 0 $k]]
+    }
+    set logs [run_strobe_batch $decks]
+    set nodesets [dict create]
+    foreach k $adcs {
+        dict set nodesets $k [nodesets [dict get $logs comparatorsop_$k]]
+    }
+    return $nodesets
+}
+
+# Decisions of a hold-node step, the injection of each copy kept for the threshold
+proc model_runs::held_step {settings cm nodesets step inputs} {
+    variable held_injection
+    set vdd [dict get $settings vdd]
+    set levels [list [dict get $inputs a] [dict get $inputs b]]
+    set log [run_strobe held$step [with_nodesets [held_deck $settings $cm $levels $step] $nodesets]]
+    set decisions [dict create]
+    foreach copy {a b} x $levels {
+        dict set decisions $copy [decision [lane::logged_value $log g$copy] $vdd "hold-node copy $copy"]
+        dict set held_injection $copy [expr {[lane::logged_value $log h$copy] - $x}]
+    }
+    return $decisions
+}
+
 # Thresholds of every comparator at its tap by bisection, then two of sub-ADC 0 at its hold node
 proc model_runs::thresholds {settings cm taps} {
     variable search_half_width
     variable search_steps
+    variable wide_half_width
+    variable wide_steps
     variable held_half_width
     variable held_steps
     variable gain_thresholds
-    set vdd [dict get $settings vdd]
+    variable held_injection
 
-    # brackets around each tap difference
-    set low {}
-    set high {}
+    # narrow search from the taps
+    set centres [dict create]
     foreach k {0 1 2 3} {
-        set diffs [lmap p [lindex $taps $k 0] n [lindex $taps $k 1] {expr {$p - $n}}]
-        lappend low [lmap d $diffs {expr {$d - $search_half_width}}]
-        lappend high [lmap d $diffs {expr {$d + $search_half_width}}]
+        for {set j 1} {$j <= 15} {incr j} {
+            set i [expr {$j - 1}]
+            dict set centres [list $k $j] [expr {[lindex $taps $k 0 $i] - [lindex $taps $k 1 $i]}]
+        }
     }
-    for {set step 1} {$step <= $search_steps} {incr step} {
-        set inputs {}
-        foreach lows $low highs $high {
-            lappend inputs [lmap a $lows b $highs {expr {($a + $b) / 2.0}}]
-        }
-        set decks {}
-        foreach k {0 1 2 3} {
-            lappend decks comparators${step}_$k [comparator_deck $settings $cm $taps $inputs $step $k]
-        }
-        set logs [run_strobe_batch $decks]
+    set nodesets [comparator_nodesets $settings $cm $taps {0 1 2 3}]
+    set found [bisect $centres $search_half_width $search_steps \
+        [list model_runs::comparator_step $settings $cm $taps $nodesets ""]]
 
-        # a high output means the input is above the threshold
-        foreach k {0 1 2 3} {
-            set log [dict get $logs comparators${step}_$k]
-            for {set j 1} {$j <= 15} {incr j} {
-                set i [expr {$j - 1}]
-                if {[lane::logged_value $log d${k}_$j] > $vdd / 2.0} {
-                    lset high $k $i [lindex $inputs $k $i]
-                } else {
-                    lset low $k $i [lindex $inputs $k $i]
-                }
+    # search again over the wide bracket every sub-ADC with a threshold at the edge
+    set wide {}
+    dict for {key result} $found {
+        if {[lindex $result 1]} {
+            lappend wide [lindex $key 0]
+        }
+    }
+    set wide [lsort -unique $wide]
+    if {[llength $wide] > 0} {
+        puts [format "model_runs: a threshold lies beyond %.0f mV of its tap in sub-ADC %s, searching again over %.0f mV" \
+            [expr {$search_half_width * 1e3}] [join $wide {, }] [expr {$wide_half_width * 1e3}]]
+        set wide_centres [dict filter $centres script {key centre} {expr {[lindex $key 0] in $wide}}]
+        set again [bisect $wide_centres $wide_half_width $wide_steps \
+            [list model_runs::comparator_step $settings $cm $taps $nodesets wide]]
+        dict for {key result} $again {
+            if {[lindex $result 1]} {
+                lassign $key k j
+                error "model_runs: comparator $j of sub-ADC $k is outside its search bracket"
             }
+            dict set found $key $result
         }
     }
-
-    # results, refusing any that stayed at the edge of its bracket
     set thresholds {}
     foreach k {0 1 2 3} {
         set values {}
-        for {set i 0} {$i < 15} {incr i} {
-            set value [expr {([lindex $low $k $i] + [lindex $high $k $i]) / 2.0}]
-            set tap [expr {[lindex $taps $k 0 $i] - [lindex $taps $k 1 $i]}]
-            if {abs($value - $tap) > $search_half_width - 0.001} {
-                error "model_runs: comparator [expr {$i + 1}] of sub-ADC $k is outside its search bracket"
-            }
-            lappend values $value
+        for {set j 1} {$j <= 15} {incr j} {
+            lappend values [lindex [dict get $found [list $k $j]] 0]
         }
         lappend thresholds $values
     }
 
     # the same two thresholds of sub-ADC 0 at its hold node, bracketed around the ones found
-    set centres [lmap j $gain_thresholds {lindex $thresholds 0 [expr {$j - 1}]}]
-    set held_low [lmap c $centres {expr {$c - $held_half_width}}]
-    set held_high [lmap c $centres {expr {$c + $held_half_width}}]
-    for {set step 1} {$step <= $held_steps} {incr step} {
-        set levels [lmap a $held_low b $held_high {expr {($a + $b) / 2.0}}]
-        set log [run_strobe held$step [held_deck $settings $cm $levels $step]]
-        set injection {}
-        foreach copy {a b} i {0 1} {
-            if {[lane::logged_value $log g$copy] > $vdd / 2.0} {
-                lset held_high $i [lindex $levels $i]
-            } else {
-                lset held_low $i [lindex $levels $i]
-            }
-            lappend injection [expr {[lane::logged_value $log h$copy] - [lindex $levels $i]}]
-        }
+    set held_centres [dict create]
+    foreach copy {a b} j $gain_thresholds {
+        dict set held_centres $copy [lindex $thresholds 0 [expr {$j - 1}]]
     }
+    set levels [dict values $held_centres]
+    set log [run_strobe heldop [operating_point_deck [held_deck $settings $cm $levels 0]]]
+    set held_injection [dict create]
+    set held_found [bisect $held_centres $held_half_width $held_steps \
+        [list model_runs::held_step $settings $cm [nodesets $log]]]
     set held {}
-    foreach a $held_low b $held_high offset $injection c $centres {
-        set value [expr {($a + $b) / 2.0}]
-        if {abs($value - $c) > $held_half_width - 0.0005} {
+    foreach copy {a b} {
+        lassign [dict get $held_found $copy] value edge
+        if {$edge} {
             error "model_runs: a threshold of sub-ADC 0 at the hold node is outside its search bracket"
         }
-        lappend held [expr {$value + $offset}]
+        lappend held [expr {$value + [dict get $held_injection $copy]}]
     }
     return [dict create thresholds $thresholds held $held]
 }
