@@ -105,20 +105,8 @@ dict set data weights $weights
 dict unset data clocked 3
 check "missing clocked code fails" {[raises {model_runs::write_file $path $data} "*3*"]}
 
-# operating point and nodesets
-puts "model_runs_test: nodesets"
-set deck "title\nv1 a 0 1\n\n.save v(a) v(b)\n.options klu OPSTEPPING\n.tran 1p 2e-10 0 2p\n.control\nset numdgt=10\nrun\nmeas tran d find v(a) at=1e-10\necho lane-run-complete\n.endc\n.end\n"
-set op [model_runs::operating_point_deck $deck]
-check "operating-point deck saves every node" {![string match "*.save*" $op]}
-check "operating-point deck runs op alone" {[string match "*.control\nset numdgt=12\nop\nprint all\n*" $op] && ![string match "*\nrun\n*" $op]}
-check "deck without control fails" {[raises {model_runs::operating_point_deck "title\n.end\n"} "*no control section*"]}
-set log "Note: Starting source stepping\nxcomp0_1.sp = 2.7e-06\nvsupply#branch = -1.2e-04\nn.xcomp0_1.nm17#di = 3.0e-01\n  ckc0 = 1.6194678512e-05\nNo. of Data Rows : 1\n"
-set lines [split [model_runs::nodesets $log] \n]
-check "nodesets of circuit nodes only" {$lines eq [list ".nodeset v(xcomp0_1.sp)=2.7e-06" ".nodeset v(ckc0)=1.6194678512e-05"]}
-check "log without nodes fails" {[raises {model_runs::nodesets "Note: done\n"} "*no node voltage*"]}
-set placed [model_runs::with_nodesets $deck ".nodeset v(a)=1"]
-check "nodesets ahead of the save line" {[string match "*\n.nodeset v(a)=1\n.save v(a) v(b)\n*" $placed]}
-check "deck without a save line fails" {[raises {model_runs::with_nodesets "title\n.end\n" ".nodeset v(a)=1"} "*0 save lines*"]}
+# decisions read at the end of a strobe
+puts "model_runs_test: decisions"
 check "decisions at the rails" {[model_runs::decision 0.66 0.7 x] == 1 && [model_runs::decision 0.01 0.7 x] == 0}
 check "output between the rails fails" {[raises {model_runs::decision 0.35 0.7 "comparator 3"} "*comparator 3 is undecided*"]}
 
@@ -140,24 +128,15 @@ check "missing decision fails" {[raises {model_runs::bisect [dict create a 0.0] 
 
 # threshold search with stand-in decks: narrow, then wide for a sub-ADC with an outlier
 puts "model_runs_test: threshold search"
-foreach name {comparator_nodesets comparator_step held_deck run_strobe held_step} {
+foreach name {comparator_step held_step} {
     rename model_runs::$name model_runs::saved_$name
 }
-proc model_runs::comparator_nodesets {settings cm taps adcs} {
-    return [dict create 0 {} 1 {} 2 {} 3 {}]
-}
-proc model_runs::comparator_step {settings cm taps nodesets tag step inputs} {
+proc model_runs::comparator_step {settings cm taps tag step inputs} {
     global comparator_truth step_log
     lappend step_log "$tag [lsort -unique [lmap key [dict keys $inputs] {lindex $key 0}]]"
     return [standin_decide $comparator_truth $step $inputs]
 }
-proc model_runs::held_deck {settings cm levels step} {
-    return "held\n.save v(a)\n.control\nrun\n.endc\n.end\n"
-}
-proc model_runs::run_strobe {name deck} {
-    return "xadca.holdp = 0.3\n"
-}
-proc model_runs::held_step {settings cm nodesets step inputs} {
+proc model_runs::held_step {settings cm step inputs} {
     global held_truth
     foreach copy {a b} {
         dict set model_runs::held_injection $copy 0.001
@@ -196,7 +175,7 @@ check "threshold outside the wide bracket fails" {[raises {model_runs::threshold
 dict set comparator_truth {1 4} -0.04
 dict set held_truth b 0.5
 check "hold-node threshold outside its bracket fails" {[raises {model_runs::thresholds {vdd 0.7} 0.3 $taps} "*hold node is outside its search bracket*"]}
-foreach name {comparator_nodesets comparator_step held_deck run_strobe held_step} {
+foreach name {comparator_step held_step} {
     rename model_runs::$name {}
     rename model_runs::saved_$name model_runs::$name
 }

@@ -31,8 +31,9 @@ namespace eval model_runs {
     variable held_half_width 0.020
     variable held_steps 7
 
-    # Length of the strobe runs. Every decision of a threshold search at ss_hot and at ss_cold
-    # had settled by 180 ps, and a decision slows by about 8 ps for each decade less overdrive.
+    # Length of the strobe runs. Decisions 0.125 mV from a threshold had settled by 168 ps at
+    # ss_hot, and every decision of a threshold search at ss_cold by 180 ps. A decision slows by
+    # about 8 ps for each decade less overdrive.
     variable strobe_stop 240e-12
 
     # stated figures, not simulated
@@ -367,41 +368,6 @@ proc model_runs::run_strobe_batch {decks} {
     return $logs
 }
 
-# The operating point alone of a strobe deck, every node printed. The strobe decks of a
-# search then start from it through nodesets, because source stepping took about 40 % of
-# each deck's CPU time and a deck from the nodesets solves its operating point in a few
-# Newton steps.
-proc model_runs::operating_point_deck {deck} {
-    regsub -line {^\.save .*$} $deck {} deck
-    if {![regsub {\.control\n.*\.endc\n} $deck ".control\nset numdgt=12\nop\nprint all\necho lane-run-complete\n.endc\n" deck]} {
-        error "model_runs: strobe deck has no control section"
-    }
-    return $deck
-}
-
-# Nodesets of every circuit node printed in an operating-point log. Nodes inside the
-# transistor models (names with #) and branch currents cannot be set, so they are left out.
-proc model_runs::nodesets {log} {
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set lines {}
-    foreach {- name value} [regexp -all -inline -line "^\\s*(\[A-Za-z0-9_.\]+)\\s*=\\s*($number)\\s*$" $log] {
-        lappend lines ".nodeset v($name)=$value"
-    }
-    if {[llength $lines] == 0} {
-        error "model_runs: operating-point log holds no node voltage"
-    }
-    return [join $lines \n]
-}
-
-# Put nodesets into a strobe deck ahead of its save line
-proc model_runs::with_nodesets {deck nodesets} {
-    set count [regsub -line {^\.save } $deck "[string map {\\ \\\\ & \\&} $nodesets]\n.save " deck]
-    if {$count != 1} {
-        error "model_runs: strobe deck has $count save lines"
-    }
-    return $deck
-}
-
 # Read one decision from an output near a rail, refusing one left between the rails
 proc model_runs::decision {value vdd what} {
     if {$value > 0.75 * $vdd} {
@@ -450,9 +416,8 @@ proc model_runs::bisect {centres half_width steps decide} {
     return $results
 }
 
-# Decisions of a threshold step: one deck a sub-ADC, each comparator at its own input.
-# The decks carry the nodesets of their sub-ADC's operating point.
-proc model_runs::comparator_step {settings cm taps nodesets tag step inputs} {
+# Decisions of a threshold step: one deck a sub-ADC, each comparator at its own input
+proc model_runs::comparator_step {settings cm taps tag step inputs} {
     set vdd [dict get $settings vdd]
     set adcs [lsort -unique [lmap key [dict keys $inputs] {lindex $key 0}]]
     set columns [lrepeat 4 [lrepeat 15 0.0]]
@@ -462,8 +427,7 @@ proc model_runs::comparator_step {settings cm taps nodesets tag step inputs} {
     }
     set decks {}
     foreach k $adcs {
-        set deck [comparator_deck $settings $cm $taps $columns $step $k]
-        lappend decks comparators$tag${step}_$k [with_nodesets $deck [dict get $nodesets $k]]
+        lappend decks comparators$tag${step}_$k [comparator_deck $settings $cm $taps $columns $step $k]
     }
     set logs [run_strobe_batch $decks]
 
@@ -477,30 +441,12 @@ proc model_runs::comparator_step {settings cm taps nodesets tag step inputs} {
     return $decisions
 }
 
-# Nodesets of the comparator decks of the sub-ADCs listed, each at its taps
-proc model_runs::comparator_nodesets {settings cm taps adcs} {
-    set inputs {}
-    foreach k {0 1 2 3} {
-        lappend inputs [lmap p [lindex $taps $k 0] n [lindex $taps $k 1] {expr {$p - $n}}]
-    }
-    set decks {}
-    foreach k $adcs {
-        lappend decks comparatorsop_$k [operating_point_deck [comparator_deck $settings $cm $taps $inputs 0 $k]]
-    }
-    set logs [run_strobe_batch $decks]
-    set nodesets [dict create]
-    foreach k $adcs {
-        dict set nodesets $k [nodesets [dict get $logs comparatorsop_$k]]
-    }
-    return $nodesets
-}
-
 # Decisions of a hold-node step, the injection of each copy kept for the threshold
-proc model_runs::held_step {settings cm nodesets step inputs} {
+proc model_runs::held_step {settings cm step inputs} {
     variable held_injection
     set vdd [dict get $settings vdd]
     set levels [list [dict get $inputs a] [dict get $inputs b]]
-    set log [run_strobe held$step [with_nodesets [held_deck $settings $cm $levels $step] $nodesets]]
+    set log [run_strobe held$step [held_deck $settings $cm $levels $step]]
     set decisions [dict create]
     foreach copy {a b} x $levels {
         dict set decisions $copy [decision [lane::logged_value $log g$copy] $vdd "hold-node copy $copy"]
@@ -528,9 +474,8 @@ proc model_runs::thresholds {settings cm taps} {
             dict set centres [list $k $j] [expr {[lindex $taps $k 0 $i] - [lindex $taps $k 1 $i]}]
         }
     }
-    set nodesets [comparator_nodesets $settings $cm $taps {0 1 2 3}]
     set found [bisect $centres $search_half_width $search_steps \
-        [list model_runs::comparator_step $settings $cm $taps $nodesets ""]]
+        [list model_runs::comparator_step $settings $cm $taps ""]]
 
     # search again over the wide bracket every sub-ADC with a threshold at the edge
     set wide {}
@@ -545,7 +490,7 @@ proc model_runs::thresholds {settings cm taps} {
             [expr {$search_half_width * 1e3}] [join $wide {, }] [expr {$wide_half_width * 1e3}]]
         set wide_centres [dict filter $centres script {key centre} {expr {[lindex $key 0] in $wide}}]
         set again [bisect $wide_centres $wide_half_width $wide_steps \
-            [list model_runs::comparator_step $settings $cm $taps $nodesets wide]]
+            [list model_runs::comparator_step $settings $cm $taps wide]]
         dict for {key result} $again {
             if {[lindex $result 1]} {
                 lassign $key k j
@@ -568,11 +513,9 @@ proc model_runs::thresholds {settings cm taps} {
     foreach copy {a b} j $gain_thresholds {
         dict set held_centres $copy [lindex $thresholds 0 [expr {$j - 1}]]
     }
-    set levels [dict values $held_centres]
-    set log [run_strobe heldop [operating_point_deck [held_deck $settings $cm $levels 0]]]
     set held_injection [dict create]
     set held_found [bisect $held_centres $held_half_width $held_steps \
-        [list model_runs::held_step $settings $cm [nodesets $log]]]
+        [list model_runs::held_step $settings $cm]]
     set held {}
     foreach copy {a b} {
         lassign [dict get $held_found $copy] value edge

@@ -151,7 +151,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 
 The cold lanes at wire = 1 failed in that run before their decks ran, and with their decks run twice they took 39.16 CPU minutes at ff_cold (7488745, in 2 ps steps) and 26.10 at ss_cold (d5ee976, with the shunt).
 Timed alone at tt with `/usr/bin/time` on the integrated branch before CI, the lane bench took 30.4 CPU minutes (its deck 1,257 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 10.5 CPU minutes against 7.
-The block runs stay over their 6 CPU minutes a corner, because the comparator bisection and the hold-node search were not cut (design note "Model block runs: thresholds on the shared hold node").
+The block runs stay over their 6 CPU minutes a corner. With other runs on the machine, their comparator and hold-node searches took 253 to 288 CPU s in place of 322 to 359 s at tt, ss_hot and ff_cold, and the model bench 10.6 to 11.6 CPU minutes in place of 12.2 to 12.3 (design note "Model block runs: search cost").
 
 The CI run of 0449b77 took 74.4 minutes of wall time on 8 cores (4,461 s: the specification rows 3,437 s and the faults 941 s), against the limit of 70 and the aim of 30, and in its last minutes short ngspice runs of the cold lanes' start shared the machine with it.
 With the cold lanes rerun, a CI run costs about 70 CPU minutes more, so it is expected near 80 minutes; the time is listed as unmet in the pending list.
