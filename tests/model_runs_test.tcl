@@ -105,5 +105,80 @@ dict set data weights $weights
 dict unset data clocked 3
 check "missing clocked code fails" {[raises {model_runs::write_file $path $data} "*3*"]}
 
+# decisions read at the end of a strobe
+puts "model_runs_test: decisions"
+check "decisions at the rails" {[model_runs::decision 0.66 0.7 x] == 1 && [model_runs::decision 0.01 0.7 x] == 0}
+check "output between the rails fails" {[raises {model_runs::decision 0.35 0.7 "comparator 3"} "*comparator 3 is undecided*"]}
+
+# bisection on stand-in comparators
+puts "model_runs_test: bisection"
+proc standin_decide {truth step inputs} {
+    set decisions [dict create]
+    dict for {key input} $inputs {
+        dict set decisions $key [expr {$input > [dict get $truth $key]}]
+    }
+    return $decisions
+}
+set truth [dict create a 0.0031 b -0.0123 c 0.0171]
+set found [model_runs::bisect [dict create a 0.0 b 0.0 c 0.0] 0.016 7 [list standin_decide $truth]]
+check "bisection within 0.125 mV" {abs([lindex [dict get $found a] 0] - 0.0031) <= 0.000125 && abs([lindex [dict get $found b] 0] + 0.0123) <= 0.000125}
+check "thresholds inside the bracket are not at the edge" {![lindex [dict get $found a] 1] && ![lindex [dict get $found b] 1]}
+check "threshold beyond the bracket is at the edge" {[lindex [dict get $found c] 1]}
+check "missing decision fails" {[raises {model_runs::bisect [dict create a 0.0] 0.016 2 [list standin_decide [dict create]]} "*key \"a\" not known*"]}
+
+# threshold search with stand-in decks: narrow, then wide for a sub-ADC with an outlier
+puts "model_runs_test: threshold search"
+foreach name {comparator_step held_step} {
+    rename model_runs::$name model_runs::saved_$name
+}
+proc model_runs::comparator_step {settings cm taps tag step inputs} {
+    global comparator_truth step_log
+    lappend step_log "$tag [lsort -unique [lmap key [dict keys $inputs] {lindex $key 0}]]"
+    return [standin_decide $comparator_truth $step $inputs]
+}
+proc model_runs::held_step {settings cm step inputs} {
+    global held_truth
+    foreach copy {a b} {
+        dict set model_runs::held_injection $copy 0.001
+    }
+    return [standin_decide $held_truth $step $inputs]
+}
+set taps {}
+set comparator_truth [dict create]
+foreach k {0 1 2 3} {
+    set positive {}
+    set negative {}
+    for {set j 1} {$j <= 15} {incr j} {
+        set tap [expr {($j - 8) * 0.02}]
+        lappend positive [expr {0.3 + $tap / 2.0}]
+        lappend negative [expr {0.3 - $tap / 2.0}]
+        dict set comparator_truth [list $k $j] [expr {$tap + 0.0013 * (($j % 5) - 2)}]
+    }
+    lappend taps [list $positive $negative]
+}
+dict set comparator_truth {2 9} 0.045
+set held_truth [dict create a [expr {[dict get $comparator_truth {0 2}] - 0.004}] b [expr {[dict get $comparator_truth {0 14}] + 0.003}]]
+set step_log {}
+set found [model_runs::thresholds {vdd 0.7} 0.3 $taps]
+set worst 0.0
+foreach k {0 1 2 3} {
+    for {set j 1} {$j <= 15} {incr j} {
+        set error [expr {abs([lindex [dict get $found thresholds] $k [expr {$j - 1}]] - [dict get $comparator_truth [list $k $j]])}]
+        set worst [expr {max($worst, $error)}]
+    }
+}
+check "every threshold within 0.125 mV" {$worst <= 0.000125 + 1e-12}
+check "seven narrow steps, then nine wide ones of sub-ADC 2 alone" {$step_log eq [concat [lrepeat 7 " 0 1 2 3"] [lrepeat 9 "wide 2"]]}
+check "hold-node thresholds carry the injection" {abs([lindex [dict get $found held] 0] - [dict get $held_truth a] - 0.001) < 0.00032}
+dict set comparator_truth {1 4} 0.5
+check "threshold outside the wide bracket fails" {[raises {model_runs::thresholds {vdd 0.7} 0.3 $taps} "*comparator 4 of sub-ADC 1 is outside its search bracket*"]}
+dict set comparator_truth {1 4} -0.04
+dict set held_truth b 0.5
+check "hold-node threshold outside its bracket fails" {[raises {model_runs::thresholds {vdd 0.7} 0.3 $taps} "*hold node is outside its search bracket*"]}
+foreach name {comparator_step held_step} {
+    rename model_runs::$name {}
+    rename model_runs::saved_$name model_runs::$name
+}
+
 file delete -force $scratch
 finish model_runs_test
