@@ -118,7 +118,7 @@ The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dea
 
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
-It runs fourteen cases and the Icarus reset test, which counts every output bit that is unknown after reset.
+It runs fourteen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
 `make trainer` builds the same closed loop around the RTL as a program, `build/verilator/rx_trainer`, which trains the RTL from the untrimmed state on a corner's parameter file and prints its codes in the format of `rx_model train` (`rtl/README.md`, section "Trainer").

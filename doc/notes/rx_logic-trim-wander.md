@@ -43,7 +43,7 @@ In both designs these codes step between neighbouring values after lock, so the 
 The logic bench runs three cases on its own tt parameter file that write a trim away from its code 262,144 symbols after lock, in the slow gear, and check that it comes back within one code.
 An offset moved by +3 or −3 codes (3.75 mV) comes back after 8,192 symbols, against 2,048 in the fast gear before the change.
 A gain moved by −3 codes, or by +6 and −6 codes (about 2 %), does not come back within the remaining 737,856 symbols, neither with the change nor before it, where one of the two moved gains returned two of its six codes.
-The sign-sign gain vote therefore does not correct a single sub-ADC's gain step of that size after lock, and the cases `kick_gain` and `kick_gain_6` are kept as misses of the logic bench.
+The sign-sign gain vote therefore does not correct a single sub-ADC's gain step of that size after lock, and the cases `kick_gain` and `kick_gain_6` are kept in the logic bench as listed misses (`miss` in the case list), whose 3 failed checks it prints as `listed_misses` apart from `failures`.
 
 ## Attempts
 
