@@ -137,7 +137,7 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 ## Run time
 
 Every bench makes its own block runs, about 9 CPU minutes a corner: the pulse records and the clocked records on comparator stand-ins (2.4 CPU minutes at tt), the comparator bisection, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
-The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps stall at the start, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
+The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stall, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
 Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 0449b77, whose figures are named under Results, with 8 jobs on 8 cores:
 
 | bench | CPU minutes a run | runs in CI |
