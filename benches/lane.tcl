@@ -202,8 +202,10 @@ set deck [string map [list PAD [format %.4e $pad_capacitance] \
 # again as its log asks. A 1 Tohm shunt on every node lets source stepping find the operating
 # point, where a transient operating point starts the rail with the buffer's followers off. The
 # shunt draws about 1 pA a node. A deck that stops on 3 ps steps is run again in 2 ps.
+# At ff_cold a latch regenerates within one 3 ps step at a strobe deep in the run, so that deck
+# takes 2 ps steps from the start rather than losing most of a run to the stop.
 set started [clock milliseconds]
-set step 3p
+set step [expr {$corner eq "ff_cold" ? "2p" : "3p"}]
 set shunt 0
 for {set attempt 1} {1} {incr attempt} {
     set text [string map [list MAXSTEP $step] $deck]

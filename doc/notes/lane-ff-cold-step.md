@@ -67,3 +67,5 @@ The bench took 30.41 CPU minutes at tt with the `.ic` lines.
 ## What is left at ff_cold
 
 The whole ff_cold deck with the `.ic` lines passes its start on 3 ps steps but still stops later, so the bench still runs it again in 2 ps steps and the deck is over its budget at ff_cold. In `signoff sim signoff/seaglass_rx.toml lane --corner ff_cold --at wire=1` at 18ea6e0, the 3 ps deck stopped with "Timestep too small" about 18 minutes into the run, and its 2 ps rerun was stopped before its end, so that run gave no figures. The deck of that run with 3 ps steps and every comparator output saved, run alone with `ngspice -b`, stopped at 16.834 ns, in the judged window, with "Timestep too small; time = 1.68337e-08, timestep = 3.75e-24: cause unrecorded" after 7,030 accepted and 14 rejected points and 2,447 s of transient analysis. It stopped on the rising strobe of sub-ADC 3 (`ckc3` at 0.49 to 0.54 V over the last two points), while its hold nodes moved by some 45 mV in 2.4 ps, so one of its comparators is likely deciding within a step, as the StrongARM did at the first decision before the amplifier was added. That run saved only the outputs, holds and strobes, so which comparator stalls was not found, and no change was tried against this second stop. The run before the change (fdf7b0e, the same command) stopped at the start on 3 ps steps (at 8.12 ps in the 50 ps copy of its deck) and reran in 2 ps steps, with 0 errors in 256 bits, an eye of 53.21 mV, 0.6312 pJ/bit and 29.93 mVpp in 38.81 CPU minutes. The 2 ps rerun stays in the bench for this stop.
+
+Since a stop at 16.8 ns costs most of a run before the rerun starts, the bench now runs the ff_cold deck in 2 ps steps from the start, with the `.ic` lines, and keeps the rerun in 2 ps for a 3 ps deck that stops at any other corner. That is one deck at ff_cold in place of two, but still in 2 ps steps, so it costs about what the rerun did (38.81 CPU minutes for the bench at fdf7b0e) against the 32 allowed. The three attempts against the ff_cold time step are the trtol at 7 (design note "Lane: time step at ff_cold", section "Fix"), the cleared output latches above, and the phases started high (design note "Lane: run time and time step", attempt 3).
