@@ -34,7 +34,8 @@ module rx_adaptation (
     // The trims' votes run over four windows, 256 samples of each sub-ADC, because a window
     // holds only 64 and D = 32 would then ask three quarters of them to agree.
     // After 256 windows in LOCK and CHECK the trims shift to a slow gear, with votes over 16
-    // windows against 8 D, so noise and the gain vote's own slow bias no longer walk them.
+    // windows against 4 D for the offsets and twice that share for the gains. Noise then rarely
+    // steps an offset, and the gain vote's own slow bias no longer walks the gains.
     logic [3:0] position;
     logic [3:0] correction_windows;
     logic [8:0] locked_windows;

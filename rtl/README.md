@@ -100,6 +100,9 @@ At the end of each window of 8 in TRAIN the values after that window's steps are
 If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
 The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
 Each sub-ADC's offset and gain votes are summed over four windows (256 of its own samples) before they are held against D, because one window holds only 64 of its samples.
+With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
+The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
+The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
 
 ### Slow gear of the trims
 
@@ -113,11 +116,8 @@ The first 256 windows let the gains finish settling, because the lock rule allow
 
 The offset threshold keeps the share of votes that moves a trim, so an offset error is still corrected, but noise alone now rarely passes it.
 The gain threshold is twice that share, a dead band, because the gain votes carry a slow bias of their own that walks the gain codes by several codes over millions of symbols and widens the gain mismatch.
-A trim moves at most one code every 16 windows (4,096 symbols, 0.51 µs at 8 GBd) in the slow gear, which is 1.25 mV of offset or about 0.3 % of gain.
+A trim moves at most one code every 16 windows (4,096 symbols, 0.51 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
 LOCK entered through the time-out counts as well.
-With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
-The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
-The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
 
 ### Peaking score
 

@@ -2,7 +2,7 @@
 
 Each trim must hold within one code of its own mean over 1,000,000 symbols after the training, and the model bench's `trim_wander_codes` (noise seed alder) read 3.323 at ff_cold, 2.342 at ss_cold, 1.074 at ff_hot, 1.017 at tt and 0.9107 at ss_hot.
 Traces of the logic's copy show two causes, both in the RTL's loop and copied bit-true by the model.
-The offset codes dither over two or three codes, because a sum of 256 votes against D = 32 passes the threshold by noise alone a few times in every thousand correction periods.
+The offset codes dither over two or three codes, because votes of random sign give a sum of 256 a standard deviation of 16, against D = 32.
 The gain codes climb by one code every 100,000 to 200,000 symbols while the logic stays in CHECK, for example sub-ADC 1's gain from 60 to 67 at ff_cold with seed birch over 3,000,000 symbols.
 That climb widens the gain mismatch (1.465 % at 131,072 symbols, 2.031 % at 1,131,072 and 2.184 % at 3,000,000), so it follows a bias of the sign-sign gain vote and not a gain error.
 
@@ -12,7 +12,7 @@ After 256 windows in LOCK and CHECK the trims shift to a slow gear.
 Their votes are then summed over 16 windows (1,024 samples of each sub-ADC), the offset steps when its sum passes 4 D and the gain when 4 × its own sum less the sum of all four passes 32 D.
 The offset keeps the share of votes that moves it in training, and the gain needs twice that share, a dead band against the bias above.
 The first 256 windows after lock stay in the fast gear because the gains are still settling when the lock rule passes (at ff_hot with seed alder the gain mismatch is 2.10 % at lock and 0.86 % 65,536 symbols later).
-In the slow gear a trim moves at most one code every 4,096 symbols (0.51 µs at 8 GBd), that is 1.25 mV of offset or about 0.3 % of gain.
+In the slow gear a trim moves at most one code every 4,096 symbols (0.51 µs at 8 GBd), that is about 1.25 mV of offset or 0.3 % of gain.
 The change is in `rx_adaptation` (input `locked`, counter `locked_windows`, 12-bit vote sums) and in `Logic::end_window` of the model.
 
 ## Results
