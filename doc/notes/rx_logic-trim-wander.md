@@ -29,10 +29,11 @@ The wander is seed alder's, and the other figures are the largest over the eight
 | ss_cold | 2.342 | 0.9508 | 28848 / 28848 | 1.321 / 1.611 | 2.628 / 2.505 | 20.00 / 17.42 |
 | tt, wire = 2 | 2.914 | 0 | 24752 / 24752 | 0.3842 / 0.3842 | 3.101 / 2.99 | 26.64 / 26.69 |
 | ss_hot, wire = 2 | 1.694 | 0 | 43184 / 43184 | 0.5856 / 0.4028 | 1.562 / 1.562 | 0.00 / 0.00 |
+| ff_hot, wire = 2 | 2.252 | 0.9549 | 34992 / 34992 | 2.999 / 2.678 | 1.684 / 1.53 | 18.07 / 18.07 |
 
 The offset codes can still step between two neighbouring codes in the slow gear, which gives the readings near 0.99 at ff_hot and ss_hot, since a trim that spends its time on two codes is always within one code of its mean.
 With seeds other than alder the slow gear is not always enough: at ff_hot seed cherry reads 1.041, while birch reads 0.9754 there, and alder, birch and cherry read 0.59 to 0.96 at ff_cold and 0 to 0.91 at tt.
-The model bench after the change printed the same figures as the table at ss_cold, at tt with wire = 2 and at ss_hot with wire = 2.
+The model bench after the change printed the same figures as the table at ss_cold and with wire = 2 at tt, ss_hot and ff_hot.
 
 The pd_margin at ss_cold falls from 20.00 to 17.42 mV, so that row is now missed there.
 Its worst eye is sub-ADC 0 at +0.10 UI with the codes of seed juniper, which end the training with the offsets of sub-ADCs 2 and 3 one code higher, c_post at 1 and h at −8 instead of 0 and 0.
