@@ -2,7 +2,7 @@
 
 Each trim must hold within one code of its own mean over 1,000,000 symbols after the training, and the model bench's `trim_wander_codes` (noise seed alder) read 3.323 at ff_cold, 2.342 at ss_cold, 1.074 at ff_hot, 1.017 at tt and 0.9107 at ss_hot.
 Traces of the logic's copy show two causes, both in the RTL's loop and copied bit-true by the model.
-The offset codes dither over two or three codes, because a sum of 256 votes against D = 32 passes the threshold by noise alone a few times in every thousand correction periods.
+The offset codes dither over two or three codes, because votes of random sign give a sum of 256 a standard deviation of 16, against D = 32.
 The gain codes climb by one code every 100,000 to 200,000 symbols while the logic stays in CHECK, for example sub-ADC 1's gain from 60 to 67 at ff_cold with seed birch over 3,000,000 symbols.
 That climb widens the gain mismatch (1.465 % at 131,072 symbols, 2.031 % at 1,131,072 and 2.184 % at 3,000,000), so it follows a bias of the sign-sign gain vote and not a gain error.
 
@@ -12,7 +12,7 @@ After 256 windows in LOCK and CHECK the trims shift to a slow gear.
 Their votes are then summed over 16 windows (1,024 samples of each sub-ADC), the offset steps when its sum passes 4 D and the gain when 4 × its own sum less the sum of all four passes 32 D.
 The offset keeps the share of votes that moves it in training, and the gain needs twice that share, a dead band against the bias above.
 The first 256 windows after lock stay in the fast gear because the gains are still settling when the lock rule passes (at ff_hot with seed alder the gain mismatch is 2.10 % at lock and 0.86 % 65,536 symbols later).
-In the slow gear a trim moves at most one code every 4,096 symbols (0.51 µs at 8 GBd), that is 1.25 mV of offset or about 0.3 % of gain.
+In the slow gear a trim moves at most one code every 4,096 symbols (0.51 µs at 8 GBd), that is about 1.25 mV of offset or 0.3 % of gain.
 The change is in `rx_adaptation` (input `locked`, counter `locked_windows`, 12-bit vote sums) and in `Logic::end_window` of the model.
 
 ## Results
@@ -29,10 +29,11 @@ The wander is seed alder's, and the other figures are the largest over the eight
 | ss_cold | 2.342 | 0.9508 | 28848 / 28848 | 1.321 / 1.611 | 2.628 / 2.505 | 20.00 / 17.42 |
 | tt, wire = 2 | 2.914 | 0 | 24752 / 24752 | 0.3842 / 0.3842 | 3.101 / 2.99 | 26.64 / 26.69 |
 | ss_hot, wire = 2 | 1.694 | 0 | 43184 / 43184 | 0.5856 / 0.4028 | 1.562 / 1.562 | 0.00 / 0.00 |
+| ff_hot, wire = 2 | 2.252 | 0.9549 | 34992 / 34992 | 2.999 / 2.678 | 1.684 / 1.53 | 18.07 / 18.07 |
 
 The offset codes can still step between two neighbouring codes in the slow gear, which gives the readings near 0.99 at ff_hot and ss_hot, since a trim that spends its time on two codes is always within one code of its mean.
 With seeds other than alder the slow gear is not always enough: at ff_hot seed cherry reads 1.041, while birch reads 0.9754 there, and alder, birch and cherry read 0.59 to 0.96 at ff_cold and 0 to 0.91 at tt.
-The model bench after the change printed the same figures as the table at ss_cold, at tt with wire = 2 and at ss_hot with wire = 2.
+The model bench after the change printed the same figures as the table at ss_cold and with wire = 2 at tt, ss_hot and ff_hot.
 
 The pd_margin at ss_cold falls from 20.00 to 17.42 mV, so that row is now missed there.
 Its worst eye is sub-ADC 0 at +0.10 UI with the codes of seed juniper, which end the training with the offsets of sub-ADCs 2 and 3 one code higher, c_post at 1 and h at −8 instead of 0 and 0.
