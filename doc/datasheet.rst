@@ -87,7 +87,7 @@ A warm start loads stored codes through the register bus and goes straight to th
 Performance
 -----------
 
-Every figure in this section comes from the CI run of revision 0449b77 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so. The lanes at ss_cold and ff_cold failed at their start in that run, and their figures come from ``signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1`` on revision 7488745, which runs such a deck again from a transient operating point or in 2 ps steps.
+Every figure in this section comes from the CI run of revision 6baf43e (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
@@ -114,30 +114,30 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
    * - tt
      - 0 / 256
      - 0 / 0
-     - 45.68
-     - 0.585
-     - 29.71
+     - 44.61
+     - 0.583
+     - 29.70
      - 2
-     - 19.22
-     - 16.43
+     - 20.04
+     - 23.07
    * - ss_hot
      - 0 / 256
      - 0 / 0
-     - 37.20
+     - 36.55
      - 0.571
-     - 28.97
+     - 28.99
      - 2
-     - 0.22
-     - 4.33
+     - 4.60
+     - 4.60
    * - ss_cold
      - 0 / 256
      - 0 / 0
-     - 36.85
-     - 0.455
-     - 29.38
+     - 35.66
+     - 0.454
+     - 29.42
      - 1
-     - 27.84
-     - 25.50
+     - 29.84
+     - 36.47
    * - ff_hot
      - 0 / 256
      - 0 / 0
@@ -145,19 +145,19 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 0.783
      - 29.57
      - 3
-     - 13.76
-     - 11.92
+     - 10.22
+     - 9.79
    * - ff_cold
      - 0 / 256
      - 0 / 0
-     - 53.21
-     - 0.631
-     - 29.93
+     - 52.49
+     - 0.630
+     - 29.95
      - 2
-     - 19.72
-     - 7.74
+     - 16.45
+     - 22.27
 
-Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.89 dB at ss_hot and 22.30 dB at ss_cold, against at least 20 dB.
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.89 dB at ss_hot and 22.27 dB at ss_cold, against at least 20 dB.
 
 Trims
 ~~~~~
@@ -215,35 +215,35 @@ The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under G
      - convergence (symbols, at most 65,536)
      - peak-distortion margin (mV, at least 20)
    * - tt
-     - 2.519
-     - 3.448
-     - 26800
-     - 15.93
+     - 0.731
+     - 3.380
+     - 28848
+     - 5.91
    * - ss_hot
-     - 1.715
-     - 1.566
-     - 37040
+     - 1.043
+     - 1.503
+     - 39088
      - 18.07
    * - ss_cold
-     - 1.321
-     - 2.628
-     - 28848
-     - 20.00
+     - 1.180
+     - 1.580
+     - 26800
+     - 17.42
    * - ff_hot
-     - 2.330
-     - 1.290
+     - 1.882
+     - 1.787
      - 34992
-     - 18.07
+     - 18.08
    * - ff_cold
-     - 1.038
-     - 2.032
-     - 41136
-     - 28.89
+     - 1.104
+     - 1.281
+     - 37040
+     - 32.73
 
 Front end
 ~~~~~~~~~
 
-The pulse response at the T/H output at the trained peaking code and sampling time, from the model's pulse records of the same block runs (schematic, on transistor stand-ins of the comparators), the worst over the eight seeds' codes.
+The pulse response at the T/H output at the trained peaking code and sampling time, from the model's pulse records of the same block runs (schematic, on reset-state stand-ins of the comparators), the worst over the eight seeds' codes.
 
 .. list-table::
    :header-rows: 1
@@ -252,23 +252,23 @@ The pulse response at the T/H output at the trained peaking code and sampling ti
      - residual ISI (at most 0.12)
      - peak (mV, at most 150)
    * - tt
-     - 0.0666
-     - 118.30
+     - 0.0655
+     - 116.82
    * - ss_hot
-     - 0.0587
-     - 89.82
+     - 0.0572
+     - 89.77
    * - ss_cold
-     - 0.0682
-     - 116.83
+     - 0.0675
+     - 117.39
    * - ff_hot
-     - 0.0818
-     - 112.76
+     - 0.0786
+     - 112.16
    * - ff_cold
      - 0.0936
      - 149.47
 
 The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
-The held value moves by 4.98 mV across a strobe at tt, against the 2 mV that the design review asks.
+The held value moves by 4.977 mV across a strobe at tt, against the 2 mV that the design review asks.
 
 Doubled wire loads
 ------------------

@@ -224,7 +224,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - The lane, model, sndr and pulse benches read one bench's block runs from a store under build/, and without it CI costs about 690 CPU minutes.
      - high
      - The store is taken out and each bench makes its own block runs in its own run folder. The lane deck judges eight words and replays the logic after the deck (RP-1), the pulse records run on transistor stand-ins of the comparators, the pulse bench is gone, and signoff runs at one job a core.
-     - The CPU minutes that every command bench prints (``cpu_minutes``) in the CI run, given in the README, and the lane and model benches at tt timed alone with ``/usr/bin/time`` (30.4 and 10.5 CPU minutes). The block runs still cost about 9 CPU minutes a corner against 6 (``block_run_time`` in the pending list).
+     - The CPU minutes that every command bench prints (``cpu_minutes``) in the CI run, given in the README, and the lane and model benches at tt timed alone with ``/usr/bin/time``. The comparator search now starts from a bracket of 16 mV and its strobe runs end at 240 ps (design note "Model block runs: search cost"), and the block runs still cost about 7 CPU minutes a corner against 6 (``block_run_time`` in the pending list).
    * - RT-2
      - The buffer's followers slew on full-swing steps into the real load.
      - high
@@ -248,8 +248,8 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RT-6
      - The model's block runs leave out every clocked and large-signal effect.
      - high
-     - Clocked decks of the front end with four T/Hs on their own clock buffers, the die rail, package and aggressor, and transistor stand-ins of the comparators, at each peaking code. Their held values give each code a sampling shift, a gain, terms for the held values 3 and 4 UI back, a term for the step into the symbol and an offset (design note "Model: blind to the clocked front end"). The thresholds on each sub-ADC's shared hold node were searched and not taken for their cost (design note "Model block runs: thresholds on the shared hold node").
-     - ``model_eye_agreement`` and ``model_budget_agreement`` at every corner and the lane's ``eye_error_pct`` and ``margin_error_pct`` at wire = 2. The stand-in's eyes at ss_cold, the per-sub-ADC gains and thresholds and the follower's slew past one UI are listed in the pending list.
+     - Clocked decks of the front end with four T/Hs on their own clock buffers, the die rail, package and aggressor, and a stand-in for each slice's comparators (one rx_comparator of the schematic at m=15, clocked by ckc), at each peaking code. Their held values give each code a sampling shift, a gain, terms for the held values 3 and 4 UI back, a term for the step into the symbol and an offset (design note "Model: blind to the clocked front end"). The thresholds on each sub-ADC's shared hold node were searched and not taken for their cost (design note "Model block runs: thresholds on the shared hold node").
+     - ``model_eye_agreement`` and ``model_budget_agreement`` at every corner and the lane's ``eye_error_pct`` and ``margin_error_pct`` at wire = 2. The stand-in's held values and eyes lie within 5 % of the real comparators' at tt, ss_cold and ff_cold (design note "Model: blind to the clocked front end", section "Comparator stand-in"). The per-sub-ADC gains and thresholds and the follower's slew past one UI are listed in the pending list.
    * - RT-7
      - The lane's codes come from the C++ copy of the logic, not the RTL.
      - high
@@ -259,7 +259,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - Two model rows show no distance to failure.
      - medium
      - The model bench trains over eight named noise seeds and prints the worst of each figure, the noise factor at which the worst eye closes (``pd_margin_close_q``), and the largest wander of a trim from its own mean over a million symbols after lock (``trim_wander_codes``).
-     - ``offset_after``, ``gain_mismatch``, ``convergence`` and ``pd_margin`` at every corner, and ``trim_wander`` in the pending list.
+     - ``offset_after``, ``gain_mismatch``, ``convergence`` and ``pd_margin`` at every corner, and ``trim_wander_codes`` printed at every corner and wire factor. The trims shift to a slow gear 256 windows after lock (design note "Logic: slow gear for the trims after lock"), and the logic bench's gain-kick cases, which fail, stay in it as listed misses.
    * - RT-9
      - Bad inputs pass: a cut parameter file, taps outside their ranges, a logic case beyond any physical range, a training that never locks.
      - medium
@@ -283,8 +283,8 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RP-3
      - Clocked block runs do not fit in 4 CPU minutes.
      - high
-     - Transistor stand-ins in the clocked decks, held values within 5 % of the real comparators at tt and ss_cold, and one clocked deck timed at tt (251 CPU s with the real load, 27 s on stand-ins).
-     - The model bench's CPU time in the README. The block runs cost about 9 CPU minutes a corner against 6, listed as ``block_run_time``.
+     - Stand-ins in the clocked decks whose held values and eyes lie within 5 % of the real comparators at tt, ss_cold and ff_cold, and one clocked deck timed at tt (251 CPU s with the real load, about 33 s on the stand-in).
+     - The model bench's CPU time in the README. The block runs cost about 7 CPU minutes a corner against 6, listed as ``block_run_time``.
    * - RP-4
      - The lane and CI budgets do not close.
      - high

@@ -22,9 +22,9 @@ The `lane`, `model` and `sndr` benches each make their own block runs at the cor
 
 | block run | what the model takes from it |
 |---|---|
-| pulse responses of the front end at the four peaking codes, two T/Hs tracking on transistor stand-ins of the comparators | one pulse record a code |
-| a clocked deck at each peaking code: the front end through the channel, four T/Hs switching on their own clock buffers, the die rail with the package and the aggressor, 36 symbols with full-swing steps of both polarities | each code's sampling shift, gain, held values 3 and 4 UI back, step term and offset (design note "Model: blind to the clocked front end") |
-| the 60 comparators' thresholds by bisection, each on its share of the hold capacitance | the realised thresholds |
+| pulse responses of the front end at the four peaking codes, two T/Hs tracking on reset-state transistor stand-ins of the comparators | one pulse record a code |
+| a clocked deck at each peaking code: the front end through the channel, four T/Hs switching on their own clock buffers, each loaded by one rx_comparator at m=15 clocked by its ckc, the die rail with the package and the aggressor, 36 symbols with full-swing steps of both polarities | each code's sampling shift, gain, held values 3 and 4 UI back, step term and offset (design note "Model: blind to the clocked front end") |
+| the 60 comparators' thresholds by bisection from a 16 mV bracket (64 mV where one lies outside it), each on its share of the hold capacitance | the realised thresholds |
 | two thresholds of sub-ADC 0 on its hold node | the sub-ADC gain, used for all four |
 | the four ladders at every trim element | each trim line's weight on the 15 taps |
 | `.noise` and a DC sweep of the front end | the front end's noise and large-signal transfer |
@@ -35,67 +35,68 @@ The `lane` and `sndr` benches train the RTL itself, built with Verilator and lin
 The `lane` bench goes on to the whole transistor lane with the RTL's codes: the ladder lines tied from the RTL decoder's own patterns, and three copies of the RTL's capture flops co-simulated in the deck (ngspice's d_cosim with Icarus) at the rising edge of ph k+1 and 150 ps before and after it.
 After the deck, the codes that each copy took are replayed through the whole RTL, started warm through its register bus, whose FFE, DFE and PRBS checker decide and count the bits over eight judged words (256 bits), with 12 decided symbols ahead of them for the checker's sync (design note "Lane: deck length and cost").
 The lane also fits the ISI taps from -1 to +4 UI to its own held values, checks that the rail's ripple lies between 27 and 33 mVpp, and hands its held values to the model for the eye and margin agreement on the same symbols and codes.
-Every phase starts high, so the lane's operating point finds the T/Hs tracking and the comparators in reset (design note "Lane: no operating point at ff_cold with the comparator's amplifier").
+Every phase starts high, so the lane's operating point finds the T/Hs tracking and the comparators in reset (design note "Lane: no operating point at ff_cold with the comparator's amplifier"), and every comparator output is held low through the operating point, since an output latch left at mid-rail stalls the first steps (design note "Lane: time step at ff_cold").
 A zero here is 256 bits without error, not an error ratio.
 
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-They come from `.ci/run` on a clean clone of revision 0449b77 (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-21), except the lanes at ss_cold and ff_cold at wire = 1.
-In that run both cold lanes failed before their first judged symbol (ss_cold found no operating point, ff_cold stalled at 8.8 ps on 3 ps steps), so the run ended SIGNOFF FAIL, and the lane bench now runs such a deck again with a 1 Tohm shunt on every node or in 2 ps steps (design note "Lane: time step at ff_cold").
-The ff_cold lane below comes from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold,ff_cold --at wire=1` on a clean clone of revision 7488745, which reran it in 2 ps steps, and the ss_cold lane from `signoff sim signoff/seaglass_rx.toml lane --corner ss_cold --at wire=1` on a clean clone of revision d5ee976, whose shunt replaced the transient operating point of 7488745 (that one started the ss_cold rail with the buffer's followers off, and the lane saw no signal).
-The same run printed the planted ladder fault as not caught, because under it three corners' trainings never locked and gave no convergence figure; the fault is now judged by the offset after correction, and `signoff sim signoff/seaglass_rx.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at wire=1` on a copy of revision 15f8ab0 patched with it gave 20.74 to 67.97 mV at the five corners against the 4 mV allowed (1.04 to 2.52 mV without it).
+They come from `.ci/run` on a clean clone of revision 6baf43e with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-21), which ended SIGNOFF OPEN with every missed row in the pending list and the three planted faults caught.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | eye against the model (%) | margin against the model (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 0 / 0 | 45.68 | 0.5845 | 29.71 | 2 | 2.13 | 19.22 | 16.43 |
-| ss_hot | 0 / 256 | 0 / 0 | 37.20 | 0.5707 | 28.97 | 2 | 3.12 | 0.22 | 4.33 |
-| ss_cold | 0 / 256 | 0 / 0 | 36.85 | 0.4548 | 29.38 | 1 | 5.42 | 27.84 | 25.50 |
-| ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 13.76 | 11.92 |
-| ff_cold | 0 / 256 | 0 / 0 | 53.21 | 0.6312 | 29.93 | 2 | 2.52 | 19.72 | 7.74 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 36.12 | 0.5780 | 28.97 | 2 | 3.61 | 0.84 | 0.84 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4625 | 29.43 | 1 | 6.24 | 32.80 | 32.80 |
+| tt | 0 / 256 | 0 / 0 | 44.61 | 0.5829 | 29.70 | 2 | 2.08 | 20.04 | 23.07 |
+| ss_hot | 0 / 256 | 0 / 0 | 36.55 | 0.5714 | 28.99 | 2 | 3.13 | 4.60 | 4.60 |
+| ss_cold | 0 / 256 | 0 / 0 | 35.66 | 0.4542 | 29.42 | 1 | 5.49 | 29.84 | 36.47 |
+| ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 10.22 | 9.79 |
+| ff_cold | 0 / 256 | 0 / 0 | 52.49 | 0.6303 | 29.95 | 2 | 2.58 | 16.45 | 22.27 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 35.44 | 0.5780 | 28.99 | 2 | 3.63 | 4.17 | 4.16 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4624 | 29.44 | 1 | 6.24 | 33.82 | 33.82 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
-The lane carries PRBS7 without error at all five corners with the RTL's codes, and the slow-corner eye is 37.20 mV at ss_hot and 36.85 mV at ss_cold against 40.
-The model's clocked terms brought its eye within 20 % of the lane's at tt, ss_hot, ff_hot and ff_cold (19.22, 0.22, 13.76 and 19.72 %, against 29.43, 27.63, 21.35 and 59.38 % with the static records in the CI run of 21e0a69).
-At ss_cold (27.84 %) the tap at 3 UI that a reconnecting T/H leaves (5.42 mV) and the followers' slew past one UI still close the lane's eye more than the model's.
+The lane carries PRBS7 without error at all five corners with the RTL's codes, and the slow-corner eye is 36.55 mV at ss_hot and 35.66 mV at ss_cold against 40.
+The model's eye lies within 20 % of the lane's at ss_hot, ff_hot and ff_cold, and is 20.04 % wider at tt and 29.84 % at ss_cold, where the tap at 3 UI that a reconnecting T/H leaves (5.49 mV) and the followers' slew past one UI close the lane's eye more than the model's.
 
-Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the lane rows at wire = 1 are in the table above, because two of their corners gave no value in that run):
+Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
 | prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
 | prbs_typical_bits | 1 | bits | 256.0 | | | | | schematic, lane bench |
-| energy | 1 | pJ/bit | 0.5845 | | | | | schematic, lane bench |
-| energy_stretch | 1 | pJ/bit | 0.5845 | | | | | schematic, lane bench |
-| sndr | 1 | dB | | 21.89 | 22.3 | | | schematic, sndr bench |
+| prbs_corners | 1 | bits | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, lane bench |
+| prbs_corners_bits | 1 | bits | 256.0 | 256.0 | 256.0 | 256.0 | 256.0 | schematic, lane bench |
+| eye_th | 1 | mV | | 36.55 | 35.66 | | | schematic, lane bench |
+| energy | 1 | pJ/bit | 0.5829 | | | | | schematic, lane bench |
+| energy_stretch | 1 | pJ/bit | 0.5829 | | | | | schematic, lane bench |
+| sndr | 1 | dB | | 21.89 | 22.27 | | | schematic, sndr bench |
 | offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 2.519 | 1.715 | 1.321 | 2.33 | 1.038 | model on the schematic |
-| gain_mismatch | 1 | % | 3.448 | 1.566 | 2.628 | 1.29 | 2.032 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 3.448 | 1.566 | 2.628 | 1.29 | 2.032 | model on the schematic |
-| convergence | 1 | symbols | 26800.0 | 37040.0 | 28848.0 | 34992.0 | 41136.0 | model on the schematic |
-| pd_margin | 1 | mV | 15.93 | 18.07 | 20.0 | 18.07 | 28.89 | model on the schematic |
+| offset_after | 1 | mV | 0.731 | 1.043 | 1.18 | 1.882 | 1.104 | model on the schematic |
+| gain_mismatch | 1 | % | 3.38 | 1.503 | 1.58 | 1.787 | 1.281 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 3.38 | 1.503 | 1.58 | 1.787 | 1.281 | model on the schematic |
+| convergence | 1 | symbols | 28848.0 | 39088.0 | 26800.0 | 34992.0 | 37040.0 | model on the schematic |
+| pd_margin | 1 | mV | 5.91 | 18.07 | 17.42 | 18.08 | 32.73 | model on the schematic |
+| model_eye_agreement | 1 | % | 20.04 | 4.6 | 29.84 | 10.22 | 16.45 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 23.07 | 4.6 | 36.47 | 9.79 | 22.27 | schematic, lane bench |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| logic_cases | 1 |  | 11.0 | | | | | RTL, logic bench, no transistor corner |
+| logic_cases | 1 |  | 14.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| eye_th_wire2 | 2 | mV | | 36.12 | 34.09 | | | schematic, lane bench |
+| eye_th_wire2 | 2 | mV | | 35.44 | 34.09 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
 | sndr_wire2 | 2 | dB | | 21.18 | 21.78 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | 26.64 | 0.0 | 20.0 | 18.07 | 19.78 | model on the schematic |
+| pd_margin_wire2 | 2 | mV | -11.53 | 0.0 | 0.0 | 18.08 | 9.25 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | hold_kick | 1 | mV | 4.977 | | | | | schematic, sub_adc bench |
-| pulse_isi | 1 |  | 0.0666 | 0.0587 | 0.0682 | 0.0818 | 0.0936 | model on the schematic |
-| pulse_peak | 1 | mV | 118.303 | 89.821 | 116.831 | 112.764 | 149.467 | model on the schematic |
+| pulse_isi | 1 |  | 0.0655 | 0.0572 | 0.0675 | 0.0786 | 0.0936 | model on the schematic |
+| pulse_peak | 1 | mV | 116.817 | 89.773 | 117.389 | 112.156 | 149.467 | model on the schematic |
 
-The model rows are now the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records, so the margin and gain mismatch at tt are lower than the single seed's figures on the static records (26.81 mV and 2.444 % in the CI run of 21e0a69).
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. With the clocked stand-in, which holds the real comparators' eyes within 5 %, the margin at tt fell from 15.93 mV (CI run of 0449b77) to 5.91 mV, at +0.1 UI, and with the trims' slow gear the margin at ss_cold fell from 20.00 to 17.42 mV (design notes "Model: blind to the clocked front end" and "Logic: slow gear for the trims after lock"). The trims hold within one code of their own means over a million symbols after lock at every corner and wire factor (`trim_wander_codes` of 0 to 0.9916 in the model runs of that CI run).
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind.
 
@@ -104,7 +105,7 @@ The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimate
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
 
-![Lane eye at ss_cold, from the ss_cold lane run of d5ee976](doc/plots/lane_eye_ss_cold.png)
+![Lane eye at ss_cold, from the ss_cold lane of the CI run of 6baf43e](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -137,29 +138,31 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 
 ## Run time
 
-Every bench makes its own block runs, about 9 CPU minutes a corner: the pulse records and the clocked records on comparator stand-ins (2.4 CPU minutes at tt), the comparator bisection, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
-The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, and the bench runs it again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stall, which the cold corners needed (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
-Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 0449b77, whose figures are named under Results, with 8 jobs on 8 cores:
+Every bench makes its own block runs, about 7 CPU minutes a corner: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
+The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, with the comparator outputs held low through the operating point.
+At ff_cold it runs in 2 ps steps from its start, because a latch there regenerates within one 3 ps step at a strobe deep in the run, and at any other corner the bench runs a deck again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stop (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 6baf43e, whose figures are named under Results, with 8 jobs on 8 cores:
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| lane | 30.6 to 31.3 (tt 31.14) | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
-| model | 9.4 to 12.2 (tt 9.92) | 10, the five corners at wire = 1 and 2, and 5 more under the ladder fault |
-| sndr | 17.8 to 19.6 | 4, both slow corners at wire = 1 and 2 |
-| trim | 3.6 to 3.8 | 5, and 5 more under the trim decoder fault |
-| sub_adc | 13.44 | 1, tt |
+| lane | 28.20 to 29.58 (tt 29.01), ff_cold 37.01 | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 8.47 to 10.20 (tt 9.31) | 10, the five corners at wire = 1 and 2, and 5 more under the ladder fault (8.72 to 10.63) |
+| sndr | 16.55 to 17.87 | 4, both slow corners at wire = 1 and 2 |
+| trim | 2.84 to 3.49 | 5, and 5 more under the trim decoder fault (3.45 to 3.69) |
+| sub_adc | 11.27 | 1, tt |
 | logic | 0.93 | 1 |
 
-The cold lanes at wire = 1 failed in that run before their decks ran, and with their decks run twice they took 39.16 CPU minutes at ff_cold (7488745, in 2 ps steps) and 26.10 at ss_cold (d5ee976, with the shunt).
-Timed alone at tt with `/usr/bin/time` on the integrated branch before CI, the lane bench took 30.4 CPU minutes (its deck 1,257 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 10.5 CPU minutes against 7.
-The block runs stay over their 6 CPU minutes a corner. With other runs on the machine, their comparator and hold-node searches took 253 to 288 CPU s in place of 322 to 359 s at tt, ss_hot and ff_cold, and the model bench 10.6 to 11.6 CPU minutes in place of 12.2 to 12.3 (design note "Model block runs: search cost").
+The benches of the specification rows took 400 CPU minutes, 210 of them in the seven lanes.
+Timed alone at tt with `/usr/bin/time` on revision 6baf43e after that run, with only the two of them on the 8 cores, the lane bench took 28.4 CPU minutes (its deck 1,272 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 8.55 CPU minutes against 7.
+The block runs stay over their 6 CPU minutes a corner and the model bench over its 7 (design note "Model block runs: search cost").
 
-The CI run of 0449b77 took 74.4 minutes of wall time on 8 cores (4,461 s: the specification rows 3,437 s and the faults 941 s), against the limit of 70 and the aim of 30, and in its last minutes short ngspice runs of the cold lanes' start shared the machine with it.
-With the cold lanes rerun, a CI run costs about 70 CPU minutes more, so it is expected near 80 minutes; the time is listed as unmet in the pending list.
+The CI run of 6baf43e took 75.3 minutes of wall time on 8 cores (4,518 s: the specification rows 3,468 s and the faults 927 s), against the limit of 70 and the aim of 30.
+In that run each fault ran its benches two at a time, so the ladder fault's five model runs took 15.5 minutes in three waves.
+The time is listed as unmet in the pending list.
 
 ## Plots
 
-The plots below come from the tt lane's run folder of the CI run of 0449b77, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of the CI run of 6baf43e, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 

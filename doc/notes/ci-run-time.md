@@ -23,3 +23,9 @@ The CI run of 21e0a69 on 8 cores took 85.8 minutes (5,148 s: 167 s of installs, 
 ## The store taken out
 
 The project's rules allow no bench to read what another bench wrote, so that store, its keys, locks and waits, and their tests were taken out again. Each of the lane, model and sndr benches makes its own block runs from the netlists that signoff gives it, in its own run folder, and `make test` runs signoff at one job a core, since no bench waits for another. Without the store the same work cost about 106 minutes of wall time, so the block runs and the lane deck were cut instead (design notes "Model: blind to the clocked front end" and "Lane: deck length and cost").
+
+## Without the store
+
+The CI run of 0449b77, the first without the store, took 74.4 minutes (4,461 s), with both cold lanes failing at their start. With the decks of the cold lanes run again, the CI run of fdf7b0e took 90.8 minutes (5,448 s).
+
+Two changes then cut the run. The comparator search starts from a 16 mV bracket and its strobe runs end at 240 ps (design note "Model block runs: search cost"). The ff_cold deck runs in 2 ps steps from its start in place of a failed 3 ps run and a rerun (design note "Lane: time step at ff_cold"). The clocked stand-in that replaced the reset-state one in the same revision costs 24 to 44 CPU s a deck in its study runs, against 27 to 36 s for the old one (design note "Model: blind to the clocked front end"). The CI run of 6baf43e on 8 cores took 75.3 minutes (4,518 s: 123 s of installs, builds and tests, 3,468 s of specification rows and 927 s of faults). Its benches of the specification rows took 400 CPU minutes, 210 of them in the seven lanes, 93 in the ten model runs and 68 in the four sndr runs, so the rows alone could end near 50 minutes with perfect packing on 8 cores. In that run each fault ran its benches two at a time, and the ladder fault's five model runs, about 5 minutes of wall time each, took 15.5 minutes in three waves. The limit of 70 minutes is still missed, and the time stays in the pending list. The cuts left are the lane deck itself (devices, time points and iterations, design note "Lane: run time and time step") and the model bench's block runs.
