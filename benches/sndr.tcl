@@ -145,7 +145,7 @@ cvcm vcm 0 {2f*cfac}
         foreach net {ck ckb ckc} {
             append deck "c$net$adc $net$adc 0 {8f*cfac*wire}\n"
         }
-        append deck "xadc$adc bufp bufn ck$adc ckb$adc ckc$adc vcm ilad$adc\n"
+        append deck "xadc$adc bufp bufn ck$adc ckb$adc ck[expr {($adc + 3) % 4}] ckc$adc vcm ilad$adc\n"
         append deck "+ [lindex $lines $adc]\n+"
         foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
             append deck " code${adc}_$k"

@@ -40,7 +40,7 @@ xclock ph ck ckb ckc vdd 0 rx_clock_buffer
 cck ck 0 {8f*cfac*wire}
 cckb ckb 0 {8f*cfac*wire}
 cckc ckc 0 {8f*cfac*wire}
-xadc tp tn ck ckb ckc vcm ilad0
+xadc tp tn ck ckb 0 ckc vcm ilad0
 }
 append deck "+ [bench::trim_nets 0 64 vdd 0]\n"
 append deck "+ c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd 0 rx_sub_adc\n"

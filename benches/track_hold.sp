@@ -8,7 +8,7 @@ cwp inp 0 {8f*cfac}
 cwn inn 0 {8f*cfac}
 vsensep inp pinp 0
 vsensen inn pinn 0
-x1 pinp pinn ck ckb outp outn vdd 0 rx_track_hold
+x1 pinp pinn ck ckb 0 outp outn vdd 0 rx_track_hold
 * Feed the tail node through 1 ohm, because a source tied straight to the
 * fixture's source and drain stalls the transient step control.
 vcomp supply 0 0.55

@@ -79,7 +79,7 @@ xclock0 ph0 ck0 ckb0 ckc0 vdd vss rx_clock_buffer
 cck0 ck0 vss {8f*cfac*wire}
 cckb0 ckb0 vss {8f*cfac*wire}
 cckc0 ckc0 vss {8f*cfac*wire}
-xadc0 bufp bufn ck0 ckb0 ckc0 vcm ilad0
+xadc0 bufp bufn ck0 ckb0 ck3 ckc0 vcm ilad0
 + adc0_gain_unit_n1 adc0_gain_unit_n2 adc0_gain_unit_n3 adc0_gain_unit_n4 adc0_gain_unit_n5
 + adc0_gain_unit_n6 adc0_gain_unit_n7 adc0_gain_unit_n8 adc0_gain_unit_n9 adc0_gain_unit_n10
 + adc0_gain_unit_n11 adc0_gain_unit_n12 adc0_gain_unit_n13 adc0_gain_unit_n14 adc0_gain_unit_n15
@@ -98,7 +98,7 @@ xclock1 ph1 ck1 ckb1 ckc1 vdd vss rx_clock_buffer
 cck1 ck1 vss {8f*cfac*wire}
 cckb1 ckb1 vss {8f*cfac*wire}
 cckc1 ckc1 vss {8f*cfac*wire}
-xadc1 bufp bufn ck1 ckb1 ckc1 vcm ilad1
+xadc1 bufp bufn ck1 ckb1 ck0 ckc1 vcm ilad1
 + adc1_gain_unit_n1 adc1_gain_unit_n2 adc1_gain_unit_n3 adc1_gain_unit_n4 adc1_gain_unit_n5
 + adc1_gain_unit_n6 adc1_gain_unit_n7 adc1_gain_unit_n8 adc1_gain_unit_n9 adc1_gain_unit_n10
 + adc1_gain_unit_n11 adc1_gain_unit_n12 adc1_gain_unit_n13 adc1_gain_unit_n14 adc1_gain_unit_n15
@@ -117,7 +117,7 @@ xclock2 ph2 ck2 ckb2 ckc2 vdd vss rx_clock_buffer
 cck2 ck2 vss {8f*cfac*wire}
 cckb2 ckb2 vss {8f*cfac*wire}
 cckc2 ckc2 vss {8f*cfac*wire}
-xadc2 bufp bufn ck2 ckb2 ckc2 vcm ilad2
+xadc2 bufp bufn ck2 ckb2 ck1 ckc2 vcm ilad2
 + adc2_gain_unit_n1 adc2_gain_unit_n2 adc2_gain_unit_n3 adc2_gain_unit_n4 adc2_gain_unit_n5
 + adc2_gain_unit_n6 adc2_gain_unit_n7 adc2_gain_unit_n8 adc2_gain_unit_n9 adc2_gain_unit_n10
 + adc2_gain_unit_n11 adc2_gain_unit_n12 adc2_gain_unit_n13 adc2_gain_unit_n14 adc2_gain_unit_n15
@@ -136,7 +136,7 @@ xclock3 ph3 ck3 ckb3 ckc3 vdd vss rx_clock_buffer
 cck3 ck3 vss {8f*cfac*wire}
 cckb3 ckb3 vss {8f*cfac*wire}
 cckc3 ckc3 vss {8f*cfac*wire}
-xadc3 bufp bufn ck3 ckb3 ckc3 vcm ilad3
+xadc3 bufp bufn ck3 ckb3 ck2 ckc3 vcm ilad3
 + adc3_gain_unit_n1 adc3_gain_unit_n2 adc3_gain_unit_n3 adc3_gain_unit_n4 adc3_gain_unit_n5
 + adc3_gain_unit_n6 adc3_gain_unit_n7 adc3_gain_unit_n8 adc3_gain_unit_n9 adc3_gain_unit_n10
 + adc3_gain_unit_n11 adc3_gain_unit_n12 adc3_gain_unit_n13 adc3_gain_unit_n14 adc3_gain_unit_n15

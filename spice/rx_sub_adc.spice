@@ -1,6 +1,6 @@
 * Flash sub-ADC
 
-.subckt rx_sub_adc inp inn ck ckb ckc vcm ibias
+.subckt rx_sub_adc inp inn ck ckb ckr ckc vcm ibias
 + gain_unit_n1 gain_unit_n2 gain_unit_n3 gain_unit_n4 gain_unit_n5 gain_unit_n6 gain_unit_n7
 + gain_unit_n8 gain_unit_n9 gain_unit_n10 gain_unit_n11 gain_unit_n12 gain_unit_n13 gain_unit_n14
 + gain_unit_n15
@@ -13,7 +13,7 @@
 + code9 code10 code11 code12 code13 code14 code15 vdd vss
 
 * track and hold
-xhold inp inn ck ckb holdp holdn vdd vss rx_track_hold
+xhold inp inn ck ckb ckr holdp holdn vdd vss rx_track_hold
 cholp holdp vss {6f*cfac*wire}
 choln holdn vss {6f*cfac*wire}
 

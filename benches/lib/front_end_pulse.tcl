@@ -66,8 +66,8 @@ xadc0 bufp bufn vdd 0 vdd 0 rx_slice_load
 xadc1 bufp bufn vdd 0 vdd 0 rx_slice_load
 cilad0 ilad0 0 {2f*cfac}
 cilad1 ilad1 0 {2f*cfac}
-xhold2 bufp bufn 0 vdd hold2p hold2n vdd 0 rx_track_hold
-xhold3 bufp bufn 0 vdd hold3p hold3n vdd 0 rx_track_hold
+xhold2 bufp bufn 0 vdd 0 hold2p hold2n vdd 0 rx_track_hold
+xhold3 bufp bufn 0 vdd 0 hold3p hold3n vdd 0 rx_track_hold
 chold2p hold2p 0 {6f*cfac*wire}
 chold2n hold2n 0 {6f*cfac*wire}
 chold3p hold3p 0 {6f*cfac*wire}
@@ -79,7 +79,7 @@ cilad3 ilad3 0 {2f*cfac}
 vph phs 0 pulse(0 {vdd} 100p 25p 25p 225p 500p)
 rph phs ph 50
 xclock ph ck ckb ckc vdd 0 rx_clock_buffer
-xclockload 0 0 ck ckb loadp loadn vdd 0 rx_track_hold
+xclockload 0 0 ck ckb 0 loadp loadn vdd 0 rx_track_hold
 cck ck 0 {8f*cfac*wire}
 cckb ckb 0 {8f*cfac*wire}
 cckc ckc 0 {8f*cfac*wire}
@@ -291,7 +291,7 @@ proc pulse::standin_text {} {
     # one slice: T/H, hold wiring and fifteen stand-ins
     append text "* T/H with fifteen comparator stand-ins\n"
     append text ".subckt rx_slice_load inp inn ck ckb vdd vss\n"
-    append text "xhold inp inn ck ckb holdp holdn vdd vss rx_track_hold\n"
+    append text "xhold inp inn ck ckb vss holdp holdn vdd vss rx_track_hold\n"
     append text "cholp holdp vss {6f*cfac*wire}\ncholn holdn vss {6f*cfac*wire}\n"
     for {set j 1} {$j <= 15} {incr j} {
         append text "xcomp$j holdp holdn vdd vss rx_comparator_load\n"
@@ -331,8 +331,8 @@ proc pulse::clocked_standin_text {netlist} {
     append text ".ends\n\n"
 
     # one slice
-    append text ".subckt rx_slice_clocked inp inn ck ckb ckc vcm vdd vss\n"
-    append text "xhold inp inn ck ckb holdp holdn vdd vss rx_track_hold\n"
+    append text ".subckt rx_slice_clocked inp inn ck ckb ckr ckc vcm vdd vss\n"
+    append text "xhold inp inn ck ckb ckr holdp holdn vdd vss rx_track_hold\n"
     append text "cholp holdp vss {6f*cfac*wire}\ncholn holdn vss {6f*cfac*wire}\n"
     append text "xcomp8 holdp holdn vcm vcm ckc codep coden vdd vss rx_comparator_x15\n"
     append text ".ends\n"
@@ -454,7 +454,7 @@ iref 0 iref {20u/rfac}
             append deck "\n* slice $k\n"
             append deck "xclock$k ph$k ck$k ckb$k ckc$k vdd_ip 0 rx_clock_buffer\n"
             append deck "cck$k ck$k 0 {8f*cfac*wire}\ncckb$k ckb$k 0 {8f*cfac*wire}\ncckc$k ckc$k 0 {8f*cfac*wire}\n"
-            append deck "xadc$k bufp bufn ck$k ckb$k ckc$k vcm vdd_ip 0 rx_slice_clocked\n"
+            append deck "xadc$k bufp bufn ck$k ckb$k ck[expr {($k + 3) % 4}] ckc$k vcm vdd_ip 0 rx_slice_clocked\n"
             dict set paths xclock$k xclock$k
             dict set paths xadc$k xadc$k
         }

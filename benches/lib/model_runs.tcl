@@ -235,7 +235,7 @@ proc model_runs::comparator_deck {settings cm taps inputs step {adcs {0 1 2 3}}}
     foreach k $adcs {
         append deck "rph$k phs ph$k 50\nxclock$k ph$k ck$k ckb$k ckc$k vdd 0 rx_clock_buffer\n"
         append deck "cck$k ck$k 0 {8f*cfac*wire}\ncckb$k ckb$k 0 {8f*cfac*wire}\ncckc$k ckc$k 0 {8f*cfac*wire}\n"
-        append deck "xhold$k cmin cmin ck$k ckb$k hl${k}p hl${k}n vdd 0 rx_track_hold\n"
+        append deck "xhold$k cmin cmin ck$k ckb$k 0 hl${k}p hl${k}n vdd 0 rx_track_hold\n"
         dict set paths xclock$k xclock$k
         dict set paths xhold$k xadc$k.xhold
         for {set j 1} {$j <= 15} {incr j} {
@@ -297,7 +297,7 @@ proc model_runs::held_deck {settings cm levels step} {
         append deck [format "vsp%s sp%s 0 %.7f\nvsn%s sn%s 0 %.7f\n" \
             $copy $copy [expr {$cm + $x / 2.0}] $copy $copy [expr {$cm - $x / 2.0}]]
         append deck "rsp$copy sp$copy bp$copy 40\nrsn$copy sn$copy bn$copy 40\n"
-        append deck "xadc$copy bp$copy bn$copy ck$copy ckb$copy ckc$copy vcm$copy ilad0$copy\n+ $trims\n+"
+        append deck "xadc$copy bp$copy bn$copy ck$copy ckb$copy 0 ckc$copy vcm$copy ilad0$copy\n+ $trims\n+"
         for {set i 1} {$i <= 15} {incr i} {
             append deck " code${copy}_$i"
         }
@@ -542,14 +542,14 @@ xbuffer ctlep ctlen bufp bufn ibuf vdd 0 rx_cml_buffer
 cbufp bufp 0 {8f*cfac}
 cbufn bufn 0 {8f*cfac}
 xbias iref ictle ibuf ilad0 ilad1 ilad2 ilad3 vcm vdd 0 rx_bias
-xadc0 bufp bufn vdd 0 0 vcm ilad0
+xadc0 bufp bufn vdd 0 0 0 vcm ilad0
 + TRIMS
 + c0_1 c0_2 c0_3 c0_4 c0_5 c0_6 c0_7 c0_8 c0_9 c0_10 c0_11 c0_12 c0_13 c0_14 c0_15 vdd 0 rx_sub_adc
-xadc1 bufp bufn vdd 0 0 vcm ilad1
+xadc1 bufp bufn vdd 0 0 0 vcm ilad1
 + TRIMS
 + c1_1 c1_2 c1_3 c1_4 c1_5 c1_6 c1_7 c1_8 c1_9 c1_10 c1_11 c1_12 c1_13 c1_14 c1_15 vdd 0 rx_sub_adc
-xhold2 bufp bufn 0 vdd hold2p hold2n vdd 0 rx_track_hold
-xhold3 bufp bufn 0 vdd hold3p hold3n vdd 0 rx_track_hold
+xhold2 bufp bufn 0 vdd 0 hold2p hold2n vdd 0 rx_track_hold
+xhold3 bufp bufn 0 vdd 0 hold3p hold3n vdd 0 rx_track_hold
 chold2p hold2p 0 {6f*cfac*wire}
 chold2n hold2n 0 {6f*cfac*wire}
 chold3p hold3p 0 {6f*cfac*wire}

@@ -219,7 +219,7 @@ set trims [bench::trim_nets 0 64 vdd 0]
 set full_slices [dict get {full {0 1 2 3} one {0} none {}} [dict get $options -slices]]
 foreach k {0 1 2 3} {
     if {$k in $full_slices} {
-        append deck "xadc$k bufp bufn ck$k ckb$k ckc$k vcm ilad$k\n+ $trims\n+"
+        append deck "xadc$k bufp bufn ck$k ckb$k ck[expr {($k + 3) % 4}] ckc$k vcm ilad$k\n+ $trims\n+"
         for {set i 1} {$i <= 15} {incr i} {
             append deck " c${k}_$i"
         }
@@ -229,7 +229,7 @@ foreach k {0 1 2 3} {
         }
         dict set paths xadc$k xadc$k
     } else {
-        append deck "xhold$k bufp bufn ck$k ckb$k hold${k}p hold${k}n vdd 0 rx_track_hold\n"
+        append deck "xhold$k bufp bufn ck$k ckb$k ck[expr {($k + 3) % 4}] hold${k}p hold${k}n vdd 0 rx_track_hold\n"
         append deck "cwirep$k hold${k}p 0 {6f*cfac*wire}\ncwiren$k hold${k}n 0 {6f*cfac*wire}\n"
         append deck "cstandp$k hold${k}p 0 262f\ncstandn$k hold${k}n 0 262f\n"
         append deck "cilad$k ilad$k 0 {2f*cfac}\n"
