@@ -61,28 +61,31 @@ C {capa.sym} 1100 0 0 0 {name=C8 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1100 -30 0 0 {name=l31 lab=ckb}
 C {lab_pin.sym} 1100 30 0 0 {name=l32 lab=vss}
 T {wire loads} 560 60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 600 0 0 {name=M5 model=nmos_slvt nfin=8 nf=2 m=1}
+C {nfet.sym} 0 600 0 0 {name=M5 model=nmos_slvt nfin=8 nf=4 m=1}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=ckb}
-C {lab_pin.sym} 20 630 0 1 {name=l35 lab=resetp}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=reset}
+C {lab_pin.sym} 20 630 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-C {nfet.sym} 200 600 0 0 {name=M6 model=nmos_slvt nfin=8 nf=2 m=1}
-C {lab_pin.sym} 220 570 0 1 {name=l37 lab=resetp}
-C {lab_pin.sym} 180 600 0 0 {name=l38 lab=ckr}
-C {lab_pin.sym} 220 630 0 1 {name=l39 lab=resetn}
+C {nfet.sym} 200 600 0 0 {name=M6 model=nmos_lvt nfin=4 nf=1 m=1}
+C {lab_pin.sym} 220 570 0 1 {name=l37 lab=reset}
+C {lab_pin.sym} 180 600 0 0 {name=l38 lab=ckb}
+C {lab_pin.sym} 220 630 0 1 {name=l39 lab=ckr}
 C {lab_pin.sym} 220 600 0 1 {name=l40 lab=vss}
-C {nfet.sym} 400 600 0 0 {name=M7 model=nmos_slvt nfin=8 nf=2 m=1}
-C {lab_pin.sym} 420 570 0 1 {name=l41 lab=outn}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ckb}
-C {lab_pin.sym} 420 630 0 1 {name=l43 lab=resetn}
-C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
-T {Reset while ckb and ckr are both high, after the decision and before ck rises; ckb devices face the hold nodes so ckr's edges stay off them} -60 480 0 0 0.2 0.2 {}
+C {pfet.sym} 400 600 0 0 {name=M7 model=pmos_lvt nfin=4 nf=1 m=1}
+C {lab_pin.sym} 420 570 0 1 {name=l41 lab=ckr}
+C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ck}
+C {lab_pin.sym} 420 630 0 1 {name=l43 lab=reset}
+C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vdd}
+C {nfet.sym} 600 600 0 0 {name=M8 model=nmos_lvt nfin=4 nf=1 m=1}
+C {lab_pin.sym} 620 570 0 1 {name=l51 lab=reset}
+C {lab_pin.sym} 580 600 0 0 {name=l52 lab=ck}
+C {lab_pin.sym} 620 630 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l54 lab=vss}
+T {M5 shorts the hold nodes once ckr rises during hold, after the decision, until ck rises; one device between them keeps its charge common mode} -60 480 0 0 0.2 0.2 {}
+T {M6 and M7 pass ckr to the reset gate during hold, M8 holds it low while tracking, so no node is left floating} -60 505 0 0 0.2 0.2 {}
 C {capa.sym} 1200 0 0 0 {name=C9 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l45 lab=ckr}
 C {lab_pin.sym} 1200 30 0 0 {name=l46 lab=vss}
 C {capa.sym} 1300 0 0 0 {name=C10 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=resetp}
+C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=reset}
 C {lab_pin.sym} 1300 30 0 0 {name=l48 lab=vss}
-C {capa.sym} 1400 0 0 0 {name=C11 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=resetn}
-C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=vss}
