@@ -17,7 +17,7 @@ set first_sample 1000e-12
 set settle_after 200e-12
 set stop [expr {$first_sample + [llength $levels] * $period}]
 
-# input steps inside the reset, 200 ps after each sampling edge
+# step the input inside the reset, 200 ps after each sampling edge
 set points_p {}
 set points_n {}
 set index 0
@@ -92,7 +92,7 @@ if {[catch {lane::read_table [file join [dict get $settings work] strobes.txt] $
     bench::fail $table
 }
 
-# sampling edges, strobes and reset starts
+# find the sampling edges, strobes and reset starts
 set half [expr {$vdd / 2.0}]
 if {[catch {
     set samples [sub_adc::crossings $table v(ck) $half falling]
@@ -127,8 +127,8 @@ foreach sample $samples {
             break
         }
     }
-    if {$strobe eq {} || $reset eq {}} {
-        bench::fail "no strobe or reset after the sample at $sample"
+    if {$strobe eq {} || $reset eq {} || $strobe > $sample + $period || $reset > $sample + $period} {
+        bench::fail "no strobe or reset within a period of the sample at $sample"
     }
     set end $strobe
     set code 0

@@ -64,7 +64,7 @@ proc sub_adc::latch_time {table positive negative level start stop} {
         error "sub_adc: latch search starts at $start, before the run"
     }
 
-    # both outputs must start below the level
+    # check that both outputs start below the level
     set row [lindex $rows [expr {$first - 1}]]
     set tp [lindex $row 0]
     set vp [expr {max([lindex $row $p], [lindex $row $n])}]
