@@ -68,7 +68,7 @@ C {lab_pin.sym} 1100 270 0 1 {name=l44 lab=bot}
 C {lab_pin.sym} 1100 330 0 1 {name=l45 lab=rb}
 C {lab_pin.sym} 1100 300 0 1 {name=l46 lab=vss}
 T {inverter amplifier} 0 470 0 0 0.4 0.4 {}
-T {PMOS 256 fins and NMOS 384 fins on each input, sized by their shares of the threshold (0.4 and 0.6). Both channels form together at the strobe and their charges cancel on the held input, so no dummies are needed} 0 500 0 0 0.25 0.25 {}
+T {PMOS 256 fins and NMOS 384 fins on each input, sized by their shares of the threshold (0.4 and 0.6). Their channels form at the strobe and draw charge from the held input in proportion to the held difference, about 8 % of it at tt and 20 % at ff_cold (design note "rx_comparator: strobe kick over the corners")} 0 500 0 0 0.25 0.25 {}
 C {pfet.sym} 60 600 0 0 {name=M11 model=pmos_lvt nfin=32 nf=8 m=1}
 C {lab_pin.sym} 40 600 0 0 {name=l47 lab=inn}
 C {lab_pin.sym} 80 630 0 1 {name=l48 lab=xp}
