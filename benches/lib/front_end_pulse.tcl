@@ -460,6 +460,15 @@ iref 0 iref {20u/rfac}
         }
     }
 
+    # Hold the latch outputs low through the operating point, as the lane deck does. At
+    # ff_cold with the T/H reset, source stepping otherwise leaves a state that stops the
+    # transient within 15 ps.
+    if {$load eq "real"} {
+        set held [concat {*}[lmap k {0 1 2 3} {lmap j {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat "v(code${k}_$j)=0"}}]]
+    } else {
+        set held [lmap k {0 1 2 3} {string cat "v(xadc$k.codep)=0"}]
+    }
+    append deck "\n.ic [join $held { }]\n"
     append deck "\n.save [join $saves { }]\n"
     append deck ".options klu\n"
     append deck [format ".tran %.3e %.4e 0 3p\n" $clocked_step $stop]

@@ -24,3 +24,7 @@ The lane on the schematic with seed alder (`signoff sim signoff/seaglass_rx.toml
 | eye_error_pct | 29.84 | 15.96 | 33.82 | 15.89 |
 | margin_error_pct | 36.47 | 16.59 | 33.82 | 18.20 |
 | cpu_minutes | 29.58 | 29.09 | 28.60 | 29.16 |
+
+## Clocked records at ff_cold
+
+With the reset in place the model's clocked decks at ff_cold stopped 14 ps into the transient ("Timestep too small", `signoff sim signoff/seaglass_rx.toml lane --corner ff_cold --at wire=1` on revision 03efb77), after dynamic and true gmin stepping had failed and source stepping had found the operating point. The clocked decks now hold each latch output low through the operating point, as the lane deck does, and the same ff_cold deck then found its operating point by dynamic gmin stepping and ran to its end. The tt deck of code 0 run both ways wrote held values that differ by at most 4 µV after 0.5 ns, so the records at the other corners are unmoved.
