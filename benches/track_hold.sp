@@ -30,8 +30,9 @@ cibuf ibuf 0 {2f*cfac}
 cvcm vcm 0 {2f*cfac}
 
 * drive at the CTLE output common mode
-* The pattern is in units of full scale, and the scale is set after the AC run so that a
-* full-scale held sample is 250 mV differential at every corner.
+* The pattern is in units of full scale. The scale is set after the AC run from the
+* small-signal gain to the hold node for 250 mV held, and the buffer's compression at
+* full scale leaves 214 to 234 mV, so the reset residual is scaled back to 250 mV.
 vincm incm 0 0.5
 vscale scale 0 0.125
 vpattern pattern 0 dc 0 pwl(0 0 362.5p 0 377.5p 1 862.5p 1 877.5p -1 1542.5p -1 1557.5p 1)
@@ -167,15 +168,17 @@ let tracked2 = ckfall2 - 30p
 * reset window and next track after the plus sample
 meas tran resetckb when v(ckb0)=$&vmid rise=1 td=750p > /dev/null
 meas tran resetckr when v(ck3)=$&vmid rise=1 td=750p > /dev/null
-meas tran resetfall when v(ckb0)=$&vmid fall=1 td=950p > /dev/null
+meas tran resetrise when v(xslice0.xhold.reset)=$&vmid rise=1 td=750p > /dev/null
+meas tran resetfall when v(xslice0.xhold.reset)=$&vmid fall=1 td=950p > /dev/null
 meas tran trackstart when v(ck0)=$&vmid rise=1 td=950p > /dev/null
 meas tran reconnect1 when v(ck0)=$&vlow rise=1 td=950p > /dev/null
 meas tran reconnect2 when v(ck0)=$&vlow rise=1 td=1450p > /dev/null
 meas tran ckedge trig v(ck0) val=$&vedgehigh fall=1 td=750p targ v(ck0) val=$&vedgelow fall=1 td=750p > /dev/null
-let resetstart = resetckb
+let resetclocks = resetckb
 if resetckr > resetckb
-  let resetstart = resetckr
+  let resetclocks = resetckr
 end
+let resetstart = resetrise
 let holdend1 = resetstart - 2p
 let tracked0 = ckfall0 - 30p
 
@@ -185,6 +188,8 @@ meas tran plusheld find held at=$&sample1 > /dev/null
 meas tran minusheld find held at=$&sample2 > /dev/null
 meas tran stepheld find held at=$&sample3 > /dev/null
 meas tran plustracked find buffered at=$&tracked1 > /dev/null
+meas tran plusbuffered find buffered at=$&ckfall1 > /dev/null
+meas tran stepbuffered find buffered at=$&ckfall3 > /dev/null
 meas tran minustracked find buffered at=$&tracked2 > /dev/null
 meas tran plusend find held at=$&holdend1 > /dev/null
 meas tran residual1 find held at=$&reconnect1 > /dev/null
@@ -198,11 +203,15 @@ let pedestal_cm_mv = (cmheld - cmtrack) * 1000
 let gain_error_pct = ((plusheld - minusheld) / (plustracked - minustracked) - 1) * 100
 let droop_mv = abs(plusend - plusheld) * 1000
 let settle_error_mv = abs(stepheld - plusheld) * 1000
-let reset_residual_mv = max(abs(residual1), abs(residual2)) * 1000
+let buffer_settle_mv = abs(stepbuffered - plusbuffered) * 1000
+* Scale each residual to a held sample of 250 mV, because the buffer compresses the
+* full-scale drive by up to 12 % at the slow corners and the reset's decay is linear.
+let reset_residual_mv = max(abs(residual1 / plusheld), abs(residual2 / minusheld)) * 250
 let full_scale_mv = (plusheld - minusheld) * 500
 let phaseedge = 800p
 let ck_delay_ps = (ckfall1 - phaseedge) * 1e12
 let ck_fall_ps = ckedge * 1e12
+let reset_clock_ps = (resetclocks - phaseedge) * 1e12
 let reset_start_ps = (resetstart - phaseedge) * 1e12
 let reset_end_ps = (resetfall - phaseedge) * 1e12
 let track_start_ps = (trackstart - phaseedge) * 1e12
@@ -212,10 +221,12 @@ echo "pedestal_cm_mv = $&pedestal_cm_mv"
 echo "gain_error_pct = $&gain_error_pct"
 echo "droop_mv = $&droop_mv"
 echo "settle_error_mv = $&settle_error_mv"
+echo "buffer_settle_mv = $&buffer_settle_mv"
 echo "full_scale_mv = $&full_scale_mv"
 echo "reset_residual_mv = $&reset_residual_mv"
 echo "ck_delay_ps = $&ck_delay_ps"
 echo "ck_fall_ps = $&ck_fall_ps"
+echo "reset_clock_ps = $&reset_clock_ps"
 echo "reset_start_ps = $&reset_start_ps"
 echo "reset_end_ps = $&reset_end_ps"
 echo "track_start_ps = $&track_start_ps"

@@ -61,28 +61,53 @@ C {capa.sym} 1100 0 0 0 {name=C8 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1100 -30 0 0 {name=l31 lab=ckb}
 C {lab_pin.sym} 1100 30 0 0 {name=l32 lab=vss}
 T {wire loads} 560 60 0 0 0.2 0.2 {}
-C {nfet.sym} 0 600 0 0 {name=M5 model=nmos_slvt nfin=8 nf=2 m=1}
-C {lab_pin.sym} 20 570 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=ckb}
-C {lab_pin.sym} 20 630 0 1 {name=l35 lab=resetp}
-C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
-C {nfet.sym} 200 600 0 0 {name=M6 model=nmos_slvt nfin=8 nf=2 m=1}
-C {lab_pin.sym} 220 570 0 1 {name=l37 lab=resetp}
-C {lab_pin.sym} 180 600 0 0 {name=l38 lab=ckr}
-C {lab_pin.sym} 220 630 0 1 {name=l39 lab=resetn}
-C {lab_pin.sym} 220 600 0 1 {name=l40 lab=vss}
-C {nfet.sym} 400 600 0 0 {name=M7 model=nmos_slvt nfin=8 nf=2 m=1}
-C {lab_pin.sym} 420 570 0 1 {name=l41 lab=outn}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ckb}
-C {lab_pin.sym} 420 630 0 1 {name=l43 lab=resetn}
-C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
-T {Reset while ckb and ckr are both high, after the decision and before ck rises; ckb devices face the hold nodes so ckr's edges stay off them} -60 480 0 0 0.2 0.2 {}
+C {pfet.sym} 0 540 0 0 {name=M5 model=pmos_lvt nfin=8 nf=1 m=1}
+C {lab_pin.sym} 20 510 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} -20 540 0 0 {name=l34 lab=ckr}
+C {lab_pin.sym} 20 570 0 1 {name=l35 lab=ckrb}
+C {lab_pin.sym} 20 540 0 1 {name=l36 lab=vdd}
+C {nfet.sym} 0 660 0 0 {name=M6 model=nmos_lvt nfin=6 nf=1 m=1}
+C {lab_pin.sym} 20 630 0 1 {name=l37 lab=ckrb}
+C {lab_pin.sym} -20 660 0 0 {name=l38 lab=ckr}
+C {lab_pin.sym} 20 690 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l40 lab=vss}
+C {pfet.sym} 200 540 0 0 {name=M7 model=pmos_lvt nfin=16 nf=1 m=1}
+C {lab_pin.sym} 220 510 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 180 540 0 0 {name=l42 lab=ckrb}
+C {lab_pin.sym} 220 570 0 1 {name=l43 lab=nor_mid}
+C {lab_pin.sym} 220 540 0 1 {name=l44 lab=vdd}
+C {pfet.sym} 200 640 0 0 {name=M8 model=pmos_lvt nfin=16 nf=1 m=1}
+C {lab_pin.sym} 220 610 0 1 {name=l51 lab=nor_mid}
+C {lab_pin.sym} 180 640 0 0 {name=l52 lab=ck}
+C {lab_pin.sym} 220 670 0 1 {name=l53 lab=reset}
+C {lab_pin.sym} 220 640 0 1 {name=l54 lab=vdd}
+C {nfet.sym} 200 760 0 0 {name=M9 model=nmos_slvt nfin=32 nf=1 m=1}
+C {lab_pin.sym} 220 730 0 1 {name=l55 lab=reset}
+C {lab_pin.sym} 180 760 0 0 {name=l56 lab=ck}
+C {lab_pin.sym} 220 790 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 220 760 0 1 {name=l58 lab=vss}
+C {nfet.sym} 400 760 0 0 {name=M10 model=nmos_lvt nfin=8 nf=1 m=1}
+C {lab_pin.sym} 420 730 0 1 {name=l59 lab=reset}
+C {lab_pin.sym} 380 760 0 0 {name=l60 lab=ckrb}
+C {lab_pin.sym} 420 790 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 420 760 0 1 {name=l62 lab=vss}
+C {nfet.sym} 600 640 0 0 {name=M11 model=nmos_slvt nfin=8 nf=20 m=1}
+C {lab_pin.sym} 620 610 0 1 {name=l63 lab=outp}
+C {lab_pin.sym} 580 640 0 0 {name=l64 lab=reset}
+C {lab_pin.sym} 620 670 0 1 {name=l65 lab=outn}
+C {lab_pin.sym} 620 640 0 1 {name=l66 lab=vss}
+T {Reset NOR of ck and inverted ckr, high once the previous slice's ck rises (about 125 ps after sampling) until ck rises} -60 440 0 0 0.2 0.2 {}
+T {One reset device across the hold nodes, about 60 ohm at ss, 0.2 mV left of 250 mV at ss_cold; three in series would need 9 times the gate} -60 460 0 0 0.2 0.2 {}
+T {Strong ck pull-down ends the reset as the switches turn on} -60 480 0 0 0.2 0.2 {}
 C {capa.sym} 1200 0 0 0 {name=C9 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l45 lab=ckr}
 C {lab_pin.sym} 1200 30 0 0 {name=l46 lab=vss}
 C {capa.sym} 1300 0 0 0 {name=C10 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=resetp}
+C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=reset}
 C {lab_pin.sym} 1300 30 0 0 {name=l48 lab=vss}
 C {capa.sym} 1400 0 0 0 {name=C11 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=resetn}
+C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=ckrb}
 C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=vss}
+C {capa.sym} 1500 0 0 0 {name=C12 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l67 lab=nor_mid}
+C {lab_pin.sym} 1500 30 0 0 {name=l68 lab=vss}
