@@ -39,9 +39,9 @@ C {lab_pin.sym} 220 300 0 1 {name=l18 lab=vss}
 C {capa.sym} 400 300 0 0 {name=C2 value="\{5f*cfac\}" m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=vss}
-T {Switches slvt 448 fins, about 22 ohm at ss, 12.5 GHz behind 40 ohm} -60 -120 0 0 0.2 0.2 {}
+T {Switches slvt 448 fins, about 22 ohm at ss, a quarter to a third of the tracking delay behind the buffer at ss; more fins load the buffer as much as they save} -60 -120 0 0 0.2 0.2 {}
 T {Dummies half size on ckb, drain and source on the hold node, take back the injected charge} -60 -95 0 0 0.2 0.2 {}
-T {Hold 5 fF only, because the 15 comparator gates (150 to 210 fF) already hold the sample and more costs bandwidth} -60 -70 0 0 0.2 0.2 {}
+T {Hold 5 fF only, because the 15 comparators (about 370 fF a side) already hold the sample and more costs bandwidth} -60 -70 0 0 0.2 0.2 {}
 C {capa.sym} 600 0 0 0 {name=C3 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 600 30 0 0 {name=l22 lab=vss}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 580 640 0 0 {name=l64 lab=reset}
 C {lab_pin.sym} 620 670 0 1 {name=l65 lab=outn}
 C {lab_pin.sym} 620 640 0 1 {name=l66 lab=vss}
 T {Reset NOR of ck and inverted ckr, high once the previous slice's ck rises (about 125 ps after sampling) until ck rises} -60 440 0 0 0.2 0.2 {}
-T {One reset device across the hold nodes, about 60 ohm at ss, 0.2 mV left of 250 mV at ss_cold; three in series would need 9 times the gate} -60 460 0 0 0.2 0.2 {}
+T {One reset device of 160 fins across the hold nodes leaves 0.2 to 0.6 mV of 250 mV at the slow corners; three in series would need 9 times the fins} -60 460 0 0 0.2 0.2 {}
 T {Strong ck pull-down ends the reset as the switches turn on} -60 480 0 0 0.2 0.2 {}
 C {capa.sym} 1200 0 0 0 {name=C9 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l45 lab=ckr}
