@@ -51,3 +51,7 @@ The slowest decision comes about 118 to 122 ps after the phase edge at ss_hot (S
 ## Reset overlap
 
 With a 12-fin lvt pull-down on ck the reset gate fell through half supply 13.3 ps after ck rose through it at ss_cold, and a 24-fin lvt one gave 9.2 ps at ss_hot (hand runs of the bench on copies of the leaf netlist). The 32-fin slvt pull-down gives 3.3 to 4.9 ps over the five corners and both wire loads. For those picoseconds the reconnected slice still shorts the buffer's outputs through its two switches and the reset device, which pulls the buffer towards zero difference, as the reconnection of the empty hold node does anyway. It comes after slice k+2 has sampled and 125 ps before slice k+3 samples. A larger pull-down would cut it further at more load on ck.
+
+## Sub-ADC bench
+
+The sub_adc bench ties ckr to 0, so the NOR holds the reset off there. With this reset it gives kick_diff_mv = 5.197 mV, kick_common_mv = 58.6 mV and a gain of 0.9559 at tt (`signoff sim signoff/seaglass_rx.toml sub_adc --corner tt`, 11.5 CPU minutes), against 4.977 mV in the CI run of 6baf43e, which had no reset. No run on the first reset separates the 0.22 mV, and the other corners were not run.
