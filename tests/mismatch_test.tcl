@@ -123,9 +123,9 @@ if {[catch {mismatch::expand $files [list "xlane $pins rx_lane" ""] alder} lane]
 }
 set lane_devices [dict get $lane devices]
 puts "mismatch_test: [llength $lane_devices] transistors in rx_lane"
-check "3,581 transistors in rx_lane" {[llength $lane_devices] == 3581}
+check "3,593 transistors in rx_lane" {[llength $lane_devices] == 3593}
 check "sixty comparators copied" {[regexp -all {\.subckt rx_comparator__alder__xadc[0-3]_xcomp[0-9]+ } [dict get $lane definitions]] == 60}
-check "paths unique" {[llength [lsort -unique [lmap d $lane_devices {lindex $d 0}]]] == 3581}
+check "paths unique" {[llength [lsort -unique [lmap d $lane_devices {lindex $d 0}]]] == 3593}
 check "comparator path form" {[lsearch -index 0 $lane_devices xadc2.xcomp7.m6] >= 0}
 
 # check that the kit takes delvtrand as a fall of |Vth| for both types
