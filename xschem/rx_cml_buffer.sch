@@ -59,31 +59,31 @@ C {res.sym} 1040 80 0 0 {name=Rdegen value="\{720*rfac\}" m=1}
 C {lab_pin.sym} 1040 50 0 0 {name=l29 lab=sourcep}
 C {lab_pin.sym} 1040 110 0 0 {name=l30 lab=sourcen}
 T {720 ohm, gain follows the resistor ratio} 1100 10 0 0 0.2 0.2 {}
-C {capa.sym} 1040 300 0 0 {name=Cdegen value="\{50f*cfac\}" m=1}
+C {capa.sym} 1040 300 0 0 {name=Cdegen value="\{30f*cfac\}" m=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l31 lab=sourcep}
 C {lab_pin.sym} 1040 330 0 0 {name=l32 lab=sourcen}
-T {50 fF, up to 2 dB of peaking keeps 13 GHz at ss_hot into the T/H load} 1100 230 0 0 0.2 0.2 {}
+T {30 fF, more rings at ss_cold behind the faster output stage, less loses ss_hot} 1100 230 0 0 0.2 0.2 {}
 T {followers} 1520 -480 0 0 0.4 0.4 {}
 C {nfet.sym} 1560 -360 0 0 {name=Mfollowp model=nmos_slvt nfin=8 nf=1 m=55}
-C {lab_pin.sym} 1580 -390 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 1580 -390 0 1 {name=l33 lab=followp_drain}
 C {lab_pin.sym} 1540 -360 0 0 {name=l34 lab=drainp}
 C {lab_pin.sym} 1580 -330 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1580 -360 0 1 {name=l36 lab=vss}
-T {440 fins at 1.1 mA, about 43 ohm out} 1620 -430 0 0 0.2 0.2 {}
+T {440 fins at 1 mA, drains sensed through 60 ohm} 1620 -430 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 -140 0 0 {name=Mfollown model=nmos_slvt nfin=8 nf=1 m=55}
-C {lab_pin.sym} 1580 -170 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1580 -170 0 1 {name=l37 lab=follown_drain}
 C {lab_pin.sym} 1540 -140 0 0 {name=l38 lab=drainn}
 C {lab_pin.sym} 1580 -110 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 1580 -140 0 1 {name=l40 lab=vss}
 C {nfet.sym} 1560 80 0 0 {name=Msinkp model=nmos_lvt nfin=5 nf=1 m=55}
 C {lab_pin.sym} 1580 50 0 1 {name=l41 lab=outp}
-C {lab_pin.sym} 1540 80 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 1540 80 0 0 {name=l42 lab=sinkp_gate}
 C {lab_pin.sym} 1580 110 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 80 0 1 {name=l44 lab=vss}
-T {55 x the bias current} 1620 10 0 0 0.2 0.2 {}
+T {55 x the bias current at rest} 1620 10 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 300 0 0 {name=Msinkn model=nmos_lvt nfin=5 nf=1 m=55}
 C {lab_pin.sym} 1580 270 0 1 {name=l45 lab=outn}
-C {lab_pin.sym} 1540 300 0 0 {name=l46 lab=ibias}
+C {lab_pin.sym} 1540 300 0 0 {name=l46 lab=sinkn_gate}
 C {lab_pin.sym} 1580 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1580 300 0 1 {name=l48 lab=vss}
 T {common-mode reference} 2040 -480 0 0 0.4 0.4 {}
@@ -227,3 +227,38 @@ C {lab_pin.sym} 3760 750 0 0 {name=l138 lab=vss}
 C {capa.sym} 3640 840 0 0 {name=Cw21 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 3640 810 0 0 {name=l139 lab=outn}
 C {lab_pin.sym} 3640 870 0 0 {name=l140 lab=vss}
+T {sink drive} 1520 560 0 0 0.4 0.4 {}
+T {A falling output cuts the follower's current, its drain rises and lifts the sink gate} 1520 600 0 0 0.2 0.2 {}
+C {res.sym} 1560 700 0 0 {name=Rfollowp value="\{60*rfac\}" m=1}
+C {lab_pin.sym} 1560 670 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 1560 730 0 0 {name=l142 lab=followp_drain}
+T {60 ohm, 65 mV at rest, more halves the ss_cold settling margin} 1620 640 0 0 0.2 0.2 {}
+C {res.sym} 1560 920 0 0 {name=Rfollown value="\{60*rfac\}" m=1}
+C {lab_pin.sym} 1560 890 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 1560 950 0 0 {name=l144 lab=follown_drain}
+C {capa.sym} 1560 1140 0 0 {name=Ccouplep value="\{50f*cfac\}" m=1}
+C {lab_pin.sym} 1560 1110 0 0 {name=l145 lab=followp_drain}
+C {lab_pin.sym} 1560 1170 0 0 {name=l146 lab=sinkp_gate}
+T {50 fF, about twice the sink's gate} 1620 1080 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1360 0 0 {name=Ccouplen value="\{50f*cfac\}" m=1}
+C {lab_pin.sym} 1560 1330 0 0 {name=l147 lab=follown_drain}
+C {lab_pin.sym} 1560 1390 0 0 {name=l148 lab=sinkn_gate}
+C {res.sym} 1560 1580 0 0 {name=Rsinkp value="\{40k*rfac\}" m=1}
+C {lab_pin.sym} 1560 1550 0 0 {name=l149 lab=ibias}
+C {lab_pin.sym} 1560 1610 0 0 {name=l150 lab=sinkp_gate}
+T {40k, gate rests on the mirror, corner near 30 MHz} 1620 1520 0 0 0.2 0.2 {}
+C {res.sym} 1560 1800 0 0 {name=Rsinkn value="\{40k*rfac\}" m=1}
+C {lab_pin.sym} 1560 1770 0 0 {name=l151 lab=ibias}
+C {lab_pin.sym} 1560 1830 0 0 {name=l152 lab=sinkn_gate}
+C {capa.sym} 3640 960 0 0 {name=Cw22 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3640 930 0 0 {name=l153 lab=followp_drain}
+C {lab_pin.sym} 3640 990 0 0 {name=l154 lab=vss}
+C {capa.sym} 3760 960 0 0 {name=Cw23 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3760 930 0 0 {name=l155 lab=follown_drain}
+C {lab_pin.sym} 3760 990 0 0 {name=l156 lab=vss}
+C {capa.sym} 3640 1080 0 0 {name=Cw24 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3640 1050 0 0 {name=l157 lab=sinkp_gate}
+C {lab_pin.sym} 3640 1110 0 0 {name=l158 lab=vss}
+C {capa.sym} 3760 1080 0 0 {name=Cw25 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 3760 1050 0 0 {name=l159 lab=sinkn_gate}
+C {lab_pin.sym} 3760 1110 0 0 {name=l160 lab=vss}

@@ -1,0 +1,19 @@
+# rx_cml_buffer bench on the real load
+
+The buffer bench now loads the buffer as the lane does: 8 fF × cfac of wire a side, two tracking T/Hs (ck high, ckr low) and two holding T/Hs (ck low), each with 6 fF × cfac × wire of hold wire and its 15 rx_comparator instances in reset, references on a 0.4 × vdd source. The load is measured differentially at 1 GHz (load_cap_ff, 775 fF at tt, 777 fF at ss_cold, with 383 fF behind each tracking T/H). A transient steps the input by the swing that gives ±125 mV out, with 30 ps edges, each crossing 136 ps after an aggressor edge, and prints the settling to 2 mV (settle_rise_ps, settle_fall_ps) and the error one UI after the crossing (step_error_rise_mv, step_error_fall_mv, and hold_error_* at a tracking T/H's hold node).
+
+Several first versions of the deck failed:
+
+| attempt | failure | what the deck does now |
+|---|---|---|
+| rx_package and rx_aggressor on the rail, as in the lane | no operating point at ss_cold after 13 minutes of transient operating point | a rail waveform (vrest plus vdip) with the shape of the package and aggressor at ss_cold, 28.7 mV down 70 ps after the edge, scaled with vdd |
+| rx_bias for ibias and vcm | no operating point at ss_cold, trouble in its common-mode amplifier | ideal ibias of 20 uA / rfac and a 0.4 × vdd source for vcm |
+| DC sweep for compression | the singular internal nodes of the T/H dummies send every sweep point to a transient operating point, 12 minutes and counting | a slow triangle on a third, unloaded copy inside the transient, up and down averaged |
+| one comparator at m = 15 | 306 fF of load at tt against 775 fF for 15 instances | 15 instances |
+| controlled sources to scale the step | the transient failed its first step at ss_hot | PWL sources with the swing as a parameter, set by alterparam after the AC run |
+
+The rail shape was taken from the package and aggressor at ss_cold with a 200 ohm load, run alone in this deck by `signoff sim signoff/seaglass_rx.toml buffer --corner ss_cold` on a scratch version (minimum 636.3 mV at 69.5 ps after the word edge, against the lane's 637 mV).
+
+The deck costs about 8.5 CPU minutes a corner with the 60 comparators, against the 2 minutes aimed for. Most of it is the two operating points, each of which falls back through gmin and source stepping to a transient operating point because of the T/H dummies' singular internal nodes.
+
+With the new output stage the transient fails its first step at some corners (ss_hot at wire = 1 with the real load, ff_hot at wire = 1 and ss_hot at wire = 2 with the stand-in load), with gear integration, with a series resistor ahead of the coupling capacitor and when run again after a reset, while the operating point and the AC run pass. A failed transient leaves the step figures at zero and the compression unprinted, so the run fails. The cause was not found. It comes with the coupling capacitor and the bias resistor together: with 1 fF or with 1 kohm in their place the transient at ff_hot runs, and with 5 kohm or 10 kohm it fails at ss_hot.
