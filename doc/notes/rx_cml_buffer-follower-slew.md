@@ -1,6 +1,6 @@
 # rx_cml_buffer follower slew into the real load
 
-Each follower was loaded by a sink at 55 times the bias current (about 0.97 mA), and the real load is about 0.78 pF a side at tt and ss_cold (two tracking T/Hs with their 15 comparators, the holding T/Hs and 8 fF of wire). A falling output can only discharge at the sink current, about 1.25 mV/ps, so a full-swing step of 125 mV a side slews for most of a UI. On the buffer bench with the real load and the rail's dip, the ss_cold step of -120 mV to +120 mV settles to 2 mV in 150 ps rising and 162 ps falling, and one UI after the input crossing the output is still 5.3 mV and 6.3 mV short (8.2 mV at the hold node). These figures are from ngspice on the deck that `signoff sim signoff/seaglass_rx.toml buffer --corner ss_cold` writes, with the netlist of the schematic before this change.
+Each follower was loaded by a sink at 55 times the bias current (about 0.97 mA), and the real load is about 0.78 pF a side at tt and ss_cold (two tracking T/Hs with their 15 comparators, the holding T/Hs and 8 fF of wire). A falling output can only discharge at the sink current, about 1.25 mV/ps, so a full-swing step of 125 mV a side slews for most of a UI. On the buffer bench with the real load and the rail's dip, the ss_cold step of -120 mV to +120 mV settles to 2 mV in 150 ps rising and 162 ps falling, and one UI after the input crossing the output is still 5.3 mV and 6.3 mV short (8.2 mV at the hold node). These figures are from ngspice on this bench with the header that `signoff sim signoff/seaglass_rx.toml buffer --corner ss_cold` writes and the netlist of the schematic before this change.
 
 More static sink current would cost about 2.5 mA a side for the slope that a 30 ps input edge asks, against 0.39 mA of room in the energy row.
 
@@ -14,15 +14,16 @@ The 60 ohm costs about 65 mV of follower drain headroom at rest. Larger values (
 
 ## Results
 
-Figures below are at the buffer output, one UI (125 ps) after the input's 50 % crossing, with the rail 25.6 mV down at the crossing (ss_cold). The after figures at ss_cold come from the signoff command above, on the schematic with its estimated wire loads (0.15 fF × cfac a net in the cell, 8 fF × cfac of output wire and 6 fF × cfac × wire of hold wire in the bench). The design study behind the sizes ran the same deck with each slice's 15 comparators replaced by 340 fF × cfac a side, which matches the real load at tt (777 fF against 775 fF) and overstates it by 12 % at the slow corners.
+Figures below are at the buffer output, the error taken one UI (125 ps) after the input's 50 % crossing, with the rail at 639.8 mV at the crossing at ss_cold. The after figures at ss_cold come from the signoff command itself, on the schematic with its estimated wire loads (0.15 fF × cfac a net in the cell, 8 fF × cfac of output wire and 6 fF × cfac × wire of hold wire in the bench). The design study behind the sizes ran the same deck with each slice's 15 comparators replaced by 340 fF × cfac a side, which matches the real load at tt (777 fF against 775 fF) and overstates it by 12 % at the slow corners.
 
 | corner | settle rise / fall, before | settle rise / fall, after | error at 1 UI, before | error at 1 UI, after |
 |---|---|---|---|---|
-| ss_cold, real load | 150 / 162 ps | see the report of the run | 5.3 / 6.3 mV | see the report of the run |
+| ss_cold, real load | 150 / 162 ps | 127 / 117 ps | 5.3 / 6.3 mV | 2.08 / 1.68 mV |
+| ss_hot, real load | 169 / 180 ps | transient failed at its first step | 7.3 / 8.2 mV | transient failed at its first step |
 | ss_cold, stand-in | 172 / 188 ps | 87 / 88 ps | 8.7 / 10.3 mV | 1.5 / 1.1 mV |
 | ss_hot, stand-in | 187 / 200 ps | 135 / 138 ps | 10.8 / 12.0 mV | 3.0 / 3.2 mV |
 
-ss_hot still misses the UI. There the limit is the pair's drain bandwidth (7.7 GHz at the output), not the output stage, as described in the note on the degeneration overshoot.
+On the real load ss_cold settles a falling step within the UI and a rising step 2 ps after it, with 0.22 dB of peaking at the hold node, because the stand-in overstated the slow-corner load and 30 fF of degeneration is a little much there. ss_hot still misses the UI. There the limit is the pair's drain bandwidth (7.7 GHz at the output), not the output stage, as described in the note on the degeneration overshoot.
 
 ## rx_bias replica
 
