@@ -1,8 +1,8 @@
 # rx_cml_buffer overshoot from the degeneration capacitor
 
-The pair's 50 fF × cfac across the 720 ohm × rfac degeneration put a zero near 3 GHz, which made up for the slow follower output into the T/H load. Once the sink-drive loop made the output stage faster, that zero showed as an overshoot with a tail of about 48 ps (the degeneration's RC). At ss_cold with 150 ohm of follower drain sense resistance, a full-swing step overshot its final value by 42 mV and was still 6.7 mV off one UI after the input crossing, with 3.3 dB of peaking at the hold node.
+The pair's 50 fF × cfac across the 720 ohm × rfac degeneration put a zero near 3 GHz, which made up for the slow follower output into the T/H load. With the sink-drive loop tried on the output stage (design note "rx_cml_buffer follower slew into the real load"), which made it faster, that zero showed as an overshoot with a tail of about 48 ps (the degeneration's RC). At ss_cold with 150 ohm of follower drain sense resistance, a full-swing step overshot its final value by 42 mV and was still 6.7 mV off one UI after the input crossing, with 3.3 dB of peaking at the hold node.
 
-The capacitor is now 30 fF × cfac. Less helps ss_cold and hurts ss_hot, where the pair's drains limit the bandwidth:
+That change took the capacitor to 30 fF × cfac, and the schematic keeps 50 fF until the change is taken. Less helps ss_cold and hurts ss_hot, where the pair's drains limit the bandwidth:
 
 | Cdegen | ss_cold settle, error at 1 UI | ss_hot settle, error at 1 UI |
 |---|---|---|

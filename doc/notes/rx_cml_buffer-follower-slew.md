@@ -4,9 +4,9 @@ Each follower was loaded by a sink at 55 times the bias current (about 0.97 mA),
 
 More static sink current would cost about 2.5 mA a side for the slope that a 30 ps input edge asks, against 0.39 mA of room in the energy row.
 
-## Fix
+## Fix tried
 
-The sink is now driven by the follower's own current. Each follower drain is fed from vdd through 60 ohm × rfac, and that drain is coupled to the gate of the same side's sink through 50 fF × cfac. The sink gate rests on the bias mirror through 40 kohm × rfac, so the static sink current is unchanged. When the output must fall, the follower's current drops, its drain rises and lifts the sink gate, and the sink pulls harder. When the output rises, the follower's drain falls and the sink lets go. At rest the follower carries the sink current, so the drain does not move and the gain has no low-frequency step. The sense loop also lowers the output impedance above about 30 MHz (48.5 ohm to 28.5 ohm at ss_cold).
+In the change tried, the sink is driven by the follower's own current. Each follower drain is fed from vdd through 60 ohm × rfac, and that drain is coupled to the gate of the same side's sink through 50 fF × cfac. The sink gate rests on the bias mirror through 40 kohm × rfac, so the static sink current is unchanged. When the output must fall, the follower's current drops, its drain rises and lifts the sink gate, and the sink pulls harder. When the output rises, the follower's drain falls and the sink lets go. At rest the follower carries the sink current, so the drain does not move and the gain has no low-frequency step. That loop also lowers the output impedance above about 30 MHz (48.5 ohm to 28.5 ohm at ss_cold).
 
 Coupling the sink gate from the opposite side's CML drain was considered first. That path raises the gain above the coupling corner by about half of the follower gain, so a step leaves a tail with the 40 kohm time constant of several nanoseconds.
 
