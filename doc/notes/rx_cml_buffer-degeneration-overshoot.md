@@ -11,4 +11,4 @@ That change took the capacitor to 30 fF × cfac, and the schematic keeps 50 fF u
 | 35 fF | 139 / 124 ps, 2.4 / 2.0 mV | 130 / 133 ps, 2.5 / 2.7 mV |
 | 40 fF | 153 / 143 ps, 3.5 / 3.1 mV | 123 / 126 ps, 1.8 / 2.1 mV |
 
-These are rise / fall figures of the design study, ngspice on the buffer deck with each slice's comparators replaced by 340 fF × cfac a side, 60 ohm and 50 fF in the sink drive. No single value settles both slow corners within the UI. ss_hot needs more bandwidth at the pair's drains, where the follower's gate and, now that its drain moves, the Miller share of its gate-drain capacitance load the 552 ohm loads. That is left open.
+These are rise / fall figures of the design study, ngspice on the buffer deck with each slice's comparators replaced by 340 fF × cfac a side, 60 ohm and 50 fF in the sink drive. No single value settles both slow corners within the UI. ss_hot needs more bandwidth at the pair's drains, where the follower's gate and, once its drain moves, the Miller share of its gate-drain capacitance load the 552 ohm loads. That is left open.

@@ -27,7 +27,7 @@ On the real load ss_cold settles a falling step within the UI and a rising step 
 
 ## rx_bias replica
 
-rx_bias's common-mode replica (Rreplica, Mreplicatail, Mreplicafollow, Mreplicasink) still models a follower whose drain sits on vdd. The buffer's follower drain now sits about 65 mV lower, which moves the follower's gate-source voltage by a few millivolts through DIBL. To keep vcm tracking, the replica follower's drain would take a resistor of 60 ohm × rfac times the follower ratio (440 to 6 fins, about 4.4 kohm × rfac), and its sink needs no change because the sink's static current is unchanged.
+rx_bias's common-mode replica (Rreplica, Mreplicatail, Mreplicafollow, Mreplicasink) models a follower whose drain sits on vdd. With that change the buffer's follower drain would sit about 65 mV lower, which moves the follower's gate-source voltage by a few millivolts through DIBL. To keep vcm tracking, the replica follower's drain would take a resistor of 60 ohm × rfac times the follower ratio (440 to 6 fins, about 4.4 kohm × rfac), and its sink needs no change because the sink's static current is unchanged.
 
 ## Status
 
