@@ -191,6 +191,12 @@ Each departure is listed below with the run that covers it.
      - A fully dynamic floating-inverter amplifier from an 80 fF reservoir ahead of a PMOS StrongARM latch and the NOR SR latch, with the same ports (design note "rx_comparator: floating-inverter amplifier ahead of the latch"). Its input channels are off in reset and form at the strobe, so the plan's rule that the comparator inputs' channel stays formed through reset is not met. The held value therefore still moves by 4.98 mV across the strobe and its common mode by 59.3 mV after the decisions at tt, and both are restored at the next track.
      - ``comparator_hold`` and ``comparator_threshold`` at every corner, the project's row ``comparator_offset``, ``hold_kick`` (listed as unmet at 4.98 mV), and the lane's ``prbs_typical`` and ``prbs_corners`` with the capture moved by -150 ps and +150 ps.
 
+   * - CD-2
+     - rx_track_hold takes a ninth port, ckr, the ck of the slice sampled one UI earlier, so that it can reset its hold node before it reconnects (RT-3). Cases worked before it was built: the reset must start after the slowest decision and end as the switch closes, a stack of series devices leaves nodes that float at the operating point, and the previous slice's ck carries the reset's gate load. The first stack of three 16-fin devices left most of the sample (131 to 169 mV of 250) and its inner nodes stopped the model's DC transfer at ss_cold.
+     - high
+     - One 160-fin device across the hold nodes, its gate the NOR of ck and the inverted ckr, every node driven at the operating point. The reset gate rises 153 to 174 ps after the sampling phase's edge (about 138 ps after ck falls at ss_hot, track_hold bench) and falls 3 to 5 ps after ck rises. The latest of a sub-ADC's 15 comparators latches 81.0 ps after ck falls at ss_hot (sub_adc bench). The previous slice's ck carries 14 more fins, and the NOR's 48 fins on ck slow its fall by under 1 ps.
+     - The track_hold bench's ``reset_residual_mv``, ``reset_start_ps`` and ``reset_overlap_ps``, the sub_adc bench, which fails if a comparator latches after the reset starts, and ``isi_tap_3`` at every corner.
+
 The doubled wire loads were reviewed as one more case.
 
 .. list-table::
@@ -209,7 +215,7 @@ The doubled wire loads were reviewed as one more case.
      - The stretch rows ``eye_th_wire2``, ``prbs_wire2``, ``sndr_wire2`` and ``pd_margin_wire2`` in every CI run, the block benches at wire = 1 and 2 at every corner (design note "Blocks at doubled wire loads"), and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``, tabulated in "Margin scan against the wire factor").
 
 
-The review of the trained lane added RT-1 to RT-10, and the review of the plan after it RP-1 to RP-5. Rows RT-2 to RT-5 belong to the front end's repair, which is not built yet.
+The review of the trained lane added RT-1 to RT-10, and the review of the plan after it RP-1 to RP-5. Of the front end's repair for its real load (RT-2 to RT-5), the T/H reset and the benches on the real load are built, and the buffer's output stage and the strobe kick are still open.
 
 .. list-table::
    :header-rows: 1
@@ -228,23 +234,23 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RT-2
      - The buffer's followers slew on full-swing steps into the real load.
      - high
-     - An output stage sized for the real load. Not built yet.
-     - Not covered yet. The model carries a term for the step into the sampled symbol, fitted on clocked decks.
+     - Not fixed yet. On the buffer bench with the real load and the rail's dip a full-swing step settles to 2 mV in 150 ps rising and 162 ps falling at ss_cold, against the UI of 125 ps. An output stage whose sink is driven by the follower's own current settled within 127 ps at ss_cold, but its transient fails at its first step at ss_hot, and at ss_hot the pair's drains limit the step (design note "rx_cml_buffer follower slew into the real load"). The slow-corner eyes are met without it, because the tap at 3 UI was the larger part of their loss.
+     - The buffer bench (settle_rise_ps, settle_fall_ps, step_error_rise_mv and step_error_fall_mv with the real load and the rail's dip), run by hand and not in CI, and ``eye_th`` at both slow corners. Listed in the pending list as ``buffer_settling``.
    * - RT-3
      - A reconnecting T/H puts a tap at 3 UI that no equaliser tap reaches.
      - high
-     - A reset of the hold node before reconnection, and the model given what remains. The circuit change is not built yet.
-     - The lane prints the taps fitted to its own held values from -1 to +4 UI (``isi_tap_3_mv`` at every corner) and the model carries terms for the held values 3 and 4 UI back. The circuit fix is not covered yet.
+     - A reset of the hold node before reconnection: a 160-fin device across the hold nodes whose gate is the NOR of ck and the inverted ck of the slice sampled one UI earlier (port ckr, departure CD-2). It leaves at most 0.55 mV of a 250 mV sample at every corner and wire factor (design note "rx_track_hold: reset of the hold node"). The model's clocked records take the reset from the same T/H.
+     - The project's row ``isi_tap_3``, the lane's fitted tap at 3 UI within 1 mV at every corner, and the track_hold bench's ``reset_residual_mv``.
    * - RT-4
      - The T/H and buffer benches load with stand-ins about half the real comparator load.
      - high
-     - Benches with real rx_comparator instances. Not built yet.
-     - Not covered yet.
+     - The track_hold and buffer benches load with the real buffer, four T/Hs on their own clock buffers and 60 real rx_comparator instances at the T/H common mode, and measure capacitance differentially (383 to 386 fF a slice at wire = 1). The tracking bandwidth is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold against 12, limited about three quarters by the followers. Larger switches alone reach at most 6.38 GHz at ss_hot, and a hand run with three times the follower width and a 672-fin switch reaches 12.52 GHz (design note "rx_track_hold: bandwidth on the real load").
+     - The project's row ``track_bandwidth`` at ss_hot and ss_cold, listed as unmet in the pending list.
    * - RT-5
      - The strobe kick is largest at the cold corners and hold_kick is judged at tt only.
      - medium
-     - hold_kick at every corner through rx_clock_buffer, and the kick cancelled. Not built yet.
-     - Not covered yet. The kick's measurement now has known-answer tests (tests/sub_adc_measure_test.tcl).
+     - ``hold_kick`` at every corner, with the strobe through rx_clock_buffer and the held value judged from just before the strobe until the last comparator has latched, before the reset starts. The kick is 3.2 to 34.2 mV over the corners. It comes from the input channels forming at the strobe on the floating hold node, which shrinks the held difference by 5 to 20 %, and four kinds of change to the comparator (dummies on the opposite clock, PMOS neutralising capacitors, the input split, a smaller reservoir) each cost as much input capacitance, threshold sigma or decision time as they cancel (design note "rx_comparator: strobe kick over the corners").
+     - ``hold_kick`` at five corners, listed as unmet in the pending list. The sub-ADC's gain falls with the kick, and the gain trims and the lane's eyes carry it.
    * - RT-6
      - The model's block runs leave out every clocked and large-signal effect.
      - high
