@@ -87,14 +87,14 @@ A warm start loads stored codes through the register bus and goes straight to th
 Performance
 -----------
 
-Every figure in this section comes from the CI run of revision 6baf43e (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
+Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so. The lane figures come from ``signoff sim signoff/seaglass_rx.toml lane`` at the five corners on revision f9e80fc, and the model, SNDR, sub-ADC and T/H figures from ``signoff sim`` of those benches on revision e2a3d01, which has the same circuits. The trim figures come from the CI run of revision 6baf43e (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), whose ladders and bias are those of today.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
 
-The whole lane (3,565 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the RTL found on the model.
+The whole lane (3,593 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the RTL found on the model.
 The logic's capture flops are co-simulated in the deck, and the codes they took are replayed through the logic, which equalises and checks eight words (128 symbols, 256 bits) after start-up and sync.
 A zero is 256 bits without error, not an error ratio, and the self-synchronising checker counts each wrong bit about three times.
 The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
@@ -114,48 +114,48 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
    * - tt
      - 0 / 256
      - 0 / 0
-     - 44.61
-     - 0.583
-     - 29.70
+     - 50.47
+     - 0.585
+     - 29.67
      - 2
-     - 20.04
-     - 23.07
+     - 12.16
+     - 10.33
    * - ss_hot
      - 0 / 256
      - 0 / 0
-     - 36.55
-     - 0.571
-     - 28.99
+     - 43.27
+     - 0.572
+     - 28.98
      - 2
-     - 4.60
-     - 4.60
+     - 2.03
+     - 2.03
    * - ss_cold
      - 0 / 256
      - 0 / 0
-     - 35.66
+     - 47.75
      - 0.454
-     - 29.42
+     - 29.40
      - 1
-     - 29.84
-     - 36.47
+     - 14.99
+     - 12.59
    * - ff_hot
      - 0 / 256
      - 0 / 0
-     - 44.22
-     - 0.783
-     - 29.57
+     - 48.12
+     - 0.786
+     - 29.50
      - 3
-     - 10.22
-     - 9.79
+     - 5.82
+     - 4.42
    * - ff_cold
      - 0 / 256
      - 0 / 0
-     - 52.49
-     - 0.630
+     - 58.27
+     - 0.631
      - 29.95
      - 2
-     - 16.45
-     - 22.27
+     - 7.68
+     - 7.36
 
 Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.89 dB at ss_hot and 22.27 dB at ss_cold, against at least 20 dB.
 
@@ -215,30 +215,30 @@ The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under G
      - convergence (symbols, at most 65,536)
      - peak-distortion margin (mV, at least 20)
    * - tt
-     - 0.731
-     - 3.380
+     - 1.732
+     - 3.069
      - 28848
-     - 5.91
+     - 1.85
    * - ss_hot
-     - 1.043
-     - 1.503
-     - 39088
-     - 18.07
+     - 1.183
+     - 2.570
+     - 47280
+     - 16.35
    * - ss_cold
-     - 1.180
-     - 1.580
-     - 26800
-     - 17.42
+     - 1.023
+     - 2.131
+     - 30896
+     - 4.00
    * - ff_hot
-     - 1.882
-     - 1.787
-     - 34992
-     - 18.08
+     - 1.134
+     - 2.778
+     - 32944
+     - -4.71
    * - ff_cold
-     - 1.104
-     - 1.281
-     - 37040
-     - 32.73
+     - 1.290
+     - 0.454
+     - 34992
+     - 34.80
 
 Front end
 ~~~~~~~~~
@@ -252,23 +252,24 @@ The pulse response at the T/H output at the trained peaking code and sampling ti
      - residual ISI (at most 0.12)
      - peak (mV, at most 150)
    * - tt
-     - 0.0655
-     - 116.82
+     - 0.0649
+     - 116.68
    * - ss_hot
-     - 0.0572
-     - 89.77
+     - 0.0575
+     - 89.73
    * - ss_cold
-     - 0.0675
-     - 117.39
+     - 0.0666
+     - 117.19
    * - ff_hot
-     - 0.0786
-     - 112.16
+     - 0.0690
+     - 108.30
    * - ff_cold
-     - 0.0936
-     - 149.47
+     - 0.0867
+     - 147.64
 
 The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
-The held value moves by 4.977 mV across a strobe at tt, against the 2 mV that the design review asks.
+The held value moves across a strobe, from just before it until the last of the 15 comparators has latched, by 18.61 mV at tt, 3.14 mV at ss_hot, 8.37 mV at ss_cold, 33.57 mV at ff_hot and 34.24 mV at ff_cold (sub_adc bench), against the 2 mV that the design review asks. It is a shrinking of the held difference by 5 to 20 % as the comparators' input channels form, which the gain trims carry.
+Each T/H resets its hold node between the decision and its reconnection and leaves at most 0.39 mV of a 250 mV sample at wire = 1 (track_hold bench). Its tracking bandwidth behind the buffer with every slice's comparators as load is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold, against the 12 GHz of the design review.
 
 Doubled wire loads
 ------------------

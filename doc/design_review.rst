@@ -244,7 +244,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RT-4
      - The T/H and buffer benches load with stand-ins about half the real comparator load.
      - high
-     - The track_hold and buffer benches load with the real buffer, four T/Hs on their own clock buffers and 60 real rx_comparator instances at the T/H common mode, and measure capacitance differentially (383 to 386 fF a slice at wire = 1). The tracking bandwidth is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold against 12, limited about three quarters by the followers. Larger switches alone reach at most 6.38 GHz at ss_hot, and a hand run with three times the follower width and a 672-fin switch reaches 12.52 GHz (design note "rx_track_hold: bandwidth on the real load").
+     - The track_hold and buffer benches load with the real buffer, four T/Hs on their own clock buffers and 60 real rx_comparator instances at the T/H common mode, and measure capacitance differentially (383 to 386 fF a slice at wire = 1). The tracking bandwidth is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold against 12, limited about three quarters by the followers. Larger switches alone reach at most 6.38 GHz at ss_hot, and a hand run with three times the follower width and a 672-fin switch reaches 12.52 GHz (design note "rx_track_hold: tracking bandwidth on the real load").
      - The project's row ``track_bandwidth`` at ss_hot and ss_cold, listed as unmet in the pending list.
    * - RT-5
      - The strobe kick is largest at the cold corners and hold_kick is judged at tt only.

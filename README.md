@@ -41,26 +41,57 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-They come from `.ci/run` on a clean clone of revision 6baf43e with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-21), which ended SIGNOFF OPEN with every missed row in the pending list and the three planted faults caught.
+The lane figures come from `signoff sim signoff/seaglass_rx.toml lane --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 7` on revision f9e80fc, and the model, sndr, sub_adc and track_hold figures from `signoff sim` of those benches on revision e2a3d01, whose circuits and benches are the same.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | eye against the model (%) | margin against the model (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 0 / 0 | 44.61 | 0.5829 | 29.70 | 2 | 2.08 | 20.04 | 23.07 |
-| ss_hot | 0 / 256 | 0 / 0 | 36.55 | 0.5714 | 28.99 | 2 | 3.13 | 4.60 | 4.60 |
-| ss_cold | 0 / 256 | 0 / 0 | 35.66 | 0.4542 | 29.42 | 1 | 5.49 | 29.84 | 36.47 |
-| ff_hot | 0 / 256 | 0 / 0 | 44.22 | 0.7825 | 29.57 | 3 | 0.93 | 10.22 | 9.79 |
-| ff_cold | 0 / 256 | 0 / 0 | 52.49 | 0.6303 | 29.95 | 2 | 2.58 | 16.45 | 22.27 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 35.44 | 0.5780 | 28.99 | 2 | 3.63 | 4.17 | 4.16 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 34.09 | 0.4624 | 29.44 | 1 | 6.24 | 33.82 | 33.82 |
+| tt | 0 / 256 | 0 / 0 | 50.47 | 0.5849 | 29.67 | 2 | -0.21 | 12.16 | 10.33 |
+| ss_hot | 0 / 256 | 0 / 0 | 43.27 | 0.5723 | 28.98 | 2 | 0.00 | 2.03 | 2.03 |
+| ss_cold | 0 / 256 | 0 / 0 | 47.75 | 0.4535 | 29.40 | 1 | 0.32 | 14.99 | 12.59 |
+| ff_hot | 0 / 256 | 0 / 0 | 48.12 | 0.7859 | 29.50 | 3 | -0.20 | 5.82 | 4.42 |
+| ff_cold | 0 / 256 | 0 / 0 | 58.27 | 0.6305 | 29.95 | 2 | 0.06 | 7.68 | 7.36 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 43.62 | 0.5794 | 28.99 | 2 | -0.03 | 0.85 | 0.85 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
-The lane carries PRBS7 without error at all five corners with the RTL's codes, and the slow-corner eye is 36.55 mV at ss_hot and 35.66 mV at ss_cold against 40.
-The model's eye lies within 20 % of the lane's at ss_hot, ff_hot and ff_cold, and is 20.04 % wider at tt and 29.84 % at ss_cold, where the tap at 3 UI that a reconnecting T/H leaves (5.49 mV) and the followers' slew past one UI close the lane's eye more than the model's.
+The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 43.27 mV at ss_hot and 47.75 mV at ss_cold against 40.
+Each T/H now resets its hold node between the decision and its reconnection (design note "rx_track_hold: reset of the hold node"), which took the fitted tap at 3 UI from 5.49 to 0.32 mV at ss_cold and from 2.08 to -0.21 mV at tt, and the slow-corner eyes from 36.55 and 35.66 mV (CI run of 6baf43e).
+The model's eye and margin lie within 15 % of the lane's at every corner.
 
-Every row of the specification and of the project at every corner, as the CI run printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
+The blocks on their real load, from the same revision:
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| T/H tracking bandwidth behind the buffer (GHz) | 8.76 | 6.16 | 8.37 | 7.77 | 9.66 | at least 12 at ss_hot and ss_cold |
+| sample left by the T/H reset, of 250 mV (mV) | 0.009 | 0.39 | 0.20 | 0.003 | 0.002 | |
+| held value moved across a strobe until the last latch (mV) | 18.61 | 3.14 | 8.37 | 33.57 | 34.24 | at most 2 |
+| last comparator latched after ck falls (ps) | 62.2 | 80.5 | 73.8 | 58.2 | 51.3 | before the reset, about 119 ps |
+
+The T/H figures come from the track_hold bench (the ss_hot and ss_cold runs on revision e2a3d01, the others from the same bench on revision 958fcbe, design note "rx_track_hold: reset of the hold node"), which drives four T/Hs on their clock buffers from the real buffer, each with its 15 real comparators, and the kick figures from the sub_adc bench.
+The bandwidth is short at both slow corners, because the buffer's followers take about three quarters of the delay into 383 fF a slice (design note "rx_track_hold: tracking bandwidth on the real load"), and the buffer's output stage for the real load is still open (design note "rx_cml_buffer follower slew into the real load").
+The held value shrinks at the strobe by 5 to 20 % of itself as the comparators' input channels form, which the gain trims carry, and no comparator change tried meets the 2 mV (design note "rx_comparator: strobe kick over the corners").
+
+### Energy by block
+
+The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt` on revision a9e581b, schematic) give each block's share at 0.70 V and 16 Gb/s:
+
+| block | bench figure at tt | pJ/bit |
+|---|---|---|
+| rx_term centre tap | iterm_ua 10.03 | 0.0004 |
+| rx_bias | bias_own_ua 90.23 | 0.0039 |
+| rx_ctle | ictle_ma 1.179 | 0.0516 |
+| rx_cml_buffer with followers | ibuf_ma 2.850 | 0.1247 |
+| 60 comparators at 2 GS/s | energy_fj 45.96 a decision | 0.3447 |
+| four ladders with trims | iladder_ua 144.31 each | 0.0253 |
+| four clock buffers | iclk_ua 268.3 each | 0.0470 |
+| sum | | 0.5976 |
+
+The lane at tt draws 0.5849 pJ/bit from the IP's own supply branch, 2 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
+The comparators take 58 % of the energy, at 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
+
+Every row of the specification and of the project at every corner, as the CI run of 6baf43e printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -158,6 +189,7 @@ The block runs stay over their 6 CPU minutes a corner and the model bench over i
 
 The CI run of 6baf43e took 75.3 minutes of wall time on 8 cores (4,518 s: the specification rows 3,468 s and the faults 927 s), against the limit of 70 and the aim of 30.
 In that run each fault ran its benches two at a time, so the ladder fault's five model runs took 15.5 minutes in three waves.
+A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are now judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner. In the run of 6baf43e each of the two faults failed its row at every corner (the worst offset after correction 32.84 to 68.95 mV against 4, the largest offset step 81.92 to 90.98 mV against 2).
 The time is listed as unmet in the pending list.
 
 ## Plots
