@@ -87,7 +87,7 @@ A warm start loads stored codes through the register bus and goes straight to th
 Performance
 -----------
 
-Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so. The lane figures come from ``signoff sim signoff/seaglass_rx.toml lane`` at the five corners on revision f9e80fc, and the model, SNDR, sub-ADC and T/H figures from ``signoff sim`` of those benches on revision e2a3d01, which has the same circuits. The trim figures come from the CI run of revision 6baf43e (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-21), whose ladders and bias are those of today.
+Every figure in this section comes from the CI run of revision 661a68d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
@@ -157,7 +157,7 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 7.68
      - 7.36
 
-Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.89 dB at ss_hot and 22.27 dB at ss_cold, against at least 20 dB.
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.66 dB at ss_hot and 23.11 dB at ss_cold, against at least 20 dB.
 
 Trims
 ~~~~~
@@ -269,7 +269,7 @@ The pulse response at the T/H output at the trained peaking code and sampling ti
 
 The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
 The held value moves across a strobe, from just before it until the last of the 15 comparators has latched, by 18.61 mV at tt, 3.14 mV at ss_hot, 8.37 mV at ss_cold, 33.57 mV at ff_hot and 34.24 mV at ff_cold (sub_adc bench), against the 2 mV that the design review asks. It is a shrinking of the held difference by 5 to 20 % as the comparators' input channels form, which the gain trims carry.
-Each T/H resets its hold node between the decision and its reconnection and leaves at most 0.39 mV of a 250 mV sample at wire = 1 (track_hold bench). Its tracking bandwidth behind the buffer with every slice's comparators as load is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold, against the 12 GHz of the design review.
+Each T/H resets its hold node between the decision and its reconnection and leaves at most 0.39 mV of a 250 mV sample at wire = 1 (track_hold bench). Its tracking bandwidth behind the buffer with every slice's comparators as load is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold, against the 12 GHz of the design review (track_hold bench).
 
 Doubled wire loads
 ------------------

@@ -41,7 +41,7 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane figures come from `signoff sim signoff/seaglass_rx.toml lane --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 7` on revision f9e80fc, and the model, sndr, sub_adc and track_hold figures from `signoff sim` of those benches on revision e2a3d01, whose circuits and benches are the same.
+They come from `.ci/run` on a clean clone of revision 661a68d with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), which ended SIGNOFF OPEN with every missed row in the pending list and the three planted faults caught. The same figures came from `signoff sim` of the lane on revision f9e80fc and of the model, sndr, sub_adc and track_hold benches on revision e2a3d01, whose circuits and benches are those of 661a68d.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
@@ -54,13 +54,14 @@ The transistor lane (schematic), eight judged words (128 symbols) after start-up
 | ff_hot | 0 / 256 | 0 / 0 | 48.12 | 0.7859 | 29.50 | 3 | -0.20 | 5.82 | 4.42 |
 | ff_cold | 0 / 256 | 0 / 0 | 58.27 | 0.6305 | 29.95 | 2 | 0.06 | 7.68 | 7.36 |
 | ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 43.62 | 0.5794 | 28.99 | 2 | -0.03 | 0.85 | 0.85 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 48.12 | 0.4605 | 29.39 | 1 | 0.33 | 15.01 | 19.44 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 43.27 mV at ss_hot and 47.75 mV at ss_cold against 40.
 Each T/H now resets its hold node between the decision and its reconnection (design note "rx_track_hold: reset of the hold node"), which took the fitted tap at 3 UI from 5.49 to 0.32 mV at ss_cold and from 2.08 to -0.21 mV at tt, and the slow-corner eyes from 36.55 and 35.66 mV (CI run of 6baf43e).
 The model's eye and margin lie within 15 % of the lane's at every corner.
 
-The blocks on their real load, from the same revision:
+The blocks on their real load:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -69,7 +70,7 @@ The blocks on their real load, from the same revision:
 | held value moved across a strobe until the last latch (mV) | 18.61 | 3.14 | 8.37 | 33.57 | 34.24 | at most 2 |
 | last comparator latched after ck falls (ps) | 62.2 | 80.5 | 73.8 | 58.2 | 51.3 | before the reset, about 119 ps |
 
-The T/H figures come from the track_hold bench (the ss_hot and ss_cold runs on revision e2a3d01, the others from the same bench on revision 958fcbe, design note "rx_track_hold: reset of the hold node"), which drives four T/Hs on their clock buffers from the real buffer, each with its 15 real comparators, and the kick figures from the sub_adc bench.
+The T/H figures come from the track_hold bench (ss_hot and ss_cold in the CI run, the other corners from the same bench on revision 958fcbe, design note "rx_track_hold: reset of the hold node"), which drives four T/Hs on their clock buffers from the real buffer, each with its 15 real comparators, and the kick figures from the sub_adc bench.
 The bandwidth is short at both slow corners, because the buffer's followers take about three quarters of the delay into 383 fF a slice (design note "rx_track_hold: tracking bandwidth on the real load"), and the buffer's output stage for the real load is still open (design note "rx_cml_buffer follower slew into the real load").
 The held value shrinks at the strobe by 5 to 20 % of itself as the comparators' input channels form, which the gain trims carry, and no comparator change tried meets the 2 mV (design note "rx_comparator: strobe kick over the corners").
 
@@ -91,7 +92,7 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 The lane at tt draws 0.5849 pJ/bit from the IP's own supply branch, 2 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The comparators take 58 % of the energy, at 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the CI run of 6baf43e printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
+Every row of the specification and of the project at every corner, as the CI run of 661a68d printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -99,44 +100,48 @@ Every row of the specification and of the project at every corner, as the CI run
 | prbs_typical_bits | 1 | bits | 256.0 | | | | | schematic, lane bench |
 | prbs_corners | 1 | bits | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, lane bench |
 | prbs_corners_bits | 1 | bits | 256.0 | 256.0 | 256.0 | 256.0 | 256.0 | schematic, lane bench |
-| eye_th | 1 | mV | | 36.55 | 35.66 | | | schematic, lane bench |
-| energy | 1 | pJ/bit | 0.5829 | | | | | schematic, lane bench |
-| energy_stretch | 1 | pJ/bit | 0.5829 | | | | | schematic, lane bench |
-| sndr | 1 | dB | | 21.89 | 22.27 | | | schematic, sndr bench |
+| eye_th | 1 | mV | | 43.27 | 47.75 | | | schematic, lane bench |
+| energy | 1 | pJ/bit | 0.5849 | | | | | schematic, lane bench |
+| energy_stretch | 1 | pJ/bit | 0.5849 | | | | | schematic, lane bench |
+| sndr | 1 | dB | | 21.66 | 23.11 | | | schematic, sndr bench |
 | offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 0.731 | 1.043 | 1.18 | 1.882 | 1.104 | model on the schematic |
-| gain_mismatch | 1 | % | 3.38 | 1.503 | 1.58 | 1.787 | 1.281 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 3.38 | 1.503 | 1.58 | 1.787 | 1.281 | model on the schematic |
-| convergence | 1 | symbols | 28848.0 | 39088.0 | 26800.0 | 34992.0 | 37040.0 | model on the schematic |
-| pd_margin | 1 | mV | 5.91 | 18.07 | 17.42 | 18.08 | 32.73 | model on the schematic |
-| model_eye_agreement | 1 | % | 20.04 | 4.6 | 29.84 | 10.22 | 16.45 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 23.07 | 4.6 | 36.47 | 9.79 | 22.27 | schematic, lane bench |
+| offset_after | 1 | mV | 1.732 | 1.183 | 1.023 | 1.134 | 1.29 | model on the schematic |
+| gain_mismatch | 1 | % | 3.069 | 2.57 | 2.131 | 2.778 | 0.4543 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 3.069 | 2.57 | 2.131 | 2.778 | 0.4543 | model on the schematic |
+| convergence | 1 | symbols | 28848.0 | 47280.0 | 30896.0 | 32944.0 | 34992.0 | model on the schematic |
+| pd_margin | 1 | mV | 1.85 | 16.35 | 4.0 | -4.71 | 34.8 | model on the schematic |
+| model_eye_agreement | 1 | % | 12.16 | 2.03 | 14.99 | 5.82 | 7.68 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 10.33 | 2.03 | 12.59 | 4.42 | 7.36 | schematic, lane bench |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_cases | 1 |  | 14.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| eye_th_wire2 | 2 | mV | | 35.44 | 34.09 | | | schematic, lane bench |
+| eye_th_wire2 | 2 | mV | | 43.62 | 48.12 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
-| sndr_wire2 | 2 | dB | | 21.18 | 21.78 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | -11.53 | 0.0 | 0.0 | 18.08 | 9.25 | model on the schematic |
+| sndr_wire2 | 2 | dB | | 19.71 | 24.45 | | | schematic, sndr bench |
+| pd_margin_wire2 | 2 | mV | -17.57 | 0.0 | 17.35 | 18.08 | 14.8 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
-| hold_kick | 1 | mV | 4.977 | | | | | schematic, sub_adc bench |
-| pulse_isi | 1 |  | 0.0655 | 0.0572 | 0.0675 | 0.0786 | 0.0936 | model on the schematic |
-| pulse_peak | 1 | mV | 116.817 | 89.773 | 117.389 | 112.156 | 149.467 | model on the schematic |
+| hold_kick | 1 | mV | 18.612 | 3.142 | 8.369 | 33.565 | 34.243 | schematic, sub_adc bench |
+| isi_tap_3 | 1 | mV | -0.21 | 0.0 | 0.32 | -0.2 | 0.06 | schematic, lane bench |
+| track_bandwidth | 1 | GHz | | 6.15621 | 8.37369 | | | schematic, track_hold bench |
+| pulse_isi | 1 |  | 0.0649 | 0.0575 | 0.0666 | 0.069 | 0.0867 | model on the schematic |
+| pulse_peak | 1 | mV | 116.68 | 89.726 | 117.185 | 108.299 | 147.636 | model on the schematic |
+| offset_after_typical | 1 | mV | 1.732 | | | | | model on the schematic |
+| offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. With the clocked stand-in, which holds the real comparators' eyes within 5 %, the margin at tt fell from 15.93 mV (CI run of 0449b77) to 5.91 mV, at +0.1 UI, and with the trims' slow gear the margin at ss_cold fell from 20.00 to 17.42 mV (design notes "Model: blind to the clocked front end" and "Logic: slow gear for the trims after lock"). The trims hold within one code of their own means over a million symbols after lock at every corner and wire factor (`trim_wander_codes` of 0 to 0.9916 in the model runs of that CI run).
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. With the T/H reset the margin fell at ss_cold from 17.42 to 4.00 mV and at ff_hot from 18.08 to -4.71 mV, and the gain mismatch after correction rose over 2 % at four corners (CI run of 6baf43e against this one), while the lane's eyes rose by 4 to 12 mV and its margin came within 12.6 % of the model's on the same symbols. The cause has not been found, and both rows stay in the pending list. The trims hold within one code of their own means over a million symbols after lock at every corner and wire factor (`trim_wander_codes` of 0 to 0.9959 in the model runs of that CI run).
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
-Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind.
+Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 as well, and the SNDR at ss_hot with wire = 2 is 19.71 dB against 20.
 
-The blocks that read the wire factor keep every printed limit at wire = 2 but the hold kick, which is missed at wire = 1 as well (design note "Blocks at doubled wire loads"), and the datasheet tabulates the margins at wire = 1 and 2.
-The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md), with the static model records and the lane deck of that revision, and has not been run again with the clocked records.
+In the runs of the design note "Blocks at doubled wire loads", made before the T/H reset and the benches on the real load, the blocks that read the wire factor kept every printed limit at wire = 2 but the hold kick, and the datasheet tabulates the margins at wire = 1 and 2 from the CI run of 21e0a69. Neither has been run again with the T/H reset.
+The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md), with the static model records and the lane deck of that revision, and has not been run again with the clocked records or the T/H reset.
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
 
-![Lane eye at ss_cold, from the ss_cold lane of the CI run of 6baf43e](doc/plots/lane_eye_ss_cold.png)
+![Lane eye at ss_cold, from the ss_cold lane of the CI run of 661a68d](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -172,29 +177,29 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 Every bench makes its own block runs, about 7 CPU minutes a corner: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
 The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, with the comparator outputs held low through the operating point.
 At ff_cold it runs in 2 ps steps from its start, because a latch there regenerates within one 3 ps step at a strobe deep in the run, and at any other corner the bench runs a deck again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stop (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
-Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 6baf43e, whose figures are named under Results, with 8 jobs on 8 cores:
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 661a68d, whose figures are named under Results, with 8 jobs on 8 cores:
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| lane | 28.20 to 29.58 (tt 29.01), ff_cold 37.01 | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
-| model | 8.47 to 10.20 (tt 9.31) | 10, the five corners at wire = 1 and 2, and 5 more under the ladder fault (8.72 to 10.63) |
-| sndr | 16.55 to 17.87 | 4, both slow corners at wire = 1 and 2 |
-| trim | 2.84 to 3.49 | 5, and 5 more under the trim decoder fault (3.45 to 3.69) |
-| sub_adc | 11.27 | 1, tt |
-| logic | 0.93 | 1 |
+| lane | 27.51 to 30.08 (tt 28.08), ff_cold 35.18 | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 7.53 to 9.68 (tt 8.51) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
+| sndr | 16.49 to 17.66 | 4, both slow corners at wire = 1 and 2 |
+| trim | 2.23 to 3.92 | 5, and 1 more at tt under the trim decoder fault |
+| sub_adc | 1.87 to 2.25 | 5, every corner |
+| logic | 0.95 | 1 |
 
-The benches of the specification rows took 400 CPU minutes, 210 of them in the seven lanes.
-Timed alone at tt with `/usr/bin/time` on revision 6baf43e after that run, with only the two of them on the 8 cores, the lane bench took 28.4 CPU minutes (its deck 1,272 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 8.55 CPU minutes against 7.
+The deck benches print no CPU time. The track_hold bench, run at ss_hot and ss_cold for track_bandwidth, took 138 to 197 CPU seconds a corner when it was timed on its own branch (design note "rx_track_hold: tracking bandwidth on the real load"), and the comparator bench runs in seconds.
+The benches of the specification rows took about 392 CPU minutes, 205 of them in the seven lanes.
+The lane and model benches were not timed alone on this revision. On revision 6baf43e, timed alone at tt with `/usr/bin/time`, the lane bench took 28.4 CPU minutes (its deck 1,272 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 8.55 CPU minutes against 7.
 The block runs stay over their 6 CPU minutes a corner and the model bench over its 7 (design note "Model block runs: search cost").
 
-The CI run of 6baf43e took 75.3 minutes of wall time on 8 cores (4,518 s: the specification rows 3,468 s and the faults 927 s), against the limit of 70 and the aim of 30.
-In that run each fault ran its benches two at a time, so the ladder fault's five model runs took 15.5 minutes in three waves.
-A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are now judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner. In the run of 6baf43e each of the two faults failed its row at every corner (the worst offset after correction 32.84 to 68.95 mV against 4, the largest offset step 81.92 to 90.98 mV against 2).
-The time is listed as unmet in the pending list.
+The CI run of 661a68d took 65.3 minutes of wall time on 8 cores (3,920 s: the specification rows 3,488 s and the faults 305 s), within the limit of 70 and against the aim of 30.
+A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner. In the CI run of 6baf43e the ladder fault's five model runs took 15.5 minutes, and each of the two faults failed its row at every corner there (the worst offset after correction 32.84 to 68.95 mV against 4, the largest offset step 81.92 to 90.98 mV against 2).
+The lanes at wire = 2 come late in the rows' order, so they started 27 minutes into the specification phase and ended it 31 minutes later.
 
 ## Plots
 
-The plots below come from the tt lane's run folder of the CI run of 6baf43e, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of the CI run of 661a68d, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 

@@ -75,6 +75,20 @@ The lane on the schematic with seed alder (`signoff sim signoff/seaglass_rx.toml
 | margin_error_pct | 36.47 | 16.59 | 33.82 | 18.20 |
 | cpu_minutes | 29.58 | 29.09 | 28.60 | 29.16 |
 
+## Lane with the NOR reset
+
+The CI run of 661a68d (schematic, seed alder) with the NOR-driven reset, against the CI run of 6baf43e without a reset:
+
+| corner | tap at 3 UI, before / after (mV) | smallest eye, before / after (mV) | eye against the model, before / after (%) | errors / bits after |
+|---|---|---|---|---|
+| tt | 2.08 / -0.21 | 44.61 / 50.47 | 20.04 / 12.16 | 0 / 256 |
+| ss_hot | 3.13 / 0.00 | 36.55 / 43.27 | 4.60 / 2.03 | 0 / 256 |
+| ss_cold | 5.49 / 0.32 | 35.66 / 47.75 | 29.84 / 14.99 | 0 / 256 |
+| ff_hot | 0.93 / -0.20 | 44.22 / 48.12 | 10.22 / 5.82 | 0 / 256 |
+| ff_cold | 2.58 / 0.06 | 52.49 / 58.27 | 16.45 / 7.68 | 0 / 256 |
+| ss_hot, wire = 2 | 3.63 / -0.03 | 35.44 / 43.62 | 4.17 / 0.85 | 0 / 256 |
+| ss_cold, wire = 2 | 6.24 / 0.33 | 34.09 / 48.12 | 33.82 / 15.01 | 0 / 256 |
+
 ## Sub-ADC bench
 
 The earlier sub_adc bench, which ramped its input over 90 strobes, tied ckr to 0, so the NOR holds the reset off there. With this reset it gives kick_diff_mv = 5.197 mV, kick_common_mv = 58.6 mV and a gain of 0.9559 at tt (`signoff sim signoff/seaglass_rx.toml sub_adc --corner tt`, 11.5 CPU minutes), against 4.977 mV in the CI run of 6baf43e, which had no reset. No run on the first reset separates the 0.22 mV, and the other corners were not run. The sub_adc bench now gives its sub-ADC a ckr from a second clock buffer and judges the kick before the reset starts (design note "sub_adc: strobe kick bench at every corner").
