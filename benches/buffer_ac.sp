@@ -84,6 +84,10 @@ x3 sweepp sweepn sweep_outp sweep_outn ibias3 vdd3 0 rx_cml_buffer
 * Give every node a path to ground for the operating point, as the T/H bench does.
 .options rshunt=1e12
 
+* Solve with KLU and go straight to source stepping. The holding T/Hs' hold nodes leave the
+* first Newton solve singular, and gmin stepping then takes up to 3,000 iterations or fails.
+.options klu gminsteps=0
+
 .control
 set num_threads=1
 echo "buffer: small signal"
