@@ -14,6 +14,33 @@ Several first versions of the deck failed:
 
 The rail shape was taken from the package and aggressor at ss_cold with a 200 ohm load, run alone in this deck by `signoff sim signoff/seaglass_rx.toml buffer --corner ss_cold` on a scratch version (minimum 636.3 mV at 69.5 ps after the word edge, against the lane's 637 mV).
 
-The deck costs about 8.5 CPU minutes a corner with the 60 comparators, against the 2 minutes aimed for. Most of it is the two operating points, each of which falls back through gmin and source stepping to a transient operating point because of the T/H dummies' singular internal nodes.
-
 With the new output stage the transient fails its first step at some corners (ss_hot at wire = 1 with the real load, ff_hot at wire = 1 and ss_hot at wire = 2 with the stand-in load), with gear integration, with a series resistor ahead of the coupling capacitor and when run again after a reset, while the operating point and the AC run pass. A failed transient leaves the step figures at zero and the compression unprinted, so the run fails. The cause was not found. It comes with the coupling capacitor and the bias resistor together: with 1 fF or with 1 kohm in their place the transient at ff_hot runs, and with 5 kohm or 10 kohm it fails at ss_hot.
+
+## CPU cost
+
+Most of the cost beyond the transient itself is in the two operating points, the AC run's and the transient's after the reset. The hold nodes of the holding T/Hs and the internal nodes of the T/H dummies leave the first Newton solve singular, so each point falls back to gmin stepping. With the Sparse solver that took 600 to 3,200 iterations a point (49 s at ss_hot), and with KLU alone the gmin stepping failed at tt and ss_cold before source stepping found the point. The deck now runs with `.options klu gminsteps=0`, which goes straight to source stepping and finds each point in 130 to 380 iterations (2 to 5 s). The operating points agree with the Sparse ones to within 0.3 mV, on the holding T/Hs' hold nodes only, and the load, rail dip, step and AC runs are unchanged.
+
+The CPU time below is user plus system time from `/usr/bin/time -v` around `signoff sim signoff/seaglass_rx.toml buffer --corner CORNER`, on the bench before and after commit af839c5, with at most two runs at once.
+
+| corner | before (CPU min) | after (CPU min) |
+|---|---|---|
+| tt | 2.26 | 1.75 |
+| ss_hot | 3.35 | 1.64 |
+| ss_cold | 2.46 | 1.94 |
+
+Every printed figure is unchanged at its printed digits except those in the following table, and none moved by more than 0.03 %. The settling times did not move at all.
+
+| corner | figure | before | after |
+|---|---|---|---|
+| tt | bw_ghz | 8.6865 | 8.6866 |
+| tt | step_error_rise_mv | 3.503 | 3.5035 |
+| tt | hold_error_rise_mv | 4.5389 | 4.5394 |
+| tt | hold_error_fall_mv | 5.2454 | 5.2453 |
+| tt | gain_compression_pct | 1.3388 | 1.3391 |
+| ss_hot | vout_cm | 0.26782 | 0.26781 |
+| ss_hot | step_error_rise_mv | 7.469 | 7.4692 |
+| ss_hot | hold_error_rise_mv | 9.7119 | 9.7121 |
+| ss_hot | gain_compression_pct | 3.1644 | 3.1646 |
+| ss_cold | hold_error_fall_mv | 8.3685 | 8.3686 |
+
+The earlier figure of 8.5 CPU minutes a corner was not reproduced, because the bench as committed before this change already took 2.3 to 3.4 CPU minutes on this machine. The time step (2 ps at most) and the `alterparam` and `reset` between the two runs were left as they were. The other corners and wire factors were not run.
