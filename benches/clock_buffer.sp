@@ -11,8 +11,8 @@ x1 ph ck ckb ckc vdd 0 rx_clock_buffer
 * to source and drain stalls the transient step control.
 vsignal signalsource 0 0.28
 rsignal signalsource signal 1
-nswitch signal ck signal 0 nmos_slvt l=20n nfin=16 nf=28 m=2
-ndummy signal ckb signal 0 nmos_slvt l=20n nfin=8 nf=28 m=2
+nswitch signal ck signal 0 nmos_slvt l=20n nfin=16 nf=42 m=2
+ndummy signal ckb signal 0 nmos_slvt l=20n nfin=8 nf=42 m=2
 cckwire ck 0 {8f*cfac*wire}
 cckbwire ckb 0 {8f*cfac*wire}
 

@@ -64,24 +64,24 @@ C {lab_pin.sym} 1040 270 0 0 {name=l31 lab=sourcep}
 C {lab_pin.sym} 1040 330 0 0 {name=l32 lab=sourcen}
 T {50 fF, up to 2 dB of peaking keeps 13 GHz at ss_hot into the T/H load} 1100 230 0 0 0.2 0.2 {}
 T {followers} 1520 -480 0 0 0.4 0.4 {}
-C {nfet.sym} 1560 -360 0 0 {name=Mfollowp model=nmos_slvt nfin=8 nf=1 m=55}
+C {nfet.sym} 1560 -360 0 0 {name=Mfollowp model=nmos_slvt nfin=8 nf=1 m=165}
 C {lab_pin.sym} 1580 -390 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1540 -360 0 0 {name=l34 lab=drainp}
 C {lab_pin.sym} 1580 -330 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 1580 -360 0 1 {name=l36 lab=vss}
-T {440 fins at 1.1 mA, about 43 ohm out} 1620 -430 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 -140 0 0 {name=Mfollown model=nmos_slvt nfin=8 nf=1 m=55}
+T {165 fingers, 1,320 fins at about 2.9 mA, 15 ohm out into 0.78 pF} 1620 -430 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 -140 0 0 {name=Mfollown model=nmos_slvt nfin=8 nf=1 m=165}
 C {lab_pin.sym} 1580 -170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1540 -140 0 0 {name=l38 lab=drainn}
 C {lab_pin.sym} 1580 -110 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 1580 -140 0 1 {name=l40 lab=vss}
-C {nfet.sym} 1560 80 0 0 {name=Msinkp model=nmos_lvt nfin=5 nf=1 m=55}
+C {nfet.sym} 1560 80 0 0 {name=Msinkp model=nmos_lvt nfin=5 nf=1 m=165}
 C {lab_pin.sym} 1580 50 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 1540 80 0 0 {name=l42 lab=ibias}
 C {lab_pin.sym} 1580 110 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 80 0 1 {name=l44 lab=vss}
-T {55 x the bias current} 1620 10 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 300 0 0 {name=Msinkn model=nmos_lvt nfin=5 nf=1 m=55}
+T {165 x the bias current, slews a falling output at about 3.7 mV/ps into 0.78 pF} 1620 10 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 300 0 0 {name=Msinkn model=nmos_lvt nfin=5 nf=1 m=165}
 C {lab_pin.sym} 1580 270 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 1540 300 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 1580 330 0 1 {name=l47 lab=vss}

@@ -13,12 +13,12 @@ C {opin.sym} -400 -220 0 0 {name=p5 lab=outp}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=vss}
-C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt nfin=16 nf=28 m=1}
+C {nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt nfin=16 nf=42 m=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=outp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {nfet.sym} 200 0 0 0 {name=M2 model=nmos_slvt nfin=8 nf=28 m=1}
+C {nfet.sym} 200 0 0 0 {name=M2 model=nmos_slvt nfin=8 nf=42 m=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=outp}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ckb}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=outp}
@@ -26,12 +26,12 @@ C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 C {capa.sym} 400 0 0 0 {name=C1 value="\{5f*cfac\}" m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=outp}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
-C {nfet.sym} 0 300 0 0 {name=M3 model=nmos_slvt nfin=16 nf=28 m=1}
+C {nfet.sym} 0 300 0 0 {name=M3 model=nmos_slvt nfin=16 nf=42 m=1}
 C {lab_pin.sym} 20 270 0 1 {name=l11 lab=inn}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=ck}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 20 300 0 1 {name=l14 lab=vss}
-C {nfet.sym} 200 300 0 0 {name=M4 model=nmos_slvt nfin=8 nf=28 m=1}
+C {nfet.sym} 200 300 0 0 {name=M4 model=nmos_slvt nfin=8 nf=42 m=1}
 C {lab_pin.sym} 220 270 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 180 300 0 0 {name=l16 lab=ckb}
 C {lab_pin.sym} 220 330 0 1 {name=l17 lab=outn}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 220 300 0 1 {name=l18 lab=vss}
 C {capa.sym} 400 300 0 0 {name=C2 value="\{5f*cfac\}" m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 400 330 0 0 {name=l20 lab=vss}
-T {Switches slvt 448 fins, about 22 ohm at ss, a quarter to a third of the tracking delay behind the buffer at ss; more fins load the buffer as much as they save} -60 -120 0 0 0.2 0.2 {}
+T {Switches slvt 672 fins, about 15 ohm at ss, half the tracking delay behind the 165-finger followers at ss; more fins load the buffer as much as they save} -60 -120 0 0 0.2 0.2 {}
 T {Dummies half size on ckb, drain and source on the hold node, take back the injected charge} -60 -95 0 0 0.2 0.2 {}
 T {Hold 5 fF only, because the 15 comparators (about 370 fF a side) already hold the sample and more costs bandwidth} -60 -70 0 0 0.2 0.2 {}
 C {capa.sym} 600 0 0 0 {name=C3 value="\{0.15f*cfac*wire\}" m=1}
@@ -102,12 +102,12 @@ T {Strong ck pull-down ends the reset as the switches turn on} -60 480 0 0 0.2 0
 C {capa.sym} 1200 0 0 0 {name=C9 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l45 lab=ckr}
 C {lab_pin.sym} 1200 30 0 0 {name=l46 lab=vss}
-C {capa.sym} 1300 0 0 0 {name=C10 value="\{0.15f*cfac\}" m=1}
+C {capa.sym} 1300 0 0 0 {name=C10 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1300 -30 0 0 {name=l47 lab=reset}
 C {lab_pin.sym} 1300 30 0 0 {name=l48 lab=vss}
-C {capa.sym} 1400 0 0 0 {name=C11 value="\{0.15f*cfac\}" m=1}
+C {capa.sym} 1400 0 0 0 {name=C11 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l49 lab=ckrb}
 C {lab_pin.sym} 1400 30 0 0 {name=l50 lab=vss}
-C {capa.sym} 1500 0 0 0 {name=C12 value="\{0.15f*cfac\}" m=1}
+C {capa.sym} 1500 0 0 0 {name=C12 value="\{0.15f*cfac*wire\}" m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l67 lab=nor_mid}
 C {lab_pin.sym} 1500 30 0 0 {name=l68 lab=vss}
