@@ -81,8 +81,11 @@ vsweepp sweepp incm pwl(0 0 100p -0.15 1000p 0.15 1900p -0.15)
 vsweepn sweepn incm pwl(0 0 100p 0.15 1000p -0.15 1900p 0.15)
 x3 sweepp sweepn sweep_outp sweep_outn ibias3 vdd3 0 rx_cml_buffer
 
-* Give every node a path to ground for the operating point, as the T/H bench does.
-.options rshunt=1e12
+* Give every node a path to ground. Use 1 Gohm, not the T/H bench's 1 Tohm, because with 1 Tohm
+* the transient failed at its first step on some sizes and corners, after the operating point
+* had stepped gmin past the floating internal nodes of the T/H dummies. 1 Gohm holds a hold node
+* for 0.4 ms.
+.options rshunt=1e9
 
 .control
 set num_threads=1

@@ -29,6 +29,34 @@ On the real load ss_cold settles a falling step within the UI and a rising step 
 
 rx_bias's common-mode replica (Rreplica, Mreplicatail, Mreplicafollow, Mreplicasink) models a follower whose drain sits on vdd. With that change the buffer's follower drain would sit about 65 mV lower, which moves the follower's gate-source voltage by a few millivolts through DIBL. To keep vcm tracking, the replica follower's drain would take a resistor of 60 ohm × rfac times the follower ratio (440 to 6 fins, about 4.4 kohm × rfac), and its sink needs no change because the sink's static current is unchanged.
 
+## Output stage for the real load
+
+The schematic now has followers and sinks of 165 fingers (three times the old 55), a pair at 1.5 times its old current with its load and degeneration resistors at two thirds, and the T/H switch at 672 fins. Every figure below comes from `signoff sim signoff/seaglass_rx.toml buffer --corner C` (with `--at wire=2` where the table says so) or from the track_hold bench in the same way, on the schematic at the commit named, with its estimated wire loads. Before the change the buffer settled in 150 / 162 ps at ss_cold and 169 / 180 ps at ss_hot and drew 2.85 mA at tt, and the T/H tracked at 8.37 and 6.16 GHz.
+
+| attempt, commit | corner, wire | settle rise / fall | error at 1 UI rise / fall | hold-node bandwidth | peaking | track_bw (track_hold bench) |
+|---|---|---|---|---|---|---|
+| 1, 3e704de | ss_cold, 1 | 148.0 / 145.4 ps | 10.95 / 10.31 mV | 12.40 GHz | 2.81 dB | 12.39 GHz |
+| 1, 3e704de | ss_hot, 1 | 131.9 / 127.8 ps | 3.30 / 2.58 mV | 12.50 GHz | 1.56 dB | 12.52 GHz |
+| 1, 3e704de | tt, 1 | 124.8 / 125.2 ps | 1.94 / 2.07 mV | 13.36 GHz | 2.21 dB | |
+| 2, 40a3d24 | ss_cold, 1 | 128.7 / 123.0 ps | 2.53 / 1.67 mV | 13.48 GHz | 1.50 dB | 13.45 GHz |
+| 2, 40a3d24 | ss_hot, 1 | 115.8 / 107.9 ps | 1.39 / 0.60 mV | 13.07 GHz | 0.44 dB | 13.10 GHz |
+| 2, 40a3d24 | ss_cold, 2 | transient failed at its first step | | | | |
+| 2, 40a3d24 | ss_hot, 2 | 117.3 / 109.1 ps | 1.49 / 0.70 mV | 12.78 GHz | 0.39 dB | |
+| 2, 40a3d24 | tt, 1 | 109.6 / 109.3 ps | | 14.22 GHz | 1.06 dB | |
+ATTEMPT3_ROWS
+The buffer draws 7.35 mA at tt in attempt 1 and 7.64 mA in attempt 2 (ibuf_ma), 4.79 mA more than before against the 7 mA allowed. Its output common mode is 0.281 V at tt and 0.267 to 0.268 V at the slow corners (vout_cm), which is 0.4 × vdd as before. The bias bench (`signoff sim signoff/seaglass_rx.toml bias --corner C` at every corner, commit 40a3d24) gives the replica's vcm within 0.21 to 0.65 mV of the real buffer's output common mode, as on the commit before the change. The followers and sinks were scaled together and the pair's load and tail together, so every current density and drop is unchanged and rx_bias's replica needs no new size. Its size note now names the 433 ohm load.
+
+### Attempt 1: followers and sinks at 165 fingers
+
+The followers and sinks were tripled and the switch raised from 448 to 672 fins with its dummies at half of it. The T/H reaches 12.39 GHz at ss_cold and 12.52 GHz at ss_hot, so the bandwidth row is met. The step still misses the UI at both slow corners, and at ss_cold it is barely faster than before. The falling output now slews at about three times the old rate, but in hand runs on a copy of the deck every step overshoots by about a tenth of its swing and then decays over about 50 ps. Three times the follower puts three times the gate capacitance on the pair's 650 ohm drains, and a follower driven from that resistance into 0.8 pF has an inductive output impedance. With a 30 fF degeneration capacitor the step settled almost as slowly, so the degeneration zero is not the cause.
+
+### Attempt 2: a faster pair at the same gain
+
+The pair and its tail were made 1.5 times wider (360 and 225 fins a side) at the same current density, and the load and degeneration resistors were cut to two thirds (433 and 480 ohm), so the gain, the drain voltage and the headroom are unchanged. The degeneration capacitor stays at 50 fF, which puts its zero at about 6.6 GHz. The lower source resistance damps the followers, and ss_hot now settles in 116 / 108 ps. ss_cold settles a falling step within the UI, but a rising one takes 128.7 ps, 3.7 ps beyond it, with 2.53 mV left at 1 UI. The T/H tracks at 13.45 and 13.10 GHz. The pair's input capacitance rises from 7.6 to 11.2 fF (input_cap_ff at ss_cold), which the CTLE's bench does not carry yet, since it loads the CTLE with 10 fF.
+
+At ss_cold with wire = 2 the transient failed at its first step ("Timestep too small" at 1.7 fs, trouble at vsweepn#branch), after an operating point that needed dynamic gmin stepping and warned of a singular matrix at the internal drain node of a T/H dummy (n.xtrack1.xhold.nm4#di). The dummy's drain and source are both on the hold node and its channel is off while its slice tracks, so its internal nodes hang on the 1 Tohm shunts alone. In a copy of this deck the same transient ran with the device gmin raised to 1e-10 S, and also with the shunts at 10 Gohm, so the failure is one of conditioning at those nodes, not of the circuit. It is the same failure as the one of the sink driven by the follower's current described above, which also came after the operating point and moved from corner to corner with small changes. The bench was not changed, so the wire = 2 figure at ss_cold is missing.
+
+ATTEMPT3_TEXT
 ## Status
 
-The output stage above is not in the schematic yet. On the real load its transient fails at its first step at ss_hot (and on the stand-in at ff_hot and at ss_hot with wire = 2), for a cause not yet found, and ss_hot misses the UI on the pair's drain bandwidth whatever the degeneration. The buffer keeps its 55-finger followers and 0.967 mA sinks, and the buffer bench on the real load gives the before figures above at ss_cold and ss_hot. The lane's slow-corner eyes are met with the T/H reset alone (design note "rx_track_hold: reset of the hold node").
+Attempt 2 is in the schematic. It meets the T/H bandwidth row at both slow corners and the energy limit, and it settles within the UI at ss_hot at wire = 1 and 2 and at tt. At ss_cold a rising step still settles 3.7 ps late, and at ss_cold with wire = 2 the bench's transient fails at its first step. A larger pair current at the same gain would damp the followers further within the energy limit, but its transient fails at ss_cold until the bench's conditioning at the dummies is settled.

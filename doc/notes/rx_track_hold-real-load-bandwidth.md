@@ -59,6 +59,35 @@ The followers and their sinks were scaled in a copy of the buffer's netlist (han
 
 With twice the followers the switch's share of the delay is half, and from there the switch is worth enlarging. The buffer must bring its output resistance into the real load down by about three times (followers of three times today's transconductance reach 12.5 GHz with a 672-fin switch at ss_hot), or reach the same with a faster output stage. Three times the follower current is about 3.9 mA more, which the energy row can carry (0.9 pJ/bit) but the stretch row (0.6 pJ/bit) can't. Once the buffer's output stage is settled, you should rerun the switch sweep above on it and take 672 fins if the switch's share is near half, and rerun the clock_buffer bench with the larger gate.
 
+## With the faster output stage
+
+The schematic now has the followers and sinks at 165 fingers, the pair at 1.5 times its old current with its load and degeneration at two thirds (design note "rx_cml_buffer follower slew into the real load"), and the switch at 672 fins (16 fins by 42) with its dummies at 336 fins. The reset nets reset, ckrb and nor_mid now carry their wire load times the wire factor, as the T/H's other nets do. These figures are from `signoff sim signoff/seaglass_rx.toml track_hold --corner C` on the schematic at the commit named, wire = 1.
+
+| attempt, commit | corner | track_bw | buffer_bw | switch_bw | buffer / switch delay | input_cap | reset residual |
+|---|---|---|---|---|---|---|---|
+| 1, 3e704de (165-finger followers, 672-fin switch) | ss_hot | 12.52 GHz | 13.49 GHz | 28.7 GHz | 5.4 / 5.6 ps | 400.1 fF | 0.60 mV |
+| 1, 3e704de | ss_cold | 12.39 GHz | 13.05 GHz | 32.0 GHz | -0.2 / 5.0 ps | 399.4 fF | 0.28 mV |
+| 2, 40a3d24 (and the pair at 1.5 times its current) | ss_hot | 13.10 GHz | 14.56 GHz | 28.7 GHz | 8.8 / 5.6 ps | 400.1 fF | 0.59 mV |
+| 2, 40a3d24 | ss_cold | 13.45 GHz | 14.48 GHz | 32.0 GHz | 5.1 / 5.0 ps | 399.4 fF | 0.28 mV |
+| 3, 5e60617 (the pair at twice its current) | ss_hot | 14.00 GHz | 16.08 GHz | 28.7 GHz | 8.7 / 5.6 ps | 400.1 fF | |
+| 3, 5e60617 | ss_cold | 14.82 GHz | 16.30 GHz | 32.0 GHz | 5.1 / 5.0 ps | 399.4 fF | |
+
+The row of at least 12 GHz at the slow corners is met from attempt 1 on, and the switch now takes about half of the low-frequency delay, as the hand runs above predicted. The larger switch costs what the sweep above found. At ss_hot the ck fall is 23.7 ps (20 to 80 %) against 18.2 ps, the gain error -3.4 % against -1.06 %, and the droop 1.40 mV against 0.61 mV. No row holds these figures, and the lane has not been run with them.
+
+With the larger switch the clock_buffer bench, whose switch and dummy gates now match the T/H at 672 and 336 fins, gives these figures (`signoff sim signoff/seaglass_rx.toml clock_buffer --corner C`, before on f49d42c and after on 40a3d24):
+
+| corner | ck fall, before / after | ckc delay after ck falls, before / after | ck to ckb skew, before / after | iclk, before / after |
+|---|---|---|---|---|
+| tt | 12.0 / 16.1 ps | 24.9 / 20.2 ps | 0.68 / 0.72 ps | 268 / 301 uA |
+| ss_hot | 16.1 / 21.1 ps | 40.0 / 34.6 ps | 3.55 / 4.01 ps | 267 / 294 uA |
+| ss_cold | 14.4 / 18.9 ps | 36.6 / 31.7 ps | 2.99 / 3.34 ps | 264 / 291 uA |
+| ff_hot | 10.7 / 14.6 ps | 17.2 / 12.6 ps | 1.38 / 2.12 ps | 279 / 320 uA |
+| ff_cold | 9.5 / 13.0 ps | 15.8 / 11.5 ps | 1.45 / 2.20 ps | 276 / 317 uA |
+| ss_hot, wire = 2 | 20.7 / 25.8 ps | 39.0 / 33.6 ps | 8.87 / 9.38 ps | 305 / 332 uA |
+| ss_cold, wire = 2 | 18.7 / 23.2 ps | 35.6 / 30.6 ps | 7.79 / 8.19 ps | 302 / 329 uA |
+
+The ckc delay shrinks by about 4.5 ps at every corner, because ck falls later through its midpoint while ckc is unchanged. It stays inside the 20 to 40 ps window at tt and the slow corners (20.2 ps at tt), and the fast corners, which fell below 20 ps already (design note "rx_clock_buffer ckc delay over corners"), fall further to 11.5 and 12.6 ps. The clock buffer's own energy rises by about 33 uA a buffer at tt.
+
 ## Bench
 
 The bench takes 129 to 160 CPU seconds a corner (`/usr/bin/time` on `signoff sim`), above the 2 minutes aimed at. The 60 comparators dominate. Each of the two operating points needs gmin stepping, about 24 s at tt, and the clocked run takes about 100 s. A subcircuit multiplier on one comparator is not a substitute, because in this ngspice it gave 148 fF in place of 382 fF. The transient's step was raised from 1 to 2 ps after a run at 1 ps at tt on the first reset moved no figure by more than 0.02 mV, 0.001 % or 0.03 ps (310 against 213 CPU seconds for that deck run by hand). The AC run takes 40 points a decade, and moved the tt bandwidth by 0.004 % from 100 a decade.
