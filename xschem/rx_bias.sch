@@ -162,7 +162,7 @@ T {replica output stage} 2560 -480 0 0 0.4 0.4 {}
 C {res.sym} 2600 -360 0 0 {name=Rreplica value="\{48.75k*rfac\}" m=1}
 C {lab_pin.sym} 2600 -390 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 2600 -330 0 0 {name=l102 lab=replica_drain}
-T {same drop as the 433 ohm load, 2 of the 225 tail fins} 2660 -430 0 0 0.2 0.2 {}
+T {same drop as the 325 ohm load, 2 of the 300 tail fins} 2660 -430 0 0 0.2 0.2 {}
 C {nfet.sym} 2600 -140 0 0 {name=Mreplicatail model=nmos_rvt nfin=2 nf=1 m=1}
 C {lab_pin.sym} 2620 -170 0 1 {name=l103 lab=replica_drain}
 C {lab_pin.sym} 2580 -140 0 0 {name=l104 lab=tailgate}

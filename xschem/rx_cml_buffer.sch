@@ -25,44 +25,44 @@ C {lab_pin.sym} -20 -140 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 20 -110 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -140 0 1 {name=l8 lab=vss}
 T {input pair} 480 -480 0 0 0.4 0.4 {}
-C {nfet.sym} 520 -360 0 0 {name=Minp model=nmos_rvt nfin=6 nf=1 m=60}
+C {nfet.sym} 520 -360 0 0 {name=Minp model=nmos_rvt nfin=6 nf=1 m=80}
 C {lab_pin.sym} 540 -390 0 1 {name=l9 lab=drainn}
 C {lab_pin.sym} 500 -360 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 540 -330 0 1 {name=l11 lab=sourcep}
 C {lab_pin.sym} 540 -360 0 1 {name=l12 lab=vss}
-T {360 fins at 1.5 times the current, same density, so the drain headroom holds up to 0.56 V input common mode} 580 -430 0 0 0.2 0.2 {}
-C {nfet.sym} 520 -140 0 0 {name=Minn model=nmos_rvt nfin=6 nf=1 m=60}
+T {480 fins at twice the current, same density, so the drain headroom holds up to 0.56 V input common mode} 580 -430 0 0 0.2 0.2 {}
+C {nfet.sym} 520 -140 0 0 {name=Minn model=nmos_rvt nfin=6 nf=1 m=80}
 C {lab_pin.sym} 540 -170 0 1 {name=l13 lab=drainp}
 C {lab_pin.sym} 500 -140 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 540 -110 0 1 {name=l15 lab=sourcen}
 C {lab_pin.sym} 540 -140 0 1 {name=l16 lab=vss}
-C {res.sym} 520 80 0 0 {name=Rloadn value="\{433*rfac\}" m=1}
+C {res.sym} 520 80 0 0 {name=Rloadn value="\{325*rfac\}" m=1}
 C {lab_pin.sym} 520 50 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 520 110 0 0 {name=l18 lab=drainn}
-T {433 ohm, two thirds of 650 at 1.5 times the current, same drop and gain, and a lower source impedance that damps the followers into 0.78 pF} 580 10 0 0 0.2 0.2 {}
-C {res.sym} 520 300 0 0 {name=Rloadp value="\{433*rfac\}" m=1}
+T {325 ohm, half of 650 at twice the current, same drop and gain, and a lower source impedance that damps the followers into 0.78 pF} 580 10 0 0 0.2 0.2 {}
+C {res.sym} 520 300 0 0 {name=Rloadp value="\{325*rfac\}" m=1}
 C {lab_pin.sym} 520 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 520 330 0 0 {name=l20 lab=drainp}
 T {split tail} 1000 -480 0 0 0.4 0.4 {}
-C {nfet.sym} 1040 -360 0 0 {name=Mtailp model=nmos_rvt nfin=5 nf=1 m=45}
+C {nfet.sym} 1040 -360 0 0 {name=Mtailp model=nmos_rvt nfin=5 nf=1 m=60}
 C {lab_pin.sym} 1060 -390 0 1 {name=l21 lab=sourcep}
 C {lab_pin.sym} 1020 -360 0 0 {name=l22 lab=tailgate}
 C {lab_pin.sym} 1060 -330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1060 -360 0 1 {name=l24 lab=vss}
-T {about 0.44 mA each, rvt so the gate rests near the amplifier output} 1100 -430 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 -140 0 0 {name=Mtailn model=nmos_rvt nfin=5 nf=1 m=45}
+T {about 0.58 mA each, rvt so the gate rests near the amplifier output} 1100 -430 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 -140 0 0 {name=Mtailn model=nmos_rvt nfin=5 nf=1 m=60}
 C {lab_pin.sym} 1060 -170 0 1 {name=l25 lab=sourcen}
 C {lab_pin.sym} 1020 -140 0 0 {name=l26 lab=tailgate}
 C {lab_pin.sym} 1060 -110 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1060 -140 0 1 {name=l28 lab=vss}
-C {res.sym} 1040 80 0 0 {name=Rdegen value="\{480*rfac\}" m=1}
+C {res.sym} 1040 80 0 0 {name=Rdegen value="\{360*rfac\}" m=1}
 C {lab_pin.sym} 1040 50 0 0 {name=l29 lab=sourcep}
 C {lab_pin.sym} 1040 110 0 0 {name=l30 lab=sourcen}
-T {480 ohm, two thirds of 720, gain follows the resistor ratio} 1100 10 0 0 0.2 0.2 {}
-C {capa.sym} 1040 300 0 0 {name=Cdegen value="\{50f*cfac\}" m=1}
+T {360 ohm, half of 720, gain follows the resistor ratio} 1100 10 0 0 0.2 0.2 {}
+C {capa.sym} 1040 300 0 0 {name=Cdegen value="\{60f*cfac\}" m=1}
 C {lab_pin.sym} 1040 270 0 0 {name=l31 lab=sourcep}
 C {lab_pin.sym} 1040 330 0 0 {name=l32 lab=sourcen}
-T {50 fF, zero near 6.6 GHz with 480 ohm, about 1.5 dB of peaking at ss_cold keeps 13 GHz at the hold node} 1100 230 0 0 0.2 0.2 {}
+T {60 fF, zero near 7.4 GHz with 360 ohm, about 1.2 dB of peaking at ss_cold} 1100 230 0 0 0.2 0.2 {}
 T {followers} 1520 -480 0 0 0.4 0.4 {}
 C {nfet.sym} 1560 -360 0 0 {name=Mfollowp model=nmos_slvt nfin=8 nf=1 m=165}
 C {lab_pin.sym} 1580 -390 0 1 {name=l33 lab=vdd}
