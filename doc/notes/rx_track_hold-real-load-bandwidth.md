@@ -61,7 +61,7 @@ With twice the followers the switch's share of the delay is half, and from there
 
 ## With the faster output stage
 
-The schematic now has the followers and sinks at 165 fingers, the pair at 1.5 times its old current with its load and degeneration at two thirds (design note "rx_cml_buffer follower slew into the real load"), and the switch at 672 fins (16 fins by 42) with its dummies at 336 fins. The reset nets reset, ckrb and nor_mid now carry their wire load times the wire factor, as the T/H's other nets do. These figures are from `signoff sim signoff/seaglass_rx.toml track_hold --corner C` on the schematic at the commit named, wire = 1.
+The schematic now has the followers and sinks at 165 fingers, the pair at twice its old current with its load and degeneration at half (design note "rx_cml_buffer follower slew into the real load"), and the switch at 672 fins (16 fins by 42) with its dummies at 336 fins. The reset nets reset, ckrb and nor_mid now carry their wire load times the wire factor, as the T/H's other nets do. These figures are from `signoff sim signoff/seaglass_rx.toml track_hold --corner C` on the schematic at the commit named, wire = 1.
 
 | attempt, commit | corner | track_bw | buffer_bw | switch_bw | buffer / switch delay | input_cap | reset residual |
 |---|---|---|---|---|---|---|---|
@@ -69,10 +69,10 @@ The schematic now has the followers and sinks at 165 fingers, the pair at 1.5 ti
 | 1, 3e704de | ss_cold | 12.39 GHz | 13.05 GHz | 32.0 GHz | -0.2 / 5.0 ps | 399.4 fF | 0.28 mV |
 | 2, 40a3d24 (and the pair at 1.5 times its current) | ss_hot | 13.10 GHz | 14.56 GHz | 28.7 GHz | 8.8 / 5.6 ps | 400.1 fF | 0.59 mV |
 | 2, 40a3d24 | ss_cold | 13.45 GHz | 14.48 GHz | 32.0 GHz | 5.1 / 5.0 ps | 399.4 fF | 0.28 mV |
-| 3, 5e60617 (the pair at twice its current) | ss_hot | 14.00 GHz | 16.08 GHz | 28.7 GHz | 8.7 / 5.6 ps | 400.1 fF | |
-| 3, 5e60617 | ss_cold | 14.82 GHz | 16.30 GHz | 32.0 GHz | 5.1 / 5.0 ps | 399.4 fF | |
+| 3, 9bde239 (the pair at twice its current) | ss_hot | 14.00 GHz | 16.08 GHz | 28.7 GHz | 8.7 / 5.6 ps | 400.1 fF | 0.60 mV |
+| 3, 9bde239 | ss_cold | 14.82 GHz | 16.30 GHz | 32.0 GHz | 5.1 / 5.0 ps | 399.4 fF | 0.27 mV |
 
-The row of at least 12 GHz at the slow corners is met from attempt 1 on, and the switch now takes about half of the low-frequency delay, as the hand runs above predicted. The larger switch costs what the sweep above found. At ss_hot the ck fall is 23.7 ps (20 to 80 %) against 18.2 ps, the gain error -3.4 % against -1.06 %, and the droop 1.40 mV against 0.61 mV. No row holds these figures, and the lane has not been run with them.
+The row of at least 12 GHz at the slow corners is met from attempt 1 on, and the switch now takes 40 to 50 % of the low-frequency delay, as the hand runs above predicted. The larger switch costs what the sweep above found. At ss_hot the ck fall is 23.7 ps (20 to 80 %) against 18.2 ps, the gain error -3.3 % against -1.06 %, and the droop 1.40 mV against 0.61 mV. No row holds these figures, and the lane has not been run with them.
 
 With the larger switch the clock_buffer bench, whose switch and dummy gates now match the T/H at 672 and 336 fins, gives these figures (`signoff sim signoff/seaglass_rx.toml clock_buffer --corner C`, before on f49d42c and after on 40a3d24):
 
@@ -87,6 +87,18 @@ With the larger switch the clock_buffer bench, whose switch and dummy gates now 
 | ss_cold, wire = 2 | 18.7 / 23.2 ps | 35.6 / 30.6 ps | 7.79 / 8.19 ps | 302 / 329 uA |
 
 The ckc delay shrinks by about 4.5 ps at every corner, because ck falls later through its midpoint while ckc is unchanged. It stays inside the 20 to 40 ps window at tt and the slow corners (20.2 ps at tt), and the fast corners, which fell below 20 ps already (design note "rx_clock_buffer ckc delay over corners"), fall further to 11.5 and 12.6 ps. The clock buffer's own energy rises by about 33 uA a buffer at tt.
+
+The sub_adc bench (`signoff sim signoff/seaglass_rx.toml sub_adc --corner C`, before on f49d42c and after on 40a3d24, whose T/H, comparator, ladder, clock buffer and bias netlists are those of 9bde239) gives these figures. Every last latch still comes before the reset, and the hold kick still misses its 2 mV row at every corner.
+
+| corner | hold kick, before / after | last latch after ck falls, before / after | reset after sampling, before / after |
+|---|---|---|---|
+| tt | 18.61 / 19.23 mV | 62.2 / 57.7 ps | 119.2 / 117.0 ps |
+| ss_hot | 3.14 / 2.67 mV | 80.5 / 75.6 ps | 118.9 / 116.8 ps |
+| ss_cold | 8.37 / 7.52 mV | 73.8 / 69.0 ps | 119.3 / 117.3 ps |
+| ff_hot | 33.57 / 33.76 mV | 58.2 / 50.7 ps | 119.0 / 116.4 ps |
+| ff_cold | 34.24 / 34.71 mV | 51.3 / 47.1 ps | 119.1 / 116.8 ps |
+
+The reset leaves 0.60 mV of 250 mV at ss_hot and 0.27 mV at ss_cold (track_hold bench, 9bde239), against 0.39 and 0.20 mV with the 448-fin switch.
 
 ## Bench
 
