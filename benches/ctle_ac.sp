@@ -2,7 +2,7 @@ CTLE AC bench over the four peaking codes
 
 * Code 0
 * The 10 nF capacitors stand for the module's DC blocks, so rx_term sets the input
-* common mode. Gain is taken between the CTLE pins and its outputs.
+* common mode. Gain is taken between the CTLE pins and its outputs, which drive the real buffer.
 vsp0 srcp0 0 dc 0 ac 0.5
 vsn0 srcn0 0 dc 0 ac -0.5
 rsp0 srcp0 blkp0 50
@@ -17,8 +17,13 @@ cwn0 padn0 0 {2f*cfac}
 vprobe0 padp0 inp0 0
 xctle0 inp0 padn0 outp0 outn0 0 0 ib0 vdd0 0 rx_ctle
 iib0 0 ib0 {20u/rfac}
-clp0 outp0 0 {10f+2f*cfac}
-cln0 outn0 0 {10f+2f*cfac}
+clp0 outp0 0 {2f*cfac}
+cln0 outn0 0 {2f*cfac}
+xbuf0 outp0 outn0 bufp0 bufn0 ibb0 vddb0 0 rx_cml_buffer
+vddb0 vddb0 0 {vdd}
+iibb0 0 ibb0 {20u/rfac}
+cwbp0 bufp0 0 {8f*cfac}
+cwbn0 bufn0 0 {8f*cfac}
 vdd0 vdd0 0 {vdd}
 
 * Code 1
@@ -35,8 +40,13 @@ cwp1 padp1 0 {2f*cfac}
 cwn1 padn1 0 {2f*cfac}
 xctle1 padp1 padn1 outp1 outn1 vdd1 0 ib1 vdd1 0 rx_ctle
 iib1 0 ib1 {20u/rfac}
-clp1 outp1 0 {10f+2f*cfac}
-cln1 outn1 0 {10f+2f*cfac}
+clp1 outp1 0 {2f*cfac}
+cln1 outn1 0 {2f*cfac}
+xbuf1 outp1 outn1 bufp1 bufn1 ibb1 vddb1 0 rx_cml_buffer
+vddb1 vddb1 0 {vdd}
+iibb1 0 ibb1 {20u/rfac}
+cwbp1 bufp1 0 {8f*cfac}
+cwbn1 bufn1 0 {8f*cfac}
 vdd1 vdd1 0 {vdd}
 
 * Code 2
@@ -53,8 +63,13 @@ cwp2 padp2 0 {2f*cfac}
 cwn2 padn2 0 {2f*cfac}
 xctle2 padp2 padn2 outp2 outn2 0 vdd2 ib2 vdd2 0 rx_ctle
 iib2 0 ib2 {20u/rfac}
-clp2 outp2 0 {10f+2f*cfac}
-cln2 outn2 0 {10f+2f*cfac}
+clp2 outp2 0 {2f*cfac}
+cln2 outn2 0 {2f*cfac}
+xbuf2 outp2 outn2 bufp2 bufn2 ibb2 vddb2 0 rx_cml_buffer
+vddb2 vddb2 0 {vdd}
+iibb2 0 ibb2 {20u/rfac}
+cwbp2 bufp2 0 {8f*cfac}
+cwbn2 bufn2 0 {8f*cfac}
 vdd2 vdd2 0 {vdd}
 
 * Code 3
@@ -71,8 +86,13 @@ cwp3 padp3 0 {2f*cfac}
 cwn3 padn3 0 {2f*cfac}
 xctle3 padp3 padn3 outp3 outn3 vdd3 vdd3 ib3 vdd3 0 rx_ctle
 iib3 0 ib3 {20u/rfac}
-clp3 outp3 0 {10f+2f*cfac}
-cln3 outn3 0 {10f+2f*cfac}
+clp3 outp3 0 {2f*cfac}
+cln3 outn3 0 {2f*cfac}
+xbuf3 outp3 outn3 bufp3 bufn3 ibb3 vddb3 0 rx_cml_buffer
+vddb3 vddb3 0 {vdd}
+iibb3 0 ibb3 {20u/rfac}
+cwbp3 bufp3 0 {8f*cfac}
+cwbn3 bufn3 0 {8f*cfac}
 vdd3 vdd3 0 {vdd}
 
 * Termination supply
