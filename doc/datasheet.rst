@@ -87,17 +87,19 @@ A warm start loads stored codes through the register bus and goes straight to th
 Performance
 -----------
 
-Every figure in this section comes from the CI run of revision 661a68d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
+Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
+The figures were made by ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, with the ss_hot and ff_hot figures from the margin scan of the same revision (``make margin-scan``), and the trims from the trim bench on the same revision.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
 
-The whole lane (3,593 transistors) carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the RTL found on the model.
+The whole lane carries PRBS7 through the channel, the pads and the rail with its 500 MHz ripple, with the codes that the RTL found on the model.
 The logic's capture flops are co-simulated in the deck, and the codes they took are replayed through the logic, which equalises and checks eight words (128 symbols, 256 bits) after start-up and sync.
 A zero is 256 bits without error, not an error ratio, and the self-synchronising checker counts each wrong bit about three times.
 The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
+
 
 .. list-table::
    :header-rows: 1
@@ -114,55 +116,59 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
    * - tt
      - 0 / 256
      - 0 / 0
-     - 50.47
-     - 0.585
-     - 29.67
-     - 2
-     - 12.16
-     - 10.33
+     - 55.48
+     - 0.803
+     - 29.61
+     - 1
+     - 0.40
+     - 0.40
    * - ss_hot
      - 0 / 256
      - 0 / 0
-     - 43.27
-     - 0.572
-     - 28.98
+     - 44.75
+     - 0.803
+     - 28.92
      - 2
-     - 2.03
-     - 2.03
+     - 5.01
+     - 5.01
    * - ss_cold
      - 0 / 256
      - 0 / 0
-     - 47.75
-     - 0.454
-     - 29.40
+     - 53.66
+     - 0.626
+     - 29.34
      - 1
-     - 14.99
-     - 12.59
+     - 4.03
+     - 1.64
    * - ff_hot
      - 0 / 256
      - 0 / 0
-     - 48.12
-     - 0.786
-     - 29.50
-     - 3
-     - 5.82
-     - 4.42
+     - 49.06
+     - 1.075
+     - 29.55
+     - 2
+     - 2.85
+     - 2.85
    * - ff_cold
      - 0 / 256
      - 0 / 0
-     - 58.27
-     - 0.631
-     - 29.95
-     - 2
-     - 7.68
-     - 7.36
+     - 62.48
+     - 0.846
+     - 29.93
+     - 1
+     - 2.13
+     - 2.65
 
-Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 21.66 dB at ss_hot and 23.11 dB at ss_cold, against at least 20 dB.
+
+Only the typical corner is held to the energy row, and the lane's energy rises to 1.075 pJ/bit at ff_hot, where the buffer's bias current is highest.
+
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 22.82 dB at ss_hot and 23.76 dB at ss_cold, against at least 20 dB.
 
 Trims
 ~~~~~
 
 The trim bench measures each sub-ADC ladder's offset and gain trims over the named seeds, with every code through the logic's own trim decoder (schematic).
+
 
 .. list-table::
    :header-rows: 1
@@ -198,13 +204,16 @@ The trim bench measures each sub-ADC ladder's offset and gain trims over the nam
      - 18.191
      - 0.3619
 
+
 Correction and margin (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner with eight named noise seeds, and each figure is the worst over the seeds, the margin taken at every seed's codes.
 The margin is the worst eye at -0.1 and +0.1 UI after FFE and DFE, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
-σ combines the front end's noise from ``.noise`` at the corner's temperature (from 0.76 mV rms at ss_hot to 1.12 mV rms at ff_cold at the T/H output, 0.01 to 0.02 mV lower at wire = 2), a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
+σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
+The margin still reads the pulse records at the trained phase without the clocked terms that the training and the lane use, so it moves by whole code steps with the trained codes, and it is listed as unmet.
+
 
 .. list-table::
    :header-rows: 1
@@ -214,36 +223,46 @@ The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under G
      - gain mismatch (%, at most 2)
      - convergence (symbols, at most 65,536)
      - peak-distortion margin (mV, at least 20)
+     - noise factor at which the worst eye closes
    * - tt
-     - 1.732
-     - 3.069
+     - 2.496
+     - 1.752
      - 28848
-     - 1.85
+     - 20.00
+     - 5.52
    * - ss_hot
-     - 1.183
-     - 2.570
-     - 47280
-     - 16.35
+     - 1.060
+     - 2.095
+     - 28848
+     - 0.00
+     - 4.71
    * - ss_cold
-     - 1.023
-     - 2.131
-     - 30896
-     - 4.00
+     - 2.035
+     - 3.061
+     - 26800
+     - 0.47
+     - 6.32
    * - ff_hot
-     - 1.134
-     - 2.778
-     - 32944
-     - -4.71
+     - 0.000
+     - 0.000
+     - 22704
+     - 0.00
+     - 3.81
    * - ff_cold
-     - 1.290
-     - 0.454
-     - 34992
-     - 34.80
+     - 1.422
+     - 3.416
+     - 32944
+     - 8.05
+     - 9.27
+
+
+At ff_hot every sub-ADC's mean output at each of the four levels is the same code, so the fitted offset and gain mismatch read zero there.
 
 Front end
 ~~~~~~~~~
 
 The pulse response at the T/H output at the trained peaking code and sampling time, from the model's pulse records of the same block runs (schematic, on reset-state stand-ins of the comparators), the worst over the eight seeds' codes.
+
 
 .. list-table::
    :header-rows: 1
@@ -252,30 +271,122 @@ The pulse response at the T/H output at the trained peaking code and sampling ti
      - residual ISI (at most 0.12)
      - peak (mV, at most 150)
    * - tt
-     - 0.0649
-     - 116.68
+     - 0.0440
+     - 109.71
    * - ss_hot
-     - 0.0575
-     - 89.73
+     - 0.0647
+     - 95.17
    * - ss_cold
-     - 0.0666
-     - 117.19
+     - 0.0826
+     - 122.93
    * - ff_hot
-     - 0.0690
-     - 108.30
+     - 0.0609
+     - 102.34
    * - ff_cold
-     - 0.0867
-     - 147.64
+     - 0.0466
+     - 130.69
+
+
+The buffer drives four slices, each a T/H with its 15 comparators, about 0.8 pF a side of which two slices track at a time.
+The buffer bench steps it by a full swing of ±125 mV at its output on the rail's dip after an aggressor edge, and the track_hold bench measures the T/H's bandwidth behind the buffer. The buffer bench at ss_hot ran on revision 9eff9ab, whose buffer, T/H, comparator and bench are those of 7ddced8, and it was not run at ff_hot.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - buffer settling to 2 mV, rise / fall (ps, at most 125 at the slow corners)
+     - buffer current (mA)
+     - T/H tracking bandwidth (GHz, at least 12 at the slow corners)
+     - sample left by the T/H reset, of 250 mV (mV)
+     - held value moved across a strobe (mV, at most 2)
+     - last comparator latched after ck falls (ps)
+   * - tt
+     - 101.4 / 100.3
+     - 7.923
+     - 15.72
+     - 0.014
+     - 19.23
+     - 57.7
+   * - ss_hot
+     - 106.8 / 95.9
+     - 8.767
+     - 14.00
+     - 0.596
+     - 2.67
+     - 75.6
+   * - ss_cold
+     - 121.4 / 112.9
+     - 6.605
+     - 14.81
+     - 0.274
+     - 7.52
+     - 69.0
+   * - ff_hot
+     - not run
+     - not run
+     - 15.34
+     - 0.004
+     - 33.76
+     - 50.7
+   * - ff_cold
+     - 100.0 / 102.4
+     - 7.272
+     - 15.45
+     - 0.002
+     - 34.71
+     - 47.1
+
 
 The comparator holds its decision through reset and trips between 50 and 70 mV against a 60 mV reference at every corner (schematic).
-The held value moves across a strobe, from just before it until the last of the 15 comparators has latched, by 18.61 mV at tt, 3.14 mV at ss_hot, 8.37 mV at ss_cold, 33.57 mV at ff_hot and 34.24 mV at ff_cold (sub_adc bench), against the 2 mV that the design review asks. It is a shrinking of the held difference by 5 to 20 % as the comparators' input channels form, which the gain trims carry.
-Each T/H resets its hold node between the decision and its reconnection and leaves at most 0.39 mV of a 250 mV sample at wire = 1 (track_hold bench). Its tracking bandwidth behind the buffer with every slice's comparators as load is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold, against the 12 GHz of the design review (track_hold bench).
+The held value moves across a strobe, from just before it until the last of the 15 comparators has latched, by more than the 2 mV that the design review asks at every corner. It is a shrinking of the held difference by 5 to 20 % as the comparators' input channels form, which the gain trims carry.
+
+Energy by block
+~~~~~~~~~~~~~~~
+
+The block benches at tt (revision 7ddced8) give each block's share at 0.70 V and 16 Gb/s.
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench figure at tt
+     - pJ/bit
+   * - rx_term centre tap
+     - 10.03 µA
+     - 0.0004
+   * - rx_bias
+     - 90.23 µA
+     - 0.0039
+   * - rx_ctle
+     - 1.179 mA
+     - 0.0516
+   * - rx_cml_buffer with followers
+     - 7.923 mA
+     - 0.3466
+   * - 60 comparators at 2 GS/s
+     - 45.96 fJ a decision
+     - 0.3447
+   * - four ladders with trims
+     - 144.31 µA each
+     - 0.0253
+   * - four clock buffers
+     - 301.5 µA each
+     - 0.0528
+   * - sum
+     - 
+     - 0.8253
+
+
+The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, against 0.9 pJ/bit. The 0.6 pJ/bit stretch row is missed, because the buffer's output stage for the real load draws 5.07 mA more than the old followers.
 
 Doubled wire loads
 ------------------
 
-The wire factor scales the estimated load of each T/H output to its 15 comparators (6 fF × cfac × wire a side) and of each clock buffer output (8 fF × cfac × wire a phase).
-The table gives every margin that the CI run measures at wire = 1 and 2 and its move, all from the CI run of 21e0a69 on the schematic with estimated wire loads (the lane and SNDR at the slow corners, the model at every corner).
+The wire factor scales the estimated load of each T/H output to its 15 comparators (6 fF × cfac × wire a side), of each clock buffer output (8 fF × cfac × wire a phase) and of the T/H's and comparators' own nets.
+The table gives every margin at wire = 1 and 2 and its move, from the schematic with estimated wire loads (the lane and SNDR at the slow corners, the model at every corner), all from ``signoff sim`` on revision 7ddced8 and its margin scan.
+
 
 .. list-table::
    :header-rows: 1
@@ -284,84 +395,86 @@ The table gives every margin that the CI run measures at wire = 1 and 2 and its 
      - wire = 1
      - wire = 2
      - move
-   * - smallest T/H eye, lane, ss_hot (mV)
-     - 36.05
-     - 34.44
-     - -1.61
+   * - smallest T/H eye, lane (mV), ss_hot
+     - 44.75
+     - 44.92
+     - +0.17
    * - counted errors in the judged bits, lane, ss_hot
      - 0
      - 0
      - +0
+   * - energy, lane (pJ/bit), ss_hot
+     - 0.8028
+     - 0.8102
+     - +0.0074
+   * - model eye against the lane (%), ss_hot
+     - 5.01
+     - 5.41
+     - +0.40
+   * - model margin against the lane (%), ss_hot
+     - 5.01
+     - 5.41
+     - +0.40
+   * - SNDR (dB), ss_hot
+     - 22.82
+     - 21.50
+     - -1.32
    * - errors with the capture moved -150 / +150 ps, lane, ss_hot
      - 0 / 0
      - 0 / 0
-     -  
-   * - energy, lane, ss_hot (pJ/bit)
-     - 0.5706
-     - 0.5782
-     - +0.0076
-   * - model eye against the lane, ss_hot (%)
-     - 27.63
-     - 29.08
-     - +1.45
-   * - model margin against the lane, ss_hot (%)
-     - 27.63
-     - 33.16
-     - +5.53
-   * - SNDR, ss_hot (dB)
-     - 22.78
-     - 21.66
-     - -1.12
-   * - smallest T/H eye, lane, ss_cold (mV)
-     - 30.23
-     - 20.03
-     - -10.20
+     - 
+   * - smallest T/H eye, lane (mV), ss_cold
+     - 53.66
+     - 54.06
+     - +0.40
    * - counted errors in the judged bits, lane, ss_cold
-     - 3
-     - 6
-     - +3
+     - 0
+     - 0
+     - +0
+   * - energy, lane (pJ/bit), ss_cold
+     - 0.6261
+     - 0.6341
+     - +0.0080
+   * - model eye against the lane (%), ss_cold
+     - 4.03
+     - 4.52
+     - +0.49
+   * - model margin against the lane (%), ss_cold
+     - 1.64
+     - 3.36
+     - +1.72
+   * - SNDR (dB), ss_cold
+     - 23.76
+     - 22.35
+     - -1.41
    * - errors with the capture moved -150 / +150 ps, lane, ss_cold
-     - 3 / 3
-     - 6 / 6
-     -  
-   * - energy, lane, ss_cold (pJ/bit)
-     - 0.4547
-     - 0.4616
-     - +0.0069
-   * - model eye against the lane, ss_cold (%)
-     - 84.04
-     - 173.01
-     - +88.97
-   * - model margin against the lane, ss_cold (%)
-     - 68.94
-     - 188.87
-     - +119.93
-   * - SNDR, ss_cold (dB)
-     - 21.94
-     - 21.29
-     - -0.65
+     - 0 / 0
+     - 0 / 0
+     - 
    * - peak-distortion margin, model, tt (mV)
-     - 26.81
-     - 29.86
-     - +3.05
-   * - peak-distortion margin, model, ss_hot (mV)
-     - 20.00
-     - 1.81
-     - -18.19
-   * - peak-distortion margin, model, ss_cold (mV)
-     - 13.44
-     - 32.89
-     - +19.45
-   * - peak-distortion margin, model, ff_hot (mV)
      - 20.00
      - 20.00
      - +0.00
+   * - peak-distortion margin, model, ss_hot (mV)
+     - 0.00
+     - 20.00
+     - +20.00
+   * - peak-distortion margin, model, ss_cold (mV)
+     - 0.47
+     - 0.31
+     - -0.16
+   * - peak-distortion margin, model, ff_hot (mV)
+     - 0.00
+     - 0.00
+     - +0.00
    * - peak-distortion margin, model, ff_cold (mV)
-     - 36.58
-     - 28.84
-     - -7.74
+     - 8.05
+     - 10.38
+     - +2.33
 
-The blocks that read the wire factor were run on their own at wire = 1 and 2 (``signoff sim signoff/seaglass_rx.toml track_hold comparator clock_buffer --corner C --at wire=1,2`` at every corner, and the sub-ADC bench at ss_hot and ff_hot), on the schematic with estimated wire loads.
+
+The blocks that read the wire factor, at wire = 1 and 2 on their own benches (schematic with estimated wire loads):
+
 
 .. list-table::
    :header-rows: 1
@@ -370,45 +483,129 @@ The blocks that read the wire factor were run on their own at wire = 1 and 2 (``
      - corner
      - wire = 1
      - wire = 2
-   * - T/H tracking bandwidth (GHz, 12 or more at the slow corners)
-     - ss_hot
-     - 12.54
-     - 12.11
    * - T/H tracking bandwidth (GHz)
-     - ss_cold
-     - 14.08
-     - 13.56
+     - tt
+     - 15.72
+     - 15.43
+   * - buffer settling, rising step (ps)
+     - tt
+     - 101.4
+     - 102.6
+   * - held value moved across the strobe (mV)
+     - tt
+     - 19.23
+     - 19.94
+   * - comparator decision (ps after the strobe)
+     - tt
+     - 36.15
+     - 35.95
+   * - ck to ckb skew (ps)
+     - tt
+     - 0.72
+     - 3.76
+   * - ckc delay after the phase (ps)
+     - tt
+     - 20.19
+     - 19.41
    * - T/H tracking bandwidth (GHz)
-     - ff_hot
-     - 11.81
-     - 11.57
-   * - held value moved across the strobe (mV, at most 2)
      - ss_hot
-     - 4.91
-     - 4.56
+     - 14.00
+     - 13.66
+   * - buffer settling, rising step (ps)
+     - ss_hot
+     - 106.8
+     - 107.9
+   * - held value moved across the strobe (mV)
+     - ss_hot
+     - 2.67
+     - 3.50
    * - comparator decision (ps after the strobe)
      - ss_hot
      - 45.54
      - 45.38
+   * - ck to ckb skew (ps)
+     - ss_hot
+     - 4.01
+     - 9.38
+   * - ckc delay after the phase (ps)
+     - ss_hot
+     - 34.60
+     - 33.59
+   * - T/H tracking bandwidth (GHz)
+     - ss_cold
+     - 14.81
+     - 14.52
+   * - buffer settling, rising step (ps)
+     - ss_cold
+     - 121.4
+     - 123.2
+   * - held value moved across the strobe (mV)
+     - ss_cold
+     - 7.52
+     - 6.10
+   * - comparator decision (ps after the strobe)
+     - ss_cold
+     - 42.85
+     - 42.59
+   * - ck to ckb skew (ps)
+     - ss_cold
+     - 3.34
+     - 8.19
+   * - ckc delay after the phase (ps)
+     - ss_cold
+     - 31.69
+     - 30.64
+   * - T/H tracking bandwidth (GHz)
+     - ff_hot
+     - 15.34
+     - 15.09
+   * - held value moved across the strobe (mV)
+     - ff_hot
+     - 33.76
+     - 34.71
+   * - comparator decision (ps after the strobe)
+     - ff_hot
+     - 32.92
+     - 32.78
+   * - ck to ckb skew (ps)
+     - ff_hot
+     - 2.12
+     - 2.25
+   * - ckc delay after the phase (ps)
+     - ff_hot
+     - 12.61
+     - 12.01
+   * - T/H tracking bandwidth (GHz)
+     - ff_cold
+     - 15.45
+     - 15.22
+   * - buffer settling, rising step (ps)
+     - ff_cold
+     - 100.0
+     - 101.0
+   * - held value moved across the strobe (mV)
+     - ff_cold
+     - 34.71
+     - 35.21
    * - comparator decision (ps after the strobe)
      - ff_cold
      - 30.89
      - 30.70
-   * - comparator holds through reset and trips within its window
-     - every corner
-     - yes
-     - yes
    * - ck to ckb skew (ps)
-     - ss_hot
-     - 3.55
-     - 8.87
+     - ff_cold
+     - 2.20
+     - 2.28
    * - ckc delay after the phase (ps)
      - ff_cold
-     - 15.78
-     - 15.20
+     - 11.50
+     - 10.90
 
-The margin scan (``make margin-scan``, that is ``signoff sim signoff/seaglass_rx.toml lane sndr model track_hold comparator clock_buffer sub_adc --corner ss_hot,ff_hot --at wire=1,1.5,2,3`` on revision 494cd8e, whose circuits and benches are those of the CI run) gives every figure against the wire factor, from the schematic with estimated wire loads.
-Its wire = 1 and 2 figures equal those of the CI run.
+
+The comparator holds its decision through reset and trips within its window at every corner and both wire factors.
+No binding row is lost at wire = 2. The ck to ckb skew grows most, from 4.0 to 9.4 ps at ss_hot, and the T/H tracking bandwidth falls by 1.5 to 2.4 %.
+
+The margin scan (``make margin-scan``, that is ``signoff sim signoff/seaglass_rx.toml lane sndr model track_hold comparator clock_buffer sub_adc --corner ss_hot,ff_hot --at wire=1,1.5,2,3`` on revision 7ddced8) gives every figure against the wire factor, from the schematic with estimated wire loads. The project's margin-scan page tabulates every figure, and the plot of the margins against the wire factor is below.
+
 
 .. list-table::
    :header-rows: 1
@@ -422,68 +619,79 @@ Its wire = 1 and 2 figures equal those of the CI run.
    * - counted errors in the judged bits, lane
      - ss_hot
      - 0
-     - 6
      - 0
-     - 3
+     - 0
+     - 0
    * - smallest T/H eye, lane (mV)
      - ss_hot
-     - 36.05
-     - 34.98
-     - 34.44
-     - 28.70
+     - 44.75
+     - 44.83
+     - 44.92
+     - 45.03
    * - energy, lane (pJ/bit)
      - ss_hot
-     - 0.5706
-     - 0.5745
-     - 0.5782
-     - 0.5855
+     - 0.8028
+     - 0.8063
+     - 0.8102
+     - 0.8179
    * - SNDR (dB)
      - ss_hot
-     - 22.78
-     - 22.79
-     - 21.66
-     - 21.47
+     - 22.82
+     - 21.69
+     - 21.50
+     - 22.17
    * - peak-distortion margin, model (mV)
      - ss_hot
+     - 0.00
+     - 0.00
      - 20.00
-     - 20.00
-     - 1.81
-     - 20.00
+     - 0.00
+   * - T/H tracking bandwidth (GHz)
+     - ss_hot
+     - 14.00
+     - 13.83
+     - 13.66
+     - 13.33
    * - counted errors in the judged bits, lane
      - ff_hot
      - 0
      - 0
      - 0
-     - 6
+     - 0
    * - smallest T/H eye, lane (mV)
      - ff_hot
-     - 43.41
-     - 43.46
-     - 43.50
-     - 40.73
+     - 49.06
+     - 49.37
+     - 49.50
+     - 50.12
    * - energy, lane (pJ/bit)
      - ff_hot
-     - 0.7835
-     - 0.7862
-     - 0.7901
-     - 0.7961
+     - 1.0755
+     - 1.0796
+     - 1.0836
+     - 1.0920
    * - SNDR (dB)
      - ff_hot
-     - 21.46
-     - 21.46
-     - 21.46
-     - 20.78
+     - 20.25
+     - 20.25
+     - 20.60
+     - 19.51
    * - peak-distortion margin, model (mV)
      - ff_hot
-     - 20.00
-     - 18.07
-     - 20.00
-     - 20.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - T/H tracking bandwidth (GHz)
+     - ff_hot
+     - 15.34
+     - 15.21
+     - 15.09
+     - 14.85
 
-The margins do not fall steadily with the wire factor.
-The lane at ss_hot errs at wire = 1.5 and not at wire = 2, and the model's margin drops by nearly a code step of 20 mV at single points.
-Each wire factor trains its own codes on the model, and why the figures jump between neighbouring factors was not traced.
-No block was resized for the doubled load yet.
+
+Every lane of the scan carries PRBS7 without error and its smallest eye moves by under 1.1 mV from wire = 1 to 3. The SNDR at ff_hot falls to 19.51 dB at wire = 3, a corner and wire factor that no row holds. The model's margin jumps between 0 and 20 mV, because the budget moves by whole code steps with the codes that each run trains.
+
 
 IBIS and AMI views
 ------------------
@@ -493,7 +701,7 @@ The IBIS file of the receiver's input and the AMI receiver built from the C++ mo
 Plots
 -----
 
-The plots come from the CI run named above unless their own titles say otherwise, with their generators in the project's plot folder.
+The lane, training and margin plots come from the tt and ss_cold lanes of ``signoff sim`` on revision 7ddced8, the wire-factor plot from its margin scan and the channel loss from the channel bench, with their generators in the project's plot folder.
 
 .. image:: plots/channel_loss.png
 

@@ -211,11 +211,11 @@ The doubled wire loads were reviewed as one more case.
    * - WL-1
      - With the wire loads of each T/H output to its comparators and of each clock buffer output doubled, the model's margin at ss_hot falls from 20.00 to 1.81 mV in the CI run of 21e0a69 (18.07 mV in the run before it, whose pulse records differed only in their last digits), where sub-ADC 3's eye at +0.1 UI dropped by nearly a code step of 20 mV with its fitted gain at 0.9049 in place of 0.9072, and the lane's eye at ss_cold falls from 30.23 to 20.03 mV with 6 counted errors. The slow-corner eye is already under 40 mV at wire = 1, because every slice's comparators load the T/H and the buffer while it tracks (design note "Held levels at the slow corners").
      - medium
-     - None taken yet. Larger buffer followers with the CTLE one peaking code lower lift the ss_cold eye from 30.9 to 45.2 mV in a reduced deck with every slice whole, but the model's peaking search and the lane have not been run with them.
+     - The T/H reset (RT-3) and the buffer's output stage for the real load (RT-2), with the reset nets' wire load scaled too (RR-5). With them the lane carries PRBS7 without error at both slow corners at wire = 2, with smallest eyes of 44.92 mV at ss_hot and 54.06 mV at ss_cold against 44.75 and 53.66 mV at wire = 1, and the SNDR is 21.50 and 22.35 dB at wire = 2 (``signoff sim`` on revision 7ddced8 and its margin scan). The model's margin still misses at wire = 1 and 2 alike (RR-1).
      - The stretch rows ``eye_th_wire2``, ``prbs_wire2``, ``sndr_wire2`` and ``pd_margin_wire2`` in every CI run, the block benches at wire = 1 and 2 at every corner (design note "Blocks at doubled wire loads"), and the margin scan over wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot (``make margin-scan``, tabulated in "Margin scan against the wire factor").
 
 
-The review of the trained lane added RT-1 to RT-10, and the review of the plan after it RP-1 to RP-5. Of the front end's repair for its real load (RT-2 to RT-5), the T/H reset and the benches on the real load are built, and the buffer's output stage and the strobe kick are still open.
+The review of the trained lane added RT-1 to RT-10, and the review of the plan after it RP-1 to RP-5. Of the front end's repair for its real load (RT-2 to RT-5), the T/H reset, the benches on the real load and the buffer's output stage are built, and the strobe kick is still open.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,8 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RT-2
      - The buffer's followers slew on full-swing steps into the real load.
      - high
-     - Not fixed yet. On the buffer bench with the real load and the rail's dip a full-swing step settles to 2 mV in 150 ps rising and 162 ps falling at ss_cold, against the UI of 125 ps. An output stage whose sink is driven by the follower's own current settled within 127 ps at ss_cold, but its transient fails at its first step at ss_hot, and at ss_hot the pair's drains limit the step (design note "rx_cml_buffer follower slew into the real load"). The slow-corner eyes are met without it, because the tap at 3 UI was the larger part of their loss.
-     - The buffer bench (settle_rise_ps, settle_fall_ps, step_error_rise_mv and step_error_fall_mv with the real load and the rail's dip), run by hand and not in CI, and ``eye_th`` at both slow corners. Listed in the pending list as ``buffer_settling``.
+     - An output stage for the real load: followers and sinks of 165 fingers (three times the old), and the pair and its tail at twice their width and current with the load and degeneration resistors at half (325 and 360 ohm) and a 60 fF degeneration capacitor. Tripling the followers alone left every step ringing on the pair's 650 ohm drains (148 / 145 ps at ss_cold), and the pair at 1.5 times its current still took 128.7 ps on a rising step at ss_cold. On the buffer bench with the real load and the rail's dip a full-swing step now settles to 2 mV in 121.4 ps rising and 112.9 ps falling at ss_cold and 106.8 / 95.9 ps at ss_hot, and in at most 123.2 ps at wire = 2. The buffer draws 7.92 mA at tt, 5.07 mA more than before, within the 7 mA that the energy row leaves (RQ-5). The earlier transient failure at its first step came with the T/H dummies' internal nodes hanging on 1 Tohm shunts, and the bench now shunts every node with 1 Gohm (design note "rx_cml_buffer follower slew into the real load").
+     - The project's rows ``buffer_settle_rise`` and ``buffer_settle_fall`` at ss_hot and ss_cold, and ``buffer_settle_rise_wire2`` and ``buffer_settle_fall_wire2`` at wire = 2 (buffer bench, in CI), and ``eye_th`` at both slow corners.
    * - RT-3
      - A reconnecting T/H puts a tap at 3 UI that no equaliser tap reaches.
      - high
@@ -244,12 +244,12 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
    * - RT-4
      - The T/H and buffer benches load with stand-ins about half the real comparator load.
      - high
-     - The track_hold and buffer benches load with the real buffer, four T/Hs on their own clock buffers and 60 real rx_comparator instances at the T/H common mode, and measure capacitance differentially (383 to 386 fF a slice at wire = 1). The tracking bandwidth is 6.16 GHz at ss_hot and 8.37 GHz at ss_cold against 12, limited about three quarters by the followers. Larger switches alone reach at most 6.38 GHz at ss_hot, and a hand run with three times the follower width and a 672-fin switch reaches 12.52 GHz (design note "rx_track_hold: tracking bandwidth on the real load").
-     - The project's row ``track_bandwidth`` at ss_hot and ss_cold, listed as unmet in the pending list.
+     - The track_hold and buffer benches load with the real buffer, four T/Hs on their own clock buffers and 60 real rx_comparator instances at the T/H common mode, and measure capacitance differentially (383 to 386 fF a slice at wire = 1 with the old switch, 399 to 400 fF with the new one). With the old buffer the tracking bandwidth was 6.16 GHz at ss_hot and 8.37 GHz at ss_cold, about three quarters of the delay in the followers. With the output stage of RT-2 and the switch at 672 fins it is 14.00 GHz at ss_hot and 14.82 GHz at ss_cold (design note "rx_track_hold: tracking bandwidth on the real load"). The CTLE bench now drives the real buffer in place of a 10 fF stand-in.
+     - The project's row ``track_bandwidth`` at ss_hot and ss_cold.
    * - RT-5
      - The strobe kick is largest at the cold corners and hold_kick is judged at tt only.
      - medium
-     - ``hold_kick`` at every corner, with the strobe through rx_clock_buffer and the held value judged from just before the strobe until the last comparator has latched, before the reset starts. The kick is 3.2 to 34.2 mV over the corners. It comes from the input channels forming at the strobe on the floating hold node, which shrinks the held difference by 5 to 20 %, and four kinds of change to the comparator (dummies on the opposite clock, PMOS neutralising capacitors, the input split, a smaller reservoir) each cost as much input capacitance, threshold sigma or decision time as they cancel (design note "rx_comparator: strobe kick over the corners").
+     - ``hold_kick`` at every corner, with the strobe through rx_clock_buffer and the held value judged from just before the strobe until the last comparator has latched, before the reset starts. The kick is 2.7 to 34.7 mV over the corners with the 672-fin switch (3.1 to 34.2 mV with the old one). It comes from the input channels forming at the strobe on the floating hold node, which shrinks the held difference by 5 to 20 %, and four kinds of change to the comparator (dummies on the opposite clock, PMOS neutralising capacitors, the input split, a smaller reservoir) each cost as much input capacitance, threshold sigma or decision time as they cancel (design note "rx_comparator: strobe kick over the corners").
      - ``hold_kick`` at five corners, listed as unmet in the pending list. The sub-ADC's gain falls with the kick, and the gain trims and the lane's eyes carry it.
    * - RT-6
      - The model's block runs leave out every clocked and large-signal effect.
@@ -301,3 +301,65 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - medium
      - The aggressor keeps its single edge, and the lane fails outside 27 to 33 mVpp of ripple.
      - ``ripple_mvpp`` printed and checked by the lane at every corner.
+
+The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. The buffer's output stage (RR-4, RQ-5) and the reset nets' wire load (RR-5) are built. The budget on the model's own equation, the gain loop, the flow's cost and the AMI receiver are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RR-1
+     - The peak-distortion enumeration reads the pulse records at the trained phase without the clocked shift, gain, offset, slew and memory that the training and the lane use.
+     - high
+     - Not built yet. The enumeration is to evaluate the model's held-value equation at the lane's sampling instant through one function shared with the simulation.
+     - Not covered yet. ``pd_margin`` at every corner is listed as unmet.
+   * - RR-2
+     - The gain loop stops 2 to 3 % apart at four corners.
+     - high
+     - Not built yet. The gain step's share of its window in the gear that holds the codes must come down to about 6 % (RQ-1).
+     - Not covered yet. ``gain_mismatch`` at every corner and the logic bench's two gain-kick cases are listed as unmet.
+   * - RR-3
+     - The quantised margin moves in whole codes, and nothing shows the analog opening behind it.
+     - medium
+     - Not built yet. The budget is to print the opening without noise, the peak distortion of the cursors and the tail, Q × σ with its parts and the quantised opening for the worst eye.
+     - Not covered yet.
+   * - RR-4
+     - The buffer's output stage still limits the front end: 150 to 180 ps to settle a full-swing step against the 125 ps UI, 6.16 and 8.37 GHz of tracking bandwidth at the slow corners, and a transient that failed at its first step at ss_hot.
+     - high
+     - The output stage of RT-2, with the transient failure traced to the T/H dummies' internal nodes on 1 Tohm shunts and the buffer bench in CI at about 2 CPU minutes a run (design notes "rx_cml_buffer follower slew into the real load" and "rx_cml_buffer bench on the real load").
+     - ``buffer_settle_rise``, ``buffer_settle_fall`` and their wire = 2 rows, ``track_bandwidth``, and the lane's fitted taps at every corner.
+   * - RR-5
+     - The T/H's reset nets keep single wire loads at wire = 2.
+     - low
+     - The nets reset, ckrb and nor_mid carry 0.15 fF × cfac × wire, as the T/H's other nets do.
+     - The wire = 2 rows and the margin scan.
+   * - RQ-1
+     - The gain step's share of its window hides 1.8 to 3.5 % of gain mismatch.
+     - high
+     - Not built yet, as RR-2.
+     - Not covered yet.
+   * - RQ-2
+     - CI cannot close at 70 minutes once the buffer bench, the flow and the layout fault are added.
+     - high
+     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The flow and the layout fault are not built yet.
+     - The README's CI time and CPU minutes by bench.
+   * - RQ-3
+     - An AMI receiver built from the model's records counts the channel twice, or not at all.
+     - high
+     - Not built yet.
+     - Not covered yet. ``ami_agreement`` is listed as unmet.
+   * - RQ-4
+     - The budget's printed terms leave out the clocked effects that RR-1 puts into the margin.
+     - medium
+     - Not built yet, as RR-3.
+     - Not covered yet.
+   * - RQ-5
+     - Followers of its own for each slice cannot meet both 12 GHz and the energy row.
+     - medium
+     - The shared output stage of RT-2 draws 5.07 mA more at tt, within the 7 mA that the energy row leaves, and per-slice followers were not built. It loses the stretch row of 0.6 pJ/bit.
+     - ``energy`` at tt. ``energy_stretch`` is listed as missed.

@@ -6,7 +6,7 @@ source [file join $root doc tools margin_scan.tcl]
 # figure, panel title and the limit drawn as a dashed line (empty for none)
 set panels {
     lane.eye_min_mv             "smallest T/H eye (mV)"                  40
-    lane.errors                 "lane bit errors in 320"                 0
+    lane.errors                 "lane bit errors in 256"                 0
     sndr.sndr_db                "sub-ADC SNDR (dB)"                      20
     model.pd_margin_mv          "peak-distortion margin (mV)"            20
     track_hold.track_bw_ghz     "T/H bandwidth (GHz), slow-corner limit" 12

@@ -41,107 +41,70 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-They come from `.ci/run` on a clean clone of revision 661a68d with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), which ended SIGNOFF OPEN with every missed row in the pending list and the three planted faults caught. The same figures came from `signoff sim` of the lane on revision f9e80fc and of the model, sndr, sub_adc and track_hold benches on revision e2a3d01, whose circuits and benches are those of 661a68d.
+The lane and block figures below come from `signoff sim` on revision 7ddced8.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took:
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took (`signoff sim signoff/seaglass_rx.toml lane --corner C`, and the ss_hot and ff_hot runs of the margin scan):
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | eye against the model (%) | margin against the model (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 0 / 0 | 50.47 | 0.5849 | 29.67 | 2 | -0.21 | 12.16 | 10.33 |
-| ss_hot | 0 / 256 | 0 / 0 | 43.27 | 0.5723 | 28.98 | 2 | 0.00 | 2.03 | 2.03 |
-| ss_cold | 0 / 256 | 0 / 0 | 47.75 | 0.4535 | 29.40 | 1 | 0.32 | 14.99 | 12.59 |
-| ff_hot | 0 / 256 | 0 / 0 | 48.12 | 0.7859 | 29.50 | 3 | -0.20 | 5.82 | 4.42 |
-| ff_cold | 0 / 256 | 0 / 0 | 58.27 | 0.6305 | 29.95 | 2 | 0.06 | 7.68 | 7.36 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 43.62 | 0.5794 | 28.99 | 2 | -0.03 | 0.85 | 0.85 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 48.12 | 0.4605 | 29.39 | 1 | 0.33 | 15.01 | 19.44 |
+| tt | 0 / 256 | 0 / 0 | 55.48 | 0.8029 | 29.61 | 1 | 0.33 | 0.40 | 0.40 |
+| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8028 | 28.92 | 2 | -0.09 | 5.01 | 5.01 |
+| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.64 |
+| ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 |
+| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8459 | 29.93 | 1 | 0.61 | 2.13 | 2.65 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.41 | 5.41 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.52 | 3.36 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
-The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 43.27 mV at ss_hot and 47.75 mV at ss_cold against 40.
-Each T/H now resets its hold node between the decision and its reconnection (design note "rx_track_hold: reset of the hold node"), which took the fitted tap at 3 UI from 5.49 to 0.32 mV at ss_cold and from 2.08 to -0.21 mV at tt, and the slow-corner eyes from 36.55 and 35.66 mV (CI run of 6baf43e).
-The model's eye and margin lie within 15 % of the lane's at every corner.
+The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 44.75 mV at ss_hot and 53.66 mV at ss_cold against 40.
+The buffer's output stage for the real load (design note "rx_cml_buffer follower slew into the real load") raised the eyes from 50.47, 43.27, 47.75, 48.12 and 58.27 mV (CI run of 661a68d) and brought the model within 5.5 % of the lane's eye and margin at every corner, against 15 % before.
+The lane's energy rose from 0.5849 to 0.8029 pJ/bit at tt, within the 0.9 of the energy row, and the 0.6 pJ/bit stretch row is lost.
 
 The blocks on their real load:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| T/H tracking bandwidth behind the buffer (GHz) | 8.76 | 6.16 | 8.37 | 7.77 | 9.66 | at least 12 at ss_hot and ss_cold |
-| sample left by the T/H reset, of 250 mV (mV) | 0.009 | 0.39 | 0.20 | 0.003 | 0.002 | |
-| held value moved across a strobe until the last latch (mV) | 18.61 | 3.14 | 8.37 | 33.57 | 34.24 | at most 2 |
-| last comparator latched after ck falls (ps) | 62.2 | 80.5 | 73.8 | 58.2 | 51.3 | before the reset, about 119 ps |
+| buffer settling of a full-swing step to 2 mV, rise / fall (ps) | 101.4 / 100.3 | 106.8 / 95.9 | 121.4 / 112.9 | not run | 100.0 / 102.4 | at most 125 at ss_hot and ss_cold |
+| buffer settling with wire = 2, rise / fall (ps) | 102.6 / 101.5 | 107.9 / 96.4 | 123.2 / 114.3 | not run | 101.0 / 103.5 | at most 125 at ss_hot and ss_cold |
+| T/H tracking bandwidth behind the buffer (GHz) | 15.72 | 14.00 | 14.81 | 15.34 | 15.45 | at least 12 at ss_hot and ss_cold |
+| sample left by the T/H reset, of 250 mV (mV) | 0.014 | 0.60 | 0.27 | 0.004 | 0.002 | |
+| held value moved across a strobe until the last latch (mV) | 19.23 | 2.67 | 7.52 | 33.76 | 34.71 | at most 2 |
+| last comparator latched after ck falls (ps) | 57.7 | 75.6 | 69.0 | 50.7 | 47.1 | before the reset, about 117 ps |
 
-The T/H figures come from the track_hold bench (ss_hot and ss_cold in the CI run, the other corners from the same bench on revision 958fcbe, design note "rx_track_hold: reset of the hold node"), which drives four T/Hs on their clock buffers from the real buffer, each with its 15 real comparators, and the kick figures from the sub_adc bench.
-The bandwidth is short at both slow corners, because the buffer's followers take about three quarters of the delay into 383 fF a slice (design note "rx_track_hold: tracking bandwidth on the real load"), and the buffer's output stage for the real load is still open (design note "rx_cml_buffer follower slew into the real load").
+The buffer figures come from the buffer bench, which loads the buffer with four slices, each a T/H with its 15 real comparators, on the rail's dip after an aggressor edge, and the T/H figures from the track_hold bench, which drives four T/Hs on their clock buffers from the real buffer (`signoff sim signoff/seaglass_rx.toml buffer track_hold sub_adc --corner C`, and the margin scan at ss_hot and ff_hot).
+The followers and sinks are three times their old size and the buffer's pair carries twice its old current, so the step settles within the UI at both slow corners and the T/H tracks above 12 GHz, for 5.07 mA more at tt.
 The held value shrinks at the strobe by 5 to 20 % of itself as the comparators' input channels form, which the gain trims carry, and no comparator change tried meets the 2 mV (design note "rx_comparator: strobe kick over the corners").
 
 ### Energy by block
 
-The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt` on revision a9e581b, schematic) give each block's share at 0.70 V and 16 Gb/s:
+The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt` on revision 7ddced8, schematic) give each block's share at 0.70 V and 16 Gb/s:
 
 | block | bench figure at tt | pJ/bit |
 |---|---|---|
 | rx_term centre tap | iterm_ua 10.03 | 0.0004 |
 | rx_bias | bias_own_ua 90.23 | 0.0039 |
 | rx_ctle | ictle_ma 1.179 | 0.0516 |
-| rx_cml_buffer with followers | ibuf_ma 2.850 | 0.1247 |
+| rx_cml_buffer with followers | ibuf_ma 7.923 | 0.3466 |
 | 60 comparators at 2 GS/s | energy_fj 45.96 a decision | 0.3447 |
 | four ladders with trims | iladder_ua 144.31 each | 0.0253 |
-| four clock buffers | iclk_ua 268.3 each | 0.0470 |
-| sum | | 0.5976 |
+| four clock buffers | iclk_ua 301.5 each | 0.0528 |
+| sum | | 0.8253 |
 
-The lane at tt draws 0.5849 pJ/bit from the IP's own supply branch, 2 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
-The comparators take 58 % of the energy, at 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
+The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
+The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the CI run of 661a68d printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
-
-| row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
-|---|---|---|---|---|---|---|---|---|
-| prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
-| prbs_typical_bits | 1 | bits | 256.0 | | | | | schematic, lane bench |
-| prbs_corners | 1 | bits | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, lane bench |
-| prbs_corners_bits | 1 | bits | 256.0 | 256.0 | 256.0 | 256.0 | 256.0 | schematic, lane bench |
-| eye_th | 1 | mV | | 43.27 | 47.75 | | | schematic, lane bench |
-| energy | 1 | pJ/bit | 0.5849 | | | | | schematic, lane bench |
-| energy_stretch | 1 | pJ/bit | 0.5849 | | | | | schematic, lane bench |
-| sndr | 1 | dB | | 21.66 | 23.11 | | | schematic, sndr bench |
-| offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
-| offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
-| gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
-| gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 1.732 | 1.183 | 1.023 | 1.134 | 1.29 | model on the schematic |
-| gain_mismatch | 1 | % | 3.069 | 2.57 | 2.131 | 2.778 | 0.4543 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 3.069 | 2.57 | 2.131 | 2.778 | 0.4543 | model on the schematic |
-| convergence | 1 | symbols | 28848.0 | 47280.0 | 30896.0 | 32944.0 | 34992.0 | model on the schematic |
-| pd_margin | 1 | mV | 1.85 | 16.35 | 4.0 | -4.71 | 34.8 | model on the schematic |
-| model_eye_agreement | 1 | % | 12.16 | 2.03 | 14.99 | 5.82 | 7.68 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 10.33 | 2.03 | 12.59 | 4.42 | 7.36 | schematic, lane bench |
-| logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| logic_cases | 1 |  | 14.0 | | | | | RTL, logic bench, no transistor corner |
-| logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
-| eye_th_wire2 | 2 | mV | | 43.62 | 48.12 | | | schematic, lane bench |
-| prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
-| sndr_wire2 | 2 | dB | | 19.71 | 24.45 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | -17.57 | 0.0 | 17.35 | 18.08 | 14.8 | model on the schematic |
-| comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
-| comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
-| hold_kick | 1 | mV | 18.612 | 3.142 | 8.369 | 33.565 | 34.243 | schematic, sub_adc bench |
-| isi_tap_3 | 1 | mV | -0.21 | 0.0 | 0.32 | -0.2 | 0.06 | schematic, lane bench |
-| track_bandwidth | 1 | GHz | | 6.15621 | 8.37369 | | | schematic, track_hold bench |
-| pulse_isi | 1 |  | 0.0649 | 0.0575 | 0.0666 | 0.069 | 0.0867 | model on the schematic |
-| pulse_peak | 1 | mV | 116.68 | 89.726 | 117.185 | 108.299 | 147.636 | model on the schematic |
-| offset_after_typical | 1 | mV | 1.732 | | | | | model on the schematic |
-| offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
-
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. With the T/H reset the margin fell at ss_cold from 17.42 to 4.00 mV and at ff_hot from 18.08 to -4.71 mV, and the gain mismatch after correction rose over 2 % at four corners (CI run of 6baf43e against this one), while the lane's eyes rose by 4 to 12 mV and its margin came within 12.6 % of the model's on the same symbols. The cause has not been found, and both rows stay in the pending list. The trims hold within one code of their own means over a million symbols after lock at every corner and wire factor (`trim_wander_codes` of 0 to 0.9959 in the model runs of that CI run).
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The lane's eyes rose with the new output stage and the model came within 5.5 % of the lane's eye and margin at every corner, but the peak-distortion margin still reads the pulse records at the trained phase without the clocked terms (design review RR-1), so it moves by whole code steps with the trained codes and misses at four corners. The gain mismatch after correction misses at three corners, because the gain trim's dead band hides about 1.8 to 3.5 % (design review RQ-1). Both rows stay in the pending list.
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
-Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 as well, and the SNDR at ss_hot with wire = 2 is 19.71 dB against 20.
+Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
 
-In the runs of the design note "Blocks at doubled wire loads", made before the T/H reset and the benches on the real load, the blocks that read the wire factor kept every printed limit at wire = 2 but the hold kick, and the datasheet tabulates the margins at wire = 1 and 2 from the CI run of 21e0a69. Neither has been run again with the T/H reset.
-The margin scan (`make margin-scan` on revision 494cd8e, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md), with the static model records and the lane deck of that revision, and has not been run again with the clocked records or the T/H reset.
+The margin scan (`make margin-scan` on revision 7ddced8, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md).
+Every lane in it carries PRBS7 without error, the smallest eye moves by under 1.1 mV from wire = 1 to 3, and the T/H bandwidth stays at 13.3 GHz or more.
+The SNDR at ff_hot falls to 19.51 dB at wire = 3, a corner and factor that no row holds. The make target stopped at its plot on the machine that ran it, because gnuplot was not installed there, and its table and plot were then written by the target's two commands from the same run folder.
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
 
-![Lane eye at ss_cold, from the ss_cold lane of the CI run of 661a68d](doc/plots/lane_eye_ss_cold.png)
+![Lane eye at ss_cold, from the ss_cold lane of `signoff sim` on revision 7ddced8](doc/plots/lane_eye_ss_cold.png)
 
 ## Logic
 
@@ -199,7 +162,7 @@ The lanes at wire = 2 come late in the rows' order, so they started 27 minutes i
 
 ## Plots
 
-The plots below come from the tt lane's run folder of the CI run of 661a68d, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 

@@ -9,31 +9,47 @@ The values were made by:
 - `signoff sim signoff/seaglass_rx.toml lane sndr model track_hold comparator clock_buffer sub_adc --corner ss_hot,ff_hot --at wire=1,1.5,2,3 --out build/margin_scan/sim`
 
 They were read from `build/margin_scan/sim/spec/values.csv`, `build/margin_scan/printed.txt`.
-This page was written by `doc/tools/margin_scan.tcl` from those files, in a tree at revision 494cd8e.
+This page was written by `doc/tools/margin_scan.tcl` from those files, in a tree at revision 7ddced8.
 
 ## ss_hot
 
 | figure | unit | wire 1 | wire 1.5 | wire 2 | wire 3 | rows and limits | from |
 |---|---|---|---|---|---|---|---|
-| lane.errors | bits | 0 | 6 | 0 | 3 | prbs_typical at most 0, prbs_corners at most 0, prbs_wire2 at most 0 | schematic, lane bench |
-| lane.bits | bits | 320 | 320 | 320 | 320 | prbs_typical_bits at least 254, prbs_corners_bits at least 254 | schematic, lane bench |
-| lane.eye_min_mv | mV | 36.05 | 34.98 | 34.44 | 28.7 | eye_th at least 40, eye_th_wire2 at least 40 | schematic, lane bench |
-| lane.energy_pj_per_bit | pJ/bit | 0.5706 | 0.5745 | 0.5782 | 0.5855 | energy at most 0.9, energy_stretch at most 0.6 | schematic, lane bench |
-| sndr.sndr_db | dB | 22.78 | 22.79 | 21.66 | 21.47 | sndr at least 20, sndr_wire2 at least 20 | schematic, sndr bench |
-| model.offset_residual_mv | mV | 0.7754 | 0.7531 | 1.604 | 0.2468 | offset_after at most 4 | model on the schematic |
-| model.gain_mismatch_pct | % | 0.8056 | 0.236 | 0.8403 | 0.4641 | gain_mismatch at most 2, gain_mismatch_stretch at most 1 | model on the schematic |
+| lane.errors | bits | 0 | 0 | 0 | 0 | prbs_typical at most 0, prbs_corners at most 0, prbs_wire2 at most 0 | schematic, lane bench |
+| lane.bits | bits | 256 | 256 | 256 | 256 | prbs_typical_bits at least 254, prbs_corners_bits at least 254 | schematic, lane bench |
+| lane.eye_min_mv | mV | 44.75 | 44.83 | 44.92 | 45.03 | eye_th at least 40, eye_th_wire2 at least 40 | schematic, lane bench |
+| lane.energy_pj_per_bit | pJ/bit | 0.8028 | 0.8063 | 0.8102 | 0.8179 | energy at most 0.9, energy_stretch at most 0.6 | schematic, lane bench |
+| sndr.sndr_db | dB | 22.82 | 21.69 | 21.5 | 22.17 | sndr at least 20, sndr_wire2 at least 20 | schematic, sndr bench |
+| model.offset_residual_mv | mV | 1.06 | 0.4315 | 0.5136 | 0.4064 | offset_after at most 4, offset_after_typical at most 4 | model on the schematic |
+| model.gain_mismatch_pct | % | 2.095 | 0.6951 | 0.5357 | 0.6421 | gain_mismatch at most 2, gain_mismatch_stretch at most 1 | model on the schematic |
 | model.converge_symbols | symbols | 28848 | 28848 | 28848 | 26800 | convergence at most 65536 | model on the schematic |
-| model.pd_margin_mv | mV | 20 | 20 | 1.81 | 20 | pd_margin at least 20, pd_margin_wire2 at least 20 | model on the schematic |
-| lane.eye_error_pct | % | 27.63 | 29.24 | 29.08 | 67.57 | model_eye_agreement at most 20 | schematic, lane bench |
-| lane.margin_error_pct | % | 27.63 | 29.24 | 33.16 | 67.57 | model_budget_agreement at most 20 | schematic, lane bench |
+| model.pd_margin_mv | mV | 0 | 0 | 20 | 0 | pd_margin at least 20, pd_margin_wire2 at least 20 | model on the schematic |
+| lane.eye_error_pct | % | 5.01 | 4.89 | 5.41 | 5.49 | model_eye_agreement at most 20 | schematic, lane bench |
+| lane.margin_error_pct | % | 5.01 | 4.89 | 5.41 | 5.49 | model_budget_agreement at most 20 | schematic, lane bench |
 | comparator.hold_ok |  | 1 | 1 | 1 | 1 | comparator_hold at least 1 | schematic, comparator bench |
 | comparator.threshold_ok |  | 1 | 1 | 1 | 1 | comparator_threshold at least 1 | schematic, comparator bench |
-| lane.ripple_mvpp |  | 28.98 | 28.97 | 28.98 | 29.01 |  | schematic, lane bench |
-| lane.errors_capture_early |  | 0 | 6 | 0 | 3 |  | schematic, lane bench |
-| lane.errors_capture_late |  | 0 | 6 | 0 | 3 |  | schematic, lane bench |
-| lane.bits_capture_early |  | 320 | 320 | 320 | 320 |  | schematic, lane bench |
-| lane.bits_capture_late |  | 320 | 320 | 320 | 320 |  | schematic, lane bench |
-| lane.peaking_code |  | 2 | 2 | 2 | 3 |  | schematic, lane bench |
+| sub_adc.kick_diff_mv | mV | 2.674 | 3.058 | 3.504 | 4.076 | hold_kick at most 2 | schematic, sub_adc bench |
+| lane.isi_tap_3_mv | mV | -0.09 | -0.09 | -0.09 | -0.08 | isi_tap_3 at most 1 | schematic, lane bench |
+| track_hold.track_bw_ghz | GHz | 13.998 | 13.829 | 13.662 | 13.333 | track_bandwidth at least 12 | schematic, track_hold bench |
+| model.isi_sum |  | 0.0647 | 0.0652 | 0.0656 | 0.0665 | pulse_isi at most 0.12 | model on the schematic |
+| model.peak_mv | mV | 95.172 | 95.273 | 95.369 | 95.545 | pulse_peak at most 150 | model on the schematic |
+| lane.ripple_mvpp |  | 28.92 | 28.91 | 28.91 | 28.91 |  | schematic, lane bench |
+| lane.errors_capture_early |  | 0 | 0 | 0 | 0 |  | schematic, lane bench |
+| lane.errors_capture_late |  | 0 | 0 | 0 | 0 |  | schematic, lane bench |
+| lane.bits_capture_early |  | 256 | 256 | 256 | 256 |  | schematic, lane bench |
+| lane.bits_capture_late |  | 256 | 256 | 256 | 256 |  | schematic, lane bench |
+| lane.peaking_code |  | 2 | 2 | 2 | 2 |  | schematic, lane bench |
+| lane.isi_tap_m1_mv | mV | 1.45 | 1.3 | 1.49 | 1.54 |  | schematic, lane bench |
+| lane.isi_tap_0_mv | mV | 87.13 | 87.87 | 87.91 | 88.58 |  | schematic, lane bench |
+| lane.isi_tap_1_mv | mV | -1.99 | -2.26 | -2.09 | -2.18 |  | schematic, lane bench |
+| lane.isi_tap_2_mv | mV | 0.9 | 0.92 | 0.92 | 0.93 |  | schematic, lane bench |
+| lane.isi_tap_4_mv | mV | -0.02 | -0.02 | -0.01 | -0.01 |  | schematic, lane bench |
+| lane.isi_fit_residual_mv | mV | 2.67 | 2.7 | 2.7 | 2.73 |  | schematic, lane bench |
+| lane.cpu_minutes |  | 16.08 | 15.7 | 15.68 | 15.66 |  | schematic, lane bench |
+| sndr.cpu_minutes |  | 10.17 | 10.11 | 10.22 | 9.93 |  | schematic, sndr bench |
+| model.trim_wander_codes |  | 1.791 | 1.889 | 1.633 | 1.633 |  | model on the schematic |
+| model.pd_margin_close_q |  | 4.71 | 4.73 | 5.02 | 4.01 |  | model on the schematic |
+| model.cpu_minutes |  | 4.76 | 4.71 | 4.81 | 4.63 |  | model on the schematic |
 | comparator.decision_ps | ps | 45.543 | 45.452 | 45.378 | 45.255 |  | schematic, comparator bench |
 | comparator.outp_high_v | V | 0.57136 | 0.57389 | 0.57594 | 0.57915 |  | schematic, comparator bench |
 | comparator.outp_low_v | V | 0.019941 | 0.019422 | 0.019 | 0.01833 |  | schematic, comparator bench |
@@ -45,49 +61,77 @@ This page was written by `doc/tools/margin_scan.tcl` from those files, in a tree
 | comparator.cin_ff | fF | 17.07 | 17.151 | 17.233 | 17.395 |  | schematic, comparator bench |
 | comparator.cref_ff | fF | 6.5928 | 6.7369 | 6.8793 | 7.1591 |  | schematic, comparator bench |
 | comparator.cclk_ff | fF | 4.0486 | 4.0484 | 4.0483 | 4.048 |  | schematic, comparator bench |
-| sub_adc.sub_adc_gain |  | 1.0122 | 1.0117 | 1.0104 | 1.0146 |  | schematic, sub_adc bench |
-| sub_adc.sub_adc_offset_mv | mV | 0 | 0 | 0 | 0.54 |  | schematic, sub_adc bench |
-| sub_adc.sub_adc_inl_mv | mV | 0.04 | 0.05 | 0.05 | 2.67 |  | schematic, sub_adc bench |
-| sub_adc.kick_diff_mv | mV | 4.906 | 4.768 | 4.56 | 4.023 |  | schematic, sub_adc bench |
-| sub_adc.kick_common_mv | mV | 50.948 | 51.691 | 53.461 | 55.621 |  | schematic, sub_adc bench |
-| track_hold.track_bw_ghz | GHz | 12.537 | 12.319 | 12.109 | 11.71 |  | schematic, track_hold bench |
-| track_hold.input_cap_ff | fF | 205.02 | 208.63 | 212.25 | 219.47 |  | schematic, track_hold bench |
-| track_hold.pedestal_mv | mV | -2.7989e-10 | 1.3146e-09 | 2.5042e-09 | -2.1741e-09 |  | schematic, track_hold bench |
-| track_hold.pedestal_cm_mv | mV | -3.2781 | -3.249 | -3.2199 | -3.1617 |  | schematic, track_hold bench |
-| track_hold.gain_error_pct | % | 1.2767 | 1.2803 | 1.2834 | 1.288 |  | schematic, track_hold bench |
-| track_hold.droop_mv | mV | 0.0056 | 0.0056 | 0.0055 | 0.0054 |  | schematic, track_hold bench |
-| track_hold.settle_error_mv | mV | 0 | 0 | 0 | 0 |  | schematic, track_hold bench |
-| clock_buffer.ck_rise_ps | ps | 16.609 | 18.767 | 20.933 | 25.282 |  | schematic, clock_buffer bench |
-| clock_buffer.ck_fall_ps | ps | 16.097 | 18.426 | 20.739 | 25.338 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_delay_ps | ps | 40.01 | 39.498 | 39.002 | 38.034 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_fall_delay_ps | ps | 47.061 | 46.634 | 46.217 | 45.407 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_rise_ps | ps | 42.398 | 44.078 | 45.759 | 49.121 |  | schematic, clock_buffer bench |
-| clock_buffer.ck_ckb_skew_ps | ps | 3.5473 | 6.2188 | 8.8667 | 14.138 |  | schematic, clock_buffer bench |
-| clock_buffer.iclk_ua | uA | 266.55 | 285.76 | 305 | 343.55 |  | schematic, clock_buffer bench |
+| sub_adc.kick_common_mv | mV | 65.044 | 64.037 | 63.092 | 58.678 |  | schematic, sub_adc bench |
+| sub_adc.latch_ps | ps | 75.6 | 74.9 | 74.2 | 72.7 |  | schematic, sub_adc bench |
+| sub_adc.reset_ps | ps | 116.8 | 116.7 | 116.5 | 116.3 |  | schematic, sub_adc bench |
+| sub_adc.cpu_minutes |  | 1.21 | 1.23 | 1.2 | 1.21 |  | schematic, sub_adc bench |
+| track_hold.buffer_bw_ghz | GHz | 16.078 | 15.908 | 15.745 | 15.427 |  | schematic, track_hold bench |
+| track_hold.switch_bw_ghz | GHz | 28.727 | 28.362 | 28.008 | 27.331 |  | schematic, track_hold bench |
+| track_hold.buffer_delay_ps | ps | 8.6636 | 8.8255 | 8.9873 | 9.3108 |  | schematic, track_hold bench |
+| track_hold.switch_delay_ps | ps | 5.6155 | 5.6861 | 5.7568 | 5.8981 |  | schematic, track_hold bench |
+| track_hold.input_cap_ff | fF | 400.13 | 405.03 | 409.92 | 419.72 |  | schematic, track_hold bench |
+| track_hold.pedestal_mv | mV | 8.8021e-07 | 4.1291e-07 | 6.0009e-07 | 1.1535e-05 |  | schematic, track_hold bench |
+| track_hold.pedestal_cm_mv | mV | -5.1898 | -7.3354 | -8.9132 | -9.9872 |  | schematic, track_hold bench |
+| track_hold.gain_error_pct | % | -3.3254 | -3.1686 | -3.0019 | -2.7733 |  | schematic, track_hold bench |
+| track_hold.droop_mv | mV | 1.4018 | 2.0137 | 2.5385 | 3.3577 |  | schematic, track_hold bench |
+| track_hold.settle_error_mv | mV | 1.4964 | 1.5184 | 1.5411 | 1.5854 |  | schematic, track_hold bench |
+| track_hold.buffer_settle_mv | mV | 0.9131 | 0.9403 | 0.9707 | 1.0115 |  | schematic, track_hold bench |
+| track_hold.full_scale_mv | mV | 219.4 | 219.71 | 220.06 | 220.61 |  | schematic, track_hold bench |
+| track_hold.reset_residual_mv | mV | 0.59563 | 0.75895 | 0.96473 | 1.5516 |  | schematic, track_hold bench |
+| track_hold.ck_delay_ps | ps | 36.89 | 38.613 | 40.318 | 43.69 |  | schematic, track_hold bench |
+| track_hold.ck_fall_ps | ps | 23.654 | 26.071 | 28.491 | 33.29 |  | schematic, track_hold bench |
+| track_hold.reset_clock_ps | ps | 153.29 | 154.86 | 156.42 | 159.57 |  | schematic, track_hold bench |
+| track_hold.reset_start_ps | ps | 174.44 | 177.11 | 179.74 | 184.93 |  | schematic, track_hold bench |
+| track_hold.reset_end_ps | ps | 282.81 | 284.35 | 285.9 | 288.82 |  | schematic, track_hold bench |
+| track_hold.track_start_ps | ps | 278.26 | 279.82 | 281.38 | 284.52 |  | schematic, track_hold bench |
+| track_hold.reset_overlap_ps | ps | 4.544 | 4.526 | 4.518 | 4.3 |  | schematic, track_hold bench |
+| clock_buffer.ck_rise_ps | ps | 21.957 | 24.145 | 26.333 | 30.71 |  | schematic, clock_buffer bench |
+| clock_buffer.ck_fall_ps | ps | 21.091 | 23.439 | 25.772 | 30.405 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_delay_ps | ps | 34.603 | 34.092 | 33.595 | 32.624 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_fall_delay_ps | ps | 43.912 | 43.5 | 43.096 | 42.301 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_rise_ps | ps | 42.398 | 44.079 | 45.76 | 49.121 |  | schematic, clock_buffer bench |
+| clock_buffer.ck_ckb_skew_ps | ps | 4.014 | 6.7134 | 9.3835 | 14.685 |  | schematic, clock_buffer bench |
+| clock_buffer.iclk_ua | uA | 294.03 | 313.23 | 332.47 | 370.94 |  | schematic, clock_buffer bench |
 
 ## ff_hot
 
 | figure | unit | wire 1 | wire 1.5 | wire 2 | wire 3 | rows and limits | from |
 |---|---|---|---|---|---|---|---|
-| lane.errors | bits | 0 | 0 | 0 | 6 | prbs_typical at most 0, prbs_corners at most 0, prbs_wire2 at most 0 | schematic, lane bench |
-| lane.bits | bits | 320 | 320 | 320 | 320 | prbs_typical_bits at least 254, prbs_corners_bits at least 254 | schematic, lane bench |
-| lane.eye_min_mv | mV | 43.41 | 43.46 | 43.5 | 40.73 | eye_th at least 40, eye_th_wire2 at least 40 | schematic, lane bench |
-| lane.energy_pj_per_bit | pJ/bit | 0.7835 | 0.7862 | 0.7901 | 0.7961 | energy at most 0.9, energy_stretch at most 0.6 | schematic, lane bench |
-| sndr.sndr_db | dB | 21.46 | 21.46 | 21.46 | 20.78 | sndr at least 20, sndr_wire2 at least 20 | schematic, sndr bench |
-| model.offset_residual_mv | mV | 1.448 | 1.209 | 0.7217 | 1.178 | offset_after at most 4 | model on the schematic |
-| model.gain_mismatch_pct | % | 0.4943 | 0.5788 | 0.3614 | 0.5 | gain_mismatch at most 2, gain_mismatch_stretch at most 1 | model on the schematic |
-| model.converge_symbols | symbols | 28848 | 28848 | 30896 | 28848 | convergence at most 65536 | model on the schematic |
-| model.pd_margin_mv | mV | 20 | 18.07 | 20 | 20 | pd_margin at least 20, pd_margin_wire2 at least 20 | model on the schematic |
-| lane.eye_error_pct | % | 21.35 | 21.08 | 17.99 | 27.73 | model_eye_agreement at most 20 | schematic, lane bench |
-| lane.margin_error_pct | % | 21.35 | 20.18 | 17.98 | 27.73 | model_budget_agreement at most 20 | schematic, lane bench |
+| lane.errors | bits | 0 | 0 | 0 | 0 | prbs_typical at most 0, prbs_corners at most 0, prbs_wire2 at most 0 | schematic, lane bench |
+| lane.bits | bits | 256 | 256 | 256 | 256 | prbs_typical_bits at least 254, prbs_corners_bits at least 254 | schematic, lane bench |
+| lane.eye_min_mv | mV | 49.06 | 49.37 | 49.5 | 50.12 | eye_th at least 40, eye_th_wire2 at least 40 | schematic, lane bench |
+| lane.energy_pj_per_bit | pJ/bit | 1.0755 | 1.0796 | 1.0836 | 1.092 | energy at most 0.9, energy_stretch at most 0.6 | schematic, lane bench |
+| sndr.sndr_db | dB | 20.25 | 20.25 | 20.6 | 19.51 | sndr at least 20, sndr_wire2 at least 20 | schematic, sndr bench |
+| model.offset_residual_mv | mV | 1.155e-14 | 4.441e-15 | 4.441e-15 | 1.421e-14 | offset_after at most 4, offset_after_typical at most 4 | model on the schematic |
+| model.gain_mismatch_pct | % | 3.331e-14 | 2.22e-14 | 0 | 2.22e-14 | gain_mismatch at most 2, gain_mismatch_stretch at most 1 | model on the schematic |
+| model.converge_symbols | symbols | 22704 | 22704 | 22704 | 22704 | convergence at most 65536 | model on the schematic |
+| model.pd_margin_mv | mV | 0 | 0 | 0 | 0 | pd_margin at least 20, pd_margin_wire2 at least 20 | model on the schematic |
+| lane.eye_error_pct | % | 2.85 | 2.7 | 2.91 | 2.66 | model_eye_agreement at most 20 | schematic, lane bench |
+| lane.margin_error_pct | % | 2.85 | 2.7 | 2.91 | 2.66 | model_budget_agreement at most 20 | schematic, lane bench |
 | comparator.hold_ok |  | 1 | 1 | 1 | 1 | comparator_hold at least 1 | schematic, comparator bench |
 | comparator.threshold_ok |  | 1 | 1 | 1 | 1 | comparator_threshold at least 1 | schematic, comparator bench |
-| lane.ripple_mvpp |  | 29.52 | 29.53 | 29.58 | 29.76 |  | schematic, lane bench |
-| lane.errors_capture_early |  | 0 | 0 | 0 | 6 |  | schematic, lane bench |
-| lane.errors_capture_late |  | 0 | 0 | 0 | 6 |  | schematic, lane bench |
-| lane.bits_capture_early |  | 320 | 320 | 320 | 320 |  | schematic, lane bench |
-| lane.bits_capture_late |  | 320 | 320 | 320 | 320 |  | schematic, lane bench |
-| lane.peaking_code |  | 3 | 3 | 3 | 3 |  | schematic, lane bench |
+| sub_adc.kick_diff_mv | mV | 33.762 | 34.248 | 34.714 | 35.286 | hold_kick at most 2 | schematic, sub_adc bench |
+| lane.isi_tap_3_mv | mV | 0.05 | 0.06 | 0.06 | 0.07 | isi_tap_3 at most 1 | schematic, lane bench |
+| track_hold.track_bw_ghz | GHz | 15.338 | 15.214 | 15.09 | 14.849 | track_bandwidth at least 12 | schematic, track_hold bench |
+| model.isi_sum |  | 0.0609 | 0.0604 | 0.06 | 0.0591 | pulse_isi at most 0.12 | model on the schematic |
+| model.peak_mv | mV | 102.34 | 102.34 | 102.34 | 102.33 | pulse_peak at most 150 | model on the schematic |
+| lane.ripple_mvpp |  | 29.55 | 29.47 | 29.47 | 29.46 |  | schematic, lane bench |
+| lane.errors_capture_early |  | 0 | 0 | 0 | 0 |  | schematic, lane bench |
+| lane.errors_capture_late |  | 0 | 0 | 0 | 0 |  | schematic, lane bench |
+| lane.bits_capture_early |  | 256 | 256 | 256 | 256 |  | schematic, lane bench |
+| lane.bits_capture_late |  | 256 | 256 | 256 | 256 |  | schematic, lane bench |
+| lane.peaking_code |  | 2 | 2 | 2 | 2 |  | schematic, lane bench |
+| lane.isi_tap_m1_mv | mV | 0.14 | 0.13 | 0.14 | 0.12 |  | schematic, lane bench |
+| lane.isi_tap_0_mv | mV | 90.94 | 91.56 | 91.99 | 93.25 |  | schematic, lane bench |
+| lane.isi_tap_1_mv | mV | 0.18 | 0.03 | 0.11 | -0.17 |  | schematic, lane bench |
+| lane.isi_tap_2_mv | mV | 1.61 | 1.64 | 1.64 | 1.69 |  | schematic, lane bench |
+| lane.isi_tap_4_mv | mV | 0.15 | 0.15 | 0.16 | 0.16 |  | schematic, lane bench |
+| lane.isi_fit_residual_mv | mV | 2.78 | 2.81 | 2.85 | 2.93 |  | schematic, lane bench |
+| lane.cpu_minutes |  | 15.72 | 15.64 | 15.82 | 15.75 |  | schematic, lane bench |
+| sndr.cpu_minutes |  | 10.28 | 10.22 | 10.08 | 10.2 |  | schematic, sndr bench |
+| model.trim_wander_codes |  | 0 | 0 | 0 | 0 |  | model on the schematic |
+| model.pd_margin_close_q |  | 3.81 | 3.8 | 3.83 | 3.53 |  | model on the schematic |
+| model.cpu_minutes |  | 4.82 | 4.86 | 4.88 | 4.87 |  | model on the schematic |
 | comparator.decision_ps | ps | 32.925 | 32.846 | 32.779 | 32.659 |  | schematic, comparator bench |
 | comparator.outp_high_v | V | 0.73058 | 0.73077 | 0.73095 | 0.73126 |  | schematic, comparator bench |
 | comparator.outp_low_v | V | 0.00055619 | 0.00054126 | 0.00052723 | 0.00050161 |  | schematic, comparator bench |
@@ -99,31 +143,34 @@ This page was written by `doc/tools/margin_scan.tcl` from those files, in a tree
 | comparator.cin_ff | fF | 18.63 | 18.686 | 18.741 | 18.852 |  | schematic, comparator bench |
 | comparator.cref_ff | fF | 6.9945 | 7.0807 | 7.1666 | 7.3373 |  | schematic, comparator bench |
 | comparator.cclk_ff | fF | 4.9793 | 4.9791 | 4.979 | 4.9787 |  | schematic, comparator bench |
-| sub_adc.sub_adc_gain |  | run failed | run failed | run failed | run failed |  | schematic, sub_adc bench |
-| sub_adc.sub_adc_offset_mv | mV | run failed | run failed | run failed | run failed |  | schematic, sub_adc bench |
-| sub_adc.sub_adc_inl_mv | mV | run failed | run failed | run failed | run failed |  | schematic, sub_adc bench |
-| sub_adc.kick_diff_mv | mV | run failed | run failed | run failed | run failed |  | schematic, sub_adc bench |
-| sub_adc.kick_common_mv | mV | run failed | run failed | run failed | run failed |  | schematic, sub_adc bench |
-| track_hold.track_bw_ghz | GHz | 11.813 | 11.692 | 11.573 | 11.342 |  | schematic, track_hold bench |
-| track_hold.input_cap_ff | fF | 257.71 | 260.39 | 263.06 | 268.41 |  | schematic, track_hold bench |
-| track_hold.pedestal_mv | mV | -2.0359e-09 | -2.0193e-09 | 1.9004e-09 | -2.7034e-09 |  | schematic, track_hold bench |
-| track_hold.pedestal_cm_mv | mV | -5.9138 | -5.8938 | -5.8735 | -5.8317 |  | schematic, track_hold bench |
-| track_hold.gain_error_pct | % | 1.14 | 1.1439 | 1.1478 | 1.1559 |  | schematic, track_hold bench |
-| track_hold.droop_mv | mV | 0.0095 | 0.0095 | 0.0095 | 0.0094 |  | schematic, track_hold bench |
-| track_hold.settle_error_mv | mV | 0 | 0 | 0 | 0 |  | schematic, track_hold bench |
-| clock_buffer.ck_rise_ps | ps | 11.451 | 12.322 | 13.197 | 14.958 |  | schematic, clock_buffer bench |
-| clock_buffer.ck_fall_ps | ps | 10.706 | 11.755 | 12.803 | 14.896 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_delay_ps | ps | 17.234 | 16.931 | 16.642 | 16.093 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_fall_delay_ps | ps | 24.686 | 24.546 | 24.411 | 24.155 |  | schematic, clock_buffer bench |
-| clock_buffer.ckc_rise_ps | ps | 17.667 | 18.348 | 19.029 | 20.392 |  | schematic, clock_buffer bench |
-| clock_buffer.ck_ckb_skew_ps | ps | 1.3784 | 0.54256 | 0.9108 | 3.0029 |  | schematic, clock_buffer bench |
-| clock_buffer.iclk_ua | uA | 278.7 | 294.37 | 310.07 | 341.57 |  | schematic, clock_buffer bench |
-
-## Failed runs
-
-| bench | corner | wire | message |
-|---|---|---|---|
-| sub_adc | ff_hot | 1 | the command of bench sub_adc exited with 1: sub_adc: lane: comparator 1 never changed; see build/margin_scan/sim/spec/sub_adc/ff_hot_wire_1.0/command.log |
-| sub_adc | ff_hot | 1.5 | the command of bench sub_adc exited with 1: sub_adc: lane: comparator 1 never changed; see build/margin_scan/sim/spec/sub_adc/ff_hot_wire_1.5/command.log |
-| sub_adc | ff_hot | 2 | the command of bench sub_adc exited with 1: sub_adc: lane: comparator 1 never changed; see build/margin_scan/sim/spec/sub_adc/ff_hot_wire_2.0/command.log |
-| sub_adc | ff_hot | 3 | the command of bench sub_adc exited with 1: sub_adc: lane: comparator 1 never changed; see build/margin_scan/sim/spec/sub_adc/ff_hot_wire_3.0/command.log |
+| sub_adc.kick_common_mv | mV | 139.31 | 135.94 | 133.18 | 125.83 |  | schematic, sub_adc bench |
+| sub_adc.latch_ps | ps | 50.7 | 48.1 | 47.7 | 46.9 |  | schematic, sub_adc bench |
+| sub_adc.reset_ps | ps | 116.4 | 116.3 | 116.1 | 115.8 |  | schematic, sub_adc bench |
+| sub_adc.cpu_minutes |  | 1.2 | 1.2 | 1.2 | 1.17 |  | schematic, sub_adc bench |
+| track_hold.buffer_bw_ghz | GHz | 16.195 | 16.069 | 15.944 | 15.704 |  | schematic, track_hold bench |
+| track_hold.switch_bw_ghz | GHz | 47.94 | 47.482 | 47.038 | 46.18 |  | schematic, track_hold bench |
+| track_hold.buffer_delay_ps | ps | 8.7864 | 8.8832 | 8.98 | 9.1736 |  | schematic, track_hold bench |
+| track_hold.switch_delay_ps | ps | 3.3723 | 3.4039 | 3.4356 | 3.4989 |  | schematic, track_hold bench |
+| track_hold.input_cap_ff | fF | 404.7 | 408.32 | 411.95 | 419.21 |  | schematic, track_hold bench |
+| track_hold.pedestal_mv | mV | -1.7052e-07 | -5.6004e-08 | -2.8063e-07 | 2.6216e-07 |  | schematic, track_hold bench |
+| track_hold.pedestal_cm_mv | mV | 4.9656 | 3.9306 | 2.6556 | -0.0446 |  | schematic, track_hold bench |
+| track_hold.gain_error_pct | % | -6.1564 | -6.2057 | -6.2383 | -6.2306 |  | schematic, track_hold bench |
+| track_hold.droop_mv | mV | 0.6102 | 0.8913 | 0.9875 | 1.4802 |  | schematic, track_hold bench |
+| track_hold.settle_error_mv | mV | 0.5121 | 0.5286 | 0.5371 | 0.5511 |  | schematic, track_hold bench |
+| track_hold.buffer_settle_mv | mV | 0.4303 | 0.3346 | 0.2106 | 0.2554 |  | schematic, track_hold bench |
+| track_hold.full_scale_mv | mV | 226.66 | 226.55 | 226.48 | 226.53 |  | schematic, track_hold bench |
+| track_hold.reset_residual_mv | mV | 0.0043496 | 0.0047041 | 0.005115 | 0.0061418 |  | schematic, track_hold bench |
+| track_hold.ck_delay_ps | ps | 27.789 | 28.56 | 29.351 | 30.865 |  | schematic, track_hold bench |
+| track_hold.ck_fall_ps | ps | 16.065 | 17.189 | 18.265 | 20.484 |  | schematic, track_hold bench |
+| track_hold.reset_clock_ps | ps | 144.74 | 145.4 | 146 | 147.25 |  | schematic, track_hold bench |
+| track_hold.reset_start_ps | ps | 158.18 | 159.23 | 160.21 | 162.23 |  | schematic, track_hold bench |
+| track_hold.reset_end_ps | ps | 272.77 | 273.51 | 274.01 | 275.11 |  | schematic, track_hold bench |
+| track_hold.track_start_ps | ps | 269.73 | 270.38 | 270.99 | 272.23 |  | schematic, track_hold bench |
+| track_hold.reset_overlap_ps | ps | 3.043 | 3.128 | 3.019 | 2.876 |  | schematic, track_hold bench |
+| clock_buffer.ck_rise_ps | ps | 15.632 | 16.522 | 17.409 | 19.202 |  | schematic, clock_buffer bench |
+| clock_buffer.ck_fall_ps | ps | 14.598 | 15.653 | 16.708 | 18.815 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_delay_ps | ps | 12.614 | 12.307 | 12.012 | 11.448 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_fall_delay_ps | ps | 22.678 | 22.554 | 22.432 | 22.194 |  | schematic, clock_buffer bench |
+| clock_buffer.ckc_rise_ps | ps | 17.669 | 18.35 | 19.031 | 20.393 |  | schematic, clock_buffer bench |
+| clock_buffer.ck_ckb_skew_ps | ps | 2.1193 | 1.8931 | 2.2465 | 2.954 |  | schematic, clock_buffer bench |
+| clock_buffer.iclk_ua | uA | 320.38 | 336.07 | 351.78 | 383.31 |  | schematic, clock_buffer bench |

@@ -73,3 +73,10 @@ The pair and tail are twice their old width (480 and 300 fins a side) at twice t
 ## Status
 
 Attempt 3 is in the schematic. On the buffer bench it settles a full-swing step of both polarities within the UI at ss_cold and ss_hot at wire = 1 and 2, the T/H tracks above 12 GHz at both slow corners, and the buffer draws 5.07 mA more at tt than before. The lane and the CTLE bench have not been run with it, and the lane's energy row should be checked, since 5.07 mA is about 0.22 pJ/bit at 0.70 V and 16 Gb/s. That keeps the 0.9 pJ/bit row on the block sum and loses the 0.6 pJ/bit stretch row, as the design review expected.
+
+## Lane and CTLE with the new output stage
+
+The CTLE bench now loads each peaking code with a real rx_cml_buffer on its own supply, in place of 10 fF a side. At tt its peaking rises by 0.04 to 0.05 dB at every code and its gain and current are unchanged (`signoff sim signoff/seaglass_rx.toml ctle --corner tt`, before on f49d42c and after on 7ddced8).
+
+The lane on revision 7ddced8 (`signoff sim signoff/seaglass_rx.toml lane --corner C`, and the margin scan at ss_hot and ff_hot) carries PRBS7 without error at all five corners and at wire = 2 at both slow corners, with the capture moved by 150 ps either way. Its smallest eyes are 55.48, 44.75, 53.66, 49.06 and 62.48 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold, against 50.47, 43.27, 47.75, 48.12 and 58.27 mV in the CI run of 661a68d, and the model's eye and margin lie within 5.5 % of the lane's at every corner. The lane draws 0.8029 pJ/bit at tt against 0.5849 before.
+
