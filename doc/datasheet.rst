@@ -88,7 +88,7 @@ Performance
 -----------
 
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
-The figures were made by ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, with the ss_hot and ff_hot figures from the margin scan of the same revision (``make margin-scan``), and the trims from the trim bench on the same revision.
+The figures were made by ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, with the ss_hot and ff_hot figures from the margin scan of the same revision (``make margin-scan``), and the trims from the trim bench on the same revision. The CI run of revision 25cad3f (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), whose circuits and benches are the same, printed the same figures for every row it holds.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 

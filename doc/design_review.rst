@@ -346,7 +346,7 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RQ-2
      - CI cannot close at 70 minutes once the buffer bench, the flow and the layout fault are added.
      - high
-     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The flow and the layout fault are not built yet.
+     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The CI run of 25cad3f took 34.9 minutes on 8 cores with the buffer bench in it. The flow and the layout fault are not built yet.
      - The README's CI time and CPU minutes by bench.
    * - RQ-3
      - An AMI receiver built from the model's records counts the channel twice, or not at all.

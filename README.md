@@ -41,7 +41,7 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane and block figures below come from `signoff sim` on revision 7ddced8.
+The lane and block figures below come from `signoff sim` on revision 7ddced8, and the table of every row from `.ci/run` on a clean clone of revision 25cad3f with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), which ended SIGNOFF OPEN with every missed row in the pending list and the three planted faults caught. The circuits and benches of the two revisions are the same, and the CI run printed the same lane, block and model figures.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took (`signoff sim signoff/seaglass_rx.toml lane --corner C`, and the ss_hot and ff_hot runs of the margin scan):
@@ -72,7 +72,7 @@ The blocks on their real load:
 | held value moved across a strobe until the last latch (mV) | 19.23 | 2.67 | 7.52 | 33.76 | 34.71 | at most 2 |
 | last comparator latched after ck falls (ps) | 57.7 | 75.6 | 69.0 | 50.7 | 47.1 | before the reset, about 117 ps |
 
-The buffer figures come from the buffer bench, which loads the buffer with four slices, each a T/H with its 15 real comparators, on the rail's dip after an aggressor edge, and the T/H figures from the track_hold bench, which drives four T/Hs on their clock buffers from the real buffer (`signoff sim signoff/seaglass_rx.toml buffer track_hold sub_adc --corner C`, and the margin scan at ss_hot and ff_hot).
+The buffer figures come from the buffer bench (at ss_hot on revision 9eff9ab, whose buffer, T/H, comparator and bench are those of 7ddced8), which loads the buffer with four slices, each a T/H with its 15 real comparators, on the rail's dip after an aggressor edge, and the T/H figures from the track_hold bench, which drives four T/Hs on their clock buffers from the real buffer (`signoff sim signoff/seaglass_rx.toml buffer track_hold sub_adc --corner C`, and the margin scan at ss_hot and ff_hot).
 The followers and sinks are three times their old size and the buffer's pair carries twice its old current, so the step settles within the UI at both slow corners and the T/H tracks above 12 GHz, for 5.07 mA more at tt.
 The held value shrinks at the strobe by 5 to 20 % of itself as the comparators' input channels form, which the gain trims carry, and no comparator change tried meets the 2 mV (design note "rx_comparator: strobe kick over the corners").
 
@@ -93,6 +93,50 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 
 The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
+
+Every row of the specification and of the project at every corner, as the CI run of 25cad3f printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file:
+
+| row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|---|
+| prbs_typical | 1 | bits | 0.0 | | | | | schematic, lane bench |
+| prbs_typical_bits | 1 | bits | 256.0 | | | | | schematic, lane bench |
+| prbs_corners | 1 | bits | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | schematic, lane bench |
+| prbs_corners_bits | 1 | bits | 256.0 | 256.0 | 256.0 | 256.0 | 256.0 | schematic, lane bench |
+| eye_th | 1 | mV | | 44.75 | 53.66 | | | schematic, lane bench |
+| energy | 1 | pJ/bit | 0.8029 | | | | | schematic, lane bench |
+| energy_stretch | 1 | pJ/bit | 0.8029 | | | | | schematic, lane bench |
+| sndr | 1 | dB | | 22.82 | 23.76 | | | schematic, sndr bench |
+| offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
+| offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
+| gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
+| gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
+| offset_after | 1 | mV | 2.496 | 1.06 | 2.035 | 1.155e-14 | 1.422 | model on the schematic |
+| gain_mismatch | 1 | % | 1.752 | 2.095 | 3.061 | 3.331e-14 | 3.416 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 1.752 | 2.095 | 3.061 | 3.331e-14 | 3.416 | model on the schematic |
+| convergence | 1 | symbols | 28848.0 | 28848.0 | 26800.0 | 22704.0 | 32944.0 | model on the schematic |
+| pd_margin | 1 | mV | 20.0 | 0.0 | 0.47 | 0.0 | 8.05 | model on the schematic |
+| model_eye_agreement | 1 | % | 0.4 | 5.01 | 4.03 | 2.85 | 2.13 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 0.4 | 5.01 | 1.64 | 2.85 | 2.65 | schematic, lane bench |
+| logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
+| logic_cases | 1 |  | 14.0 | | | | | RTL, logic bench, no transistor corner |
+| logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
+| eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
+| prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
+| sndr_wire2 | 2 | dB | | 21.5 | 22.35 | | | schematic, sndr bench |
+| pd_margin_wire2 | 2 | mV | 20.0 | 20.0 | 0.31 | 0.0 | 10.38 | model on the schematic |
+| comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
+| comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
+| hold_kick | 1 | mV | 19.233 | 2.674 | 7.524 | 33.762 | 34.708 | schematic, sub_adc bench |
+| isi_tap_3 | 1 | mV | 0.33 | -0.09 | 0.33 | 0.05 | 0.61 | schematic, lane bench |
+| track_bandwidth | 1 | GHz | | 13.9978 | 14.8148 | | | schematic, track_hold bench |
+| buffer_settle_rise | 1 | ps | | 106.78420951 | 121.35954577 | | | schematic, buffer bench |
+| buffer_settle_fall | 1 | ps | | 95.901445164 | 112.87360352 | | | schematic, buffer bench |
+| buffer_settle_rise_wire2 | 2 | ps | | 107.87751042 | 123.21814728 | | | schematic, buffer bench |
+| buffer_settle_fall_wire2 | 2 | ps | | 96.436066693 | 114.30044773 | | | schematic, buffer bench |
+| pulse_isi | 1 |  | 0.044 | 0.0647 | 0.0826 | 0.0609 | 0.0466 | model on the schematic |
+| pulse_peak | 1 | mV | 109.708 | 95.172 | 122.928 | 102.344 | 130.685 | model on the schematic |
+| offset_after_typical | 1 | mV | 2.496 | | | | | model on the schematic |
+| offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 
 The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The lane's eyes rose with the new output stage and the model came within 5.5 % of the lane's eye and margin at every corner, but the peak-distortion margin still reads the pulse records at the trained phase without the clocked terms (design review RR-1), so it moves by whole code steps with the trained codes and misses at four corners. The gain mismatch after correction misses at three corners, because the gain trim's dead band hides about 1.8 to 3.5 % (design review RQ-1). Both rows stay in the pending list.
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
@@ -137,28 +181,28 @@ A parameter file whose last line has no newline (a file cut inside a number), a 
 
 ## Run time
 
-Every bench makes its own block runs, about 7 CPU minutes a corner: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
+Every bench makes its own block runs: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
 The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, with the comparator outputs held low through the operating point.
 At ff_cold it runs in 2 ps steps from its start, because a latch there regenerates within one 3 ps step at a strobe deep in the run, and at any other corner the bench runs a deck again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stop (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
-Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 661a68d, whose figures are named under Results, with 8 jobs on 8 cores:
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of 25cad3f, with 8 jobs on 8 cores:
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| lane | 27.51 to 30.08 (tt 28.08), ff_cold 35.18 | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
-| model | 7.53 to 9.68 (tt 8.51) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
-| sndr | 16.49 to 17.66 | 4, both slow corners at wire = 1 and 2 |
-| trim | 2.23 to 3.92 | 5, and 1 more at tt under the trim decoder fault |
-| sub_adc | 1.87 to 2.25 | 5, every corner |
-| logic | 0.95 | 1 |
+| lane | 15.44 to 16.57 (tt 16.17), ff_cold 19.79 | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 4.24 to 5.08 (tt 4.63) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
+| sndr | 8.80 to 9.61 | 4, both slow corners at wire = 1 and 2 |
+| trim | 1.26 to 1.68 | 5, and 1 more at tt under the trim decoder fault |
+| sub_adc | 1.08 to 1.25 | 5, every corner |
+| logic | 0.61 | 1 |
 
-The deck benches print no CPU time. The track_hold bench, run at ss_hot and ss_cold for track_bandwidth, took 138 to 197 CPU seconds a corner when it was timed on its own branch (design note "rx_track_hold: tracking bandwidth on the real load"), and the comparator bench runs in seconds.
-The benches of the specification rows took about 392 CPU minutes, 205 of them in the seven lanes.
-The lane and model benches were not timed alone on this revision. On revision 6baf43e, timed alone at tt with `/usr/bin/time`, the lane bench took 28.4 CPU minutes (its deck 1,272 s of wall time on a core of its own) against the 32 allowed to the bench and the 24 to its deck, and the model bench 8.55 CPU minutes against 7.
-The block runs stay over their 6 CPU minutes a corner and the model bench over its 7 (design note "Model block runs: search cost").
+The deck benches print no CPU time. Timed with `/usr/bin/time` around `signoff sim signoff/seaglass_rx.toml BENCH --corner C` on the CI run's clone after it had ended, the buffer bench took 3.57 CPU minutes at ss_hot and 3.79 at ss_cold for its two runs at each corner (wire = 1 and 2), about 1.8 a run, and the track_hold bench 1.24 and 1.25 CPU minutes for its one run, and the comparator bench runs in seconds.
+The buffer bench's operating points take KLU and source stepping alone, which cut each run from 2.3 to 3.4 CPU minutes to 1.6 to 1.9 with the old output stage (design note "rx_cml_buffer bench on the real load").
+In the same way at tt, where `signoff sim` runs each bench at wire = 1 and 2, the lane bench took 31.35 CPU minutes for its two runs (15.58 and 15.71 printed), against the 32 allowed to one run, with its tt deck about 11.5 minutes of wall time on a core of its own, and the model bench 9.41 CPU minutes for its two runs (4.69 printed at wire = 1) against 7 a run.
 
-The CI run of 661a68d took 65.3 minutes of wall time on 8 cores (3,920 s: the specification rows 3,488 s and the faults 305 s), within the limit of 70 and against the aim of 30.
+These figures are about 1.8 times smaller than those of the CI run of 661a68d (lane 27.51 to 35.18, model 7.53 to 9.68 CPU minutes) on another machine. The model bench of revision f49d42c, whose circuits are those of 661a68d, printed 4.67 CPU minutes at tt on this run's machine against 8.51 in that CI run, so most of the fall is the machine's, not the circuits'. On the machine of that CI run the lane at tt would take about 29 CPU minutes, over the 24 that the plan gives its deck, and the model bench about 8.4, over its 7, so both stay in the pending list (`lane_run_time`, `block_run_time`).
+
+The CI run of 25cad3f took 34.9 minutes of wall time on 8 cores (2,093 s: the specification rows 1,901 s and the faults 127 s), within the limit of 70 and against the aim of 30.
 A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner. In the CI run of 6baf43e the ladder fault's five model runs took 15.5 minutes, and each of the two faults failed its row at every corner there (the worst offset after correction 32.84 to 68.95 mV against 4, the largest offset step 81.92 to 90.98 mV against 2).
-The lanes at wire = 2 come late in the rows' order, so they started 27 minutes into the specification phase and ended it 31 minutes later.
 
 ## Plots
 
