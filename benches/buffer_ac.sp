@@ -175,19 +175,35 @@ meas tran hold_low_final find vhold at=1936p > /dev/null
 meas tran hold_low_at_ui find vhold at=1561p > /dev/null
 meas tran rail_at_rise find v(vdd_die) at=436p > /dev/null
 meas tran rail_at_fall find v(vdd_die) at=1436p > /dev/null
+* Take the settling as the last time the output lies outside its 2 mV band in each window. An
+* output that never leaves the band had no step, so it prints no settling and the run fails.
 let rise_off = 436e-12
 let fall_off = 1436e-12
+let rise_outside = 0
+let fall_outside = 0
 let k = 1
 while k < length(t)
   let miss_before = abs(vod[k-1] - high_final) - 2e-3
   let miss_after = abs(vod[k] - high_final) - 2e-3
-  if t[k] > 436e-12 and t[k] <= 936e-12 and miss_before > 0 and miss_after <= 0
-    let rise_off = t[k-1] + (t[k] - t[k-1]) * miss_before / (miss_before - miss_after)
+  if t[k] > 436e-12 and t[k] <= 936e-12
+    if miss_after > 0
+      let rise_off = t[k]
+      let rise_outside = rise_outside + 1
+    end
+    if miss_before > 0 and miss_after <= 0
+      let rise_off = t[k-1] + (t[k] - t[k-1]) * miss_before / (miss_before - miss_after)
+    end
   end
   let miss_before = abs(vod[k-1] - low_final) - 2e-3
   let miss_after = abs(vod[k] - low_final) - 2e-3
-  if t[k] > 1436e-12 and miss_before > 0 and miss_after <= 0
-    let fall_off = t[k-1] + (t[k] - t[k-1]) * miss_before / (miss_before - miss_after)
+  if t[k] > 1436e-12 and t[k] <= 1936e-12
+    if miss_after > 0
+      let fall_off = t[k]
+      let fall_outside = fall_outside + 1
+    end
+    if miss_before > 0 and miss_after <= 0
+      let fall_off = t[k-1] + (t[k] - t[k-1]) * miss_before / (miss_before - miss_after)
+    end
   end
   let k = k + 1
 end
@@ -200,8 +216,16 @@ let hold_error_fall_mv = abs(hold_low_at_ui - hold_low_final) * 1e3
 let level_high_mv = high_final * 1e3
 let level_low_mv = low_final * 1e3
 let rail_min_v = vecmin(v(vdd_die))
-print settle_rise_ps
-print settle_fall_ps
+if rise_outside > 0
+  print settle_rise_ps
+else
+  echo "buffer: the output never left its 2 mV band after the rising step"
+end
+if fall_outside > 0
+  print settle_fall_ps
+else
+  echo "buffer: the output never left its 2 mV band after the falling step"
+end
 print step_error_rise_mv
 print step_error_fall_mv
 print hold_error_rise_mv

@@ -256,7 +256,7 @@ The margin still reads the pulse records at the trained phase without the clocke
      - 9.27
 
 
-At ff_hot every sub-ADC's mean output at each of the four levels is the same code, so the fitted offset and gain mismatch read zero there.
+At ff_hot the fitted offset and gain mismatch read 1e-14, and all eight noise seeds gave the same training figures there, while they differ at every other corner. The cause has not been traced, and these two figures at ff_hot should not be taken as a measured match.
 
 Front end
 ~~~~~~~~~

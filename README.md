@@ -138,7 +138,7 @@ Every row of the specification and of the project at every corner, as the CI run
 | offset_after_typical | 1 | mV | 2.496 | | | | | model on the schematic |
 | offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The lane's eyes rose with the new output stage and the model came within 5.5 % of the lane's eye and margin at every corner, but the peak-distortion margin still reads the pulse records at the trained phase without the clocked terms (design review RR-1), so it moves by whole code steps with the trained codes and misses at four corners. The gain mismatch after correction misses at three corners, because the gain trim's dead band hides about 1.8 to 3.5 % (design review RQ-1). Both rows stay in the pending list.
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The lane's eyes rose with the new output stage and the model came within 5.5 % of the lane's eye and margin at every corner, but the peak-distortion margin still reads the pulse records at the trained phase without the clocked terms (design review RR-1), so it moves by whole code steps with the trained codes and misses at four corners. The gain mismatch after correction misses at three corners, because the gain trim's dead band hides about 1.8 to 3.5 % (design review RQ-1). Both rows stay in the pending list. At ff_hot the offset and gain mismatch after correction read 1e-14 and all eight noise seeds give the same training figures, while they differ at every other corner. The cause has not been traced, so those two figures are not taken as a measured match.
 The rows ami_agreement, flow_route, flow_slack_slow, flow_slack_fast and ibis_parse are not measured, because the AMI receiver, the logic's OpenROAD flow and the IBIS generator are not built.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
 

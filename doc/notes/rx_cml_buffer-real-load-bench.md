@@ -44,3 +44,7 @@ Every printed figure is unchanged at its printed digits except those in the foll
 | ss_cold | hold_error_fall_mv | 8.3685 | 8.3686 |
 
 The earlier figure of 8.5 CPU minutes a corner was not reproduced, because the bench as committed before this change already took 2.3 to 3.4 CPU minutes on this machine. The time step (2 ps at most) and the `alterparam` and `reset` between the two runs were left as they were. The other corners and wire factors were not run.
+
+## Settling with no step
+
+The settling was taken at the last crossing into the 2 mV band, starting from the window's first instant, so an output that never stepped, or a transient that left the vectors empty, printed 0 ps and met the settling rows. The bench now takes the last instant at which the output lies outside its band in each window, and prints no settling where the output never left the band, so that run fails its rows. On revision d2e2d71 with this change the figures at ss_hot and ss_cold at wire = 1 and 2 are the same as before to the printed digit (106.78 / 95.901, 107.88 / 96.436, 121.36 / 112.87 and 123.22 / 114.3 ps, `signoff sim signoff/seaglass_rx.toml buffer --corner C`). A copy of the ss_cold deck with the step amplitude set to zero, run by hand with ngspice, printed both "never left its 2 mV band" lines and no settling figure. No project test runs the deck's measure on a signal of known answer.
