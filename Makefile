@@ -7,9 +7,9 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model trainer test lane signoff margin-scan clean
+.PHONY: all netlist model trainer venv test lane signoff margin-scan clean
 
-all: netlist model trainer
+all: netlist model trainer venv
 
 # leaf netlists for signoff
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -41,11 +41,25 @@ $(TRAINER): $(RTL) $(TRAINER_SOURCES) $(TRAINER_HEADERS)
 	    || { echo "trainer: Verilator build failed, see $(dir $@)build.log"; rm -f $@; exit 1; }
 	@test -x $@ || { echo "trainer: the Verilator build left no $@"; exit 1; }
 
+# Python packages for the IBIS and AMI views, pinned, in a folder of the build
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
+VENV       := $(BUILD)/venv
+PYIBIS_AMI := pyibis-ami==10.1.0
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q $(PYIBIS_AMI)
+	$(VENV)/bin/python -c "import pyibisami"
+	touch $@
+
 # Project tests, then the whole signoff run at one job a core
 CORES := $(shell nproc 2>/dev/null || echo 1)
 JOBS  := $(CORES)
 
-test: netlist model trainer
+test: netlist model trainer venv
 	tclsh tests/run.tcl
 	signoff run $(CONFIG) -j $(JOBS)
 
