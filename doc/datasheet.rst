@@ -74,8 +74,155 @@ Analog ports
      - out
      - thermometer outputs of the 60 comparators, sub-ADC k captured on the rising edge of ph k+1
 
-The logic's ports, registers, sequencer states and clocking are tabulated in the logic's own guide (``rtl/README.md``).
-The register bus runs on the 500 MHz word clock, and every trim code, tap and the peaking code can be overridden through it.
+Logic ports
+-----------
+
+The logic is synthesisable SystemVerilog with ``rx_logic`` as its top.
+Sub-ADC k is captured on the rising edge of ph[(k+1) mod 4], 375 ps after its sampling edge, and everything after the retiming runs on the word clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - width
+     - direction
+     - function
+   * - ph
+     - 4
+     - in
+     - 2 GHz phases, ph[k] rising 125 ps × k after ph[0]
+   * - reset_n
+     - 1
+     - in
+     - asynchronous reset, active low
+   * - therm0 .. therm3
+     - 15 each
+     - in
+     - comparator outputs of sub-ADC k, bit j high above threshold j
+   * - bus_addr
+     - 8
+     - in
+     - register address
+   * - bus_wdata
+     - 16
+     - in
+     - write data
+   * - bus_write
+     - 1
+     - in
+     - write strobe, one word-clock cycle
+   * - bus_rdata
+     - 16
+     - out
+     - addressed register
+   * - word_clock
+     - 1
+     - out
+     - 500 MHz word clock, ph[0] divided by four, which also clocks the bus
+   * - peak
+     - 2
+     - out
+     - CTLE peaking code in use
+   * - trim_lines
+     - 152
+     - out
+     - ladder lines, line i of sub-ADC k at bit 38k + i
+   * - phase_code
+     - 6
+     - out
+     - sampling phase code for the clock generator
+   * - state
+     - 4
+     - out
+     - sequencer state
+   * - flags
+     - 7
+     - out
+     - status bits 4 to 10
+   * - lock
+     - 1
+     - out
+     - high in LOCK and CHECK
+
+Registers
+---------
+
+The register bus runs on the word clock, and a bus write wins over a load by the logic in the same word.
+A write to a code loads its working value, and the logic moves it from there unless its override bit is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+   * - 0x00
+     - control
+     - 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, one word)
+     - 0
+   * - 0x01
+     - status
+     - [3:0] state, [7:4] range flags of sub-ADC 3 .. 0, 8 time-out, 9 occupancy, 10 PRBS sync (read only)
+     - 0
+   * - 0x02
+     - peak
+     - [1:0] peaking code
+     - 0
+   * - 0x03
+     - phase
+     - [5:0] sampling phase code
+     - 0
+   * - 0x04 .. 0x07
+     - offset k
+     - [5:0] two's complement
+     - 0
+   * - 0x08 .. 0x0B
+     - gain k
+     - [6:0] offset binary
+     - 64
+   * - 0x0C
+     - c_pre
+     - [9:0] signed, Q8
+     - 0
+   * - 0x0D
+     - c_main
+     - [8:0] unsigned, Q8
+     - 256
+   * - 0x0E
+     - c_post
+     - [9:0] signed, Q8
+     - 0
+   * - 0x0F
+     - c_dc
+     - [13:0] signed
+     - 0
+   * - 0x10
+     - h
+     - [11:0] signed
+     - 0
+   * - 0x11
+     - threshold D
+     - [7:0]
+     - 32
+   * - 0x12
+     - time-out
+     - [9:0] windows
+     - 224
+   * - 0x13, 0x14
+     - errors
+     - low and high 16 bits (read only)
+     - 0
+   * - 0x15, 0x16
+     - bits
+     - low and high 16 bits (read only)
+     - 0
+   * - 0x17
+     - lock words
+     - [15:0] words from leaving RESET to LOCK (read only)
+     - 0
+
+The sequencer's states, the lock rule and the trims' gears are described in the logic's own guide.
 
 Training
 --------
