@@ -64,6 +64,13 @@ if {[catch {receiver_model::budget $params $codes_paths} budget]} {
 puts "pd_margin_mv = [dict get $budget pd_margin_mv]"
 puts "pd_margin_close_q = [dict get $budget pd_margin_close_q]"
 
+# terms of the worst eye as extra figures
+dict for {name value} $budget {
+    if {[string match pd_* $name] && $name ni {pd_margin_mv pd_margin_close_q}} {
+        puts "$name = $value"
+    }
+}
+
 # pulse figures at each seed's trained peaking code and sampling time
 set pulses {}
 foreach result $results {

@@ -126,6 +126,58 @@ def margin_command(arguments, codes, offset, adc, q):
             "--q", repr(q), "--span", str(arguments.span)]
 
 
+TERMS = ("eye_level", "centre_mv", "pd_cursors_mv", "pd_tail_mv", "pd_memory_mv", "open_mv", "sigma_front_mv",
+         "sigma_comparator_mv", "sigma_jitter_mv", "sigma_mv", "q_sigma_mv", "open_noise_mv",
+         "quantised_noiseless_mv", "quantised_mv", "open_without_gain_mv", "open_without_slew_mv",
+         "open_without_memory_mv", "open_without_offset_mv", "quantised_without_gain_mv",
+         "quantised_without_slew_mv", "quantised_without_memory_mv", "quantised_without_offset_mv", "gain_outer", "slew_full_mv", "memory_bound_mv",
+         "offset_left_mv")
+
+
+def budget_name(name):
+    """Name of a term among the budget's figures."""
+    return name if name.startswith("pd_") else "pd_" + name
+
+
+def terms_lines(terms):
+    """Progress lines that state the terms of the worst eye."""
+    t = terms
+    level = int(t["eye_level"])
+    return [
+        "worst eye between levels %d and %d: centres %.2f mV apart, less %.2f mV of enumerated cursors, %.2f mV of "
+        "tail and %.2f mV of memory, leave %.2f mV without noise ahead of the quantiser"
+        % (level, level + 1, t["centre_mv"], t["pd_cursors_mv"], t["pd_tail_mv"], t["pd_memory_mv"], t["open_mv"]),
+        "Q x sigma %.2f mV, sigma %.3f mV from the front end %.3f, the comparators %.3f and jitter on the slope "
+        "%.3f mV, leaves %.2f mV ahead of the quantiser"
+        % (t["q_sigma_mv"], t["sigma_mv"], t["sigma_front_mv"], t["sigma_comparator_mv"], t["sigma_jitter_mv"],
+           t["open_noise_mv"]),
+        "quantised opening %.2f mV with the noise and %.2f mV without it"
+        % (t["quantised_mv"], t["quantised_noiseless_mv"]),
+        "opening without noise with each clocked term removed: gain with compression %.2f, slew %.2f, memory %.2f "
+        "and offset %.2f mV"
+        % (t["open_without_gain_mv"], t["open_without_slew_mv"], t["open_without_memory_mv"],
+           t["open_without_offset_mv"]),
+        "quantised opening with the noise with each clocked term removed: gain with compression %.2f, slew %.2f, "
+        "memory %.2f and offset %.2f mV"
+        % (t["quantised_without_gain_mv"], t["quantised_without_slew_mv"], t["quantised_without_memory_mv"],
+           t["quantised_without_offset_mv"]),
+        "clocked gain %.4f at the outer level with compression, slew %.2f mV on a rising full-swing step, memory "
+        "bound %.2f mV, offset left after the trims %.2f mV"
+        % (t["gain_outer"], t["slew_full_mv"], t["memory_bound_mv"], t["offset_left_mv"]),
+    ]
+
+
+def worst_terms(arguments, codes, offset, adc, margin):
+    """Terms of the worst eye from the model, checked against the margin they explain."""
+    command = margin_command(arguments, codes, offset, adc, arguments.q) + ["--terms"]
+    figures = parse_figures(run_model(arguments.model, command))
+    terms = {name: required(figures, name, "rx_model margin --terms") for name in TERMS}
+    if abs(terms["quantised_mv"] - margin) > 0.01:
+        raise BudgetError("the worst eye's terms give %.3f mV against the margin of %.3f mV"
+                          % (terms["quantised_mv"], margin))
+    return terms
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Peak-distortion margin of the worst eye after FFE and DFE")
     parser.add_argument("params", help="model parameter file")
@@ -182,7 +234,7 @@ def main(argv):
                                     (codes, offset, adc)))
 
         # state the noise assumed
-        margin, where, (worst_codes, _, _) = worst(results)
+        margin, where, (worst_codes, worst_offset, worst_adc) = worst(results)
         estimate = 0.5 * math.erfc(arguments.q / math.sqrt(2.0))
         progress("noise %.2f mV rms at the T/H output, comparator %.2f mV rms, jitter %.2f ps rms"
                  % (noise["noise_front"] * 1e3, noise["noise_comparator"] * 1e3, noise["jitter"] * 1e12))
@@ -191,6 +243,14 @@ def main(argv):
         progress("error ratio estimate %.1e at each eye edge, Gaussian noise assumed" % estimate)
         progress("worst eye: %s" % where)
         print("pd_margin_mv = %.2f" % margin, flush=True)
+
+        # state what makes up the worst eye
+        terms = worst_terms(arguments, worst_codes, worst_offset, worst_adc, margin)
+        for line in terms_lines(terms):
+            progress(line)
+        for name in TERMS:
+            if name != "quantised_mv":
+                print("%s = %.4g" % (budget_name(name), terms[name]), flush=True)
 
         # raise the noise at the worst codes until an eye closes
         if arguments.close_q:

@@ -95,6 +95,15 @@ double clocked_input(const ClockedTerms& terms, double u, double step, double ea
            terms.memory4 * earlier4;
 }
 
+double held_value(const Params& params, const ClockedTerms& terms, double u, double step, double earlier3,
+                  double earlier4) {
+    return transfer(params, clocked_input(terms, u, step, earlier3, earlier4));
+}
+
+double level_step(const Params& params, int from, int to) {
+    return (params.levels[to] - params.levels[from]) / params.levels[3];
+}
+
 std::vector<double> clocked_held(const Params& params, const std::vector<int>& symbols, int code,
                                  const Cursors& cursors) {
     const auto& terms = params.clocked[code];
@@ -107,7 +116,7 @@ std::vector<double> clocked_held(const Params& params, const std::vector<int>& s
         for (size_t i = 0; i < cursors.value.size(); ++i) {
             u[n] += params.levels[symbols[wrap(n - cursors.first - static_cast<long>(i))]] * cursors.value[i];
         }
-        step[n] = (params.levels[symbols[n]] - params.levels[symbols[wrap(n - 1)]]) / params.levels[3];
+        step[n] = level_step(params, symbols[wrap(n - 1)], symbols[n]);
     }
 
     // Iterate the memory terms around the period. The reader holds their sum under 0.5, so
@@ -115,7 +124,7 @@ std::vector<double> clocked_held(const Params& params, const std::vector<int>& s
     std::vector<double> held(period, 0.0), next(period);
     for (int pass = 0; pass < 12; ++pass) {
         for (long n = 0; n < period; ++n) {
-            next[n] = transfer(params, clocked_input(terms, u[n], step[n], held[wrap(n - 3)], held[wrap(n - 4)]));
+            next[n] = held_value(params, terms, u[n], step[n], held[wrap(n - 3)], held[wrap(n - 4)]);
         }
         held.swap(next);
     }
@@ -229,8 +238,8 @@ uint16_t Receiver::sample(long n) {
     if (noise_) {
         u += slope * params_.jitter * gaussian();
     }
-    double step = (params_.levels[symbol(n)] - params_.levels[symbol(n - 1)]) / params_.levels[3];
-    double held = transfer(params_, clocked_input(params_.clocked[peak_], u, step, this->held(n - 3), this->held(n - 4)));
+    double step = level_step(params_, symbol(n - 1), symbol(n));
+    double held = held_value(params_, params_.clocked[peak_], u, step, this->held(n - 3), this->held(n - 4));
     if (noise_) {
         held += params_.noise_front * gaussian();
     }

@@ -41,6 +41,14 @@ double transfer(const Params& params, double u);
 // step into the symbol over the outer level, earlier3 and earlier4 the held values 3 and 4 UI back
 double clocked_input(const ClockedTerms& terms, double u, double step, double earlier3, double earlier4);
 
+// Held value of one sample, T of the clocked input. The simulation and the peak-distortion
+// budget both take their held values from here.
+double held_value(const Params& params, const ClockedTerms& terms, double u, double step, double earlier3,
+                  double earlier4);
+
+// Step from one symbol to the next over the outer level, d(n) of the clocked front end
+double level_step(const Params& params, int from, int to);
+
 // Noiseless held values over one period of a repeating symbol sequence, with the clocked terms
 std::vector<double> clocked_held(const Params& params, const std::vector<int>& symbols, int code,
                                  const Cursors& cursors);

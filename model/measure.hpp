@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <utility>
 #include <vector>
 
@@ -28,19 +29,50 @@ Line line_fit(const std::vector<double>& xs, const std::vector<double>& ys);
 std::array<double, 3> equalised_openings(const Taps& C, const std::vector<double>& held,
                                          const std::vector<int>& symbols, double unit);
 
+// One enumerated pattern with the held-value bounds of samples n-1, n and n+1 ahead of the noise
+struct HeldPattern {
+    int first = 0;                 // position of symbols[0] from n
+    std::vector<int> symbols;
+    std::array<double, 3> low{}, high{};
+};
+
+// How the peak-distortion enumeration treats each sample
+struct MarginSettings {
+    double Q = 4.75;          // noise factor ahead of the quantiser
+    bool quantise = true;     // through the realised thresholds, or the held values over unit
+    bool tail = true;         // bound of the cursors left out of the enumeration
+    std::function<void(const HeldPattern&)> watch;   // sees every pattern when set
+};
+
 struct PeakDistortion {
     std::array<double, 3> openings{};   // V at the T/H output
+    std::array<double, 3> centres{};    // mean z of the level above less that of the level below, V
     double sigma_low = 0, sigma_high = 0;
+    double sigma_jitter = 0;             // largest held-value move of one jitter sigma, V
     double tail = 0;                     // bound of the cursors left out of the enumeration, V
+    double earlier_low = 0, earlier_high = 0;   // bound of the held values 3 and 4 UI back, V
     int cursor_first = 0, cursor_last = 0;
     long patterns = 0;
 };
 
-// Peak-distortion openings for symbols of sub-ADC k sampled at time (s in the pulse record),
-// after FFE and DFE with correct previous decisions, quantised through each sub-ADC's
-// realised thresholds, every sample moved by Q sigma and the tail bound towards the eye
+// Peak-distortion openings for symbols of sub-ADC k sampled at time (s in the pulse record)
+// plus the clocked shift, after FFE and DFE with correct previous decisions. Every sample
+// takes its held value from held_value() with the step into it enumerated and the earlier held
+// values bounded, moves by the tail bound and Q sigma towards the eye, and is quantised through
+// its own sub-ADC's realised thresholds (or taken over unit when settings.quantise is false).
 PeakDistortion peak_distortion(const Params& params, const Taps& C, const Trims& trims, int code,
-                               double time, int k, double Q, int span, double unit);
+                               double time, int k, const MarginSettings& settings, int span, double unit);
+
+// Range of any held value at this sampling time: every cursor at the outer level, every step
+// and the memory terms on that same range
+std::array<double, 2> held_range(const Params& params, int code, double time);
+
+// The clocked terms that the budget sets to zero in turn
+enum class ClockedTerm { gain, slew, memory, offset };
+
+// Parameters with one clocked term of a peaking code removed. Removing the gain also makes
+// the transfer linear, so its compression goes with it.
+Params without_term(Params params, int code, ClockedTerm term);
 
 struct PulseFigures {
     double cursor = 0;   // h0, V

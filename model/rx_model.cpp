@@ -40,7 +40,7 @@ void usage() {
     std::cerr << "usage: rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]\n"
                  "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]... [--hold N]\n"
                  "       rx_model phase PARAMS\n"
-                 "       rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]\n"
+                 "       rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N] [--terms]\n"
                  "       rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]\n"
                  "       rx_model pulse PARAMS --codes FILE\n";
 }
@@ -66,6 +66,10 @@ Options parse_options(int argc, char** argv) {
         std::string name = argv[i];
         bool found = false;
         for (const auto& option : known) found = found || option == name;
+        if (name == "--terms") {
+            options.values[name] = "yes";
+            continue;
+        }
         if (!found) {
             throw UsageError("unknown option '" + name + "'");
         }
@@ -388,21 +392,114 @@ int phase(const Options& options) {
     return 0;
 }
 
+// Terms of one eye's opening, printed for the worst eye with --terms
+void print_terms(const Params& params, const Codes& codes, double time, int k, int level, double Q, int span,
+                 const PeakDistortion& noisy) {
+    auto opening = [&](const Params& chosen, MarginSettings settings) {
+        return peak_distortion(chosen, codes.C, codes.trims, codes.peak, time, k, settings, span, half_lsb);
+    };
+    MarginSettings analog;
+    analog.Q = 0;
+    analog.quantise = false;
+    MarginSettings bare = analog;
+    bare.tail = false;
+    Params no_memory = without_term(params, codes.peak, ClockedTerm::memory);
+
+    // split the opening without noise into centres, cursors, tail and memory
+    PeakDistortion cursors_only = opening(no_memory, bare);
+    PeakDistortion with_tail = opening(no_memory, analog);
+    PeakDistortion full = opening(params, analog);
+    double centre = cursors_only.centres[level];
+    double open_cursors = cursors_only.openings[level];
+    double open_tail = with_tail.openings[level];
+    double open = full.openings[level];
+    MarginSettings noise = analog;
+    noise.Q = Q;
+    double open_noise = opening(params, noise).openings[level];
+    MarginSettings steps;
+    steps.Q = 0;
+    double quantised = opening(params, steps).openings[level];
+
+    // noise ahead of the quantiser
+    double front = params.noise_front;
+    double comparator = params.noise_comparator / params.adc_gain[k];
+
+    // the clocked terms at this sampling time
+    const ClockedTerms& terms = params.clocked[codes.peak];
+    Cursors cursors = cursors_at(params, codes.peak, time + terms.shift);
+    double outer_u = params.levels[3] * cursors.value[-cursors.first];
+    ClockedTerms gain_only;
+    gain_only.gain = terms.gain;
+    double gain_outer = held_value(params, gain_only, outer_u, 0, 0, 0) / outer_u;
+    double slew_full = terms.slew * 4;
+    double memory_bound = std::max(std::abs(terms.memory3 * full.earlier_low), std::abs(terms.memory3 * full.earlier_high)) +
+                          std::max(std::abs(terms.memory4 * full.earlier_low), std::abs(terms.memory4 * full.earlier_high));
+    const Thresholds thresholds = trimmed_thresholds(params, k, codes.trims.offset[k], codes.trims.gain[k]);
+    double threshold_offset = 0;
+    for (int j = 1; j <= comparators; ++j) {
+        threshold_offset += (thresholds[j - 1] / params.adc_gain[k] - (j - 8) * 2 * half_lsb) / comparators;
+    }
+    double offset_left = terms.offset - threshold_offset;
+
+    std::printf("rx_model: worst eye between levels %d and %d, held values 3 and 4 UI back bounded to %.2f to %.2f mV\n",
+                level, level + 1, full.earlier_low * 1e3, full.earlier_high * 1e3);
+    print_code("eye_level", level);
+    std::printf("centre_mv = %.3f\n", centre * 1e3);
+    std::printf("pd_cursors_mv = %.3f\n", (centre - open_cursors) * 1e3);
+    std::printf("pd_tail_mv = %.3f\n", (open_cursors - open_tail) * 1e3);
+    std::printf("pd_memory_mv = %.3f\n", (open_tail - open) * 1e3);
+    std::printf("open_mv = %.3f\n", open * 1e3);
+    std::printf("sigma_front_mv = %.4f\n", front * 1e3);
+    std::printf("sigma_comparator_mv = %.4f\n", comparator * 1e3);
+    std::printf("sigma_jitter_mv = %.4f\n", noisy.sigma_jitter * 1e3);
+    std::printf("sigma_mv = %.4f\n", noisy.sigma_high * 1e3);
+    std::printf("q_sigma_mv = %.3f\n", Q * noisy.sigma_high * 1e3);
+    std::printf("open_noise_mv = %.3f\n", open_noise * 1e3);
+    std::printf("quantised_noiseless_mv = %.3f\n", quantised * 1e3);
+    std::printf("quantised_mv = %.3f\n", noisy.openings[level] * 1e3);
+
+    // the opening without noise with each clocked term removed in turn
+    const std::pair<const char*, ClockedTerm> removed[] = {
+        {"gain", ClockedTerm::gain}, {"slew", ClockedTerm::slew}, {"memory", ClockedTerm::memory},
+        {"offset", ClockedTerm::offset}};
+    for (const auto& [name, term] : removed) {
+        double without = term == ClockedTerm::memory
+                             ? open_tail
+                             : opening(without_term(params, codes.peak, term), analog).openings[level];
+        std::printf("open_without_%s_mv = %.3f\n", name, without * 1e3);
+    }
+
+    // and quantised with the noise, as the margin is
+    MarginSettings margin;
+    margin.Q = Q;
+    for (const auto& [name, term] : removed) {
+        double without = opening(without_term(params, codes.peak, term), margin).openings[level];
+        std::printf("quantised_without_%s_mv = %.3f\n", name, without * 1e3);
+    }
+    std::printf("gain_outer = %.4f\n", gain_outer);
+    std::printf("slew_full_mv = %.3f\n", slew_full * 1e3);
+    std::printf("memory_bound_mv = %.3f\n", memory_bound * 1e3);
+    std::printf("offset_left_mv = %.3f\n", offset_left * 1e3);
+}
+
 int margin(const Options& options) {
     Params params = read_params(options.params);
     Codes codes = read_codes(option(options, "--codes"));
     double offset_ui = number_of(option(options, "--offset"), "--offset");
     long k = integer_of(option(options, "--adc"), "--adc");
     if (k < 0 || k > 3) throw InputError("--adc must be 0 to 3");
-    double Q = number_of(option(options, "--q", "4.75"), "--q");
+    MarginSettings settings;
+    settings.Q = number_of(option(options, "--q", "4.75"), "--q");
     int span = static_cast<int>(integer_of(option(options, "--span", "10"), "--span"));
 
+    // sample where the lane does, the clocked shift after the trained phase
     double time = codes.phase + offset_ui * params.ui;
     PeakDistortion result =
-        peak_distortion(params, codes.C, codes.trims, codes.peak, time, static_cast<int>(k), Q, span, half_lsb);
-    std::printf("rx_model: sub-ADC %ld at %+.3f UI (%.1f ps), cursors %d to %d, %ld patterns, tail bound %.2f mV\n",
-                k, offset_ui, time * 1e12, result.cursor_first, result.cursor_last, result.patterns,
-                result.tail * 1e3);
+        peak_distortion(params, codes.C, codes.trims, codes.peak, time, static_cast<int>(k), settings, span, half_lsb);
+    std::printf("rx_model: sub-ADC %ld at %+.3f UI (%.1f ps and the clocked shift %+.1f ps), cursors %d to %d, "
+                "%ld patterns, tail bound %.2f mV\n",
+                k, offset_ui, time * 1e12, params.clocked[codes.peak].shift * 1e12, result.cursor_first,
+                result.cursor_last, result.patterns, result.tail * 1e3);
     for (int level = 0; level < 3; ++level) {
         std::printf("opening_%d_mv = %.3f\n", level, result.openings[level] * 1e3);
     }
@@ -410,6 +507,21 @@ int margin(const Options& options) {
     std::printf("sigma_min_mv = %.4f\n", result.sigma_low * 1e3);
     std::printf("sigma_max_mv = %.4f\n", result.sigma_high * 1e3);
     std::printf("tail_mv = %.4f\n", result.tail * 1e3);
+    if (options.values.count("--terms")) {
+        // the smallest quantised opening, and of equal ones the smallest ahead of the quantiser
+        MarginSettings analog = settings;
+        analog.quantise = false;
+        auto ahead = peak_distortion(params, codes.C, codes.trims, codes.peak, time, static_cast<int>(k), analog,
+                                     span, half_lsb);
+        int level = 0;
+        for (int other = 1; other < 3; ++other) {
+            if (result.openings[other] < result.openings[level] ||
+                (result.openings[other] == result.openings[level] && ahead.openings[other] < ahead.openings[level])) {
+                level = other;
+            }
+        }
+        print_terms(params, codes, time, static_cast<int>(k), level, settings.Q, span, result);
+    }
     return 0;
 }
 

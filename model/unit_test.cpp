@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -398,14 +399,143 @@ void test_receiver() {
     params.noise_front = 15e-3 / 4.75;
     Taps C;
     Trims trims;
-    auto result = peak_distortion(params, C, trims, 0, 200e-12, 0, 4.75, 6, 0.010);
+    MarginSettings noisy;
+    auto result = peak_distortion(params, C, trims, 0, 200e-12, 0, noisy, 6, 0.010);
     check("peak-distortion openings 40, 60, 40 mV", near(result.openings[0], 0.040, 1e-9) &&
                                                        near(result.openings[1], 0.060, 1e-9) &&
                                                        near(result.openings[2], 0.040, 1e-9));
     check("no tail outside the span", near(result.tail, 0.0, 1e-15));
-    auto quiet = peak_distortion(params, C, trims, 0, 200e-12, 0, 0.0, 6, 0.010);
+    MarginSettings noiseless;
+    noiseless.Q = 0;
+    auto quiet = peak_distortion(params, C, trims, 0, 200e-12, 0, noiseless, 6, 0.010);
     check("noiseless openings 80, 100, 80 mV", near(quiet.openings[1], 0.100, 1e-9) &&
                                                    near(quiet.openings[2], 0.080, 1e-9));
+}
+
+// Triangle of 100 mV at 200 ps, 150 ps to either side, and a transfer that compresses to half
+// its slope past 100 mV and holds at -105 and 110 mV
+double triangle(double t) {
+    double distance = std::abs(t - 200e-12);
+    return distance >= 150e-12 ? 0.0 : 0.1 * (1 - distance / 150e-12);
+}
+
+double compressed(double input) {
+    if (input <= -0.12) return -0.105;
+    if (input < -0.1) return -0.1 + 0.25 * (input + 0.1);
+    if (input <= 0.1) return input;
+    if (input < 0.12) return 0.1 + 0.5 * (input - 0.1);
+    return 0.11;
+}
+
+Params clocked_params() {
+    Params params = ideal_params();
+    params.levels = {-0.4, -0.4 / 3, 0.4 / 3, 0.4};
+    for (auto& record : params.pulse) {
+        for (int i = 0; i < 400; ++i) record[i] = triangle(i * 1e-12);
+    }
+    params.transfer_u = {-0.12, -0.1, 0.1, 0.12};
+    params.transfer_y = {-0.105, -0.1, 0.1, 0.11};
+    params.jitter = 1e-12;
+    // code 0 without memory, code 1 with it
+    params.clocked[0] = {10e-12, 0.9, 0.0, 0.0, 0.003, 0.004};
+    params.clocked[1] = {10e-12, 0.9, 0.05, -0.03, 0.003, 0.004};
+    return params;
+}
+
+// Transfer input of symbol n worked out here from the triangle, sampled 10 ps after 200 ps
+double hand_input(const Params& params, const Receiver& rx, long n, double earlier3, double earlier4) {
+    const ClockedTerms& terms = params.clocked[rx.peak()];
+    double u = 0;
+    for (int k = -1; k <= 1; ++k) u += params.levels[rx.symbol(n - k)] / 0.4 * triangle(210e-12 + k * 125e-12);
+    double step = (params.levels[rx.symbol(n)] - params.levels[rx.symbol(n - 1)]) / 0.4;
+    return 0.9 * u + 0.003 * step * std::abs(step) + 0.004 + terms.memory3 * earlier3 + terms.memory4 * earlier4;
+}
+
+void test_clocked_budget() {
+    Params params = clocked_params();
+    Taps C;
+    Trims trims;
+    MarginSettings settings;
+    settings.Q = 0;
+    settings.quantise = false;
+
+    for (int code = 0; code < 2; ++code) {
+        std::string name = code == 0 ? "without memory" : "with memory";
+        Receiver rx(params, "unit", 1);
+        rx.set_noise(false);
+        rx.set_phase(200e-12);
+        rx.set_peak(code);
+
+        // simulation against the equation worked out by hand
+        bool simulated = true;
+        for (long n = 0; n < prbs7_period; ++n) {
+            double expected = compressed(hand_input(params, rx, n, rx.held(n - 3), rx.held(n - 4)));
+            simulated = simulated && near(rx.held(n), expected, 1e-12);
+        }
+        check("simulated held values follow the clocked equation, " + name, simulated);
+
+        // every pattern that the budget enumerates, by its symbols
+        std::map<std::vector<int>, HeldPattern> patterns;
+        int first = 0;
+        settings.watch = [&](const HeldPattern& pattern) {
+            patterns[pattern.symbols] = pattern;
+            first = pattern.first;
+        };
+        auto result = peak_distortion(params, C, trims, code, 200e-12, 0, settings, 5, 0.010);
+        settings.watch = nullptr;
+        check("budget enumerates n-2 to n+2 with no tail, " + name,
+              first == -2 && patterns.size() == 1024 && near(result.tail, 0.0, 1e-15));
+
+        // the budget's held values for each symbol of the PRBS7 period
+        bool same = true, inside = true, bounds = true;
+        double widest = 0;
+        for (long n = 0; n < prbs7_period; ++n) {
+            std::vector<int> symbols;
+            for (int position = -2; position <= 2; ++position) symbols.push_back(rx.symbol(n + position));
+            const HeldPattern& pattern = patterns.at(symbols);
+            for (int sample = 0; sample < 3; ++sample) {
+                double held = rx.held(n + sample - 1);
+                if (code == 0) {
+                    same = same && near(pattern.low[sample], held, 1e-12) && near(pattern.high[sample], held, 1e-12);
+                } else {
+                    inside = inside && pattern.low[sample] <= held + 1e-12 && held <= pattern.high[sample] + 1e-12;
+                    widest = std::max(widest, pattern.high[sample] - pattern.low[sample]);
+                }
+            }
+            if (code == 1) {
+                // memory3 = 0.05 takes the low end of -105 to 110 mV, memory4 = -0.03 the high end
+                double middle = hand_input(params, rx, n, 0, 0);
+                bounds = bounds && near(pattern.low[1], compressed(middle - 0.05 * 0.105 - 0.03 * 0.11), 1e-12) &&
+                         near(pattern.high[1], compressed(middle + 0.05 * 0.11 + 0.03 * 0.105), 1e-12);
+            }
+        }
+        if (code == 0) {
+            check("budget held values equal the simulation's for every pattern of the period", same);
+
+            // a(n-1) = 0, a(n) = 3, a(n+1) = 3: 0.9 x 106.67 mV + 12 mV slew + 4 mV is 112 mV, 106 mV held
+            const HeldPattern& rising = patterns.at({1, 0, 3, 3, 2});
+            check("budget held value of a rising full-swing step is 106 mV",
+                  near(rising.low[1], 0.106, 1e-12) && near(rising.high[1], 0.106, 1e-12));
+
+            // jitter of 1 ps on a slope of 2 V/ns through the gain of 0.9
+            check("largest jitter sigma is 1.8 mV at the held value", near(result.sigma_jitter, 0.0018, 1e-12));
+        } else {
+            check("earlier held values bounded to -105 and 110 mV",
+                  near(result.earlier_low, -0.105, 1e-12) && near(result.earlier_high, 0.110, 1e-12));
+            check("simulated held values lie within the budget's bounds", inside && widest > 0.005);
+            check("memory bounds worked out by hand", bounds);
+        }
+    }
+
+    // each clocked term removed
+    Params none = without_term(without_term(without_term(without_term(params, 1, ClockedTerm::gain), 1,
+                                                                      ClockedTerm::slew),
+                                                         1, ClockedTerm::memory),
+                               1, ClockedTerm::offset);
+    const ClockedTerms& left = none.clocked[1];
+    check("removed terms leave unit gain and a linear transfer",
+          left.gain == 1 && left.slew == 0 && left.memory3 == 0 && left.memory4 == 0 && left.offset == 0 &&
+              near(transfer(none, 0.5), 0.5) && near(left.shift, 10e-12) && near(none.clocked[0].gain, 0.9));
 }
 
 void test_pulse_figures() {
@@ -482,6 +612,8 @@ int main() {
     std::printf("unit_test: receiver and peak distortion\n");
     test_receiver();
     test_prbs7();
+    std::printf("unit_test: clocked held values in the budget\n");
+    test_clocked_budget();
     std::printf("unit_test: pulse figures and trim wander\n");
     test_pulse_figures();
     test_trim_wander();

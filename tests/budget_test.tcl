@@ -70,6 +70,26 @@ check "pd margin unchanged beside it" {abs([figure $output pd_margin_mv] - 60.0)
 lassign [budget $tiny --codes $codes {*}$model] code output
 check "no close Q unless asked" {$code == 0 && [figure $output pd_margin_close_q] eq "missing"}
 
+# terms of the worst eye from a known record with clocked terms
+puts "budget_test: terms of the worst eye"
+set clocked [file join $cases model_params_clocked.txt]
+lassign [budget $clocked --codes $codes --offsets -0.1 {*}$model] code output
+check "budget of the clocked record runs" {$code == 0 && abs([figure $output pd_margin_mv] - 40.0) < 1e-6}
+foreach {name value} {
+    pd_eye_level 2  pd_centre_mv 74.08  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  pd_open_mv 60.43
+    pd_sigma_mv 1.053  pd_q_sigma_mv 5  pd_open_noise_mv 50.43  pd_quantised_noiseless_mv 60
+    pd_open_without_gain_mv 67.63  pd_open_without_slew_mv 64.76  pd_open_without_memory_mv 68.17
+    pd_open_without_offset_mv 60.43  pd_quantised_without_offset_mv 60  pd_gain_outer 0.9  pd_slew_full_mv 8
+    pd_memory_bound_mv 3.957  pd_offset_left_mv 3
+} {
+    set printed [figure $output $name]
+    check "budget prints $name = $value" {$printed ne "missing" && abs($printed - $value) < 0.006}
+}
+check "terms stated as progress" {[string match "*worst eye between levels 2 and 3: centres 74.08 mV apart*" $output]
+    && [string match "*Q x sigma 5.00 mV*" $output]
+    && [string match "*each clocked term removed: gain with compression 67.63, slew 64.76, memory 68.17*" $output]}
+check "margin stays the quantised opening" {[figure $output pd_quantised_mv] eq "missing"}
+
 # the worst over two codes files, in both orders: sampling 12.5 ps late leaves 40 mV, closing at Q = 22.70
 set late [file join $cases model_codes_late.txt]
 foreach order [list [list $codes $late] [list $late $codes]] {
@@ -125,6 +145,11 @@ puts $handle "#!/bin/sh\necho 'sigma_min_mv = 1'"
 close $handle
 lassign [budget $tiny --codes $codes --model $fake] code output error
 check "model without a margin fails" {$code != 0 && [string match "*no margin_mv*" $error]}
+set handle [open $fake w]
+puts $handle "#!/bin/sh\necho 'margin_mv = 12'\necho 'sigma_min_mv = 1'\necho 'sigma_max_mv = 1'\necho 'tail_mv = 0'"
+close $handle
+lassign [budget $tiny --codes $codes --model $fake] code output error
+check "model without the worst eye's terms fails" {$code != 0 && [string match "*printed no eye_level*" $error]}
 lassign [budget $tiny --codes $codes --model [file join $scratch no_model]] code
 check "missing model fails" {$code != 0}
 

@@ -112,6 +112,28 @@ lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file
     --offset 0.1 --adc 0] code output error
 check "margin without codes refused" {$code == 2}
 
+# printed terms of a known record with clocked terms, worked out by hand in the case file
+puts "model_test: margin terms"
+set clocked [file join $cases model_params_clocked.txt]
+lassign [model_run margin $clocked --codes $codes --offset -0.1 --adc 0 --terms] code output
+check "terms run" {$code == 0 && abs([figure $output margin_mv] - 40.0) < 1e-6}
+foreach {name value} {
+    eye_level 2  centre_mv 74.083  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  open_mv 60.434
+    sigma_front_mv 1.0526  sigma_comparator_mv 0  sigma_jitter_mv 0  sigma_mv 1.0526  q_sigma_mv 5.000
+    open_noise_mv 50.434  quantised_noiseless_mv 60  quantised_mv 40
+    open_without_gain_mv 67.630  open_without_slew_mv 64.763  open_without_memory_mv 68.166
+    open_without_offset_mv 60.434  quantised_without_gain_mv 60  quantised_without_slew_mv 60
+    quantised_without_memory_mv 60  quantised_without_offset_mv 60
+    gain_outer 0.9  slew_full_mv 8.000  memory_bound_mv 3.957  offset_left_mv 3.000
+} {
+    set printed [figure $output $name]
+    check "term $name is $value" {$printed ne "missing" && abs($printed - $value) < 1.5e-3}
+}
+check "terms add up to the opening" {abs([figure $output centre_mv] - [figure $output pd_cursors_mv]
+    - [figure $output pd_tail_mv] - [figure $output pd_memory_mv] - [figure $output open_mv]) < 2e-3}
+lassign [model_run margin $clocked --codes $codes --offset -0.1 --adc 0] code output
+check "no terms unless asked" {$code == 0 && [figure $output open_mv] eq "missing"}
+
 # codes beyond their register ranges
 lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file join $cases model_codes_bad_main.txt] \
     --offset 0.1 --adc 0] code output error

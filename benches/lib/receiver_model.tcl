@@ -179,7 +179,7 @@ proc receiver_model::budget {params codes_paths} {
         }
     }
     set figures [figures $output]
-    require $figures {pd_margin_mv pd_margin_close_q} "pd_margin.py"
+    require $figures {pd_margin_mv pd_margin_close_q pd_open_mv pd_cursors_mv pd_tail_mv pd_q_sigma_mv} "pd_margin.py"
     return $figures
 }
 

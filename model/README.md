@@ -28,7 +28,7 @@ The block runs end every line of the file with a newline, so a file whose last l
 |---|---|
 | `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
 | `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
-| `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv` |
+| `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N] [--terms]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv`, and with `--terms` the terms of the worst eye (see "Terms of the worst eye") |
 | `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
 | `rx_model pulse PARAMS --codes FILE` | `cursor_mv`, `isi_sum`, `peak_mv` |
 
@@ -110,13 +110,44 @@ The analog part switches to that code's time when the logic changes the peaking 
 
 ### Peak-distortion margin
 
+The margin evaluates the same held-value equation as the simulation, through the one function `held_value()` that both call, at the instant where the lane samples symbol n and at `--offset` UI from it: the codes file's phase plus the clocked `shift` of its peaking code.
 For a decision on symbol n taken by sub-ADC K, the equalised output is z = c_pre x(n+1) + c_main x(n) + c_post x(n−1) + c_dc − h v(a(n−1)), with the previous decision a(n−1) taken as the symbol sent.
 Each x is quantised exactly through its own sub-ADC's realised thresholds at the trims in the codes file (x(n+1) by sub-ADC K+1 and x(n−1) by K−1).
-Every pattern of the symbols within `--span` symbols of the decision (10 by default) is enumerated, and the cursors outside it are bounded by their summed magnitude at the outer level (`tail_mv`).
-For each pattern, every one of the three samples is moved by the tail bound and by Q σ (Q = 4.75 by default) in the direction that closes the eye, through the large-signal transfer and ahead of the quantiser.
-Here σ is the root-sum-square of `noise_front`, `noise_comparator` over the sub-ADC gain, and `jitter` times the slope of that pattern's waveform.
+
+Every pattern of the symbols within `--span` symbols of the decision (10 by default) is enumerated, always including n−2, so the step d into each of the three samples comes from the pattern.
+The cursors outside the span are bounded by their summed magnitude at the outer level (`tail_mv`).
+The held values 3 and 4 UI back are bounded in the same way: every cursor at the outer level, every step and the memory terms on that same range give the lowest and highest held value that any pattern can reach, and each memory term takes the end of that range that closes the eye.
+For each pattern, every sample is then moved by Q σ (Q = 4.75 by default) in the direction that closes the eye, ahead of the quantiser.
+Here σ is the root-sum-square of `noise_front`, `noise_comparator` over the sub-ADC gain, and the held value's move for `jitter` along the slope of that pattern's summed pulses, taken through the clocked gain and the transfer.
 Nothing is subtracted after the quantiser.
 Each opening is the lowest z of the level above minus the highest z of the level below, times 10 mV over c_main.
+
+### Terms of the worst eye
+
+With `--terms` the margin command also prints what makes up the eye with the smallest quantised opening (of equal ones, the smallest ahead of the quantiser).
+The openings ahead of the quantiser apply the taps to the held values over 10 mV, as the agreement row does, so they are referred to the T/H output with an ideal quantiser.
+The first four terms add up exactly: `open_mv` = `centre_mv` − `pd_cursors_mv` − `pd_tail_mv` − `pd_memory_mv`.
+
+| figure | definition |
+|---|---|
+| `eye_level` | lower level of the worst eye (0 to 2) |
+| `centre_mv` | mean z of the level above less that of the level below, over the enumerated patterns, without tail or memory |
+| `pd_cursors_mv` | peak distortion of the enumerated cursors and steps: `centre_mv` less that eye's opening without noise, tail or memory |
+| `pd_tail_mv` | what the tail bound takes from that opening |
+| `pd_memory_mv` | what the bound on the earlier held values then takes |
+| `open_mv` | opening without noise ahead of the quantiser |
+| `sigma_front_mv`, `sigma_comparator_mv`, `sigma_jitter_mv` | the parts of σ: front end, comparators of sub-ADC K over its gain, and the largest held-value move of one jitter σ over the patterns |
+| `sigma_mv`, `q_sigma_mv` | the largest σ over the patterns, and Q times it |
+| `open_noise_mv` | opening ahead of the quantiser with every sample moved by Q σ |
+| `quantised_noiseless_mv`, `quantised_mv` | the quantised opening without and with the noise; `quantised_mv` is `margin_mv` |
+| `open_without_T_mv` | `open_mv` with the clocked term T removed: `gain` (gain 1 and a linear transfer, so the compression goes too), `slew`, `memory` (both memory terms) or `offset` |
+| `quantised_without_T_mv` | `quantised_mv` with the clocked term T removed |
+| `gain_outer` | held value of a lone outer-level cursor over that cursor: the clocked gain with the transfer's compression |
+| `slew_full_mv` | slew term on a rising full-swing step (d = 2); a falling one gives the negative |
+| `memory_bound_mv` | largest move that the two memory terms can give a sample |
+| `offset_left_mv` | the front end's offset less the mean offset of sub-ADC K's realised thresholds at its trims, referred to the T/H output |
+
+Note that the offset is common to every sample, so it moves the opening ahead of the quantiser only through the transfer's compression; it acts through the thresholds, which `quantised_without_offset_mv` shows.
 
 ### Margin compared with the lane
 
@@ -135,6 +166,9 @@ A seed whose training never locks fails the bench.
 The first seed, alder, is also the lane's, and its training runs on for 1,000,000 symbols for `trim_wander_codes`.
 
 `budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.
+Of equal margins the first in seed, offset and sub-ADC order is the worst eye.
+The budget then runs `rx_model margin --terms` on that eye, states the terms as progress lines, and prints each as an extra figure with `pd_` put in front of its name (`pd_open_mv`, `pd_cursors_mv`, `pd_q_sigma_mv`, `pd_open_without_slew_mv` and so on), which the model bench passes on.
+A run whose terms are missing, or whose `quantised_mv` differs from the margin by more than 0.01 mV, fails the budget.
 At the codes of the seed that gives that margin it then raises Q from 4.75, each sub-ADC and offset in turn from the worst, and bisects to within 0.01 for the smallest Q at which any opening is zero or less, which it prints as `pd_margin_close_q`.
 The pulse figures come from `rx_model pulse` at each seed's peaking code and sampling time, and the bench prints the largest `isi_sum` and `peak_mv` over the seeds.
 
@@ -154,6 +188,9 @@ A Verilator bench can link `params.cpp`, `analog.cpp`, `logic.cpp` and `measure.
 | `set_error(k, offset_volts, gain_factor)` | fault on one sub-ADC, ahead of its comparators |
 | `set_phase(seconds)`, `set_auto_phase()` | fixed sampling time, or the best time for each peaking code |
 | `set_noise(on)` | noise and jitter on or off |
+| `held_value(params, terms, u, step, earlier3, earlier4)` | one held value through the clocked front end, as the simulation and the budget both take it |
+| `peak_distortion(params, C, trims, code, time, k, settings, span, unit)` | the margin's openings; `settings` gives Q, quantisation or not, the tail bound or not, and a function that sees every enumerated pattern with its held-value bounds |
+| `held_range(params, code, time)`, `without_term(params, code, term)` | the bound on the earlier held values, and parameters with one clocked term removed |
 | `next_word(uint16_t therm[16])` | thermometer codes of the next 16 symbols, bit j−1 for comparator j, which is how Verilator holds a `[15:1]` vector |
 | `next_word_x(int x[16])` | the same after capture (bubble correction, x = 2 code − 15) |
 | `symbol(n)`, `held(n)` | sent symbol and noiseless held value of symbol n |
