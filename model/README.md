@@ -122,6 +122,9 @@ Here σ is the root-sum-square of `noise_front`, `noise_comparator` over the sub
 Nothing is subtracted after the quantiser.
 Each opening is the lowest z of the level above minus the highest z of the level below, times 10 mV over c_main.
 
+The unit tests give a record with a known shift, gain, slew, offset and memory to both, and check the budget's held-value bounds of every enumerated pattern against the simulation's held values over the PRBS7 period, and both against the equation worked out by hand.
+`tests/clocked_terms_test.tcl` then removes, doubles or flips each clocked term in a copy of the sources, where the simulation or the budget takes it, and requires every copy to fail a unit test.
+
 ### Terms of the worst eye
 
 With `--terms` the margin command also prints what makes up the eye with the smallest quantised opening (of equal ones, the smallest ahead of the quantiser).
@@ -172,7 +175,7 @@ A run whose terms are missing, or whose `quantised_mv` differs from the margin b
 At the codes of the seed that gives that margin it then raises Q from 4.75, each sub-ADC and offset in turn from the worst, and bisects to within 0.01 for the smallest Q at which any opening is zero or less, which it prints as `pd_margin_close_q`.
 The pulse figures come from `rx_model pulse` at each seed's peaking code and sampling time, and the bench prints the largest `isi_sum` and `peak_mv` over the seeds.
 
-These steps after the block runs took 43.4 and 63.6 CPU seconds at tt and 69.4 at tt with wire = 2 under `/usr/bin/time`, on the parameter files of one `signoff sim signoff/seaglass_rx.toml model --corner tt` run on a loaded machine, most of it in the budget's margin runs.
+The budget alone, with its eight codes files and the search for `pd_margin_close_q`, took 46.2 CPU seconds under `/usr/bin/time` on the tt parameter files of `signoff sim signoff/seaglass_rx.toml model --corner tt` on revision e526144. That bench printed `cpu_minutes` of 6.13 at tt and 6.29 at tt with wire = 2, block runs included, and 5.04 to 6.03 at the other four corners.
 
 ## Library
 

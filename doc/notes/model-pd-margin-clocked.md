@@ -1,6 +1,6 @@
 # Model: pd_margin on the clocked equation misses at ss_cold and ff_cold
 
-The peak-distortion budget now takes every held value from the same function as the simulation, with the gain, the transfer, the slew on the enumerated step, the offset and the memory terms (bounded like the tail), at the instant where the lane samples: the trained phase plus the clocked shift of the peaking code. It also prints the terms of the worst eye (model README, "Terms of the worst eye"). The runs below are `signoff sim signoff/seaglass_rx.toml model --corner C --out /tmp/h1/model_C` at each corner, one after the other, on the model fed by the schematic's block runs with mismatch seed alder, worst over the codes of eight noise seeds.
+The peak-distortion budget now takes every held value from the same function as the simulation, with the gain, the transfer, the slew on the enumerated step, the offset and the memory terms (bounded like the tail), at the instant where the lane samples: the trained phase plus the clocked shift of the peaking code. It also prints the terms of the worst eye ("Receiver model", section "Terms of the worst eye"). The runs below are `signoff sim signoff/seaglass_rx.toml model --corner C` at each corner on revision e526144, one after the other, on the model fed by the schematic's block runs with mismatch seed alder, worst over the codes of eight noise seeds.
 
 | corner | pd_margin_mv | with wire = 2 | worst eye | open without noise | Q × σ | open with noise | quantised without noise |
 |---|---|---|---|---|---|---|---|
@@ -28,4 +28,4 @@ Quantisation takes the code here, with the compression and the offset deciding o
 
 ## Against the trial in design review RR-1
 
-The trial behind RR-1 gave 20.00 mV at ss_cold and 21.64 mV at ff_cold with the shift, gain and offset alone. Its shifts (−8.5, −18 and −7 ps at tt, ss_cold and ff_hot) match the mean shift of the clocked decks, which `clock_delay` already carries and which the lane takes off when it places its phases; each code's `shift` is only its own shift less that mean (−0.5 ps for code 1 at ss_cold). With that mean counted a second time, ss_cold's worst margin over the four sub-ADCs at the codes of seed birch is 17.5 mV, against −0.08 mV at the instant where the simulation samples.
+The trial behind RR-1 gave 20.00 mV at ss_cold and 21.64 mV at ff_cold with the shift, gain and offset alone, and 16.35 and 12.46 mV at ss_hot and ff_hot. These runs give −0.08, 8.05, 20.00 and 20.00 mV. The trial's shift at ss_cold (−18 ps) is close to the mean shift of the clocked decks there (−18.5 ps), which `clock_delay` already carries and the lane takes off when it places its phases, while code 1's own `shift` is −0.5 ps. With that mean counted a second time, the worst margin over the four sub-ADCs at the codes of seed birch is 17.5 mV. The trial's shifts at tt, ss_hot and ff_hot (−8.5, −1.25 and −7 ps) match neither the mean (−13.5, −16.5 and −8 ps) nor the trained code's own shift in these parameter files, so it was probably made on other parameter files, which was not traced.
