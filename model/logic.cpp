@@ -16,12 +16,11 @@ constexpr int step_words = wait_words + acquisition_words + score_words;
 constexpr int sweep_words = 4;
 constexpr int occupancy_words = 64;
 constexpr int occupancy_minimum = 64;
+constexpr int hunt_words = 64;
 constexpr int window_words = 16;
 constexpr int check_windows = 8;
-constexpr int correction_windows_fast = 4;
-constexpr int correction_windows_slow = 16;
-constexpr int slow_gain_scale = 8;
 constexpr int gear_windows = 256;
+constexpr int slow_windows = 64;
 constexpr int d_c = 1;
 constexpr int d_h = 8;
 
@@ -111,6 +110,9 @@ void Logic::reset() {
     score_last_ = {};
     score_seen_ = {};
     occupancy_ = {};
+    synced_at_start_ = false;
+    hunt_count_ = 0;
+    hunt_flipped_ = false;
     shift_ = 0;
     sync_count_ = 0;
     errors_ = 0;
@@ -127,8 +129,11 @@ void Logic::write(int addr, int value) {
             flags_.out_of_range = {};
             flags_.timeout = false;
             flags_.occupancy = false;
+            flags_.sync_timeout = false;
+            hunt_count_ = 0;
+            hunt_flipped_ = false;
         }
-        control_ = value & 0x1f;
+        control_ = value & 0x5f;
     } else if (addr == address::peak) {
         peak_ = value & 3;
     } else if (addr == address::phase) {
@@ -162,6 +167,7 @@ int Logic::status() const {
     value |= flags_.timeout << 8;
     value |= flags_.occupancy << 9;
     value |= flags_.prbs_sync << 10;
+    value |= flags_.sync_timeout << 11;
     return value;
 }
 
@@ -211,6 +217,7 @@ Word Logic::process_word(const int x[word_symbols], int x_next) {
     bool adapting = (state_ == state_train || state_ == state_lock || state_ == state_check) && !warm_mode_;
     bool occupancy = state_ == state_lock;
     bool counting = state_ == state_check;
+    synced_at_start_ = flags_.prbs_sync;
 
     for (int i = 0; i < word_symbols; ++i) {
         int x_before = i == 0 ? x_previous_ : x[i - 1];
@@ -253,7 +260,7 @@ Word Logic::process_word(const int x[word_symbols], int x_next) {
         if (occupancy) {
             ++occupancy_[a];
         }
-        check_bits(a, counting);
+        check_bits(inverted() ? 3 - a : a, counting);
 
         word.x[i] = x_now;
         word.y[i] = y;
@@ -283,6 +290,14 @@ bool Logic::push_word(const int x[word_symbols], Word& processed) {
 }
 
 void Logic::check_bits(int a, bool counting) {
+    // hold the checker cleared outside CHECK
+    if (!counting) {
+        shift_ = 0;
+        sync_count_ = 0;
+        flags_.prbs_sync = false;
+        return;
+    }
+
     // Predict b(n) = b(n-7) xor b(n-6). Bit 0 of shift_ is the newest bit, bit 6 the oldest.
     int gray = gray_bits(a);
     for (int b = 1; b >= 0; --b) {
@@ -293,10 +308,8 @@ void Logic::check_bits(int a, bool counting) {
         // although each bit matches its prediction.
         bool right = bit == predicted && (((shift_ << 1) | bit) & 0x7f) != 0;
         if (flags_.prbs_sync) {
-            if (counting) {
-                ++bits_;
-                errors_ += !right;
-            }
+            ++bits_;
+            errors_ += !right;
         } else if (right) {
             if (++sync_count_ >= 16) {
                 flags_.prbs_sync = true;
@@ -419,33 +432,34 @@ void Logic::end_window() {
     bool slow = locked && locked_windows_ >= gear_windows;
     locked_windows_ = locked ? std::min(locked_windows_ + 1, gear_windows) : 0;
 
-    // step trims every fourth window, or every 16th in the slow gear with a dead band on the gains
-    int windows = slow ? correction_windows_slow : correction_windows_fast;
-    int limit = D_ * windows / correction_windows_fast;
-    int gain_limit = 4 * (slow ? slow_gain_scale * D_ : D_);
-    bool correction_end = ++correction_windows_ == windows;
-    if (!correction_end) {
-        auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
-        deltaC_ = Votes();
-        deltaC_.offset = trim_votes.first;
-        deltaC_.gain = trim_votes.second;
-        return;
-    }
-    correction_windows_ = 0;
-    if (!(control_ & control::override_trims)) {
+    // Step the trims every fourth window, or every 64th in the slow gear, where the offsets step
+    // past 16 D and the gains past an excess of 8 D over the mean of the four.
+    int count = correction_windows_;
+    bool correction_end = slow ? count == slow_windows - 1 : (count & 3) == 3;
+    correction_windows_ = correction_end ? 0 : count + 1;
+    int offset_limit = slow ? 16 * D_ : D_;
+    int gain_limit = slow ? 32 * D_ : 4 * D_;
+    if (correction_end && !(control_ & control::override_trims)) {
         int S = 0;
         for (int k = 0; k < 4; ++k) {
             S += deltaC_.gain[k];
         }
         for (int k = 0; k < 4; ++k) {
-            if (deltaC_.offset[k] > limit) step_trim(trims_.offset[k], +1, offset_low, offset_high, k);
-            if (deltaC_.offset[k] < -limit) step_trim(trims_.offset[k], -1, offset_low, offset_high, k);
+            if (deltaC_.offset[k] > offset_limit) step_trim(trims_.offset[k], +1, offset_low, offset_high, k);
+            if (deltaC_.offset[k] < -offset_limit) step_trim(trims_.offset[k], -1, offset_low, offset_high, k);
             int delta = 4 * deltaC_.gain[k] - S;
             if (delta > gain_limit) step_trim(trims_.gain[k], +1, gain_low, gain_high, k);
             if (delta < -gain_limit) step_trim(trims_.gain[k], -1, gain_low, gain_high, k);
         }
     }
+
+    // keep the trims' votes running to the decision
+    auto trim_votes = std::make_pair(deltaC_.offset, deltaC_.gain);
     deltaC_ = Votes();
+    if (!correction_end) {
+        deltaC_.offset = trim_votes.first;
+        deltaC_.gain = trim_votes.second;
+    }
 }
 
 void Logic::end_word() {
@@ -464,6 +478,23 @@ void Logic::end_word() {
             ++windows_;
             window_done = true;
         }
+    }
+
+    // Hunt for the polarity in CHECK. After 64 words without the checker's sync the polarity
+    // is inverted once, and after 64 more the sync flag is raised.
+    if (state_ != state_check) {
+        hunt_count_ = 0;
+        hunt_flipped_ = false;
+    } else if (!synced_at_start_ && !flags_.sync_timeout) {
+        if (hunt_count_ == hunt_words - 1) {
+            if (hunt_flipped_) {
+                flags_.sync_timeout = true;
+            } else {
+                control_ ^= control::invert;
+                hunt_flipped_ = true;
+            }
+        }
+        hunt_count_ = (hunt_count_ + 1) % hunt_words;
     }
 
     switch (state_) {

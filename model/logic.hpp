@@ -46,6 +46,7 @@ constexpr int override_peak = 1 << 2;
 constexpr int override_trims = 1 << 3;
 constexpr int override_taps = 1 << 4;
 constexpr int clear = 1 << 5;
+constexpr int invert = 1 << 6;
 }  // namespace control
 
 // FFE taps C (Q8) with the DC term, and the DFE tap h (y units)
@@ -67,6 +68,7 @@ struct Flags {
     bool timeout = false;
     bool occupancy = false;
     bool prbs_sync = false;
+    bool sync_timeout = false;
 };
 
 // One processed word: inputs, outputs, and the codes in force while it ran
@@ -118,6 +120,7 @@ public:
     uint32_t errors() const { return errors_; }
     uint32_t bits() const { return bits_; }
     int phase_code() const { return phase_; }
+    bool inverted() const { return control_ & control::invert; }
     std::array<uint32_t, 4> scores() const { return score_; }
 
 private:
@@ -179,7 +182,10 @@ private:
     std::array<bool, 16> score_seen_{};
     std::array<int, 4> occupancy_{};
 
-    // PRBS checker
+    // PRBS checker and polarity hunt
+    bool synced_at_start_ = false;
+    int hunt_count_ = 0;
+    bool hunt_flipped_ = false;
     int shift_ = 0;
     int sync_count_ = 0;
     uint32_t errors_ = 0;

@@ -20,7 +20,7 @@ using namespace seaglass;
 namespace {
 
 constexpr double half_lsb = 0.010;
-constexpr long default_symbols = 131072;
+constexpr long default_symbols = 262144;
 
 // Usage or input fault, reported with exit status 2
 class InputError : public std::runtime_error {
@@ -322,13 +322,17 @@ int train(const Options& options) {
     print_code("flag_timeout", flags.timeout);
     print_code("flag_occupancy", flags.occupancy);
     print_code("prbs_sync", flags.prbs_sync);
+    print_code("flag_sync_timeout", flags.sync_timeout);
+    print_code("polarity_inverted", logic.inverted());
     print_code("check_errors", logic.errors());
     print_code("check_bits", logic.bits());
 
-    // A training that never locked has no convergence figure. Its offsets and gains are still
-    // fitted with the trims in force at the end, so a failed correction shows in them.
+    // A training that never locked, or whose checker never synchronised, has no convergence
+    // figure. Its offsets and gains are still fitted with the trims in force at the end, so a
+    // failed correction shows in them.
     long run_symbols = logic.words() * word_symbols;
-    bool locked = lock_words >= 0 && !flags.timeout;
+    bool decoded = flags.prbs_sync && !flags.sync_timeout;
+    bool locked = lock_words >= 0 && !flags.timeout && decoded;
     if (locked) print_code("converge_symbols", lock_words * word_symbols);
 
     // fit offsets and gains with the final trims
@@ -344,8 +348,11 @@ int train(const Options& options) {
     print_figure("threshold_gain_mismatch_pct", thresholds.gain_mismatch_pct);
     if (!locked) {
         std::fflush(stdout);
-        std::cerr << "rx_model: the logic " << (lock_words < 0 ? "never reached LOCK" : "set its time-out flag")
-                  << " within " << run_symbols << " symbols, so there is no converge_symbols\n";
+        std::string what = lock_words < 0   ? "never reached LOCK"
+                           : flags.timeout ? "set its time-out flag"
+                                           : "never synchronised its PRBS checker in either polarity";
+        std::cerr << "rx_model: the logic " << what << " within " << run_symbols
+                  << " symbols, so there is no converge_symbols\n";
         return status_no_lock;
     }
     if (hold == 0) return 0;

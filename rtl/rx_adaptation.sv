@@ -33,22 +33,23 @@ module rx_adaptation (
     // window position, correction count, gear and vote sums
     // The trims' votes run over four windows, 256 samples of each sub-ADC, because a window
     // holds only 64 and D = 32 would then ask three quarters of them to agree.
-    // After 256 windows in LOCK and CHECK the trims shift to a slow gear, with votes over 16
-    // windows against 4 D for the offsets and twice that share for the gains. Noise then rarely
-    // steps an offset, and the gain vote's own slow bias no longer walks the gains.
+    // After 256 windows in LOCK and CHECK the trims shift to a slow gear with votes over 64
+    // windows (4,096 samples). An offset steps past 16 D and a gain past an excess of 8 D over
+    // the mean of the four, a share of 6.25 % that random votes pass at 4.6 sigma. A larger
+    // share leaves that much gain mismatch uncorrected.
     logic [3:0] position;
-    logic [3:0] correction_windows;
+    logic [5:0] correction_windows;
     logic [8:0] locked_windows;
     logic       slow;
     logic       correction_end;
     logic signed [9:0]  sum_pre, sum_main, sum_post, sum_h;
-    logic signed [11:0] sum_offset [4];
-    logic signed [11:0] sum_gain   [4];
+    logic signed [13:0] sum_offset [4];
+    logic signed [13:0] sum_gain   [4];
 
     // add this word
     logic signed [9:0]  total_pre, total_main, total_post, total_h;
-    logic signed [11:0] total_offset [4];
-    logic signed [11:0] total_gain   [4];
+    logic signed [13:0] total_offset [4];
+    logic signed [13:0] total_gain   [4];
 
     always_comb begin
         total_pre  = sum_pre  + 10'(vote_pre);
@@ -56,14 +57,14 @@ module rx_adaptation (
         total_post = sum_post + 10'(vote_post);
         total_h    = sum_h    + 10'(vote_h);
         for (int k = 0; k < 4; k++) begin
-            total_offset[k] = sum_offset[k] + 12'($signed(vote_offset[k]));
-            total_gain[k]   = sum_gain[k]   + 12'($signed(vote_gain[k]));
+            total_offset[k] = sum_offset[k] + 14'($signed(vote_offset[k]));
+            total_gain[k]   = sum_gain[k]   + 14'($signed(vote_gain[k]));
         end
     end
 
     assign window_end     = enable && active && position == 4'd15;
     assign slow           = locked && locked_windows[8];
-    assign correction_end = slow ? correction_windows == 4'd15 : correction_windows[1:0] == 2'd3;
+    assign correction_end = slow ? correction_windows == 6'd63 : correction_windows[1:0] == 2'd3;
 
     // accumulate over the window
     always_ff @(posedge clock or negedge reset_n) begin
@@ -87,14 +88,14 @@ module rx_adaptation (
 
             if (restart || (active && position == 4'd15)) begin
                 position <= '0;
-                correction_windows <= (restart || correction_end) ? 4'd0 : correction_windows + 4'd1;
+                correction_windows <= (restart || correction_end) ? 6'd0 : correction_windows + 6'd1;
                 sum_pre  <= '0;
                 sum_main <= '0;
                 sum_post <= '0;
                 sum_h    <= '0;
                 for (int k = 0; k < 4; k++) begin
-                    sum_offset[k] <= (restart || correction_end) ? 12'sd0 : total_offset[k];
-                    sum_gain[k]   <= (restart || correction_end) ? 12'sd0 : total_gain[k];
+                    sum_offset[k] <= (restart || correction_end) ? 14'sd0 : total_offset[k];
+                    sum_gain[k]   <= (restart || correction_end) ? 14'sd0 : total_gain[k];
                 end
             end else if (active) begin
                 position <= position + 4'd1;
@@ -111,13 +112,13 @@ module rx_adaptation (
     end
 
     // compare against the threshold
-    logic signed [14:0] limit, limit_offset, limit_gain;
-    assign limit        = 15'($signed({1'b0, threshold}));
-    assign limit_offset = slow ? limit <<< 2 : limit;
+    logic signed [17:0] limit, limit_offset, limit_gain;
+    assign limit        = 18'($signed({1'b0, threshold}));
+    assign limit_offset = slow ? limit <<< 4 : limit;
     assign limit_gain   = slow ? limit <<< 5 : limit <<< 2;
 
-    function automatic logic signed [1:0] direction(input logic signed [14:0] value,
-                                                    input logic signed [14:0] bound);
+    function automatic logic signed [1:0] direction(input logic signed [17:0] value,
+                                                    input logic signed [17:0] bound);
         if (value > bound)       direction = 2'sd1;
         else if (value < -bound) direction = -2'sd1;
         else                     direction = 2'sd0;
@@ -127,10 +128,10 @@ module rx_adaptation (
     logic signed [12:0] stepped_pre, stepped_main, stepped_post, stepped_h;
 
     always_comb begin
-        stepped_pre  = 13'($signed(c_pre)) - 13'(direction(15'(total_pre), limit));
-        stepped_main = 13'($signed({1'b0, c_main})) - 13'(direction(15'(total_main), limit));
-        stepped_post = 13'($signed(c_post)) - 13'(direction(15'(total_post), limit));
-        stepped_h    = 13'($signed(h)) + 13'(direction(15'(total_h), limit)) * 13'sd8;
+        stepped_pre  = 13'($signed(c_pre)) - 13'(direction(18'(total_pre), limit));
+        stepped_main = 13'($signed({1'b0, c_main})) - 13'(direction(18'(total_main), limit));
+        stepped_post = 13'($signed(c_post)) - 13'(direction(18'(total_post), limit));
+        stepped_h    = 13'($signed(h)) + 13'(direction(18'(total_h), limit)) * 13'sd8;
 
         next_pre  = (stepped_pre  > 13'sd255)  ? 10'sd255  : 10'(stepped_pre);
         next_main = (stepped_main > 13'sd511)  ? 9'd511    :
@@ -143,19 +144,19 @@ module rx_adaptation (
     end
 
     // step the trims, holding at the end codes
-    logic signed [14:0] gain_common;
-    logic signed [14:0] gain_excess [4];
+    logic signed [17:0] gain_common;
+    logic signed [17:0] gain_excess [4];
     logic signed [1:0]  offset_step [4];
     logic signed [1:0]  gain_step   [4];
     logic signed [7:0]  offset_wanted [4];
     logic signed [8:0]  gain_wanted   [4];
 
     always_comb begin
-        gain_common = 15'(total_gain[0]) + 15'(total_gain[1]) + 15'(total_gain[2]) +
-                      15'(total_gain[3]);
+        gain_common = 18'(total_gain[0]) + 18'(total_gain[1]) + 18'(total_gain[2]) +
+                      18'(total_gain[3]);
         for (int k = 0; k < 4; k++) begin
-            gain_excess[k]   = (15'(total_gain[k]) <<< 2) - gain_common;
-            offset_step[k]   = correction_end ? direction(15'(total_offset[k]), limit_offset) : 2'sd0;
+            gain_excess[k]   = (18'(total_gain[k]) <<< 2) - gain_common;
+            offset_step[k]   = correction_end ? direction(18'(total_offset[k]), limit_offset) : 2'sd0;
             gain_step[k]     = correction_end ? direction(gain_excess[k], limit_gain) : 2'sd0;
             offset_wanted[k] = 8'($signed(offset[k])) + 8'(offset_step[k]);
             gain_wanted[k]   = $signed({2'b00, gain[k]}) + 9'(gain_step[k]);

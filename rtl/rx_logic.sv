@@ -4,6 +4,7 @@
 // overriding them (control 5'b00011 with stored codes) instead of writing the bus.
 module rx_logic #(
     parameter logic [4:0]      RESET_CONTROL = 5'd0,
+    parameter logic            RESET_INVERT  = 1'b0,
     parameter logic [1:0]      RESET_PEAK    = 2'd0,
     parameter logic [5:0]      RESET_PHASE   = 6'd0,
     parameter logic [23:0]      RESET_OFFSET  = 24'd0,
@@ -29,7 +30,7 @@ module rx_logic #(
     output logic [151:0] trim_lines,
     output logic [5:0]   phase_code,
     output logic [3:0]   state,
-    output logic [6:0]   flags,
+    output logic [7:0]   flags,
     output logic         lock
 );
 
@@ -84,7 +85,7 @@ module rx_logic #(
     end
 
     // registers
-    logic            start, warm, override_peak, override_trims, override_taps, clear;
+    logic            start, warm, override_peak, override_trims, override_taps, clear, invert;
     logic [3:0][5:0] offset;
     logic [3:0][6:0] gain;
     logic [9:0]      c_pre, c_post;
@@ -94,7 +95,7 @@ module rx_logic #(
     logic [7:0]      threshold;
     logic [9:0]      timeout_windows;
 
-    logic            load_peak, load_trims, load_taps;
+    logic            load_peak, load_trims, load_taps, load_invert, invert_value;
     logic [1:0]      peak_value;
     logic [3:0][5:0] offset_value;
     logic [3:0][6:0] gain_value;
@@ -103,12 +104,13 @@ module rx_logic #(
     logic [11:0]     h_value;
 
     logic [3:0]      range_flags;
-    logic            timeout_flag, occupancy_flag, prbs_sync;
+    logic            timeout_flag, occupancy_flag, prbs_sync, sync_flag;
     logic [31:0]     errors, bits;
     logic [15:0]     lock_words;
 
     rx_registers #(
-        .RESET_CONTROL(RESET_CONTROL), .RESET_PEAK(RESET_PEAK), .RESET_PHASE(RESET_PHASE),
+        .RESET_CONTROL(RESET_CONTROL), .RESET_INVERT(RESET_INVERT), .RESET_PEAK(RESET_PEAK),
+        .RESET_PHASE(RESET_PHASE),
         .RESET_OFFSET(RESET_OFFSET), .RESET_GAIN(RESET_GAIN), .RESET_C_PRE(RESET_C_PRE),
         .RESET_C_MAIN(RESET_C_MAIN), .RESET_C_POST(RESET_C_POST), .RESET_C_DC(RESET_C_DC),
         .RESET_H(RESET_H)
@@ -116,10 +118,10 @@ module rx_logic #(
         .clock(word_clock), .reset_n(reset_word_n),
         .bus_addr, .bus_wdata, .bus_write, .bus_rdata,
         .load_peak, .peak_value, .load_trims, .offset_value, .gain_value,
-        .load_taps, .pre_value, .main_value, .post_value, .h_value,
-        .state, .range_flags, .timeout_flag, .occupancy_flag, .prbs_sync,
+        .load_taps, .pre_value, .main_value, .post_value, .h_value, .load_invert, .invert_value,
+        .state, .range_flags, .timeout_flag, .occupancy_flag, .prbs_sync, .sync_flag,
         .errors, .bits, .lock_words,
-        .start, .warm, .override_peak, .override_trims, .override_taps, .clear,
+        .start, .warm, .override_peak, .override_trims, .override_taps, .clear, .invert,
         .peak, .phase(phase_code), .offset, .gain,
         .c_pre, .c_main, .c_post, .c_dc, .h, .threshold, .timeout_windows
     );
@@ -168,7 +170,7 @@ module rx_logic #(
     rx_sequencer sequencer (
         .clock(word_clock), .reset_n(reset_word_n), .enable(valid),
         .start, .warm, .override_peak, .override_trims, .override_taps, .clear,
-        .timeout_windows,
+        .timeout_windows, .invert, .prbs_sync,
         .peak, .offset, .gain, .c_pre, .c_main, .c_post, .h,
         .window_end, .adapted_pre, .adapted_main, .adapted_post, .adapted_h,
         .adapted_offset, .adapted_gain, .adapted_out_of_range,
@@ -178,7 +180,8 @@ module rx_logic #(
         .adapt_active, .adapt_restart, .check_active,
         .load_peak, .peak_value, .load_trims, .offset_value, .gain_value,
         .load_taps, .pre_value, .main_value, .post_value, .h_value,
-        .range_flags, .timeout_flag, .occupancy_flag, .lock_words
+        .load_invert, .invert_value,
+        .range_flags, .timeout_flag, .occupancy_flag, .sync_flag, .lock_words
     );
 
     rx_acquisition acquisition (
@@ -201,7 +204,7 @@ module rx_logic #(
 
     rx_prbs_checker prbs_checker (
         .clock(word_clock), .reset_n(reset_word_n), .enable(valid),
-        .active(check_active), .clear, .a,
+        .active(check_active), .clear, .invert, .a,
         .in_sync(prbs_sync), .errors, .bits
     );
 
@@ -211,7 +214,7 @@ module rx_logic #(
     end
 
     // status
-    assign flags = {prbs_sync, occupancy_flag, timeout_flag, range_flags};
+    assign flags = {sync_flag, prbs_sync, occupancy_flag, timeout_flag, range_flags};
     assign lock  = state == 4'd5 || state == 4'd6;
 
     // Benches read these on the falling edge of the word clock while debug_valid is high.

@@ -6,6 +6,7 @@ module rx_prbs_checker (
     input  logic             enable,
     input  logic             active,
     input  logic             clear,
+    input  logic             invert,
     input  logic [15:0][1:0] a,
     output logic             in_sync,
     output logic [31:0]      errors,
@@ -24,12 +25,12 @@ module rx_prbs_checker (
     logic [31:0] received;
     logic        right;
 
-    // Gray code, MSB first
+    // Gray code, MSB first, of the decisions taken as 3 - a when the polarity is inverted
     logic [1:0] level;
 
     always_comb begin
         for (int n = 0; n < 16; n++) begin
-            level = a[n];
+            level = a[n] ^ {2{invert}};
             received[31 - 2*n] = level[1];
             received[30 - 2*n] = level[1] ^ level[0];
         end

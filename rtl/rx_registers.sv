@@ -2,6 +2,7 @@
 
 module rx_registers #(
     parameter logic [4:0]      RESET_CONTROL = 5'd0,
+    parameter logic            RESET_INVERT  = 1'b0,
     parameter logic [1:0]      RESET_PEAK    = 2'd0,
     parameter logic [5:0]      RESET_PHASE   = 6'd0,
     parameter logic [23:0]      RESET_OFFSET  = 24'd0,
@@ -29,12 +30,15 @@ module rx_registers #(
     input  logic [8:0]      main_value,
     input  logic [9:0]      post_value,
     input  logic [11:0]     h_value,
+    input  logic            load_invert,
+    input  logic            invert_value,
 
     input  logic [3:0]      state,
     input  logic [3:0]      range_flags,
     input  logic            timeout_flag,
     input  logic            occupancy_flag,
     input  logic            prbs_sync,
+    input  logic            sync_flag,
     input  logic [31:0]     errors,
     input  logic [31:0]     bits,
     input  logic [15:0]     lock_words,
@@ -45,6 +49,7 @@ module rx_registers #(
     output logic            override_trims,
     output logic            override_taps,
     output logic            clear,
+    output logic            invert,
     output logic [1:0]      peak,
     output logic [5:0]      phase,
     output logic [3:0][5:0] offset,
@@ -103,12 +108,15 @@ module rx_registers #(
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             {override_taps, override_trims, override_peak, warm, start} <= RESET_CONTROL;
+            invert          <= RESET_INVERT;
             phase           <= RESET_PHASE;
             c_dc            <= RESET_C_DC;
             threshold       <= 8'd32;
             timeout_windows <= 10'd224;
         end else begin
             if (write_control)   {override_taps, override_trims, override_peak, warm, start} <= bus_wdata[4:0];
+            if (write_control)   invert          <= bus_wdata[6];
+            else if (load_invert) invert         <= invert_value;
             if (write_phase)     phase           <= bus_wdata[5:0];
             if (write_dc)      c_dc            <= bus_wdata[13:0];
             if (write_threshold) threshold       <= bus_wdata[7:0];
@@ -152,8 +160,8 @@ module rx_registers #(
     always_comb begin
         bus_rdata = '0;
         case (bus_addr)
-            CONTROL:   bus_rdata = {11'd0, override_taps, override_trims, override_peak, warm, start};
-            STATUS:    bus_rdata = {5'd0, prbs_sync, occupancy_flag, timeout_flag, range_flags, state};
+            CONTROL:   bus_rdata = {9'd0, invert, 1'b0, override_taps, override_trims, override_peak, warm, start};
+            STATUS:    bus_rdata = {4'd0, sync_flag, prbs_sync, occupancy_flag, timeout_flag, range_flags, state};
             PEAK:      bus_rdata = {14'd0, peak};
             PHASE:     bus_rdata = {10'd0, phase};
             OFFSET, OFFSET + 8'd1, OFFSET + 8'd2, OFFSET + 8'd3:

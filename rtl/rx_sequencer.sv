@@ -11,6 +11,8 @@ module rx_sequencer (
     input  logic               override_taps,
     input  logic               clear,
     input  logic [9:0]         timeout_windows,
+    input  logic               invert,
+    input  logic               prbs_sync,
 
     input  logic [1:0]         peak,
     input  logic [3:0][5:0]    offset,
@@ -55,9 +57,13 @@ module rx_sequencer (
     output logic [9:0]         post_value,
     output logic [11:0]        h_value,
 
+    output logic               load_invert,
+    output logic               invert_value,
+
     output logic [3:0]         range_flags,
     output logic               timeout_flag,
     output logic               occupancy_flag,
+    output logic               sync_flag,
     output logic [15:0]        lock_words
 );
 
@@ -412,17 +418,49 @@ module rx_sequencer (
         end
     end
 
+    // Hunt for the polarity in CHECK. After 64 words without the checker's sync the
+    // polarity is inverted once, and after 64 more the sync flag is raised.
+    logic [5:0] hunt_count;
+    logic       hunt_flipped;
+    logic       hunt_end;
+    logic       set_sync;
+
+    assign hunt_end     = enable && state == CHECK && !prbs_sync && !sync_flag && hunt_count == 6'd63;
+    assign load_invert  = hunt_end && !hunt_flipped;
+    assign invert_value = !invert;
+    assign set_sync     = hunt_end && hunt_flipped;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            hunt_count   <= '0;
+            hunt_flipped <= 1'b0;
+        end else if (clear) begin
+            hunt_count   <= '0;
+            hunt_flipped <= 1'b0;
+        end else if (enable) begin
+            if (state != CHECK) begin
+                hunt_count   <= '0;
+                hunt_flipped <= 1'b0;
+            end else if (!prbs_sync && !sync_flag) begin
+                hunt_count <= hunt_count + 6'd1;
+                if (hunt_end) hunt_flipped <= 1'b1;
+            end
+        end
+    end
+
     // sticky flags, a flag raised in the same word as a clear is kept
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             range_flags    <= '0;
             timeout_flag   <= 1'b0;
             occupancy_flag <= 1'b0;
+            sync_flag      <= 1'b0;
         end else begin
             range_flags    <= ((clear || (enable && search_end)) ? 4'd0 : range_flags) |
                               (enable ? set_range : 4'd0);
             timeout_flag   <= (clear ? 1'b0 : timeout_flag) | (enable && set_timeout);
             occupancy_flag <= (clear ? 1'b0 : occupancy_flag) | (enable && set_occupancy);
+            sync_flag      <= (clear ? 1'b0 : sync_flag) | set_sync;
         end
     end
 

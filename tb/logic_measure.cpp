@@ -111,11 +111,17 @@ std::vector<Case> read_cases(const std::string& path) {
             else if (key == "timeout") item.timeout = static_cast<int>(whole(value, where + " timeout"));
             else if (key == "words") item.word_limit = whole(value, where + " words");
             else if (key == "hold") item.hold_symbols = whole(value, where + " hold");
+            else if (key == "after") item.after_symbols = whole(value, where + " after");
             else if (key == "kick_offset" && item.kick_offset.insert(kicked(value, where + " kick_offset")).second)
                 continue;
             else if (key == "kick_gain" && item.kick_gain.insert(kicked(value, where + " kick_gain")).second)
                 continue;
+            else if (key == "swap" && !value.empty() && value.size() <= 4 &&
+                     value.find_first_not_of("0123") == std::string::npos)
+                item.swap = value;
             else if (key == "expect" && (value == "lock" || value == "timeout" || value == "any")) item.expect = value;
+            else if (key == "decode" && (value == "normal" || value == "inverted" || value == "flag"))
+                item.decode = value;
             else if (key == "flagged" && value.size() == 4 && value.find_first_not_of("01") == std::string::npos)
                 item.flagged = value;
             else if (key == "residual" && bare) item.residual = true;
@@ -140,12 +146,16 @@ std::vector<Case> read_cases(const std::string& path) {
             throw std::runtime_error(where + ": front_gain " + std::to_string(item.front_gain) +
                                      " is outside 0.5 to 2");
         }
+        if (item.decode.empty() && item.expect == "lock") item.decode = "normal";
         bool kicked_case = !item.kick_offset.empty() || !item.kick_gain.empty();
         if (kicked_case && item.hold_symbols <= kick_symbols) {
             throw std::runtime_error(where + ": a kick needs a hold of more than " + std::to_string(kick_symbols) +
                                      " symbols");
         }
-        if (item.word_limit <= 0 || item.hold_symbols < 0 || item.threshold > 255 ||
+        if (item.hold_symbols > 0 && item.after_symbols > 0) {
+            throw std::runtime_error(where + ": a case takes hold or after, not both");
+        }
+        if (item.word_limit <= 0 || item.hold_symbols < 0 || item.after_symbols < 0 || item.threshold > 255 ||
             item.timeout > 1023) {
             throw std::runtime_error(where + ": a setting is out of its range");
         }

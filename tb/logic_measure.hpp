@@ -19,13 +19,16 @@ struct Case {
     double front_gain = 1.0;
     std::map<int, double> offset_mv;     // sub-ADC's whole offset at the T/H output
     std::map<int, double> gain_factor;
+    std::string swap;                    // sub-ADCs whose input pair is swapped, as digits
     int threshold = -1;
     int timeout = -1;
     long word_limit = 8192;
     long hold_symbols = 0;
+    long after_symbols = 0;              // symbols run after lock before the fit, without the hold checks
     std::map<int, int> kick_offset;      // codes added to sub-ADC's offset in the slow gear
     std::map<int, int> kick_gain;
     std::string expect = "lock";
+    std::string decode;                  // normal, inverted or flag; normal for expect=lock
     std::string flagged;
     bool residual = false;
     long converge = 0;

@@ -183,11 +183,16 @@ int main(int argc, char** argv) {
               refused_file(cases + "logic_cases_kick_short.txt", "needs a hold of more than 262144"));
         check("kick of 1.5 codes refused", refused_file(cases + "logic_cases_kick_half.txt", "kick_gain '2:1.5'"));
         auto bench_cases = read_cases(cases + "../../tb/logic_cases.txt");
-        check("the logic bench's 14 cases read", bench_cases.size() == 14);
+        check("the logic bench's 17 cases read", bench_cases.size() == 17);
         check("the kick cases read", bench_cases[11].kick_offset.at(1) == 3 && bench_cases[11].kick_offset.at(3) == -3 &&
                                          bench_cases[13].kick_gain.at(1) == 6 && bench_cases[13].kick_gain.at(2) == -6);
         check("the gain kicks are the listed misses, the offset kick is not",
               !bench_cases[11].miss && bench_cases[12].miss && bench_cases[13].miss);
+        check("the swapped pair cases read", bench_cases[15].swap == "0123" && bench_cases[15].decode == "inverted" &&
+                                                  bench_cases[16].swap == "2" && bench_cases[16].decode == "flag" &&
+                                                  bench_cases[0].decode == "normal");
+        check("the gain spread case runs on after lock", bench_cases[14].after_symbols == 262144 &&
+                                                             bench_cases[14].hold_symbols == 0 && bench_cases[14].residual);
         check("miss with a value refused", refused_file(cases + "logic_cases_miss_value.txt", "cannot read 'miss=yes'"));
     }
 

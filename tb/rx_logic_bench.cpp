@@ -23,6 +23,7 @@ using namespace logic_bench;
 namespace {
 
 constexpr int words_after_check = 16;
+constexpr int words_after_check_hunt = 160;
 constexpr long gear_words = 256 * 16;
 constexpr double offset_limit_mv = 4.0;
 constexpr double gain_limit_pct = 2.0;
@@ -138,7 +139,21 @@ int Bench::run(const Case& item) {
         rx.set_error(k, rx.error_offset(k), factor);
         setting << ", sub-ADC " << k << " gain x" << factor;
     }
+    for (char digit : item.swap) {
+        int k = digit - '0';
+        rx.set_error(k, rx.error_offset(k), -rx.error_gain(k));
+        setting << ", sub-ADC " << k << " input pair swapped";
+    }
     std::printf("logic: case %s: %s\n", item.name.c_str(), setting.str().c_str());
+
+    // fit the sub-ADCs untrimmed, then at lock and on entering the slow gear
+    auto print_fit = [&](const char* when) {
+        Fit fit = level_fit(rx);
+        std::printf("logic: %s: %s: offset residual %.3f mV, gain mismatch %.3f %%, gains %.4f %.4f %.4f %.4f\n",
+                    name_.c_str(), when, fit.offset_residual_mv, fit.gain_mismatch_pct, fit.gain[0], fit.gain[1],
+                    fit.gain[2], fit.gain[3]);
+    };
+    if (item.residual) print_fit("untrimmed");
 
     // run to CHECK, or to the end of the hold after lock
     Watch watch;
@@ -160,13 +175,14 @@ int Bench::run(const Case& item) {
             watch.start(record);
             std::printf("logic: %s: state %d at word %ld, %s, %s\n", name_.c_str(), record.state, record.index,
                         trim_text(record.trims).c_str(), tap_text(record.C).c_str());
-            if (item.hold_symbols > 0) {
-                stop_word = std::min(stop_word, record.index + item.hold_symbols / word_symbols + 1);
-            }
+            if (item.residual) print_fit("at lock");
+            long run_on = std::max(item.hold_symbols, item.after_symbols);
+            if (run_on > 0) stop_word = std::min(stop_word, record.index + run_on / word_symbols + 1);
         }
         if (watch.lock_word >= 0) {
             if (watch.kick_word < 0) watch.follow(record.trims);
             watch.follow_gear(record);
+            if (item.residual && record.index == watch.lock_word + gear_words) print_fit("entering the slow gear");
         }
 
         // move the kicked trims by bus writes once the slow gear has run a while
@@ -190,7 +206,10 @@ int Bench::run(const Case& item) {
         }
         if (watch.check_word < 0 && record.state == state_check) {
             watch.check_word = record.index;
-            if (item.hold_symbols == 0) stop_word = std::min(stop_word, record.index + words_after_check);
+            bool hunting = item.decode == "inverted" || item.decode == "flag";
+            if (item.hold_symbols == 0 && item.after_symbols == 0) {
+                stop_word = std::min(stop_word, record.index + (hunting ? words_after_check_hunt : words_after_check));
+            }
         }
     }
 
@@ -202,12 +221,18 @@ int Bench::run(const Case& item) {
     for (int k = 0; k < 4; ++k) range[k] = (status >> (4 + k)) & 1;
     bool timeout = (status >> 8) & 1;
     bool occupancy = (status >> 9) & 1;
+    bool synced = (status >> 10) & 1;
+    bool sync_flag = (status >> 11) & 1;
+    int control_bits = loop.read(address::control);
+    bool inverted = (control_bits >> 6) & 1;
     bool locked = watch.lock_word >= 0;
     long converge_symbols = static_cast<long>(lock_words) * word_symbols;
     Fit fit = level_fit(rx);
     Fit by_thresholds = threshold_fit(rx);
-    std::printf("logic: %s: %ld words, state %d, peak %d, flags %s, timeout %d, occupancy %d, lock words %d\n",
-                name_.c_str(), loop.words(), status & 0xf, peak, flag_text(range).c_str(), timeout, occupancy, lock_words);
+    std::printf("logic: %s: %ld words, state %d, peak %d, flags %s, timeout %d, occupancy %d, lock words %d, "
+                "PRBS sync %d, sync flag %d, polarity inverted %d\n",
+                name_.c_str(), loop.words(), status & 0xf, peak, flag_text(range).c_str(), timeout, occupancy, lock_words,
+                synced, sync_flag, inverted);
     std::printf("logic: %s: %s, %s\n", name_.c_str(), trim_text(loop.last().trims).c_str(), tap_text(loop.last().C).c_str());
     for (int k = 0; k < 4; ++k) {
         std::printf("logic: %s: sub-ADC %d offset %+.2f mV gain %.4f (levels), %+.2f mV %.4f (thresholds)\n",
@@ -227,6 +252,9 @@ int Bench::run(const Case& item) {
     check(status == replica.status() && lock_words == std::min(replica.lock_words(), 0xffffL),
           "status " + std::to_string(status) + " and lock words against the bit-true copy's " +
               std::to_string(replica.status()) + " and " + std::to_string(replica.lock_words()));
+    check(control_bits == replica.read(address::control),
+          "control " + std::to_string(control_bits) + " against the bit-true copy's " +
+              std::to_string(replica.read(address::control)));
     check(loop.aligned() && loop.order_wrong() == 0,
           std::to_string(loop.order_checked()) + " words of consecutive symbols in order" +
               (loop.order_wrong() ? ", first out at " + loop.first_order() : ""));
@@ -238,6 +266,13 @@ int Bench::run(const Case& item) {
         check(!occupancy, "level occupancy flag clear");
     } else if (item.expect == "timeout") {
         check(locked && timeout, "time-out flag set and LOCK entered");
+    }
+    if (item.decode == "normal") {
+        check(locked && synced && !sync_flag && !inverted, "checker synchronised with the polarity as wired");
+    } else if (item.decode == "inverted") {
+        check(locked && synced && !sync_flag && inverted, "checker synchronised with the polarity inverted");
+    } else if (item.decode == "flag") {
+        check(locked && !synced && sync_flag, "checker never synchronised and the sync flag raised");
     }
     if (!item.flagged.empty()) {
         check(flag_text(range) == item.flagged,

@@ -21,7 +21,7 @@ module rx_logic_reset_tb #(
     logic [151:0] trim_lines;
     logic [5:0]   phase_code;
     logic [3:0]   state;
-    logic [6:0]   flags;
+    logic [7:0]   flags;
     logic         lock;
 
     rx_logic #(.RESET_CONTROL(RESET_CONTROL)) dut (
@@ -213,7 +213,7 @@ module rx_logic_reset_tb #(
             $display("lock_words = %0d", dut.lock_words);
             $display("cold_errors = %0d", dut.errors);
             $display("cold_bits = %0d", dut.bits);
-            if (state != 4'd6 || flags[5:0] != 0 || dut.errors != 0 || dut.bits == 0) failures++;
+            if (state != 4'd6 || flags[5:0] != 0 || flags[7] || dut.errors != 0 || dut.bits == 0) failures++;
         end
 
         if (failures > 0) begin

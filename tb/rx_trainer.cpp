@@ -19,7 +19,7 @@ using namespace logic_bench;
 
 namespace {
 
-constexpr long default_symbols = 131072;
+constexpr long default_symbols = 262144;
 
 // Usage or input fault, reported with exit status 2
 class InputError : public std::runtime_error {
@@ -128,6 +128,8 @@ int train(const Options& options) {
     long errors = loop.read(address::errors_low) | static_cast<long>(loop.read(address::errors_high)) << 16;
     long bits = loop.read(address::bits_low) | static_cast<long>(loop.read(address::bits_high)) << 16;
     bool timeout = (status >> 8) & 1;
+    bool synced = (status >> 10) & 1;
+    bool sync_flag = (status >> 11) & 1;
     std::vector<std::string> faults;
 
     // report convergence
@@ -135,6 +137,8 @@ int train(const Options& options) {
         faults.push_back("no lock within " + std::to_string(words * word_symbols) + " symbols");
     } else if (timeout) {
         faults.push_back("the time-out flag is set, so the lock is not a convergence");
+    } else if (!synced || sync_flag) {
+        faults.push_back("the PRBS checker never synchronised in either polarity");
     } else if (lock_words >= 0xffff) {
         faults.push_back("the lock word count is at its end value");
     } else {
@@ -157,7 +161,9 @@ int train(const Options& options) {
     for (int k = 0; k < 4; ++k) print_code("flag_out_of_range_" + std::to_string(k), (status >> (4 + k)) & 1);
     print_code("flag_timeout", timeout);
     print_code("flag_occupancy", (status >> 9) & 1);
-    print_code("prbs_sync", (status >> 10) & 1);
+    print_code("prbs_sync", synced);
+    print_code("flag_sync_timeout", sync_flag);
+    print_code("polarity_inverted", (loop.read(address::control) >> 6) & 1);
     print_code("check_errors", errors);
     print_code("check_bits", bits);
 

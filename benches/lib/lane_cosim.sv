@@ -210,7 +210,7 @@ module lane_copy #(
     logic [151:0] trim_lines;
     logic [5:0]  phase_code;
     logic [3:0]  state;
-    logic [6:0]  flags;
+    logic [7:0]  flags;
     logic        lock;
 
     lane_phases #(.FIRST_RISE(FIRST_RISE + SHIFT), .BURST_END(BURST_END)) phases (.ph);
