@@ -79,6 +79,8 @@ check "offset and gain corrected within 4 mV and 2 %" {[figure $output offset_re
 check "no flag raised" {[figure $output flag_timeout] == 0 && [figure $output flag_occupancy] == 0
     && [figure $output flag_out_of_range_2] == 0}
 check "the model's phase for peaking code 3" {[figure $output code_phase_ps] == 720.0}
+check "the checker in sync with the polarity as wired" {[figure $output prbs_sync] == 1
+    && [figure $output polarity_inverted] == 0 && [figure $output flag_sync_timeout] == 0}
 
 # the model reads the trainer's output as a codes file
 lassign [run $model margin $params --codes $codes --offset 0 --adc 0] code margin error
@@ -121,6 +123,19 @@ lassign [run $trainer $params --symbols 1600 --seed alder] code output error
 check "a run too short to lock fails with a message" {$code == 1 && [string match "*no lock within 1600 symbols*" $error]}
 check "and prints no converge_symbols" {[figure $output converge_symbols] eq "missing"
     && [figure $output words_differing] == 0}
+
+# the model's copy finds a swapped pair, and fails on a pair swapped on one sub-ADC alone
+puts "trainer_test: swapped input pairs on the model's copy"
+set swap_all [concat {*}[lmap k {0 1 2 3} {list --error $k:0:-1}]]
+lassign [run $model train $params --symbols 65536 --seed alder {*}$swap_all] code output error
+check "all four pairs swapped: the polarity inverted and the checker in sync" {$code == 0
+    && [figure $output polarity_inverted] == 1 && [figure $output prbs_sync] == 1
+    && [figure $output flag_sync_timeout] == 0 && [figure $output converge_symbols] ne "missing"}
+lassign [run $model train $params --symbols 65536 --seed alder --error 2:0:-1] code output error
+check "one pair swapped: exit 3 with the sync flag and no converge_symbols" {$code == 3
+    && [figure $output flag_sync_timeout] == 1 && [figure $output prbs_sync] == 0
+    && [figure $output converge_symbols] eq "missing"
+    && [string match "*never synchronised its PRBS checker in either polarity*" $error]}
 
 # missing and garbled inputs
 lassign [run $trainer [file join $scratch none.txt]] code output error

@@ -26,16 +26,16 @@ The block runs end every line of the file with a newline, so a file whose last l
 
 | command | prints |
 |---|---|
-| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
+| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags (`flag_sync_timeout` among them), `polarity_inverted`, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
 | `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
 | `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv` |
 | `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
 | `rx_model pulse PARAMS --codes FILE` | `cursor_mv`, `isi_sum`, `peak_mv` |
 
-`train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 131,072 symbols unless you give `--symbols`.
+`train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 262,144 symbols unless you give `--symbols`, so that the trims' slow gear has made at least three decisions when the figures are read.
 The noise seed is the name given with `--seed` (`noise` by default), hashed into a `std::mt19937_64`, and the Gaussian draws are made by the model itself so that they do not depend on the C++ library.
 `converge_symbols` is 16 times the lock word count of the status register.
-When the logic never reaches LOCK within the run or sets its time-out flag, `train` prints the codes and flags it ended with but no `converge_symbols` and no fitted figures, and it exits with status 3 and a message on stderr.
+When the logic never reaches LOCK within the run, sets its time-out flag, or ends with its PRBS checker out of sync or the sync time-out flag set, `train` prints the codes and flags it ended with but no `converge_symbols`, and it exits with status 3 and a message on stderr.
 The output of `train` is the codes file that `margin`, `compare` and `pulse` read, so you can redirect it to a file as it is.
 
 With `--hold N` the logic runs on for N more symbols after the training, and every offset and gain trim is read once a word.
@@ -44,6 +44,7 @@ The codes printed are those at the end of the training, ahead of the hold.
 
 `--front-gain` scales every pulse record, which gives a high-gain or low-gain corner from one parameter file.
 `--error` adds an offset (mV at the T/H output) and a gain factor to one sub-ADC ahead of its comparators, and you can repeat it.
+A gain factor of −1 swaps that sub-ADC's input pair, and with all four swapped the logic finds the polarity itself.
 Note that the offset a sub-ADC needs is its own offset plus the one injected, so a case meant to lock near the end of the trim range must allow for the sub-ADC's own offset.
 
 `--trace` writes one row every 16 words: symbols since reset, state, peaking code, the four offset codes, the four gain codes, and c_pre, c_main, c_post and h.
@@ -174,7 +175,7 @@ A register write made between two words is seen by the end-of-word step of the n
 
 - Each peaking step of SEARCH and the ACQUIRE step begin on their first wait word: the peaking code is set, the trims go to offset 0 and gain 64, and c_pre, c_post and h go to 0. c_main keeps its value until an acquisition sets it.
 - With the override-trims bit set, acquisition, correction and the peaking score's offset sweep leave the trims alone. With the override-taps bit set, nothing in the logic writes a tap, including the zeroing and the c_main of acquisition, so the peaking score uses the register taps.
-- The PRBS checker shifts and synchronises in every state and counts bits and errors only in CHECK. The clear bit zeroes the counters and the out-of-range, time-out and occupancy flags, and keeps the checker's sync.
+- The PRBS checker is held cleared outside CHECK, as in the RTL, and counts bits and errors from its sync in CHECK. The clear bit zeroes the counters and every flag and restarts the polarity hunt, and keeps the checker's sync.
 - A flipped bit is counted three times (at its own prediction and at the two that use it), as in any self-synchronising checker.
 - Tap writes are sign-extended from the register field and limited to the tap's range (c_pre and c_post −256 to 255, h −2047 to 2047).
 - The lock word count stops when LOCK is entered and reads 0 after a warm start.

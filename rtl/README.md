@@ -9,10 +9,10 @@ Each file holds one module, and `rx_logic` is the top.
 | rx_capture | capture flops of one sub-ADC, bubble correction and ones count |
 | rx_retime | retiming into ph0, word assembly and the divide-by-four word clock |
 | rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
-| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows, or 16 in the slow gear |
+| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows, or 64 in the slow gear |
 | rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
-| rx_sequencer | states, peaking search and its score, lock rule, time-out, occupancy check and flags |
-| rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters |
+| rx_sequencer | states, peaking search and its score, lock rule, time-out, occupancy check, polarity hunt and flags |
+| rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters, on the decisions in the polarity set |
 | rx_registers | register bus and the working codes |
 | rx_trim_decoder | trim codes to the ladder lines of one sub-ADC |
 | rx_reset_sync | reset release for one clock domain |
@@ -50,7 +50,7 @@ A lane must run at least that long past the last symbol that it judges.
 | trim_lines | 152 | out | ladder lines, line i of sub-ADC k at bit 38k + i |
 | phase_code | 6 | out | sampling phase code for the clock generator |
 | state | 4 | out | sequencer state |
-| flags | 7 | out | status bits [10:4] (range flags of sub-ADC 3..0, time-out, occupancy, PRBS sync) |
+| flags | 8 | out | status bits [11:4] (range flags of sub-ADC 3..0, time-out, occupancy, PRBS sync, sync time-out) |
 | lock | 1 | out | high in LOCK and CHECK |
 
 The 38 lines of a sub-ADC are in the order of `bench::trim_lines`: gain_unit_n1..15, gain_bit_n0..2, offset_unit1..7, offset_unit_n1..7, offset_bit0..2 and offset_bit_n0..2.
@@ -59,8 +59,8 @@ The 38 lines of a sub-ADC are in the order of `bench::trim_lines`: gain_unit_n1.
 
 | address | name | bits | reset |
 |---|---|---|---|
-| 0x00 | control | 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, lasts one word) | 0 |
-| 0x01 | status | [3:0] state, [7:4] range flags of sub-ADC 3..0, 8 time-out, 9 occupancy, 10 PRBS sync (read only) | 0 |
+| 0x00 | control | 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, lasts one word), 6 invert | 0 |
+| 0x01 | status | [3:0] state, [7:4] range flags of sub-ADC 3..0, 8 time-out, 9 occupancy, 10 PRBS sync, 11 sync time-out (read only) | 0 |
 | 0x02 | peak | [1:0] peaking code | 0 |
 | 0x03 | phase | [5:0] sampling phase code | 0 |
 | 0x04 .. 0x07 | offset k | [5:0] two's complement | 0 |
@@ -78,8 +78,9 @@ The 38 lines of a sub-ADC are in the order of `bench::trim_lines`: gain_unit_n1.
 
 A write to a code loads its working value, and the logic moves it from there unless its override bit is set.
 A bus write wins over a load by the logic in the same word.
-Writing clear zeroes the counters, drops the checker's sync and clears the flags, but a flag raised in the same word is kept.
-The reset values are parameters of `rx_logic` (`RESET_CONTROL`, `RESET_PEAK`, `RESET_OFFSET` and so on, the offsets and gains packed six and seven bits a sub-ADC).
+Writing clear zeroes the counters, clears the flags and restarts the polarity hunt, but a flag raised in the same word is kept, and so is the checker's sync.
+The reset values are parameters of `rx_logic` (`RESET_CONTROL`, `RESET_INVERT`, `RESET_PEAK`, `RESET_OFFSET` and so on, the offsets and gains packed six and seven bits a sub-ADC).
+`RESET_CONTROL` holds bits 0 to 4 of the control register and `RESET_INVERT` bit 6, which is 0 unless you set it.
 A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b00011 and the stored codes.
 
 ## Sequencer
@@ -92,7 +93,7 @@ A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b
 | ACQUIRE | 3 | 143 words | 16 words of wait at the best code, then 127 of acquisition |
 | TRAIN | 4 | 8 to 224 windows | FFE and DFE steps every window of 16 words, trim steps every fourth window, lock check every 8 windows |
 | LOCK | 5 | 64 words | adaptation goes on, level occupancy counted |
-| CHECK | 6 | stays | adaptation goes on, the PRBS checker counts |
+| CHECK | 6 | stays | adaptation goes on, the PRBS checker counts, the polarity is hunted until the checker is in sync |
 
 The offset and gain trims return to 0 and 64, and c_pre, c_post and h to 0, on the first word of each wait, so the analog side settles before the acquisition starts.
 c_main keeps its value until an acquisition sets it.
@@ -109,15 +110,26 @@ The PRBS checker is held cleared outside CHECK, and its shift register starts fr
 After 256 windows in LOCK and CHECK (65,536 symbols) the trims shift to a slow gear, and they stay in it until the state leaves LOCK and CHECK.
 The first 256 windows let the gains finish settling, because the lock rule allows a trim to move by one code every eight windows.
 
-| gear | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes |
-|---|---|---|---|
-| fast (TRAIN, first 256 windows after lock) | 4 windows (256 samples of the sub-ADC) | D | 4 D |
-| slow | 16 windows (1,024 samples) | 4 D | 32 D |
+| gear | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes | gain share s |
+|---|---|---|---|---|
+| fast (TRAIN, first 256 windows after lock) | 4 windows (256 samples of the sub-ADC) | D | 4 D | 12.5 % |
+| slow | 64 windows (4,096 samples) | 16 D | 32 D | 6.25 % |
 
-The offset threshold keeps the share of votes that moves a trim, so an offset error is still corrected, but noise alone now rarely passes it.
-The gain threshold is twice that share, a dead band, because the gain votes carry a slow bias of their own that walks the gain codes by several codes over millions of symbols and widens the gain mismatch.
-A trim moves at most one code every 16 windows (4,096 symbols, 0.51 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
+A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 8 D = 256 of 4,096 in the slow gear).
+One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error that stays under the step hides up to about 0.14 × s of gain mismatch on the row's fit, 0.88 % in the slow gear.
+Random votes pass an excess of 256 in 4,096 samples at 4.6 σ, and an offset sum of 16 D at 8 σ, so noise alone rarely steps a trim.
+The offsets keep the share of the fast gear (12.5 %).
+A trim moves at most one code every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
 LOCK entered through the time-out counts as well.
+A training of 262,144 symbols that locks within 65,536 runs at least eight slow-gear decisions before its codes are read.
+
+### Polarity
+
+The PRBS checker takes the decisions as 3 − a when the invert bit is set, which is what a swapped input pair needs, because the equaliser and the correction are odd in x and train the same in either polarity.
+In CHECK the sequencer counts words while the checker is out of sync.
+After 64 such words (1,024 symbols) it inverts the bit, and after 64 more it raises the sync time-out flag and stops.
+An input that cannot be decoded in either polarity therefore ends in CHECK with that flag, for example a sub-ADC whose pair alone is swapped.
+The bit keeps its value, so a later training starts in the polarity found, and a bus write to the control register wins over the hunt in the same word.
 
 ### Peaking score
 
@@ -166,18 +178,18 @@ The lane and sndr benches take their codes from it.
 build/verilator/rx_trainer PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]
 ```
 
-The options, their defaults (131,072 symbols, noise seed `noise`) and the trace's rows are those of `rx_model train`.
+The options, their defaults (262,144 symbols, noise seed `noise`) and the trace's rows are those of `rx_model train`.
 The start bit is written once the words are found in the stream sent, and the logic then runs for the symbol count.
 The codes printed are those in force in the last word, in the format of `rx_model train`, so `rx_model margin` and `rx_model compare` can read the output as a codes file.
 The output adds `words_compared` and `words_differing`.
 
 | exit | meaning |
 |---|---|
-| 0 | locked without time-out, every word equal to the bit-true copy's |
-| 1 | no lock, time-out, a word that differs, or a fault in the loop, each with a message on stderr |
+| 0 | locked without time-out, the checker in sync, every word equal to the bit-true copy's |
+| 1 | no lock, time-out, the checker out of sync or its sync flag set, a word that differs, or a fault in the loop, each with a message on stderr |
 | 2 | a missing or garbled parameter file or option |
 
-A training that never locks, or that reaches LOCK through the time-out, prints no `converge_symbols`.
+A training that never locks, reaches LOCK through the time-out or ends without the checker's sync prints no `converge_symbols`.
 
 ## Checks
 
@@ -196,7 +208,7 @@ tclsh tests/trim_decoder_test.tcl
 The reset test holds reset with the clocks running and every input defined, releases it and prints `reset_unknowns`, the count of output bits found X or Z in reset, at release and after 8 words with every bus address read.
 The start mode sets start and prints the state after 120 words.
 The warm mode starts at the PRBS check with ideal codes, expects no error and each word's look-ahead sample to be the next word's first, then flips 16 symbols and prints the shortest latency that it sees.
-The cold mode runs the whole sequence from reset on ideal codes and expects CHECK with no flag and no error.
+The cold mode runs the whole sequence from reset on ideal codes and expects CHECK with no flag, the sync time-out included, and no error.
 Each mode exits non-zero on a failure.
 To run the warm mode from preloaded registers instead of bus writes, build it with `-Prx_logic_reset_tb.RESET_CONTROL=3`.
 Icarus prints a notice for each constant part-select in an `always_comb` block, and these notices are harmless.

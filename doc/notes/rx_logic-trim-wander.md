@@ -74,3 +74,5 @@ The seeds other than alder are trained without `--hold`, and each training's out
 The trainer ran 1,500,000 symbols on the ff_cold, ff_hot, tt and ss_hot files with 93,764 words compared and none differing.
 
 The parameter files were copied out of `build/signoff/seaglass_rx.sim.model/spec/model/CORNER_wire_W/` after each run, because the next run clears that folder.
+
+The slow gear now decides on 64 windows with a gain share of 6.25 %, as the note "Logic: gain step's share of its window" describes.
