@@ -116,12 +116,12 @@ The first 256 windows let the gains finish settling, because the lock rule allow
 | slow | 64 windows (4,096 samples) | 16 D | 32 D | 6.25 % |
 
 A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 8 D = 256 of 4,096 in the slow gear).
-One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error that stays under the step hides up to about 0.14 × s of gain mismatch on the row's fit, 0.88 % in the slow gear.
+One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the slow gear) can never pass the step, and more stays hidden where a gain code changes fewer codes.
 Random votes pass an excess of 256 in 4,096 samples at 4.6 σ, and an offset sum of 16 D at 8 σ, so noise alone rarely steps a trim.
 The offsets keep the share of the fast gear (12.5 %).
 A trim moves at most one code every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
 LOCK entered through the time-out counts as well.
-A training of 262,144 symbols that locks within 65,536 runs at least eight slow-gear decisions before its codes are read.
+A training of 262,144 symbols that locks within 65,536 runs at least seven slow-gear decisions before its codes are read.
 
 ### Polarity
 

@@ -8,28 +8,28 @@ A code that a gain error changes moves one vote from −1 to +1, which moves the
 A step therefore needs at least s N / 1.5 changed codes in a window of N samples.
 If every changed code is an outer symbol, which are half the samples, a fraction 4 s / 3 of the outer symbols moves by one code (20 mV), and the outer mean moves by 26.7 s mV.
 The row fits a line through the mean outputs at the four levels, whose slope moves by Δ / 142.4 for outer means moved by ±Δ mV, and it reads the sub-ADC's distance from the mean of four, which is three quarters of its own error.
-A gain error that stays under the step thus hides up to 0.75 × 26.7 s / 142.4 = 0.14 s of gain mismatch on the row's fit: 1.76 % in the fast gear, 3.5 % in the old slow gear.
+A gain error smaller than 0.75 × 26.7 s / 142.4 = 0.14 s on the row's fit can therefore never pass the step: 1.76 % in the fast gear, 3.5 % in the old slow gear. Fewer changed codes per gain code, as when the levels lie far from the thresholds, hide more.
 
-| gear | samples N | gain step at an excess over the mean of | s | hidden on the row's fit | random votes reach the step at |
+| gear | samples N | gain step at an excess over the mean of | s | smallest error that can step, on the row's fit | random votes reach the step at |
 |---|---|---|---|---|---|
-| fast | 256 | 32 | 12.5 % | 1.76 % | 3.6 σ |
+| fast | 256 | 32 | 12.5 % | 1.76 % | 2.3 σ |
 | slow, before | 1,024 | 256 | 25 % | 3.5 % | 9.2 σ |
 | slow, now | 4,096 | 256 | 6.25 % | 0.88 % | 4.6 σ |
 
 The excess of random votes over the mean of four has σ = √(0.75 N), 55.4 for 4,096 samples.
 The offsets decide on the same 64 windows, past 16 D = 512, the fast gear's share of 12.5 % (8 σ of random votes).
-Each slow decision takes 16,384 symbols. The training now runs 262,144 symbols, so with lock by 65,536 symbols and the slow gear 65,536 symbols later, at least eight slow decisions are made before the figures are read.
+Each slow decision takes 16,384 symbols. The training now runs 262,144 symbols, so with lock by 65,536 symbols and the slow gear 65,536 symbols later, at least seven slow decisions are made before the figures are read.
 The change is in `rx_adaptation` (a 6-bit window count and 14-bit trim sums) and in `Logic::end_window`.
 
 ## Results
 
-`rx_model train` on the parameter files of `signoff sim signoff/seaglass_rx.toml model --corner tt` (run model_tt_1 on fe4e9f9's parent with the first form of the change), worst over the eight noise seeds:
+The first form of the change kept the offsets on 16 windows and moved only the gains to 64. The table gives the gain mismatch at tt, worst over the eight noise seeds, and trim_wander_codes with seed alder. The first form's figures are those of its own model bench run (`signoff sim signoff/seaglass_rx.toml model --corner tt`, uncommitted), and the others come from `rx_model train` on that run's parameter files, whose block runs do not depend on the logic.
 
-| logic | tt | tt, wire = 2 | trim_wander_codes at tt (alder) |
+| logic | tt | tt, wire = 2 | trim_wander_codes at tt |
 |---|---|---|---|
-| before (HEAD c351465) | 1.346 (alder only) | | 1.426 |
-| offsets on 16 windows, gains on 64 | 1.177 | 2.591 | 1.451 |
-| both on 64 windows (committed) | 1.177 | 2.591 | 0.9345 |
+| before (c351465) | 1.346 (seed alder only) | | 1.426 |
+| offsets on 16 windows, gains on 64 | 1.082 | 2.312 | 1.451 |
+| both on 64 windows (fe4e9f9) | 1.177 | 2.591 | 0.9345 |
 
 The offsets of the first form dithered over three codes after lock at tt (sub-ADC 1 from −4 to −2), as they do with the logic before the change on the same file, and deciding them on 64 windows with the same share holds each within one code.
 
@@ -42,11 +42,15 @@ The offsets of the first form dithered over three codes after lock at tt (sub-AD
 | tt | 1.752 | 1.177 | 1.029 | 28,848 | 0.9345 | 20 |
 | ss_cold | 3.061 | 3.025 | 2.073 | 26,800 | 0.5163 | −2.42 |
 | ff_hot | 3.3e-14 | 3.3e-14 | 1.2e-14 | 22,704 | 0 | 0 |
+| ss_hot | 2.095 | 1.178 | 0.1919 | 28,848 | 0 | 0 |
+| ff_cold | 3.416 | 3.349 | 1.418 | 32,944 | 0.9916 | 10.41 |
 | tt, wire = 2 | | 2.591 | 1.573 | 28,848 | 0.9345 | 20 |
 | ss_cold, wire = 2 | | 2.647 | 1.725 | 26,800 | 0 | −2.5 |
 | ff_hot, wire = 2 | | 0 | 4.4e-15 | 22,704 | 0 | 0 |
+| ss_hot, wire = 2 | | 0.3942 | 0.158 | 28,848 | 0 | 20 |
+| ff_cold, wire = 2 | | 4.028 | 1.358 | 32,944 | 0 | 10.41 |
 
-The share alone brings tt within the 2 % row and leaves ss_cold at 3.0 %. The ff_hot figures are explained in the note "Model: identical seeds and a zero residual at ff_hot". With the level-weighted vote of the next section, `rx_model train` on the ss_cold file of this run gives 0.68 % over the eight seeds.
+The share alone brings tt and ss_hot within the 2 % row and leaves ss_cold and ff_cold above 3 %. The ff_hot figures are explained in the note "Model: identical seeds and a zero residual at ff_hot". The pd_margin at ss_cold moved from 0.47 to −2.42 mV with the new codes, and at ff_cold from 8.05 to 10.41 mV.
 
 ## What else holds the gains apart
 
@@ -63,11 +67,21 @@ The sign-sign vote does not balance where the fit is smallest. On the logic benc
 
 The sign-sign excess moves by about 46 a code and is zero five codes below the trained code, while the fast gear left the gain where its excess of −206 (5 %) stays under both gears' steps. The vote counts an inner and an outer symbol alike, but the least-squares slope weights the outer levels three times the inner, and the thresholds next to the inner levels carry their own comparator offsets (3.66 mV σ at tt). The gains fitted through the 15 thresholds and through the levels therefore differ (0.931, 0.938, 0.968, 0.933 against 0.876, 0.883, 0.893, 0.891 at tt with alder) and need not rank alike.
 
-A vote weighted by the decided level, sgn(e) × v(a), which follows the fit's weights, crosses zero within one code of the trained code, but it moves the same 0.84 σ of random votes per code, so it narrows no dead band. It is not sign-sign, and it was not adopted.
+A vote weighted by the decided level, sgn(e) × v(a), which follows the fit's weights, crosses zero within one code of the trained code, but it moves the same 0.84 σ of random votes per code, so it narrows no dead band. It is not sign-sign, and it was not adopted. With the same thresholds, `rx_model train` over the eight seeds on the parameter files of the runs above gives, against the sign-sign logic:
+
+| corner | sign-sign (model bench) | level-weighted |
+|---|---|---|
+| tt | 1.177 | 0.792 |
+| ss_hot | 1.178 | 1.167 |
+| ss_cold | 3.025 | 0.682 |
+| ff_cold | 3.349 | 1.561 |
+| tt, wire = 2 | 2.591 | 1.487 |
+
+Its trim wander after lock and its logic-bench cases were not run.
 
 ## Kicked gains
 
-The logic bench's `kick_gain` (sub-ADC 2 written −3 codes) and `kick_gain_6` (+6 on sub-ADC 1, −6 on sub-ADC 2) still do not come back within one code, and they stay listed misses. The −3 kick moves the gain towards the vote's own zero (excess −100), and −6 lies just past it (+45), so neither passes 256. The dead band is narrower than before, about ±2.8 codes of the vote's zero at 46 a code against ±5.6, but it is not gone, and its centre is not the code that the fast gear leaves.
+The logic bench's `kick_gain` (sub-ADC 2 written −3 codes) and `kick_gain_6` (+6 on sub-ADC 1, −6 on sub-ADC 2) still do not come back within one code, and they stay listed misses. The −3 kick moves the gain towards the vote's own zero (excess −100), and −6 lies just past it (+45), so neither passes 256. At 46 a code the step at 256 leaves a band of about ±5.6 codes around the vote's zero, against ±11 in the fast gear and ±22 in the old slow gear (256 of 1,024 samples), so the dead band is narrower but not gone, and the fast gear leaves the gain anywhere within its own band.
 
 ## Attempts
 
