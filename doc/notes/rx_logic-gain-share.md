@@ -77,7 +77,7 @@ A vote weighted by the decided level, sgn(e) × v(a), which follows the fit's we
 | ff_cold | 3.349 | 1.561 |
 | tt, wire = 2 | 2.591 | 1.487 |
 
-Its trim wander after lock and its logic-bench cases were not run.
+In the RTL and its copy, with the gain votes of each word summed as sgn(e) × v(a) into sums two bits wider, the logic bench (`signoff sim signoff/seaglass_rx.toml logic` on a scratch copy of 2a24699) passed every case with no word differing, `kick_gain_6` passed (both gains back within one code after 81,920 and 147,456 symbols), `kick_gain` still failed (gain 2 written from 63 to 60), and `gain_spread` read 0.435 % at the end against 1.583 %. The trims then wander, though. `rx_model train --seed alder --hold 1000000` gave trim_wander_codes 2.229 at tt, 2.033 at ss_cold, 2.159 at ss_hot and 0.9672 at ff_cold, because an outer symbol near a threshold now casts three votes and the random part of the sum grows by √5. With both gain steps doubled (8 D and 64 D), the wander was still 1.32 at tt and 2.869 at ss_hot, and the worst gain mismatch over the eight seeds rose to 1.143 % at tt, 1.255 % at ss_cold, 1.394 % at ff_cold and 1.042 % at ss_hot.
 
 ## Kicked gains
 
