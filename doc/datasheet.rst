@@ -136,9 +136,9 @@ Sub-ADC k is captured on the rising edge of ph[(k+1) mod 4], 375 ps after its sa
      - out
      - sequencer state
    * - flags
-     - 7
+     - 8
      - out
-     - status bits 4 to 10
+     - status bits 4 to 11
    * - lock
      - 1
      - out
@@ -159,11 +159,11 @@ A write to a code loads its working value, and the logic moves it from there unl
      - reset
    * - 0x00
      - control
-     - 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, one word)
+     - 0 start, 1 warm, 2 override_peak, 3 override_trims, 4 override_taps, 5 clear (write only, one word), 6 invert (the decisions go to the PRBS checker as 3 − a, for a swapped input pair)
      - 0
    * - 0x01
      - status
-     - [3:0] state, [7:4] range flags of sub-ADC 3 .. 0, 8 time-out, 9 occupancy, 10 PRBS sync (read only)
+     - [3:0] state, [7:4] range flags of sub-ADC 3 .. 0, 8 time-out, 9 occupancy, 10 PRBS sync, 11 sync time-out (read only)
      - 0
    * - 0x02
      - peak
@@ -222,6 +222,9 @@ A write to a code loads its working value, and the logic moves it from there unl
      - [15:0] words from leaving RESET to LOCK (read only)
      - 0
 
+The invert bit serves an input pair swapped on the board.
+The sequencer finds it by itself: when the PRBS checker has not synchronised 64 words (1,024 symbols) into CHECK, it inverts the bit once, and when the checker is still out of sync 64 words later it raises the sync time-out and stops there.
+An input that the logic cannot decode therefore ends with the sync time-out set, never in LOCK alone, and writing clear drops the flag and starts the hunt again.
 The sequencer's states, the lock rule and the trims' gears are described in the logic's own guide.
 
 Training
