@@ -7,9 +7,9 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model trainer venv test lane signoff margin-scan clean
+.PHONY: all netlist model trainer venv ami test lane signoff margin-scan clean
 
-all: netlist model trainer venv
+all: netlist model trainer venv ami
 
 # leaf netlists for signoff
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -22,6 +22,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 # receiver model
 model:
 	$(MAKE) -C model rx_model
+
+# IBIS-AMI receiver, a shared library of the model's sources
+ami:
+	$(MAKE) -C model/ami seaglass_rx_ami.so
 
 # RTL trainer: the logic built by Verilator, closed around the model's sources
 TRAINER         := $(BUILD)/verilator/rx_trainer
@@ -59,12 +63,12 @@ $(VENV)/ready:
 CORES := $(shell nproc 2>/dev/null || echo 1)
 JOBS  := $(CORES)
 
-test: netlist model trainer venv
+test: netlist model trainer venv ami
 	tclsh tests/run.tcl
 	signoff run $(CONFIG) -j $(JOBS)
 
 # one bench at typical
-lane: netlist model trainer
+lane: netlist model trainer venv ami
 	signoff sim $(CONFIG) lane --corner tt
 
 # wire-factor scan at the hot corners, hours of CPU, outside CI
@@ -75,7 +79,7 @@ SCAN_BENCHES := lane sndr model track_hold comparator clock_buffer sub_adc
 SCAN_COMMAND := signoff sim $(CONFIG) $(SCAN_BENCHES) --corner ss_hot,ff_hot \
                 --at wire=1,1.5,2,3 --out $(SCAN)/sim
 
-margin-scan: netlist model trainer
+margin-scan: netlist model trainer venv ami
 	@mkdir -p $(SCAN)
 	@echo "margin-scan: $(SCAN_COMMAND)"
 	@{ $(SCAN_COMMAND); echo $$? > $(SCAN)/status; } | tee $(SCAN)/printed.txt
@@ -89,3 +93,4 @@ margin-scan: netlist model trainer
 clean:
 	rm -rf $(BUILD)
 	$(MAKE) -C model clean
+	$(MAKE) -C model/ami clean

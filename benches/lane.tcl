@@ -3,7 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/lib/front_end_pulse.tcl
         benches/lib/mismatch.tcl benches/lib/model_runs.tcl benches/lib/receiver_model.tcl
-        benches/lib/trim_decoder.tcl benches/lib/lane_cosim.tcl channel/stimulus.tcl channel/corners.tcl} {
+        benches/lib/trim_decoder.tcl benches/lib/lane_cosim.tcl channel/stimulus.tcl channel/corners.tcl
+        benches/lib/ami_view.tcl} {
     source [file join $root $part]
 }
 
@@ -18,11 +19,13 @@ set record_step 5e-12
 set tail 700e-12
 
 # options: another lane netlist and stored codes, for the bench's own tests
+# SEAGLASS_RX_IBIS names another IBIS file for the AMI comparison, such as a stand-in pin.
 set options [dict create \
     -lane [file join $root spice rx_lane.spice] \
     -codes auto \
     -phase {} \
-    -seed 1]
+    -seed 1 \
+    -ibis [expr {[info exists env(SEAGLASS_RX_IBIS)] ? $env(SEAGLASS_RX_IBIS) : [file join $root ibis seaglass_rx.ibs]}]]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         puts stderr "lane: unknown option $name"
@@ -388,6 +391,21 @@ if {$params ne {}} {
     }
     puts [format "eye_error_pct = %.2f" [dict get $agreement eye_error_pct]]
     puts [format "margin_error_pct = %.2f" [dict get $agreement margin_error_pct]]
+
+    # the AMI receiver through pyibis-ami, on the project's channel and IBIS pin and the same symbols
+    set ami_started [clock milliseconds]
+    puts "lane: AMI comparison with [dict get $options -ibis]"
+    if {[catch {
+        set ami [ami_view::compare $settings $receiver_model::seed $params $codes_path [dict get $options -ibis] \
+            [list $stream $ui $stream_start $pwl_p $pwl_n] [expr {$first_judged + $stream_offset - $lag}] $symbols_judged]
+        set ami_error [ami_view::error_pct [dict get $ami eye_mv] [expr {[lane::smallest $openings] * 1e3}]]
+    } message]} {
+        bench::fail $message
+    }
+    puts [format "lane: AMI eyes %s mV, %.0f s of wall time" \
+        [join [lmap x [dict get $ami openings] {format %.1f [expr {$x * 1e3}]}] {, }] \
+        [expr {([clock milliseconds] - $ami_started) / 1000.0}]]
+    puts [format "ami_eye_error_pct = %.2f" $ami_error]
 }
 
 # The rail must carry the stated ripple, so a lane on a quieter or noisier rail fails.
