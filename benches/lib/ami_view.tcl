@@ -221,7 +221,7 @@ proc ami_view::error_pct {ami_mv lane_mv} {
     if {$lane_mv <= 0} {
         error "ami_view: the lane's eye of $lane_mv mV is not open"
     }
-    return [expr {abs($ami_mv - $lane_mv) / $lane_mv * 100.0}]
+    return [expr {abs(double($ami_mv) - $lane_mv) / $lane_mv * 100.0}]
 }
 
 # Held values of the AMI run, as {symbol value} pairs, refusing garbled lines
