@@ -7,7 +7,7 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model trainer venv ami test lane signoff margin-scan clean
+.PHONY: all netlist model trainer venv ami ami-channel test lane signoff margin-scan clean
 
 all: netlist model trainer venv ami
 
@@ -89,6 +89,15 @@ margin-scan: netlist model trainer venv ami
 	    $(SCAN)/sim/spec/values.csv
 	@status=$$(cat $(SCAN)/status); [ "$$status" = 0 ] || \
 	    { echo "margin-scan: signoff sim exited $$status, a row was missed or a run failed"; exit $$status; }
+
+# Second channel for the AMI view, outside CI: the lane and the AMI comparison at tt with the
+# channel's loss scaled by 1.4, the block runs and the training at the channel's own
+AMI_CHANNEL      := $(BUILD)/ami_channel
+AMI_CHANNEL_LOSS := 1.2865
+
+ami-channel: netlist model trainer venv ami
+	SEAGLASS_RX_CHANNEL_LOSS=$(AMI_CHANNEL_LOSS) signoff sim $(CONFIG) lane --corner tt --at wire=1 \
+	    --out $(AMI_CHANNEL)
 
 clean:
 	rm -rf $(BUILD)

@@ -20,12 +20,15 @@ set tail 700e-12
 
 # options: another lane netlist and stored codes, for the bench's own tests
 # SEAGLASS_RX_IBIS names another IBIS file for the AMI comparison, such as a stand-in pin.
+# SEAGLASS_RX_CHANNEL_LOSS gives the lane's channel and the AMI's another loss, for the study of
+# a second channel. The block runs and the training keep the channel's own loss.
 set options [dict create \
     -lane [file join $root spice rx_lane.spice] \
     -codes auto \
     -phase {} \
     -seed 1 \
-    -ibis [expr {[info exists env(SEAGLASS_RX_IBIS)] ? $env(SEAGLASS_RX_IBIS) : [file join $root ibis seaglass_rx.ibs]}]]
+    -ibis [expr {[info exists env(SEAGLASS_RX_IBIS)] ? $env(SEAGLASS_RX_IBIS) : [file join $root ibis seaglass_rx.ibs]}] \
+    -loss [expr {[info exists env(SEAGLASS_RX_CHANNEL_LOSS)] ? $env(SEAGLASS_RX_CHANNEL_LOSS) : {}}]]
 foreach {name value} $argv {
     if {![dict exists $options $name]} {
         puts stderr "lane: unknown option $name"
@@ -45,6 +48,10 @@ if {![dict exists $corners::aggressor_multiplier $corner]} {
     bench::fail "no aggressor multiplier for corner $corner"
 }
 set pad_capacitance [corners::pad_capacitance]
+set loss [dict get $options -loss]
+if {$loss ne {} && (![string is double -strict $loss] || $loss <= 0)} {
+    bench::fail "channel loss '$loss' is not a positive number"
+}
 
 # block runs, the model and the logic trained on it, unless codes are given
 if {[dict get $options -codes] eq "auto"} {
@@ -200,6 +207,10 @@ append deck "wrdata lane.txt [join $saves { }]\n"
 append deck "echo lane-run-complete\n.endc\n.end\n"
 set deck [string map [list PAD [format %.4e $pad_capacitance] \
     MULT [dict get $corners::aggressor_multiplier $corner]] $deck]
+if {$loss ne {}} {
+    puts "lane: channel loss $loss in the lane and the AMI comparison, the block runs at the channel's own"
+    set deck [string map [list "rx_channel\n" "rx_channel loss=$loss\n"] $deck]
+}
 
 # Some trims at the cold corners leave the deck with no operating point, so the deck is run
 # again as its log asks. A 1 Tohm shunt on every node lets source stepping find the operating
@@ -397,7 +408,8 @@ if {$params ne {}} {
     puts "lane: AMI comparison with [dict get $options -ibis]"
     if {[catch {
         set ami [ami_view::compare $settings $receiver_model::seed $params $codes_path [dict get $options -ibis] \
-            [list $stream $ui $stream_start $pwl_p $pwl_n] [expr {$first_judged + $stream_offset - $lag}] $symbols_judged]
+            [list $stream $ui $stream_start $pwl_p $pwl_n] [expr {$first_judged + $stream_offset - $lag}] $symbols_judged \
+            $loss]
         set ami_error [ami_view::error_pct [dict get $ami eye_mv] [expr {[lane::smallest $openings] * 1e3}]]
     } message]} {
         bench::fail $message

@@ -252,7 +252,7 @@ proc ami_view::read_held {path count} {
 # Everything the comparison needs, made in the run folder: the pad run at the peaking code, the
 # channel with the IBIS load, the stream; then pyibis-ami loads the library and the lane's measure
 # takes the eye on the judged symbols. Returns the AMI eye (mV) and its figures.
-proc ami_view::compare {settings seed params codes_path ibis stream_info first count} {
+proc ami_view::compare {settings seed params codes_path ibis stream_info first count {loss {}}} {
     variable per_ui
     set work [dict get $settings work]
     set corner [dict get $settings corner]
@@ -264,7 +264,7 @@ proc ami_view::compare {settings seed params codes_path ibis stream_info first c
 
     # pad runs at every peaking code and the channel run, side by side
     set pad_capacitance [corners::pad_capacitance]
-    set decks [list channel_run [channel_deck $settings $load]]
+    set decks [list channel_run [channel_deck $settings $load $loss]]
     foreach code {0 1 2 3} {
         lappend decks pad_run$code [pad_deck $settings $pad_capacitance $seed $code]
     }
