@@ -47,7 +47,8 @@ check "an AMI eye of 45 mV on the lane's 50 mV is 10 % off" {abs([ami_view::erro
 check "the lane's 50 mV against an AMI eye of 55 mV is 9.09 % off" {abs([ami_view::error_pct 50 55] - 9.0909) < 1e-3}
 check "a closed lane eye refuses the error" {[raises {ami_view::error_pct 10 0} "*not open*"]}
 check "a garbled eye refuses the error" {[raises {ami_view::error_pct x 50} "*not a number*"]}
-check "slow corners read the min column" {[ami_view::ibis_column ss_hot] eq "min" && [ami_view::ibis_column ff_cold] eq "max"}
+check "slow and fast corners read the slow and fast IBIS columns" \
+    {[ami_view::ibis_column ss_hot] eq "slow" && [ami_view::ibis_column ss_cold] eq "slow" && [ami_view::ibis_column ff_cold] eq "fast"}
 check "an unknown corner has no IBIS column" {[raises {ami_view::ibis_column xx} "*no IBIS column*"]}
 
 lassign [stimulus::pwl_pair {0 3 1} 125e-12 25e-12 100e-12 0.0] pwl_p pwl_n

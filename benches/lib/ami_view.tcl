@@ -40,12 +40,12 @@ proc ami_view::python {} {
     return $path
 }
 
-# IBIS column of a corner: typ, or the slow and fast columns of the process
+# IBIS corner of a process corner: typ, slow or fast, whatever the temperature
 proc ami_view::ibis_column {corner} {
     switch -glob -- $corner {
         tt { return typ }
-        ss_* { return min }
-        ff_* { return max }
+        ss_* { return slow }
+        ff_* { return fast }
     }
     error "ami_view: no IBIS column for corner $corner"
 }
@@ -58,7 +58,7 @@ proc ami_view::ibis_load {ibis corner} {
         error "ami_view: no IBIS file $ibis"
     }
     set script [file join $root model ami ami_eye.py]
-    if {[catch {exec [python] $script ibis $ibis --model $model_name --column [ibis_column $corner] 2>@1} text]} {
+    if {[catch {exec [python] $script ibis $ibis --model $model_name --corner [ibis_column $corner] 2>@1} text]} {
         error "ami_view: reading $ibis failed: $text"
     }
     set load [dict create]

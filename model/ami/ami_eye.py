@@ -100,7 +100,12 @@ def channel_impulse(path, dt):
 
 
 # IBIS load of the receiver pin
-def ibis_load(path, model_name, column):
+# IBIS orders C_comp by value and the I-V tables by corner, so a slow corner reads the weak
+# (min) clamps with the largest (max) C_comp, and a fast corner the other way round.
+CORNER_COLUMNS = {"typ": ("typ", 0), "slow": ("min", 2), "fast": ("max", 1)}
+
+
+def ibis_load(path, model_name, corner):
     from pyibisami.ibis.file import IBISModel
 
     try:
@@ -111,17 +116,31 @@ def ibis_load(path, model_name, column):
     if model_name not in models:
         raise LoadError(f"{path} has no model {model_name}")
     model = models[model_name]
-    index = {"typ": 0, "min": 1, "max": 2}[column]
+    iv_column, ccomp_index = CORNER_COLUMNS[corner]
     ccomp = model.ccomp
-    zin = model.zin
-    if ccomp is None or zin is None:
-        raise LoadError(f"model {model_name} in {path} gives no C_comp or input impedance")
-    value = ccomp[index] if index < len(ccomp) and ccomp[index] is not None else None
-    if value is None or not math.isfinite(value) or value <= 0:
-        raise LoadError(f"model {model_name} in {path} has no {column} C_comp")
-    if not math.isfinite(zin) or zin <= 0 or zin > 1e4:
-        raise LoadError(f"model {model_name} in {path} has no finite input impedance ({zin})")
-    return value, zin
+    if ccomp is None or ccomp_index >= len(ccomp) or ccomp[ccomp_index] is None:
+        raise LoadError(f"model {model_name} in {path} gives no C_comp for the {corner} corner")
+    capacitance = ccomp[ccomp_index]
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise LoadError(f"model {model_name} in {path} has C_comp {capacitance}")
+
+    # clamps in parallel at the pin's rest voltage
+    iv_data = model.iv_data
+    if iv_data is None or model.zin is None:
+        raise LoadError(f"model {model_name} in {path} gives no clamp curves")
+    conductance = 0.0
+    for keyword in ("gnd_clamp", "power_clamp"):
+        if keyword in iv_data.curves:
+            try:
+                conductance += 1.0 / iv_data.impedance(keyword, model._vin_op, iv_column)
+            except (ValueError, ZeroDivisionError) as error:
+                raise LoadError(f"model {model_name} in {path}: no {iv_column} {keyword} impedance: {error}") from error
+    if conductance <= 0:
+        raise LoadError(f"model {model_name} in {path} has no input conductance")
+    resistance = 1.0 / conductance
+    if not math.isfinite(resistance) or resistance > 1e4:
+        raise LoadError(f"model {model_name} in {path} has no finite input impedance ({resistance})")
+    return capacitance, resistance
 
 
 # Load the receiver and run it on the lane's stream
@@ -223,7 +242,7 @@ def command_eye(args):
 
 
 def command_ibis(args):
-    capacitance, resistance = ibis_load(args.ibis, args.model, args.column)
+    capacitance, resistance = ibis_load(args.ibis, args.model, args.corner)
     print(f"c_comp = {capacitance:.6e}")
     print(f"r_term = {resistance:.6e}")
 
@@ -245,7 +264,7 @@ def main():
     ibis = commands.add_parser("ibis", help="C_comp and input impedance of the receiver pin")
     ibis.add_argument("ibis")
     ibis.add_argument("--model", default="seaglass_rx_in")
-    ibis.add_argument("--column", choices=("typ", "min", "max"), default="typ")
+    ibis.add_argument("--corner", choices=tuple(CORNER_COLUMNS), default="typ")
     args = parser.parse_args()
     try:
         {"eye": command_eye, "ibis": command_ibis}[args.command](args)
