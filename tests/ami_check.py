@@ -209,6 +209,18 @@ check(f"the AMI load gives the known eye of 123.08 mV ({eye})", eye is not None 
 held_lines = [l for l in (SCRATCH / "held.txt").read_text().splitlines() if not l.startswith("#")]
 check("the held file has one line per judged symbol", len(held_lines) == 128)
 
+# A post-cursor of 0.2 in the channel closes the outer eyes to half of 0.4 - 0.153846 - 0.16 V.
+isi_channel = SCRATCH / "channel_isi.txt"
+isi_channel.write_text("".join(f"{t:.6e} {(1.0 if t > 0 else 0.0) + (0.2 if t > UI else 0.0):.6e}\n"
+                               for t in np.arange(-20, 800) * DT))
+result = run([], ("--channel", str(isi_channel)))
+eye = None
+for line in result.stdout.splitlines():
+    if line.startswith("eye_ami_mv = "):
+        eye = float(line.split("=")[1])
+check(f"a channel with a post-cursor of 0.2 gives the known eye of 43.08 mV ({eye})",
+      eye is not None and abs(eye - 43.077) < 0.5)
+
 garbled = SCRATCH / "stream_garbled.txt"
 garbled.write_text(stream_path.read_text().replace("symbols 0 1", "symbols 0 x"))
 check("a garbled stream fails the load", run([], ("--stream", str(garbled))).returncode == 2)
@@ -226,6 +238,14 @@ check("a failed AMI_Init fails the load", failed_init.returncode == 2 and "AMI_I
 ibis = subprocess.run([PYTHON, script, "ibis", str(CASES / "ami_standin.ibs")], capture_output=True, text=True)
 check("the stand-in pin reads 160 fF and 50 ohm",
       "c_comp = 1.600000e-13" in ibis.stdout and "r_term = 5.000000e+01" in ibis.stdout)
+slow = subprocess.run([PYTHON, script, "ibis", str(CASES / "ami_standin.ibs"), "--corner", "slow"],
+                      capture_output=True, text=True)
+check("the slow corner reads the weak clamps with the largest C_comp, 180 fF and 40 ohm",
+      "c_comp = 1.800000e-13" in slow.stdout and "r_term = 4.000000e+01" in slow.stdout)
+fast = subprocess.run([PYTHON, script, "ibis", str(CASES / "ami_standin.ibs"), "--corner", "fast"],
+                      capture_output=True, text=True)
+check("the fast corner reads the strong clamps with the smallest C_comp, 140 fF and 62.5 ohm",
+      "c_comp = 1.400000e-13" in fast.stdout and "r_term = 6.250000e+01" in fast.stdout)
 missing = subprocess.run([PYTHON, script, "ibis", str(SCRATCH / "none.ibs")], capture_output=True, text=True)
 check("a missing IBIS file fails", missing.returncode == 2)
 wrong = subprocess.run([PYTHON, script, "ibis", str(CASES / "ami_standin.ibs"), "--model", "other"],

@@ -5,7 +5,8 @@
 [Date]          none
 [Source]        Stand-in pin load for the AMI view's development and tests, written by hand
 |               with 150 fF of pad and ESD plus 10 fF of CTLE input per pin, and 50 ohm to
-|               a centre tap at half of vdd, from two 100 ohm clamps.
+|               a centre tap at half of vdd, from two 100 ohm clamps. The min column has
+|               40 ohm with 140 fF and the max column 62.5 ohm with 180 fF.
 [Notes]         Not a model of the receiver.
 [Disclaimer]    Test input only.
 [Copyright]     none
@@ -29,7 +30,7 @@ C_pkg           0.0pF     0.0pF     0.0pF
 [Model]         seaglass_rx_in
 Model_type      Input
 | variable      typ       min       max
-C_comp          160.0fF   160.0fF   160.0fF
+C_comp          160.0fF   140.0fF   180.0fF
 Vinl = 0.3
 Vinh = 0.4
 |
@@ -37,18 +38,18 @@ Vinh = 0.4
 |
 [GND Clamp]
 | Voltage   I(typ)       I(min)       I(max)
--0.70       -7.000mA     -7.000mA     -7.000mA
-0.00         0.000mA      0.000mA      0.000mA
-0.35         3.500mA      3.500mA      3.500mA
-0.70         7.000mA      7.000mA      7.000mA
-1.40        14.000mA     14.000mA     14.000mA
+-0.70        -7.000mA     -8.750mA     -5.600mA
+ 0.00         0.000mA      0.000mA      0.000mA
+ 0.35         3.500mA      4.375mA      2.800mA
+ 0.70         7.000mA      8.750mA      5.600mA
+ 1.40        14.000mA     17.500mA     11.200mA
 |
 [POWER Clamp]
 | Voltage   I(typ)       I(min)       I(max)
--0.70       -7.000mA     -7.000mA     -7.000mA
-0.00         0.000mA      0.000mA      0.000mA
-0.35         3.500mA      3.500mA      3.500mA
-0.70         7.000mA      7.000mA      7.000mA
-1.40        14.000mA     14.000mA     14.000mA
+-0.70        -7.000mA     -8.750mA     -5.600mA
+ 0.00         0.000mA      0.000mA      0.000mA
+ 0.35         3.500mA      4.375mA      2.800mA
+ 0.70         7.000mA      8.750mA      5.600mA
+ 1.40        14.000mA     17.500mA     11.200mA
 |
 [End]
