@@ -56,18 +56,19 @@ As with the model parameter file, a file whose last line has no newline is refus
 build/venv/bin/python model/ami/ami_eye.py eye --library model/ami/seaglass_rx_ami.so \
     --ami model/ami/seaglass_rx_ami.ami --params PARAMS --codes CODES --pads PADS \
     --channel STEP --stream STREAM --judged FIRST COUNT --out HELD
-build/venv/bin/python model/ami/ami_eye.py ibis ibis/seaglass_rx.ibs --column typ
+build/venv/bin/python model/ami/ami_eye.py ibis ibis/seaglass_rx.ibs --corner typ
 ```
 
 `eye` reads the channel's step response at the pad (`time pad` rows, the step at time 0) and differentiates it into the impulse response, convolves the lane's TIA source with it into the pad waveform, runs `AMI_Init` and one `AMI_GetWave` over the whole stream, and writes the held value of every judged symbol as the lane writes its own (time, held value, symbol).
 It prints `eye_ami_mv`, the smallest of the three eyes, each the lowest held value of the level above minus the highest of the level below.
-`ibis` prints `c_comp` and `r_term`, the pin's C_comp in the given column and the input impedance of its clamps, as pyibis-ami's IBIS parser reads them.
+`ibis` prints `c_comp` and `r_term`, the pin's C_comp and the input impedance of its two clamps in parallel at the pin's rest voltage, as pyibis-ami's IBIS parser reads them.
+IBIS orders C_comp by value and the I-V tables by corner, so `--corner slow` reads the min clamps with the max C_comp, `fast` the max clamps with the min C_comp, and `typ` the typ columns.
 A missing or unloadable library, a failed `AMI_Init`, a garbled or short input, or judged symbols outside the stream end the script with exit status 2.
 
 ## Lane comparison
 
 The lane bench runs the comparison at every corner after the model's (`benches/lib/ami_view.tcl`).
-It reads the pin load of `seaglass_rx_in` from `ibis/seaglass_rx.ibs` (typ at tt, min at the slow corners and max at the fast ones), simulates the channel from the TIA source to the pad with that load for a 1 V step, makes the pad runs at all four peaking codes with the seed's mismatch, and runs the AMI load on the stream that the lane sends.
+It reads the pin load of `seaglass_rx_in` from `ibis/seaglass_rx.ibs` at the IBIS corner of the process corner (typ at tt, slow at ss_hot and ss_cold, fast at ff_hot and ff_cold), simulates the channel from the TIA source to the pad with that load for a 1 V step, makes the pad runs at all four peaking codes with the seed's mismatch, and runs the AMI load on the stream that the lane sends.
 It prints `ami_eye_error_pct`, the AMI eye's distance from the lane's `eye_min_mv` in per cent of the lane's, after checking that the lane's own eye measure on the AMI's held values gives the load's figure.
 The environment variable `SEAGLASS_RX_IBIS` names another IBIS file, and `SEAGLASS_RX_CHANNEL_LOSS` gives the lane's channel and the AMI's another loss while the block runs and the training keep the channel's own.
 `make ami-channel` runs the lane at tt with 1.4 times the channel's loss (9.55 dB at 4 GHz in place of 7.00 dB) in this way, outside CI.
