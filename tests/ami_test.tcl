@@ -75,6 +75,22 @@ puts $handle "1e-9 0.1 5"
 close $handle
 check "a held file with symbol 5 is refused" {[raises {ami_view::read_held $held 1} "*garbled*"]}
 check "a missing IBIS file fails the comparison" {[raises {ami_view::ibis_load [file join $scratch none.ibs] tt} "*no IBIS file*"]}
+set load [ami_view::ibis_load [file join $root tests cases ami_standin.ibs] ss_hot]
+check "the stand-in pin at ss_hot reads 180 fF and 40 ohm" \
+    {abs([dict get $load c_comp] - 180e-15) < 1e-18 && abs([dict get $load r_term] - 40) < 1e-6}
+set handle [open [file join $root tests cases ami_standin.ibs] r]
+set text [read $handle]
+close $handle
+foreach {name map} {no_executable {"Executable  Linux_gcc_64  seaglass_rx_ami.so  seaglass_rx_ami.ami\n" ""}
+        other_library {"seaglass_rx_ami.so" "other_ami.so"}} {
+    set path [file join $scratch $name.ibs]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $map $text]
+    close $handle
+    check "an IBIS pin with $name fails the comparison" {[raises {ami_view::ibis_load $path tt} "*Algorithmic Model*"]}
+}
+check "an IBIS pin naming another library fails for that reason" \
+    {[raises {ami_view::ibis_load [file join $scratch other_library.ibs] tt} "*does not name seaglass_rx_ami.so*"]}
 
 file delete -force $scratch
 finish ami_test

@@ -68,6 +68,13 @@ proc ami_view::ibis_load {ibis corner} {
         }
         dict set load $name $value
     }
+
+    # the pin's [Algorithmic Model] must name the library and parameter file that are loaded
+    foreach {name file} {executable seaglass_rx_ami.so parameters seaglass_rx_ami.ami} {
+        if {![regexp -line "^$name = (\\S+)$" $text -> value] || [file tail $value] ne $file} {
+            error "ami_view: the \[Algorithmic Model\] of $model_name in $ibis does not name $file"
+        }
+    }
     return $load
 }
 

@@ -140,7 +140,11 @@ def ibis_load(path, model_name, corner):
     resistance = 1.0 / conductance
     if not math.isfinite(resistance) or resistance > 1e4:
         raise LoadError(f"model {model_name} in {path} has no finite input impedance ({resistance})")
-    return capacitance, resistance
+    try:
+        library, ami = model.get_ami_files(is_tx=False)
+    except Exception as error:  # pyibis-ami raises several kinds for a model without executables
+        raise LoadError(f"model {model_name} in {path} has no usable [Algorithmic Model]: {error}") from error
+    return capacitance, resistance, library, ami
 
 
 # Load the receiver and run it on the lane's stream
@@ -242,9 +246,11 @@ def command_eye(args):
 
 
 def command_ibis(args):
-    capacitance, resistance = ibis_load(args.ibis, args.model, args.corner)
+    capacitance, resistance, library, ami = ibis_load(args.ibis, args.model, args.corner)
     print(f"c_comp = {capacitance:.6e}")
     print(f"r_term = {resistance:.6e}")
+    print(f"executable = {library}")
+    print(f"parameters = {ami}")
 
 
 def main():

@@ -52,4 +52,8 @@ Vinh = 0.4
  0.70         7.000mA      8.750mA      5.600mA
  1.40        14.000mA     17.500mA     11.200mA
 |
+[Algorithmic Model]
+Executable  Linux_gcc_64  seaglass_rx_ami.so  seaglass_rx_ami.ami
+[End Algorithmic Model]
+|
 [End]
