@@ -7,9 +7,9 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model trainer venv test lane ibis signoff margin-scan clean
+.PHONY: all netlist model trainer venv ami ami-channel test lane ibis signoff margin-scan clean
 
-all: netlist model trainer venv
+all: netlist model trainer venv ami
 
 # leaf netlists for signoff
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -22,6 +22,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 # receiver model
 model:
 	$(MAKE) -C model rx_model
+
+# IBIS-AMI receiver, a shared library of the model's sources
+ami:
+	$(MAKE) -C model/ami seaglass_rx_ami.so
 
 # RTL trainer: the logic built by Verilator, closed around the model's sources
 TRAINER         := $(BUILD)/verilator/rx_trainer
@@ -59,7 +63,7 @@ $(VENV)/ready:
 CORES := $(shell nproc 2>/dev/null || echo 1)
 JOBS  := $(CORES)
 
-test: netlist model trainer venv
+test: netlist model trainer venv ami
 	tclsh tests/run.tcl
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -72,7 +76,7 @@ ibis: netlist venv
 	cp $(IBIS_RUN)/spec/ibis/tt/seaglass_rx.ibs ibis/seaglass_rx.ibs
 
 # one bench at typical
-lane: netlist model trainer
+lane: netlist model trainer venv ami
 	signoff sim $(CONFIG) lane --corner tt
 
 # wire-factor scan at the hot corners, hours of CPU, outside CI
@@ -83,7 +87,7 @@ SCAN_BENCHES := lane sndr model track_hold comparator clock_buffer sub_adc
 SCAN_COMMAND := signoff sim $(CONFIG) $(SCAN_BENCHES) --corner ss_hot,ff_hot \
                 --at wire=1,1.5,2,3 --out $(SCAN)/sim
 
-margin-scan: netlist model trainer
+margin-scan: netlist model trainer venv ami
 	@mkdir -p $(SCAN)
 	@echo "margin-scan: $(SCAN_COMMAND)"
 	@{ $(SCAN_COMMAND); echo $$? > $(SCAN)/status; } | tee $(SCAN)/printed.txt
@@ -94,6 +98,16 @@ margin-scan: netlist model trainer
 	@status=$$(cat $(SCAN)/status); [ "$$status" = 0 ] || \
 	    { echo "margin-scan: signoff sim exited $$status, a row was missed or a run failed"; exit $$status; }
 
+# Second channel for the AMI view, outside CI: the lane and the AMI comparison at tt with the
+# channel's loss scaled by 1.4, the block runs and the training at the channel's own
+AMI_CHANNEL      := $(BUILD)/ami_channel
+AMI_CHANNEL_LOSS := 1.2865
+
+ami-channel: netlist model trainer venv ami
+	SEAGLASS_RX_CHANNEL_LOSS=$(AMI_CHANNEL_LOSS) signoff sim $(CONFIG) lane --corner tt --at wire=1 \
+	    --out $(AMI_CHANNEL)
+
 clean:
 	rm -rf $(BUILD)
 	$(MAKE) -C model clean
+	$(MAKE) -C model/ami clean
