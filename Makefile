@@ -7,7 +7,7 @@ CONFIG := signoff/seaglass_rx.toml
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist model trainer venv test lane signoff margin-scan clean
+.PHONY: all netlist model trainer venv test lane flow signoff margin-scan clean
 
 all: netlist model trainer venv
 
@@ -66,6 +66,10 @@ test: netlist model trainer venv
 # one bench at typical
 lane: netlist model trainer
 	signoff sim $(CONFIG) lane --corner tt
+
+# logic through the OpenROAD flow, both Liberty corners
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/flow
 
 # wire-factor scan at the hot corners, hours of CPU, outside CI
 # The sim's exit code is kept past the pipe and given last, because rows missed
