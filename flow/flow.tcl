@@ -18,7 +18,8 @@ namespace eval flow {
         TNS_END_PERCENT 5
         SKIP_CTS_REPAIR_TIMING 1
         SKIP_INCREMENTAL_REPAIR 1
-        FLOW_REPAIR_PASSES 20
+        GPL_TIMING_DRIVEN 0
+        SKIP_REPORT_METRICS 1
     }
 }
 
@@ -53,9 +54,10 @@ proc flow::prepare {work threads} {
     if {[llength $sources] == 0} {
         fail "no RTL in [file join $root rtl]"
     }
-    set sdc [file join $root flow rx_logic.sdc]
-    if {![file readable $sdc]} {
-        fail "missing $sdc"
+    foreach name {rx_logic.sdc pre_cts.tcl post_cts.tcl} {
+        if {![file readable [file join $root flow $name]]} {
+            fail "missing [file join $root flow $name]"
+        }
     }
 
     # copy the flow, and link the platforms, which it only reads
@@ -68,6 +70,12 @@ proc flow::prepare {work threads} {
     }
     file link -symbolic [file join $copy platforms] [file join $stock platforms]
 
+    # Take the constraints and the hooks into the run folder, because make would start the
+    # run again from synthesis if the project's copy changed while it runs.
+    foreach name {rx_logic.sdc pre_cts.tcl post_cts.tcl} {
+        file copy -force [file join $root flow $name] [file join $work $name]
+    }
+
     # write the design's configuration
     set config [file join $work config.mk]
     set handle [open $config w]
@@ -75,13 +83,14 @@ proc flow::prepare {work threads} {
     puts $handle "export DESIGN_NAME = rx_logic"
     puts $handle "export DESIGN_NICKNAME = rx_logic"
     puts $handle "export VERILOG_FILES = [join $sources { }]"
-    puts $handle "export SDC_FILE = $sdc"
+    puts $handle "export SDC_FILE = [file join $work rx_logic.sdc]"
     puts $handle "export SYNTH_HDL_FRONTEND = slang"
     puts $handle "export CORNER = WC"
     puts $handle "export CORNERS = slow fast"
     puts $handle {export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)}
     puts $handle {export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)}
-    puts $handle "export POST_CTS_TCL = [file join $root flow post_cts.tcl]"
+    puts $handle "export PRE_CTS_TCL = [file join $work pre_cts.tcl]"
+    puts $handle "export POST_CTS_TCL = [file join $work post_cts.tcl]"
     foreach {name value} $settings {
         puts $handle "export $name = $value"
     }

@@ -1,11 +1,11 @@
 # Repair after the clock tree
 
-# The design may miss setup by far more than a repair can recover, so each repair is bounded
-# by passes rather than left to chase the worst path.
+# The logic misses setup by several word-clock periods, where a repair iteration took about
+# 18 s and gained a few picoseconds, so only hold is repaired here. Setup repair belongs here
+# again once the slack is within its reach.
 set ::clock_tree_built 1
 estimate_parasitics -placement
-repair_timing_helper -setup -max_passes $::env(FLOW_REPAIR_PASSES)
-repair_timing_helper -hold -max_passes $::env(FLOW_REPAIR_PASSES)
+repair_timing_helper -hold
 
 # legalise what the repair moved
 detailed_placement
