@@ -90,10 +90,10 @@ if {[catch {flow_reports::constraint_problems $text word_clock} problems]} {
     bench::fail $problems
 }
 if {[llength $problems] > 0} {
-    foreach line [lrange $problems 0 19] {
+    foreach line $problems {
         puts stderr "flow: $line"
     }
-    bench::fail "the constraints leave [llength $problems] lines of problems, so the flow stops after synthesis"
+    bench::fail "the constraints have [llength $problems] problems, so the flow stops after synthesis"
 }
 puts "flow: constraints checked, every register clocked and every endpoint timed"
 

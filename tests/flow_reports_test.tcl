@@ -44,7 +44,7 @@ puts "flow_reports_test: constraint check"
 set log [case_text flow_check_setup.log]
 set problems [flow_reports::constraint_problems $log]
 check "both warnings found, Liberty noise outside the check left out" {[llength $problems] == 2
-    && [string match "*15 unclocked*" [lindex $problems 0]]}
+    && [string match "*15 unclocked* 1 listed, the first capture2.held*" [lindex $problems 0]]}
 set problems [flow_reports::constraint_problems $log word_clock]
 check "the word clock's port allowed as an endpoint" {[llength $problems] == 1
     && [string match "*15 unclocked*" [lindex $problems 0]]}

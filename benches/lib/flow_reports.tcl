@@ -96,7 +96,11 @@ proc flow_reports::constraint_problems {text {allowed_endpoints {}}} {
                         continue
                     }
                 }
-                lappend problems [join $group " "]
+                if {[llength $objects] == 0} {
+                    lappend problems $header
+                } else {
+                    lappend problems "$header [llength $objects] listed, the first [lindex $objects 0]"
+                }
             }
             return $problems
         } elseif {$inside && [string trim $line] ne ""} {
