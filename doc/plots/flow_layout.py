@@ -35,6 +35,8 @@ routing = {f"M{n}" for n in range(2, 10)} | {f"V{n}" for n in range(1, 9)}
 for layer in view.each_layer():
     words = (layer.name or "").split()
     layer.visible = len(words) == 5 and words[3] in routing and words[4] == "drawing"
+    layer.dither_pattern = 0
+    layer.transparent = False
 view.zoom_fit()
 
 # save a small image

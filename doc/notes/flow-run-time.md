@@ -15,4 +15,4 @@ The run was stopped in the first iteration of detailed routing, so its routing t
 
 Timing-driven placement and the flow's reports after each stage cost about 4 minutes of wall time here against a miss of several nanoseconds (design note "Logic: timing in the kit's flow"), so the flow now turns both off (GPL_TIMING_DRIVEN = 0, SKIP_REPORT_METRICS = 1). That took placement to 88 s (2.3 CPU min) and the clock tree to 118 s (4.1 CPU min) in the bench run. Pin access runs twice, once for global routing and once for detailed routing, about 3 minutes each on 3 threads.
 
-In the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h3/flow_1` on revision 2beda50 with 3 threads, synthesis took 242 s (4.1 CPU min), the floorplan 26 s (0.5), placement 88 s (2.3), the clock tree 118 s (4.1) and global routing 192 s (9.0 CPU min, 167 s of it pin access). Detailed routing needed 8.7 min (25.5 CPU min) for its first iteration, which left 9,322 violations, 10.6 min (31.0) for the second, which left 2,610, and 7.6 min (22.0) for the third, which left 2,143, with 9.4 GB of memory at its peak. The run was still in detailed routing when this note was written, so the whole flow's time is not known yet. It is already above 100 CPU minutes, against the aim of about 40.
+In the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h3/flow_1` on revision 2beda50 with 3 threads, synthesis took 242 s (4.1 CPU min), the floorplan 26 s (0.5), placement 88 s (2.3), the clock tree 118 s (4.1), routing 2,320 s (111.5 CPU min) and the last stage 88 s (2.0), 2,882 s and 124.5 CPU minutes in all (the bench printed cpu_minutes = 125.04). Global routing took 192 s of it, 167 s in pin access. Detailed routing needed 8.7 min (25.5 CPU min) for its first iteration, which left 9,322 violations, 10.6 min (31.0) for the second, which left 2,610, and 7.6 min (22.0) for the third, which left 2,143, before it ended with none, with 9.4 GB of memory at its peak. The die is 89.04 µm square. The whole flow is about three times the 40 CPU minutes aimed for, and detailed routing is 80 % of it. The picture doc/plots/flow_layout.png, made by doc/plots/flow_layout.py from that run's GDS, shows the routing layers M2 to M9 of the routed logic.
