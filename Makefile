@@ -24,8 +24,12 @@ model:
 	$(MAKE) -C model rx_model
 
 # IBIS-AMI receiver, a shared library of the model's sources
+# The IBIS file names the library and its parameter file without a folder, so the three
+# are also put side by side in build/ibis_ami for a simulator to load.
 ami:
 	$(MAKE) -C model/ami seaglass_rx_ami.so
+	@mkdir -p $(BUILD)/ibis_ami
+	cp ibis/seaglass_rx.ibs model/ami/seaglass_rx_ami.so model/ami/seaglass_rx_ami.ami $(BUILD)/ibis_ami/
 
 # RTL trainer: the logic built by Verilator, closed around the model's sources
 TRAINER         := $(BUILD)/verilator/rx_trainer

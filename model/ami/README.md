@@ -26,6 +26,8 @@ You build the library with g++ and no machine-specific flags:
 make ami
 ```
 
+The IBIS file names the library and its parameter file without a folder, as IBIS asks, so `make ami` also copies `ibis/seaglass_rx.ibs`, the library and `seaglass_rx_ami.ami` side by side into `build/ibis_ami/`, which is the folder you give your simulator.
+
 ## Parameters
 
 | parameter | section | use |
