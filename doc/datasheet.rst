@@ -231,6 +231,7 @@ Training
 --------
 
 After reset and the start bit the sequencer settles, tries the four CTLE peaking codes and keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, and then adapts the FFE, the DFE and the trims by sign-sign votes over windows of 256 samples a sub-ADC until trims and taps hold still for eight windows.
+256 windows after lock the trims shift to a slow gear, in which each trim decides once every 4,096 samples of its sub-ADC: an offset steps when its vote sum passes 16 D, and a gain when its excess over the mean of the four passes 32 D, 6.25 % of the window, which hides at most about 0.9 % of gain mismatch.
 An offset beyond the trim range, or a trim held at an end code while its votes still pass the threshold D, raises that sub-ADC's out-of-range flag.
 A warm start loads stored codes through the register bus and goes straight to the PRBS check.
 
@@ -846,7 +847,65 @@ Every lane of the scan carries PRBS7 without error and its smallest eye moves by
 IBIS and AMI views
 ------------------
 
-The IBIS file of the receiver's input and the AMI receiver built from the C++ model are not built yet.
+The receiver's input is described by ``ibis/seaglass_rx.ibs`` (IBIS 7.0), component ``seaglass_rx`` with the pins padp and padn as a differential pair, and model ``seaglass_rx_in`` of type Input.
+It holds the die's pads, ESD and termination but no line package, because the project's channel model already holds the module trace and the DSP package, so you use it with your own channel and package.
+The supply pin vdd carries the supply package's 0.2 Ω and 0.3 nH, and C_pkg is 0 because the decap is on the die.
+You regenerate the file with ``make ibis``, and the ibis bench regenerates it, reads it back with pyibis-ami's parser and compares it with the committed file on every landing.
+
+The clamp tables come from ngspice sweeps of the rx_term schematic with its grounded-gate ESD and pads, from −Vdd to 2 × Vdd, one pin at a time.
+During each sweep the other pin and the centre tap are held at the centre tap's rest voltage, which is how a differential signal leaves them, so each pin shows its 50 Ω to the centre tap.
+IBIS gives an Input no termination keyword, so the 50 Ω is split across the two clamps as its Thevenin pair, and pyibis-ami reads an input impedance of 50.00 Ω at typical.
+C_comp is the mean of Im(Y)/(2πf) from 0.5 to 8 GHz with the pin at rest.
+The figures below come from the schematic, from the ibis bench (``signoff sim signoff/seaglass_rx.toml ibis``) on revision cfcc39b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - corner
+     - supply
+     - temperature
+     - C_comp
+     - termination
+   * - typ
+     - tt
+     - 0.700 V
+     - 25 °C
+     - 149.80 fF
+     - 50.0 Ω to 0.450 V
+   * - min
+     - ss_hot
+     - 0.665 V
+     - 85 °C
+     - 164.86 fF (listed under max, as IBIS orders C_comp by value)
+     - 42.5 Ω to 0.431 V
+   * - max
+     - ff_cold
+     - 0.735 V
+     - 0 °C
+     - 134.74 fF (listed under min)
+     - 57.5 Ω to 0.472 V
+
+The AMI receiver is the C++ receiver model from the pad onwards, built by ``make ami`` as ``seaglass_rx_ami.so`` with its parameter file ``seaglass_rx_ami.ami`` (AMI version 7.1, Init returns the impulse, GetWave exists).
+The IBIS file's algorithmic model names both without a folder, so ``make ami`` also puts the IBIS file, the library and the parameter file side by side in ``build/ibis_ami/``, which is the folder you give your simulator.
+Its front end is a response from the differential pad voltage to the T/H output at each peaking code, fitted to pad runs in which the front end's pads are driven through the channel's 50 Ω source impedance and DC blocks by a step with the TIA's edge, so your channel, package and pin load enter once.
+``AMI_Init`` filters the impulse response that it is given with that response and chooses its sampling time as the model does, plus the trained code's clocked shift.
+``AMI_GetWave`` filters the waveform, samples it once a UI and applies the model's clocked gain, slew, offset, memory and large-signal transfer, and returns the held T/H output, or the sub-ADC codes at the trained trims with ``output`` set to ``quantised``.
+You give it three files of one corner and seed, as model-specific parameters: the model parameter file, the codes file of a training and the pad records.
+Noise, jitter, the FFE and the DFE are not applied, so its eye is the noiseless eye at the T/H output that the lane measures.
+
+The lane bench loads the receiver with pyibis-ami, gives it the project's channel simulated from the TIA source to the IBIS pin of the corner, and compares its eye with the lane's on the same 128 symbols (row ami_agreement, at most 20 %).
+The figures are in the performance tables. With the channel's loss raised 1.4 times (9.55 dB at 4 GHz), the lane's eye at tt fell from 55.48 to 29.46 mV and the AMI receiver's from 54.52 to 27.00 mV (``make ami-channel`` on revision e88e599, run once outside CI).
+
+Logic in the kit's flow
+-----------------------
+
+``make flow`` takes the RTL through the stock OpenROAD flow's asap7 platform, copied into the run folder at run time, with the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
+After synthesis the flow checks its constraints and stops when any register is unclocked or any endpoint untimed.
+The routed logic has no routing violation, but it misses timing by 17.03 ns at the slow corner and 7.07 ns at the fast corner (flow bench on revision 2beda50, routed, no extraction beyond the flow's own parasitics), so it does not yet run at its clocks.
+Two kinds of path are too long: the capture hop, where bubble correction and the count of 15 ones take about 0.8 ns against the 250 ps from ph k to ph0, and a one-cycle path from the taps through the equaliser and the peaking score to the sequencer's registers, about 13.7 ns against the 2 ns word.
+Both need pipelining in the RTL, which is not done.
+The logic maps to 32,780 cells with 1,101 registers on a die of 89 × 89 µm at 50 % utilisation.
 
 Plots
 -----
@@ -864,3 +923,7 @@ The lane, training and margin plots come from the tt and ss_cold lanes of ``sign
 .. image:: plots/margin_scan_tt.png
 
 .. image:: plots/margin_wire.png
+
+The routed logic comes from the flow bench on revision 2beda50, drawn from its GDS by the plot folder's ``flow_layout.py``.
+
+.. image:: plots/flow_layout.png

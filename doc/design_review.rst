@@ -302,7 +302,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - The aggressor keeps its single edge, and the lane fails outside 27 to 33 mVpp of ripple.
      - ``ripple_mvpp`` printed and checked by the lane at every corner.
 
-The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. The buffer's output stage (RR-4, RQ-5) and the reset nets' wire load (RR-5) are built. The budget on the model's own equation, the gain loop, the flow's cost and the AMI receiver are not built yet.
+The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. Every fix in the table below is built. The margin still misses at ss_cold and ff_cold, the gain mismatch at ss_cold and ff_cold, and the flow costs more than the plan allows, so those rows stay in the pending list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -316,18 +316,18 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RR-1
      - The peak-distortion enumeration reads the pulse records at the trained phase without the clocked shift, gain, offset, slew and memory that the training and the lane use.
      - high
-     - Not built yet. The enumeration is to evaluate the model's held-value equation at the lane's sampling instant through one function shared with the simulation.
-     - Not covered yet. ``pd_margin`` at every corner is listed as unmet.
+     - The enumeration evaluates the model's held-value equation, with the step into each sample enumerated and the earlier held values bounded like the tail, at the lane's sampling instant ± 0.1 UI, through the function ``held_value`` that the simulation also calls (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). The margin is 20 mV at tt, ss_hot and ff_hot, and misses at ss_cold, where the enumerated cursors take 38 to 41 of 64 mV at +0.1 UI, and at ff_cold, where noise and quantisation take a whole code from a 42 mV opening.
+     - ``pd_margin`` at every corner, and the model's unit test in which the budget's held values equal the simulation's for every pattern of a record with known shift, gain, slew, offset, memory and transfer, with a test that removing, doubling or flipping any one term fails (29 changes).
    * - RR-2
      - The gain loop stops 2 to 3 % apart at four corners.
      - high
-     - Not built yet. The gain step's share of its window in the gear that holds the codes must come down to about 6 % (RQ-1).
-     - Not covered yet. ``gain_mismatch`` at every corner and the logic bench's two gain-kick cases are listed as unmet.
+     - The slow gear votes every trim over 4,096 samples of its sub-ADC and steps a gain past 6.25 % of them, in the RTL and its bit-true copy, and the training runs 262,144 symbols, at least seven slow decisions (design note "Logic: gain step's share of its window"). The mismatch is 1.18 % at tt and ss_hot and still about 3 % at ss_cold and ff_cold, because each level's held values span under 7 mV against a 20 mV LSB, so the sign-sign votes balance where the thresholds lie and not where the row's least-squares fit is best.
+     - ``gain_mismatch`` at every corner over eight seeds, and the logic bench's case ``gain_spread`` (gains 1.04, 0.97, 1.025 and 0.955: 7.08 % untrimmed, 1.58 % at the end). The two gain-kick cases still fail and stay listed misses.
    * - RR-3
      - The quantised margin moves in whole codes, and nothing shows the analog opening behind it.
      - medium
-     - Not built yet. The budget is to print the opening without noise, the peak distortion of the cursors and the tail, Q × σ with its parts and the quantised opening for the worst eye.
-     - Not covered yet.
+     - For the worst eye the budget prints the level spacing, the opening without noise, the peak distortion of the enumerated cursors, of the tail and of the memory bound, Q × σ with its front-end, comparator and jitter parts, the opening with noise ahead of the quantiser and the quantised opening, and the model bench prints them as figures.
+     - The printed terms of the model bench at every corner, tabulated in the README, and the model's unit test of the terms on a hand-worked record.
    * - RR-4
      - The buffer's output stage still limits the front end: 150 to 180 ps to settle a full-swing step against the 125 ps UI, 6.16 and 8.37 GHz of tracking bandwidth at the slow corners, and a transient that failed at its first step at ss_hot.
      - high
@@ -341,23 +341,23 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RQ-1
      - The gain step's share of its window hides 1.8 to 3.5 % of gain mismatch.
      - high
-     - Not built yet, as RR-2.
-     - Not covered yet.
+     - As RR-2: 6.25 % in the slow gear, which hides about 0.9 % on the row's fit. A 3.1 % share over 16,384 samples gave 1.83 % at tt, worse, because the gains settle nearer the votes' zero.
+     - ``gain_mismatch`` at every corner and the kick_gain cases of the logic bench.
    * - RQ-2
      - CI cannot close at 70 minutes once the buffer bench, the flow and the layout fault are added.
      - high
-     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The CI run of 25cad3f took 34.9 minutes on 8 cores with the buffer bench in it. The flow and the layout fault are not built yet.
+     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The CI run of 25cad3f took 34.9 minutes on 8 cores with the buffer bench in it. The flow bench took 125 CPU minutes and 48 minutes of wall time on 3 threads, 111.5 CPU minutes of it in detailed routing, against the plan's 130, after timing-driven placement and the stage reports were cut, and no routing setting found cuts it (design note "Flow: run time of the logic"). The flow's fault stops after synthesis, where the flow's check of its constraints finds unclocked registers, in about 4 minutes.
      - The README's CI time and CPU minutes by bench.
    * - RQ-3
      - An AMI receiver built from the model's records counts the channel twice, or not at all.
      - high
-     - Not built yet.
-     - Not covered yet. ``ami_agreement`` is listed as unmet.
+     - The AMI receiver holds the front end from the pad alone, fitted to pad runs at every corner and peaking code that drive the pads through the channel's source impedance and DC blocks with the TIA's edge, and it applies the clocked terms at its sampling instant. The lane gives pyibis-ami the project's channel and the IBIS pin of the corner (the AMI receiver's guide).
+     - ``ami_agreement`` at every corner. With the channel's loss raised 1.4 times the lane's eye fell to 29.46 mV and the AMI's to 27.00 mV (``make ami-channel`` at tt, run once outside CI).
    * - RQ-4
      - The budget's printed terms leave out the clocked effects that RR-1 puts into the margin.
      - medium
-     - Not built yet, as RR-3.
-     - Not covered yet.
+     - The budget prints the clocked gain with the transfer's compression at the outer level, the slew on a full-swing step, the memory bound and the offset left after the trims, and the opening without noise and the quantised opening with each of them set to zero in turn.
+     - The printed terms of the model bench, and the model's unit test of the terms.
    * - RQ-5
      - Followers of its own for each slice cannot meet both 12 GHz and the energy row.
      - medium
