@@ -156,13 +156,15 @@ The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, re
 After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
 Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
-256 windows after lock the trims shift to a slow gear with sums over 1,024 samples and a dead band on the gains (`rtl/README.md`, section "Slow gear of the trims").
+256 windows after lock the trims shift to a slow gear, in which each trim decides once every 4,096 samples of its sub-ADC, an offset past 16 D and a gain when its excess over the mean of the four passes 6.25 % of the window (`rtl/README.md`, section "Slow gear of the trims", and design note "Logic: gain step's share of its window").
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
 The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
+For an input pair swapped on the board, control bit 6 (invert) hands the checker 3 − a in place of each decision. The sequencer sets it by itself when the checker has not synchronised 64 words into CHECK, and raises the sync time-out (status bit 11) when it is still out of sync 64 words later, so an input that the logic cannot decode ends with a flag and never in LOCK alone (design note "Logic: swapped input pair trains to LOCK and never decodes").
 
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
-It runs fourteen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
+It runs seventeen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
+The case `gain_spread` gives the four sub-ADCs gains of 1.04, 0.97, 1.025 and 0.955 and shows the mismatch before and after the correction, and the cases `swapped` and `swapped_one` swap every input pair, which the logic finds and inverts, or one sub-ADC's pair alone, which it cannot decode and flags.
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
 `make trainer` builds the same closed loop around the RTL as a program, `build/verilator/rx_trainer`, which trains the RTL from the untrimmed state on a corner's parameter file and prints its codes in the format of `rx_model train` (`rtl/README.md`, section "Trainer").
@@ -172,12 +174,36 @@ It stops with a non-zero exit on any word that differs from the bit-true copy, a
 
 `model/` holds the C++ receiver model and `model/README.md` its commands and figures.
 It reads the parameter file that the block runs write, and a missing, short or garbled file stops it with a message.
-`budget/pd_margin.py` drives it for the peak-distortion margin: every ISI pattern within ten symbols is enumerated at -0.1 and +0.1 UI, each sample is moved by 4.75 σ towards closing the eye ahead of the exact quantisation through the sub-ADC's realised thresholds, and the worst equalised opening is referred to the T/H output by the main tap.
+`budget/pd_margin.py` drives it for the peak-distortion margin.
+The budget evaluates the model's own held-value equation, y(n) = T(gain u(n) + slew d(n)|d(n)| + offset + memory3 y(n−3) + memory4 y(n−4)), through the function `held_value` that the simulation also calls, at the instant where the lane samples (the trained phase plus the clocked shift) and 0.1 UI either side of it.
+Every ISI pattern within ten symbols is enumerated with the step into each sample, and the earlier held values are bounded as the tail is.
+Each sample is moved by 4.75 σ towards closing the eye ahead of the exact quantisation through the sub-ADC's realised thresholds, and the worst equalised opening is referred to the T/H output by the main tap.
+For the worst eye the budget also prints its terms: the level spacing, the peak distortion of the enumerated cursors, of the tail and of the memory bound, the opening without noise, Q × σ with its parts, the opening with noise ahead of the quantiser and the quantised opening, and the openings with the clocked gain, slew, memory and offset each set to zero in turn (`model/README.md`, section "Terms of the worst eye").
 σ combines the front end's noise from `.noise` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms times the pulse slope, and the 4.75 σ corresponds to an estimated error ratio of 1e-6 at each eye edge.
 No error ratio is measured here.
 
 The model bench runs the budget at the codes of all eight noise seeds and prints the worst margin, and bisects the noise factor Q at which that worst eye closes (`pd_margin_close_q`), so a margin near its limit shows how far it is from failing.
 A parameter file whose last line has no newline (a file cut inside a number), a codes file with a tap outside its register range, and a training that never locks each stop the model with a message and a non-zero exit.
+
+## IBIS and AMI views
+
+`ibis/seaglass_rx.ibs` is the IBIS file of the receiver's input, generated by `ibis/make_ibis.tcl` from ngspice sweeps of rx_term with its ESD and pads at tt, ss_hot and ff_cold (the typ, min and max columns), with C_comp from the input's admittance and the clamp curves from −Vdd to 2 × Vdd with the other pin and the centre tap held at the centre tap's rest voltage.
+`make ibis` regenerates it, and the `ibis` bench regenerates it in its run folder, reads it back with pyibis-ami's parser (`parse_errors`), and compares it with the committed file.
+The datasheet gives its figures and how you use it.
+
+`model/ami/` builds the receiver model as an IBIS-AMI receiver (`make ami`, a g++ shared library with `AMI_Init`, `AMI_GetWave` and `AMI_Close`, and its `.ami` file), with the front end from the pad alone, fitted to pad runs at every corner and peaking code, so that the channel enters once.
+The lane bench makes those pad runs at its corner, simulates the project's channel into the IBIS pin of the corner, loads the receiver with pyibis-ami (`model/ami/ami_eye.py`), and prints the AMI receiver's eye against the lane's on the same symbols (`ami_eye_error_pct`).
+`model/ami/README.md` is its guide.
+pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make venv`.
+
+## Logic in the kit's flow
+
+`flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
+The `flow` bench (`benches/flow.tcl`, 4 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
+The routed logic has no violation, but it misses its slack at both corners by several nanoseconds, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
+`doc/plots/flow_layout.py` draws the routed block from the bench's GDS.
+
+![Routed logic, from the flow bench on revision 2beda50](doc/plots/flow_layout.png)
 
 ## Run time
 
@@ -221,9 +247,9 @@ The plots below come from the tt lane's run folder of `signoff sim signoff/seagl
 You need the machine's `signoff` command, which is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 Until every part is built the run ends SIGNOFF OPEN, with each unmet row listed in `signoff/pending` and printed.
-The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icarus Verilog 13, Verilator, g++, tclsh with tcllib, gnuplot, GNU make and Python 3 with NumPy ($PYTHON_EXE).
-`.ci/run` installs tcl, tcllib, gnuplot, make, g++, Verilator, Python 3 with NumPy and xschem from Debian's packages, and uses `/usr/bin/python3` where $PYTHON_EXE is not set.
-It only checks three tools, because Debian does not serve them as the project needs them: ngspice, where Debian's 44 lacks the d_cosim library for Icarus (`ivlng.so`), Icarus Verilog, where Debian's 12 never finishes the logic's reset test, and `signoff`, which is the machine's own.
+The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icarus Verilog 13, Verilator, g++, tclsh with tcllib, gnuplot, GNU make, Python 3 with NumPy ($PYTHON_EXE) and its venv module, pyibis-ami 10.1.0 from PyPI, and OpenROAD with its flow scripts ($FLOW_HOME), Yosys and KLayout.
+`.ci/run` installs tcl, tcllib, gnuplot, make, g++, Verilator, Python 3 with NumPy, venv and pip, and xschem from Debian's packages, uses `/usr/bin/python3` where $PYTHON_EXE is not set, and `make venv` installs pyibis-ami from PyPI.
+It only checks the tools that Debian does not serve as the project needs them: ngspice, where Debian's 44 lacks the d_cosim library for Icarus (`ivlng.so`), Icarus Verilog, where Debian's 12 never finishes the logic's reset test, and `signoff`, OpenROAD with its flow, Yosys and KLayout, which are the machine's own.
 
 ## Commands
 
@@ -252,6 +278,16 @@ They stop with a message on a missing file, a file without rows or a line they c
 A run that failed is marked in the table's cells and listed under its failed runs, and the plot leaves its point out.
 The target exits with the code of `signoff sim`, which is not zero when a row is missed at any wire factor, after it has written the table and the plot.
 
+Regenerate the IBIS file, build the AMI receiver (with the IBIS file, library and parameter file side by side in `build/ibis_ami/`), or take the logic through the kit's flow:
+
+```
+make ibis
+make ami
+make flow
+```
+
+`make ami-channel` runs the lane at tt with the channel's loss raised 1.4 times, for the AMI receiver's eye against the lane's on a second channel, outside CI.
+
 `make netlist` writes the leaf netlists from the xschem schematics into `build/xschem/`, `make model` builds `model/rx_model`, and `make trainer` builds the RTL trainer `build/verilator/rx_trainer`.
 While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -262,7 +298,9 @@ While you work on one block, `signoff sim signoff/seaglass_rx.toml BENCH --corne
 | xschem/ | leaf cells, one schematic and symbol each, and the project's transistor symbols |
 | spice/ | rx_sub_adc and rx_lane, hand-written SPICE above the leaves |
 | rtl/, tb/ | SystemVerilog logic, its Verilator bench and trainer, reset test and trim-pattern program |
-| model/, budget/ | C++ receiver model and the Python peak-distortion budget |
+| model/, budget/ | C++ receiver model with its AMI receiver in model/ami, and the Python peak-distortion budget |
+| ibis/ | IBIS generator and the generated IBIS file |
+| flow/ | OpenROAD flow script and constraints of the logic |
 | benches/ | ngspice decks and the Tcl bench scripts that signoff runs, and in benches/lib the Tcl that several benches source, with the lane's capture and replay wrapper |
 | channel/ | channel, package, aggressor and TIA stimulus, with the fit scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
