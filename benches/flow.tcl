@@ -89,11 +89,16 @@ set text [sta_run check [dict get $libraries slow] [file join $results 1_synth.o
 if {[catch {flow_reports::constraint_problems $text word_clock} problems]} {
     bench::fail $problems
 }
+# Stop after synthesis on any problem. The count is printed as the bench's first figure, and
+# the routing and slack figures are left out, so their rows fail for want of a value.
+puts "constraint_problems = [llength $problems]"
 if {[llength $problems] > 0} {
     foreach line $problems {
-        puts stderr "flow: $line"
+        puts "flow: $line"
     }
-    bench::fail "the constraints have [llength $problems] problems, so the flow stops after synthesis"
+    puts "flow: the constraints have [llength $problems] problems, so the flow stops after synthesis and prints no routing or slack figure"
+    bench::print_cpu_minutes
+    exit 0
 }
 puts "flow: constraints checked, every register clocked and every endpoint timed"
 

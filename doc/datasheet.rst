@@ -239,7 +239,7 @@ Performance
 -----------
 
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
-The figures were made by ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, with the ss_hot and ff_hot figures from the margin scan of the same revision (``make margin-scan``), and the trims from the trim bench on the same revision. The CI run of revision 25cad3f (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), whose circuits and benches are the same, printed the same figures for every row it holds.
+The lane, model, trim, SNDR and sub-ADC figures come from the CI run of revision aba366d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
 
@@ -264,15 +264,17 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - peaking code
      - model eye against the lane (%)
      - model margin against the lane (%)
+     - AMI eye against the lane (%)
    * - tt
      - 0 / 256
      - 0 / 0
-     - 55.48
+     - 55.49
      - 0.803
      - 29.61
      - 1
      - 0.40
      - 0.40
+     - 1.75
    * - ss_hot
      - 0 / 256
      - 0 / 0
@@ -280,8 +282,9 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 0.803
      - 28.92
      - 2
-     - 5.01
-     - 5.01
+     - 5.00
+     - 5.00
+     - 7.84
    * - ss_cold
      - 0 / 256
      - 0 / 0
@@ -290,7 +293,8 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 29.34
      - 1
      - 4.03
-     - 1.64
+     - 1.66
+     - 7.98
    * - ff_hot
      - 0 / 256
      - 0 / 0
@@ -300,6 +304,7 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 2
      - 2.85
      - 2.85
+     - 17.87
    * - ff_cold
      - 0 / 256
      - 0 / 0
@@ -308,7 +313,8 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 29.93
      - 1
      - 2.13
-     - 2.65
+     - 2.55
+     - 1.97
 
 
 Only the typical corner is held to the energy row, and the lane's energy rises to 1.075 pJ/bit at ff_hot, where the buffer's bias current is highest.
@@ -360,10 +366,11 @@ Correction and margin (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner with eight named noise seeds, and each figure is the worst over the seeds, the margin taken at every seed's codes.
-The margin is the worst eye at -0.1 and +0.1 UI after FFE and DFE, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
+The margin is the worst eye at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
-The margin still reads the pulse records at the trained phase without the clocked terms that the training and the lane use, so it moves by whole code steps with the trained codes, and it is listed as unmet.
+The margin meets 20 mV at tt, ss_hot and ff_hot and misses at ss_cold, where the enumerated cursors take 40.70 of 63.90 mV at +0.1 UI, and at ff_cold, where noise and quantisation take a whole code from a 44.41 mV opening. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
+The figures come from the model bench in the CI run of revision aba366d.
 
 
 .. list-table::
@@ -376,38 +383,40 @@ The margin still reads the pulse records at the trained phase without the clocke
      - peak-distortion margin (mV, at least 20)
      - noise factor at which the worst eye closes
    * - tt
-     - 2.496
-     - 1.752
+     - 1.029
+     - 1.177
      - 28848
      - 20.00
-     - 5.52
+     - 6.12
    * - ss_hot
-     - 1.060
-     - 2.095
+     - 0.1919
+     - 1.178
      - 28848
-     - 0.00
-     - 4.71
+     - 20.00
+     - 5.77
    * - ss_cold
-     - 2.035
-     - 3.061
+     - 2.073
+     - 3.025
      - 26800
-     - 0.47
-     - 6.32
+     - -2.66
+     - 3.28
    * - ff_hot
-     - 0.000
-     - 0.000
+     - 1.155e-14
+     - 3.331e-14
      - 22704
-     - 0.00
-     - 3.81
+     - 20.00
+     - 5.09
    * - ff_cold
-     - 1.422
-     - 3.416
+     - 1.418
+     - 3.349
      - 32944
-     - 8.05
-     - 9.27
+     - 10.41
+     - 7.94
 
 
-At ff_hot the fitted offset and gain mismatch read 1e-14, and all eight noise seeds gave the same training figures there, while they differ at every other corner. The cause has not been traced, and these two figures at ff_hot should not be taken as a measured match.
+At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the noiseless level fit behind the offset and gain figures returns the same line for all four and reads 1e-14, while the gains differ by 4.06 % through the thresholds. These two figures at ff_hot are not a measured match.
+
+In the same run the model's bit-true PRBS checker counted no error in 476,777 bits at tt, ss_hot, ss_cold and ff_cold for every seed, but 0 to 48 errors at ff_hot (27, 33, 0, 33, 36, 36, 48 and 0 over the eight seeds), which with the checker counting each wrong bit about three times is an estimated error ratio of about 3e-5 with the stated noise and jitter. The front end there uses about half the flash's full scale (c_main 409). The cause has not been traced, the margin of 20 mV at ff_hot does not account for it, and it is listed as open.
 
 Front end
 ~~~~~~~~~
@@ -902,10 +911,10 @@ Logic in the kit's flow
 
 ``make flow`` takes the RTL through the stock OpenROAD flow's asap7 platform, copied into the run folder at run time, with the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 After synthesis the flow checks its constraints and stops when any register is unclocked or any endpoint untimed.
-The routed logic has no routing violation, but it misses timing by 17.03 ns at the slow corner and 7.07 ns at the fast corner (flow bench on revision 2beda50, routed, no extraction beyond the flow's own parasitics), so it does not yet run at its clocks.
+The routed logic has no routing violation, but it misses timing by 15.70 ns at the slow corner and 6.40 ns at the fast corner (flow bench in the CI run of aba366d, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
 Two kinds of path are too long: the capture hop, where bubble correction and the count of 15 ones take about 0.8 ns against the 250 ps from ph k to ph0, and a one-cycle path from the taps through the equaliser and the peaking score to the sequencer's registers, about 13.7 ns against the 2 ns word.
 Both need pipelining in the RTL, which is not done.
-The logic maps to 32,780 cells with 1,101 registers on a die of 89 × 89 µm at 50 % utilisation.
+The logic maps to 33,312 cells after synthesis on a die of 89.56 × 89.56 µm at 50 % utilisation (the same run).
 
 Plots
 -----
