@@ -41,7 +41,7 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane, model and row figures below come from `.ci/run` on a clean clone of revision aba366d with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), which ended SIGNOFF OPEN with every missed row in the pending list and the four planted faults caught. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of aba366d.
+The lane, model and row figures below come from `.ci/run` on a clean clone of revision aba366d with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), in which every missed row of the specification was in the pending list and three of the four planted faults were caught. It ended SIGNOFF FAIL, because the flow's fault left no figure, and the mend of that fault (section "Run time") has not been through a whole CI run. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of aba366d.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the CI run of aba366d:
