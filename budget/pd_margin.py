@@ -126,12 +126,12 @@ def margin_command(arguments, codes, offset, adc, q):
             "--q", repr(q), "--span", str(arguments.span)]
 
 
-TERMS = ("eye_level", "centre_mv", "pd_cursors_mv", "pd_tail_mv", "pd_memory_mv", "open_mv", "sigma_front_mv",
-         "sigma_comparator_mv", "sigma_jitter_mv", "sigma_mv", "q_sigma_mv", "open_noise_mv",
+TERMS = ("eye_level", "centre_mv", "pd_cursors_mv", "pd_tail_mv", "pd_memory_mv", "pd_slicer_mv", "open_mv",
+         "sigma_front_mv", "sigma_comparator_mv", "sigma_jitter_mv", "sigma_mv", "q_sigma_mv", "open_noise_mv",
          "quantised_noiseless_mv", "quantised_mv", "open_without_gain_mv", "open_without_slew_mv",
          "open_without_memory_mv", "open_without_offset_mv", "quantised_without_gain_mv",
-         "quantised_without_slew_mv", "quantised_without_memory_mv", "quantised_without_offset_mv", "gain_outer", "slew_full_mv", "memory_bound_mv",
-         "offset_left_mv")
+         "quantised_without_slew_mv", "quantised_without_memory_mv", "quantised_without_offset_mv", "gain_outer",
+         "slew_full_mv", "memory_bound_mv", "offset_left_mv")
 
 
 def budget_name(name):
@@ -145,8 +145,10 @@ def terms_lines(terms):
     level = int(t["eye_level"])
     return [
         "worst eye between levels %d and %d: centres %.2f mV apart, less %.2f mV of enumerated cursors, %.2f mV of "
-        "tail and %.2f mV of memory, leave %.2f mV without noise ahead of the quantiser"
-        % (level, level + 1, t["centre_mv"], t["pd_cursors_mv"], t["pd_tail_mv"], t["pd_memory_mv"], t["open_mv"]),
+        "tail, %.2f mV of memory and %.2f mV for the slicer off the eye's centre, leave %.2f mV about the slicer "
+        "without noise ahead of the quantiser"
+        % (level, level + 1, t["centre_mv"], t["pd_cursors_mv"], t["pd_tail_mv"], t["pd_memory_mv"],
+           t["pd_slicer_mv"], t["open_mv"]),
         "Q x sigma %.2f mV, sigma %.3f mV from the front end %.3f, the comparators %.3f and jitter on the slope "
         "%.3f mV, leaves %.2f mV ahead of the quantiser"
         % (t["q_sigma_mv"], t["sigma_mv"], t["sigma_front_mv"], t["sigma_comparator_mv"], t["sigma_jitter_mv"],

@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <stdexcept>
+#include <string>
 
 #include "logic.hpp"
 #include "measure.hpp"
@@ -215,6 +217,14 @@ double Receiver::comparator_input(int k, double held) const {
     return params_.adc_gain[k] * (error_gain_[k] * held + error_offset_[k]);
 }
 
+const Receiver::Sampled& Receiver::sampled(long n) const {
+    const Sampled& record = recent_[n & 63];
+    if (record.n != n) {
+        throw std::runtime_error("symbol " + std::to_string(n) + " is not among the last 64 sampled");
+    }
+    return record;
+}
+
 double Receiver::gaussian() {
     // Use Box-Muller on 53-bit uniforms, so the draws do not depend on the C++ library.
     constexpr double scale = 1.0 / 9007199254740992.0;
@@ -246,6 +256,7 @@ uint16_t Receiver::sample(long n) {
 
     // compare, each with its own noise
     double input = comparator_input(k, held);
+    recent_[n & 63] = {n, held, input};
     uint16_t therm = 0;
     for (int j = 0; j < comparators; ++j) {
         double noise = noise_ ? params_.noise_comparator * gaussian() : 0.0;

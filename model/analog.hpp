@@ -94,6 +94,14 @@ public:
     // held value of sub-ADC k at its T/H output mapped to the comparator input
     double comparator_input(int k, double held) const;
 
+    // noisy held value and comparator input of one of the last 64 symbols sampled
+    struct Sampled {
+        long n = -1;
+        double held = 0;
+        double input = 0;
+    };
+    const Sampled& sampled(long n) const;
+
 private:
     double gaussian();
     void update_cursors();
@@ -112,6 +120,7 @@ private:
     std::array<Thresholds, sub_adcs> thresholds_{};
     std::array<double, sub_adcs> error_offset_{}, error_gain_{};
     long next_symbol_ = 0;
+    std::array<Sampled, 64> recent_{};
 };
 
 // Smallest raw eye at the T/H output over one PRBS7 period, noiseless

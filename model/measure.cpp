@@ -307,7 +307,10 @@ PeakDistortion peak_distortion(const Params& params, const Taps& C, const Trims&
 
     PeakDistortion result;
     for (int level = 0; level < 3; ++level) {
-        result.openings[level] = (run.low[level + 1] - run.high[level]) * unit / C.main;
+        double above = run.low[level + 1] - slicer(level);
+        double below = slicer(level) - run.high[level];
+        result.openings[level] = 2 * std::min(above, below) * unit / C.main;
+        result.level_openings[level] = (above + below) * unit / C.main;
         result.centres[level] =
             (run.sum[level + 1] / run.count[level + 1] - run.sum[level] / run.count[level]) * unit / C.main;
     }

@@ -44,8 +44,12 @@ struct MarginSettings {
     std::function<void(const HeldPattern&)> watch;   // sees every pattern when set
 };
 
+// The logic's decision threshold on z between level and level + 1
+inline double slicer(int level) { return 2048.0 * (level - 1); }
+
 struct PeakDistortion {
-    std::array<double, 3> openings{};   // V at the T/H output
+    std::array<double, 3> openings{};         // about the logic's slicer, V at the T/H output
+    std::array<double, 3> level_openings{};   // between the levels wherever the slicer lies, V
     std::array<double, 3> centres{};    // mean z of the level above less that of the level below, V
     double sigma_low = 0, sigma_high = 0;
     double sigma_jitter = 0;             // largest held-value move of one jitter sigma, V
@@ -60,6 +64,8 @@ struct PeakDistortion {
 // takes its held value from held_value() with the step into it enumerated and the earlier held
 // values bounded, moves by the tail bound and Q sigma towards the eye, and is quantised through
 // its own sub-ADC's realised thresholds (or taken over unit when settings.quantise is false).
+// An opening is twice the distance from the slicer to the nearer of its two levels' worst
+// values, so an eye that lies beside the slicer reads closed.
 PeakDistortion peak_distortion(const Params& params, const Taps& C, const Trims& trims, int code,
                                double time, int k, const MarginSettings& settings, int span, double unit);
 

@@ -38,7 +38,7 @@ constexpr int status_no_lock = 3;
 
 void usage() {
     std::cerr << "usage: rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE]\n"
-                 "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]... [--hold N]\n"
+                 "                      [--front-gain F] [--error K:OFFSET_MV:GAIN]... [--hold N] [--errors FILE]\n"
                  "       rx_model phase PARAMS\n"
                  "       rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N] [--terms]\n"
                  "       rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]\n"
@@ -61,7 +61,8 @@ Options parse_options(int argc, char** argv) {
     options.params = argv[2];
     static const std::vector<std::string> known = {"--symbols", "--seed", "--prbs-seed", "--trace",
                                                    "--front-gain", "--error", "--codes", "--offset",
-                                                   "--adc", "--q", "--span", "--held", "--hold"};
+                                                   "--adc", "--q", "--span", "--held", "--hold",
+                                                   "--errors"};
     for (int i = 3; i < argc; ++i) {
         std::string name = argv[i];
         bool found = false;
@@ -270,9 +271,43 @@ int train(const Options& options) {
         trace << "symbols state peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3 c_pre c_main c_post h\n";
     }
 
+    // wrong decisions in CHECK, and the codes that each sent level reads there
+    std::ofstream wrong;
+    std::array<std::array<std::map<int, long>, 4>, 4> readings;
+    if (options.values.count("--errors")) {
+        wrong.open(options.values.at("--errors"));
+        if (!wrong) throw InputError("cannot write " + options.values.at("--errors"));
+        wrong << "symbol word adc sent decided x_before x x_after z c_main c_pre c_post h c_dc held_mv held_noiseless_mv "
+                 "input_mv threshold_below_mv threshold_above_mv errors_after\n";
+    }
+
     // Sample each word with the codes in force. It is processed when the next word arrives.
     Logic logic;
     logic.write(address::control, control::start);
+    auto note_decisions = [&](const Word& word) {
+        if (word.state != state_check) return;
+        for (int i = 0; i < word_symbols; ++i) {
+            long n = word.index * word_symbols + i;
+            int k = i % 4;
+            int sent = rx.symbol(n);
+            int decided = logic.inverted() ? 3 - word.a[i] : word.a[i];
+            ++readings[k][sent][word.x[i]];
+            if (decided == sent) continue;
+            const auto& sampled = rx.sampled(n);
+            const auto& thresholds = rx.thresholds(k);
+            int code = quantise(thresholds, sampled.input);
+            double below = code > 0 ? thresholds[code - 1] : -INFINITY;
+            double above = code < comparators ? thresholds[code] : INFINITY;
+            // neighbours in other words are not kept
+            std::string before = i == 0 ? "-" : std::to_string(word.x[i - 1]);
+            std::string after = i == word_symbols - 1 ? "-" : std::to_string(word.x[i + 1]);
+            wrong << n << " " << word.index << " " << k << " " << sent << " " << decided << " " << before << " "
+                  << word.x[i] << " " << after << " " << word.z[i] << " " << word.C.main << " " << word.C.pre << " "
+                  << word.C.post << " " << word.C.h << " " << word.C.dc << " " << sampled.held * 1e3 << " "
+                  << rx.held(n) * 1e3 << " " << sampled.input * 1e3 << " " << below * 1e3 << " " << above * 1e3
+                  << " " << word.errors << "\n";
+        }
+    };
     long lock_words = -1;
     int last_state = -1;
     auto next_word = [&]() {
@@ -284,6 +319,7 @@ int train(const Options& options) {
         for (int i = 0; i < word_symbols; ++i) x[i] = capture(therm[i]);
         Word word;
         if (!logic.push_word(x, word)) return false;
+        if (wrong) note_decisions(word);
 
         if (logic.state() != last_state) {
             last_state = logic.state();
@@ -330,6 +366,18 @@ int train(const Options& options) {
     print_code("polarity_inverted", logic.inverted());
     print_code("check_errors", logic.errors());
     print_code("check_bits", logic.bits());
+    if (wrong) {
+        for (int k = 0; k < 4; ++k) {
+            for (int a = 0; a < 4; ++a) {
+                std::string counts;
+                for (const auto& [x, count] : readings[k][a]) {
+                    counts += " x " + std::to_string(x) + ": " + std::to_string(count) + ",";
+                }
+                if (!counts.empty()) counts.pop_back();
+                std::printf("rx_model: in CHECK, sub-ADC %d, level %d read%s\n", k, a, counts.c_str());
+            }
+        }
+    }
 
     // A training that never locked, or whose checker never synchronised, has no convergence
     // figure. Its offsets and gains are still fitted with the trims in force at the end, so a
@@ -412,13 +460,14 @@ void print_terms(const Params& params, const Codes& codes, double time, int k, i
     bare.tail = false;
     Params no_memory = without_term(params, codes.peak, ClockedTerm::memory);
 
-    // split the opening without noise into centres, cursors, tail and memory
+    // split the opening without noise into centres, cursors, tail, memory and the slicer
     PeakDistortion cursors_only = opening(no_memory, bare);
     PeakDistortion with_tail = opening(no_memory, analog);
     PeakDistortion full = opening(params, analog);
     double centre = cursors_only.centres[level];
-    double open_cursors = cursors_only.openings[level];
-    double open_tail = with_tail.openings[level];
+    double open_cursors = cursors_only.level_openings[level];
+    double open_tail = with_tail.level_openings[level];
+    double open_levels = full.level_openings[level];
     double open = full.openings[level];
     MarginSettings noise = analog;
     noise.Q = Q;
@@ -454,7 +503,8 @@ void print_terms(const Params& params, const Codes& codes, double time, int k, i
     std::printf("centre_mv = %.3f\n", centre * 1e3);
     std::printf("pd_cursors_mv = %.3f\n", (centre - open_cursors) * 1e3);
     std::printf("pd_tail_mv = %.3f\n", (open_cursors - open_tail) * 1e3);
-    std::printf("pd_memory_mv = %.3f\n", (open_tail - open) * 1e3);
+    std::printf("pd_memory_mv = %.3f\n", (open_tail - open_levels) * 1e3);
+    std::printf("pd_slicer_mv = %.3f\n", (open_levels - open) * 1e3);
     std::printf("open_mv = %.3f\n", open * 1e3);
     std::printf("sigma_front_mv = %.4f\n", front * 1e3);
     std::printf("sigma_comparator_mv = %.4f\n", comparator * 1e3);
@@ -471,7 +521,7 @@ void print_terms(const Params& params, const Codes& codes, double time, int k, i
         {"offset", ClockedTerm::offset}};
     for (const auto& [name, term] : removed) {
         double without = term == ClockedTerm::memory
-                             ? open_tail
+                             ? with_tail.openings[level]
                              : opening(without_term(params, codes.peak, term), analog).openings[level];
         std::printf("open_without_%s_mv = %.3f\n", name, without * 1e3);
     }
@@ -507,6 +557,8 @@ int margin(const Options& options) {
                 "%ld patterns, tail bound %.2f mV\n",
                 k, offset_ui, time * 1e12, params.clocked[codes.peak].shift * 1e12, result.cursor_first,
                 result.cursor_last, result.patterns, result.tail * 1e3);
+    std::printf("rx_model: openings between the levels %.3f, %.3f and %.3f mV, wherever the slicer lies\n",
+                result.level_openings[0] * 1e3, result.level_openings[1] * 1e3, result.level_openings[2] * 1e3);
     for (int level = 0; level < 3; ++level) {
         std::printf("opening_%d_mv = %.3f\n", level, result.openings[level] * 1e3);
     }

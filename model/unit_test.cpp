@@ -398,21 +398,85 @@ void test_receiver() {
     rx.next_word_x(x);
     check("offset trim takes it back", x[1] == expected_x[rx.symbol(33)]);
 
-    // peak distortion: 4.75 sigma of 3.158 mV is 15 mV, so level 3 reads 110 mV and level 2 70 mV
+    // Peak distortion: 4.75 sigma of 3.158 mV is 15 mV, so level 3 reads 110 mV and level 2
+    // 70 mV. c_main 256 puts the slicer at 80 mV, 20 mV from the eye's edge at 70 mV.
     params.noise_front = 15e-3 / 4.75;
     Taps C;
     Trims trims;
     MarginSettings noisy;
     auto result = peak_distortion(params, C, trims, 0, 200e-12, 0, noisy, 6, 0.010);
-    check("peak-distortion openings 40, 60, 40 mV", near(result.openings[0], 0.040, 1e-9) &&
-                                                       near(result.openings[1], 0.060, 1e-9) &&
-                                                       near(result.openings[2], 0.040, 1e-9));
+    check("peak-distortion openings 40, 60, 40 mV between the levels",
+          near(result.level_openings[0], 0.040, 1e-9) && near(result.level_openings[1], 0.060, 1e-9) &&
+              near(result.level_openings[2], 0.040, 1e-9));
+    check("peak-distortion openings 20, 60, 20 mV about the slicer", near(result.openings[0], 0.020, 1e-9) &&
+                                                                        near(result.openings[1], 0.060, 1e-9) &&
+                                                                        near(result.openings[2], 0.020, 1e-9));
     check("no tail outside the span", near(result.tail, 0.0, 1e-15));
     MarginSettings noiseless;
     noiseless.Q = 0;
     auto quiet = peak_distortion(params, C, trims, 0, 200e-12, 0, noiseless, 6, 0.010);
-    check("noiseless openings 80, 100, 80 mV", near(quiet.openings[1], 0.100, 1e-9) &&
-                                                   near(quiet.openings[2], 0.080, 1e-9));
+    check("noiseless openings 80 and 100 mV between the levels",
+          near(quiet.level_openings[1], 0.100, 1e-9) && near(quiet.level_openings[2], 0.080, 1e-9));
+    check("noiseless openings 100 and 60 mV about the slicer",
+          near(quiet.openings[1], 0.100, 1e-9) && near(quiet.openings[2], 0.060, 1e-9));
+}
+
+void test_slicer() {
+    // the slicer of each eye, as the logic decides on a word of z set by c_dc alone
+    bool decided = true;
+    for (int level = 0; level < 3; ++level) {
+        for (int side = 0; side < 2; ++side) {
+            Logic logic;
+            logic.write(address::control, control::override_taps);
+            logic.write(address::c_main, 0);
+            logic.write(address::c_dc, static_cast<int>(slicer(level)) - 1 + side);
+            int x[word_symbols] = {};
+            Word word = logic.process_word(x, 0);
+            decided = decided && word.a[0] == level + side;
+        }
+    }
+    check("slicers at -2048, 0 and 2048 where the logic decides", decided);
+
+    // Levels at 28 and 64 mV read x = 3 and 7 without noise. 8 mV of noise takes level 3 down
+    // to x = 5, which c_main 409 puts 3 below the slicer, so the eye between the levels is
+    // 20 mV wide and the one about the slicer is closed.
+    Params params = ideal_params();
+    for (auto& record : params.pulse) {
+        for (int i = 0; i < 400; ++i) {
+            double t = i * 1e-12;
+            record[i] = t <= 110e-12 || t >= 290e-12 ? 0.0
+                        : t < 150e-12                ? 0.064 * (t - 110e-12) / 40e-12
+                        : t <= 250e-12               ? 0.064
+                                                     : 0.064 * (290e-12 - t) / 40e-12;
+        }
+    }
+    params.levels = {-0.4, -0.4 * 28 / 64, 0.4 * 28 / 64, 0.4};
+    params.noise_front = 8e-3 / 4.75;
+    Trims trims;
+    Taps C;
+    C.main = 409;
+    MarginSettings noisy;
+    auto below = peak_distortion(params, C, trims, 0, 200e-12, 0, noisy, 6, 0.010);
+    check("eye of x = 3 and 5 is 20 mV between the levels", near(below.level_openings[2], 0.020, 1e-9));
+    check("x = 5 under the slicer at c_main 409 closes the eye", near(below.openings[2], -2 * 3 * 0.010 / 409, 1e-9));
+    C.main = 410;
+    auto above = peak_distortion(params, C, trims, 0, 200e-12, 0, noisy, 6, 0.010);
+    check("x = 5 over the slicer at c_main 410 leaves 2 above it", near(above.openings[2], 2 * 2 * 0.010 / 410, 1e-9));
+    MarginSettings noiseless;
+    noiseless.Q = 0;
+    C.main = 409;
+    auto quiet = peak_distortion(params, C, trims, 0, 200e-12, 0, noiseless, 6, 0.010);
+    check("noiseless x = 7 lies 815 over the slicer", near(quiet.openings[2], 2 * 815 * 0.010 / 409, 1e-9));
+
+    // the nearer edge wins whichever side it is on: c_dc of +300 or -300 moves the middle eye
+    // (x = -3 and 3, z = -1227 and 1227) 927 from one edge and 1527 from the other
+    for (int dc : {300, -300}) {
+        C.dc = dc;
+        auto moved = peak_distortion(params, C, trims, 0, 200e-12, 0, noiseless, 6, 0.010);
+        check("middle eye with c_dc " + std::to_string(dc) + " is twice the nearer edge",
+              near(moved.openings[1], 2 * 927 * 0.010 / 409, 1e-9) &&
+                  near(moved.level_openings[1], 2 * 1227 * 0.010 / 409, 1e-9));
+    }
 }
 
 // Triangle of 100 mV at 200 ps, 150 ps to either side, and a transfer that compresses to half
@@ -614,6 +678,7 @@ int main() {
     test_eyes();
     std::printf("unit_test: receiver and peak distortion\n");
     test_receiver();
+    test_slicer();
     test_prbs7();
     std::printf("unit_test: clocked held values in the budget\n");
     test_clocked_budget();

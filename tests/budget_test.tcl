@@ -47,23 +47,26 @@ set model [list --model [file join $scratch rx_model]]
 set tiny [file join $cases model_params_tiny.txt]
 set codes [file join $cases model_codes_tiny.txt]
 
-# the tiny set: 80 mV at -0.1 UI and 60 mV at +0.1 UI, worst taken in both orders
+# Sampling 12.5 ps late leaves 60 mV at -0.1 UI and 20 mV at +0.1 UI about the slicer at 80 mV,
+# worst taken in both orders.
 puts "budget_test: tiny parameter set"
-lassign [budget $tiny --codes $codes {*}$model] code output
+set late [file join $cases model_codes_late.txt]
+lassign [budget $tiny --codes $late {*}$model] code output
 puts $output
 check "budget runs" {$code == 0}
-check "pd margin is the +0.1 UI eye, 60 mV" {abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
-check "worst eye named" {[string match "*worst eye: model_codes_tiny.txt, sub-ADC 0 at +0.10 UI*" $output]}
+check "pd margin is the +0.1 UI eye, 20 mV" {abs([figure $output pd_margin_mv] - 20.0) < 1e-6}
+check "worst eye named" {[string match "*worst eye: model_codes_late.txt, sub-ADC 0 at +0.10 UI*" $output]}
 check "noise stated" {[string match "*noise 1.05 mV rms*jitter 0.00 ps rms*" $output]}
 check "error ratio called an estimate" {[string match "*error ratio estimate*" $output]}
-lassign [budget $tiny --codes $codes --offsets 0.1,-0.1 {*}$model] code output
-check "same worst with the offsets reversed" {$code == 0 && abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
-lassign [budget $tiny --codes $codes --offsets -0.1 {*}$model] code output
-check "early side alone gives 80 mV" {$code == 0 && abs([figure $output pd_margin_mv] - 80.0) < 1e-6}
+lassign [budget $tiny --codes $late --offsets 0.1,-0.1 {*}$model] code output
+check "same worst with the offsets reversed" {$code == 0 && abs([figure $output pd_margin_mv] - 20.0) < 1e-6}
+lassign [budget $tiny --codes $late --offsets -0.1 {*}$model] code output
+check "early side alone gives 60 mV" {$code == 0 && abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
 
-# noise factor that closes the worst eye: the -0.1 UI eye, 80 mV at Q = 4.75, closes first, once
-# 30 mV of noise takes its upper level below the 100 mV threshold (sigma 1.052632 mV)
+# Noise factor that closes the worst eye. At the tiny codes the -0.1 UI eye closes first, once
+# 30 mV of noise (sigma 1.052632 mV) lifts level 2 over the 80 mV threshold to x = 9, past the slicer.
 puts "budget_test: noise factor at which an eye closes"
+set codes [file join $cases model_codes_tiny.txt]
 lassign [budget $tiny --codes $codes --close-q {*}$model] code output
 check "close Q of the tiny set is 28.50" {$code == 0 && abs([figure $output pd_margin_close_q] - 28.50) <= 0.015}
 check "pd margin unchanged beside it" {abs([figure $output pd_margin_mv] - 60.0) < 1e-6}
@@ -74,24 +77,24 @@ check "no close Q unless asked" {$code == 0 && [figure $output pd_margin_close_q
 puts "budget_test: terms of the worst eye"
 set clocked [file join $cases model_params_clocked.txt]
 lassign [budget $clocked --codes $codes --offsets -0.1 {*}$model] code output
-check "budget of the clocked record runs" {$code == 0 && abs([figure $output pd_margin_mv] - 40.0) < 1e-6}
+check "budget of the clocked record runs" {$code == 0 && abs([figure $output pd_margin_mv] - 20.0) < 1e-6}
 foreach {name value} {
-    pd_eye_level 2  pd_centre_mv 74.08  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  pd_open_mv 60.43
-    pd_sigma_mv 1.053  pd_q_sigma_mv 5  pd_open_noise_mv 50.43  pd_quantised_noiseless_mv 60
-    pd_open_without_gain_mv 67.63  pd_open_without_slew_mv 64.76  pd_open_without_memory_mv 68.17
-    pd_open_without_offset_mv 60.43  pd_quantised_without_offset_mv 60  pd_gain_outer 0.9  pd_slew_full_mv 8
+    pd_eye_level 2  pd_centre_mv 74.08  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  pd_slicer_mv 11.89
+    pd_open_mv 48.54  pd_sigma_mv 1.053  pd_q_sigma_mv 5  pd_open_noise_mv 38.54  pd_quantised_noiseless_mv 60
+    pd_open_without_gain_mv 37.73  pd_open_without_slew_mv 56.70  pd_open_without_memory_mv 56.33
+    pd_open_without_offset_mv 54.60  pd_quantised_without_offset_mv 60  pd_gain_outer 0.9  pd_slew_full_mv 8
     pd_memory_bound_mv 3.957  pd_offset_left_mv 3
 } {
     set printed [figure $output $name]
     check "budget prints $name = $value" {$printed ne "missing" && abs($printed - $value) < 0.006}
 }
 check "terms stated as progress" {[string match "*worst eye between levels 2 and 3: centres 74.08 mV apart*" $output]
+    && [string match "*11.89 mV for the slicer off the eye's centre, leave 48.54 mV about the slicer*" $output]
     && [string match "*Q x sigma 5.00 mV*" $output]
-    && [string match "*each clocked term removed: gain with compression 67.63, slew 64.76, memory 68.17*" $output]}
+    && [string match "*each clocked term removed: gain with compression 37.73, slew 56.70, memory 56.33*" $output]}
 check "margin stays the quantised opening" {[figure $output pd_quantised_mv] eq "missing"}
 
-# the worst over two codes files, in both orders: sampling 12.5 ps late leaves 40 mV, closing at Q = 22.70
-set late [file join $cases model_codes_late.txt]
+# the worst over two codes files, in both orders: sampling 12.5 ps late leaves 20 mV, closing at Q = 13.19
 foreach order [list [list $codes $late] [list $late $codes]] {
     set arguments {}
     foreach path $order {
@@ -99,9 +102,9 @@ foreach order [list [list $codes $late] [list $late $codes]] {
     }
     lassign [budget $tiny {*}$arguments --close-q {*}$model] code output
     set first [file tail [lindex $order 0]]
-    check "worst codes taken with $first first" {$code == 0 && abs([figure $output pd_margin_mv] - 40.0) < 1e-6
+    check "worst codes taken with $first first" {$code == 0 && abs([figure $output pd_margin_mv] - 20.0) < 1e-6
         && [string match "*worst eye: model_codes_late.txt, sub-ADC 0 at +0.10 UI*" $output]}
-    check "close Q at the worst codes with $first first" {abs([figure $output pd_margin_close_q] - 22.705) <= 0.015}
+    check "close Q at the worst codes with $first first" {abs([figure $output pd_margin_close_q] - 13.194) <= 0.015}
 }
 
 # the close-Q search on known openings, in both orders, shut at zero noise, and never shut

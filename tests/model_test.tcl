@@ -99,14 +99,18 @@ close $handle
 lassign [model_run phase [file join $scratch two_gains.txt]] code output error
 check "repeated sub-ADC record named" {$code == 2 && [string match "*record 'adc 2 gain' repeated*" $error]}
 
-# peak-distortion margin on the tiny set: 80 mV at -0.1 UI, 60 mV at +0.1 UI
+# Peak-distortion margin on the tiny set. At -0.1 UI the levels read 50 and 130 mV, 80 mV apart,
+# but c_main 256 puts the slicer at 80 mV, 30 mV from level 2, so the opening is 60 mV. At +0.1 UI
+# they read 50 and 110 mV about the same slicer, 60 mV.
 puts "model_test: margin"
 set codes [file join $cases model_codes_tiny.txt]
 foreach adc {0 3} {
     lassign [model_run margin [file join $cases model_params_tiny.txt] --codes $codes --offset -0.1 --adc $adc] code early
     lassign [model_run margin [file join $cases model_params_tiny.txt] --codes $codes --offset 0.1 --adc $adc] code late
-    check "margin of sub-ADC $adc at -0.1 UI is 80 mV" {abs([figure $early margin_mv] - 80.0) < 1e-6}
+    check "margin of sub-ADC $adc at -0.1 UI is 60 mV" {abs([figure $early margin_mv] - 60.0) < 1e-6}
     check "margin of sub-ADC $adc at +0.1 UI is 60 mV" {abs([figure $late margin_mv] - 60.0) < 1e-6}
+    check "eye at -0.1 UI is 80 mV between the levels" {
+        [string match "*openings between the levels 80.000, 100.000 and 80.000 mV*" $early]}
 }
 lassign [model_run margin [file join $cases model_params_tiny.txt] --codes [file join $cases none.txt] \
     --offset 0.1 --adc 0] code output error
@@ -116,13 +120,13 @@ check "margin without codes refused" {$code == 2}
 puts "model_test: margin terms"
 set clocked [file join $cases model_params_clocked.txt]
 lassign [model_run margin $clocked --codes $codes --offset -0.1 --adc 0 --terms] code output
-check "terms run" {$code == 0 && abs([figure $output margin_mv] - 40.0) < 1e-6}
+check "terms run" {$code == 0 && abs([figure $output margin_mv] - 20.0) < 1e-6}
 foreach {name value} {
-    eye_level 2  centre_mv 74.083  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  open_mv 60.434
-    sigma_front_mv 1.0526  sigma_comparator_mv 0  sigma_jitter_mv 0  sigma_mv 1.0526  q_sigma_mv 5.000
-    open_noise_mv 50.434  quantised_noiseless_mv 60  quantised_mv 40
-    open_without_gain_mv 67.630  open_without_slew_mv 64.763  open_without_memory_mv 68.166
-    open_without_offset_mv 60.434  quantised_without_gain_mv 60  quantised_without_slew_mv 60
+    eye_level 2  centre_mv 74.083  pd_cursors_mv 5.917  pd_tail_mv 0  pd_memory_mv 7.732  pd_slicer_mv 11.894
+    open_mv 48.540  sigma_front_mv 1.0526  sigma_comparator_mv 0  sigma_jitter_mv 0  sigma_mv 1.0526
+    q_sigma_mv 5.000  open_noise_mv 38.540  quantised_noiseless_mv 60  quantised_mv 20
+    open_without_gain_mv 37.735  open_without_slew_mv 56.702  open_without_memory_mv 56.332
+    open_without_offset_mv 54.600  quantised_without_gain_mv 20  quantised_without_slew_mv 60
     quantised_without_memory_mv 60  quantised_without_offset_mv 60
     gain_outer 0.9  slew_full_mv 8.000  memory_bound_mv 3.957  offset_left_mv 3.000
 } {
@@ -130,7 +134,8 @@ foreach {name value} {
     check "term $name is $value" {$printed ne "missing" && abs($printed - $value) < 1.5e-3}
 }
 check "terms add up to the opening" {abs([figure $output centre_mv] - [figure $output pd_cursors_mv]
-    - [figure $output pd_tail_mv] - [figure $output pd_memory_mv] - [figure $output open_mv]) < 2e-3}
+    - [figure $output pd_tail_mv] - [figure $output pd_memory_mv] - [figure $output pd_slicer_mv]
+    - [figure $output open_mv]) < 2e-3}
 lassign [model_run margin $clocked --codes $codes --offset -0.1 --adc 0] code output
 check "no terms unless asked" {$code == 0 && [figure $output open_mv] eq "missing"}
 
@@ -247,6 +252,36 @@ lassign [model_run train [file join $cases model_params_tt.txt] --error 2:-9:1] 
 check "sub-ADC 2 at -9 mV not flagged" {$code == 0 && [figure $output flag_out_of_range_2] == 0}
 lassign [model_run train [file join $cases model_params_tt.txt] --error 2:x:1] code output error
 check "garbled fault refused" {$code == 2}
+
+# Wrong decisions listed in CHECK, with sub-ADC 1's pair swapped on the tiny set. That sub-ADC
+# reads every level mirrored, and once the polarity hunt inverts the stream the other three do,
+# so every listed decision is the mirror of the symbol sent.
+puts "model_test: wrong decisions listed"
+set listed [file join $scratch wrong.txt]
+lassign [model_run train [file join $cases model_params_tiny.txt] --symbols 32768 --error 1:0:-1 \
+    --errors $listed] code output
+check "swapped sub-ADC trains without the checker's sync" {$code == 3}
+check "sub-ADC 1 reads level 0 at x = 13" {[string match "*sub-ADC 1, level 0 read x 13: *" $output]}
+check "sub-ADC 0 reads level 0 at x = -13" {[string match "*sub-ADC 0, level 0 read x -13: *" $output]}
+set rows {}
+if {[file exists $listed]} {
+    set handle [open $listed]
+    set rows [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+}
+set by_adc {0 0 1 0 2 0 3 0}
+set mirrored 1
+foreach row $rows {
+    lassign $row symbol word adc sent decided
+    dict incr by_adc $adc
+    set mirrored [expr {$mirrored && $decided == 3 - $sent && $symbol % 4 == $adc && $symbol / 16 == $word}]
+}
+check "every listed decision is the mirror of the symbol sent" {[llength $rows] > 1000 && $mirrored}
+check "sub-ADC 1 listed least, before the polarity hunt" {[dict get $by_adc 1] > 0
+    && 4 * [dict get $by_adc 1] < [dict get $by_adc 0] && 4 * [dict get $by_adc 1] < [dict get $by_adc 3]}
+lassign [model_run train [file join $cases model_params_tiny.txt] --symbols 32768 \
+    --errors [file join $scratch no_folder wrong.txt]] code output error
+check "unwritable error list refused" {$code == 2 && [string match "*cannot write*" $error]}
 
 file delete -force $scratch
 finish model_test
