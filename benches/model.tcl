@@ -25,6 +25,16 @@ foreach result $results {
     puts [format "model: seed %s: converge_symbols %s, offset_residual_mv %s, gain_mismatch_pct %s, peaking code %s" \
         [dict get $result seed] $converge [dict get $result offset_residual_mv] \
         [dict get $result gain_mismatch_pct] [dict get $result codes peak]]
+
+    # state the checker's count, which no row holds
+    set handle [open [dict get $result codes_path]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^check_errors = (\d+)$} $text -> errors] || ![regexp -line {^check_bits = (\d+)$} $text -> bits]} {
+        bench::fail "the training with noise seed [dict get $result seed] printed no checker counts"
+    }
+    puts [format "model: seed %s: PRBS checker counted %d errors in %d bits with c_main %d" \
+        [dict get $result seed] $errors $bits [dict get $result codes c_main]]
 }
 
 # Worst of each training figure over the seeds. A seed that never locked leaves the

@@ -14,12 +14,13 @@ set lines {
     {"enumerated cursors" pd_cursors_mv "10 (ISI)"}
     {"tail" pd_tail_mv ""}
     {"memory bound" pd_memory_mv ""}
-    {"opening without noise" pd_open_mv 68}
+    {"slicer off the eye's centre" pd_slicer_mv ""}
+    {"opening about the slicer without noise" pd_open_mv 68}
     {"σ, front end" pd_sigma_front_mv ""}
     {"σ, comparators" pd_sigma_comparator_mv ""}
     {"σ, jitter on the slope" pd_sigma_jitter_mv ""}
     {"Q × σ on each edge" pd_q_sigma_mv 7.6}
-    {"opening with noise, ahead of the quantiser" pd_open_noise_mv 53}
+    {"opening about the slicer with noise, ahead of the quantiser" pd_open_noise_mv 53}
     {"quantised opening without noise" pd_quantised_noiseless_mv ""}
     {"quantised opening, pd_margin" pd_margin_mv 30}
     {"noise factor at which the worst eye closes" pd_margin_close_q ""}

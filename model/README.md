@@ -26,7 +26,7 @@ The block runs end every line of the file with a newline, so a file whose last l
 
 | command | prints |
 |---|---|
-| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags (`flag_sync_timeout` among them), `polarity_inverted`, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
+| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N] [--errors FILE]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags (`flag_sync_timeout` among them), `polarity_inverted`, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
 | `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
 | `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N] [--terms]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv`, and with `--terms` the terms of the worst eye (see "Terms of the worst eye") |
 | `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
@@ -48,6 +48,9 @@ A gain factor of −1 swaps that sub-ADC's input pair, and with all four swapped
 Note that the offset a sub-ADC needs is its own offset plus the one injected, so a case meant to lock near the end of the trim range must allow for the sub-ADC's own offset.
 
 `--trace` writes one row every 16 words: symbols since reset, state, peaking code, the four offset codes, the four gain codes, and c_pre, c_main, c_post and h.
+
+`--errors` writes one row for each decision in CHECK that differs from the symbol sent (after the polarity hunt's inversion), whether or not the checker has its sync: the symbol's index and word, its sub-ADC, the symbol sent and decided, x of the symbol and of its neighbours within the word (`-` at a word's edge), z, the taps in force, the noisy and noiseless held values (mV), the comparator input (mV), and the thresholds either side of it at the trims in force when the word is processed.
+It also prints, as progress lines, how many symbols of each level each sub-ADC read at each x in CHECK.
 
 ### Codes file
 
@@ -101,7 +104,7 @@ The analog part switches to that code's time when the logic changes the peaking 
 | `offset_residual_mv` | For each sub-ADC, the least-squares line through its mean output (x times 10 mV) against its mean held value at each of the four levels, noiseless, with the final trims, over the 127 symbols of the PRBS7 period that it sees. The offset is the intercept over the slope (input-referred at the T/H output), and the figure is the largest distance of a sub-ADC's offset from the mean of the four. |
 | `gain_mismatch_pct` | The largest distance of a sub-ADC's slope from the mean of the four slopes, in per cent of that mean. |
 | `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct` | The same, fitted through the 15 realised thresholds referred to the T/H output against their ideal values of (k − 8) × 20 mV. |
-| `margin_mv` | Peak-distortion opening of the worst eye for decisions of sub-ADC K, after FFE and DFE, referred to the T/H output by the main tap (see below). |
+| `margin_mv` | Peak-distortion opening of the worst eye about the logic's slicer for decisions of sub-ADC K, after FFE and DFE, referred to the T/H output by the main tap (see below). |
 | `cursor_mv` | The pulse record of the codes file's peaking code at its sampling time, h0. The record is the T/H output's response to one symbol at the outer level, without the large-signal transfer. |
 | `isi_sum` | The sum of \|h_k/h0\| over k = −2 to 10 except 0, with h_k the same record one UI apart from that time. A record that does not reach every k, or a cursor that is not positive, stops the command with exit status 1. |
 | `peak_mv` | h0 plus the summed \|h_k\|, the largest excursion that ISI can give a symbol at the outer level. |
@@ -121,7 +124,12 @@ The held values 3 and 4 UI back are bounded in the same way: every cursor at the
 For each pattern, every sample is then moved by Q σ (Q = 4.75 by default) in the direction that closes the eye, ahead of the quantiser.
 Here σ is the root-sum-square of `noise_front`, `noise_comparator` over the sub-ADC gain, and the held value's move for `jitter` along the slope of that pattern's summed pulses, taken through the clocked gain and the transfer.
 Nothing is subtracted after the quantiser.
-Each opening is the lowest z of the level above minus the highest z of the level below, times 10 mV over c_main.
+Each opening is taken about the slicer at which the logic decides that eye (z of −2048, 0 and 2048, the lower level deciding below it): twice the distance from the slicer to the nearer of the lowest z of the level above and the highest z of the level below, times 10 mV over c_main.
+It equals the eye's opening between its levels when the slicer lies at the eye's centre, it is smaller when the slicer lies off centre, and it is negative when either level's worst value lies past the slicer, where the logic decides wrongly.
+The command also prints the openings between the levels, wherever the slicer lies, as a progress line.
+
+Note that z takes whole steps of c_main when c_pre, c_post and h are zero, and the acquisition sets c_main so that the mean |x| falls on the slicer between the inner and outer levels.
+When each level reads a single code, that mean can itself be a code, which then lies within a thousandth of a code of the slicer, and a symbol that slips onto it is decided by how c_main was rounded (design note "Model: errors at ff_hot under a 20 mV margin").
 
 The unit tests give a record with a known shift, gain, slew, offset and memory to both, and check the budget's held-value bounds of every enumerated pattern against the simulation's held values over the PRBS7 period, and both against the equation worked out by hand.
 `tests/clocked_terms_test.tcl` then removes, doubles or flips each clocked term in a copy of the sources, where the simulation or the budget takes it, and requires every copy to fail a unit test.
@@ -130,19 +138,21 @@ The unit tests give a record with a known shift, gain, slew, offset and memory t
 
 With `--terms` the margin command also prints what makes up the eye with the smallest quantised opening (of equal ones, the smallest ahead of the quantiser).
 The openings ahead of the quantiser apply the taps to the held values over 10 mV, as the agreement row does, so they are referred to the T/H output with an ideal quantiser.
-The first four terms add up exactly: `open_mv` = `centre_mv` − `pd_cursors_mv` − `pd_tail_mv` − `pd_memory_mv`.
+Their slicer lies at 2048/c_main × 10 mV at the T/H output, while c_main is trained on the realised flash, whose step at the T/H output can differ from 20 mV (about 25 mV at ff_hot), so `pd_slicer_mv` can be large where the quantised eye lies about its slicer.
+The first five terms add up exactly: `open_mv` = `centre_mv` − `pd_cursors_mv` − `pd_tail_mv` − `pd_memory_mv` − `pd_slicer_mv`.
 
 | figure | definition |
 |---|---|
 | `eye_level` | lower level of the worst eye (0 to 2) |
 | `centre_mv` | mean z of the level above less that of the level below, over the enumerated patterns, without tail or memory |
-| `pd_cursors_mv` | peak distortion of the enumerated cursors and steps: `centre_mv` less that eye's opening without noise, tail or memory |
+| `pd_cursors_mv` | peak distortion of the enumerated cursors and steps: `centre_mv` less that eye's opening between its levels without noise, tail or memory |
 | `pd_tail_mv` | what the tail bound takes from that opening |
 | `pd_memory_mv` | what the bound on the earlier held values then takes |
-| `open_mv` | opening without noise ahead of the quantiser |
+| `pd_slicer_mv` | what the slicer's distance from the eye's centre then takes, twice that distance |
+| `open_mv` | opening about the slicer without noise ahead of the quantiser |
 | `sigma_front_mv`, `sigma_comparator_mv`, `sigma_jitter_mv` | the parts of σ: front end, comparators of sub-ADC K over its gain, and the largest held-value move of one jitter σ over the patterns |
 | `sigma_mv`, `q_sigma_mv` | the largest σ over the patterns, and Q times it |
-| `open_noise_mv` | opening ahead of the quantiser with every sample moved by Q σ |
+| `open_noise_mv` | opening about the slicer ahead of the quantiser with every sample moved by Q σ |
 | `quantised_noiseless_mv`, `quantised_mv` | the quantised opening without and with the noise; `quantised_mv` is `margin_mv` |
 | `open_without_T_mv` | `open_mv` with the clocked term T removed: `gain` (gain 1 and a linear transfer, so the compression goes too), `slew`, `memory` (both memory terms) or `offset` |
 | `quantised_without_T_mv` | `quantised_mv` with the clocked term T removed |
@@ -151,7 +161,7 @@ The first four terms add up exactly: `open_mv` = `centre_mv` − `pd_cursors_mv`
 | `memory_bound_mv` | largest move that the two memory terms can give a sample |
 | `offset_left_mv` | the front end's offset less the mean offset of sub-ADC K's realised thresholds at its trims, referred to the T/H output |
 
-Note that the offset is common to every sample, so it moves the opening ahead of the quantiser only through the transfer's compression; it acts through the thresholds, which `quantised_without_offset_mv` shows.
+Note that the offset is common to every sample, so it moves the eye between its levels only through the transfer's compression. It moves the eye against the slicer, which `open_without_offset_mv` shows, and against the thresholds, which `quantised_without_offset_mv` shows.
 
 ### Margin compared with the lane
 
