@@ -5,12 +5,18 @@ namespace eval flow {
     variable stages {synth floorplan place cts route finish}
     variable stock [expr {[info exists ::env(FLOW_HOME)] ? [file normalize $::env(FLOW_HOME)] : ""}]
 
-    # floorplan, placement and routing
+    # Floorplan, placement and routing. A site of padding on each side of every cell cuts the
+    # pin access of global routing from minutes to seconds. Detailed routing takes the access
+    # points that global routing stored (-no_pin_access), which holds only while no cell is
+    # added or moved after global routing's pin access (no incremental repair, no diodes).
     variable settings {
-        CORE_UTILIZATION 50
+        CORE_UTILIZATION 35
         CORE_ASPECT_RATIO 1
         CORE_MARGIN 2
-        PLACE_DENSITY 0.60
+        PLACE_DENSITY 0.45
+        CELL_PAD_IN_SITES_GLOBAL_PLACEMENT 1
+        CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1
+        DETAILED_ROUTE_ARGS {-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access}
         HOLD_SLACK_MARGIN 15
         ABC_AREA 1
         REMOVE_ABC_BUFFERS 1

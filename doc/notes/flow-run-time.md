@@ -1,18 +1,54 @@
 # Flow: run time of the logic
 
-The flow's settings were chosen from one timed run of the logic (run `/tmp/h3/run1`, revision 9dffd63 with the fixes of the notes on the word clock, 3 OpenROAD threads, the machine shared with four other runs). Synthesis gives 32,780 cells, 1,101 of them registers (DFFASRHQNx1), and 3,616 µm² of cell area, which the floorplan places in a core at 50 % utilisation.
+Synthesis gives 33,312 cells and 3,660 µm² of cell area, the same netlist on revision aba366d and on the revisions after it up to the RTL's next change. Detailed routing is most of the flow's cost, and it is set by the cells' own pins rather than by congestion: global routing finds no overflow at any of the densities tried, and the first iteration of detailed routing leaves about 9,000 violations at 50 % or 35 % utilisation, with or without padding. The flow therefore runs the floorplan at 35 % utilisation (a die of 106.26 µm square instead of 89.56 µm) with PLACE_DENSITY 0.45, pads every cell by one site on each side, and lets detailed routing take the access points that global routing stored instead of searching them again (`-no_pin_access`).
 
-| stage | wall time | CPU time | main parts |
-|---|---|---|---|
-| synthesis (Yosys, ABC area script) | 262 s | 4.4 min | one thread |
-| floorplan | 48 s | 0.9 min | |
-| placement | 330 s | 8.2 min | timing-driven global placement 167 s |
-| clock tree | 307 s | 12.1 min | CTS 19 s, hold repair 85 s, the rest detailed placement and reports |
-| global route | 340 s | 14.9 min | pin access 163 s |
-| detailed route | stopped | more than 27 min | pin access again 203 s (10 CPU min), iteration 0 at 60 % after 291 s |
+## Stage times
 
-The run was stopped in the first iteration of detailed routing, so its routing time is taken from the bench run below, whose routing settings are the same.
+Both runs used 4 OpenROAD threads. The earlier settings are timed in the CI run of aba366d, with eight jobs on the machine. The present settings are timed in the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h2/flow_1`, with the machine shared with one or two other flow runs.
 
-Timing-driven placement and the flow's reports after each stage cost about 4 minutes of wall time here against a miss of several nanoseconds (design note "Logic: timing in the kit's flow"), so the flow now turns both off (GPL_TIMING_DRIVEN = 0, SKIP_REPORT_METRICS = 1). That took placement to 88 s (2.3 CPU min) and the clock tree to 118 s (4.1 CPU min) in the bench run. Pin access runs twice, once for global routing and once for detailed routing, about 3 minutes each on 3 threads.
+| stage | earlier settings, wall | CPU min | present settings, wall | CPU min |
+|---|---|---|---|---|
+| synthesis | 325 s | 4.1 | 223 s | 3.8 |
+| floorplan | 28 s | 0.4 | 24 s | 0.5 |
+| placement | 165 s | 3.7 | 89 s | 2.5 |
+| clock tree and hold repair | 175 s | 4.1 | 135 s | 5.5 |
+| global routing | 193 s | 8.6 | 30 s | 1.1 |
+| detailed routing | 1,665 s | 103.8 | 1,281 s | 80.1 |
+| finish | 90 s | 2.1 | 109 s | 2.5 |
+| whole flow | 2,650 s | 127.0 | 1,902 s | 96.2 |
 
-In the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h3/flow_1` on revision 2beda50 with 3 threads, synthesis took 242 s (4.1 CPU min), the floorplan 26 s (0.5), placement 88 s (2.3), the clock tree 118 s (4.1), routing 2,320 s (111.5 CPU min) and the last stage 88 s (2.0), 2,882 s and 124.5 CPU minutes in all (the bench printed cpu_minutes = 125.04). Global routing took 192 s of it, 167 s in pin access. Detailed routing needed 8.7 min (25.5 CPU min) for its first iteration, which left 9,322 violations, 10.6 min (31.0) for the second, which left 2,610, and 7.6 min (22.0) for the third, which left 2,143, before it ended with none, with 9.4 GB of memory at its peak. The die is 89.04 µm square. The whole flow is about three times the 40 CPU minutes aimed for, and detailed routing is 80 % of it. The picture doc/plots/flow_layout.png, made by doc/plots/flow_layout.py from that run's GDS, shows the routing layers M2 to M9 of the routed logic.
+The bench printed cpu_minutes = 127.56 and 96.74, which add its two OpenSTA runs. Route violations were 0 in both runs. The slack at the slow corner moved from −15.705 to −16.349 ns and at the fast corner from −6.399 to −6.724 ns, because the larger die lengthens the wires of the paths that already miss (design note "Logic: timing in the kit's flow"). Hold slack stayed positive (0.063 ns slow, 0.013 ns fast). The peak memory of detailed routing was 11.3 GB against 9.9 GB before.
+
+## Detailed routing by iteration
+
+| iteration | earlier settings, violations left | CPU min | present settings, violations left | CPU min |
+|---|---|---|---|---|
+| pin access | | 7.3 | left out | |
+| 0 | 9,404 | 24.9 | 8,921 | 25.9 |
+| 1 | 2,162 | 28.6 | 1,618 | 27.4 |
+| 2 | 1,810 | 19.8 | 1,213 | 14.7 |
+| 3 | 84 | 10.2 | 37 | 6.5 |
+| 4 and 5 | 16 | 1.2 | 9 | 0.4 |
+| 6, stubborn tiles | 0 | 10.3 | 0 | 3.9 |
+
+In the first iteration most violations are end-of-line keep-outs on M2 and spacing on M1 at the cells' pins, so the first two iterations cost about 53 CPU minutes at any density that was tried. The spare room of the larger die lets the second and third iterations clear more, and the stubborn tiles at the end are fewer.
+
+## Runs that chose the settings
+
+The runs below started from the synthesised netlist of one run of `tclsh flow/flow.tcl /tmp/h2/base 4 synth` on revision d04a2d4, with the settings changed and 2 OpenROAD threads each.
+
+| run | settings | result |
+|---|---|---|
+| u35 | utilisation 35 %, PLACE_DENSITY 0.45 | global routing with no overflow (M2 at 35 % of its capacity, M3 at 32 %), pin access 200 s (6.6 CPU min) in global routing and 202 s (6.7) again in detailed routing, 9,067 violations after iteration 0 (24.5 CPU min) and 1,833 after iteration 1 (27.5), peak 10.2 GB; stopped in iteration 2 |
+| u25 | utilisation 25 %, PLACE_DENSITY 0.35 | 3,735 violations at 70 % of iteration 0 (4,176 in u35), 10.7 GB; stopped to keep the machine's memory free |
+| p35 | as u35, one site of padding in global and detailed placement, `-no_pin_access` | pin access in global routing 8 s, none in detailed routing, 2,011 violations at 30 % of iteration 0 (1,956 in u35); stopped |
+
+Padding leaves no two cells abutting, so pin access has few cell pairs to solve. A lower utilisation than 35 % gave a larger die and more memory for no visible gain.
+
+## Hazards
+
+Detailed routing trusts the access points written by global routing. That holds only while no cell is added or moved after global routing's pin access, which is true while SKIP_INCREMENTAL_REPAIR = 1 and the kit has no antenna diode. When setup repair after global routing comes back (design note "Flow: timing repair on a design that misses by several periods"), remove `-no_pin_access` from DETAILED_ROUTE_ARGS, or detailed routing will not find access points for the new cells.
+
+The hold repair after CTS takes about 110 s of the clock tree's stage. Most of its iterations work on the output ports bus_rdata, and its own worst hold figure stays near −170 ps (−176.8 ps on bus_rdata[4] in /tmp/h2/flow_1), although the routed design's hold slack is positive at both corners. A cap on those iterations would need a change to the post-CTS hook, which was not tried.
+
+The flow is still about 2.4 times the 40 CPU minutes aimed for, and detailed routing's first two iterations alone are 53 of them.
