@@ -4,7 +4,7 @@ Synthesis gives 33,312 cells and 3,660 µm² of cell area, the same netlist on r
 
 ## Stage times
 
-Both runs used 4 OpenROAD threads. The earlier settings are timed in the CI run of aba366d, with eight jobs on the machine. The present settings are timed in the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h2/flow_1`, with the machine shared with one or two other flow runs.
+Both runs used 4 OpenROAD threads. The earlier settings are timed in the CI run of aba366d, with eight jobs on the machine. The present settings are timed in the bench run `signoff sim signoff/seaglass_rx.toml flow --out /tmp/h2/flow_1` with the flow of revision da5c93d, with the machine shared with one or two other flow runs.
 
 | stage | earlier settings, wall | CPU min | present settings, wall | CPU min |
 |---|---|---|---|---|
@@ -42,8 +42,9 @@ The runs below started from the synthesised netlist of one run of `tclsh flow/fl
 | u35 | utilisation 35 %, PLACE_DENSITY 0.45 | global routing with no overflow (M2 at 35 % of its capacity, M3 at 32 %), pin access 200 s (6.6 CPU min) in global routing and 202 s (6.7) again in detailed routing, 9,067 violations after iteration 0 (24.5 CPU min) and 1,833 after iteration 1 (27.5), peak 10.2 GB; stopped in iteration 2 |
 | u25 | utilisation 25 %, PLACE_DENSITY 0.35 | 3,735 violations at 70 % of iteration 0 (4,176 in u35), 10.7 GB; stopped to keep the machine's memory free |
 | p35 | as u35, one site of padding in global and detailed placement, `-no_pin_access` | pin access in global routing 8 s, none in detailed routing, 2,011 violations at 30 % of iteration 0 (1,956 in u35); stopped |
+| p30 | the present settings at utilisation 30 % and PLACE_DENSITY 0.40, 4 threads | core of 12,159 µm², violations 8,088, 1,546, 1,129, 23 and 0 after iterations 0 to 3 and the last, routing 1,198 s and 74.1 CPU min (detailed routing 73.0), peak 12.0 GB; finish and slack not run |
 
-Padding leaves no two cells abutting, so pin access has few cell pairs to solve. A lower utilisation than 35 % gave a larger die and more memory for no visible gain.
+Padding leaves no two cells abutting, so pin access has few cell pairs to solve. Going to 30 % saved a further 7 CPU minutes of routing for a die about 8 µm wider, more memory and slack that was not measured, so 35 % was kept.
 
 ## Hazards
 
