@@ -366,11 +366,11 @@ Correction and margin (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model trains the logic's bit-true copy from the untrimmed state on the block runs of each corner with eight named noise seeds, and each figure is the worst over the seeds, the margin taken at every seed's codes.
-The margin is the worst eye at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
+The margin is the worst eye, taken about the logic's slicer, at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
-The margin meets 20 mV at tt, ss_hot and ff_hot and misses at ss_cold, where the enumerated cursors take 40.70 of 63.90 mV at +0.1 UI, and at ff_cold, where noise and quantisation take a whole code from a 44.41 mV opening. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
-The figures come from the model bench in the CI run of revision aba366d.
+Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.88 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 37.99 of 63.89 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
+The figures come from the model bench in the release check of revision ea31407, whose offset, gain and convergence figures are those of the CI run of aba366d.
 
 
 .. list-table::
@@ -386,37 +386,37 @@ The figures come from the model bench in the CI run of revision aba366d.
      - 1.029
      - 1.177
      - 28848
-     - 20.00
+     - 19.88
      - 6.12
    * - ss_hot
      - 0.1919
      - 1.178
      - 28848
-     - 20.00
-     - 5.77
+     - -20.12
+     - 1.94
    * - ss_cold
      - 2.073
      - 3.025
      - 26800
-     - -2.66
-     - 3.28
+     - -38.44
+     - 1.76
    * - ff_hot
      - 1.155e-14
      - 3.331e-14
      - 22704
-     - 20.00
-     - 5.09
+     - -0.15
+     - 0.00
    * - ff_cold
      - 1.418
      - 3.349
      - 32944
-     - 10.41
-     - 7.94
+     - -9.86
+     - 4.02
 
 
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the noiseless level fit behind the offset and gain figures returns the same line for all four and reads 1e-14, while the gains differ by 4.06 % through the thresholds. These two figures at ff_hot are not a measured match.
 
-In the same run the model's bit-true PRBS checker counted no error in 476,777 bits at tt, ss_hot, ss_cold and ff_cold for every seed, but 0 to 48 errors at ff_hot (27, 33, 0, 33, 36, 36, 48 and 0 over the eight seeds), which with the checker counting each wrong bit about three times is an estimated error ratio of about 3e-5 with the stated noise and jitter. The front end there uses about half the flash's full scale (c_main 409). The cause has not been traced, the margin of 20 mV at ff_hot does not account for it, and it is listed as open.
+In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at tt, ss_hot, ss_cold and ff_cold, but 0 to 48 errors in 476,777 bits at ff_hot (27, 33, 0, 33, 36, 36, 48 and 0 over the eight seeds), which with the checker counting each wrong bit about three times is an estimated error ratio of about 3e-5 with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The front end there uses about half the flash's full scale, every level reads one code, and c_main (409) places the slicer just above code 10, which the margin of -0.15 mV at ff_hot now shows. It is listed as open.
 
 Front end
 ~~~~~~~~~

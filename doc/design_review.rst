@@ -316,8 +316,8 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RR-1
      - The peak-distortion enumeration reads the pulse records at the trained phase without the clocked shift, gain, offset, slew and memory that the training and the lane use.
      - high
-     - The enumeration evaluates the model's held-value equation, with the step into each sample enumerated and the earlier held values bounded like the tail, at the lane's sampling instant ± 0.1 UI, through the function ``held_value`` that the simulation also calls (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). The margin is 20 mV at tt, ss_hot and ff_hot, and misses at ss_cold, where the enumerated cursors take 38 to 41 of 64 mV at +0.1 UI, and at ff_cold, where noise and quantisation take a whole code from a 42 mV opening.
-     - ``pd_margin`` at every corner, and the model's unit test in which the budget's held values equal the simulation's for every pattern of a record with known shift, gain, slew, offset, memory and transfer, with a test that removing, doubling or flipping any one term fails (29 changes).
+     - The enumeration evaluates the model's held-value equation, with the step into each sample enumerated and the earlier held values bounded like the tail, at the lane's sampling instant ± 0.1 UI, through the function ``held_value`` that the simulation also calls (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). Each opening is now taken about the logic's slicer, because the margin of the eye between its two levels read 20 mV at ff_hot while the model's checker counted errors there (design note "Model: errors at ff_hot under a 20 mV margin"). In the release check of ea31407 the margin is 19.88 mV at tt and misses at every other corner: the slicer lies 7 to 8 mV off the worst eye's middle at ss_hot and ff_cold and on a code at ff_hot, and at ss_cold the enumerated cursors take 38 of 64 mV at +0.1 UI.
+     - ``pd_margin`` at every corner, the model's unit test in which the budget's held values equal the simulation's for every pattern of a record with known shift, gain, slew, offset, memory and transfer, with a test that removing, doubling or flipping any one term fails (29 changes), and the unit tests of the opening about the slicer (an eye of x = 3 and 7 at c_main 409 and 410, and the middle eye moved either way by c_dc).
    * - RR-2
      - The gain loop stops 2 to 3 % apart at four corners.
      - high

@@ -144,60 +144,63 @@ Every row of the specification and of the project at every corner, as the CI run
 | offset_after_typical | 1 | mV | 1.029 | | | | | model on the schematic |
 | offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The model bench in the CI run of aba366d printed:
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The model bench in the release check of ea31407 printed:
 
 | corner | offset after correction (mV) | gain mismatch (%) | convergence (symbols) | trim wander (codes) | pd_margin (mV) | Q at which the worst eye closes | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 1.029 | 1.177 | 28848 | 0.9345 | 20.00 | 6.12 | 4.57 |
-| ss_hot | 0.1919 | 1.178 | 28848 | 0 | 20.00 | 5.77 | 4.62 |
-| ss_cold | 2.073 | 3.025 | 26800 | 0.5163 | -2.66 | 3.28 | 4.76 |
-| ff_hot | 1.155e-14 | 3.331e-14 | 22704 | 0 | 20.00 | 5.09 | 4.61 |
-| ff_cold | 1.418 | 3.349 | 32944 | 0.9916 | 10.41 | 7.94 | 4.47 |
-| tt, wire = 2 | 1.573 | 2.591 | 28848 | 0.9345 | 20.00 | 5.96 | 4.53 |
-| ss_hot, wire = 2 | 0.158 | 0.3942 | 28848 | 0 | 20.00 | 5.70 | 4.63 |
-| ss_cold, wire = 2 | 1.725 | 2.647 | 26800 | 0 | -3.12 | 3.38 | 4.82 |
-| ff_hot, wire = 2 | 4.441e-15 | 0 | 22704 | 0 | 20.00 | 4.82 | 5.03 |
-| ff_cold, wire = 2 | 1.358 | 4.028 | 32944 | 0 | 10.41 | 7.89 | 4.99 |
+| tt | 1.029 | 1.177 | 28848 | 0.9345 | 19.88 | 6.12 | 5.88 |
+| ss_hot | 0.1919 | 1.178 | 28848 | 0 | -20.12 | 1.94 | 6.12 |
+| ss_cold | 2.073 | 3.025 | 26800 | 0.5163 | -38.44 | 1.76 | 6.55 |
+| ff_hot | 1.155e-14 | 3.331e-14 | 22704 | 0 | -0.15 | 0.00 | 5.90 |
+| ff_cold | 1.418 | 3.349 | 32944 | 0.9916 | -9.86 | 4.02 | 5.87 |
+| tt, wire = 2 | 1.573 | 2.591 | 28848 | 0.9345 | 19.77 | 5.96 | 5.60 |
+| ss_hot, wire = 2 | 0.158 | 0.3942 | 28848 | 0 | -20.12 | 2.04 | 5.24 |
+| ss_cold, wire = 2 | 1.725 | 2.647 | 26800 | 0 | -38.44 | 1.39 | 6.60 |
+| ff_hot, wire = 2 | 4.441e-15 | 0 | 22704 | 0 | -0.89 | 0.00 | 6.32 |
+| ff_cold, wire = 2 | 1.358 | 4.028 | 32944 | 0 | -9.86 | 4.12 | 6.20 |
 
 The gain mismatch meets 2 % at tt and ss_hot with the slow gear's gain step at 6.25 % of its window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
-In the same run the model's bit-true PRBS checker counted no error in 476,777 bits at every other corner, but 0 to 48 errors at ff_hot over the eight seeds, about 3e-5 as an estimate with the stated noise and jitter, which the 20 mV margin there does not explain. The front end uses about half the flash's full scale at ff_hot (c_main 409), and the cause has not been traced (pending item `model_errors_ff_hot`).
+In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 48 and 0 errors in 476,777 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
 
-The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and meets 20 mV at tt, ss_hot and ff_hot. The terms of the worst eye at each corner, as the model bench printed them in the CI run of aba366d and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
+The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the release check of ea31407 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
 
 | term (mV unless stated) | plan, typical | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 0, -0.10 UI, levels 2 and 3 | linden, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 0, -0.10 UI, levels 2 and 3 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
-| level centres apart | 78 | 65.44 | 56.35 | 63.9 | 57.54 | 71.05 |
-| enumerated cursors | 10 (ISI) | 17.22 | 14.37 | 40.7 | 12.59 | 24.47 |
-| tail |  | 1.684 | 1.717 | 0.419 | 2.799 | 1.503 |
-| memory bound |  | 0.782 | 0.998 | 1.024 | 0.647 | 0.665 |
-| opening without noise | 68 | 45.76 | 39.27 | 21.77 | 41.5 | 44.41 |
+| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | juniper, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
+| level centres apart | 78 | 65.44 | 51.65 | 63.89 | 57.61 | 71.05 |
+| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 37.99 | 12.61 | 24.47 |
+| tail |  | 1.684 | 1.704 | 0.417 | 2.803 | 1.503 |
+| memory bound |  | 0.782 | 0.892 | 1.02 | 0.649 | 0.665 |
+| slicer off the eye's centre |  | 21.25 | 7.075 | 23.06 | 29.54 | 8.414 |
+| opening about the slicer without noise | 68 | 24.51 | 31.57 | 1.405 | 12 | 35.99 |
 | σ, front end |  | 1.078 | 0.9002 | 0.9985 | 1.144 | 1.211 |
 | σ, comparators |  | 1.03 | 1.001 | 0.9644 | 1.117 | 1.081 |
-| σ, jitter on the slope |  | 0.2853 | 0.2852 | 0.8416 | 0.2371 | 0.3921 |
-| Q × σ on each edge | 7.6 | 7.211 | 6.536 | 7.711 | 7.678 | 7.934 |
-| opening with noise, ahead of the quantiser | 53 | 31.52 | 26.42 | 6.905 | 26.26 | 28.57 |
-| quantised opening without noise |  | 40 | 20 | 18.05 | 40 | 30.41 |
-| quantised opening, pd_margin | 30 | 20.00 | 20.00 | -2.66 | 20.00 | 10.41 |
-| noise factor at which the worst eye closes |  | 6.12 | 5.77 | 3.28 | 5.09 | 7.94 |
-| clocked gain with compression, outer level |  | 0.9649 | 0.9739 | 0.9853 | 0.9216 | 0.9423 |
+| σ, jitter on the slope |  | 0.2853 | 0.4634 | 0.8416 | 0.2371 | 0.3921 |
+| Q × σ on each edge | 7.6 | 7.211 | 6.762 | 7.711 | 7.678 | 7.934 |
+| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -14.33 | -3.281 | 20.32 |
+| quantised opening without noise |  | 20.12 | 19.88 | 0.469 | 39.85 | 30.14 |
+| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -38.44 | -0.15 | -9.86 |
+| noise factor at which the worst eye closes |  | 6.12 | 1.94 | 1.76 | 0.00 | 4.02 |
+| clocked gain with compression, outer level |  | 0.9649 | 0.9748 | 0.9853 | 0.9216 | 0.9423 |
 | slew on a full-swing step |  | -2.234 | -4.64 | -4.483 | -0.126 | -1.463 |
-| memory bound a sample |  | 0.401 | 0.504 | 0.505 | 0.334 | 0.342 |
-| offset left after the trims |  | 2.085 | 0.383 | -0.441 | 1.094 | 1.651 |
-| opening without noise, gain set to zero |  | 47.51 | 40.35 | 22.45 | 45.21 | 47.74 |
-| opening without noise, slew set to zero |  | 44.73 | 37.13 | 26.67 | 41.44 | 45.99 |
-| opening without noise, memory set to zero |  | 46.54 | 40.27 | 22.79 | 42.14 | 45.07 |
-| opening without noise, offset set to zero |  | 45.74 | 39.28 | 21.75 | 41.47 | 44.35 |
-| quantised opening, gain set to zero |  | 40 | 20 | -2.656 | 20 | 30.41 |
-| quantised opening, slew set to zero |  | 20 | 20 | -2.344 | 20 | 30.41 |
-| quantised opening, memory set to zero |  | 20 | 20 | -2.656 | 20 | 10.41 |
-| quantised opening, offset set to zero |  | 20 | 20 | -2.656 | 20 | 30.41 |
+| memory bound a sample |  | 0.401 | 0.45 | 0.505 | 0.334 | 0.342 |
+| offset left after the trims |  | 2.085 | -0.958 | -1.572 | 1.778 | 1.651 |
+| opening without noise, gain set to zero |  | 21.44 | 35.51 | 3.749 | 5.599 | 30.26 |
+| opening without noise, slew set to zero |  | 22.42 | 37.48 | 10.29 | 11.88 | 36.29 |
+| opening without noise, memory set to zero |  | 25.29 | 32.45 | 2.43 | 12.66 | 36.66 |
+| opening without noise, offset set to zero |  | 21.33 | 30.71 | 3.887 | 14.14 | 28.51 |
+| quantised opening, gain set to zero |  | 20.12 | -20.12 | -0.156 | 39.85 | 30.14 |
+| quantised opening, slew set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | 30.14 |
+| quantised opening, memory set to zero |  | 19.88 | -20.12 | -38.44 | -0.147 | -9.863 |
+| quantised opening, offset set to zero |  | 19.88 | -20.12 | -0.156 | -0.147 | 30.14 |
 
-Every corner that meets the row holds exactly one whole code in its worst eye.
-At ss_cold the enumerated cursors take 40.70 of the 63.90 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by 12.4 mV across the ±0.1 UI window, and no clocked term set to zero gives back a code, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there.
-At ff_cold noise and quantisation take a whole code from a 44.41 mV opening, and setting the compression, the slew or the 1.65 mV of offset left after the trims to zero each gives it back, so the opening with noise (28.57 mV) must grow by about 11 mV to 40 mV to hold a code wherever the thresholds fall (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold").
-Both rows stay in the pending list.
+The slicer line is the distance of the slicer from the middle of the two levels' worst values ahead of the quantiser, where c_main scales the held values to the real flash's codes, so the quantised lines are the ones that decide.
+At tt the worst eye holds one code with the slicer 0.06 mV off its middle, which reads 19.88 mV.
+At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 30.14 mV without noise and reads -20.12 and -9.86 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 20.32 mV, about one code, with the slicer 7.08 and 8.41 mV off the eye's middle. The logic places the slicer through c_main at the mean |x| of the levels, and a threshold trained on the levels either side of each eye would place it at the eye's middle.
+At ss_cold the enumerated cursors take 37.99 of the 63.89 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold").
+At ff_hot the slicer lies on code 10 itself, which is where the model's checker counts its errors.
+The row stays in the pending list at every corner.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
 
 The margin scan (`make margin-scan` on revision 7ddced8, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md).
@@ -257,7 +260,7 @@ pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make v
 ## Logic in the kit's flow
 
 `flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
-The `flow` bench (`benches/flow.tcl`, 4 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
+The `flow` bench (`benches/flow.tcl`, an OpenROAD thread a core up to eight unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
 The routed logic has no violation, but it misses its slack at both corners by several nanoseconds, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
 `doc/plots/flow_layout.py` draws the routed block from the bench's GDS.
 
