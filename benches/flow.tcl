@@ -6,12 +6,9 @@ source [file join $root benches lib flow_reports.tcl]
 source [file join $root flow flow.tcl]
 set bench::name flow
 
-# Give OpenROAD a thread a core, up to eight. The flow starts after the lanes and models in
-# CI and routes on alone once they end, so threads held back leave cores idle.
+# OpenROAD takes four threads, so that the bench shares the CI machine with the others. Don't
+# take the count from nproc, which reads the OMP_NUM_THREADS of 1 that signoff gives its jobs.
 set threads 4
-if {![catch {exec nproc} cores] && [string is integer -strict $cores] && $cores > 0} {
-    set threads [expr {min($cores, 8)}]
-}
 if {[info exists env(FLOW_THREADS)]} {
     set threads $env(FLOW_THREADS)
     if {![string is integer -strict $threads] || $threads < 1} {

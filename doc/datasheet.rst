@@ -911,10 +911,17 @@ Logic in the kit's flow
 
 ``make flow`` takes the RTL through the stock OpenROAD flow's asap7 platform, copied into the run folder at run time, with the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 After synthesis the flow checks its constraints and stops when any register is unclocked or any endpoint untimed.
-The routed logic has no routing violation, but it misses timing by 15.70 ns at the slow corner and 6.40 ns at the fast corner (flow bench in the CI run of aba366d, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
+The routed logic has no routing violation, but it misses timing by 16.35 ns at the slow corner and 6.72 ns at the fast corner (flow bench in the release check of ea31407, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
 Two kinds of path are too long: the capture hop, where bubble correction and the count of 15 ones take about 0.8 ns against the 250 ps from ph k to ph0, and a one-cycle path from the taps through the equaliser and the peaking score to the sequencer's registers, about 13.7 ns against the 2 ns word.
-Both need pipelining in the RTL, which is not done.
-The logic maps to 33,312 cells after synthesis on a die of 89.56 × 89.56 µm at 50 % utilisation (the same run).
+Both need pipelining in the RTL, which is not in this release.
+The logic maps to 33,312 cells after synthesis on a die of 106.26 × 106.26 µm at 35 % utilisation, with one site of padding beside every cell to ease detailed routing (the same run).
+
+Release check
+-------------
+
+The release check (``make release``, the sign-off with its release bars, in which nothing may be open) ran on a clean clone of revision ea31407 and ended SIGNOFF FAIL.
+The locked limits compared clean and all four planted faults were caught. Of the 39 items of the specification, 34 passed, and the five that failed are the rows listed as unmet in this datasheet: the peak-distortion margin, the gain mismatch, the held value's kick at the strobe, and the logic's setup slack at the slow and fast corners.
+This IP is therefore not signed off, and no compliance with any standard is claimed.
 
 Plots
 -----
@@ -933,6 +940,6 @@ The lane, training and margin plots come from the tt and ss_cold lanes of ``sign
 
 .. image:: plots/margin_wire.png
 
-The routed logic comes from the flow bench on revision 2beda50, drawn from its GDS by the plot folder's ``flow_layout.py``.
+The routed logic comes from the flow bench on revision da5c93d, whose settings and logic are those of ea31407, drawn from its GDS by the plot folder's ``flow_layout.py``.
 
 .. image:: plots/flow_layout.png

@@ -346,7 +346,7 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RQ-2
      - CI cannot close at 70 minutes once the buffer bench, the flow and the layout fault are added.
      - high
-     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The CI run of 25cad3f took 34.9 minutes on 8 cores with the buffer bench in it. The flow bench took 125 CPU minutes and 48 minutes of wall time on 3 threads, 111.5 CPU minutes of it in detailed routing, against the plan's 130, after timing-driven placement and the stage reports were cut, and no routing setting found cuts it (design note "Flow: run time of the logic"). The flow's fault stops after synthesis, where the flow's check of its constraints finds unclocked registers, in about 4 CPU minutes, and is judged on the project's row flow_constraints. The CI run of aba366d took 64.1 minutes on 8 cores, within 70 but over the aim of 30, with the flow bench (127.56 CPU minutes on 4 threads) its longest path.
+     - The buffer bench's operating points now take KLU and source stepping alone, so a run costs 1.6 to 1.9 CPU minutes against 2.3 to 3.4 before, and its four runs in CI take about 8 CPU minutes. The CI run of 25cad3f took 34.9 minutes on 8 cores with the buffer bench in it. The flow bench took 125 CPU minutes and 48 minutes of wall time on 3 threads, 111.5 CPU minutes of it in detailed routing, against the plan's 130, after timing-driven placement and the stage reports were cut, and no routing setting found cuts it (design note "Flow: run time of the logic"). The flow's fault stops after synthesis, where the flow's check of its constraints finds unclocked registers, in about 4 CPU minutes, and is judged on the project's row flow_constraints. The CI run of aba366d took 64.1 minutes on 8 cores, within 70 but over the aim of 30, with the flow bench (127.56 CPU minutes on 4 threads) its longest path. The flow now runs at 35 % utilisation with one site of cell padding and detailed routing on global routing's access points, 96.74 CPU minutes alone and 122.88 with eight jobs in the release check of ea31407, which took 4,372 s (design note "Flow: run time of the logic"). The flow's fault was caught in that release check.
      - The README's CI time and CPU minutes by bench.
    * - RQ-3
      - An AMI receiver built from the model's records counts the channel twice, or not at all.

@@ -41,20 +41,20 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane, model and row figures below come from `.ci/run` on a clean clone of revision aba366d with an empty HOME (`signoff run signoff/seaglass_rx.toml -j 8`, 2026-12-22), in which every missed row of the specification was in the pending list and three of the four planted faults were caught. It ended SIGNOFF FAIL, because the flow's fault left no figure, and the mend of that fault (section "Run time") has not been through a whole CI run. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of aba366d.
+The lane, model and row figures below come from the release check of revision ea31407 (`make release` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml --release -j 8`, 2026-12-23), which runs every row and fault as CI does and ended SIGNOFF FAIL on the five rows of the specification that the pending list holds (section "Release check"). The CI run of 9e6ed14 printed the same figure for every row that it measured before it was stopped in the flow (section "Run time"). The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the CI run of aba366d:
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the release check of ea31407 (CPU minutes from the CI run of 9e6ed14, on a machine with no other work):
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | model eye against the lane (%) | model margin against the lane (%) | AMI eye against the lane (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 16.14 |
-| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8029 | 28.92 | 2 | -0.09 | 5.00 | 5.00 | 7.84 | 15.34 |
-| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.66 | 7.98 | 15.86 |
-| ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 15.58 |
-| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8459 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.13 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.40 | 8.32 | 15.31 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.53 | 3.40 | 7.24 | 15.89 |
+| tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 15.73 |
+| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8029 | 28.92 | 2 | -0.09 | 5.00 | 5.00 | 7.84 | 14.92 |
+| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.66 | 7.98 | 15.69 |
+| ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 15.52 |
+| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8459 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.30 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.40 | 8.32 | 15.77 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.53 | 3.40 | 7.24 | 16.44 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 44.75 mV at ss_hot and 53.66 mV at ss_cold against 40.
@@ -95,7 +95,7 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the CI run of aba366d printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
+Every row of the specification and of the project at every corner, as the release check of ea31407 printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Every row of the specification and of the project at every corner, as the CI run
 | gain_mismatch | 1 | % | 1.177 | 1.178 | 3.025 | 3.331e-14 | 3.349 | model on the schematic |
 | gain_mismatch_stretch | 1 | % | 1.177 | 1.178 | 3.025 | 3.331e-14 | 3.349 | model on the schematic |
 | convergence | 1 | symbols | 28848.0 | 28848.0 | 26800.0 | 22704.0 | 32944.0 | model on the schematic |
-| pd_margin | 1 | mV | 20.0 | 20.0 | -2.66 | 20.0 | 10.41 | model on the schematic |
+| pd_margin | 1 | mV | 19.88 | -20.12 | -38.44 | -0.15 | -9.86 | model on the schematic |
 | model_eye_agreement | 1 | % | 0.4 | 5.0 | 4.03 | 2.85 | 2.13 | schematic, lane bench |
 | model_budget_agreement | 1 | % | 0.4 | 5.0 | 1.66 | 2.85 | 2.55 | schematic, lane bench |
 | ami_agreement | 1 | % | 1.75 | 7.84 | 7.98 | 17.87 | 1.97 | schematic, lane bench |
@@ -123,13 +123,13 @@ Every row of the specification and of the project at every corner, as the CI run
 | logic_cases | 1 |  | 17.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | flow_route | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_slow | 1 | ns | -15.7049 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_fast | 1 | ns | -6.3993 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_slow | 1 | ns | -16.3495 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_fast | 1 | ns | -6.7238 | | | | | RTL, flow bench, no transistor corner |
 | ibis_parse | 1 |  | 0.0 | | | | | schematic, ibis bench |
 | eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
 | sndr_wire2 | 2 | dB | | 21.11 | 22.62 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | 20.0 | 20.0 | -3.12 | 20.0 | 10.41 | model on the schematic |
+| pd_margin_wire2 | 2 | mV | 19.77 | -20.12 | -38.44 | -0.89 | -9.86 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | hold_kick | 1 | mV | 19.233 | 2.674 | 7.524 | 33.762 | 34.708 | schematic, sub_adc bench |
@@ -143,6 +143,7 @@ Every row of the specification and of the project at every corner, as the CI run
 | pulse_peak | 1 | mV | 109.708 | 95.172 | 122.928 | 102.344 | 130.685 | model on the schematic |
 | offset_after_typical | 1 | mV | 1.029 | | | | | model on the schematic |
 | offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
+| flow_constraints | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
 
 The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The model bench in the release check of ea31407 printed:
 
@@ -260,37 +261,41 @@ pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make v
 ## Logic in the kit's flow
 
 `flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
-The `flow` bench (`benches/flow.tcl`, an OpenROAD thread a core up to eight unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
-The routed logic has no violation, but it misses its slack at both corners by several nanoseconds, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
+The `flow` bench (`benches/flow.tcl`, 4 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
+The floorplan runs at 35 % utilisation with PLACE_DENSITY 0.45 and one site of padding on each side of every cell, and detailed routing takes the access points that global routing stored, which cut the bench from 127.56 to 96.74 CPU minutes on 4 threads in a bench run of revision da5c93d (design note "Flow: run time of the logic").
+In the release check of ea31407 the logic synthesised to 33,312 cells on a die of 106.26 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 16.35 ns at the slow corner and 6.72 ns at the fast one, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
+A pipelined revision of the logic (b46bbc6, not in the main line) reached -3.20 and -0.48 ns after the clock tree, but its gain loop fails the logic bench's hold case, so it is held back (the same design note).
 `doc/plots/flow_layout.py` draws the routed block from the bench's GDS.
 
-![Routed logic, from the flow bench on revision 2beda50](doc/plots/flow_layout.png)
+![Routed logic, from the flow bench on revision da5c93d](doc/plots/flow_layout.png)
 
 ## Run time
 
 Every bench makes its own block runs: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
 The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, with the comparator outputs held low through the operating point.
 At ff_cold it runs in 2 ps steps from its start, because a latch there regenerates within one 3 ps step at a strobe deep in the run, and at any other corner the bench runs a deck again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stop (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
-Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for), and the table gives them from the CI run of aba366d, with 8 jobs on 8 cores:
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for). The table gives them from the CI run of 9e6ed14 on a clean clone with an empty HOME, 8 jobs on 8 cores (2026-12-23), which was stopped in the flow's detailed routing (see below), and the flow's from the release check of ea31407, whose flow is the present one:
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| lane | 15.31 to 16.14 (tt 16.14), ff_cold 19.13, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
-| model | 4.47 to 5.03 (tt 4.57) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
-| flow | 127.56, of which 112.6 in detailed routing, on 4 OpenROAD threads, 2,650 s of wall time | 1, and the flow fault's rerun, which stops after synthesis |
-| sndr | 8.31 to 8.92 | 4, both slow corners at wire = 1 and 2 |
-| trim | 1.32 to 1.69 | 5, and 1 more at tt under the trim decoder fault |
-| sub_adc | 1.13 to 1.21 | 5, every corner |
-| logic | 0.61 | 1 |
+| lane | 14.92 to 16.44 (tt 15.73), ff_cold 19.30, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 3.92 to 5.01 (tt 4.12) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
+| flow | 122.88 on 4 OpenROAD threads, 2,737 s of wall time, with eight jobs on the machine (96.74 and 1,902 s in a bench run of da5c93d beside one or two other flows) | 1, and the flow fault's rerun, which stops after synthesis |
+| sndr | 8.52 to 9.06 | 4, both slow corners at wire = 1 and 2 |
+| trim | 1.28 to 1.68 | 5, and 1 more at tt under the trim decoder fault |
+| sub_adc | 0.89 to 1.08 | 5, every corner |
+| logic | 0.59 | 1 |
 | ibis | 0.01 | 1 |
 
 The deck benches print no CPU time. Timed with `/usr/bin/time` around `signoff sim signoff/seaglass_rx.toml BENCH --corner C` on revision 7ddced8, the buffer bench took about 1.8 CPU minutes a run and the track_hold bench about 1.25, and the comparator bench runs in seconds.
-The flow's detailed routing is 88 % of its cost, and the one timed run before the settings were fixed cut only placement and the clock tree (design note "Flow: run time of the logic").
+Detailed routing is most of the flow's cost, and its first two iterations take about 53 CPU minutes at every utilisation, density and padding tried (design note "Flow: run time of the logic").
 On the machine of the CI run of 661a68d, which took about 1.8 times as long for the same benches, the lane at tt would take about 29 CPU minutes, over the 24 that the plan gives its deck, and the model bench about 8.2, over its 7, so both stay in the pending list (`lane_run_time`, `block_run_time`).
 
-The CI run of aba366d took 64.1 minutes of wall time on 8 cores (3,846 s: the specification rows 3,504 s and the faults 260 s), within the limit of 70 but over the aim of 30.
-The flow bench is the longest path: the other benches had ended about 25 minutes before it, while it routed on its 4 threads.
-That run ended SIGNOFF FAIL, because the flow's fault stopped the flow after synthesis with no figure, which the fault check does not count as a row going from pass to fail. The flow bench now prints the count of constraint problems as its own row `flow_constraints` and stops there with the routing and slack figures left out, and the fault is judged on that row. That mend was checked on the fault's own run (`signoff sim` of the flow bench on a patched copy) and has not been through a whole CI run (pending item `ci_time`).
+signoff starts its jobs in the order of the locked rows, so the flow starts after the lanes, SNDR, trims, models and the logic bench, about 15 minutes into the run, and it is the longest path.
+In the CI run of 9e6ed14 every other bench had ended 33 minutes after CI started. That run gave the flow bench a thread a core, which it took from `nproc`. signoff gives its jobs an OMP_NUM_THREADS of 1, which `nproc` reads, so OpenROAD routed on one thread, and the run was stopped 44 minutes in (design note "Flow: thread count from nproc"). Every figure that it had printed by then equals the release check's.
+The flow bench is back on 4 threads, as in the release check, in which the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build.
+The CI run of d04a2d4, with the flow at its earlier settings, took 4,076 s and passed. The CI run of aba366d took 64.1 minutes on 8 cores, within the limit of 70 but over the aim of 30 (pending item `ci_time`).
+No whole CI run of the last revision has been made here.
 A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner.
 
 ## Plots
@@ -314,7 +319,22 @@ The build also uses ngspice 45 with its d_cosim library for Icarus, xschem, Icar
 `.ci/run` installs tcl, tcllib, gnuplot, make, g++, Verilator, Python 3 with NumPy, venv and pip, and xschem from Debian's packages, uses `/usr/bin/python3` where $PYTHON_EXE is not set, and `make venv` installs pyibis-ami from PyPI.
 It only checks the tools that Debian does not serve as the project needs them: ngspice, where Debian's 44 lacks the d_cosim library for Icarus (`ivlng.so`), Icarus Verilog, where Debian's 12 never finishes the logic's reset test, and `signoff`, OpenROAD with its flow, Yosys and KLayout, which are the machine's own.
 
-The release check (`signoff run signoff/seaglass_rx.toml --release`), in which nothing may be open, has not been run on this revision. Its verdict cannot be a pass while `signoff/pending` holds the rows pd_margin, gain_mismatch, hold_kick, flow_slack_slow and flow_slack_fast, each listed there with its best figure and reason.
+## Release check
+
+`make release` runs `signoff run signoff/seaglass_rx.toml --release -j 8`, in which nothing may be open, outside CI.
+On a clean clone of revision ea31407 with an empty HOME (2026-12-23, 4,372 s of wall time on 8 cores with the build) it ended SIGNOFF FAIL.
+The lock of the limits passed, all four planted faults were caught, and 34 of the 39 items of the specification passed.
+The five that failed are the rows that `signoff/pending` holds, which the release bars count as failures:
+
+| row | worst figure | limit | why it is open |
+|---|---|---|---|
+| pd_margin | -38.44 mV at ss_cold, 19.88 mV at tt | at least 20 | the slicer lies where c_main puts the mean of the levels, off the eye's middle, and the front end's pulse moves across ±0.1 UI at ss_cold |
+| gain_mismatch | 3.349 % at ff_cold | at most 2 | the sign-sign votes balance where the thresholds lie, not at the row's fit |
+| hold_kick | 34.708 mV at ff_cold | at most 2 | the comparators' input channels form at the strobe on the floating hold node |
+| flow_slack_slow | -16.3495 ns | at least 0 | the capture hop and a word-clock path need pipelining in the RTL |
+| flow_slack_fast | -6.7238 ns | at least 0 | the same paths |
+
+The project's own items in `signoff/pending` (run time, stand-ins, the second AMI channel, the model's errors at ff_hot, the comparator offset, the gain kick cases and the stretch rows) are not rows of the specification, and each gives its figure and reason there.
 
 ## Commands
 

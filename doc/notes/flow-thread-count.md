@@ -1,0 +1,7 @@
+# Flow: thread count from nproc
+
+The flow bench is the last bench to end in CI. signoff starts its jobs in the order of the locked rows, so the flow starts about 15 minutes into the run, and in the release check of ea31407 it routed alone on its 4 OpenROAD threads for the last 20 minutes, with four cores idle. The bench was changed in revision 9e6ed14 to give OpenROAD a thread a core, up to eight, taking the count from `nproc`.
+
+In the CI run of 9e6ed14 the flow's detailed routing ran as `openroad -threads 1`. signoff gives each job OMP_NUM_THREADS=1 (the routing process's environment showed it, with an affinity mask of all eight cores), and GNU `nproc` returns OMP_NUM_THREADS where it is set. On one thread the routing would have taken about 100 minutes, so the run was stopped 44 minutes in, after every other bench had ended.
+
+The bench is back on a fixed 4 threads, which the release check ran, and its comment says not to take the count from `nproc`. A count from `nproc --all` or from the affinity mask would give eight threads, but that has not been run, and the memory and the routing at eight threads are not measured.
