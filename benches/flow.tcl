@@ -6,9 +6,10 @@ source [file join $root benches lib flow_reports.tcl]
 source [file join $root flow flow.tcl]
 set bench::name flow
 
-# OpenROAD takes four threads, so that the bench shares the CI machine with the others. Don't
-# take the count from nproc, which reads the OMP_NUM_THREADS of 1 that signoff gives its jobs.
-set threads 4
+# Give OpenROAD eight threads, because the flow starts last in CI and routes alone once the
+# other benches end. Don't take the count from nproc, which reads the OMP_NUM_THREADS of 1 that
+# signoff gives its jobs.
+set threads 8
 if {[info exists env(FLOW_THREADS)]} {
     set threads $env(FLOW_THREADS)
     if {![string is integer -strict $threads] || $threads < 1} {

@@ -261,7 +261,7 @@ pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make v
 ## Logic in the kit's flow
 
 `flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
-The `flow` bench (`benches/flow.tcl`, 4 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
+The `flow` bench (`benches/flow.tcl`, 8 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
 The floorplan runs at 35 % utilisation with PLACE_DENSITY 0.45 and one site of padding on each side of every cell, and detailed routing takes the access points that global routing stored, which cut the bench from 127.56 to 96.74 CPU minutes on 4 threads in a bench run of revision da5c93d (design note "Flow: run time of the logic").
 In the release check of ea31407 the logic synthesised to 33,312 cells on a die of 106.26 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 16.35 ns at the slow corner and 6.72 ns at the fast one, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
 A pipelined revision of the logic (b46bbc6, not in the main line) reached -3.20 and -0.48 ns after the clock tree, but its gain loop fails the logic bench's hold case, so it is held back (the same design note).
@@ -293,7 +293,7 @@ On the machine of the CI run of 661a68d, which took about 1.8 times as long for 
 
 signoff starts its jobs in the order of the locked rows, so the flow starts after the lanes, SNDR, trims, models and the logic bench, about 15 minutes into the run, and it is the longest path.
 In the CI run of 9e6ed14 every other bench had ended 33 minutes after CI started. That run gave the flow bench a thread a core, which it took from `nproc`. signoff gives its jobs an OMP_NUM_THREADS of 1, which `nproc` reads, so OpenROAD routed on one thread, and the run was stopped 44 minutes in (design note "Flow: thread count from nproc"). Every figure that it had printed by then equals the release check's.
-The flow bench is back on 4 threads, as in the release check, in which the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build.
+In the release check, on 4 threads, the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build. The bench now gives OpenROAD a fixed 8 threads: alone on the machine (`signoff sim signoff/seaglass_rx.toml flow` on revision 73e8ffc with FLOW_THREADS=8) it took 1,511 s and 116.89 CPU minutes, detailed routing 893 s against 1,281 s on 4 threads, with the same slack to the picosecond, no routing violation and about 12 GB at its peak. It has not been run inside a whole CI run at 8 threads.
 The CI run of d04a2d4, with the flow at its earlier settings, took 4,076 s and passed. The CI run of aba366d took 64.1 minutes on 8 cores, within the limit of 70 but over the aim of 30 (pending item `ci_time`).
 No whole CI run of the last revision has been made here.
 A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner.
