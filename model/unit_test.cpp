@@ -360,18 +360,23 @@ void test_eyes() {
     check("margin referred back by the main tap", near(equalised_openings(C, held, sent, 0.010)[1], 0.100, 1e-9));
 }
 
-void test_receiver() {
-    // a single cursor of 130 mV at 200 ps, so held values are the levels scaled
-    Params params = ideal_params();
+// Set every pulse record to one cursor of the given peak, flat from 150 to 250 ps
+void set_single_cursor(Params& params, double peak) {
     for (auto& record : params.pulse) {
         for (int i = 0; i < 400; ++i) {
             double t = i * 1e-12;
             record[i] = t <= 110e-12 || t >= 290e-12 ? 0.0
-                        : t < 150e-12                ? 0.13 * (t - 110e-12) / 40e-12
-                        : t <= 250e-12               ? 0.13
-                                                     : 0.13 * (290e-12 - t) / 40e-12;
+                        : t < 150e-12                ? peak * (t - 110e-12) / 40e-12
+                        : t <= 250e-12               ? peak
+                                                     : peak * (290e-12 - t) / 40e-12;
         }
     }
+}
+
+void test_receiver() {
+    // a single cursor of 130 mV at 200 ps, so held values are the levels scaled
+    Params params = ideal_params();
+    set_single_cursor(params, 0.13);
     params.levels = {-0.4, -0.4 * 50 / 130, 0.4 * 50 / 130, 0.4};
     Receiver rx(params, "unit", 1);
     rx.set_noise(false);
@@ -441,15 +446,7 @@ void test_slicer() {
     // to x = 5, which c_main 409 puts 3 below the slicer, so the eye between the levels is
     // 20 mV wide and the one about the slicer is closed.
     Params params = ideal_params();
-    for (auto& record : params.pulse) {
-        for (int i = 0; i < 400; ++i) {
-            double t = i * 1e-12;
-            record[i] = t <= 110e-12 || t >= 290e-12 ? 0.0
-                        : t < 150e-12                ? 0.064 * (t - 110e-12) / 40e-12
-                        : t <= 250e-12               ? 0.064
-                                                     : 0.064 * (290e-12 - t) / 40e-12;
-        }
-    }
+    set_single_cursor(params, 0.064);
     params.levels = {-0.4, -0.4 * 28 / 64, 0.4 * 28 / 64, 0.4};
     params.noise_front = 8e-3 / 4.75;
     Trims trims;
