@@ -61,7 +61,7 @@ if {[dict get $options -codes] eq "auto"} {
     set codes [dict get $trained codes]
     set codes_path [dict get $trained codes_path]
     set cursor_time [receiver_model::cursor_time $params $codes]
-    puts "lane: trained on the model, converged in [dict get $trained converge_symbols] symbols"
+    puts "lane: trained on the model, locked after [dict get $trained lock_symbols] symbols"
 } else {
     set params {}
     set codes [receiver_model::read_codes [dict get $options -codes]]

@@ -21,33 +21,38 @@ if {[catch {receiver_model::train_copies $params $seeds $hold 2} results]} {
     bench::fail $results
 }
 foreach result $results {
-    set converge [expr {[dict get $result locked] ? [dict get $result converge_symbols] : "none, never locked"}]
-    puts [format "model: seed %s: converge_symbols %s, offset_residual_mv %s, gain_mismatch_pct %s, peaking code %s" \
-        [dict get $result seed] $converge [dict get $result offset_residual_mv] \
-        [dict get $result gain_mismatch_pct] [dict get $result codes peak]]
+    set seed [dict get $result seed]
+    set lock [expr {[dict get $result locked] ? [dict get $result lock_symbols] : "none, never locked"}]
+    puts [format "model: seed %s: converge_symbols %s (last outside its band: %s), lock_symbols %s, offset_residual_mv %s, gain_mismatch_pct %s, peaking code %s" \
+        $seed [dict get $result converge_symbols] [dict get $result converge_trim] $lock \
+        [dict get $result offset_residual_mv] [dict get $result gain_mismatch_pct] [dict get $result codes peak]]
+    set bands [lmap {name band} [dict get $result steady_bands] {format "%s %d to %d" $name {*}$band}]
+    puts "model: seed $seed: steady bands over the second half of the training, one code wider: [join $bands {, }]"
 
     # state the checker's count, which no row holds
     set handle [open [dict get $result codes_path]]
     set text [read $handle]
     close $handle
     if {![regexp -line {^check_errors = (\d+)$} $text -> errors] || ![regexp -line {^check_bits = (\d+)$} $text -> bits]} {
-        bench::fail "the training with noise seed [dict get $result seed] printed no checker counts"
+        bench::fail "the training with noise seed $seed printed no checker counts"
     }
     puts [format "model: seed %s: PRBS checker counted %d errors in %d bits with c_main %d" \
-        [dict get $result seed] $errors $bits [dict get $result codes c_main]]
+        $seed $errors $bits [dict get $result codes c_main]]
 }
 
-# Worst of each training figure over the seeds. A seed that never locked leaves the
-# convergence figure out, so its row fails, and the other figures still show the correction.
+# Worst of each training figure over the seeds. The convergence is the last time that any trim
+# lies outside its steady band, read from each seed's trace, with the lock time beside it. A
+# seed that never locked leaves both out, so the row fails, and the other figures still show
+# the correction.
 set unlocked {}
 foreach result $results {
     if {![dict get $result locked]} {
         lappend unlocked [dict get $result seed]
     }
 }
-foreach name $receiver_model::training_figures {
-    if {$name eq "converge_symbols" && [llength $unlocked] > 0} {
-        puts "model: noise seeds [join $unlocked {, }] never locked, so there is no converge_symbols"
+foreach name [list converge_symbols {*}$receiver_model::training_figures] {
+    if {$name in {converge_symbols lock_symbols} && [llength $unlocked] > 0} {
+        puts "model: noise seeds [join $unlocked {, }] never locked, so there is no $name"
         continue
     }
     lassign [receiver_model::worst_of $results $name] value seed

@@ -19,7 +19,8 @@ constexpr int occupancy_minimum = 64;
 constexpr int hunt_words = 64;
 constexpr int window_words = 16;
 constexpr int check_windows = 8;
-constexpr int gear_windows = 256;
+constexpr int middle_gear_windows = 64;
+constexpr int middle_windows = 16;
 constexpr int slow_windows = 64;
 constexpr int d_c = 1;
 constexpr int d_h = 8;
@@ -427,18 +428,22 @@ void Logic::end_window() {
         C_.h = std::clamp(C_.h, -2047, 2047);
     }
 
-    // shift the trims to the slow gear after 256 windows in LOCK and CHECK
+    // Shift the trims to the middle gear on lock and to the slow gear 64 windows later.
     bool locked = state_ == state_lock || state_ == state_check;
-    bool slow = locked && locked_windows_ >= gear_windows;
-    locked_windows_ = locked ? std::min(locked_windows_ + 1, gear_windows) : 0;
+    bool slow = locked && locked_windows_ >= middle_gear_windows;
+    bool middle = locked && !slow;
+    locked_windows_ = locked ? std::min(locked_windows_ + 1, middle_gear_windows) : 0;
 
-    // Step the trims every fourth window, or every 64th in the slow gear, where the offsets step
-    // past 16 D and the gains past an excess of 8 D over the mean of the four.
+    // Step the trims every fourth window, every 16th in the middle gear or every 64th in the
+    // slow gear. The offsets step past D, 4 D or 16 D, and the gains past an excess over the
+    // mean of the four of 3 D, 8 D or 32 D.
     int count = correction_windows_;
-    bool correction_end = slow ? count == slow_windows - 1 : (count & 3) == 3;
+    bool correction_end = slow     ? count == slow_windows - 1
+                          : middle ? (count & (middle_windows - 1)) == middle_windows - 1
+                                   : (count & 3) == 3;
     correction_windows_ = correction_end ? 0 : count + 1;
-    int offset_limit = slow ? 16 * D_ : D_;
-    int gain_limit = slow ? 32 * D_ : 4 * D_;
+    int offset_limit = slow ? 16 * D_ : middle ? 4 * D_ : D_;
+    int gain_limit = slow ? 32 * D_ : middle ? 8 * D_ : 3 * D_;
     if (correction_end && !(control_ & control::override_trims)) {
         int S = 0;
         for (int k = 0; k < 4; ++k) {

@@ -379,13 +379,13 @@ int train(const Options& options) {
         }
     }
 
-    // A training that never locked, or whose checker never synchronised, has no convergence
-    // figure. Its offsets and gains are still fitted with the trims in force at the end, so a
-    // failed correction shows in them.
+    // A training that never locked, or whose checker never synchronised, has no lock time.
+    // Its offsets and gains are still fitted with the trims in force at the end, so a failed
+    // correction shows in them.
     long run_symbols = logic.words() * word_symbols;
     bool decoded = flags.prbs_sync && !flags.sync_timeout;
     bool locked = lock_words >= 0 && !flags.timeout && decoded;
-    if (locked) print_code("converge_symbols", lock_words * word_symbols);
+    if (locked) print_code("lock_symbols", lock_words * word_symbols);
 
     // fit offsets and gains with the final trims
     Fit levels = level_fit(rx);
@@ -404,7 +404,7 @@ int train(const Options& options) {
                            : flags.timeout ? "set its time-out flag"
                                            : "never synchronised its PRBS checker in either polarity";
         std::cerr << "rx_model: the logic " << what << " within " << run_symbols
-                  << " symbols, so there is no converge_symbols\n";
+                  << " symbols, so there is no lock_symbols\n";
         return status_no_lock;
     }
     if (hold == 0) return 0;

@@ -33,14 +33,15 @@ module rx_adaptation (
     // window position, correction count, gear and vote sums
     // The trims' votes run over four windows, 256 samples of each sub-ADC, because a window
     // holds only 64 and D = 32 would then ask three quarters of them to agree.
-    // After 256 windows in LOCK and CHECK the trims shift to a slow gear with votes over 64
-    // windows (4,096 samples). An offset steps past 16 D and a gain past an excess of 8 D over
-    // the mean of the four, a share of 6.25 % that random votes pass at 4.6 sigma. A larger
-    // share leaves that much gain mismatch uncorrected.
+    // On lock the trims shift to a middle gear of 16 windows (1,024 samples) for 64 windows,
+    // then to a slow gear of 64 windows (4,096 samples). Both step an offset past 12.5 % of
+    // their samples and a gain past an excess of 6.25 % over the mean of the four, so the
+    // middle gear leaves the trims where the slow gear holds them. The fast gear's gain step
+    // at 9.4 % (3 D) leaves each gain within about three codes of that point.
     logic [3:0] position;
     logic [5:0] correction_windows;
-    logic [8:0] locked_windows;
-    logic       slow;
+    logic [6:0] locked_windows;
+    logic       middle, slow;
     logic       correction_end;
     logic signed [9:0]  sum_pre, sum_main, sum_post, sum_h;
     logic signed [13:0] sum_offset [4];
@@ -63,8 +64,10 @@ module rx_adaptation (
     end
 
     assign window_end     = enable && active && position == 4'd15;
-    assign slow           = locked && locked_windows[8];
-    assign correction_end = slow ? correction_windows == 6'd63 : correction_windows[1:0] == 2'd3;
+    assign middle         = locked && !locked_windows[6];
+    assign slow           = locked && locked_windows[6];
+    assign correction_end = slow   ? correction_windows == 6'd63 :
+                            middle ? correction_windows[3:0] == 4'd15 : correction_windows[1:0] == 2'd3;
 
     // accumulate over the window
     always_ff @(posedge clock or negedge reset_n) begin
@@ -83,8 +86,8 @@ module rx_adaptation (
         end else if (enable) begin
             if (!locked)
                 locked_windows <= '0;
-            else if (active && position == 4'd15 && !locked_windows[8])
-                locked_windows <= locked_windows + 9'd1;
+            else if (active && position == 4'd15 && !locked_windows[6])
+                locked_windows <= locked_windows + 7'd1;
 
             if (restart || (active && position == 4'd15)) begin
                 position <= '0;
@@ -114,8 +117,8 @@ module rx_adaptation (
     // compare against the threshold
     logic signed [17:0] limit, limit_offset, limit_gain;
     assign limit        = 18'($signed({1'b0, threshold}));
-    assign limit_offset = slow ? limit <<< 4 : limit;
-    assign limit_gain   = slow ? limit <<< 5 : limit <<< 2;
+    assign limit_offset = slow ? limit <<< 4 : middle ? limit <<< 2 : limit;
+    assign limit_gain   = slow ? limit <<< 5 : middle ? limit <<< 3 : (limit <<< 1) + limit;
 
     function automatic logic signed [1:0] direction(input logic signed [17:0] value,
                                                     input logic signed [17:0] bound);

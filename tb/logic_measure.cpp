@@ -165,6 +165,38 @@ std::vector<Case> read_cases(const std::string& path) {
     return cases;
 }
 
+long trim_convergence(const std::vector<TrimSample>& samples, long run) {
+    if (run < 2) throw std::runtime_error("a run of " + std::to_string(run) + " symbols has no second half");
+    auto code = [](const Trims& trims, int t) { return t < 4 ? trims.offset[t] : trims.gain[t - 4]; };
+
+    // steady bands over the second half
+    std::array<int, 8> low{}, high{};
+    bool seen = false;
+    long last = -1;
+    for (const auto& sample : samples) {
+        if (sample.symbols <= last) throw std::runtime_error("trim samples out of order");
+        last = sample.symbols;
+        if (sample.symbols < run / 2 || sample.symbols > run) continue;
+        for (int t = 0; t < 8; ++t) {
+            low[t] = seen ? std::min(low[t], code(sample.trims, t)) : code(sample.trims, t);
+            high[t] = seen ? std::max(high[t], code(sample.trims, t)) : code(sample.trims, t);
+        }
+        seen = true;
+    }
+    if (last < run) throw std::runtime_error("the trim samples end before the run's end");
+    if (!seen) throw std::runtime_error("no trim sample in the run's second half");
+
+    // first sample after the last one with a trim outside its band
+    long converged = samples.front().symbols;
+    for (size_t i = 0; i + 1 < samples.size() && samples[i].symbols <= run; ++i) {
+        for (int t = 0; t < 8; ++t) {
+            int value = code(samples[i].trims, t);
+            if (value < low[t] - 1 || value > high[t] + 1) converged = samples[i + 1].symbols;
+        }
+    }
+    return converged;
+}
+
 Fit level_fit(const Receiver& rx) {
     std::array<Line, 4> lines;
     for (int k = 0; k < 4; ++k) {

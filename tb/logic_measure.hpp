@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "analog.hpp"
+#include "logic.hpp"
 #include "params.hpp"
 
 namespace logic_bench {
@@ -38,6 +39,21 @@ struct Case {
 
 // Symbols after lock at which a case's kicks are written, well into the trims' slow gear
 constexpr long kick_symbols = 262144;
+
+// Symbols from the start bit over which a case's convergence is taken
+constexpr long training_symbols = 262144;
+
+// Trims read at a count of symbols from the start bit
+struct TrimSample {
+    long symbols = 0;
+    seaglass::Trims trims;
+};
+
+// Convergence of the trims over a run of the given symbols: the symbol count of the first
+// sample from which every trim stays within its steady band, the range that it covers over the
+// run's second half widened by one code each way. Samples must rise in symbols and reach the
+// run's end; anything else throws.
+long trim_convergence(const std::vector<TrimSample>& samples, long run);
 
 // Cases from a list file; any fault in it throws
 std::vector<Case> read_cases(const std::string& path);

@@ -196,6 +196,47 @@ int main(int argc, char** argv) {
         check("miss with a value refused", refused_file(cases + "logic_cases_miss_value.txt", "cannot read 'miss=yes'"));
     }
 
+    // convergence of the trims on a known trace: sub-ADC 1's offset is -2 up to symbol 20 and 3
+    // from symbol 40, and sub-ADC 2's gain dithers between 60 and 61
+    {
+        auto trace = [](int offset_at_30, int gain_at_30, int gain_at_70) {
+            std::vector<TrimSample> samples;
+            for (long symbols = 10; symbols <= 100; symbols += 10) {
+                TrimSample sample{symbols, Trims()};
+                sample.trims.offset[1] = symbols <= 20 ? -2 : symbols == 30 ? offset_at_30 : 3;
+                sample.trims.gain[2] = symbols == 30 ? gain_at_30 : symbols == 70 ? gain_at_70 : 60 + symbols % 20 / 10;
+                samples.push_back(sample);
+            }
+            return samples;
+        };
+        check("an offset outside its band up to symbol 30 converges at 40", trim_convergence(trace(-2, 61, 61), 100) == 40);
+        check("one code below the band is within it", trim_convergence(trace(2, 61, 61), 100) == 30);
+        check("two codes below the band are not", trim_convergence(trace(1, 61, 61), 100) == 40);
+        check("a gain two codes below its band at symbol 30 converges at 40", trim_convergence(trace(2, 57, 61), 100) == 40);
+        check("the gain's dither down to 58 in the second half widens its band", trim_convergence(trace(2, 57, 58), 100) == 30);
+        std::vector<TrimSample> late = trace(2, 61, 61);
+        late[3].trims.gain[3] = 70;
+        check("the last trim outside sets the convergence, whichever trim it is", trim_convergence(late, 100) == 50);
+        check("samples past the run are left out", [&] {
+            std::vector<TrimSample> longer = trace(-2, 61, 61);
+            longer.push_back({110, Trims()});
+            return trim_convergence(longer, 100) == 40;
+        }());
+        auto refused_trace = [](const std::vector<TrimSample>& samples, long run) {
+            try {
+                trim_convergence(samples, run);
+            } catch (const std::runtime_error&) {
+                return true;
+            }
+            return false;
+        };
+        check("a trace that ends before the run is refused", refused_trace(trace(-2, 61, 61), 200));
+        std::vector<TrimSample> swapped = trace(-2, 61, 61);
+        std::swap(swapped[3], swapped[4]);
+        check("samples out of order are refused", refused_trace(swapped, 100));
+        check("no samples are refused", refused_trace({}, 100));
+    }
+
     std::printf("logic_measure: %d passed, %d failed\n", passed, failed);
     return failed > 0;
 }

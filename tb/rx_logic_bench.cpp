@@ -24,7 +24,7 @@ namespace {
 
 constexpr int words_after_check = 16;
 constexpr int words_after_check_hunt = 160;
-constexpr long gear_words = 256 * 16;
+constexpr long gear_words = 64 * 16;
 constexpr double offset_limit_mv = 4.0;
 constexpr double gain_limit_pct = 2.0;
 
@@ -155,10 +155,12 @@ int Bench::run(const Case& item) {
     };
     if (item.residual) print_fit("untrimmed");
 
-    // run to CHECK, or to the end of the hold after lock
+    // run to CHECK, to the end of the hold after lock, or to the end of a training for the
+    // convergence, reading the trims every 16 words from the start bit
     Watch watch;
     long stop_word = item.word_limit;
     bool started = false;
+    std::vector<TrimSample> samples;
     while (loop.words() < stop_word) {
         if (!loop.advance()) continue;
         const Record& record = loop.last();
@@ -169,6 +171,13 @@ int Bench::run(const Case& item) {
             if (item.timeout >= 0) loop.write(address::timeout, item.timeout);
             loop.write(address::control, control::start);
             started = true;
+        }
+
+        long start = loop.first_write_word();
+        if (item.converge > 0 && start >= 0 && record.index > start && (record.index - start) % 16 == 0) {
+            long symbols = (record.index - start) * word_symbols;
+            if (symbols <= training_symbols) samples.push_back({symbols, record.trims});
+            if (symbols == training_symbols) stop_word = std::min(stop_word, record.index + 1);
         }
 
         if (watch.lock_word < 0 && record.state >= state_lock) {
@@ -207,7 +216,7 @@ int Bench::run(const Case& item) {
         if (watch.check_word < 0 && record.state == state_check) {
             watch.check_word = record.index;
             bool hunting = item.decode == "inverted" || item.decode == "flag";
-            if (item.hold_symbols == 0 && item.after_symbols == 0) {
+            if (item.hold_symbols == 0 && item.after_symbols == 0 && item.converge == 0) {
                 stop_word = std::min(stop_word, record.index + (hunting ? words_after_check_hunt : words_after_check));
             }
         }
@@ -226,7 +235,7 @@ int Bench::run(const Case& item) {
     int control_bits = loop.read(address::control);
     bool inverted = (control_bits >> 6) & 1;
     bool locked = watch.lock_word >= 0;
-    long converge_symbols = static_cast<long>(lock_words) * word_symbols;
+    long lock_symbols = static_cast<long>(lock_words) * word_symbols;
     Fit fit = level_fit(rx);
     Fit by_thresholds = threshold_fit(rx);
     std::printf("logic: %s: %ld words, state %d, peak %d, flags %s, timeout %d, occupancy %d, lock words %d, "
@@ -240,8 +249,8 @@ int Bench::run(const Case& item) {
                     by_thresholds.gain[k]);
     }
     std::printf("logic: %s: offset residual %.3f mV, gain mismatch %.3f %% (thresholds %.3f mV, %.3f %%), "
-                "converged in %ld symbols\n", name_.c_str(), fit.offset_residual_mv, fit.gain_mismatch_pct,
-                by_thresholds.offset_residual_mv, by_thresholds.gain_mismatch_pct, converge_symbols);
+                "locked after %ld symbols\n", name_.c_str(), fit.offset_residual_mv, fit.gain_mismatch_pct,
+                by_thresholds.offset_residual_mv, by_thresholds.gain_mismatch_pct, lock_symbols);
 
     // compare with the bit-true copy and the stream sent
     std::printf("logic: %s: %ld words compared with the bit-true copy, %ld differ%s%s\n", name_.c_str(),
@@ -285,9 +294,14 @@ int Bench::run(const Case& item) {
               figure_text("gain mismatch %.2f %% within %.0f %%", fit.gain_mismatch_pct, gain_limit_pct));
     }
     if (item.converge > 0) {
-        check(locked && !timeout && converge_symbols <= item.converge,
-              "converged in " + std::to_string(converge_symbols) + " symbols, " + std::to_string(item.converge) +
-                  " allowed");
+        bool trained = !samples.empty() && samples.back().symbols == training_symbols;
+        long converged = trained ? trim_convergence(samples, training_symbols) : -1;
+        std::string text = trained ? "trims converged after " + std::to_string(converged) + " symbols, " +
+                                         std::to_string(item.converge) + " allowed, lock after " +
+                                         std::to_string(lock_symbols)
+                                   : "no whole training of " + std::to_string(training_symbols) +
+                                         " symbols to take the trims' convergence over";
+        check(locked && !timeout && trained && converged <= item.converge, text);
     }
 
     // judge the peaking code on the model's own signal

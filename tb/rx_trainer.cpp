@@ -132,17 +132,17 @@ int train(const Options& options) {
     bool sync_flag = (status >> 11) & 1;
     std::vector<std::string> faults;
 
-    // report convergence
+    // report the lock time
     if (!locked) {
         faults.push_back("no lock within " + std::to_string(words * word_symbols) + " symbols");
     } else if (timeout) {
-        faults.push_back("the time-out flag is set, so the lock is not a convergence");
+        faults.push_back("the time-out flag is set, so the lock is not a training's end");
     } else if (!synced || sync_flag) {
         faults.push_back("the PRBS checker never synchronised in either polarity");
     } else if (lock_words >= 0xffff) {
         faults.push_back("the lock word count is at its end value");
     } else {
-        print_code("converge_symbols", lock_words * word_symbols);
+        print_code("lock_symbols", lock_words * word_symbols);
     }
 
     // print the codes in force in the last word

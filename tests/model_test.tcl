@@ -214,8 +214,8 @@ check "held values off the PRBS7 stream refused" {$code == 2 && [string match "*
 puts "model_test: train"
 lassign [model_run train [file join $cases model_params_tt.txt] --trace [file join $scratch trace.txt]] code output
 check "train runs" {$code == 0}
-set converge [figure $output converge_symbols]
-check "converged within the run" {$converge ne "missing" && $converge < 131072 && [figure $output flag_timeout] == 0}
+set lock [figure $output lock_symbols]
+check "locked within the run" {$lock ne "missing" && $lock < 131072 && [figure $output flag_timeout] == 0}
 set flags 0
 foreach k {0 1 2 3} {
     incr flags [figure $output flag_out_of_range_$k]
@@ -228,11 +228,11 @@ check "residual figures printed" {[figure $output offset_residual_mv] ne "missin
     && [figure $output threshold_gain_mismatch_pct] ne "missing"}
 check "trace written" {[file exists [file join $scratch trace.txt]] && [file size [file join $scratch trace.txt]] > 1000}
 
-# a training that never locks prints no convergence figure and fails, with its offsets and
+# a training that never locks prints no lock time and fails, with its offsets and
 # gains fitted at the trims it ended with
 lassign [model_run train [file join $cases model_params_tt.txt] --symbols 8192] code output error
 check "training cut before lock fails" {$code == 3 && [string match "*never reached LOCK within 8192 symbols*" $error]}
-check "no converge_symbols without lock" {[figure $output converge_symbols] eq "missing"}
+check "no lock_symbols without lock" {[figure $output lock_symbols] eq "missing"}
 check "offsets and gains still fitted without lock" {[figure $output offset_residual_mv] ne "missing"
     && [figure $output gain_mismatch_pct] ne "missing"}
 

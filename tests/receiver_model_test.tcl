@@ -43,18 +43,33 @@ check "worst is the larger, high first" {[receiver_model::worst_of [list $high $
 check "worst of nothing fails" {[raises {receiver_model::worst_of {} gain_mismatch_pct} "*no gain_mismatch_pct*"]}
 check "worst of a missing figure fails" {[raises {receiver_model::worst_of [list $low [dict create seed elm]] gain_mismatch_pct} "*seed elm has no gain_mismatch_pct*"]}
 
-# one seed's training run, locked or not
-set locked "rx_model: progress\n$codes_text\nconverge_symbols = 26800\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
+# one seed's training run, locked or not, on a short training whose trace settles at symbol 1024
+set receiver_model::training_symbols 2048
+foreach seed {ash elm} {
+    set text "symbols state peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3 c_pre c_main c_post h\n"
+    for {set s 256} {$s <= 2304} {incr s 256} {
+        append text "$s 6 1 [expr {$s < 1024 ? -4 : 1}] 0 0 0 64 64 64 64 0 256 0 0\n"
+    }
+    write_file [file join $scratch trace_$seed.txt] $text
+}
+set locked "rx_model: progress\n$codes_text\nlock_symbols = 26800\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
 set result [receiver_model::copy_result [file join $scratch params.txt] ash $locked]
-check "training figures of a seed" {[dict get $result converge_symbols] == 26800 && [dict get $result gain_mismatch_pct] == 0.99
+check "training figures of a seed" {[dict get $result lock_symbols] == 26800 && [dict get $result gain_mismatch_pct] == 0.99
     && [dict get $result seed] eq "ash" && [dict get $result codes c_main] == 256}
+check "convergence from the seed's trace" {[dict get $result converge_symbols] == 1024 && [dict get $result converge_trim] eq "offset0"
+    && [dict get $result steady_bands offset0] eq {0 2}}
+check "the copy writes its trace over the training's symbols" {[lrange [receiver_model::copy_command [file join $scratch params.txt] ash 0] 2 end]
+    eq [list [file join $scratch params.txt] --seed ash --symbols 2048 --trace [file join $scratch trace_ash.txt]]}
+file delete [file join $scratch trace_ash.txt]
+check "a seed without its trace fails" {[raises {receiver_model::copy_result [file join $scratch params.txt] ash $locked} "*no trace*"]}
+write_file [file join $scratch trace_ash.txt] [read [set handle [open [file join $scratch trace_elm.txt]]]][close $handle]
 check "codes file named by the seed" {[file tail [dict get $result codes_path]] eq "codes_ash.txt"}
 check "no trim wander unless watched" {![dict exists $result trim_wander_codes]}
 set watched [receiver_model::copy_result [file join $scratch params.txt] ash "${locked}trim_wander_codes = 0.836\n"]
 check "trim wander kept" {[dict get $watched trim_wander_codes] == 0.836}
 set unlocked "rx_model: progress\n$codes_text\noffset_residual_mv = 0.42\ngain_mismatch_pct = 0.99\n"
 set never [receiver_model::copy_result [file join $scratch params.txt] elm $unlocked]
-check "a training without lock is marked and has no convergence" {![dict get $never locked] && ![dict exists $never converge_symbols]
+check "a training without lock is marked and has no lock time" {![dict get $never locked] && ![dict exists $never lock_symbols]
     && [dict get $never offset_residual_mv] == 0.42}
 check "a locked training is marked" {[dict get $result locked]}
 
@@ -102,14 +117,14 @@ check "the trainer is given the parameters, the named seed and the trace" {
     [lindex $arguments 0] eq $params && [lrange $arguments 1 end] eq [list --seed alder --trace $trace]}
 check "codes and figures of a good training" {[dict get $trained codes offset0] == -9
     && [dict get $trained codes gain1] == 57 && [dict get $trained codes h] == -8
-    && [dict get $trained converge_symbols] == 24752 && [dict get $trained gain_mismatch_pct] == 1.088
+    && [dict get $trained lock_symbols] == 24752 && [dict get $trained gain_mismatch_pct] == 1.088
     && [dict get $trained words_compared] == 8206 && [dict get $trained words_differing] == 0}
 check "the codes file is the trainer's output" {
     [dict get [receiver_model::read_codes [dict get $trained codes_path]] offset0] == -9}
 set env(TRAINER_OUTPUT) [file join $cases trainer_output_differing.txt]
 check "differing words fail even with a clean exit" {[raises {receiver_model::train $params $trace} "*2 RTL words differ*"]}
 set env(TRAINER_OUTPUT) [file join $cases trainer_output_no_lock.txt]
-check "a training without convergence fails" {[raises {receiver_model::train $params $trace} "*printed no converge_symbols*"]}
+check "a training without lock fails" {[raises {receiver_model::train $params $trace} "*printed no lock_symbols*"]}
 set env(TRAINER_OUTPUT) [file join $cases trainer_output_no_compare.txt]
 check "a training without the word count fails" {[raises {receiver_model::train $params $trace} "*printed no words_compared*"]}
 set env(TRAINER_OUTPUT) [file join $cases trainer_output_good.txt]

@@ -59,7 +59,7 @@ set codes [file join $scratch codes.txt]
 set handle [open $codes w]
 puts $handle $output
 close $handle
-check "it locks within the run" {[figure $output converge_symbols] > 8192 && [figure $output converge_symbols] <= 32768}
+check "it locks within the run" {[figure $output lock_symbols] > 8192 && [figure $output lock_symbols] <= 32768}
 check "every word compared, none differing" {[figure $output words_compared] >= 2048
     && [figure $output words_compared] < 2048 + 64 && [figure $output words_differing] == 0}
 set in_range [expr {[figure $output code_peak] >= 0 && [figure $output code_peak] <= 3}]
@@ -93,7 +93,7 @@ lassign [run $trainer $params --symbols 4096 --seed alder --trace [file join $sc
 set rows [split [string trim [read [set handle [open [file join $scratch trace.txt]]]][close $handle]] \n]
 check "a trace row every 256 symbols" {[llength $rows] == 17 && [lindex $rows 1 0] == 256 && [lindex $rows end 0] == 4096}
 
-# run on into the trims' slow gear, which starts 256 windows (65,536 symbols) after lock
+# run on into the trims' slow gear, which starts 64 windows (16,384 symbols) after lock
 puts "trainer_test: running on into the slow gear"
 set trace [file join $scratch trace_slow.txt]
 lassign [run $trainer $params --symbols 524288 --seed alder --trace $trace] code output error
@@ -101,7 +101,7 @@ check "a long run exits cleanly" {$code == 0 && $error eq ""}
 check "every word equal to the copy's in the slow gear" {[figure $output words_compared] >= 32768
     && [figure $output words_differing] == 0}
 set rows [lrange [split [string trim [read [set handle [open $trace]]][close $handle]] \n] 1 end]
-set slow_from [expr {[figure $output converge_symbols] + 65536 + 4096}]
+set slow_from [expr {[figure $output lock_symbols] + 16384 + 4096}]
 set wander 0
 foreach column {3 4 5 6 7 8 9 10} {
     set values {}
@@ -118,10 +118,10 @@ foreach column {3 4 5 6 7 8 9 10} {
 puts "trainer_test: trims within [format %.3f $wander] codes of their own means over [llength $values] trace rows"
 check "every trim within one code of its own mean in the slow gear" {[llength $values] > 1000 && $wander <= 1}
 
-# a training that never locks prints no convergence and fails
+# a training that never locks prints no lock time and fails
 lassign [run $trainer $params --symbols 1600 --seed alder] code output error
 check "a run too short to lock fails with a message" {$code == 1 && [string match "*no lock within 1600 symbols*" $error]}
-check "and prints no converge_symbols" {[figure $output converge_symbols] eq "missing"
+check "and prints no lock_symbols" {[figure $output lock_symbols] eq "missing"
     && [figure $output words_differing] == 0}
 
 # the model's copy finds a swapped pair, and fails on a pair swapped on one sub-ADC alone
@@ -130,11 +130,11 @@ set swap_all [concat {*}[lmap k {0 1 2 3} {list --error $k:0:-1}]]
 lassign [run $model train $params --symbols 65536 --seed alder {*}$swap_all] code output error
 check "all four pairs swapped: the polarity inverted and the checker in sync" {$code == 0
     && [figure $output polarity_inverted] == 1 && [figure $output prbs_sync] == 1
-    && [figure $output flag_sync_timeout] == 0 && [figure $output converge_symbols] ne "missing"}
+    && [figure $output flag_sync_timeout] == 0 && [figure $output lock_symbols] ne "missing"}
 lassign [run $model train $params --symbols 65536 --seed alder --error 2:0:-1] code output error
-check "one pair swapped: exit 3 with the sync flag and no converge_symbols" {$code == 3
+check "one pair swapped: exit 3 with the sync flag and no lock_symbols" {$code == 3
     && [figure $output flag_sync_timeout] == 1 && [figure $output prbs_sync] == 0
-    && [figure $output converge_symbols] eq "missing"
+    && [figure $output lock_symbols] eq "missing"
     && [string match "*never synchronised its PRBS checker in either polarity*" $error]}
 
 # missing and garbled inputs

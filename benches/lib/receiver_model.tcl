@@ -12,14 +12,17 @@ namespace eval receiver_model {
     # noise seeds of the model bench's trainings, the lane's seed first
     variable noise_seeds {alder birch cherry hawthorn juniper linden poplar willow}
 
-    # symbols run on after the first seed's training to watch the trims
+    # symbols of each training from the start bit, and run on after the first seed's training
+    # to watch the trims
+    variable training_symbols 262144
     variable hold_symbols 1000000
 
-    variable training_figures {converge_symbols offset_residual_mv gain_mismatch_pct}
+    variable training_figures {lock_symbols offset_residual_mv gain_mismatch_pct}
 
     # the RTL trainer that make builds
     variable trainer [file join $root build verilator rx_trainer]
 }
+source [file join $receiver_model::root benches lib training_trace.tcl]
 
 proc receiver_model::program {} {
     variable root
@@ -110,7 +113,7 @@ proc receiver_model::train {params trace} {
         }
     }
     set figures [figures $output]
-    set names {converge_symbols offset_residual_mv gain_mismatch_pct words_compared words_differing}
+    set names {lock_symbols offset_residual_mv gain_mismatch_pct words_compared words_differing}
     require $figures $names "rx_trainer"
     if {[dict get $figures words_compared] < 1} {
         error "receiver_model: rx_trainer compared no word with the bit-true copy"
@@ -192,24 +195,33 @@ proc receiver_model::compare {params codes_path held} {
     return $figures
 }
 
-# Command that trains the logic's bit-true C++ copy with one noise seed, running on for hold
-# symbols after the training when hold is above zero
+# Trace of one seed's training, beside the parameters
+proc receiver_model::trace_path {params seed} {
+    return [file join [file dirname $params] trace_$seed.txt]
+}
+
+# Command that trains the logic's bit-true C++ copy with one noise seed and writes its trace,
+# running on for hold symbols after the training when hold is above zero
 proc receiver_model::copy_command {params seed hold} {
-    set command [list [program] train $params --seed $seed]
+    variable training_symbols
+    set command [list [program] train $params --seed $seed --symbols $training_symbols \
+        --trace [trace_path $params $seed]]
     if {$hold > 0} {
         lappend command --hold $hold
     }
     return $command
 }
 
-# Figures of one copy's training run. A run that never locked has no converge_symbols and
-# is marked as not locked, and every other training figure must be there.
+# Figures of one copy's training run. A run that never locked has no lock_symbols and is
+# marked as not locked, and every other training figure must be there. The convergence comes
+# from the trace, over the training's own symbols and not the run on after it.
 proc receiver_model::copy_result {params seed output} {
     variable training_figures
+    variable training_symbols
     set codes_path [file join [file dirname $params] codes_$seed.txt]
     set figures [figures $output]
-    set locked [dict exists $figures converge_symbols]
-    set names [lsearch -all -inline -not -exact $training_figures converge_symbols]
+    set locked [dict exists $figures lock_symbols]
+    set names [lsearch -all -inline -not -exact $training_figures lock_symbols]
     require $figures $names "rx_model train with seed $seed"
     set result [dict create seed $seed locked $locked codes [codes_of $figures $codes_path] codes_path $codes_path]
     foreach name [list {*}$training_figures trim_wander_codes] {
@@ -217,6 +229,11 @@ proc receiver_model::copy_result {params seed output} {
             dict set result $name [dict get $figures $name]
         }
     }
+    set rows [training_trace::read [trace_path $params $seed] $training_symbols]
+    lassign [training_trace::convergence $rows $training_symbols] converged outside bands
+    dict set result converge_symbols $converged
+    dict set result converge_trim $outside
+    dict set result steady_bands $bands
     return $result
 }
 
