@@ -44,7 +44,7 @@ Operating conditions
    * - reference current
      - 20 µA into iref
    * - sub-ADC full scale
-     - 320 mVppd at the track-and-hold output, one LSB of 20 mV
+     - 320 mVppd at the track-and-hold output at tt (one LSB of 20 mV). It follows the ladder resistors at the other corners.
 
 Analog ports
 ------------
@@ -231,7 +231,9 @@ Training
 --------
 
 After reset and the start bit the sequencer settles, tries the four CTLE peaking codes and keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, and then adapts the FFE, the DFE and the trims by sign-sign votes over windows of 256 samples a sub-ADC until trims and taps hold still for eight windows.
-256 windows after lock the trims shift to a slow gear, in which each trim decides once every 4,096 samples of its sub-ADC: an offset steps when its vote sum passes 16 D, and a gain when its excess over the mean of the four passes 32 D, 6.25 % of the window, which hides at most about 0.9 % of gain mismatch.
+On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows (16,384 symbols) later to a slow gear, in which it decides once every 4,096 samples.
+In both an offset steps when its vote sum passes 12.5 % of the samples (4 D and 16 D), and a gain when its excess over the mean of the four passes 6.25 % (8 D and 32 D), which hides at most about 0.9 % of gain mismatch, so the trims settle in the middle gear where the slow gear then holds them.
+In TRAIN a gain steps at 9.4 % (3 D), which leaves it within about three codes of that point.
 An offset beyond the trim range, or a trim held at an end code while its votes still pass the threshold D, raises that sub-ADC's out-of-range flag.
 A warm start loads stored codes through the register bus and goes straight to the PRBS check.
 
@@ -239,8 +241,9 @@ Performance
 -----------
 
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
-The lane, model, trim, SNDR and sub-ADC figures come from the CI run of revision aba366d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
+The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr -j 8`` on revision 84e72b4 (2026-12-23), which holds the trims' present gears, the trim and sub-ADC figures from the CI run of revision aba366d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
+The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner.
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane
@@ -282,9 +285,9 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 0.803
      - 28.92
      - 2
-     - 5.00
-     - 5.00
-     - 7.84
+     - 5.01
+     - 5.01
+     - 7.85
    * - ss_cold
      - 0 / 256
      - 0 / 0
@@ -293,7 +296,7 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
      - 29.34
      - 1
      - 4.03
-     - 1.66
+     - 1.57
      - 7.98
    * - ff_hot
      - 0 / 256
@@ -319,7 +322,7 @@ The smallest eye is taken at the T/H output 2 ps before the comparators' strobe.
 
 Only the typical corner is held to the energy row, and the lane's energy rises to 1.075 pJ/bit at ff_hot, where the buffer's bias current is highest.
 
-Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 22.82 dB at ss_hot and 23.76 dB at ss_cold, against at least 20 dB.
+Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs with the trims that the RTL found on the model): 22.48 dB at ss_hot and 23.76 dB at ss_cold, against at least 20 dB.
 
 Trims
 ~~~~~
@@ -369,8 +372,9 @@ The model trains the logic's bit-true copy from the untrimmed state on the block
 The margin is the worst eye, taken about the logic's slicer, at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
-Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.88 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 37.99 of 63.89 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
-The figures come from the model bench in the release check of revision ea31407, whose offset, gain and convergence figures are those of the CI run of aba366d.
+Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.88 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 40.7 of 63.9 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
+The convergence is the symbol count from the start bit after which every offset and gain trim stays within one code of the range that it covers over the second half of a training of 262,144 symbols, read from the training's trace. The lock time, at which the sequencer enters LOCK, is given beside it, and the trims go on moving after it.
+The figures come from the model bench in the ``signoff sim`` run of revision 84e72b4.
 
 
 .. list-table::
@@ -380,35 +384,41 @@ The figures come from the model bench in the release check of revision ea31407, 
      - offset after correction (mV, at most 4)
      - gain mismatch (%, at most 2)
      - convergence (symbols, at most 65,536)
+     - lock time (symbols)
      - peak-distortion margin (mV, at least 20)
      - noise factor at which the worst eye closes
    * - tt
      - 1.029
-     - 1.177
+     - 1.017
+     - 24832
      - 28848
      - 19.88
      - 6.12
    * - ss_hot
-     - 0.1919
-     - 1.178
+     - 0.4284
+     - 1.254
+     - 41216
      - 28848
      - -20.12
      - 1.94
    * - ss_cold
-     - 2.073
-     - 3.025
+     - 1.55
+     - 2.91
+     - 39168
      - 26800
-     - -38.44
-     - 1.76
+     - -2.89
+     - 0.00
    * - ff_hot
      - 1.155e-14
      - 3.331e-14
+     - 20736
      - 22704
      - -0.15
      - 0.00
    * - ff_cold
-     - 1.418
-     - 3.349
+     - 1.75
+     - 3.286
+     - 32000
      - 32944
      - -9.86
      - 4.02
@@ -921,12 +931,13 @@ Release check
 
 The release check (``make release``, the sign-off with its release bars, in which nothing may be open) ran on a clean clone of revision ea31407 and ended SIGNOFF FAIL.
 The locked limits compared clean and all four planted faults were caught. Of the 39 items of the specification, 34 passed, and the five that failed are the rows listed as unmet in this datasheet: the peak-distortion margin, the gain mismatch, the held value's kick at the strobe, and the logic's setup slack at the slow and fast corners.
+The release check has not been run on revision 84e72b4, whose gears move the model's figures given below, and in its ``signoff sim`` run every row is met or missed as in the release check.
 This IP is therefore not signed off, and no compliance with any standard is claimed.
 
 Plots
 -----
 
-The lane, training and margin plots come from the tt and ss_cold lanes of ``signoff sim`` on revision 7ddced8, the wire-factor plot from its margin scan and the channel loss from the channel bench, with their generators in the project's plot folder.
+The lane and margin plots come from the tt and ss_cold lanes of ``signoff sim`` on revision 7ddced8, the training plot from the tt lane of ``signoff sim`` on revision 84e72b4, the wire-factor plot from its margin scan and the channel loss from the channel bench, with their generators in the project's plot folder.
 
 .. image:: plots/channel_loss.png
 

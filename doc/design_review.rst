@@ -265,7 +265,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - Two model rows show no distance to failure.
      - medium
      - The model bench trains over eight named noise seeds and prints the worst of each figure, the noise factor at which the worst eye closes (``pd_margin_close_q``), and the largest wander of a trim from its own mean over a million symbols after lock (``trim_wander_codes``).
-     - ``offset_after``, ``gain_mismatch``, ``convergence`` and ``pd_margin`` at every corner, and ``trim_wander_codes`` printed at every corner and wire factor. The trims shift to a slow gear 256 windows after lock (design note "Logic: slow gear for the trims after lock"), and the logic bench's gain-kick cases, which fail, stay in it as listed misses.
+     - ``offset_after``, ``gain_mismatch``, ``convergence`` and ``pd_margin`` at every corner, and ``trim_wander_codes`` printed at every corner and wire factor. The trims shift on lock to a middle gear and 64 windows later to a slow gear (design notes "Logic: slow gear for the trims after lock" and "Logic: trims still moving after 65,536 symbols"), and the logic bench's gain-kick cases, which fail, stay in it as listed misses.
    * - RT-9
      - Bad inputs pass: a cut parameter file, taps outside their ranges, a logic case beyond any physical range, a training that never locks.
      - medium
@@ -302,7 +302,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - The aggressor keeps its single edge, and the lane fails outside 27 to 33 mVpp of ripple.
      - ``ripple_mvpp`` printed and checked by the lane at every corner.
 
-The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. Every fix in the table below is built. The margin still misses at ss_cold and ff_cold, the gain mismatch at ss_cold and ff_cold, and the flow costs more than the plan allows, so those rows stay in the pending list with their figures.
+The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. RQ-6 and RQ-7 were found later in the correction's traces and the datasheet. Every fix in the table below is built. The margin still misses at ss_cold and ff_cold, the gain mismatch at ss_cold and ff_cold, and the flow costs more than the plan allows, so those rows stay in the pending list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +321,8 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RR-2
      - The gain loop stops 2 to 3 % apart at four corners.
      - high
-     - The slow gear votes every trim over 4,096 samples of its sub-ADC and steps a gain past 6.25 % of them, in the RTL and its bit-true copy, and the training runs 262,144 symbols, at least seven slow decisions (design note "Logic: gain step's share of its window"). The mismatch is 1.18 % at tt and ss_hot and still about 3 % at ss_cold and ff_cold, because each level's held values span under 7 mV against a 20 mV LSB, so the sign-sign votes balance where the thresholds lie and not where the row's least-squares fit is best.
-     - ``gain_mismatch`` at every corner over eight seeds, and the logic bench's case ``gain_spread`` (gains 1.04, 0.97, 1.025 and 0.955: 7.08 % untrimmed, 1.58 % at the end). The two gain-kick cases still fail and stay listed misses.
+     - The slow gear votes every trim over 4,096 samples of its sub-ADC and steps a gain past 6.25 % of them, in the RTL and its bit-true copy, and the training runs 262,144 symbols, at least ten slow decisions (design note "Logic: gain step's share of its window"). The mismatch is 1.02 % at tt and 1.25 % at ss_hot and still about 3 % at ss_cold and ff_cold, because each level's held values span under 7 mV against a 20 mV LSB, so the sign-sign votes balance where the thresholds lie and not where the row's least-squares fit is best.
+     - ``gain_mismatch`` at every corner over eight seeds, and the logic bench's case ``gain_spread`` (gains 1.04, 0.97, 1.025 and 0.955: 7.08 % untrimmed, 1.17 % at the end). The two gain-kick cases still fail and stay listed misses.
    * - RR-3
      - The quantised margin moves in whole codes, and nothing shows the analog opening behind it.
      - medium
@@ -363,3 +363,13 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
      - medium
      - The shared output stage of RT-2 draws 5.07 mA more at tt, within the 7 mA that the energy row leaves, and per-slice followers were not built. It loses the stretch row of 0.6 pJ/bit.
      - ``energy`` at tt. ``energy_stretch`` is listed as missed.
+   * - RQ-6
+     - The lock time stood for convergence while trims moved past 65,536 symbols at tt and ss_hot.
+     - high
+     - Middle gear after lock, fast gain step at 3 D, convergence read from the trace.
+     - ``convergence`` at every corner and the logic bench's nominal case.
+   * - RQ-7
+     - The datasheet gave a 20 mV LSB at every corner.
+     - low
+     - The full scale is stated at tt and follows the ladder resistors elsewhere.
+     - None, a change of the datasheet alone.

@@ -41,20 +41,20 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane, model and row figures below come from the release check of revision ea31407 (`make release` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml --release -j 8`, 2026-12-23), which runs every row and fault as CI does and ended SIGNOFF FAIL on the five rows of the specification that the pending list holds (section "Release check"). The CI run of 9e6ed14 printed the same figure for every row that it measured before it was stopped in the flow (section "Run time"). The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
+The lane, SNDR and model figures below come from `signoff sim signoff/seaglass_rx.toml lane model sndr -j 8` on revision 84e72b4 (2026-12-23), which holds the trims' present gears. The other rows' figures come from the release check of revision ea31407 (`make release` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml --release -j 8`, 2026-12-23), whose circuits and benches are those of 84e72b4, which runs every row and fault as CI does and ended SIGNOFF FAIL on the five rows of the specification that the pending list holds (section "Release check"). The flow's figures are those of the logic of ea31407, and the flow has not been run on the gears of 84e72b4. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the release check of ea31407 (CPU minutes from the CI run of 9e6ed14, on a machine with no other work):
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of 84e72b4 (CPU minutes from the CI run of 9e6ed14, whose lane deck is the same, on a machine with no other work):
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | model eye against the lane (%) | model margin against the lane (%) | AMI eye against the lane (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 15.73 |
-| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8029 | 28.92 | 2 | -0.09 | 5.00 | 5.00 | 7.84 | 14.92 |
-| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.66 | 7.98 | 15.69 |
+| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8028 | 28.92 | 2 | -0.09 | 5.01 | 5.01 | 7.85 | 14.92 |
+| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.57 | 7.98 | 15.69 |
 | ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 15.52 |
-| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8459 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.30 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.40 | 8.32 | 15.77 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.53 | 3.40 | 7.24 | 16.44 |
+| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8458 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.30 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.41 | 8.33 | 15.77 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.52 | 3.40 | 7.25 | 16.44 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 44.75 mV at ss_hot and 53.66 mV at ss_cold against 40.
@@ -95,7 +95,7 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the release check of ea31407 printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
+Every row of the specification and of the project at every corner, as the release check of ea31407 printed it in `build/signoff/seaglass_rx/spec/values.csv`, with the rows of the lane, SNDR and model benches as the `signoff sim` run of 84e72b4 printed them in its own `values.csv`, and as `doc/tools/results_table.tcl` tabulates those files (the flow rows come from the routed logic of ea31407):
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -106,19 +106,19 @@ Every row of the specification and of the project at every corner, as the releas
 | eye_th | 1 | mV | | 44.75 | 53.66 | | | schematic, lane bench |
 | energy | 1 | pJ/bit | 0.803 | | | | | schematic, lane bench |
 | energy_stretch | 1 | pJ/bit | 0.803 | | | | | schematic, lane bench |
-| sndr | 1 | dB | | 22.82 | 23.76 | | | schematic, sndr bench |
+| sndr | 1 | dB | | 22.48 | 23.76 | | | schematic, sndr bench |
 | offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 1.029 | 0.1919 | 2.073 | 1.155e-14 | 1.418 | model on the schematic |
-| gain_mismatch | 1 | % | 1.177 | 1.178 | 3.025 | 3.331e-14 | 3.349 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 1.177 | 1.178 | 3.025 | 3.331e-14 | 3.349 | model on the schematic |
-| convergence | 1 | symbols | 28848.0 | 28848.0 | 26800.0 | 22704.0 | 32944.0 | model on the schematic |
-| pd_margin | 1 | mV | 19.88 | -20.12 | -38.44 | -0.15 | -9.86 | model on the schematic |
-| model_eye_agreement | 1 | % | 0.4 | 5.0 | 4.03 | 2.85 | 2.13 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 0.4 | 5.0 | 1.66 | 2.85 | 2.55 | schematic, lane bench |
-| ami_agreement | 1 | % | 1.75 | 7.84 | 7.98 | 17.87 | 1.97 | schematic, lane bench |
+| offset_after | 1 | mV | 1.029 | 0.4284 | 1.55 | 1.155e-14 | 1.75 | model on the schematic |
+| gain_mismatch | 1 | % | 1.017 | 1.254 | 2.91 | 3.331e-14 | 3.286 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 1.017 | 1.254 | 2.91 | 3.331e-14 | 3.286 | model on the schematic |
+| convergence | 1 | symbols | 24832.0 | 41216.0 | 39168.0 | 20736.0 | 32000.0 | model on the schematic |
+| pd_margin | 1 | mV | 19.88 | -20.12 | -2.89 | -0.15 | -9.86 | model on the schematic |
+| model_eye_agreement | 1 | % | 0.4 | 5.01 | 4.03 | 2.85 | 2.13 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 0.4 | 5.01 | 1.57 | 2.85 | 2.55 | schematic, lane bench |
+| ami_agreement | 1 | % | 1.75 | 7.85 | 7.98 | 17.87 | 1.97 | schematic, lane bench |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_cases | 1 |  | 17.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
@@ -128,8 +128,8 @@ Every row of the specification and of the project at every corner, as the releas
 | ibis_parse | 1 |  | 0.0 | | | | | schematic, ibis bench |
 | eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
-| sndr_wire2 | 2 | dB | | 21.11 | 22.62 | | | schematic, sndr bench |
-| pd_margin_wire2 | 2 | mV | 19.77 | -20.12 | -38.44 | -0.89 | -9.86 | model on the schematic |
+| sndr_wire2 | 2 | dB | | 21.11 | 22.35 | | | schematic, sndr bench |
+| pd_margin_wire2 | 2 | mV | 19.77 | -20.12 | -3.12 | -0.89 | -10.38 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | hold_kick | 1 | mV | 19.233 | 2.674 | 7.524 | 33.762 | 34.708 | schematic, sub_adc bench |
@@ -145,67 +145,70 @@ Every row of the specification and of the project at every corner, as the releas
 | offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 | flow_constraints | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The model bench in the release check of ea31407 printed:
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in the `signoff sim` run of 84e72b4 printed (its CPU minutes with eight benches side by side on 8 cores, against 3.92 to 5.01 in the CI run of 9e6ed14):
 
-| corner | offset after correction (mV) | gain mismatch (%) | convergence (symbols) | trim wander (codes) | pd_margin (mV) | Q at which the worst eye closes | CPU minutes |
-|---|---|---|---|---|---|---|---|
-| tt | 1.029 | 1.177 | 28848 | 0.9345 | 19.88 | 6.12 | 5.88 |
-| ss_hot | 0.1919 | 1.178 | 28848 | 0 | -20.12 | 1.94 | 6.12 |
-| ss_cold | 2.073 | 3.025 | 26800 | 0.5163 | -38.44 | 1.76 | 6.55 |
-| ff_hot | 1.155e-14 | 3.331e-14 | 22704 | 0 | -0.15 | 0.00 | 5.90 |
-| ff_cold | 1.418 | 3.349 | 32944 | 0.9916 | -9.86 | 4.02 | 5.87 |
-| tt, wire = 2 | 1.573 | 2.591 | 28848 | 0.9345 | 19.77 | 5.96 | 5.60 |
-| ss_hot, wire = 2 | 0.158 | 0.3942 | 28848 | 0 | -20.12 | 2.04 | 5.24 |
-| ss_cold, wire = 2 | 1.725 | 2.647 | 26800 | 0 | -38.44 | 1.39 | 6.60 |
-| ff_hot, wire = 2 | 4.441e-15 | 0 | 22704 | 0 | -0.89 | 0.00 | 6.32 |
-| ff_cold, wire = 2 | 1.358 | 4.028 | 32944 | 0 | -9.86 | 4.12 | 6.20 |
+| corner | offset after correction (mV) | gain mismatch (%) | convergence (symbols) | lock time (symbols) | trim wander (codes) | pd_margin (mV) | Q at which the worst eye closes | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.029 | 1.017 | 24832 | 28848 | 0.922 | 19.88 | 6.12 | 9.06 |
+| ss_hot | 0.4284 | 1.254 | 41216 | 28848 | 0 | -20.12 | 1.94 | 8.68 |
+| ss_cold | 1.55 | 2.91 | 39168 | 26800 | 0 | -2.89 | 0.00 | 9.47 |
+| ff_hot | 1.155e-14 | 3.331e-14 | 20736 | 22704 | 0 | -0.15 | 0.00 | 9.55 |
+| ff_cold | 1.75 | 3.286 | 32000 | 32944 | 0.9836 | -9.86 | 4.02 | 9.43 |
+| tt, wire = 2 | 1.398 | 1.81 | 78080 | 28848 | 0.9345 | 19.77 | 5.96 | 9.12 |
+| ss_hot, wire = 2 | 0.2804 | 0.4019 | 41216 | 28848 | 0 | -20.12 | 2.04 | 8.55 |
+| ss_cold, wire = 2 | 1.712 | 3.26 | 41216 | 26800 | 0 | -3.12 | 0.00 | 9.03 |
+| ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 22704 | 0 | -0.89 | 0.00 | 9.14 |
+| ff_cold, wire = 2 | 1.353 | 3.989 | 37120 | 30896 | 0.9672 | -10.38 | 4.12 | 9.13 |
 
-The gain mismatch meets 2 % at tt and ss_hot with the slow gear's gain step at 6.25 % of its window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
+The trims converge within 65,536 symbols at every corner, 20,736 to 41,216 symbols after the start bit, because they shift on lock to a middle gear that steps at the slow gear's shares over 1,024 samples, and the fast gear's gain step lies within about three codes of those shares (section "Logic", design note "Logic: trims still moving after 65,536 symbols"). With the gears before, the same parameter files gave 110,848 symbols at tt and 83,200 at ss_hot while the bench printed the lock time.
+At tt with wire = 2, which the convergence row does not hold, the gain of sub-ADC 3 with seed linden leaves the middle gear two codes short and takes them in the slow gear by 94,464 symbols, so the figure there reads 78,080.
+The gain mismatch meets 2 % at tt and ss_hot with the middle and slow gears' gain step at 6.25 % of their window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
 In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 48 and 0 errors in 476,777 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
 
-The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the release check of ea31407 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
+The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the `signoff sim` run of 84e72b4 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
 
 | term (mV unless stated) | plan, typical | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | juniper, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
-| level centres apart | 78 | 65.44 | 51.65 | 63.89 | 57.61 | 71.05 |
-| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 37.99 | 12.61 | 24.47 |
-| tail |  | 1.684 | 1.704 | 0.417 | 2.803 | 1.503 |
-| memory bound |  | 0.782 | 0.892 | 1.02 | 0.649 | 0.665 |
-| slicer off the eye's centre |  | 21.25 | 7.075 | 23.06 | 29.54 | 8.414 |
-| opening about the slicer without noise | 68 | 24.51 | 31.57 | 1.405 | 12 | 35.99 |
+| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | linden, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
+| level centres apart | 78 | 65.44 | 51.65 | 63.9 | 57.61 | 71.05 |
+| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 40.7 | 12.61 | 24.47 |
+| tail |  | 1.684 | 1.704 | 0.419 | 2.803 | 1.503 |
+| memory bound |  | 0.782 | 0.892 | 1.024 | 0.649 | 0.665 |
+| slicer off the eye's centre |  | 21.25 | 7.075 | 23.04 | 29.54 | 8.414 |
+| opening about the slicer without noise | 68 | 24.51 | 31.57 | -1.274 | 12 | 35.99 |
 | σ, front end |  | 1.078 | 0.9002 | 0.9985 | 1.144 | 1.211 |
 | σ, comparators |  | 1.03 | 1.001 | 0.9644 | 1.117 | 1.081 |
 | σ, jitter on the slope |  | 0.2853 | 0.4634 | 0.8416 | 0.2371 | 0.3921 |
 | Q × σ on each edge | 7.6 | 7.211 | 6.762 | 7.711 | 7.678 | 7.934 |
-| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -14.33 | -3.281 | 20.32 |
-| quantised opening without noise |  | 20.12 | 19.88 | 0.469 | 39.85 | 30.14 |
-| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -38.44 | -0.15 | -9.86 |
-| noise factor at which the worst eye closes |  | 6.12 | 1.94 | 1.76 | 0.00 | 4.02 |
+| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -17.07 | -3.281 | 20.32 |
+| quantised opening without noise |  | 20.12 | 19.88 | -1.641 | 39.85 | 30.14 |
+| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -2.89 | -0.15 | -9.86 |
+| noise factor at which the worst eye closes |  | 6.12 | 1.94 | 0.00 | 0.00 | 4.02 |
 | clocked gain with compression, outer level |  | 0.9649 | 0.9748 | 0.9853 | 0.9216 | 0.9423 |
 | slew on a full-swing step |  | -2.234 | -4.64 | -4.483 | -0.126 | -1.463 |
 | memory bound a sample |  | 0.401 | 0.45 | 0.505 | 0.334 | 0.342 |
-| offset left after the trims |  | 2.085 | -0.958 | -1.572 | 1.778 | 1.651 |
-| opening without noise, gain set to zero |  | 21.44 | 35.51 | 3.749 | 5.599 | 30.26 |
-| opening without noise, slew set to zero |  | 22.42 | 37.48 | 10.29 | 11.88 | 36.29 |
-| opening without noise, memory set to zero |  | 25.29 | 32.45 | 2.43 | 12.66 | 36.66 |
-| opening without noise, offset set to zero |  | 21.33 | 30.71 | 3.887 | 14.14 | 28.51 |
-| quantised opening, gain set to zero |  | 20.12 | -20.12 | -0.156 | 39.85 | 30.14 |
-| quantised opening, slew set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | 30.14 |
-| quantised opening, memory set to zero |  | 19.88 | -20.12 | -38.44 | -0.147 | -9.863 |
-| quantised opening, offset set to zero |  | 19.88 | -20.12 | -0.156 | -0.147 | 30.14 |
+| offset left after the trims |  | 2.085 | -0.958 | -0.441 | 1.778 | 1.651 |
+| opening without noise, gain set to zero |  | 21.44 | 35.51 | 1.059 | 5.599 | 30.26 |
+| opening without noise, slew set to zero |  | 22.42 | 37.48 | 7.612 | 11.88 | 36.29 |
+| opening without noise, memory set to zero |  | 25.29 | 32.45 | -0.245 | 12.66 | 36.66 |
+| opening without noise, offset set to zero |  | 21.33 | 30.71 | 1.217 | 14.14 | 28.51 |
+| quantised opening, gain set to zero |  | 20.12 | -20.12 | -2.891 | 39.85 | 30.14 |
+| quantised opening, slew set to zero |  | 19.88 | -20.12 | -2.422 | -0.147 | 30.14 |
+| quantised opening, memory set to zero |  | 19.88 | -20.12 | -2.891 | -0.147 | -9.863 |
+| quantised opening, offset set to zero |  | 19.88 | -20.12 | -2.891 | -0.147 | 30.14 |
 
 The slicer line is the distance of the slicer from the middle of the two levels' worst values ahead of the quantiser, where c_main scales the held values to the real flash's codes, so the quantised lines are the ones that decide.
 At tt the worst eye holds one code with the slicer 0.06 mV off its middle, which reads 19.88 mV.
 At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 30.14 mV without noise and reads -20.12 and -9.86 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 20.32 mV, about one code, with the slicer 7.08 and 8.41 mV off the eye's middle. The logic places the slicer through c_main at the mean |x| of the levels, and a threshold trained on the levels either side of each eye would place it at the eye's middle.
-At ss_cold the enumerated cursors take 37.99 of the 63.89 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold").
+At ss_cold the enumerated cursors take 40.7 of the 63.9 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). It reads -2.89 mV there, against -38.44 mV at the codes that the gears before trained, and the row still misses.
 At ff_hot the slicer lies on code 10 itself, which is where the model's checker counts its errors.
 The row stays in the pending list at every corner.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
 
 The margin scan (`make margin-scan` on revision 7ddced8, schematic with estimated wire loads) gives every figure at wire = 1, 1.5, 2 and 3 at ss_hot and ff_hot in "Margin scan against the wire factor" (doc/margin_scan.md).
 Every lane in it carries PRBS7 without error, the smallest eye moves by under 1.1 mV from wire = 1 to 3, and the T/H bandwidth stays at 13.3 GHz or more.
+Its convergence figures are the lock time, which the model bench printed as `converge_symbols` before revision 84e72b4, and its model figures are those of the gears of 7ddced8.
 The SNDR at ff_hot falls to 19.51 dB at wire = 3, a corner and factor that no row holds. The make target stopped at its plot on the machine that ran it, because gnuplot was not installed there, and its table and plot were then written by the target's two commands from the same run folder.
 
 ![Margins against the wire factor](doc/plots/margin_wire.png)
@@ -218,7 +221,7 @@ The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, re
 After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
 Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
-256 windows after lock the trims shift to a slow gear, in which each trim decides once every 4,096 samples of its sub-ADC, an offset past 16 D and a gain when its excess over the mean of the four passes 6.25 % of the window (`rtl/README.md`, section "Slow gear of the trims", and design note "Logic: gain step's share of its window").
+On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows later to a slow gear, in which it decides once every 4,096 samples. Both step an offset past 12.5 % of the samples and a gain when its excess over the mean of the four passes 6.25 %, so the trims settle in the middle gear where the slow gear holds them, and the fast gear of TRAIN steps a gain at 9.4 % (`rtl/README.md`, section "Gears of the trims", and design notes "Logic: gain step's share of its window" and "Logic: trims still moving after 65,536 symbols").
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
 The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
 For an input pair swapped on the board, control bit 6 (invert) hands the checker 3 − a in place of each decision. The sequencer sets it by itself when the checker has not synchronised 64 words into CHECK, and raises the sync time-out (status bit 11) when it is still out of sync 64 words later, so an input that the logic cannot decode ends with a flag and never in LOCK alone (design note "Logic: swapped input pair trains to LOCK and never decodes").
@@ -226,6 +229,7 @@ For an input pair swapped on the board, control bit 6 (invert) hands the checker
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
 It runs seventeen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
+The nominal case runs a whole training of 262,144 symbols and checks that the trims converge within 65,536 symbols by the model bench's rule (30,976 symbols, with lock at 26,800, in `signoff sim signoff/seaglass_rx.toml logic` on revision 84e72b4).
 The case `gain_spread` gives the four sub-ADCs gains of 1.04, 0.97, 1.025 and 0.955 and shows the mismatch before and after the correction, and the cases `swapped` and `swapped_one` swap every input pair, which the logic finds and inverts, or one sub-ADC's pair alone, which it cannot decode and flags.
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
@@ -284,7 +288,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 | sndr | 8.52 to 9.06 | 4, both slow corners at wire = 1 and 2 |
 | trim | 1.28 to 1.68 | 5, and 1 more at tt under the trim decoder fault |
 | sub_adc | 0.89 to 1.08 | 5, every corner |
-| logic | 0.59 | 1 |
+| logic | 1.09 in `signoff sim` on revision 84e72b4, whose nominal case runs a whole training (0.59 before) | 1 |
 | ibis | 0.01 | 1 |
 
 The deck benches print no CPU time. Timed with `/usr/bin/time` around `signoff sim signoff/seaglass_rx.toml BENCH --corner C` on revision 7ddced8, the buffer bench took about 1.8 CPU minutes a run and the track_hold bench about 1.25, and the comparator bench runs in seconds.
@@ -300,7 +304,7 @@ A fault runs its row at each of the row's corners, so the ladder and trim decode
 
 ## Plots
 
-The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye, the RTL's training on the model, and the model's margin against the sampling offset at the RTL's codes. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye and the model's margin against the sampling offset at the RTL's codes. The RTL's training on the model comes from the tt lane of the `signoff sim` run of 84e72b4, with the present gears. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 
@@ -333,6 +337,8 @@ The five that failed are the rows that `signoff/pending` holds, which the releas
 | hold_kick | 34.708 mV at ff_cold | at most 2 | the comparators' input channels form at the strobe on the floating hold node |
 | flow_slack_slow | -16.3495 ns | at least 0 | the capture hop and a word-clock path need pipelining in the RTL |
 | flow_slack_fast | -6.7238 ns | at least 0 | the same paths |
+
+The release check has not been run on revision 84e72b4, whose gears move the model rows: in its `signoff sim` run the margin's worst is -20.12 mV at ss_hot (-2.89 at ss_cold), and the gain mismatch's 3.286 % at ff_cold, and every row of that run is met or missed as in the release check.
 
 The project's own items in `signoff/pending` (run time, stand-ins, the second AMI channel, the model's errors at ff_hot, the comparator offset, the gain kick cases and the stretch rows) are not rows of the specification, and each gives its figure and reason there.
 

@@ -26,16 +26,17 @@ The block runs end every line of the file with a newline, so a file whose last l
 
 | command | prints |
 |---|---|
-| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N] [--errors FILE]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags (`flag_sync_timeout` among them), `polarity_inverted`, `check_errors`, `check_bits`, `converge_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
+| `rx_model train PARAMS [--symbols N] [--seed NAME] [--prbs-seed S] [--trace FILE] [--front-gain F] [--error K:OFFSET_MV:GAIN] [--hold N] [--errors FILE]` | the codes (`code_peak`, `code_offset_K`, `code_gain_K`, `code_c_pre`, `code_c_main`, `code_c_post`, `code_c_dc`, `code_h`, `code_phase_ps`), the flags (`flag_sync_timeout` among them), `polarity_inverted`, `check_errors`, `check_bits`, `lock_symbols`, `offset_residual_mv`, `gain_mismatch_pct`, `threshold_offset_residual_mv`, `threshold_gain_mismatch_pct`, and with `--hold` `trim_wander_codes` |
 | `rx_model phase PARAMS` | `phase_ps_P` and `eye_raw_mv_P` for each peaking code P |
 | `rx_model margin PARAMS --codes FILE --offset UI --adc K [--q Q] [--span N] [--terms]` | `opening_0_mv` to `opening_2_mv`, `margin_mv`, `sigma_min_mv`, `sigma_max_mv`, `tail_mv`, and with `--terms` the terms of the worst eye (see "Terms of the worst eye") |
 | `rx_model compare PARAMS --codes FILE --held FILE [--prbs-seed S]` | `eye_model_mv`, `eye_lane_mv`, `margin_model_mv`, `margin_lane_mv` |
 | `rx_model pulse PARAMS --codes FILE` | `cursor_mv`, `isi_sum`, `peak_mv` |
 
-`train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 262,144 symbols unless you give `--symbols`, so that the trims' slow gear has made at least three decisions when the figures are read.
+`train` starts the logic from reset with the start bit set and runs it in a closed loop on the analog part for 262,144 symbols unless you give `--symbols`, so that the trims' slow gear has made at least ten decisions when the figures are read.
 The noise seed is the name given with `--seed` (`noise` by default), hashed into a `std::mt19937_64`, and the Gaussian draws are made by the model itself so that they do not depend on the C++ library.
-`converge_symbols` is 16 times the lock word count of the status register.
-When the logic never reaches LOCK within the run, sets its time-out flag, or ends with its PRBS checker out of sync or the sync time-out flag set, `train` prints the codes and flags it ended with but no `converge_symbols`, and it exits with status 3 and a message on stderr.
+`lock_symbols` is the lock time, 16 times the lock word count of the status register.
+The trims go on moving after lock, so it is not the correction's convergence, which the model bench reads from the trace (see "Model bench").
+When the logic never reaches LOCK within the run, sets its time-out flag, or ends with its PRBS checker out of sync or the sync time-out flag set, `train` prints the codes and flags it ended with but no `lock_symbols`, and it exits with status 3 and a message on stderr.
 The output of `train` is the codes file that `margin`, `compare` and `pulse` read, so you can redirect it to a file as it is.
 
 With `--hold N` the logic runs on for N more symbols after the training, and every offset and gain trim is read once a word.
@@ -175,8 +176,10 @@ The lane bench computes the error percentages from these figures.
 ## Model bench
 
 The model bench (`benches/model.tcl`) makes the block runs at the corner with the mismatch seed alder and trains the logic's bit-true C++ copy from reset with eight named noise seeds: alder, birch, cherry, hawthorn, juniper, linden, poplar and willow, two runs at a time.
-It prints each seed's training figures as progress lines and the largest of each over the seeds as `converge_symbols`, `offset_residual_mv` and `gain_mismatch_pct`.
-A seed whose training never locks fails the bench.
+Each training runs 262,144 symbols from the start bit and writes its `--trace`.
+A trim's steady band is the range of codes that it covers over the second half of the training, widened by one code each way, and the seed's convergence is the symbol count of the first trace row from which every trim stays within its band to the end of the training.
+It prints each seed's training figures and steady bands as progress lines, and the largest of each figure over the seeds as `converge_symbols`, `lock_symbols`, `offset_residual_mv` and `gain_mismatch_pct`.
+A seed whose training never locks leaves out `converge_symbols` and `lock_symbols`, so the convergence row fails.
 The first seed, alder, is also the lane's, and its training runs on for 1,000,000 symbols for `trim_wander_codes`.
 
 `budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.

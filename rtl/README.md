@@ -9,7 +9,7 @@ Each file holds one module, and `rx_logic` is the top.
 | rx_capture | capture flops of one sub-ADC, bubble correction and ones count |
 | rx_retime | retiming into ph0, word assembly and the divide-by-four word clock |
 | rx_equaliser | FFE, look-ahead DFE, slicer, error and votes for the 16 symbols of a word |
-| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over four windows, or 64 in the slow gear |
+| rx_adaptation | vote sums over a window of 16 words and the tap steps at its end, the trims' votes over 4, 16 or 64 windows in their three gears |
 | rx_acquisition | decision-free sums and the coarse offset, gain and main tap |
 | rx_sequencer | states, peaking search and its score, lock rule, time-out, occupancy check, polarity hunt and flags |
 | rx_prbs_checker | self-synchronising PRBS7 checker with 32-bit error and bit counters, on the decisions in the polarity set |
@@ -105,23 +105,26 @@ With start and warm set in RESET, the state goes straight to CHECK, and adaptati
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
 
-### Slow gear of the trims
+### Gears of the trims
 
-After 256 windows in LOCK and CHECK (65,536 symbols) the trims shift to a slow gear, and they stay in it until the state leaves LOCK and CHECK.
-The first 256 windows let the gains finish settling, because the lock rule allows a trim to move by one code every eight windows.
-
-| gear | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes | gain share s |
-|---|---|---|---|---|
-| fast (TRAIN, first 256 windows after lock) | 4 windows (256 samples of the sub-ADC) | D | 4 D | 12.5 % |
-| slow | 64 windows (4,096 samples) | 16 D | 32 D | 6.25 % |
-
-A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 8 D = 256 of 4,096 in the slow gear).
-One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the slow gear) can never pass the step, and more stays hidden where a gain code changes fewer codes.
-Random votes pass an excess of 256 in 4,096 samples at 4.6 σ, and an offset sum of 16 D at 8 σ, so noise alone rarely steps a trim.
-The offsets keep the share of the fast gear (12.5 %).
-A trim moves at most one code every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
+The trims decide in three gears.
+They use the fast gear in TRAIN, shift to the middle gear on entering LOCK, and shift to the slow gear 64 windows (16,384 symbols) later, where they stay until the state leaves LOCK and CHECK.
 LOCK entered through the time-out counts as well.
-A training of 262,144 symbols that locks within 65,536 runs at least seven slow-gear decisions before its codes are read.
+
+| gear | in force | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes | gain share s |
+|---|---|---|---|---|---|
+| fast | TRAIN | 4 windows (256 samples of the sub-ADC) | D | 3 D | 9.4 % |
+| middle | first 64 windows in LOCK and CHECK | 16 windows (1,024 samples) | 4 D | 8 D | 6.25 % |
+| slow | from then on | 64 windows (4,096 samples) | 16 D | 32 D | 6.25 % |
+
+An offset steps when its sum passes 12.5 % of its samples in every gear.
+A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 8 D = 256 of 4,096 in the slow gear).
+The middle and slow gears step at the same shares, so the trims settle in the middle gear where the slow gear then holds them, and only the chance that noise passes a step falls as the window grows.
+Random votes pass the offset step at 2 σ, 4 σ and 8 σ in the three gears, and the gain step at 1.7 σ, 2.3 σ and 4.6 σ.
+The fast gear leaves each gain within about three codes of where the 6.25 % share holds it, since the excess moves by about 1 % of the samples a code, and the middle gear's four decisions take it there.
+One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the slow gear) can never pass the step, and more stays hidden where a gain code changes fewer codes.
+A trim moves at most one code every 16 windows (4,096 symbols) in the middle gear and every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
+A training of 262,144 symbols that locks within 65,536 runs at least ten slow-gear decisions before its codes are read.
 
 ### Polarity
 
@@ -189,7 +192,7 @@ The output adds `words_compared` and `words_differing`.
 | 1 | no lock, time-out, the checker out of sync or its sync flag set, a word that differs, or a fault in the loop, each with a message on stderr |
 | 2 | a missing or garbled parameter file or option |
 
-A training that never locks, reaches LOCK through the time-out or ends without the checker's sync prints no `converge_symbols`.
+`lock_symbols` is the lock time, 16 times the lock word count of the status register. A training that never locks, reaches LOCK through the time-out or ends without the checker's sync prints no `lock_symbols`.
 
 ## Checks
 
