@@ -921,10 +921,10 @@ Logic in the kit's flow
 
 ``make flow`` takes the RTL through the stock OpenROAD flow's asap7 platform, copied into the run folder at run time, with the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 After synthesis the flow checks its constraints and stops when any register is unclocked or any endpoint untimed.
-The routed logic has no routing violation, but it misses timing by 16.35 ns at the slow corner and 6.72 ns at the fast corner (flow bench in the release check of ea31407, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
+The routed logic has no routing violation, but it misses timing by 15.87 ns at the slow corner and 6.53 ns at the fast corner (flow bench in the CI run of revision eba0a4a, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
 Two kinds of path are too long: the capture hop, where bubble correction and the count of 15 ones take about 0.8 ns against the 250 ps from ph k to ph0, and a one-cycle path from the taps through the equaliser and the peaking score to the sequencer's registers, about 13.7 ns against the 2 ns word.
 Both need pipelining in the RTL, which is not in this release.
-The logic maps to 33,312 cells after synthesis on a die of 106.26 × 106.26 µm at 35 % utilisation, with one site of padding beside every cell to ease detailed routing (the same run).
+The logic maps to 34,237 cells after synthesis on a die of 107.45 × 107.45 µm at 35 % utilisation, with one site of padding beside every cell to ease detailed routing (the same run).
 
 Release check
 -------------

@@ -41,7 +41,7 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The lane, SNDR and model figures below come from `signoff sim signoff/seaglass_rx.toml lane model sndr -j 8` on revision 84e72b4 (2026-12-23), which holds the trims' present gears. The other rows' figures come from the release check of revision ea31407 (`make release` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml --release -j 8`, 2026-12-23), whose circuits and benches are those of 84e72b4, which runs every row and fault as CI does and ended SIGNOFF FAIL on the five rows of the specification that the pending list holds (section "Release check"). The flow's figures are those of the logic of ea31407, and the flow has not been run on the gears of 84e72b4. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
+The row figures below come from the CI run of revision eba0a4a (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml -j 8` on 8 cores, 2026-12-23), which ended SIGNOFF OPEN with only the rows of the pending list missed and all four faults caught. The lane, SNDR and model tables cite `signoff sim signoff/seaglass_rx.toml lane model sndr -j 8` on revision 84e72b4, whose logic and benches are those of eba0a4a and whose every figure the CI run printed again. The release check of revision ea31407 (section "Release check") ran before the trims' present gears. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
 The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of 84e72b4 (CPU minutes from the CI run of 9e6ed14, whose lane deck is the same, on a machine with no other work):
@@ -95,7 +95,7 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the release check of ea31407 printed it in `build/signoff/seaglass_rx/spec/values.csv`, with the rows of the lane, SNDR and model benches as the `signoff sim` run of 84e72b4 printed them in its own `values.csv`, and as `doc/tools/results_table.tcl` tabulates those files (the flow rows come from the routed logic of ea31407):
+Every row of the specification and of the project at every corner, as the CI run of eba0a4a printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ Every row of the specification and of the project at every corner, as the releas
 | logic_cases | 1 |  | 17.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | flow_route | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_slow | 1 | ns | -16.3495 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_fast | 1 | ns | -6.7238 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_slow | 1 | ns | -15.8691 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_fast | 1 | ns | -6.5347 | | | | | RTL, flow bench, no transistor corner |
 | ibis_parse | 1 |  | 0.0 | | | | | schematic, ibis bench |
 | eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
@@ -267,7 +267,7 @@ pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make v
 `flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 The `flow` bench (`benches/flow.tcl`, 8 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
 The floorplan runs at 35 % utilisation with PLACE_DENSITY 0.45 and one site of padding on each side of every cell, and detailed routing takes the access points that global routing stored, which cut the bench from 127.56 to 96.74 CPU minutes on 4 threads in a bench run of revision da5c93d (design note "Flow: run time of the logic").
-In the release check of ea31407 the logic synthesised to 33,312 cells on a die of 106.26 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 16.35 ns at the slow corner and 6.72 ns at the fast one, because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
+In the CI run of eba0a4a the logic synthesised to 34,237 cells on a die of 107.45 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 15.87 ns at the slow corner and 6.53 ns at the fast one (16.35 and 6.72 ns in the release check of ea31407, before the trims' middle gear), because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
 A pipelined revision of the logic (b46bbc6, not in the main line) reached -3.20 and -0.48 ns after the clock tree, but its gain loop fails the logic bench's hold case, so it is held back (the same design note).
 `doc/plots/flow_layout.py` draws the routed block from the bench's GDS.
 
@@ -297,9 +297,9 @@ On the machine of the CI run of 661a68d, which took about 1.8 times as long for 
 
 signoff starts its jobs in the order of the locked rows, so the flow starts after the lanes, SNDR, trims, models and the logic bench, about 15 minutes into the run, and it is the longest path.
 In the CI run of 9e6ed14 every other bench had ended 33 minutes after CI started. That run gave the flow bench a thread a core, which it took from `nproc`. signoff gives its jobs an OMP_NUM_THREADS of 1, which `nproc` reads, so OpenROAD routed on one thread, and the run was stopped 44 minutes in (design note "Flow: thread count from nproc"). Every figure that it had printed by then equals the release check's.
-In the release check, on 4 threads, the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build. The bench now gives OpenROAD a fixed 8 threads: alone on the machine (`signoff sim signoff/seaglass_rx.toml flow` on revision 73e8ffc with FLOW_THREADS=8) it took 1,511 s and 116.89 CPU minutes, detailed routing 893 s against 1,281 s on 4 threads, with the same slack to the picosecond, no routing violation and about 12 GB at its peak. It has not been run inside a whole CI run at 8 threads.
+In the release check, on 4 threads, the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build.
+The CI run of eba0a4a, with the flow on 8 threads, took 5,510 s (91.8 minutes) with the build and the project's tests, on a machine on which the benches took about twice their CPU minutes in the CI run of 9e6ed14 (lane at tt 29.18 against 15.73 and ff_cold 36.48 against 19.30, model at tt 10.07 against 4.12, sndr 14.99 to 16.86, trim 3.09 to 3.75, sub_adc 1.96 to 2.28, logic 1.27). There the flow started 30 minutes in and ended 85 minutes in, after 208.48 CPU minutes and 3,256 s of its own (1,592 s in routing), every other bench had ended 65 minutes in, and the faults' reruns ended the run. That is within the limit of 120 minutes but over the 70 minutes allowed on 8 cores and far over the aim of 30 (pending item `ci_time`). The bench now gives OpenROAD a fixed 8 threads: alone on the machine (`signoff sim signoff/seaglass_rx.toml flow` on revision 73e8ffc with FLOW_THREADS=8) it took 1,511 s and 116.89 CPU minutes, detailed routing 893 s against 1,281 s on 4 threads, with the same slack to the picosecond, no routing violation and about 12 GB at its peak.
 The CI run of d04a2d4, with the flow at its earlier settings, took 4,076 s and passed. The CI run of aba366d took 64.1 minutes on 8 cores, within the limit of 70 but over the aim of 30 (pending item `ci_time`).
-No whole CI run of the last revision has been made here.
 A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner.
 
 ## Plots
