@@ -9,6 +9,9 @@ namespace eval receiver_model {
     variable code_keys {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3
         c_pre c_main c_post h phase_ps}
 
+    # named mismatch seeds of the model_samples bench, other than the lane's
+    variable mismatch_samples {birch cedar elm}
+
     # noise seeds of the model bench's trainings, the lane's seed first
     variable noise_seeds {alder birch cherry hawthorn juniper linden poplar willow}
 
