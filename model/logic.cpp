@@ -19,6 +19,7 @@ constexpr int occupancy_minimum = 64;
 constexpr int hunt_words = 64;
 constexpr int window_words = 16;
 constexpr int check_windows = 8;
+constexpr int trim_check_windows = 16;
 constexpr int middle_gear_windows = 64;
 constexpr int middle_windows = 16;
 constexpr int slow_windows = 64;
@@ -435,15 +436,17 @@ void Logic::end_window() {
     locked_windows_ = locked ? std::min(locked_windows_ + 1, middle_gear_windows) : 0;
 
     // Step the trims every fourth window, every 16th in the middle gear or every 64th in the
-    // slow gear. The offsets step past D, 4 D or 16 D, and the gains past an excess over the
-    // mean of the four of 3 D, 8 D or 32 D.
+    // slow gear. The offsets step past D, 4 D or 16 D, 12.5 % of their samples in each gear.
+    // The gains step past an excess over the mean of the four of 2 D, 16 D or 64 D: 6.25 % of
+    // the samples in the fast gear, which finds them, and twice that share in the middle and
+    // slow gears, which hold a gain where the fast gear left it.
     int count = correction_windows_;
     bool correction_end = slow     ? count == slow_windows - 1
                           : middle ? (count & (middle_windows - 1)) == middle_windows - 1
                                    : (count & 3) == 3;
     correction_windows_ = correction_end ? 0 : count + 1;
     int offset_limit = slow ? 16 * D_ : middle ? 4 * D_ : D_;
-    int gain_limit = slow ? 32 * D_ : middle ? 8 * D_ : 3 * D_;
+    int gain_limit = slow ? 64 * D_ : middle ? 16 * D_ : 2 * D_;
     if (correction_end && !(control_ & control::override_trims)) {
         int S = 0;
         for (int k = 0; k < 4; ++k) {
@@ -568,18 +571,23 @@ void Logic::end_word() {
     case state_train:
         if (window_done) {
             bool lock = false;
+            // The taps are compared with their values 8 windows before and the trims with
+            // theirs 16 windows (four trim decisions) before, so a trim still walking fails
+            // the rule even when it skips a decision. Lock comes at a multiple of 16 windows.
             if (windows_ % check_windows == 0) {
-                lock = true;
-                for (int k = 0; k < 4; ++k) {
-                    lock = lock && std::abs(trims_.offset[k] - snapshot_trims_.offset[k]) <= 1;
-                    lock = lock && std::abs(trims_.gain[k] - snapshot_trims_.gain[k]) <= 1;
-                }
-                lock = lock && std::abs(C_.pre - snapshot_taps_.pre) <= d_c;
-                lock = lock && std::abs(C_.main - snapshot_taps_.main) <= d_c;
-                lock = lock && std::abs(C_.post - snapshot_taps_.post) <= d_c;
-                lock = lock && std::abs(C_.h - snapshot_taps_.h) <= d_h;
+                bool taps_still = std::abs(C_.pre - snapshot_taps_.pre) <= d_c &&
+                                  std::abs(C_.main - snapshot_taps_.main) <= d_c &&
+                                  std::abs(C_.post - snapshot_taps_.post) <= d_c &&
+                                  std::abs(C_.h - snapshot_taps_.h) <= d_h;
                 snapshot_taps_ = C_;
-                snapshot_trims_ = trims_;
+                if (windows_ % trim_check_windows == 0) {
+                    lock = taps_still;
+                    for (int k = 0; k < 4; ++k) {
+                        lock = lock && std::abs(trims_.offset[k] - snapshot_trims_.offset[k]) <= 1;
+                        lock = lock && std::abs(trims_.gain[k] - snapshot_trims_.gain[k]) <= 1;
+                    }
+                    snapshot_trims_ = trims_;
+                }
             }
             if (!lock && windows_ >= timeout_windows_) {
                 flags_.timeout = true;

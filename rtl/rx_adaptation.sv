@@ -34,10 +34,11 @@ module rx_adaptation (
     // The trims' votes run over four windows, 256 samples of each sub-ADC, because a window
     // holds only 64 and D = 32 would then ask three quarters of them to agree.
     // On lock the trims shift to a middle gear of 16 windows (1,024 samples) for 64 windows,
-    // then to a slow gear of 64 windows (4,096 samples). Both step an offset past 12.5 % of
-    // their samples and a gain past an excess of 6.25 % over the mean of the four, so the
-    // middle gear leaves the trims where the slow gear holds them. The fast gear's gain step
-    // at 9.4 % (3 D) leaves each gain within about three codes of that point.
+    // then to a slow gear of 64 windows (4,096 samples). Every gear steps an offset past
+    // 12.5 % of its samples. The fast gear steps a gain past an excess of 6.25 % over the mean
+    // of the four (2 D), and the middle and slow gears past twice that share (16 D and 64 D),
+    // so they hold a gain where the fast gear left it and do not take up, at one code every
+    // 4,096 or 16,384 symbols, a search that belongs to the fast gear.
     logic [3:0] position;
     logic [5:0] correction_windows;
     logic [6:0] locked_windows;
@@ -118,7 +119,7 @@ module rx_adaptation (
     logic signed [17:0] limit, limit_offset, limit_gain;
     assign limit        = 18'($signed({1'b0, threshold}));
     assign limit_offset = slow ? limit <<< 4 : middle ? limit <<< 2 : limit;
-    assign limit_gain   = slow ? limit <<< 5 : middle ? limit <<< 3 : (limit <<< 1) + limit;
+    assign limit_gain   = slow ? limit <<< 6 : middle ? limit <<< 4 : limit <<< 1;
 
     function automatic logic signed [1:0] direction(input logic signed [17:0] value,
                                                     input logic signed [17:0] bound);

@@ -109,6 +109,7 @@ module rx_sequencer (
     logic [9:0]  next_windows;
     logic [3:0][10:0] level_total;
     logic        take_snapshot;
+    logic        take_trim_snapshot;
     logic        set_timeout;
     logic        set_occupancy;
     logic [3:0]  set_range;
@@ -142,7 +143,10 @@ module rx_sequencer (
         stepped_gain   = adapt_trims ? adapted_gain : gain;
     end
 
-    // lock rule against the last check
+    // Lock rule against the last checks. The taps step every window and are compared with
+    // their values 8 windows before. The trims decide every fourth window and are compared with
+    // their values 16 windows (four decisions) before, so that a trim still walking, which
+    // steps at most of its decisions, fails the rule even when it skips one.
     function automatic logic close(input logic signed [13:0] now, input logic signed [13:0] then,
                                    input logic signed [13:0] limit);
         logic signed [13:0] change;
@@ -150,17 +154,18 @@ module rx_sequencer (
         close = change <= limit && change >= -limit;
     endfunction
 
-    logic stable;
+    logic taps_still, trims_still;
 
     always_comb begin
-        stable = close(14'($signed(stepped_pre)), 14'($signed(snapshot_pre)), 14'sd1) &&
-                 close(14'($signed({1'b0, stepped_main})), 14'($signed({1'b0, snapshot_main})), 14'sd1) &&
-                 close(14'($signed(stepped_post)), 14'($signed(snapshot_post)), 14'sd1) &&
-                 close(14'($signed(stepped_h)), 14'($signed(snapshot_h)), 14'sd8);
+        taps_still = close(14'($signed(stepped_pre)), 14'($signed(snapshot_pre)), 14'sd1) &&
+                     close(14'($signed({1'b0, stepped_main})), 14'($signed({1'b0, snapshot_main})), 14'sd1) &&
+                     close(14'($signed(stepped_post)), 14'($signed(snapshot_post)), 14'sd1) &&
+                     close(14'($signed(stepped_h)), 14'($signed(snapshot_h)), 14'sd8);
+        trims_still = 1'b1;
         for (int k = 0; k < 4; k++)
-            stable = stable &&
-                     close(14'($signed(stepped_offset[k])), 14'($signed(snapshot_offset[k])), 14'sd1) &&
-                     close(14'($signed({1'b0, stepped_gain[k]})), 14'($signed({1'b0, snapshot_gain[k]})), 14'sd1);
+            trims_still = trims_still &&
+                          close(14'($signed(stepped_offset[k])), 14'($signed(snapshot_offset[k])), 14'sd1) &&
+                          close(14'($signed({1'b0, stepped_gain[k]})), 14'($signed({1'b0, snapshot_gain[k]})), 14'sd1);
     end
 
     // Score each symbol by the change of its coarse error since the last symbol of the same
@@ -219,6 +224,7 @@ module rx_sequencer (
         next_best_score = best_score;
         next_windows    = windows;
         take_snapshot   = 1'b0;
+        take_trim_snapshot = 1'b0;
         set_timeout     = 1'b0;
         set_occupancy   = 1'b0;
         set_range       = adapt_trims ? adapted_out_of_range : 4'd0;
@@ -288,6 +294,7 @@ module rx_sequencer (
                                 next_windows  = '0;
                                 adapt_restart = 1'b1;
                                 take_snapshot = 1'b1;
+                                take_trim_snapshot = 1'b1;
                             end
                         end
                     end
@@ -326,7 +333,7 @@ module rx_sequencer (
             TRAIN: begin
                 if (window_end) begin
                     next_windows = windows + 10'd1;
-                    if (next_windows[2:0] == 3'd0 && stable) begin
+                    if (next_windows[3:0] == 4'd0 && taps_still && trims_still) begin
                         next_state = LOCK;
                         next_count = '0;
                     end else if (11'(next_windows) >= 11'(timeout_windows)) begin
@@ -335,6 +342,7 @@ module rx_sequencer (
                         set_timeout = 1'b1;
                     end
                     if (next_windows[2:0] == 3'd0) take_snapshot = 1'b1;
+                    if (next_windows[3:0] == 4'd0) take_trim_snapshot = 1'b1;
                 end
             end
 
@@ -407,9 +415,11 @@ module rx_sequencer (
             if ((state == SETTLE || state == SEARCH || state == ACQUIRE || state == TRAIN) &&
                 lock_words != 16'hffff)
                 lock_words <= lock_words + 16'd1;
-            if (take_snapshot) begin
+            if (take_trim_snapshot) begin
                 snapshot_offset <= offset_value;
                 snapshot_gain   <= gain_value;
+            end
+            if (take_snapshot) begin
                 snapshot_pre    <= pre_value;
                 snapshot_main   <= main_value;
                 snapshot_post   <= post_value;

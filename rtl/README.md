@@ -91,13 +91,14 @@ A simulation can start warm without bus writes by setting `RESET_CONTROL` to 5'b
 | SETTLE | 1 | 64 words | analog settling at the current peaking code |
 | SEARCH | 2 | 4 × 271 words | for each peaking code: 16 words of wait, 127 of acquisition, 128 of scoring |
 | ACQUIRE | 3 | 143 words | 16 words of wait at the best code, then 127 of acquisition |
-| TRAIN | 4 | 8 to 224 windows | FFE and DFE steps every window of 16 words, trim steps every fourth window, lock check every 8 windows |
+| TRAIN | 4 | 16 to 224 windows | FFE and DFE steps every window of 16 words, trim steps every fourth window, lock check every 16 windows |
 | LOCK | 5 | 64 words | adaptation goes on, level occupancy counted |
 | CHECK | 6 | stays | adaptation goes on, the PRBS checker counts, the polarity is hunted until the checker is in sync |
 
 The offset and gain trims return to 0 and 64, and c_pre, c_post and h to 0, on the first word of each wait, so the analog side settles before the acquisition starts.
 c_main keeps its value until an acquisition sets it.
-At the end of each window of 8 in TRAIN the values after that window's steps are compared with the values at the previous check, the first check comparing with the values on entering TRAIN.
+The lock rule asks every tap and trim to have held still: at the end of each window of 16 in TRAIN the trims after that window's steps must lie within one code of their values 16 windows before (four trim decisions), and c_pre, c_main and c_post within one step and h within one step of 8 of their values 8 windows before, the first comparisons taking the values on entering TRAIN.
+A trim still walking steps at most of its decisions and so moves two codes in four, even when it skips one, while a trim dithering about its balance, which steps about one fast decision in eight each way, passes.
 If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
 The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
 Each sub-ADC's offset and gain votes are summed over four windows (256 of its own samples) before they are held against D, because one window holds only 64 of its samples.
@@ -113,16 +114,16 @@ LOCK entered through the time-out counts as well.
 
 | gear | in force | trims' votes summed over | offset steps when the sum passes | gain steps when 4 × own sum − sum of all four passes | gain share s |
 |---|---|---|---|---|---|
-| fast | TRAIN | 4 windows (256 samples of the sub-ADC) | D | 3 D | 9.4 % |
-| middle | first 64 windows in LOCK and CHECK | 16 windows (1,024 samples) | 4 D | 8 D | 6.25 % |
-| slow | from then on | 64 windows (4,096 samples) | 16 D | 32 D | 6.25 % |
+| fast | TRAIN | 4 windows (256 samples of the sub-ADC) | D | 2 D | 6.25 % |
+| middle | first 64 windows in LOCK and CHECK | 16 windows (1,024 samples) | 4 D | 16 D | 12.5 % |
+| slow | from then on | 64 windows (4,096 samples) | 16 D | 64 D | 12.5 % |
 
 An offset steps when its sum passes 12.5 % of its samples in every gear.
-A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 8 D = 256 of 4,096 in the slow gear).
-The middle and slow gears step at the same shares, so the trims settle in the middle gear where the slow gear then holds them, and only the chance that noise passes a step falls as the window grows.
-Random votes pass the offset step at 2 σ, 4 σ and 8 σ in the three gears, and the gain step at 1.7 σ, 2.3 σ and 4.6 σ.
-The fast gear leaves each gain within about three codes of where the 6.25 % share holds it, since the excess moves by about 1 % of the samples a code, and the middle gear's four decisions take it there.
-One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the slow gear) can never pass the step, and more stays hidden where a gain code changes fewer codes.
+A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 16 D = 512 of 4,096 in the slow gear).
+The fast gear finds the gains, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold each gain where the fast gear left it and do not take up, at one code every 4,096 or 16,384 symbols, a search that belongs to the fast gear (design note "Logic: trims still settling with other mismatch samples").
+Random votes pass the offset step at 2 σ, 4 σ and 8 σ in the three gears, and the gain step at 1.15 σ, 4.6 σ and 9.2 σ.
+One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the fast gear, 1.76 % in the middle and slow gears) can never pass the step, and more stays hidden where a gain code changes fewer codes.
+A gain that drifts after training is therefore corrected only once its excess passes 12.5 % of the samples.
 A trim moves at most one code every 16 windows (4,096 symbols) in the middle gear and every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
 A training of 262,144 symbols that locks within 65,536 runs at least ten slow-gear decisions before its codes are read.
 
