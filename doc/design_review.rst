@@ -302,7 +302,7 @@ The review of the trained lane added RT-1 to RT-10, and the review of the plan a
      - The aggressor keeps its single edge, and the lane fails outside 27 to 33 mVpp of ripple.
      - ``ripple_mvpp`` printed and checked by the lane at every corner.
 
-The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. RQ-6 and RQ-7 were found later in the correction's traces and the datasheet. Every fix in the table below is built. The margin still misses at ss_cold and ff_cold, the gain mismatch at ss_cold and ff_cold, and the flow costs more than the plan allows, so those rows stay in the pending list with their figures.
+The review of the reset lane added RR-1 to RR-5, and the review of the plan after it RQ-1 to RQ-5. RQ-6 and RQ-7 were found later in the correction's traces and the datasheet, and RQ-8 in trainings with other mismatch samples. Every fix in the table below is built. The margin still misses at ss_cold and ff_cold, the gain mismatch at ss_cold and ff_cold, and the flow costs more than the plan allows, so those rows stay in the pending list with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +321,8 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RR-2
      - The gain loop stops 2 to 3 % apart at four corners.
      - high
-     - The slow gear votes every trim over 4,096 samples of its sub-ADC and steps a gain past 6.25 % of them, in the RTL and its bit-true copy, and the training runs 262,144 symbols, at least ten slow decisions (design note "Logic: gain step's share of its window"). The mismatch is 1.02 % at tt and 1.25 % at ss_hot and still about 3 % at ss_cold and ff_cold, because each level's held values span under 7 mV against a 20 mV LSB, so the sign-sign votes balance where the thresholds lie and not where the row's least-squares fit is best.
-     - ``gain_mismatch`` at every corner over eight seeds, and the logic bench's case ``gain_spread`` (gains 1.04, 0.97, 1.025 and 0.955: 7.08 % untrimmed, 1.17 % at the end). The two gain-kick cases still fail and stay listed misses.
+     - The slow gear votes every trim over 4,096 samples of its sub-ADC, in the RTL and its bit-true copy, and the training runs 262,144 symbols, at least ten slow decisions (design note "Logic: gain step's share of its window"); the gains now settle in the fast gear at 6.25 % of its samples and the slower gears hold them at 12.5 % (RQ-8). The mismatch is 1.03 % at tt and 0.78 % at ss_hot and still 3.4 to 3.9 % at ss_cold and ff_cold, because each level's held values span under 7 mV against a 20 mV LSB, so the sign-sign votes balance where the thresholds lie and not where the row's least-squares fit is best.
+     - ``gain_mismatch`` at every corner over eight seeds, and the logic bench's case ``gain_spread`` (gains 1.04, 0.97, 1.025 and 0.955: 7.08 % untrimmed, 1.35 % at the end with the present gears). The two gain-kick cases still fail and stay listed misses.
    * - RR-3
      - The quantised margin moves in whole codes, and nothing shows the analog opening behind it.
      - medium
@@ -341,7 +341,7 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RQ-1
      - The gain step's share of its window hides 1.8 to 3.5 % of gain mismatch.
      - high
-     - As RR-2: 6.25 % in the slow gear, which hides about 0.9 % on the row's fit. A 3.1 % share over 16,384 samples gave 1.83 % at tt, worse, because the gains settle nearer the votes' zero.
+     - As RR-2: 6.25 % in the fast gear, which hides about 0.9 % on the row's fit, and 12.5 % in the slower gears (RQ-8). A 3.1 % share over 16,384 samples gave 1.83 % at tt, worse, because the gains settle nearer the votes' zero.
      - ``gain_mismatch`` at every corner and the kick_gain cases of the logic bench.
    * - RQ-2
      - CI cannot close at 70 minutes once the buffer bench, the flow and the layout fault are added.
@@ -366,10 +366,15 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
    * - RQ-6
      - The lock time stood for convergence while trims moved past 65,536 symbols at tt and ss_hot.
      - high
-     - Middle gear after lock, fast gain step at 3 D, convergence read from the trace.
+     - Middle gear after lock, convergence read from the trace; the gears are those of RQ-8.
      - ``convergence`` at every corner and the logic bench's nominal case.
    * - RQ-7
      - The datasheet gave a 20 mV LSB at every corner.
      - low
      - The full scale is stated at tt and follows the ladder resistors elsewhere.
      - None, a change of the datasheet alone.
+   * - RQ-8
+     - Convergence held only for mismatch seed alder: elm settled after 102,656 symbols.
+     - high
+     - Trims' lock rule over four decisions; slower gears step gains at twice the fast share.
+     - ``convergence_samples`` at tt, seeds birch, cedar and elm.

@@ -41,20 +41,20 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The row figures below come from the CI run of revision eba0a4a (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml -j 8` on 8 cores, 2026-12-23), which ended SIGNOFF OPEN with only the rows of the pending list missed and all four faults caught. The lane, SNDR and model tables cite `signoff sim signoff/seaglass_rx.toml lane model sndr -j 8` on revision 84e72b4, whose logic and benches are those of eba0a4a and whose every figure the CI run printed again. The release check of revision ea31407 (section "Release check") ran before the trims' present gears. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
+The row figures below come from the CI run of revision eba0a4a (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml -j 8` on 8 cores, 2026-12-23), which ended SIGNOFF OPEN with only the rows of the pending list missed and all four faults caught. The lane, SNDR and model rows and tables come from `signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8` on revision d1d0718 (2026-12-24), whose trims' lock rule and gears differ from those of eba0a4a, and the row `convergence_samples` and the model_samples bench were added with them. The release check of revision ea31407 (section "Release check") ran before the trims' present gears. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of 84e72b4 (CPU minutes from the CI run of 9e6ed14, whose lane deck is the same, on a machine with no other work):
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of d1d0718 (CPU minutes from the CI run of 9e6ed14, whose lane deck is the same, on a machine with no other work):
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | model eye against the lane (%) | model margin against the lane (%) | AMI eye against the lane (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 15.73 |
 | ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8028 | 28.92 | 2 | -0.09 | 5.01 | 5.01 | 7.85 | 14.92 |
-| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.57 | 7.98 | 15.69 |
+| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.64 | 7.98 | 15.69 |
 | ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 15.52 |
 | ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8458 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.30 |
 | ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.41 | 8.33 | 15.77 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6341 | 29.38 | 1 | 0.34 | 4.52 | 3.40 | 7.25 | 16.44 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6340 | 29.38 | 1 | 0.34 | 4.53 | 3.41 | 7.23 | 16.44 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 44.75 mV at ss_hot and 53.66 mV at ss_cold against 40.
@@ -111,13 +111,13 @@ Every row of the specification and of the project at every corner, as the CI run
 | offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
 | gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
-| offset_after | 1 | mV | 1.029 | 0.4284 | 1.55 | 1.155e-14 | 1.75 | model on the schematic |
-| gain_mismatch | 1 | % | 1.017 | 1.254 | 2.91 | 3.331e-14 | 3.286 | model on the schematic |
-| gain_mismatch_stretch | 1 | % | 1.017 | 1.254 | 2.91 | 3.331e-14 | 3.286 | model on the schematic |
-| convergence | 1 | symbols | 24832.0 | 41216.0 | 39168.0 | 20736.0 | 32000.0 | model on the schematic |
-| pd_margin | 1 | mV | 19.88 | -20.12 | -2.89 | -0.15 | -9.86 | model on the schematic |
+| offset_after | 1 | mV | 1.029 | 0.2303 | 1.969 | 1.155e-14 | 1.751 | model on the schematic |
+| gain_mismatch | 1 | % | 1.033 | 0.7798 | 3.363 | 3.331e-14 | 3.884 | model on the schematic |
+| gain_mismatch_stretch | 1 | % | 1.033 | 0.7798 | 3.363 | 3.331e-14 | 3.884 | model on the schematic |
+| convergence | 1 | symbols | 25856.0 | 41216.0 | 33024.0 | 20736.0 | 35072.0 | model on the schematic |
+| pd_margin | 1 | mV | 19.88 | -20.12 | -0.62 | -0.15 | -11.74 | model on the schematic |
 | model_eye_agreement | 1 | % | 0.4 | 5.01 | 4.03 | 2.85 | 2.13 | schematic, lane bench |
-| model_budget_agreement | 1 | % | 0.4 | 5.01 | 1.57 | 2.85 | 2.55 | schematic, lane bench |
+| model_budget_agreement | 1 | % | 0.4 | 5.01 | 1.64 | 2.85 | 2.55 | schematic, lane bench |
 | ami_agreement | 1 | % | 1.75 | 7.85 | 7.98 | 17.87 | 1.97 | schematic, lane bench |
 | logic_bench | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_cases | 1 |  | 17.0 | | | | | RTL, logic bench, no transistor corner |
@@ -128,7 +128,7 @@ Every row of the specification and of the project at every corner, as the CI run
 | ibis_parse | 1 |  | 0.0 | | | | | schematic, ibis bench |
 | eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
-| sndr_wire2 | 2 | dB | | 21.11 | 22.35 | | | schematic, sndr bench |
+| sndr_wire2 | 2 | dB | | 21.63 | 23.47 | | | schematic, sndr bench |
 | pd_margin_wire2 | 2 | mV | 19.77 | -20.12 | -3.12 | -0.89 | -10.38 | model on the schematic |
 | comparator_hold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
 | comparator_threshold | 1 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | schematic, comparator bench |
@@ -144,64 +144,66 @@ Every row of the specification and of the project at every corner, as the CI run
 | offset_after_typical | 1 | mV | 1.029 | | | | | model on the schematic |
 | offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
 | flow_constraints | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
+| convergence_samples | 1 | symbols | 41216.0 | | | | | model on the schematic, mismatch seeds birch, cedar and elm |
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in the `signoff sim` run of 84e72b4 printed (its CPU minutes with eight benches side by side on 8 cores, against 3.92 to 5.01 in the CI run of 9e6ed14):
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in the `signoff sim` run of d1d0718 printed (its CPU minutes with eight benches side by side on 8 cores of the machine of that run, against 3.92 to 5.01 in the CI run of 9e6ed14):
 
 | corner | offset after correction (mV) | gain mismatch (%) | convergence (symbols) | lock time (symbols) | trim wander (codes) | pd_margin (mV) | Q at which the worst eye closes | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.029 | 1.017 | 24832 | 28848 | 0.922 | 19.88 | 6.12 | 9.06 |
-| ss_hot | 0.4284 | 1.254 | 41216 | 28848 | 0 | -20.12 | 1.94 | 8.68 |
-| ss_cold | 1.55 | 2.91 | 39168 | 26800 | 0 | -2.89 | 0.00 | 9.47 |
-| ff_hot | 1.155e-14 | 3.331e-14 | 20736 | 22704 | 0 | -0.15 | 0.00 | 9.55 |
-| ff_cold | 1.75 | 3.286 | 32000 | 32944 | 0.9836 | -9.86 | 4.02 | 9.43 |
-| tt, wire = 2 | 1.398 | 1.81 | 78080 | 28848 | 0.9345 | 19.77 | 5.96 | 9.12 |
-| ss_hot, wire = 2 | 0.2804 | 0.4019 | 41216 | 28848 | 0 | -20.12 | 2.04 | 8.55 |
-| ss_cold, wire = 2 | 1.712 | 3.26 | 41216 | 26800 | 0 | -3.12 | 0.00 | 9.03 |
-| ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 22704 | 0 | -0.89 | 0.00 | 9.14 |
-| ff_cold, wire = 2 | 1.353 | 3.989 | 37120 | 30896 | 0.9672 | -10.38 | 4.12 | 9.13 |
+| tt | 1.029 | 1.033 | 25856 | 32944 | 0.9345 | 19.88 | 6.12 | 4.58 |
+| ss_hot | 0.2303 | 0.7798 | 41216 | 32944 | 0 | -20.12 | 2.07 | 3.41 |
+| ss_cold | 1.969 | 3.363 | 33024 | 37040 | 0.9384 | -0.62 | 2.24 | 2.86 |
+| ff_hot | 1.155e-14 | 3.331e-14 | 20736 | 24752 | 0 | -0.15 | 0.00 | 2.93 |
+| ff_cold | 1.751 | 3.884 | 35072 | 41136 | 0 | -11.74 | 3.85 | 2.87 |
+| tt, wire = 2 | 1.207 | 2.4 | 32000 | 37040 | 0.9017 | 19.77 | 5.96 | 3.06 |
+| ss_hot, wire = 2 | 0.5512 | 0.7695 | 41216 | 32944 | 0 | -20.12 | 2.17 | 2.92 |
+| ss_cold, wire = 2 | 1.904 | 2.943 | 29952 | 37040 | 0.8032 | -3.12 | 0.00 | 3.01 |
+| ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 24752 | 0 | -0.89 | 0.00 | 2.66 |
+| ff_cold, wire = 2 | 1.519 | 4.098 | 40192 | 45232 | 0.9836 | -10.38 | 3.95 | 2.63 |
 
-The trims converge within 65,536 symbols at every corner, 20,736 to 41,216 symbols after the start bit, because they shift on lock to a middle gear that steps at the slow gear's shares over 1,024 samples, and the fast gear's gain step lies within about three codes of those shares (section "Logic", design note "Logic: trims still moving after 65,536 symbols"). With the gears before, the same parameter files gave 110,848 symbols at tt and 83,200 at ss_hot while the bench printed the lock time.
-At tt with wire = 2, which the convergence row does not hold, the gain of sub-ADC 3 with seed linden leaves the middle gear two codes short and takes them in the slow gear by 94,464 symbols, so the figure there reads 78,080.
-The gain mismatch meets 2 % at tt and ss_hot with the middle and slow gears' gain step at 6.25 % of their window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
+The model_samples bench in the same run trained the copy on the block runs of mismatch seeds birch, cedar and elm at tt with the same eight noise seeds: convergence 33,024, 37,120 and 41,216 symbols, the worst 41,216 against 65,536, with lock by 49,328 symbols, offsets within 2.031 mV and gains within 4.972 % (elm), in 7.49 CPU minutes. On the logic before, the same bench printed 102,656 symbols, every elm training over 65,536.
+The trims converge within 65,536 symbols at every corner and wire factor with seed alder and with the three other seeds at tt, because lock now waits until no trim has moved more than one code over four of its decisions, so that a trim still walking keeps the fast gear, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (section "Logic", design note "Logic: trims still settling with other mismatch samples").
+The hold gears no longer refine the gains after lock, and the listed gain mismatch at ss_cold and ff_cold rose from 2.91 and 3.286 % to 3.363 and 3.884 %, while at ss_hot it fell from 1.254 to 0.7798 % and at tt it moved from 1.017 to 1.033 %.
+The gain mismatch meets 2 % at tt and ss_hot with the fast gear's gain step at 6.25 % of its window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
-In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 48 and 0 errors in 476,777 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
+In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 45 and 0 errors in 472,682 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
 
-The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the `signoff sim` run of 84e72b4 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
+The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the `signoff sim` run of d1d0718 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
 
 | term (mV unless stated) | plan, typical | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | linden, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
-| level centres apart | 78 | 65.44 | 51.65 | 63.9 | 57.61 | 71.05 |
-| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 40.7 | 12.61 | 24.47 |
-| tail |  | 1.684 | 1.704 | 0.419 | 2.803 | 1.503 |
-| memory bound |  | 0.782 | 0.892 | 1.024 | 0.649 | 0.665 |
-| slicer off the eye's centre |  | 21.25 | 7.075 | 23.04 | 29.54 | 8.414 |
-| opening about the slicer without noise | 68 | 24.51 | 31.57 | -1.274 | 12 | 35.99 |
+| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | alder, sub-ADC 0, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | birch, sub-ADC 1, +0.10 UI, levels 2 and 3 |
+| level centres apart | 78 | 65.44 | 51.65 | 63.89 | 57.61 | 71.05 |
+| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 37.99 | 12.61 | 26.88 |
+| tail |  | 1.684 | 1.704 | 0.417 | 2.803 | 1.508 |
+| memory bound |  | 0.782 | 0.892 | 1.02 | 0.649 | 0.667 |
+| slicer off the eye's centre |  | 21.25 | 7.075 | 23.06 | 29.54 | 8.872 |
+| opening about the slicer without noise | 68 | 24.51 | 31.57 | 1.405 | 12 | 33.12 |
 | σ, front end |  | 1.078 | 0.9002 | 0.9985 | 1.144 | 1.211 |
 | σ, comparators |  | 1.03 | 1.001 | 0.9644 | 1.117 | 1.081 |
 | σ, jitter on the slope |  | 0.2853 | 0.4634 | 0.8416 | 0.2371 | 0.3921 |
 | Q × σ on each edge | 7.6 | 7.211 | 6.762 | 7.711 | 7.678 | 7.934 |
-| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -17.07 | -3.281 | 20.32 |
-| quantised opening without noise |  | 20.12 | 19.88 | -1.641 | 39.85 | 30.14 |
-| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -2.89 | -0.15 | -9.86 |
-| noise factor at which the worst eye closes |  | 6.12 | 1.94 | 0.00 | 0.00 | 4.02 |
+| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -14.33 | -3.281 | 17.38 |
+| quantised opening without noise |  | 20.12 | 19.88 | 1.562 | 39.85 | 27.85 |
+| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -0.62 | -0.15 | -11.74 |
+| noise factor at which the worst eye closes |  | 6.12 | 2.07 | 2.24 | 0.00 | 3.85 |
 | clocked gain with compression, outer level |  | 0.9649 | 0.9748 | 0.9853 | 0.9216 | 0.9423 |
 | slew on a full-swing step |  | -2.234 | -4.64 | -4.483 | -0.126 | -1.463 |
 | memory bound a sample |  | 0.401 | 0.45 | 0.505 | 0.334 | 0.342 |
-| offset left after the trims |  | 2.085 | -0.958 | -0.441 | 1.778 | 1.651 |
-| opening without noise, gain set to zero |  | 21.44 | 35.51 | 1.059 | 5.599 | 30.26 |
-| opening without noise, slew set to zero |  | 22.42 | 37.48 | 7.612 | 11.88 | 36.29 |
-| opening without noise, memory set to zero |  | 25.29 | 32.45 | -0.245 | 12.66 | 36.66 |
-| opening without noise, offset set to zero |  | 21.33 | 30.71 | 1.217 | 14.14 | 28.51 |
-| quantised opening, gain set to zero |  | 20.12 | -20.12 | -2.891 | 39.85 | 30.14 |
-| quantised opening, slew set to zero |  | 19.88 | -20.12 | -2.422 | -0.147 | 30.14 |
-| quantised opening, memory set to zero |  | 19.88 | -20.12 | -2.891 | -0.147 | -9.863 |
-| quantised opening, offset set to zero |  | 19.88 | -20.12 | -2.891 | -0.147 | 30.14 |
+| offset left after the trims |  | 2.085 | -0.957 | 0.278 | 1.778 | 1.651 |
+| opening without noise, gain set to zero |  | 21.44 | 35.51 | 3.749 | 5.599 | 27.33 |
+| opening without noise, slew set to zero |  | 22.42 | 37.48 | 10.29 | 11.88 | 33.41 |
+| opening without noise, memory set to zero |  | 25.29 | 32.45 | 2.43 | 12.66 | 33.79 |
+| opening without noise, offset set to zero |  | 21.33 | 30.71 | 3.887 | 14.14 | 25.61 |
+| quantised opening, gain set to zero |  | 20.12 | -20.12 | -0.625 | 39.85 | 27.85 |
+| quantised opening, slew set to zero |  | 19.88 | -20.12 | 0 | -0.147 | -11.74 |
+| quantised opening, memory set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | -11.74 |
+| quantised opening, offset set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | 27.85 |
 
 The slicer line is the distance of the slicer from the middle of the two levels' worst values ahead of the quantiser, where c_main scales the held values to the real flash's codes, so the quantised lines are the ones that decide.
 At tt the worst eye holds one code with the slicer 0.06 mV off its middle, which reads 19.88 mV.
-At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 30.14 mV without noise and reads -20.12 and -9.86 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 20.32 mV, about one code, with the slicer 7.08 and 8.41 mV off the eye's middle. The logic places the slicer through c_main at the mean |x| of the levels, and a threshold trained on the levels either side of each eye would place it at the eye's middle.
-At ss_cold the enumerated cursors take 40.7 of the 63.9 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). It reads -2.89 mV there, against -38.44 mV at the codes that the gears before trained, and the row still misses.
+At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 27.85 mV without noise and reads -20.12 and -11.74 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 17.38 mV, under one code, with the slicer 7.08 and 8.87 mV off the eye's middle. The logic places the slicer through c_main at the mean |x| of the levels, and a threshold trained on the levels either side of each eye would place it at the eye's middle.
+At ss_cold the enumerated cursors take 37.99 of the 63.89 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). It reads -0.62 mV there at the present codes (-2.89 mV with the gears of 84e72b4 and -38.44 mV with those before), and the row still misses.
 At ff_hot the slicer lies on code 10 itself, which is where the model's checker counts its errors.
 The row stays in the pending list at every corner.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
@@ -218,10 +220,10 @@ The SNDR at ff_hot falls to 19.51 dB at wire = 3, a corner and factor that no ro
 ## Logic
 
 The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, registers, sequencer states and clocking in tables.
-After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the trims and taps hold still for eight windows.
+After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the taps have held still for eight windows and the trims for sixteen, four of their decisions.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
 Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
-On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows later to a slow gear, in which it decides once every 4,096 samples. Both step an offset past 12.5 % of the samples and a gain when its excess over the mean of the four passes 6.25 %, so the trims settle in the middle gear where the slow gear holds them, and the fast gear of TRAIN steps a gain at 9.4 % (`rtl/README.md`, section "Gears of the trims", and design notes "Logic: gain step's share of its window" and "Logic: trims still moving after 65,536 symbols").
+In TRAIN an offset steps past 12.5 % of its samples and a gain when its excess over the mean of the four passes 6.25 %. On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows later to a slow gear, in which it decides once every 4,096 samples. Both step an offset past the same 12.5 % and a gain past 12.5 %, twice the share of TRAIN, so they hold the gains where the training left them (`rtl/README.md`, section "Gears of the trims", and design notes "Logic: gain step's share of its window", "Logic: trims still moving after 65,536 symbols" and "Logic: trims still settling with other mismatch samples").
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
 The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
 For an input pair swapped on the board, control bit 6 (invert) hands the checker 3 − a in place of each decision. The sequencer sets it by itself when the checker has not synchronised 64 words into CHECK, and raises the sync time-out (status bit 11) when it is still out of sync 64 words later, so an input that the logic cannot decode ends with a flag and never in LOCK alone (design note "Logic: swapped input pair trains to LOCK and never decodes").
@@ -229,7 +231,7 @@ For an input pair swapped on the board, control bit 6 (invert) hands the checker
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
 It runs seventeen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
-The nominal case runs a whole training of 262,144 symbols and checks that the trims converge within 65,536 symbols by the model bench's rule (30,976 symbols, with lock at 26,800, in `signoff sim signoff/seaglass_rx.toml logic` on revision 84e72b4).
+The nominal case runs a whole training of 262,144 symbols and checks that the trims converge within 65,536 symbols by the model bench's rule (23,808 symbols, with lock at 28,848, in `signoff sim signoff/seaglass_rx.toml logic` on the logic of revision d1d0718).
 The case `gain_spread` gives the four sub-ADCs gains of 1.04, 0.97, 1.025 and 0.955 and shows the mismatch before and after the correction, and the cases `swapped` and `swapped_one` swap every input pair, which the logic finds and inverts, or one sub-ADC's pair alone, which it cannot decode and flags.
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
@@ -284,6 +286,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 |---|---|---|
 | lane | 14.92 to 16.44 (tt 15.73), ff_cold 19.30, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
 | model | 3.92 to 5.01 (tt 4.12) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
+| model_samples | 7.49 in the `signoff sim` run of d1d0718, with eight benches side by side (three samples' block runs and 24 trainings), not yet timed in CI | 1, at tt |
 | flow | 122.88 on 4 OpenROAD threads, 2,737 s of wall time, with eight jobs on the machine (96.74 and 1,902 s in a bench run of da5c93d beside one or two other flows) | 1, and the flow fault's rerun, which stops after synthesis |
 | sndr | 8.52 to 9.06 | 4, both slow corners at wire = 1 and 2 |
 | trim | 1.28 to 1.68 | 5, and 1 more at tt under the trim decoder fault |
@@ -304,7 +307,7 @@ A fault runs its row at each of the row's corners, so the ladder and trim decode
 
 ## Plots
 
-The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye and the model's margin against the sampling offset at the RTL's codes. The RTL's training on the model comes from the tt lane of the `signoff sim` run of 84e72b4, with the present gears. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye and the model's margin against the sampling offset at the RTL's codes. The RTL's training on the model comes from the tt lane of the `signoff sim` run of d1d0718, with the present lock rule and gears. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 
@@ -338,7 +341,7 @@ The five that failed are the rows that `signoff/pending` holds, which the releas
 | flow_slack_slow | -16.3495 ns | at least 0 | the capture hop and a word-clock path need pipelining in the RTL |
 | flow_slack_fast | -6.7238 ns | at least 0 | the same paths |
 
-The release check has not been run on revision 84e72b4, whose gears move the model rows: in its `signoff sim` run the margin's worst is -20.12 mV at ss_hot (-2.89 at ss_cold), and the gain mismatch's 3.286 % at ff_cold, and every row of that run is met or missed as in the release check.
+The release check has not been run on revision d1d0718, whose lock rule and gears move the model rows: in its `signoff sim` run the margin's worst is -20.12 mV at ss_hot (-11.74 at ff_cold, -0.62 at ss_cold), the gain mismatch's 3.884 % at ff_cold, and the added row `convergence_samples` reads 41,216 symbols, and every row of the release check is met or missed there as in the release check.
 
 The project's own items in `signoff/pending` (run time, stand-ins, the second AMI channel, the model's errors at ff_hot, the comparator offset, the gain kick cases and the stretch rows) are not rows of the specification, and each gives its figure and reason there.
 

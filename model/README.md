@@ -182,6 +182,9 @@ It prints each seed's training figures and steady bands as progress lines, and t
 A seed whose training never locks leaves out `converge_symbols` and `lock_symbols`, so the convergence row fails.
 The first seed, alder, is also the lane's, and its training runs on for 1,000,000 symbols for `trim_wander_codes`.
 
+The model_samples bench (`benches/model_samples.tcl`) does the same for the named mismatch seeds birch, cedar and elm, other than the lane's: it makes each seed's block runs in a folder of its own, trains the copy on them with the same eight noise seeds and the same rule, and prints the largest convergence over the three seeds and the eight noise seeds as `converge_symbols`, with the largest `lock_symbols`, `offset_residual_mv` and `gain_mismatch_pct` beside it.
+Its row, `convergence_samples`, stands at tt only, because the three seeds' block runs cost about three model benches.
+
 `budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.
 Of equal margins the first in seed, offset and sub-ADC order is the worst eye.
 The budget then runs `rx_model margin --terms` on that eye, states the terms as progress lines, and prints each as an extra figure with `pd_` put in front of its name (`pd_open_mv`, `pd_cursors_mv`, `pd_q_sigma_mv`, `pd_open_without_slew_mv` and so on), which the model bench passes on.
