@@ -241,7 +241,7 @@ Performance
 -----------
 
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
-The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8`` on revision d1d0718 (2026-12-24), which holds the trims' present lock rule and gears, the trim and sub-ADC figures from the CI run of revision aba366d (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
+The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8`` on revision d1d0718 (2026-12-24), which holds the trims' present lock rule and gears, the trim figures from the CI run of revision ed5fa81 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-24), the sub-ADC figures from the CI run of revision aba366d (2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
 The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner with the mismatch seed alder, by 41,216 symbols at the latest, and at tt with the mismatch seeds birch, cedar and elm, by 41,216 symbols (elm); with the gears before, elm took up to 102,656 symbols.
 The rows that are missed are listed with their reasons in the project's pending list.
@@ -327,7 +327,7 @@ Sub-ADC SNDR with a 3.87 GHz sine after correction (schematic, the four sub-ADCs
 Trims
 ~~~~~
 
-The trim bench measures each sub-ADC ladder's offset and gain trims over the named seeds, with every code through the logic's own trim decoder (schematic).
+The trim bench measures each sub-ADC ladder's offset and gain trims over the named mismatch seeds alder, birch, cedar and elm, with every code through the logic's own trim decoder (schematic), and gives the worst.
 
 
 .. list-table::
@@ -340,29 +340,29 @@ The trim bench measures each sub-ADC ladder's offset and gain trims over the nam
      - gain step (%, at most 0.5)
    * - tt
      - 35.566
-     - 1.5172
+     - 1.5439
      - 18.224
-     - 0.3705
+     - 0.3999
    * - ss_hot
      - 35.929
-     - 1.5124
+     - 1.5358
      - 17.928
-     - 0.4157
+     - 0.4233
    * - ss_cold
      - 33.925
-     - 1.4674
+     - 1.4956
      - 18.355
-     - 0.3652
+     - 0.4017
    * - ff_hot
      - 38.696
-     - 1.6098
+     - 1.6332
      - 17.596
-     - 0.4319
+     - 0.4375
    * - ff_cold
      - 36.122
-     - 1.5434
+     - 1.5708
      - 18.191
-     - 0.3619
+     - 0.3956
 
 
 Correction and margin (model)
@@ -920,10 +920,10 @@ Logic in the kit's flow
 
 ``make flow`` takes the RTL through the stock OpenROAD flow's asap7 platform, copied into the run folder at run time, with the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 After synthesis the flow checks its constraints and stops when any register is unclocked or any endpoint untimed.
-The routed logic has no routing violation, but it misses timing by 15.87 ns at the slow corner and 6.53 ns at the fast corner (flow bench in the CI run of revision eba0a4a, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
+The routed logic has no routing violation, but it misses timing by 15.43 ns at the slow corner and 6.38 ns at the fast corner (flow bench in the CI run of revision ed5fa81, routed, timed on the flow's own parasitics), so it does not yet run at its clocks.
 Two kinds of path are too long: the capture hop, where bubble correction and the count of 15 ones take about 0.8 ns against the 250 ps from ph k to ph0, and a one-cycle path from the taps through the equaliser and the peaking score to the sequencer's registers, about 13.7 ns against the 2 ns word.
 Both need pipelining in the RTL, which is not in this release.
-The logic maps to 34,237 cells after synthesis on a die of 107.45 × 107.45 µm at 35 % utilisation, with one site of padding beside every cell to ease detailed routing (the same run).
+The logic maps to 33,556 cells after synthesis on a die of 106.73 × 106.73 µm at 35 % utilisation, with one site of padding beside every cell to ease detailed routing (the same run).
 
 Release check
 -------------

@@ -41,20 +41,20 @@ A zero here is 256 bits without error, not an error ratio.
 ## Results
 
 Every figure below comes from the schematic (leaf netlists from xschem, no layout), or from the model fed by the schematic's block runs, with the named mismatch seed alder in every transistor.
-The row figures below come from the CI run of revision eba0a4a (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml -j 8` on 8 cores, 2026-12-23), which ended SIGNOFF OPEN with only the rows of the pending list missed and all four faults caught. The lane, SNDR and model rows and tables come from `signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8` on revision d1d0718 (2026-12-24), whose trims' lock rule and gears differ from those of eba0a4a, and the row `convergence_samples` and the model_samples bench were added with them. The release check of revision ea31407 (section "Release check") ran before the trims' present gears. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
+The row figures below come from the CI run of revision ed5fa81 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/seaglass_rx.toml -j 8` on 8 cores, 2026-12-24, 2,086 s), which ended SIGNOFF OPEN with only the rows of the pending list missed and all four faults caught. The lane, SNDR and model tables come from `signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8` on revision d1d0718 (2026-12-24), whose circuits, logic and benches are those of ed5fa81 and whose figures the CI run printed again. The release check of revision ea31407 (section "Release check") ran before the trims' present lock rule and gears. The block figures of the buffer and T/H come from `signoff sim` on revision 7ddced8, whose circuits are those of ea31407.
 The specification's limits are in `signoff/seaglass_rx.limits.toml`, and every row that is missed is listed in `signoff/pending` with its figure and reason.
 
-The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of d1d0718 (CPU minutes from the CI run of 9e6ed14, whose lane deck is the same, on a machine with no other work):
+The transistor lane (schematic), eight judged words (128 symbols) after start-up and sync, with the codes that the RTL found on the model, its bits decided and counted by the RTL replayed on the codes that the co-simulated capture flops took, in the `signoff sim` run of d1d0718 (CPU minutes from the CI run of ed5fa81, eight jobs on 8 cores):
 
 | corner | errors / bits | errors, capture -150 / +150 ps | smallest eye at the T/H output (mV) | energy (pJ/bit) | ripple (mVpp) | peaking code | ISI tap at 3 UI (mV) | model eye against the lane (%) | model margin against the lane (%) | AMI eye against the lane (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 15.73 |
-| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8028 | 28.92 | 2 | -0.09 | 5.01 | 5.01 | 7.85 | 14.92 |
-| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.64 | 7.98 | 15.69 |
-| ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 15.52 |
-| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8458 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 19.30 |
-| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.41 | 8.33 | 15.77 |
-| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6340 | 29.38 | 1 | 0.34 | 4.53 | 3.41 | 7.23 | 16.44 |
+| tt | 0 / 256 | 0 / 0 | 55.49 | 0.8030 | 29.61 | 1 | 0.33 | 0.40 | 0.40 | 1.75 | 11.04 |
+| ss_hot | 0 / 256 | 0 / 0 | 44.75 | 0.8028 | 28.92 | 2 | -0.09 | 5.01 | 5.01 | 7.85 | 10.87 |
+| ss_cold | 0 / 256 | 0 / 0 | 53.66 | 0.6261 | 29.34 | 1 | 0.33 | 4.03 | 1.64 | 7.98 | 11.19 |
+| ff_hot | 0 / 256 | 0 / 0 | 49.06 | 1.0755 | 29.55 | 2 | 0.05 | 2.85 | 2.85 | 17.87 | 10.87 |
+| ff_cold | 0 / 256 | 0 / 0 | 62.48 | 0.8458 | 29.93 | 1 | 0.61 | 2.13 | 2.55 | 1.97 | 13.62 |
+| ss_hot, wire = 2 | 0 / 256 | 0 / 0 | 44.92 | 0.8102 | 28.91 | 2 | -0.09 | 5.40 | 5.41 | 8.33 | 11.00 |
+| ss_cold, wire = 2 | 0 / 256 | 0 / 0 | 54.06 | 0.6340 | 29.38 | 1 | 0.34 | 4.53 | 3.41 | 7.23 | 11.08 |
 
 The errors are the checker's count, and a self-synchronising PRBS7 checker counts each wrong bit about three times.
 The lane carries PRBS7 without error at all five corners with the capture at its edge and moved by 150 ps either way, and the slow-corner eye is 44.75 mV at ss_hot and 53.66 mV at ss_cold against 40.
@@ -95,7 +95,7 @@ The block benches at tt (`signoff sim signoff/seaglass_rx.toml BENCH --corner tt
 The lane at tt draws 0.8029 pJ/bit from the IP's own supply branch, 3 % under the sum, since each bench drives its block alone and the comparator bench decides a full-scale input at every strobe.
 The buffer and the comparators take 42 % each. The buffer's followers and pair carry three and two times their old currents to settle a full-swing step into about 0.8 pF a side within the UI, and the comparators use 46 fJ a decision against the 30 fJ budgeted, because the floating-inverter amplifier's reservoir is charged from the rail at every strobe.
 
-Every row of the specification and of the project at every corner, as the CI run of eba0a4a printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
+Every row of the specification and of the project at every corner, as the CI run of ed5fa81 printed it in `build/signoff/seaglass_rx/spec/values.csv` and as `doc/tools/results_table.tcl` tabulates that file (the flow rows come from the routed logic):
 
 | row | wire | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|---|
@@ -108,9 +108,9 @@ Every row of the specification and of the project at every corner, as the CI run
 | energy_stretch | 1 | pJ/bit | 0.803 | | | | | schematic, lane bench |
 | sndr | 1 | dB | | 22.48 | 23.76 | | | schematic, sndr bench |
 | offset_trim_range | 1 | mV | 35.566 | 35.929 | 33.925 | 38.696 | 36.122 | schematic, trim bench |
-| offset_trim_step | 1 | mV | 1.5172 | 1.5124 | 1.4674 | 1.6098 | 1.5434 | schematic, trim bench |
+| offset_trim_step | 1 | mV | 1.5439 | 1.5358 | 1.4956 | 1.6332 | 1.5708 | schematic, trim bench |
 | gain_trim_range | 1 | % | 18.224 | 17.928 | 18.355 | 17.596 | 18.191 | schematic, trim bench |
-| gain_trim_step | 1 | % | 0.3705 | 0.4157 | 0.3652 | 0.4319 | 0.3619 | schematic, trim bench |
+| gain_trim_step | 1 | % | 0.3999 | 0.4233 | 0.4017 | 0.4375 | 0.3956 | schematic, trim bench |
 | offset_after | 1 | mV | 1.029 | 0.2303 | 1.969 | 1.155e-14 | 1.751 | model on the schematic |
 | gain_mismatch | 1 | % | 1.033 | 0.7798 | 3.363 | 3.331e-14 | 3.884 | model on the schematic |
 | gain_mismatch_stretch | 1 | % | 1.033 | 0.7798 | 3.363 | 3.331e-14 | 3.884 | model on the schematic |
@@ -123,8 +123,8 @@ Every row of the specification and of the project at every corner, as the CI run
 | logic_cases | 1 |  | 17.0 | | | | | RTL, logic bench, no transistor corner |
 | logic_reset | 1 |  | 0.0 | | | | | RTL, logic bench, no transistor corner |
 | flow_route | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_slow | 1 | ns | -15.8691 | | | | | RTL, flow bench, no transistor corner |
-| flow_slack_fast | 1 | ns | -6.5347 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_slow | 1 | ns | -15.4346 | | | | | RTL, flow bench, no transistor corner |
+| flow_slack_fast | 1 | ns | -6.3787 | | | | | RTL, flow bench, no transistor corner |
 | ibis_parse | 1 |  | 0.0 | | | | | schematic, ibis bench |
 | eye_th_wire2 | 2 | mV | | 44.92 | 54.06 | | | schematic, lane bench |
 | prbs_wire2 | 2 | bits | | 0.0 | 0.0 | | | schematic, lane bench |
@@ -142,9 +142,11 @@ Every row of the specification and of the project at every corner, as the CI run
 | pulse_isi | 1 |  | 0.044 | 0.0647 | 0.0826 | 0.0609 | 0.0466 | model on the schematic |
 | pulse_peak | 1 | mV | 109.708 | 95.172 | 122.928 | 102.344 | 130.685 | model on the schematic |
 | offset_after_typical | 1 | mV | 1.029 | | | | | model on the schematic |
-| offset_trim_step_typical | 1 | mV | 1.5172 | | | | | schematic, trim bench |
+| offset_trim_step_typical | 1 | mV | 1.5439 | | | | | schematic, trim bench |
+| convergence_samples | 1 | symbols | 41216.0 | | | | | schematic, model_samples bench |
 | flow_constraints | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
-| convergence_samples | 1 | symbols | 41216.0 | | | | | model on the schematic, mismatch seeds birch, cedar and elm |
+
+The trim bench takes the worst over the named mismatch seeds, which now include elm, whose draws give the largest offset and gain steps at every corner (1.5439 mV and 0.3999 % at tt, against 1.5172 mV and 0.3705 % in the CI run of eba0a4a), within the rows' 2 mV and 0.5 %.
 
 The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in the `signoff sim` run of d1d0718 printed (its CPU minutes with eight benches side by side on 8 cores of the machine of that run, against 3.92 to 5.01 in the CI run of 9e6ed14):
 
@@ -269,7 +271,7 @@ pyibis-ami 10.1.0 is pinned and installed from PyPI into `build/venv` by `make v
 `flow/flow.tcl` takes the RTL through the asap7 platform of the stock OpenROAD flow in `$FLOW_HOME`, which it copies into its run folder at run time, with the constraints of `flow/rx_logic.sdc`: the four phase clocks at 2 GHz, the word clock generated from ph[0] divided by four, and the slow and fast corners with a 5 % derate.
 The `flow` bench (`benches/flow.tcl`, 8 OpenROAD threads unless `FLOW_THREADS` says otherwise) runs it, stops after synthesis when its check of the constraints finds an unclocked register or an untimed endpoint, counts the routing violations, and times the routed design with one corner loaded at a time.
 The floorplan runs at 35 % utilisation with PLACE_DENSITY 0.45 and one site of padding on each side of every cell, and detailed routing takes the access points that global routing stored, which cut the bench from 127.56 to 96.74 CPU minutes on 4 threads in a bench run of revision da5c93d (design note "Flow: run time of the logic").
-In the CI run of eba0a4a the logic synthesised to 34,237 cells on a die of 107.45 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 15.87 ns at the slow corner and 6.53 ns at the fast one (16.35 and 6.72 ns in the release check of ea31407, before the trims' middle gear), because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
+In the CI run of ed5fa81 the logic synthesised to 33,556 cells on a die of 106.73 µm square, and the routed logic has no violation and no constraint problem, but it misses its setup slack by 15.43 ns at the slow corner and 6.38 ns at the fast one (15.87 and 6.53 ns in the CI run of eba0a4a, before the present lock rule and gears, and 16.35 and 6.72 ns in the release check of ea31407), because the capture hop and one word-clock path need pipelining in the RTL (design note "Logic: timing in the kit's flow").
 A pipelined revision of the logic (b46bbc6, not in the main line) reached -3.20 and -0.48 ns after the clock tree, but its gain loop fails the logic bench's hold case, so it is held back (the same design note).
 `doc/plots/flow_layout.py` draws the routed block from the bench's GDS.
 
@@ -280,18 +282,18 @@ A pipelined revision of the logic (b46bbc6, not in the main line) reached -3.20 
 Every bench makes its own block runs: the pulse records on the old reset-state stand-ins, the clocked records on the clocked stand-in (one rx_comparator at m=15 on each T/H), the comparator thresholds by bisection from a 16 mV bracket, the hold-node search, the ladders, noise and transfer, with their independent decks side by side as single-thread ngspice runs.
 The lane deck is a single-thread ngspice run with the KLU solver and steps of up to 3 ps to 19.5 ns, with the comparator outputs held low through the operating point.
 At ff_cold it runs in 2 ps steps from its start, because a latch there regenerates within one 3 ps step at a strobe deep in the run, and at any other corner the bench runs a deck again with a 1 Tohm shunt on every node where it finds no operating point, or in 2 ps steps where 3 ps steps stop (design notes "Lane: deck length and cost" and "Lane: time step at ff_cold").
-Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for). The table gives them from the CI run of 9e6ed14 on a clean clone with an empty HOME, 8 jobs on 8 cores (2026-12-23), which was stopped in the flow's detailed routing (see below), and the flow's from the release check of ea31407, whose flow is the present one:
+Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's process and every simulation it waited for). The table gives them from the CI run of ed5fa81 on a clean clone with an empty HOME, 8 jobs on 8 cores (2026-12-24):
 
 | bench | CPU minutes a run | runs in CI |
 |---|---|---|
-| lane | 14.92 to 16.44 (tt 15.73), ff_cold 19.30, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
-| model | 3.92 to 5.01 (tt 4.12) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
-| model_samples | 7.49 in the `signoff sim` run of d1d0718, with eight benches side by side (three samples' block runs and 24 trainings), not yet timed in CI | 1, at tt |
-| flow | 122.88 on 4 OpenROAD threads, 2,737 s of wall time, with eight jobs on the machine (96.74 and 1,902 s in a bench run of da5c93d beside one or two other flows) | 1, and the flow fault's rerun, which stops after synthesis |
-| sndr | 8.52 to 9.06 | 4, both slow corners at wire = 1 and 2 |
-| trim | 1.28 to 1.68 | 5, and 1 more at tt under the trim decoder fault |
-| sub_adc | 0.89 to 1.08 | 5, every corner |
-| logic | 1.09 in `signoff sim` on revision 84e72b4, whose nominal case runs a whole training (0.59 before) | 1 |
+| lane | 10.87 to 11.19 (tt 11.04), ff_cold 13.62, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
+| model | 3.08 to 3.38 (tt 3.20) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
+| model_samples | 8.70, three samples' block runs and 24 trainings | 1, at tt |
+| flow | 71.67 on 8 OpenROAD threads, 1,236 s of wall time, 547 s of it in routing | 1, and the flow fault's rerun, which stops after synthesis |
+| sndr | 5.68 to 5.98 | 4, both slow corners at wire = 1 and 2 |
+| trim | 1.13 to 1.44, over four named seeds | 5, and 1 more at tt under the trim decoder fault |
+| sub_adc | 0.62 to 0.66 | 5, every corner |
+| logic | 0.51 | 1 |
 | ibis | 0.01 | 1 |
 
 The deck benches print no CPU time. Timed with `/usr/bin/time` around `signoff sim signoff/seaglass_rx.toml BENCH --corner C` on revision 7ddced8, the buffer bench took about 1.8 CPU minutes a run and the track_hold bench about 1.25, and the comparator bench runs in seconds.
@@ -302,6 +304,7 @@ signoff starts its jobs in the order of the locked rows, so the flow starts afte
 In the CI run of 9e6ed14 every other bench had ended 33 minutes after CI started. That run gave the flow bench a thread a core, which it took from `nproc`. signoff gives its jobs an OMP_NUM_THREADS of 1, which `nproc` reads, so OpenROAD routed on one thread, and the run was stopped 44 minutes in (design note "Flow: thread count from nproc"). Every figure that it had printed by then equals the release check's.
 In the release check, on 4 threads, the flow started 22 minutes in and ended 67 minutes in, and the whole check took 4,372 s with the build.
 The CI run of eba0a4a, with the flow on 8 threads, took 5,510 s (91.8 minutes) with the build and the project's tests, on a machine on which the benches took about twice their CPU minutes in the CI run of 9e6ed14 (lane at tt 29.18 against 15.73 and ff_cold 36.48 against 19.30, model at tt 10.07 against 4.12, sndr 14.99 to 16.86, trim 3.09 to 3.75, sub_adc 1.96 to 2.28, logic 1.27). There the flow started 30 minutes in and ended 85 minutes in, after 208.48 CPU minutes and 3,256 s of its own (1,592 s in routing), every other bench had ended 65 minutes in, and the faults' reruns ended the run. That is within the limit of 120 minutes but over the 70 minutes allowed on 8 cores and far over the aim of 30 (pending item `ci_time`). The bench now gives OpenROAD a fixed 8 threads: alone on the machine (`signoff sim signoff/seaglass_rx.toml flow` on revision 73e8ffc with FLOW_THREADS=8) it took 1,511 s and 116.89 CPU minutes, detailed routing 893 s against 1,281 s on 4 threads, with the same slack to the picosecond, no routing violation and about 12 GB at its peak.
+The CI run of ed5fa81, with the model_samples bench added, took 2,086 s (34.8 minutes) with the build and the project's tests, on 8 cores of a machine on which the benches took about 0.7 times their CPU minutes in the CI run of 9e6ed14 (lane at tt 11.04 against 15.73, model at tt 3.20 against 4.12). There the flow started about 11 minutes in and ended 32 minutes in, every other bench had ended 27 minutes in, and the faults' reruns took the last 163 s. That is within the 70 minutes allowed on 8 cores and over the aim of 30 (pending item `ci_time`). On the machine of the CI run of eba0a4a, where the benches took 2.6 to 3.1 times as long, that run took 91.8 minutes without the model_samples bench.
 The CI run of d04a2d4, with the flow at its earlier settings, took 4,076 s and passed. The CI run of aba366d took 64.1 minutes on 8 cores, within the limit of 70 but over the aim of 30 (pending item `ci_time`).
 A fault runs its row at each of the row's corners, so the ladder and trim decoder faults are judged on the project's rows `offset_after_typical` and `offset_trim_step_typical`, which hold the same figures and limits at tt alone, while `offset_after` and `offset_trim_step` still hold every corner.
 

@@ -5,11 +5,11 @@ The untrimmed state of a chip is set by its mismatch, so the row must hold for o
 
 ## Cause
 
-With seed elm and noise seed poplar, sub-ADC 3's gain trim left the acquisition at 59 and the fast gear stepped it one code at nearly every decision, to 69 by symbol 30,976.
+With seed elm and noise seed linden, sub-ADC 3's gain trim left the acquisition at 59 and the fast gear stepped it one code at nearly every decision, to 69 by symbol 30,976.
 It then skipped one decision, and LOCK came at 33,024: the lock rule compared the trims with their values 8 windows before, which holds only two trim decisions, so a trim that is still walking passes as soon as it skips one.
 After lock the middle gear makes four decisions, and the slow gear finished the walk at one code every 16,384 symbols, to 76 at 164,096.
 The middle and slow gears stepped a gain past 6.25 % of their samples, the share at which the fast gear (3 D, 9.4 % of 1,024 samples, about 1.7 σ of random votes) also stops a walk, so the slower gears took up any walk that the lock cut short.
-The gains of these samples lie 10 to 16 codes from where the acquisition leaves them, and the sign-sign excess changes by as little as 0.3 % of the window a code, so the slow gear kept finding an excess past its step for several codes.
+The gains of these samples lie 10 to 17 codes from where the acquisition leaves them, and where the sign-sign excess changes by only about 0.3 % of the window a code, as on the logic bench's tt file (design note "Logic: gain step's share of its window"), the slow gear keeps finding an excess past its step for several codes.
 With alder the acquired gains lie within a few codes of their final values, and the gears were chosen on alder alone.
 
 ## Change
@@ -58,7 +58,7 @@ Six more named mismatch seeds (dogwood, fir, ginkgo, hazel, ivy and larch) were 
 | ss_hot | 39,168 / 41,216 | 39,168 / 45,312 | 30,976 / 41,216 | | | |
 | ff_hot | | | | 20,736 / 22,784 | 20,736 / 20,736 | 33,024 / 30,976 |
 
-Before the change 12 of these 23 files missed 65,536; after it the largest is 53,504.
+Before the change 9 of these 24 files missed 65,536; after it the largest is 53,504.
 
 ## Schedules tried
 
