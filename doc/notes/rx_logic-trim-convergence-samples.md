@@ -8,7 +8,7 @@ The untrimmed state of a chip is set by its mismatch, so the row must hold for o
 With seed elm and noise seed linden, sub-ADC 3's gain trim left the acquisition at 59 and the fast gear stepped it one code at nearly every decision, to 69 by symbol 30,976.
 It then skipped one decision, and LOCK came at 33,024: the lock rule compared the trims with their values 8 windows before, which holds only two trim decisions, so a trim that is still walking passes as soon as it skips one.
 After lock the middle gear makes four decisions, and the slow gear finished the walk at one code every 16,384 symbols, to 76 at 164,096.
-The middle and slow gears stepped a gain past 6.25 % of their samples, the share at which the fast gear (3 D, 9.4 % of 1,024 samples, about 1.7 σ of random votes) also stops a walk, so the slower gears took up any walk that the lock cut short.
+The middle and slow gears stepped a gain past 6.25 % of their samples, the share at which the fast gear (3 D, 9.4 % of its 256 samples, about 1.7 σ of random votes) also stops a walk, so the slower gears took up any walk that the lock cut short.
 The gains of these samples lie 10 to 17 codes from where the acquisition leaves them, and where the sign-sign excess changes by only about 0.3 % of the window a code, as on the logic bench's tt file (design note "Logic: gain step's share of its window"), the slow gear keeps finding an excess past its step for several codes.
 With alder the acquired gains lie within a few codes of their final values, and the gears were chosen on alder alone.
 
@@ -17,7 +17,7 @@ With alder the acquired gains lie within a few codes of their final values, and 
 Two changes, in `rx_sequencer` and `rx_adaptation` and in the bit-true copy (`Logic::end_word` and `Logic::end_window`):
 
 1. The lock rule compares the trims with their values 16 windows before, four trim decisions, and lock comes only at a multiple of 16 windows. The taps are still compared with their values 8 windows before. A trim that steps at most of its decisions now moves two codes in the span and fails the rule, while a trim dithering about its balance, which steps about one decision in eight each way in the fast gear, passes.
-2. The fast gear steps a gain past 2 D (6.25 % of its 1,024 samples), and the middle and slow gears past 16 D and 64 D, 12.5 % of their 1,024 and 4,096 samples, twice the fast gear's share. The fast gear finds the gains, and the slower gears hold them where it left them, so they no longer take up a search at one code every 4,096 or 16,384 symbols. The offsets keep 12.5 % in every gear (D, 4 D and 16 D), as one offset code moves their vote by a large share and the fast gear leaves them well inside it.
+2. The fast gear steps a gain past 2 D (6.25 % of its 256 samples), and the middle and slow gears past 16 D and 64 D, 12.5 % of their 1,024 and 4,096 samples, twice the fast gear's share. The fast gear finds the gains, and the slower gears hold them where it left them, so they no longer take up a search at one code every 4,096 or 16,384 symbols. The offsets keep 12.5 % in every gear (D, 4 D and 16 D), as one offset code moves their vote by a large share and the fast gear leaves them well inside it.
 
 The vote, its window sums, the step past D and the current trims are unchanged.
 A gain drift after training is now corrected only once its excess passes 12.5 % of the slow gear's samples, twice the share before, so the hold gears track a drift more coarsely than they did.
@@ -63,7 +63,7 @@ Before the change 9 of these 24 files missed 65,536; after it the largest is 53,
 ## Schedules tried
 
 Each schedule ran the copy over the eight noise seeds on a set of files: A is the 13 files of the first table, B adds the six further samples at tt, C adds dogwood, fir and ginkgo at ss_cold, ff_cold and ss_hot, and D adds hazel, ivy and larch at ss_cold, ff_cold and ff_hot.
-"fast", "middle" and "slow" are the gain steps over 1,024, 1,024 and 4,096 samples, and the lock span is the trims' comparison span in windows. Every row kept the offsets at D, 4 D and 16 D.
+"fast", "middle" and "slow" are the gain steps over 256, 1,024 and 4,096 samples of each sub-ADC, and the lock span is the trims' comparison span in windows. Every row kept the offsets at D, 4 D and 16 D.
 
 | lock span | fast | middle | slow | files | worst convergence | what went wrong |
 |---|---|---|---|---|---|---|
