@@ -243,7 +243,7 @@ Performance
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
 The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8`` on revision d1d0718 (2026-12-24), which holds the trims' present lock rule and gears, the trim figures from the CI run of revision ed5fa81 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-24), the sub-ADC figures from the CI run of revision aba366d (2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
-The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner with the mismatch seed alder, by 41,216 symbols at the latest, and at tt with the mismatch seeds birch, cedar and elm, by 41,216 symbols (elm); with the gears before, elm took up to 102,656 symbols.
+The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner with the mismatch seed alder, by 41,216 symbols at the latest, and at tt with the mismatch seeds birch, cedar and elm, by 41,216 symbols (elm).
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane

@@ -163,9 +163,9 @@ The model rows are the worst over eight noise seeds, and their budget runs at ev
 | ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 24752 | 0 | -0.89 | 0.00 | 2.66 |
 | ff_cold, wire = 2 | 1.519 | 4.098 | 40192 | 45232 | 0.9836 | -10.38 | 3.95 | 2.63 |
 
-The model_samples bench in the same run trained the copy on the block runs of mismatch seeds birch, cedar and elm at tt with the same eight noise seeds: convergence 33,024, 37,120 and 41,216 symbols, the worst 41,216 against 65,536, with lock by 49,328 symbols, offsets within 2.031 mV and gains within 4.972 % (elm), in 7.49 CPU minutes. On the logic before, the same bench printed 102,656 symbols, every elm training over 65,536.
+The model_samples bench in the same run trained the copy on the block runs of mismatch seeds birch, cedar and elm at tt with the same eight noise seeds: convergence 33,024, 37,120 and 41,216 symbols, the worst 41,216 against 65,536, with lock by 49,328 symbols, offsets within 2.031 mV and gains within 4.972 % (elm), in 7.49 CPU minutes.
 The trims converge within 65,536 symbols at every corner and wire factor with seed alder and with the three other seeds at tt, because lock now waits until no trim has moved more than one code over four of its decisions, so that a trim still walking keeps the fast gear, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (section "Logic", design note "Logic: trims still settling with other mismatch samples").
-The hold gears no longer refine the gains after lock, and the listed gain mismatch at ss_cold and ff_cold rose from 2.91 and 3.286 % to 3.363 and 3.884 %, while at ss_hot it fell from 1.254 to 0.7798 % and at tt it moved from 1.017 to 1.033 %.
+The hold gears do not refine the gains after lock, so each gain ends where the fast gear's dither left it at lock; with these gears the gain mismatch at ss_cold and ff_cold and the margin at ff_cold are worse than with the gears before them, as the design note and the pending list give.
 The gain mismatch meets 2 % at tt and ss_hot with the fast gear's gain step at 6.25 % of its window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
 In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 45 and 0 errors in 472,682 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
