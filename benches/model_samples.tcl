@@ -8,26 +8,57 @@ foreach part {benches/lib/lane_measure.tcl benches/lib/bench_common.tcl benches/
     source [file join $root $part]
 }
 
+# samples whose block runs go side by side, each in a process of its own
+set side_by_side 3
+
+# One sample's block runs, as a process of this script whose run folder is the sample's
+if {[lindex $argv 0] eq "blocks"} {
+    set sample [lindex $argv 1]
+    set settings [bench::setup model_samples]
+    model_runs::write $settings $sample [file join [dict get $settings work] model_parameters.txt]
+    exit 0
+}
+
 set settings [bench::setup model_samples]
 set work [dict get $settings work]
-set seeds $receiver_model::noise_seeds
-set startup [file join $work .spiceinit]
 
-set results {}
-foreach sample $receiver_model::mismatch_samples {
-    # block runs with this sample's mismatch, in a folder of their own
+# Start one sample's block runs with a run folder of its own, where its setup writes its own
+# ngspice start-up
+proc start_blocks {sample} {
+    global work
     set folder [file join $work $sample]
     file mkdir $folder
-    file copy -force $startup $folder
-    set bench::work $folder
-    set sample_settings [dict replace $settings work $folder]
-    set params [file join $folder model_parameters.txt]
-    model_runs::write $sample_settings $sample $params
+    set command [list [info nameofexecutable] [file join $::root benches model_samples.tcl] blocks $sample]
+    set bench_folder $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $folder
+    set started [catch {open |[concat $command [list 2>@1]] r} pipe]
+    set ::env(SIGNOFF_DIR) $bench_folder
+    if {$started} {
+        bench::fail "block runs of mismatch seed $sample did not start: $pipe"
+    }
+    return $pipe
+}
 
+# Wait for one sample's block runs, passing their progress on
+proc finish_blocks {sample pipe} {
+    foreach line [split [string trimright [read $pipe] \n] \n] {
+        puts "model_samples: $sample: $line"
+    }
+    if {[catch {close $pipe} message]} {
+        bench::fail "block runs of mismatch seed $sample failed: $message"
+    }
+}
+
+# Train the copy on one sample with every noise seed and print each seed's figures
+proc train_sample {sample} {
+    global work
+    set seeds $receiver_model::noise_seeds
+    set params [file join $work $sample model_parameters.txt]
     puts "model_samples: mismatch seed $sample: training the logic's copy with noise seeds [join $seeds {, }]"
     if {[catch {receiver_model::train_copies $params $seeds 0 2} trained]} {
         bench::fail $trained
     }
+    set results {}
     foreach result $trained {
         set seed [dict get $result seed]
         set lock [expr {[dict get $result locked] ? [dict get $result lock_symbols] : "none, never locked"}]
@@ -38,6 +69,25 @@ foreach sample $receiver_model::mismatch_samples {
         puts "model_samples: mismatch seed $sample, noise seed $seed: steady bands [join $bands {, }]"
         dict set result seed "$sample/$seed"
         lappend results $result
+    }
+    return $results
+}
+
+# block runs a few samples at a time, each group trained once its runs are done
+set samples $receiver_model::mismatch_samples
+set results {}
+for {set first 0} {$first < [llength $samples]} {incr first $side_by_side} {
+    set group [lrange $samples $first [expr {$first + $side_by_side - 1}]]
+    puts "model_samples: block runs of mismatch seeds [join $group {, }]"
+    set running {}
+    foreach sample $group {
+        lappend running $sample [start_blocks $sample]
+    }
+    foreach {sample pipe} $running {
+        finish_blocks $sample $pipe
+    }
+    foreach sample $group {
+        lappend results {*}[train_sample $sample]
     }
 }
 

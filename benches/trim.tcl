@@ -94,7 +94,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set settings [bench::setup trim]
     set patterns [model_runs::line_patterns [trim::codes]]
     set all {}
-    foreach seed $mismatch::seeds {
+
+    # The ladders of the lane's seed and of the first three samples. The later samples of the
+    # model_samples bench serve its convergence row only.
+    foreach seed {alder birch cedar elm} {
         puts "trim: four ladders with seed $seed, 192 trim codes"
         if {[catch {model_runs::ladder_states $settings $seed ladders_$seed $patterns} results]} {
             bench::fail $results

@@ -1,7 +1,7 @@
 # Device mismatch by instance path
 
 namespace eval mismatch {
-    variable seeds {alder birch cedar elm}
+    variable seeds {alder birch cedar elm maple oak rowan spruce yew aspen}
 
     # sigma of one fin: 1.0 mV um over its 70.5 nm by 20 nm
     variable pelgrom_fin 0.027

@@ -10,7 +10,7 @@ namespace eval receiver_model {
         c_pre c_main c_post h phase_ps}
 
     # named mismatch seeds of the model_samples bench, other than the lane's
-    variable mismatch_samples {birch cedar elm}
+    variable mismatch_samples {birch cedar elm maple oak rowan spruce yew aspen}
 
     # noise seeds of the model bench's trainings, the lane's seed first
     variable noise_seeds {alder birch cherry hawthorn juniper linden poplar willow}
