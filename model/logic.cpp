@@ -25,6 +25,7 @@ constexpr int middle_windows = 16;
 constexpr int slow_windows = 64;
 constexpr int d_c = 1;
 constexpr int d_h = 8;
+constexpr int trim_zone = 16;
 
 constexpr int offset_low = -32, offset_high = 31;
 constexpr int gain_low = 0, gain_high = 127, gain_nominal = 64;
@@ -248,15 +249,18 @@ Word Logic::process_word(const int x[word_symbols], int x_next) {
             score_seen_[group] = true;
         }
 
-        // add the votes to delta C
+        // Add the votes to delta C. A trim skips a symbol whose error lies within the zone
+        // about its level, because that symbol keeps its code under a trim step and its sign
+        // is set by the taps' last one-step dither.
         if (adapting) {
             int s = sgn(e);
+            int t = std::abs(e) < trim_zone ? 0 : s;
             deltaC_.pre += s * sgn(x_after);
             deltaC_.main += s * sgn(x_now);
             deltaC_.post += s * sgn(x_before);
             deltaC_.h += s * sgn(level_value(a_previous_));
-            deltaC_.offset[k] += s;
-            deltaC_.gain[k] += s * sgn(level_value(a));
+            deltaC_.offset[k] += t;
+            deltaC_.gain[k] += t * sgn(level_value(a));
         }
 
         if (occupancy) {

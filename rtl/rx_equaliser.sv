@@ -183,14 +183,24 @@ module rx_equaliser (
         end
     end
 
+    // Trim votes skip a symbol whose error lies within 16 of its level. Such a symbol keeps
+    // its code under a trim step, and its sign is set by the taps' last one-step dither.
+    localparam logic signed [15:0] TRIM_ZONE = 16'sd16;
+    logic [1:0] trim_sign [16];
+
+    always_comb begin
+        for (int n = 0; n < 16; n++)
+            trim_sign[n] = (error[n] < TRIM_ZONE && error[n] > -TRIM_ZONE) ? 2'b00 : error_sign[n];
+    end
+
     // votes of each sub-ADC
     always_comb begin
         for (int k = 0; k < 4; k++) begin
             vote_offset[k] = '0;
             vote_gain[k]   = '0;
             for (int i = 0; i < 4; i++) begin
-                vote_offset[k] = vote_offset[k] + 4'(vote(error_sign[k + 4*i], 1'b0));
-                vote_gain[k]   = vote_gain[k]   + 4'(vote(error_sign[k + 4*i], ~decided[k + 4*i][1]));
+                vote_offset[k] = vote_offset[k] + 4'(vote(trim_sign[k + 4*i], 1'b0));
+                vote_gain[k]   = vote_gain[k]   + 4'(vote(trim_sign[k + 4*i], ~decided[k + 4*i][1]));
             end
         end
     end
