@@ -232,6 +232,7 @@ Training
 
 After reset and the start bit the sequencer settles, tries the four CTLE peaking codes and keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, and then adapts the FFE, the DFE and the trims by sign-sign votes over windows of 256 samples a sub-ADC until the taps have held still for eight windows and the trims for sixteen, four of their decisions, so that a trim still walking keeps the training going.
 In TRAIN an offset steps when its vote sum passes 12.5 % of its samples (D) and a gain when its excess over the mean of the four passes 6.25 % (2 D).
+The trims' votes skip every symbol whose error is less than 16 from its level (in units where the inner levels lie at ±1024), because one step of an FFE tap can flip the sign of such a symbol's error and a trim step leaves its code as it is; the taps vote on every symbol.
 On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows (16,384 symbols) later to a slow gear, in which it decides once every 4,096 samples.
 In both an offset steps at the same 12.5 % (4 D and 16 D) and a gain at 12.5 % (16 D and 64 D), twice the share of TRAIN, so the slower gears hold the gains where the training left them; a gain that drifts after training is corrected once its excess passes that share, which can hide about 1.8 % of gain mismatch.
 An offset beyond the trim range, or a trim held at an end code while its votes still pass the threshold D, raises that sub-ADC's out-of-range flag.
@@ -241,9 +242,9 @@ Performance
 -----------
 
 Every figure in this section comes from the schematic with estimated wire loads and the mismatch seed alder, or from the model fed by that schematic's block runs where the table says so.
-The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr model_samples -j 8`` on revision d1d0718 (2026-12-24), which holds the trims' present lock rule and gears, the trim figures from the CI run of revision ed5fa81 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-24), the sub-ADC figures from the CI run of revision aba366d (2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
+The lane, model and SNDR figures come from ``signoff sim signoff/seaglass_rx.toml lane model sndr model_samples logic -j 8`` on revision 676a993 (2026-12-24), which holds the trims' present votes, lock rule and gears, the trim figures from the CI run of revision ed5fa81 (``.ci/run`` on a clean clone, ``signoff run signoff/seaglass_rx.toml -j 8``, 2026-12-24), the sub-ADC figures from the CI run of revision aba366d (2026-12-22), and the block figures of the front end from ``signoff sim signoff/seaglass_rx.toml BENCH --corner C`` on revision 7ddced8, whose circuits are the same.
 The specification's binding rows are a zero error count at every corner, a smallest eye of 40 mV at the slow corners, 20 dB of SNDR at the slow corners, the trim ranges and steps, 4 mV of offset and 2 % of gain mismatch after correction, 0.9 pJ/bit at typical, 20 mV of peak-distortion margin and convergence within 65,536 symbols.
-The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner with the mismatch seed alder, by 41,216 symbols at the latest, and at tt with the mismatch seeds birch, cedar and elm, by 41,216 symbols (elm).
+The convergence row is judged on the trims themselves, read from the training's trace, and not on the lock time, which the trims outlast (see "Correction and margin"). It is met at every corner with the mismatch seed alder, by 27,904 symbols at the latest, and at tt and ff_cold with the nine mismatch seeds birch, cedar, elm, maple, oak, rowan, spruce, yew and aspen, by 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm). The other corners have not been run with those seeds.
 The rows that are missed are listed with their reasons in the project's pending list.
 
 Transistor lane
@@ -372,9 +373,9 @@ The model trains the logic's bit-true copy from the untrimmed state on the block
 The margin is the worst eye, taken about the logic's slicer, at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
-Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.88 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.87 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 37.99 of 63.89 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot and misses at ss_cold and ff_cold. Both are listed as unmet, and the README tabulates the margin's terms at every corner.
-The convergence is the symbol count from the start bit after which every offset and gain trim stays within one code of the range that it covers over the second half of a training of 262,144 symbols, read from the training's trace. The lock time, at which the sequencer enters LOCK, is given beside it. The figures come from the model bench in the ``signoff sim`` run of revision d1d0718.
-In the same run the model_samples bench, on the block runs of the mismatch seeds birch, cedar and elm at tt, gave a convergence of 33,024, 37,120 and 41,216 symbols, offsets within 2.031 mV and gains within 4.972 % (elm), over the same eight noise seeds.
+Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.77 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 40.70 of 63.90 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot with the mismatch seed alder and misses at ss_cold and ff_cold; with other mismatch samples it misses at tt as well, by up to 4.216 % over the nine seeds of the model_samples bench (spruce). Both are listed as unmet, and the README tabulates the margin's terms at every corner.
+The convergence is the symbol count from the start bit after which every offset and gain trim stays within one code of the range that it covers over the second half of a training of 262,144 symbols, read from the training's trace. The lock time, at which the sequencer enters LOCK, is given beside it. The figures come from the model bench in the ``signoff sim`` run of revision 676a993.
+In the same run the model_samples bench, on the block runs of the nine mismatch seeds at tt and ff_cold, gave a convergence of at most 53,504 and 48,384 symbols, offsets within 2.264 and 2.298 mV and gains within 4.216 % (spruce) and 7.716 % (elm), over the same eight noise seeds.
 
 
 .. list-table::
@@ -388,26 +389,26 @@ In the same run the model_samples bench, on the block runs of the mismatch seeds
      - peak-distortion margin (mV, at least 20)
      - noise factor at which the worst eye closes
    * - tt
-     - 1.029
-     - 1.033
-     - 25856
-     - 32944
-     - 19.88
-     - 6.12
+     - 1.009
+     - 1.506
+     - 24832
+     - 28848
+     - 19.77
+     - 7.14
    * - ss_hot
-     - 0.2303
-     - 0.7798
-     - 41216
-     - 32944
+     - 0.7278
+     - 1.29
+     - 21760
+     - 28848
      - -20.12
      - 2.07
    * - ss_cold
-     - 1.969
-     - 3.363
-     - 33024
-     - 37040
-     - -0.62
-     - 2.24
+     - 0.5657
+     - 3.253
+     - 27904
+     - 32944
+     - -2.89
+     - 0.00
    * - ff_hot
      - 1.155e-14
      - 3.331e-14
@@ -416,11 +417,11 @@ In the same run the model_samples bench, on the block runs of the mismatch seeds
      - -0.15
      - 0.00
    * - ff_cold
-     - 1.751
-     - 3.884
-     - 35072
-     - 41136
-     - -11.74
+     - 1.465
+     - 3.515
+     - 27904
+     - 32944
+     - -9.86
      - 3.85
 
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the noiseless level fit behind the offset and gain figures returns the same line for all four and reads 1e-14, while the gains differ by 4.06 % through the thresholds. These two figures at ff_hot are not a measured match.
@@ -930,13 +931,13 @@ Release check
 
 The release check (``make release``, the sign-off with its release bars, in which nothing may be open) ran on a clean clone of revision ea31407 and ended SIGNOFF FAIL.
 The locked limits compared clean and all four planted faults were caught. Of the 39 items of the specification, 34 passed, and the five that failed are the rows listed as unmet in this datasheet: the peak-distortion margin, the gain mismatch, the held value's kick at the strobe, and the logic's setup slack at the slow and fast corners.
-The release check has not been run on revision d1d0718, whose lock rule and gears move the model's figures given below, and in its ``signoff sim`` run every row is met or missed as in the release check.
+The release check has not been run on the logic of revision d1d0718 or 676a993, which move the model's figures given above, and in the ``signoff sim`` run of 676a993 every row of the release check is met or missed as in the release check, and the added row of convergence over other mismatch samples is met.
 This IP is therefore not signed off, and no compliance with any standard is claimed.
 
 Plots
 -----
 
-The lane and margin plots come from the tt and ss_cold lanes of ``signoff sim`` on revision 7ddced8, the training plot from the tt lane of ``signoff sim`` on revision d1d0718, the wire-factor plot from its margin scan and the channel loss from the channel bench, with their generators in the project's plot folder.
+The lane and margin plots come from the tt and ss_cold lanes of ``signoff sim`` on revision 7ddced8, the training plot from the tt lane of ``signoff sim`` on revision 676a993, the wire-factor plot from its margin scan and the channel loss from the channel bench, with their generators in the project's plot folder.
 
 .. image:: plots/channel_loss.png
 

@@ -183,7 +183,7 @@ module rx_equaliser (
         end
     end
 
-    // Trim votes skip a symbol whose error lies within 16 of its level. Such a symbol keeps
+    // Trim votes skip a symbol whose error is less than 16 from its level. Such a symbol keeps
     // its code under a trim step, and its sign is set by the taps' last one-step dither.
     localparam logic signed [15:0] TRIM_ZONE = 16'sd16;
     logic [1:0] trim_sign [16];

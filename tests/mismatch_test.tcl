@@ -36,7 +36,7 @@ check "another sub-ADC differs" {$first != [mismatch::offset alder xadc3.xcomp7.
 check "another seed differs" {$first != [mismatch::offset birch xadc2.xcomp7.nm6 32 8 1]}
 check "seeds differ from each other" {[mismatch::offset birch xctle.nm1 4 90 1] != [mismatch::offset cedar xctle.nm1 4 90 1]}
 check "size scales the same draw" {abs([mismatch::offset alder xctle.nm1 4 1 1] / [mismatch::offset alder xctle.nm1 4 4 1] - 2.0) < 1e-12}
-check "unknown seed refused" {[raises {mismatch::offset oak xctle.nm1 4 90 1} "*unknown seed*"]}
+check "unknown seed refused" {[raises {mismatch::offset walnut xctle.nm1 4 90 1} "*unknown seed*"]}
 check "zero fins refused" {[raises {mismatch::sigma 0 1 1} "*positive*"]}
 
 # check sigma and mean over many paths at two sizes

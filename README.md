@@ -146,66 +146,70 @@ Every row of the specification and of the project at every corner, as the CI run
 | convergence_samples | 1 | symbols | 41216.0 | | | | | schematic, model_samples bench |
 | flow_constraints | 1 |  | 0.0 | | | | | RTL, flow bench, no transistor corner |
 
-The trim bench takes the worst over the named mismatch seeds, which now include elm, whose draws give the largest offset and gain steps at every corner (1.5439 mV and 0.3999 % at tt, against 1.5172 mV and 0.3705 % in the CI run of eba0a4a), within the rows' 2 mV and 0.5 %.
+The trim bench takes the worst over mismatch seeds alder, birch, cedar and elm (the later named seeds serve the model_samples bench only), and elm's draws give the largest offset and gain steps at every corner (1.5439 mV and 0.3999 % at tt, against 1.5172 mV and 0.3705 % in the CI run of eba0a4a), within the rows' 2 mV and 0.5 %.
 
-The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in the `signoff sim` run of d1d0718 printed (its CPU minutes with eight benches side by side on 8 cores of the machine of that run, against 3.92 to 5.01 in the CI run of 9e6ed14):
+The table above is from the CI run of ed5fa81, before the trims' votes came to skip the symbols on their levels. The model and model_samples figures of the present logic follow from `signoff sim signoff/seaglass_rx.toml lane model sndr model_samples logic -j 8` on revision 676a993 (2026-12-24, schematic), in which the lanes, SNDR and the logic bench gave the same results as in the table (0 errors, eyes 44.75 and 53.66 mV at the slow corners, 22.48 and 23.76 dB, 0 failed checks with 3 in listed misses).
+
+The model rows are the worst over eight noise seeds, and their budget runs at every seed's codes on the clocked records. The convergence is the symbol count, from the start bit, after which every trim stays within one code of the range it covers over the second half of the 262,144-symbol training, read from each seed's trace, and the lock time is 16 times the lock word count. The model bench in that run printed (its CPU minutes with six benches side by side on 8 cores):
 
 | corner | offset after correction (mV) | gain mismatch (%) | convergence (symbols) | lock time (symbols) | trim wander (codes) | pd_margin (mV) | Q at which the worst eye closes | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.029 | 1.033 | 25856 | 32944 | 0.9345 | 19.88 | 6.12 | 4.58 |
-| ss_hot | 0.2303 | 0.7798 | 41216 | 32944 | 0 | -20.12 | 2.07 | 3.41 |
-| ss_cold | 1.969 | 3.363 | 33024 | 37040 | 0.9384 | -0.62 | 2.24 | 2.86 |
-| ff_hot | 1.155e-14 | 3.331e-14 | 20736 | 24752 | 0 | -0.15 | 0.00 | 2.93 |
-| ff_cold | 1.751 | 3.884 | 35072 | 41136 | 0 | -11.74 | 3.85 | 2.87 |
-| tt, wire = 2 | 1.207 | 2.4 | 32000 | 37040 | 0.9017 | 19.77 | 5.96 | 3.06 |
-| ss_hot, wire = 2 | 0.5512 | 0.7695 | 41216 | 32944 | 0 | -20.12 | 2.17 | 2.92 |
-| ss_cold, wire = 2 | 1.904 | 2.943 | 29952 | 37040 | 0.8032 | -3.12 | 0.00 | 3.01 |
-| ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 24752 | 0 | -0.89 | 0.00 | 2.66 |
-| ff_cold, wire = 2 | 1.519 | 4.098 | 40192 | 45232 | 0.9836 | -10.38 | 3.95 | 2.63 |
+| tt | 1.009 | 1.506 | 24832 | 28848 | 0 | 19.77 | 7.14 | 4.24 |
+| ss_hot | 0.7278 | 1.29 | 21760 | 28848 | 0 | -20.12 | 2.07 | 3.68 |
+| ss_cold | 0.5657 | 3.253 | 27904 | 32944 | 0 | -2.89 | 0.00 | 3.90 |
+| ff_hot | 1.155e-14 | 3.331e-14 | 20736 | 24752 | 0 | -0.15 | 0.00 | 3.97 |
+| ff_cold | 1.465 | 3.515 | 27904 | 32944 | 0.7254 | -9.86 | 3.85 | 3.89 |
+| tt, wire = 2 | 1.161 | 1.921 | 27904 | 32944 | 0 | 19.77 | 5.83 | 4.06 |
+| ss_hot, wire = 2 | 0.6084 | 1.044 | 21760 | 28848 | 0 | -20.12 | 2.17 | 3.86 |
+| ss_cold, wire = 2 | 0.7182 | 3.416 | 33024 | 37040 | 0 | -3.12 | 0.00 | 3.86 |
+| ff_hot, wire = 2 | 4.441e-15 | 0 | 20736 | 24752 | 0 | -0.89 | 0.00 | 4.13 |
+| ff_cold, wire = 2 | 1.815 | 4.004 | 47360 | 53424 | 0.9017 | -10.38 | 3.95 | 4.25 |
 
-The model_samples bench in the same run trained the copy on the block runs of mismatch seeds birch, cedar and elm at tt with the same eight noise seeds: convergence 33,024, 37,120 and 41,216 symbols, the worst 41,216 against 65,536, with lock by 49,328 symbols, offsets within 2.031 mV and gains within 4.972 % (elm), in 7.49 CPU minutes.
-The trims converge within 65,536 symbols at every corner and wire factor with seed alder and with the three other seeds at tt, because lock now waits until no trim has moved more than one code over four of its decisions, so that a trim still walking keeps the fast gear, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (section "Logic", design note "Logic: trims still settling with other mismatch samples").
-The hold gears do not refine the gains after lock, so each gain ends where the fast gear's dither left it at lock; with these gears the gain mismatch at ss_cold and ff_cold and the margin at ff_cold are worse than with the gears before them, as the design note and the pending list give.
-The gain mismatch meets 2 % at tt and ss_hot with the fast gear's gain step at 6.25 % of its window (design review RQ-1) and still misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
+The model_samples bench in the same run trained the copy on the block runs of nine more mismatch seeds (birch, cedar, elm, maple, oak, rowan, spruce, yew and aspen) at tt and ff_cold with the same eight noise seeds. The worst convergence was 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm) against 65,536, with lock by 57,520 and 53,424 symbols, offsets within 2.264 and 2.298 mV and gains within 4.216 % (spruce) and 7.716 % (elm), in 32.35 and 32.42 CPU minutes.
+The same bench on the logic before this change, revision 00b7c9e, printed 82,176 at tt (oak) and 69,888 at ff_cold (rowan).
+The trims now converge within 65,536 symbols at every corner and wire factor with seed alder and with the nine other seeds at tt and ff_cold. The trims' votes skip every symbol whose error is less than 16 from its level, because one step of an FFE tap can flip the sign of such a symbol's error and a trim step leaves its code as it is; with those votes the trims' sums followed c_main's one-step dither and stepped on after lock (section "Logic", design note "Logic: trims following the main tap's dither").
+The lock waits until no trim has moved more than one code over four of its decisions, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (design note "Logic: trims still settling with other mismatch samples").
+With seed alder the gain mismatch at tt and ss_hot and the margin at tt and ss_cold are worse than on d1d0718, and the gain mismatch at ss_cold and ff_cold and the margin at ff_cold are better, as the design note and the pending list give.
+The gain mismatch meets 2 % at tt and ss_hot with seed alder, with the fast gear's gain step at 6.25 % of its window (design review RQ-1), but other mismatch samples miss it at tt (4.216 % over the nine samples of the model_samples bench), and it misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
 In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 45 and 0 errors in 472,682 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
 
-The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.88 mV at tt and misses at every other corner. The terms of the worst eye at each corner, as the model bench printed them in the `signoff sim` run of d1d0718 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
+The peak-distortion margin evaluates the model's own held-value equation at the lane's sampling instant (design review RR-1), and takes each opening about the logic's slicer, as twice the distance from the slicer to the nearer of the two levels' worst values, since the logic decides there and not at the middle of the two levels (design note "Model: errors at ff_hot under a 20 mV margin"). It reads 19.77 mV at tt and misses at every corner. The terms of the worst eye at each corner, as the model bench printed them in the `signoff sim` run of 676a993 and `doc/tools/margin_terms.tcl` tabulates them, beside the plan's typical budget:
 
 | term (mV unless stated) | plan, typical | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| worst eye (codes, sub-ADC, offset, levels) | | alder, sub-ADC 1, -0.10 UI, levels 2 and 3 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | alder, sub-ADC 0, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | birch, sub-ADC 1, +0.10 UI, levels 2 and 3 |
-| level centres apart | 78 | 65.44 | 51.65 | 63.89 | 57.61 | 71.05 |
-| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 37.99 | 12.61 | 26.88 |
-| tail |  | 1.684 | 1.704 | 0.417 | 2.803 | 1.508 |
-| memory bound |  | 0.782 | 0.892 | 1.02 | 0.649 | 0.667 |
-| slicer off the eye's centre |  | 21.25 | 7.075 | 23.06 | 29.54 | 8.872 |
-| opening about the slicer without noise | 68 | 24.51 | 31.57 | 1.405 | 12 | 33.12 |
+| worst eye (codes, sub-ADC, offset, levels) | | juniper, sub-ADC 0, -0.10 UI, levels 0 and 1 | alder, sub-ADC 3, +0.10 UI, levels 2 and 3 | cherry, sub-ADC 1, +0.10 UI, levels 2 and 3 | alder, sub-ADC 2, -0.10 UI, levels 0 and 1 | alder, sub-ADC 1, +0.10 UI, levels 2 and 3 |
+| level centres apart | 78 | 65.44 | 51.65 | 63.9 | 57.61 | 71.05 |
+| enumerated cursors | 10 (ISI) | 17.22 | 10.41 | 40.7 | 12.61 | 24.47 |
+| tail |  | 1.684 | 1.704 | 0.419 | 2.803 | 1.503 |
+| memory bound |  | 0.782 | 0.892 | 1.024 | 0.649 | 0.665 |
+| slicer off the eye's centre |  | 27.98 | 7.075 | 23.04 | 29.54 | 8.414 |
+| opening about the slicer without noise | 68 | 17.78 | 31.57 | -1.274 | 12 | 35.99 |
 | σ, front end |  | 1.078 | 0.9002 | 0.9985 | 1.144 | 1.211 |
 | σ, comparators |  | 1.03 | 1.001 | 0.9644 | 1.117 | 1.081 |
 | σ, jitter on the slope |  | 0.2853 | 0.4634 | 0.8416 | 0.2371 | 0.3921 |
 | Q × σ on each edge | 7.6 | 7.211 | 6.762 | 7.711 | 7.678 | 7.934 |
-| opening about the slicer with noise, ahead of the quantiser | 53 | 10.19 | 18.09 | -14.33 | -3.281 | 17.38 |
-| quantised opening without noise |  | 20.12 | 19.88 | 1.562 | 39.85 | 27.85 |
-| quantised opening, pd_margin | 30 | 19.88 | -20.12 | -0.62 | -0.15 | -11.74 |
-| noise factor at which the worst eye closes |  | 6.12 | 2.07 | 2.24 | 0.00 | 3.85 |
+| opening about the slicer with noise, ahead of the quantiser | 53 | 3.464 | 18.09 | -17.07 | -3.281 | 20.32 |
+| quantised opening without noise |  | 19.77 | 19.88 | -1.641 | 39.85 | 30.14 |
+| quantised opening, pd_margin | 30 | 19.77 | -20.12 | -2.89 | -0.15 | -9.86 |
+| noise factor at which the worst eye closes |  | 7.14 | 2.07 | 0.00 | 0.00 | 3.85 |
 | clocked gain with compression, outer level |  | 0.9649 | 0.9748 | 0.9853 | 0.9216 | 0.9423 |
 | slew on a full-swing step |  | -2.234 | -4.64 | -4.483 | -0.126 | -1.463 |
 | memory bound a sample |  | 0.401 | 0.45 | 0.505 | 0.334 | 0.342 |
-| offset left after the trims |  | 2.085 | -0.957 | 0.278 | 1.778 | 1.651 |
-| opening without noise, gain set to zero |  | 21.44 | 35.51 | 3.749 | 5.599 | 27.33 |
-| opening without noise, slew set to zero |  | 22.42 | 37.48 | 10.29 | 11.88 | 33.41 |
-| opening without noise, memory set to zero |  | 25.29 | 32.45 | 2.43 | 12.66 | 33.79 |
-| opening without noise, offset set to zero |  | 21.33 | 30.71 | 3.887 | 14.14 | 25.61 |
-| quantised opening, gain set to zero |  | 20.12 | -20.12 | -0.625 | 39.85 | 27.85 |
-| quantised opening, slew set to zero |  | 19.88 | -20.12 | 0 | -0.147 | -11.74 |
-| quantised opening, memory set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | -11.74 |
-| quantised opening, offset set to zero |  | 19.88 | -20.12 | 0.469 | -0.147 | 27.85 |
+| offset left after the trims |  | -1.461 | -0.957 | -0.441 | 1.778 | 1.651 |
+| opening without noise, gain set to zero |  | 14.7 | 35.51 | 1.059 | 5.599 | 30.26 |
+| opening without noise, slew set to zero |  | 15.7 | 37.48 | 7.612 | 11.88 | 36.29 |
+| opening without noise, memory set to zero |  | 18.57 | 32.45 | -0.245 | 12.66 | 36.66 |
+| opening without noise, offset set to zero |  | 20.96 | 30.71 | 1.217 | 14.14 | 28.51 |
+| quantised opening, gain set to zero |  | 19.77 | -20.12 | -2.891 | 39.85 | 30.14 |
+| quantised opening, slew set to zero |  | 19.77 | -20.12 | -2.422 | -0.147 | -9.863 |
+| quantised opening, memory set to zero |  | 19.77 | -20.12 | -2.891 | -0.147 | -9.863 |
+| quantised opening, offset set to zero |  | 19.77 | -20.12 | -2.891 | -0.147 | 30.14 |
 
 The slicer line is the distance of the slicer from the middle of the two levels' worst values ahead of the quantiser, where c_main scales the held values to the real flash's codes, so the quantised lines are the ones that decide.
-At tt the worst eye holds one code with the slicer 0.06 mV off its middle, which reads 19.88 mV.
-At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 27.85 mV without noise and reads -20.12 and -11.74 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 17.38 mV, under one code, with the slicer 7.08 and 8.87 mV off the eye's middle. The logic places the slicer through c_main at the mean |x| of the levels, and a threshold trained on the levels either side of each eye would place it at the eye's middle.
-At ss_cold the enumerated cursors take 37.99 of the 63.89 mV between the level centres at +0.1 UI, because the post-cursor of peaking code 1 moves by about 12 mV across the ±0.1 UI window, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there (design note "Model: pd_margin on the clocked equation misses at ss_cold and ff_cold"). It reads -0.62 mV there at the present codes (-2.89 mV with the gears of 84e72b4 and -38.44 mV with those before), and the row still misses.
+At tt the worst eye, with the codes of noise seed juniper, holds one code about the slicer without noise and reads 19.77 mV, with the slicer 27.98 mV off the eye's middle.
+At ss_hot and ff_cold the quantised eye about the slicer holds 19.88 and 30.14 mV without noise and reads -20.12 and -9.86 mV with 4.75 σ of noise, because the opening about the slicer ahead of the quantiser is then 18.09 and 20.32 mV, under one code on each side.
+At ss_cold the enumerated cursors take 40.70 of the 63.90 mV between the level centres at +0.1 UI with the codes of noise seed cherry, and the slicer lies 23.04 mV off the eye's middle, so the front end (rx_ctle and the buffer's output stage) must hold its pulse flatter there and the slicer must be trained to the eye.
 At ff_hot the slicer lies on code 10 itself, which is where the model's checker counts its errors.
 The row stays in the pending list at every corner.
 Rows at wire = 2 are the stretch rows of the doubled wire loads, which do not bind. The slow-corner eye holds 40 mV at wire = 2 and the lane carries PRBS7 without error there, and the SNDR holds 20 dB at both slow corners.
@@ -224,7 +228,7 @@ The SNDR at ff_hot falls to 19.51 dB at wire = 3, a corner and factor that no ro
 The logic is in `rtl/` (top `rx_logic`), and `rtl/README.md` gives its ports, registers, sequencer states and clocking in tables.
 After reset and the start bit, the sequencer settles, tries the four CTLE peaking codes (scoring each by how much the error of each sub-ADC's level changes from symbol to symbol while the offset trims sweep one LSB, with the main tap normalised to its own mean |x|), keeps the best, acquires each sub-ADC's offset against mid-code and its gain against the mean of the four without decisions, then adapts the FFE, the DFE and the trims by sign-sign votes until the taps have held still for eight windows and the trims for sixteen, four of their decisions.
 An offset estimate beyond the trim range, or a trim held at an end code while its votes still pass D, raises that sub-ADC's out-of-range flag, also after lock.
-Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap.
+Each sub-ADC's votes are summed over 256 of its own samples, and the common part of the gain votes goes to the main tap. The trims' votes skip every symbol whose error is less than 16 from its level, because one step of an FFE tap can flip such a symbol's sign and a trim step leaves its code as it is, while the taps vote on every symbol (design note "Logic: trims following the main tap's dither").
 In TRAIN an offset steps past 12.5 % of its samples and a gain when its excess over the mean of the four passes 6.25 %. On lock the trims shift to a middle gear, in which each trim decides once every 1,024 samples of its sub-ADC, and 64 windows later to a slow gear, in which it decides once every 4,096 samples. Both step an offset past the same 12.5 % and a gain past 12.5 %, twice the share of TRAIN, so they hold the gains where the training left them (`rtl/README.md`, section "Gears of the trims", and design notes "Logic: gain step's share of its window", "Logic: trims still moving after 65,536 symbols" and "Logic: trims still settling with other mismatch samples").
 A warm start loads stored codes through the register bus and starts at the PRBS check, as the lane does.
 The PRBS checker synchronises itself on PRBS7 over Gray-coded PAM4, counts a dead input (seven zeros) as errors, and its clear keeps the sync.
@@ -233,7 +237,7 @@ For an input pair swapped on the board, control bit 6 (invert) hands the checker
 The logic's bench (`benches/logic.tcl`) builds the RTL with Verilator, links the C++ model, and closes the RTL's loops around it: the model takes the RTL's peaking code and its 152 ladder lines, not its codes, so a slip in the trim decoder shows in the analog.
 Every word that the RTL processes is replayed through the model's bit-true copy of the logic and compared word by word (z, decisions, state, taps and trims).
 It runs seventeen cases and the Icarus reset test, which counts every output bit that is unknown after reset. Two of the cases, a gain trim written 3 or 6 codes away after lock, fail and are kept as listed misses, whose failed checks the bench prints as `listed_misses` apart from `failures` (design note "Logic: slow gear for the trims after lock").
-The nominal case runs a whole training of 262,144 symbols and checks that the trims converge within 65,536 symbols by the model bench's rule (23,808 symbols, with lock at 28,848, in `signoff sim signoff/seaglass_rx.toml logic` on the logic of revision d1d0718).
+The nominal case runs a whole training of 262,144 symbols and checks that the trims converge within 65,536 symbols by the model bench's rule (25,856 symbols, with lock at 32,944, in the `signoff sim` run of 676a993).
 The case `gain_spread` gives the four sub-ADCs gains of 1.04, 0.97, 1.025 and 0.955 and shows the mismatch before and after the correction, and the cases `swapped` and `swapped_one` swap every input pair, which the logic finds and inverts, or one sub-ADC's pair alone, which it cannot decode and flags.
 A case beyond any physical range (an offset past the 160 mV full scale, a gain or front-end factor outside 0.5 to 2) is refused before any case runs.
 
@@ -288,7 +292,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 |---|---|---|
 | lane | 10.87 to 11.19 (tt 11.04), ff_cold 13.62, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
 | model | 3.08 to 3.38 (tt 3.20) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
-| model_samples | 8.70, three samples' block runs and 24 trainings | 1, at tt |
+| model_samples | 8.70, then three samples' block runs and 24 trainings; now nine samples' block runs, three side by side, and 72 trainings, 32.35 at tt and 32.42 at ff_cold in the `signoff sim` run of 676a993 | 2, at tt and ff_cold |
 | flow | 71.67 on 8 OpenROAD threads, 1,236 s of wall time, 547 s of it in routing | 1, and the flow fault's rerun, which stops after synthesis |
 | sndr | 5.68 to 5.98 | 4, both slow corners at wire = 1 and 2 |
 | trim | 1.13 to 1.44, over four named seeds | 5, and 1 more at tt under the trim decoder fault |
@@ -310,7 +314,7 @@ A fault runs its row at each of the row's corners, so the ladder and trim decode
 
 ## Plots
 
-The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye and the model's margin against the sampling offset at the RTL's codes. The RTL's training on the model comes from the tt lane of the `signoff sim` run of d1d0718, with the present lock rule and gears. The channel loss comes from the channel bench.
+The plots below come from the tt lane's run folder of `signoff sim signoff/seaglass_rx.toml lane --corner tt` on revision 7ddced8, with the generators in `doc/plots/`: the lane's eye and the model's margin against the sampling offset at the RTL's codes. The RTL's training on the model comes from the tt lane of the `signoff sim` run of 676a993, with the present trims' votes, lock rule and gears. The channel loss comes from the channel bench.
 
 ![Lane eye at tt](doc/plots/lane_eye_tt.png)
 
@@ -344,7 +348,7 @@ The five that failed are the rows that `signoff/pending` holds, which the releas
 | flow_slack_slow | -16.3495 ns | at least 0 | the capture hop and a word-clock path need pipelining in the RTL |
 | flow_slack_fast | -6.7238 ns | at least 0 | the same paths |
 
-The release check has not been run on revision d1d0718, whose lock rule and gears move the model rows: in its `signoff sim` run the margin's worst is -20.12 mV at ss_hot (-11.74 at ff_cold, -0.62 at ss_cold), the gain mismatch's 3.884 % at ff_cold, and the added row `convergence_samples` reads 41,216 symbols, and every row of the release check is met or missed there as in the release check.
+The release check has not been run on the logic of revision d1d0718 or of 676a993, which move the model rows: in the `signoff sim` run of 676a993 the margin's worst is -20.12 mV at ss_hot (-9.86 at ff_cold, -2.89 at ss_cold), the gain mismatch's 3.515 % at ff_cold, and the added row `convergence_samples` reads 53,504 symbols at tt and 48,384 at ff_cold, and every row of the release check is met or missed there as in the release check.
 
 The project's own items in `signoff/pending` (run time, stand-ins, the second AMI channel, the model's errors at ff_hot, the comparator offset, the gain kick cases and the stretch rows) are not rows of the specification, and each gives its figure and reason there.
 

@@ -182,8 +182,11 @@ It prints each seed's training figures and steady bands as progress lines, and t
 A seed whose training never locks leaves out `converge_symbols` and `lock_symbols`, so the convergence row fails.
 The first seed, alder, is also the lane's, and its training runs on for 1,000,000 symbols for `trim_wander_codes`.
 
-The model_samples bench (`benches/model_samples.tcl`) does the same for the named mismatch seeds birch, cedar and elm, other than the lane's: it makes each seed's block runs in a folder of its own, trains the copy on them with the same eight noise seeds and the same rule, and prints the largest convergence over the three seeds and the eight noise seeds as `converge_symbols`, with the largest `lock_symbols`, `offset_residual_mv` and `gain_mismatch_pct` beside it.
-Its row, `convergence_samples`, stands at tt only, because the three seeds' block runs cost about three model benches.
+The model_samples bench (`benches/model_samples.tcl`) does the same for nine named mismatch seeds other than the lane's: birch, cedar, elm, maple, oak, rowan, spruce, yew and aspen.
+It makes each seed's block runs in a run folder of its own, three seeds side by side as processes of the same script, and trains the copy on each with the same eight noise seeds and the same rule.
+It prints the largest convergence over the nine seeds and the eight noise seeds as `converge_symbols`, with the largest `lock_symbols`, `offset_residual_mv` and `gain_mismatch_pct`, each with the seeds that gave it.
+Its row, `convergence_samples`, stands at tt and ff_cold, because the nine seeds' block runs cost about nine model benches a corner.
+In the `signoff sim` run of 676a993 it printed 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm), in 32.35 and 32.42 CPU minutes.
 
 `budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.
 Of equal margins the first in seed, offset and sub-ADC order is the worst eye.

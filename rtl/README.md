@@ -102,6 +102,9 @@ A trim still walking steps at most of its decisions and so moves two codes in fo
 If the lock rule passes at the window where the time-out is reached, the state goes to LOCK without the time-out flag.
 The window count starts on entering TRAIN and runs on through LOCK and CHECK, which are entered at window boundaries.
 Each sub-ADC's offset and gain votes are summed over four windows (256 of its own samples) before they are held against D, because one window holds only 64 of its samples.
+The taps vote on every symbol, but the trims skip a symbol whose error is less than 16 from its level (|e| ≤ 15, in the units where the inner levels lie at ±1024).
+One step of an FFE tap moves a symbol's error by at most 15, the largest odd code magnitude, so the error sign of such a symbol is set by the taps' one-step dither (c_main stepping between two values every window), and a trim step leaves its code as it is.
+Counted, those symbols made the trims' sums follow the windows at each c_main value and the PRBS7 patterns that fell in them (design note "Logic: trims following the main tap's dither").
 With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.
@@ -121,7 +124,7 @@ LOCK entered through the time-out counts as well.
 An offset steps when its sum passes 12.5 % of its samples in every gear.
 A gain trim steps when its sum exceeds the mean of the four by s times its samples (by 16 D = 512 of 4,096 in the slow gear).
 The fast gear finds the gains, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold each gain where the fast gear left it and do not take up, at one code every 4,096 or 16,384 symbols, a search that belongs to the fast gear (design note "Logic: trims still settling with other mismatch samples").
-Random votes pass the offset step at 2 σ, 4 σ and 8 σ in the three gears, and the gain step at 1.15 σ, 4.6 σ and 9.2 σ.
+For random votes the offset step would lie at 2 σ, 4 σ and 8 σ in the three gears and the gain step at 1.15 σ, 4.6 σ and 9.2 σ, but with PRBS7 and about 1 mV of noise against a 20 mV LSB most samples read a code set by their pattern, so the votes are far from random and these figures only compare the gears.
 One code changed by a gain error moves that excess by at most 1.5, and the row fits a line through the mean outputs at the four levels, so a gain error under about 0.14 × s on the row's fit (0.88 % in the fast gear, 1.76 % in the middle and slow gears) can never pass the step, and more stays hidden where a gain code changes fewer codes.
 A gain that drifts after training is therefore corrected only once its excess passes 12.5 % of the samples.
 A trim moves at most one code every 16 windows (4,096 symbols) in the middle gear and every 64 windows (16,384 symbols, 2.05 µs at 8 GBd) in the slow gear, which is about 1.25 mV of offset or 0.3 % of gain.
