@@ -1,7 +1,8 @@
 # Device mismatch by instance path
 
 namespace eval mismatch {
-    variable seeds {alder birch cedar elm maple oak rowan spruce yew aspen}
+    variable seeds {alder birch cedar elm maple oak rowan spruce yew aspen
+        acacia quince hemlock ebony rosewood tamarind}
 
     # sigma of one fin: 1.0 mV um over its 70.5 nm by 20 nm
     variable pelgrom_fin 0.027

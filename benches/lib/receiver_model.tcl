@@ -9,8 +9,10 @@ namespace eval receiver_model {
     variable code_keys {peak offset0 offset1 offset2 offset3 gain0 gain1 gain2 gain3
         c_pre c_main c_post h phase_ps}
 
-    # named mismatch seeds of the model_samples bench, other than the lane's
+    # named mismatch seeds other than the lane's: those of the model_samples bench, whose row is
+    # the convergence, and those of the gain_samples bench, whose row is the gain mismatch
     variable mismatch_samples {birch cedar elm maple oak rowan spruce yew aspen}
+    variable gain_samples {acacia quince hemlock ebony rosewood tamarind}
 
     # noise seeds of the model bench's trainings, the lane's seed first
     variable noise_seeds {alder birch cherry hawthorn juniper linden poplar willow}
