@@ -373,9 +373,10 @@ The model trains the logic's bit-true copy from the untrimmed state on the block
 The margin is the worst eye, taken about the logic's slicer, at -0.1 and +0.1 UI from the instant where the lane samples (the trained phase plus the clocked shift), after FFE and DFE, on the model's own held-value equation with its clocked gain, slew, offset and memory, with every ISI pattern within ten symbols and each sample moved by 4.75 σ towards closing the eye ahead of the exact quantisation, referred to the T/H output by the main tap.
 σ combines the front end's noise from ``.noise`` at the corner's temperature, a stated comparator noise of 1.0 mV rms and a stated random jitter of 0.5 ps rms on each pattern's slope.
 The 4.75 σ corresponds to an error ratio of about 1e-6 at each eye edge under Gaussian noise, which is an estimate and not a measured rate.
-Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.77 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 40.70 of 63.90 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot with the mismatch seed alder and misses at ss_cold and ff_cold; with other mismatch samples it misses at tt as well, by up to 4.216 % over the nine seeds of the model_samples bench (spruce). Both are listed as unmet, and the README tabulates the margin's terms at every corner.
+Each opening is twice the distance from the slicer to the nearer of the two levels' worst values, because the logic decides at the slicer. The margin reads 19.77 mV at tt and misses at every corner. At ss_hot and ff_cold the slicer lies 7.08 and 8.41 mV off the worst eye's middle, where c_main places it at the mean |x| of the levels, at ss_cold the enumerated cursors take 40.70 of 63.90 mV at +0.1 UI, and at ff_hot the slicer lies on a code. The gain mismatch meets 2 % at tt and ss_hot with the mismatch seed alder and misses at ss_cold and ff_cold; with other mismatch samples it misses at tt and ss_hot as well, by up to 4.216 % at tt over the nine seeds of the model_samples bench (spruce) and 2.647 % at ss_hot over the six seeds of the gain_samples bench (acacia). Both are listed as unmet, and the README tabulates the margin's terms at every corner.
 The convergence is the symbol count from the start bit after which every offset and gain trim stays within one code of the range that it covers over the second half of a training of 262,144 symbols, read from the training's trace. The lock time, at which the sequencer enters LOCK, is given beside it. The figures come from the model bench in the ``signoff sim`` run of revision 676a993.
 In the same run the model_samples bench, on the block runs of the nine mismatch seeds at tt and ff_cold, gave a convergence of at most 53,504 and 48,384 symbols, offsets within 2.264 and 2.298 mV and gains within 4.216 % (spruce) and 7.716 % (elm), over the same eight noise seeds.
+The gain_samples bench, on the block runs of the mismatch seeds acacia, quince, hemlock, ebony, rosewood and tamarind at ss_hot with the same eight noise seeds, gave gains within 2.647 % (acacia), in the ``signoff sim`` run of revision 361497d, whose logic is that of 676a993.
 
 
 .. list-table::
@@ -931,7 +932,7 @@ Release check
 
 The release check (``make release``, the sign-off with its release bars, in which nothing may be open) ran on a clean clone of revision ea31407 and ended SIGNOFF FAIL.
 The locked limits compared clean and all four planted faults were caught. Of the 39 items of the specification, 34 passed, and the five that failed are the rows listed as unmet in this datasheet: the peak-distortion margin, the gain mismatch, the held value's kick at the strobe, and the logic's setup slack at the slow and fast corners.
-The release check has not been run on the logic of revision d1d0718 or 676a993, which move the model's figures given above, and in the ``signoff sim`` run of 676a993 every row of the release check is met or missed as in the release check, and the added row of convergence over other mismatch samples is met.
+The release check has not been run on the logic of revision d1d0718 or 676a993, which move the model's figures given above, and in the ``signoff sim`` run of 676a993 every row of the release check is met or missed as in the release check, and the added row of convergence over other mismatch samples is met. The row of gain mismatch over the six samples of the gain_samples bench at ss_hot, added on revision 361497d, misses with 2.647 %.
 This IP is therefore not signed off, and no compliance with any standard is claimed.
 
 Plots

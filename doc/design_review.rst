@@ -378,3 +378,8 @@ The review of the reset lane added RR-1 to RR-5, and the review of the plan afte
      - high
      - Trims' lock rule over four decisions; slower gears step gains at twice the fast share.
      - ``convergence_samples`` at tt, seeds birch, cedar and elm.
+   * - RQ-9
+     - Gain mismatch at ss_hot misses 2 % with other samples: 2.647 % (acacia).
+     - high
+     - The gain_samples bench; three recorded vote changes failed elsewhere, so the votes stay and the row is listed unmet.
+     - ``gain_mismatch_samples`` at ss_hot, six seeds.

@@ -167,10 +167,11 @@ The model rows are the worst over eight noise seeds, and their budget runs at ev
 
 The model_samples bench in the same run trained the copy on the block runs of nine more mismatch seeds (birch, cedar, elm, maple, oak, rowan, spruce, yew and aspen) at tt and ff_cold with the same eight noise seeds. The worst convergence was 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm) against 65,536, with lock by 57,520 and 53,424 symbols, offsets within 2.264 and 2.298 mV and gains within 4.216 % (spruce) and 7.716 % (elm), in 32.35 and 32.42 CPU minutes.
 The same bench on the logic before this change, revision 00b7c9e, printed 82,176 at tt (oak) and 69,888 at ff_cold (rowan).
+The gain_samples bench (the same script under another name) trains the copy on the block runs of six more mismatch seeds (acacia, quince, hemlock, ebony, rosewood and tamarind) at ss_hot, for the row `gain_mismatch_samples`. In `signoff sim signoff/seaglass_rx.toml gain_samples --corner ss_hot` on revision 361497d, whose logic is that of 676a993, it printed 2.647 % (acacia; quince 1.644, hemlock 1.084, ebony 0.8011, rosewood 1.222 and tamarind 1.701 %) against 2, in 40.37 CPU minutes, so the row is listed as unmet; no change to the trims' votes has been found that meets it and keeps the convergence rows (design note "Logic: gain mismatch at ss_hot over mismatch samples").
 The trims now converge within 65,536 symbols at every corner and wire factor with seed alder and with the nine other seeds at tt and ff_cold. The trims' votes skip every symbol whose error is less than 16 from its level, because one step of an FFE tap can flip the sign of such a symbol's error and a trim step leaves its code as it is; with those votes the trims' sums followed c_main's one-step dither and stepped on after lock (section "Logic", design note "Logic: trims following the main tap's dither").
 The lock waits until no trim has moved more than one code over four of its decisions, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (design note "Logic: trims still settling with other mismatch samples").
 With seed alder the gain mismatch at tt and ss_hot and the margin at tt and ss_cold are worse than on d1d0718, and the gain mismatch at ss_cold and ff_cold and the margin at ff_cold are better, as the design note and the pending list give.
-The gain mismatch meets 2 % at tt and ss_hot with seed alder, with the fast gear's gain step at 6.25 % of its window (design review RQ-1), but other mismatch samples miss it at tt (4.216 % over the nine samples of the model_samples bench), and it misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
+The gain mismatch meets 2 % at tt and ss_hot with seed alder, with the fast gear's gain step at 6.25 % of its window (design review RQ-1), but other mismatch samples miss it at tt (4.216 % over the nine samples of the model_samples bench) and at ss_hot (2.647 % over the six samples of the gain_samples bench), and it misses at ss_cold and ff_cold, where the sign-sign votes balance where the thresholds lie rather than where the row's least-squares fit is best (design note "Logic: gain step's share of its window").
 At ff_hot every symbol of each level reads one code in all four sub-ADCs, so the row's noiseless level fit returns the same line for all four and reads 1e-14, and the eight seeds' figures agree, while the gains differ by 4.06 % through the thresholds (design note "Model: identical seeds and a zero residual at ff_hot"). That figure is not taken as a measured match.
 In the same run the model's bit-true PRBS checker counted no error in about 470,000 bits a seed at every other corner, but 27, 33, 0, 33, 36, 36, 45 and 0 errors in 472,682 bits over the eight seeds at ff_hot, and 0 to 9 with wire = 2, about 3e-5 as an estimate with the stated noise and jitter. Every wrong decision is an outer symbol of sub-ADC 3 read as code 10 and decided inner. The acquisition sets c_main so that the slicer between the inner and outer levels lies at the mean |x| of the levels, and at ff_hot, where the front end uses about half the flash's full scale and every level reads one code (x = 3 and 7), that mean is code 10 itself. With c_main 409 the slicer lies just above it, and the sign-sign vote on c_main balances anywhere from 342 to 438, so it cannot move the slicer off the code (design note "Model: errors at ff_hot under a 20 mV margin", pending item `model_errors_ff_hot`).
 
@@ -293,6 +294,7 @@ Each command bench prints its own CPU minutes (`cpu_minutes`, the bench's proces
 | lane | 10.87 to 11.19 (tt 11.04), ff_cold 13.62, with about 0.5 for the AMI comparison | 7, the five corners at wire = 1 and ss_hot and ss_cold at wire = 2 |
 | model | 3.08 to 3.38 (tt 3.20) | 10, the five corners at wire = 1 and 2, and 1 more at tt under the ladder fault |
 | model_samples | 8.70, then three samples' block runs and 24 trainings; now nine samples' block runs, three side by side, and 72 trainings, 32.35 at tt and 32.42 at ff_cold in the `signoff sim` run of 676a993 | 2, at tt and ff_cold |
+| gain_samples | six samples' block runs, three side by side, and 48 trainings: 40.37 at ss_hot in the `signoff sim` run of 361497d, not yet in a CI run | 1, at ss_hot |
 | flow | 71.67 on 8 OpenROAD threads, 1,236 s of wall time, 547 s of it in routing | 1, and the flow fault's rerun, which stops after synthesis |
 | sndr | 5.68 to 5.98 | 4, both slow corners at wire = 1 and 2 |
 | trim | 1.13 to 1.44, over four named seeds | 5, and 1 more at tt under the trim decoder fault |
@@ -348,7 +350,7 @@ The five that failed are the rows that `signoff/pending` holds, which the releas
 | flow_slack_slow | -16.3495 ns | at least 0 | the capture hop and a word-clock path need pipelining in the RTL |
 | flow_slack_fast | -6.7238 ns | at least 0 | the same paths |
 
-The release check has not been run on the logic of revision d1d0718 or of 676a993, which move the model rows: in the `signoff sim` run of 676a993 the margin's worst is -20.12 mV at ss_hot (-9.86 at ff_cold, -2.89 at ss_cold), the gain mismatch's 3.515 % at ff_cold, and the added row `convergence_samples` reads 53,504 symbols at tt and 48,384 at ff_cold, and every row of the release check is met or missed there as in the release check.
+The release check has not been run on the logic of revision d1d0718 or of 676a993, which move the model rows: in the `signoff sim` run of 676a993 the margin's worst is -20.12 mV at ss_hot (-9.86 at ff_cold, -2.89 at ss_cold), the gain mismatch's 3.515 % at ff_cold, and the added row `convergence_samples` reads 53,504 symbols at tt and 48,384 at ff_cold, and every row of the release check is met or missed there as in the release check. The row `gain_mismatch_samples`, added on revision 361497d, reads 2.647 % at ss_hot and would be a sixth failure.
 
 The project's own items in `signoff/pending` (run time, stand-ins, the second AMI channel, the model's errors at ff_hot, the comparator offset, the gain kick cases and the stretch rows) are not rows of the specification, and each gives its figure and reason there.
 
