@@ -167,7 +167,7 @@ The model rows are the worst over eight noise seeds, and their budget runs at ev
 
 The model_samples bench in the same run trained the copy on the block runs of nine more mismatch seeds (birch, cedar, elm, maple, oak, rowan, spruce, yew and aspen) at tt and ff_cold with the same eight noise seeds. The worst convergence was 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm) against 65,536, with lock by 57,520 and 53,424 symbols, offsets within 2.264 and 2.298 mV and gains within 4.216 % (spruce) and 7.716 % (elm), in 32.35 and 32.42 CPU minutes.
 The same bench on the logic before this change, revision 00b7c9e, printed 82,176 at tt (oak) and 69,888 at ff_cold (rowan).
-The gain_samples bench (the same script under another name) trains the copy on the block runs of six more mismatch seeds (acacia, quince, hemlock, ebony, rosewood and tamarind) at ss_hot, for the row `gain_mismatch_samples`. In `signoff sim signoff/seaglass_rx.toml gain_samples --corner ss_hot` on revision 361497d, whose logic is that of 676a993, it printed 2.647 % (acacia; quince 1.644, hemlock 1.084, ebony 0.8011, rosewood 1.222 and tamarind 1.701 %) against 2, in 40.37 CPU minutes, so the row is listed as unmet; no change to the trims' votes has been found that meets it and keeps the convergence rows (design note "Logic: gain mismatch at ss_hot over mismatch samples").
+The gain_samples bench (the same script under another name) trains the copy on the block runs of six more mismatch seeds (acacia, quince, hemlock, ebony, rosewood and tamarind) at ss_hot, for the row `gain_mismatch_samples`. In `signoff sim signoff/seaglass_rx.toml gain_samples --corner ss_hot` on revision 361497d, whose logic is that of 676a993, it printed 2.647 % (acacia; quince 1.644, hemlock 1.084, ebony 0.8011, rosewood 1.222 and tamarind 1.701 %) against 2, in 40.37 CPU minutes, so the row is listed as unmet; none of the three changes to the trims' votes tried met 2 % at ss_hot over the seeds they were tried on (design note "Logic: gain mismatch at ss_hot over mismatch samples").
 The trims now converge within 65,536 symbols at every corner and wire factor with seed alder and with the nine other seeds at tt and ff_cold. The trims' votes skip every symbol whose error is less than 16 from its level, because one step of an FFE tap can flip the sign of such a symbol's error and a trim step leaves its code as it is; with those votes the trims' sums followed c_main's one-step dither and stepped on after lock (section "Logic", design note "Logic: trims following the main tap's dither").
 The lock waits until no trim has moved more than one code over four of its decisions, and the middle and slow gears step a gain only past twice the fast gear's share, so they hold it where the fast gear left it (design note "Logic: trims still settling with other mismatch samples").
 With seed alder the gain mismatch at tt and ss_hot and the margin at tt and ss_cold are worse than on d1d0718, and the gain mismatch at ss_cold and ff_cold and the margin at ff_cold are better, as the design note and the pending list give.

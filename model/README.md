@@ -187,7 +187,7 @@ It makes each seed's block runs in a run folder of its own, three seeds side by 
 It prints the largest convergence over the nine seeds and the eight noise seeds as `converge_symbols`, with the largest `lock_symbols`, `offset_residual_mv` and `gain_mismatch_pct`, each with the seeds that gave it.
 Its row, `convergence_samples`, stands at tt and ff_cold, because the nine seeds' block runs cost about nine model benches a corner.
 In the `signoff sim` run of 676a993 it printed 53,504 symbols at tt (oak) and 48,384 at ff_cold (elm), in 32.35 and 32.42 CPU minutes.
-The same script run as the gain_samples bench (its first argument names the bench) takes six other named mismatch seeds, acacia, quince, hemlock, ebony, rosewood and tamarind, and its row, `gain_mismatch_samples`, holds their largest `gain_mismatch_pct` against 2 % at ss_hot, where seed alder meets the gain mismatch row and other samples do not.
+The same script run as the gain_samples bench (its first argument names the bench) takes six other named mismatch seeds, acacia, quince, hemlock, ebony, rosewood and tamarind, and its row, `gain_mismatch_samples`, holds their largest `gain_mismatch_pct` against 2 % at ss_hot, where seed alder meets the gain mismatch row and seed acacia does not.
 In the `signoff sim` run of 361497d it printed 2.647 % (acacia, noise seed alder) in 40.37 CPU minutes, and the row is listed as unmet (design note "Logic: gain mismatch at ss_hot over mismatch samples").
 
 `budget/pd_margin.py` takes the codes of all eight seeds, so `pd_margin_mv` is the smallest peak-distortion margin over every seed, sub-ADC and sampling offset, and no one seed's codes stand for the others.

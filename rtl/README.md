@@ -105,7 +105,7 @@ Each sub-ADC's offset and gain votes are summed over four windows (256 of its ow
 The taps vote on every symbol, but the trims skip a symbol whose error is less than 16 from its level (|e| ≤ 15, in the units where the inner levels lie at ±1024).
 One step of an FFE tap moves a symbol's error by at most 15, the largest odd code magnitude, so the error sign of such a symbol is set by the taps' one-step dither (c_main stepping between two values every window), and a trim step leaves its code as it is.
 Counted, those symbols made the trims' sums follow the windows at each c_main value and the PRBS7 patterns that fell in them (design note "Logic: trims following the main tap's dither").
-With the zone the gain mismatch at ss_hot misses 2 % with mismatch seed acacia (2.647 %, row `gain_mismatch_samples`), and no change to the votes has been found that meets it and keeps the convergence rows (design note "Logic: gain mismatch at ss_hot over mismatch samples").
+With the zone the gain mismatch at ss_hot misses 2 % with mismatch seed acacia (2.647 %, row `gain_mismatch_samples`), and none of the three changes to the votes tried met 2 % at ss_hot over the seeds they were tried on (design note "Logic: gain mismatch at ss_hot over mismatch samples").
 With start and warm set in RESET, the state goes straight to CHECK, and adaptation stays frozen from then on, whatever the warm bit is later.
 The override_taps bit stops every load of the taps by the sequencer (the zeroing, the acquired c_main and the steps), and override_trims does the same for the trims and raises no range flag.
 The PRBS checker is held cleared outside CHECK, and its shift register starts from zero on entering CHECK.

@@ -71,6 +71,6 @@ Only once every attempt had been ruled out on the development files were the gai
 
 ## Outcome
 
-No change tried keeps both the convergence row and 2 % at ss_hot over the samples, and the logic before the zone misses at ss_hot as well (tamarind, and ivy among the development seeds).
-The convergence row is binding and holds over the model_samples bench's nine samples only with the zone, so the logic of 676a993 stays, and the row `gain_mismatch_samples` is listed as unmet at ss_hot with 2.647 %.
-The gain mismatch at ss_hot is limited, as at ss_cold and ff_cold, by sign-sign votes that balance where the thresholds lie, while the row's fit reads the codes at the levels (design note "Logic: gain step's share of its window"); none of the attempts changes that.
+No change tried meets 2 % at ss_hot over the development seeds, two of them break the gain mismatch row with seed alder at tt, and the logic before the zone misses at ss_hot as well (tamarind, and ivy among the development seeds).
+The convergence row is binding; over the model_samples bench's nine samples it is met with the present votes and was missed without the zone (82,176 symbols with oak on 430ad4d). The attempts were not run on those nine samples.
+So the logic of 676a993 stays, and the row `gain_mismatch_samples` is listed as unmet at ss_hot with 2.647 %.
